@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan, and it was fixed afterwards. A second review of the plan, again by reading alone, added four
+cases (S1 to S4). The table keeps each case with the fix and the test or run that covers it. Where
+the part is not built yet, the cover names the work that will add it, and the case has a row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M5, 200 um, 1.0x, two aggressors: the all-pole [0/2] fit puts a pole in the right half
+       plane at every sink, and Elmore is 11% to 65% off the exact ladder.
+     - high
+     - Two-pole model is the [1/2] Pade fit from m0 to m3; where its check fails, an Arnoldi
+       projection raised in order, never Elmore.
+     - Not built yet (reduction engine): unit tests on M3_L200_S1p0_A2 and M5_L200_S1p0_A2
+       against a linear ngspice run.
+   * - R2
+     - With m2's sign flipped the fit overshoots, the fallback gives the clean delay and no
+       figure changes.
+     - high
+     - Every figure records its model; the share of stable two-pole sinks is reported; MNA
+       moments are checked against path tracing to 1e-9.
+     - Not built yet: the second-moment [[fault]] entry (see S1).
+   * - R3
+     - M3, 200 um, 150 ps skew: the DFFHQNx2 clock pin crosses 50% three times, and a
+       first-crossing measure shows no push-out.
+     - high
+     - Delays at the last crossing in both engines; crossings counted and reported; skew window
+       from the reduced model with the aggressor's far-end slew.
+     - Last-crossing delays are in the characterisation decks now. The testbench case at that
+       net and skew is not built yet.
+   * - R4
+     - Inverting the aggressor polarity maps the pattern set onto itself, so no check fails.
+     - high
+     - A sense check that shares no code with the search writes one deck at the reported worst
+       skew and needs push-out above zero and pull-in below zero.
+     - Not built yet: the polarity [[fault]] entry.
+   * - R5
+     - M3, 200 um, victim low: two-pole noise models miss the 10 mV bound by up to 20 mV.
+     - high
+     - Gated glitch figures come from the Arnoldi model; two-pole noise errors in a table of
+       their own; 1 mV of the budget for the reduction.
+     - Not built yet: glitch tests on M3_L200_S1p0_A2.
+   * - R6
+     - With data tied, DFFHQNx2's QN changes at most once, the measure fails and the whole-path
+       check cannot run.
+     - high
+     - Each sink's data input is driven to the complement of its ``.ic`` state.
+     - Not built yet: the whole-path check at every corner.
+   * - R7
+     - CI characterised only BUFx4 and ICGx2 at tt, yet ran the path check at three corners.
+     - high
+     - The main job commits the full library, CI rebuilds a sample and ``[[rebuilt]]`` holds the
+       committed tables to it.
+     - Not built yet: the three-corner library. CI rebuilds BUFx4 and ICGx2 at tt today.
+   * - R8
+     - On M3 and M5 the minimum spacing is the first rule row, so spacing factors below 1 leave
+       the table.
+     - medium
+     - The study is centred on the 1.5x nets, with a start-up check of the factor range.
+     - Not built yet (sensitivity report).
+   * - R9
+     - Sink clock slews reach 1257 ps against a slew axis that ends at 320 ps; extrapolation
+       adds 8.6% to a 549 ps path.
+     - high
+     - The sinks' CLK slew axis extends to 2560 ps.
+     - Not built yet (the four sinks); sign-off's arcs check on the extended tables.
+   * - R10
+     - CI's ngspice sample was about ten times its budget.
+     - high
+     - Search on the reduced model, 5-point ngspice brackets, 4 x 4 constraint tables, a fixed
+       CI sample.
+     - CI prints the time of each stage; the characterisation prints its runs and core-hours
+       per cell.
+   * - R11
+     - The full job was about 53,000 runs, and long nets outlast a 0.7 ns window.
+     - medium
+     - The default job is the validation set; stop times from the reduced model.
+     - Not built yet (testbench).
+   * - S1
+     - For an RC sink with m0 = 1, m1 = -a, m2 = b, m3 = -c, the [1/2] denominator has
+       a1 = (c - ab)/(b - a^2). Flipping m2 gives a1 = -(c + ab)/(b + a^2) < 0, so every fit is
+       unstable, the Arnoldi fallback supplies the right delay and the delay check passes.
+       The algebra was redone and holds.
+     - high
+     - Gate m2, as used by the fit, against an independent value at fixed sinks and aim the
+       planted fault at it; fail when a sink listed as two-pole falls back.
+     - Not built yet (reduction engine); pending row ``brief:review2/1``.
+   * - S2
+     - Last-crossing push-out jumps back to the first crossing where the dip stops reaching the
+       threshold, so the worst skew sits at the jump and the two engines can land on opposite
+       sides of it, tens of ps apart. Found by reading; not simulated, the part is not built.
+     - high
+     - Compare each engine's own maximum over skew, refined at the jump; keep same-skew
+       comparisons on fixed unseen skews with corresponding crossings.
+     - Not built yet (testbench and gates); pending row ``brief:review2/2``.
+   * - S3
+     - Nets at 20, 100 and 400 um are written to SPEF but compared only in the optional full
+       sweep, so an unmeasured miss stays in the SPEF. Found by reading; the part is not built.
+     - high
+     - A net enters a corner's SPEF only after its comparisons at that corner have passed;
+       every other net and corner is printed as missed or not checked.
+     - Not built yet (SPEF writer); pending row ``brief:review2/3``.
+   * - S4
+     - A common skew only shifts the whole noise waveform of two unequal aggressors, so the
+       one-dimensional search cannot align their peaks. Found by reading; not simulated, the part is
+       not built.
+     - high
+     - Search the relative skew as well; for a quiet victim align the single-aggressor peaks
+       from the reduced model, then refine in ngspice; test against a two-dimensional scan.
+     - Not built yet (testbench); pending row ``brief:review2/4``.

@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# The project's test command: unit and ngspice tests, the sample characterised afresh, sign-off.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+stage() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "=== $name"
+    "$@"
+    echo "=== $name took $((SECONDS - start)) s"
+}
+
+stage "cargo test" cargo test --release
+stage "characterise the sample (BUFx4 and ICGx2 at tt)" cargo run --release --quiet -- charlib --corner tt
+
+# only SIGNOFF PASS is signed off; OPEN exits 0 with every failure on the pending list
+stage "signoff run" signoff run signoff/varcx.toml
+
+echo "=== signoff/pending: figures not met and parts not built yet"
+cat signoff/pending

@@ -1,0 +1,58 @@
+// Cell sizes from the platform's cell LEF
+
+use anyhow::{Result, anyhow, bail};
+use nom::{
+    IResult, Parser,
+    bytes::complete::{take_while, take_while1},
+    character::complete::{char, multispace0},
+    combinator::opt,
+    multi::many0,
+    sequence::{preceded, terminated},
+};
+
+// whitespace-separated words; '#' starts a comment
+fn word(input: &str) -> IResult<&str, &str> {
+    let (input, _) = multispace0(input)?;
+    let (input, _) = many0(terminated(preceded(char('#'), take_while(|c| c != '\n')), multispace0)).parse(input)?;
+    take_while1(|c: char| !c.is_whitespace()).parse(input)
+}
+
+fn words(input: &str) -> IResult<&str, Vec<&str>> {
+    terminated(many0(word), opt(multispace0)).parse(input)
+}
+
+/// Width and height of a MACRO in micrometres.
+pub fn macro_size(text: &str, cell: &str) -> Result<(f64, f64)> {
+    let (_, all) = words(text).map_err(|_| anyhow!("LEF cannot be split into words"))?;
+    let start = all
+        .windows(2)
+        .position(|pair| pair[0] == "MACRO" && pair[1] == cell)
+        .ok_or_else(|| anyhow!("MACRO {cell} is not in the LEF"))?;
+    let body = &all[start + 2..];
+    let end = body.windows(2).position(|pair| pair[0] == "END" && pair[1] == cell).unwrap_or(body.len());
+    let body = &body[..end];
+    let at = body.iter().position(|word| *word == "SIZE").ok_or_else(|| anyhow!("MACRO {cell} has no SIZE"))?;
+    match body.get(at + 1..at + 5) {
+        Some([width, "BY", height, ";"]) => {
+            let width: f64 = width.parse().map_err(|_| anyhow!("MACRO {cell}: SIZE width '{width}'"))?;
+            let height: f64 = height.parse().map_err(|_| anyhow!("MACRO {cell}: SIZE height '{height}'"))?;
+            Ok((width, height))
+        }
+        _ => bail!("MACRO {cell}: SIZE is not 'SIZE w BY h ;'"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LEF: &str =
+        "# cells\nMACRO A_1\n  SIZE 0.378 BY 0.27 ;\nEND A_1\nMACRO B_2\n  SIZE 1.026 BY 0.27 ;\nEND B_2\n";
+
+    #[test]
+    fn sizes() {
+        assert_eq!(macro_size(LEF, "B_2").unwrap(), (1.026, 0.27));
+        assert!(macro_size(LEF, "C_3").is_err());
+        assert!(macro_size(&LEF.replace("0.378 BY", "0.378 X"), "A_1").is_err());
+    }
+}

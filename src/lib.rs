@@ -1,0 +1,4 @@
+pub mod charlib;
+pub mod kit;
+pub mod liberty;
+pub mod spice;

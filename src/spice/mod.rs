@@ -1,0 +1,253 @@
+// Deck templates, the ngspice runner and its result cache
+
+pub mod netlist;
+pub mod output;
+pub mod raw;
+
+use anyhow::{Context, Result, anyhow, bail};
+use rayon::prelude::*;
+use sha2::{Digest, Sha256};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
+
+pub type Measurements = BTreeMap<String, f64>;
+
+/// Fills every {{key}} of a template; a missing or an unused key is an error.
+pub fn render(template: &str, name: &str, values: &[(&str, String)]) -> Result<String> {
+    let mut out = String::with_capacity(template.len() * 2);
+    let mut used = BTreeSet::new();
+    let mut rest = template;
+    while let Some(start) = rest.find("{{") {
+        out.push_str(&rest[..start]);
+        let after = &rest[start + 2..];
+        let end = after.find("}}").ok_or_else(|| anyhow!("template {name}: '{{{{' without '}}}}'"))?;
+        let key = after[..end].trim();
+        let (_, value) = values
+            .iter()
+            .find(|(candidate, _)| *candidate == key)
+            .ok_or_else(|| anyhow!("template {name}: no value for {{{{{key}}}}}"))?;
+        out.push_str(value);
+        used.insert(key.to_string());
+        rest = &after[end + 2..];
+    }
+    out.push_str(rest);
+    for (key, _) in values {
+        if !used.contains(*key) {
+            bail!("template {name} has no {{{{{key}}}}}");
+        }
+    }
+    Ok(out)
+}
+
+/// The text of a template in decks/.
+pub fn template(name: &str) -> Result<String> {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks").join(name);
+    std::fs::read_to_string(&path).with_context(|| format!("deck template {} is missing", path.display()))
+}
+
+#[derive(Debug, Clone)]
+pub struct Deck {
+    pub name: String,
+    pub text: String,
+    /// every value that the deck must print as "name = value"
+    pub expects: Vec<String>,
+    /// node voltages to take from an ASCII rawfile that the deck writes
+    pub raw: Option<RawRequest>,
+}
+
+/// Node voltages at given times from a rawfile, kept as "LABEL:v(node)".
+#[derive(Debug, Clone)]
+pub struct RawRequest {
+    pub file: String,
+    pub times: Vec<(String, f64)>,
+}
+
+/// Files that a deck reads: .include, .lib and OSDI lines.
+pub fn included_files(text: &str) -> Result<Vec<PathBuf>> {
+    let mut files = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let keyword = first.to_ascii_lowercase();
+        if matches!(keyword.as_str(), ".include" | ".inc" | ".lib" | "pre_osdi" | "osdi") {
+            let path = words.get(1).ok_or_else(|| anyhow!("'{line}' names no file"))?;
+            let path = PathBuf::from(path.trim_matches(|c| c == '"' || c == '\''));
+            if !path.is_file() {
+                bail!("deck includes {}, which is missing", path.display());
+            }
+            files.push(path);
+        }
+    }
+    Ok(files)
+}
+
+pub struct Runner {
+    pub runs: PathBuf,
+    pub cache: PathBuf,
+    pub jobs: usize,
+    pub version: String,
+    executed: AtomicUsize,
+    cached: AtomicUsize,
+    seconds: Mutex<BTreeMap<String, f64>>,
+}
+
+#[derive(Debug, Clone, Copy, Default)]
+pub struct Tally {
+    pub executed: usize,
+    pub cached: usize,
+    pub seconds: f64,
+}
+
+/// First line of `ngspice -v` that names the version.
+pub fn ngspice_version() -> Result<String> {
+    let output = Command::new("ngspice").arg("-v").output().context("ngspice is not on PATH; install ngspice 45")?;
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    text.lines()
+        .find(|line| line.contains("ngspice-"))
+        .map(|line| line.trim().to_string())
+        .ok_or_else(|| anyhow!("ngspice -v printed no version line"))
+}
+
+impl Runner {
+    pub fn new(build: &Path, jobs: usize) -> Result<Runner> {
+        let runner = Runner {
+            runs: build.join("runs"),
+            cache: build.join("cache"),
+            jobs: jobs.max(1),
+            version: ngspice_version()?,
+            executed: AtomicUsize::new(0),
+            cached: AtomicUsize::new(0),
+            seconds: Mutex::new(BTreeMap::new()),
+        };
+        std::fs::create_dir_all(&runner.runs)?;
+        std::fs::create_dir_all(&runner.cache)?;
+        Ok(runner)
+    }
+
+    /// SHA-256 of the ngspice version line, the deck and every file it includes.
+    pub fn cache_key(&self, deck: &Deck) -> Result<String> {
+        let mut hash = Sha256::new();
+        hash.update(self.version.as_bytes());
+        hash.update(b"\0deck\0");
+        hash.update(deck.text.as_bytes());
+        for file in included_files(&deck.text)? {
+            let bytes = std::fs::read(&file).with_context(|| format!("reading {}", file.display()))?;
+            hash.update(b"\0file\0");
+            hash.update(file.to_string_lossy().as_bytes());
+            hash.update(b"\0");
+            hash.update(&bytes);
+        }
+        Ok(hash.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
+    }
+
+    pub fn tally(&self) -> Tally {
+        Tally {
+            executed: self.executed.load(Ordering::Relaxed),
+            cached: self.cached.load(Ordering::Relaxed),
+            seconds: self.seconds.lock().unwrap().values().sum(),
+        }
+    }
+
+    /// ngspice seconds spent on decks whose names start with `prefix` (cache hits cost none).
+    pub fn seconds_of(&self, prefix: &str) -> f64 {
+        self.seconds
+            .lock()
+            .unwrap()
+            .iter()
+            .filter(|(name, _)| name.starts_with(prefix))
+            .map(|(_, seconds)| seconds)
+            .sum()
+    }
+
+    fn check_expected(deck: &Deck, values: &Measurements) -> Result<()> {
+        let missing: Vec<&str> =
+            deck.expects.iter().filter(|name| !values.contains_key(*name)).map(String::as_str).collect();
+        if !missing.is_empty() {
+            bail!("deck {}: no value for {}", deck.name, missing.join(", "));
+        }
+        Ok(())
+    }
+
+    pub fn run(&self, deck: &Deck) -> Result<Measurements> {
+        let key = self.cache_key(deck)?;
+        let cache_file = self.cache.join(format!("{key}.meas"));
+        if let Ok(text) = std::fs::read_to_string(&cache_file) {
+            let values = output::read_cache(&text).with_context(|| format!("cache entry {}", cache_file.display()))?;
+            Self::check_expected(deck, &values)?;
+            self.cached.fetch_add(1, Ordering::Relaxed);
+            return Ok(values);
+        }
+
+        let folder = self.runs.join(format!("{}-{}", deck.name, &key[..12]));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder)?;
+        }
+        std::fs::create_dir_all(&folder)?;
+        std::fs::write(folder.join("deck.sp"), &deck.text)?;
+        let started = Instant::now();
+        let result = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .with_context(|| format!("deck {}: ngspice did not start", deck.name))?;
+        *self.seconds.lock().unwrap().entry(deck.name.clone()).or_default() += started.elapsed().as_secs_f64();
+        self.executed.fetch_add(1, Ordering::Relaxed);
+        let stdout = String::from_utf8_lossy(&result.stdout);
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        std::fs::write(folder.join("run.log"), format!("{stdout}\n--- stderr ---\n{stderr}"))?;
+
+        let problems = output::failures(&stdout, &stderr);
+        if !problems.is_empty() {
+            bail!("deck {} failed ({}): {}", deck.name, folder.display(), problems.join("; "));
+        }
+        if !result.status.success() {
+            bail!("deck {}: ngspice exited with {} ({})", deck.name, result.status, folder.display());
+        }
+        let mut values = output::read_values(&stdout).with_context(|| format!("deck {}", deck.name))?;
+        if let Some(request) = &deck.raw {
+            let path = folder.join(&request.file);
+            let text = std::fs::read_to_string(&path)
+                .with_context(|| format!("deck {}: rawfile {} is missing", deck.name, path.display()))?;
+            let data = raw::read_raw(&text).with_context(|| format!("deck {}: {}", deck.name, path.display()))?;
+            for (label, time) in &request.times {
+                for (node, voltage) in data.voltages_at(*time, 1e-15).with_context(|| format!("deck {}", deck.name))? {
+                    values.insert(format!("{label}:{node}"), voltage);
+                }
+            }
+            // the rawfile is bulk data; only what was asked for is kept
+            std::fs::remove_file(&path)?;
+        }
+        Self::check_expected(deck, &values)?;
+        let mut text = String::new();
+        for (name, value) in &values {
+            text.push_str(&format!("{name} = {value:e}\n"));
+        }
+        std::fs::write(&cache_file, text)?;
+        Ok(values)
+    }
+
+    /// Runs decks in a pool of `jobs` workers; every deck gets its own result.
+    pub fn run_all(&self, decks: &[Deck]) -> Result<Vec<Result<Measurements>>> {
+        let pool = rayon::ThreadPoolBuilder::new().num_threads(self.jobs).build()?;
+        Ok(pool.install(|| decks.par_iter().map(|deck| self.run(deck)).collect()))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn render_fills_and_refuses() {
+        let text = render("a {{x}} b {{ y }}", "t", &[("x", "1".into()), ("y", "2".into())]).unwrap();
+        assert_eq!(text, "a 1 b 2");
+        assert!(render("a {{x}}", "t", &[]).is_err());
+        assert!(render("a", "t", &[("x", "1".into())]).is_err());
+        assert!(render("a {{x", "t", &[("x", "1".into())]).is_err());
+    }
+}

@@ -1,0 +1,137 @@
+// What ngspice prints: "name = value" lines and the signs of a failed run
+
+use anyhow::{Result, bail};
+use nom::{
+    IResult, Parser,
+    bytes::complete::{take_while, take_while1},
+    character::complete::{char, satisfy, space0},
+    combinator::recognize,
+    number::complete::double,
+    sequence::pair,
+};
+
+fn name(input: &str) -> IResult<&str, &str> {
+    recognize(pair(
+        satisfy(|c| c.is_ascii_alphabetic() || c == '_'),
+        take_while(|c: char| c.is_ascii_alphanumeric() || c == '_'),
+    ))
+    .parse(input)
+}
+
+// "dr   =  3.823477e-11 targ=  6.07e-11 trig=  2.25e-11" gives ("dr", 3.823477e-11)
+fn value_line(input: &str) -> IResult<&str, (&str, f64)> {
+    let (rest, (_, key, _, _, _, value)) = (space0, name, space0, char('='), space0, double).parse(input)?;
+    if !(rest.is_empty() || rest.starts_with(char::is_whitespace)) {
+        return Err(nom::Err::Error(nom::error::Error::new(rest, nom::error::ErrorKind::Space)));
+    }
+    Ok((rest, (key, value)))
+}
+
+/// Every "name = value" line; a name printed twice or a value that is not finite is an error.
+pub fn read_values(text: &str) -> Result<super::Measurements> {
+    let mut values = super::Measurements::new();
+    for line in text.lines() {
+        if let Ok((_, (key, value))) = value_line(line) {
+            let key = key.to_ascii_lowercase();
+            if !value.is_finite() {
+                bail!("{key} = {value} is not a finite number");
+            }
+            if values.insert(key.clone(), value).is_some() {
+                bail!("{key} is printed twice");
+            }
+        }
+    }
+    Ok(values)
+}
+
+/// The cache's own "name = value" lines, whose names may hold any character but blanks.
+pub fn read_cache(text: &str) -> Result<super::Measurements> {
+    let mut values = super::Measurements::new();
+    for (number, line) in text.lines().enumerate() {
+        let parsed: IResult<&str, (&str, &str, char, &str, f64)> =
+            (take_while1(|c: char| !c.is_whitespace()), space0, char('='), space0, double).parse(line);
+        match parsed {
+            Ok(("", (key, _, _, _, value))) if value.is_finite() => {
+                if values.insert(key.to_string(), value).is_some() {
+                    bail!("line {}: {key} appears twice", number + 1);
+                }
+            }
+            _ => bail!("line {}: '{line}' is not 'name = value'", number + 1),
+        }
+    }
+    Ok(values)
+}
+
+fn number_after(line: &str, key: &str) -> Option<f64> {
+    let start = line.find(key)? + key.len();
+    line[start..].split_whitespace().next()?.parse().ok()
+}
+
+/// Lines that mean a run cannot be trusted: errors, failed measures, a stopped transient.
+pub fn failures(stdout: &str, stderr: &str) -> Vec<String> {
+    let mut found = Vec::new();
+    for line in stdout.lines().chain(stderr.lines()) {
+        let trimmed = line.trim();
+        let lower = trimmed.to_ascii_lowercase();
+        if let (Some(from), Some(to)) = (number_after(trimmed, " from="), number_after(trimmed, " to=")) {
+            if to < from {
+                let measure = trimmed.split_whitespace().next().unwrap_or("?");
+                found.push(format!("measure {measure} ends before it starts (the run stopped early)"));
+            }
+        }
+        if trimmed.starts_with("meas") && trimmed.ends_with("failed!") {
+            let measure = trimmed.split_whitespace().nth(2).unwrap_or("?");
+            found.push(format!("measure {measure} failed"));
+        } else if lower.starts_with("error")
+            || lower.contains("timestep too small")
+            || lower.contains("simulation(s) aborted")
+            || lower.contains("no such vector")
+            || lower.starts_with("fatal")
+        {
+            found.push(trimmed.to_string());
+        }
+    }
+    found
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_measure_and_print_lines() {
+        let text = "Node   Voltage\nvdd     0.7\ndr                  =  3.823477e-11 targ=  6.07e-11 trig=  2.25e-11\n\
+                    x = 3.000000e+00\n  .model nmos_rvt bsimcmg_va type=1 version=107\nReference value :  1.48800e-09\n";
+        let values = read_values(text).unwrap();
+        assert_eq!(values.len(), 2);
+        assert_eq!(values["dr"], 3.823477e-11);
+        assert_eq!(values["x"], 3.0);
+    }
+
+    #[test]
+    fn twice_printed_or_nan_fails() {
+        assert!(read_values("a = 1\na = 2\n").is_err());
+        assert!(read_values("a = nan\n").is_err());
+    }
+
+    #[test]
+    fn cache_lines() {
+        let values = read_cache("s3:v(xdut.x_pm%a.1) = 7e-1\np0_d = 1e-11\n").unwrap();
+        assert_eq!(values["s3:v(xdut.x_pm%a.1)"], 0.7);
+        assert!(read_cache("p0_d = 1e-11 extra\n").is_err());
+        assert!(read_cache("p0_d 1e-11\n").is_err());
+    }
+
+    #[test]
+    fn failed_measure_is_named() {
+        let stdout = " meas tran bad trig v(a) val=0.2 rise=1 targ v(a) val=1.5 rise=1 failed!\n";
+        let stderr = "Error: measure  bad  trig(TARG) : out of interval\n";
+        let found = failures(stdout, stderr);
+        assert_eq!(found.len(), 2);
+        assert_eq!(found[0], "measure bad failed");
+        assert!(failures("good = 1\n", "").is_empty());
+        let early = "a2                  =  0.000000e+00 from=  2.900000e-09 to=  2.022000e-09\n";
+        assert_eq!(failures(early, "").len(), 1);
+        assert!(failures("a2 = 1e-10 from=  2.9e-09 to=  3.0e-09\n", "").is_empty());
+    }
+}

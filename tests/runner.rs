@@ -1,0 +1,85 @@
+// The ngspice runner on small resistor decks: failures by name, the cache and its key
+
+use std::path::PathBuf;
+use varcx::spice::{Deck, Runner};
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn divider(folder: &PathBuf, target: f64) -> Deck {
+    let include = folder.join("load.inc");
+    let text = format!(
+        "runner test\n.include \"{}\"\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\n.control\nset num_threads=1\ntran 10p 1n\n\
+         meas tran reach trig v(a) val=0.1 rise=1 targ v(b) val={target} rise=1\n.endc\n.end\n",
+        include.display()
+    );
+    Deck { name: format!("divider-{target}"), text, expects: vec!["reach".into()], raw: None }
+}
+
+#[test]
+fn failed_measure_fails_by_name_and_is_not_cached() {
+    let build = scratch("runner-fail");
+    std::fs::write(build.join("load.inc"), "r2 b 0 1k\n").unwrap();
+    let runner = Runner::new(&build, 1).unwrap();
+    // b never passes 0.5 V: a 1:1 divider of a ramp to 1 V
+    let deck = divider(&build, 0.6);
+    let error = format!("{:#}", runner.run(&deck).unwrap_err());
+    assert!(error.contains("reach"), "{error}");
+    let cached = std::fs::read_dir(&runner.cache).unwrap().count();
+    assert_eq!(cached, 0);
+    assert!(runner.run(&deck).is_err());
+    assert_eq!(runner.tally().cached, 0);
+}
+
+#[test]
+fn cache_serves_the_second_run_and_follows_included_files() {
+    let build = scratch("runner-cache");
+    std::fs::write(build.join("load.inc"), "r2 b 0 1k\n").unwrap();
+    let runner = Runner::new(&build, 1).unwrap();
+    let deck = divider(&build, 0.25);
+    let key = runner.cache_key(&deck).unwrap();
+    let first = runner.run(&deck).unwrap();
+    let second = runner.run(&deck).unwrap();
+    assert_eq!(first, second);
+    assert_eq!(runner.tally().executed, 1);
+    assert_eq!(runner.tally().cached, 1);
+    // v(b) = v(a)/2 reaches 0.25 V at 0.5 ns, 0.4 ns after v(a) passed 0.1 V
+    assert!((first["reach"] - 0.4e-9).abs() < 1e-12, "{first:?}");
+
+    std::fs::write(build.join("load.inc"), "r2 b 0 3k\n").unwrap();
+    let changed = runner.cache_key(&deck).unwrap();
+    assert_ne!(key, changed);
+    let third = runner.run(&deck).unwrap();
+    assert_eq!(runner.tally().executed, 2);
+    assert!(third["reach"] < first["reach"]);
+}
+
+#[test]
+fn missing_include_or_value_fails() {
+    let build = scratch("runner-missing");
+    let runner = Runner::new(&build, 1).unwrap();
+    let deck = divider(&build, 0.25);
+    assert!(runner.run(&deck).is_err());
+
+    std::fs::write(build.join("load.inc"), "r2 b 0 1k\n").unwrap();
+    let mut deck = divider(&build, 0.25);
+    deck.expects.push("never_printed".into());
+    let error = format!("{:#}", runner.run(&deck).unwrap_err());
+    assert!(error.contains("never_printed"), "{error}");
+}
+
+#[test]
+fn pool_runs_every_deck() {
+    let build = scratch("runner-pool");
+    std::fs::write(build.join("load.inc"), "r2 b 0 1k\n").unwrap();
+    let runner = Runner::new(&build, 2).unwrap();
+    let decks = vec![divider(&build, 0.2), divider(&build, 0.6), divider(&build, 0.3)];
+    let results = runner.run_all(&decks).unwrap();
+    assert!(results[0].is_ok());
+    assert!(results[1].is_err());
+    assert!(results[2].is_ok());
+}

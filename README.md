@@ -1,0 +1,45 @@
+# varcx
+
+varcx makes reference data for delay calculators that handle coupled RC clock nets in ASAP7. It builds coupled RC ladders from the platform's RC data, reduces them to moment-matched models, and checks both against transistor-level ngspice runs of a real clock net, in which an ICGx2 drives the clock pins of four sequentials while BUFx4 cells switch the neighbouring wires. The six cells of that testbench are characterised into our own Liberty from our own ngspice runs, so that OpenSTA can time the clock paths from our numbers alone.
+
+This release holds the first link of that chain: the kit's cell netlists prepared for ngspice, the deck templates and runner with its cache, and the Liberty characterisation of BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+The main job, on its default sample (BUFx4 and ICGx2 at tt), writes `build/lib/tt/varcx_asap7_tt.lib`:
+
+    cargo run --release -- charlib
+
+The tests (unit tests, ngspice cross-checks, the sample characterised afresh and sign-off):
+
+    bash scripts/test.sh
+
+`varcx charlib --corner ff --cells ICGx2_ASAP7_75t_R --jobs 4` picks the corner, the cells and the number of ngspice runs at once. `varcx prepare CELL` writes a prepared netlist to `build/netlists/`, and `varcx header --corner tt` prints what the corner's shipped Liberty header sets.
+
+## What it needs
+
+| tool | used for |
+|---|---|
+| Rust stable (cargo) | building varcx; crates from crates.io (clap, nom, rayon, sha2, anyhow) |
+| ngspice 45 with OSDI | every simulation, BSIM-CMG through `bsimcmg.osdi` |
+| ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards `7nm_{TT,FF,SS}.pm`, `bsimcmg.osdi` |
+| ASAP7 platform in `$FLOW_HOME/platforms/asap7` | the shipped SEQ RVT Liberty headers, the cell LEF for areas |
+| OpenSTA (`sta`) and Yosys | read our Liberty, through sign-off |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/varcx.toml` is the project's sign-off. It reads our Liberty with OpenSTA and Yosys, simulates the cells again and compares delays, slews, capacitances, leakage and energy, and compares our tables with the kit's. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, so the library is not signed off either.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| `src/kit` | ASAP7 paths, netlist preparation, the Liberty header and LEF readers |
+| `src/spice` | SPICE and rawfile readers, deck templates, the ngspice runner and its cache |
+| `src/charlib` | the cells' vector plans, the measurements and the Liberty writer |
+| `src/liberty` | the Liberty reader |
+| `decks/` | deck templates, each runnable by hand after its `{{...}}` fields are filled |
+| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `doc/` | the characterisation method, the design review and results |
+| `tests/cases/` | inputs we wrote for the tests; `tests/fixtures/` holds files taken from the kit |
+
+Runs go to `build/runs/NAME-KEY/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. A failed run is reported by name and never cached.

@@ -57,13 +57,13 @@ fn main() -> Result<()> {
             let result = charlib::characterise(&setup, &runner, &cells)?;
             let command = format!("varcx charlib --corner {} --cells {}", corner.name(), cells.join(","));
             let library = Library { corner, header: &setup.header, axes: &setup.axes, command };
-            let text = library.text(&result.cells)?;
+            let text = library.text(&result)?;
             let folder = cli.build.join("lib").join(corner.name());
             std::fs::create_dir_all(&folder)?;
             let path = folder.join(format!("varcx_asap7_{}.lib", corner.name()));
             std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
             println!("{:<24} {:>10} {:>12}", "cell", "analyses", "core-hours");
-            for cell in &result.cells {
+            for cell in &result {
                 println!("{:<24} {:>10} {:>12.4}", cell.spec.name, cell.runs, cell.seconds / 3600.0);
             }
             println!("wrote {}", path.display());

@@ -5,7 +5,7 @@ pub mod plan;
 pub mod write;
 
 use crate::kit::{Corner, Header, Kit, lef, prepare};
-use crate::spice::{Deck, Measurements, RawRequest, Runner, Tally};
+use crate::spice::{Deck, Measurements, RawRequest, Runner};
 use anyhow::{Context, Result, anyhow, bail};
 use cells::{CellSpec, Sequence};
 use plan::{Bench, Measure, Plan, Point, value};
@@ -201,6 +201,21 @@ impl Setup {
     }
 }
 
+/// A measure of every output level that the sequence expects at the end of a step.
+fn level_checks(sequence: &Sequence) -> Vec<Measure> {
+    let mut measures = Vec::new();
+    for (k, expected) in sequence.expect.iter().enumerate() {
+        for pin in expected.keys() {
+            measures.push(Measure::EndLevel {
+                name: format!("v{k}_{}", pin.to_ascii_lowercase()),
+                pin: pin.clone(),
+                step: k,
+            });
+        }
+    }
+    measures
+}
+
 /// The deck of one arc, one side state and one slew row.
 pub fn arc_plan(bench: &Bench, arc: &cells::Arc, side: &cells::Side, slew: f64, loads: &[f64]) -> Result<Plan> {
     let sequence = Sequence::parse(side.sequence)?;
@@ -240,15 +255,7 @@ pub fn arc_plan(bench: &Bench, arc: &cells::Arc, side: &cells::Side, slew: f64, 
         Measure::EndCurrent { name: "i_r".into(), step: side.rise_step },
         Measure::EndCurrent { name: "i_f".into(), step: side.fall_step },
     ];
-    for (k, expected) in sequence.expect.iter().enumerate() {
-        for pin in expected.keys() {
-            measures.push(Measure::EndLevel {
-                name: format!("v{k}_{}", pin.to_ascii_lowercase()),
-                pin: pin.clone(),
-                step: k,
-            });
-        }
-    }
+    measures.extend(level_checks(&sequence));
     Ok(Plan {
         title: format!("{} to {} ({})", arc.related, arc.output, side.sequence),
         steps: sequence.levels,
@@ -321,16 +328,7 @@ pub fn arc_row(
 /// Transient that walks the leakage sequence and writes node voltages in the middle of each step.
 pub fn leakage_plan(bench: &Bench, spec: &CellSpec) -> Result<Plan> {
     let sequence = Sequence::parse(spec.leakage_sequence)?;
-    let mut measures = Vec::new();
-    for (k, expected) in sequence.expect.iter().enumerate() {
-        for pin in expected.keys() {
-            measures.push(Measure::EndLevel {
-                name: format!("v{k}_{}", pin.to_ascii_lowercase()),
-                pin: pin.clone(),
-                step: k,
-            });
-        }
-    }
+    let measures = level_checks(&sequence);
     let slew = bench.header.slew_axis[0] * bench.header.time_unit.si;
     Ok(Plan {
         title: "leakage states".into(),
@@ -434,16 +432,7 @@ fn check_expected_levels(
 
 pub fn pin_plan(bench: &Bench, case: &cells::PinCase, slews: &[f64], load: f64) -> Result<Plan> {
     let sequence = Sequence::parse(case.sequence)?;
-    let mut measures = Vec::new();
-    for (k, expected) in sequence.expect.iter().enumerate() {
-        for pin in expected.keys() {
-            measures.push(Measure::EndLevel {
-                name: format!("v{k}_{}", pin.to_ascii_lowercase()),
-                pin: pin.clone(),
-                step: k,
-            });
-        }
-    }
+    let mut measures = level_checks(&sequence);
     for (tag, step) in [("rise", case.rise_step), ("fall", case.fall_step)] {
         measures.push(Measure::PinCharge { name: format!("qin_{tag}"), pin: case.pin.into(), step });
         measures.push(Measure::SupplyCharge { name: format!("q_{tag}"), step });
@@ -517,13 +506,8 @@ enum Job {
     Pin { cell: String, case: usize, plan: Plan },
 }
 
-pub struct Characterised {
-    pub cells: Vec<CellResult>,
-    pub tally: Tally,
-}
-
 /// Characterises the cells at one corner; any failed run fails the whole call, by name.
-pub fn characterise(setup: &Setup, runner: &Runner, cells: &[String]) -> Result<Characterised> {
+pub fn characterise(setup: &Setup, runner: &Runner, cells: &[String]) -> Result<Vec<CellResult>> {
     let mut jobs = Vec::new();
     let mut decks: Vec<Deck> = Vec::new();
     let corner = setup.corner.name();
@@ -688,7 +672,7 @@ pub fn characterise(setup: &Setup, runner: &Runner, cells: &[String]) -> Result<
         tally.executed - before.executed,
         tally.cached - before.cached
     );
-    Ok(Characterised { cells: out, tally })
+    Ok(out)
 }
 
 #[cfg(test)]

@@ -324,6 +324,63 @@ mod tests {
         assert_eq!(source("SE", &[true, true]), "vse SE 0 pwl(0 {vdd})");
     }
 
+    fn bench() -> Bench {
+        let text =
+            std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/fixtures/seq_rvt_tt_header.lib"))
+                .unwrap();
+        Bench {
+            cell: "BUFx4_ASAP7_75t_R".into(),
+            ports: vec!["VSS".into(), "VDD".into(), "A".into(), "Y".into()],
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+            netlist: "/dev/null".into(),
+            model: "/dev/null".into(),
+            osdi: "/dev/null".into(),
+            header: Header::read(&text).unwrap(),
+            vdd: 0.7,
+            temperature: 25.0,
+        }
+    }
+
+    fn plan(steps: &[&[(&str, bool)]], step: f64, measures: Vec<Measure>) -> Plan {
+        Plan {
+            title: "test".into(),
+            steps: steps
+                .iter()
+                .map(|levels| levels.iter().map(|(pin, high)| (pin.to_string(), *high)).collect())
+                .collect(),
+            points: vec![Point { slew: 20e-12, load: 1e-15, lead: 20e-12, step, max_step: 2e-12 }],
+            measures,
+            print_step: 1e-12,
+            tail: vec![],
+        }
+    }
+
+    #[test]
+    fn deck_measures_at_the_header_thresholds() {
+        let measures =
+            vec![Measure::Delay { name: "d".into(), from: "A".into(), from_rise: true, to: "Y".into(), to_rise: true }];
+        let deck = bench().deck(&plan(&[&[("A", false)], &[("A", true)]], 1e-9, measures), "ok").unwrap();
+        assert!(deck.text.contains("meas tran p0_d trig v(a) val=0.350000 rise=1 targ v(y) val=0.350000 rise=last"));
+        assert!(deck.text.contains("xdut vss vdd a y BUFx4_ASAP7_75t_R"));
+        // a 10-90 slew of 20 ps is a 25 ps ramp
+        let ramp: f64 =
+            deck.text.lines().find_map(|line| line.strip_prefix("alterparam rampr=")).unwrap().parse().unwrap();
+        assert!((ramp - 25e-12).abs() < 1e-20);
+        assert_eq!(deck.expects, vec!["p0_d"]);
+    }
+
+    #[test]
+    fn deck_refuses_bad_plans() {
+        let bench = bench();
+        // an input left unset, an unknown pin, a measure past the last step, a step shorter than the ramp
+        assert!(bench.deck(&plan(&[&[], &[("A", true)]], 1e-9, vec![]), "unset").is_err());
+        assert!(bench.deck(&plan(&[&[("A", false), ("B", true)], &[("A", true)]], 1e-9, vec![]), "unknown").is_err());
+        let late = vec![Measure::EndCurrent { name: "i".into(), step: 2 }];
+        assert!(bench.deck(&plan(&[&[("A", false)], &[("A", true)]], 1e-9, late), "late").is_err());
+        assert!(bench.deck(&plan(&[&[("A", false)], &[("A", true)]], 20e-12, vec![]), "short").is_err());
+    }
+
     #[test]
     fn step_times() {
         let point = Point { slew: 1e-11, load: 1e-15, lead: 2e-11, step: 1e-9, max_step: 2e-12 };

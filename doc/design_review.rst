@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the
-plan, and it was fixed afterwards. A second review of the plan, again by reading alone, added four
-cases (S1 to S4). The table keeps each case with the fix and the test or run that covers it. Where
+The plan was reviewed before any design work and fixed afterwards ("Design review of the varcx
+plan", findings R1 to R11). A second reading of the plan added four cases (S1 to S4), found
+without simulation. The table keeps each case with the fix and the test or run that covers it. Where
 the part is not built yet, the cover names the work that will add it, and the case has a row in
 ``signoff/pending``.
 

@@ -256,14 +256,7 @@ pub fn arc_plan(bench: &Bench, arc: &cells::Arc, side: &cells::Side, slew: f64, 
         Measure::EndCurrent { name: "i_f".into(), step: side.fall_step },
     ];
     measures.extend(level_checks(&sequence));
-    Ok(Plan {
-        title: format!("{} to {} ({})", arc.related, arc.output, side.sequence),
-        steps: sequence.levels,
-        points,
-        measures,
-        print_step: 1e-12,
-        tail: Vec::new(),
-    })
+    Ok(Plan::new(format!("{} to {} ({})", arc.related, arc.output, side.sequence), sequence.levels, points, measures))
 }
 
 /// One row (one slew) of an arc: delays, transitions and energies over the loads.
@@ -445,14 +438,7 @@ pub fn pin_plan(bench: &Bench, case: &cells::PinCase, slews: &[f64], load: f64) 
             Point { slew, load, lead: 200e-12, step: ramp + settle_time(load) + 200e-12, max_step: MAX_STEP }
         })
         .collect();
-    Ok(Plan {
-        title: format!("pin {} ({})", case.pin, case.sequence),
-        steps: sequence.levels,
-        points,
-        measures,
-        print_step: 1e-12,
-        tail: Vec::new(),
-    })
+    Ok(Plan::new(format!("pin {} ({})", case.pin, case.sequence), sequence.levels, points, measures))
 }
 
 #[derive(Debug, Clone, PartialEq)]

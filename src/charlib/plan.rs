@@ -73,6 +73,13 @@ pub struct Plan {
     pub tail: Vec<String>,
 }
 
+impl Plan {
+    /// A plan whose transients print every picosecond and need no extra control lines.
+    pub fn new(title: String, steps: Vec<BTreeMap<String, bool>>, points: Vec<Point>, measures: Vec<Measure>) -> Plan {
+        Plan { title, steps, points, measures, print_step: 1e-12, tail: Vec::new() }
+    }
+}
+
 impl Point {
     /// Start of step k in seconds.
     pub fn start(&self, k: usize) -> f64 {

@@ -2,6 +2,8 @@
 
 varcx makes reference data for delay calculators that handle coupled RC clock nets in ASAP7. It builds coupled RC ladders from the platform's RC data, reduces them to moment-matched models, and checks both against transistor-level ngspice runs of a real clock net, in which an ICGx2 drives the clock pins of four sequentials while BUFx4 cells switch the neighbouring wires. The six cells of that testbench are characterised into our own Liberty from our own ngspice runs, so that OpenSTA can time the clock paths from our numbers alone.
 
+The coupling method follows "Coupling Analysis Methods" (Time-Domain Crosstalk Analysis, Worst-Case Analysis and Statistical Methods). We work with RC only. The inductance, transmission-line, S-parameter, eye-diagram and bathtub parts of that reference do not apply to on-chip clock wires of a few hundred micrometres, and varcx does not model them.
+
 This release holds the first link of that chain: the kit's cell netlists prepared for ngspice, the deck templates and runner with its cache, and the Liberty characterisation of BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands

@@ -148,7 +148,7 @@ impl Runner {
         Tally {
             executed: self.executed.load(Ordering::Relaxed),
             cached: self.cached.load(Ordering::Relaxed),
-            seconds: self.seconds.lock().unwrap().values().sum(),
+            seconds: self.seconds.lock().unwrap().values().fold(0.0, |total, seconds| total + seconds),
         }
     }
 
@@ -159,8 +159,7 @@ impl Runner {
             .unwrap()
             .iter()
             .filter(|(name, _)| name.starts_with(prefix))
-            .map(|(_, seconds)| seconds)
-            .sum()
+            .fold(0.0, |total, (_, seconds)| total + seconds)
     }
 
     fn check_expected(deck: &Deck, values: &Measurements) -> Result<()> {

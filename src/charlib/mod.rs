@@ -688,6 +688,23 @@ mod tests {
         assert!(combine_pin("CLK", &[]).is_err());
     }
 
+    fn state(current: f64, output: f64) -> Measurements {
+        [("ivdd".to_string(), current), ("v_y".to_string(), output)].into_iter().collect()
+    }
+
+    #[test]
+    fn leakage_needs_supply_current_and_the_expected_state() {
+        let bench = plan::test_bench();
+        let spec = &cells::BUFX4;
+        let good = leakage_result(&bench, spec, &[state(-2e-10, 0.0), state(-1e-10, 0.7)]).unwrap();
+        assert_eq!(good[0].0, "!A");
+        assert!((good[0].1 - 1.4e-10).abs() < 1e-22);
+        // a source that absorbs current, an output that lost its state, a state missing
+        assert!(leakage_result(&bench, spec, &[state(2e-10, 0.0), state(-1e-10, 0.7)]).is_err());
+        assert!(leakage_result(&bench, spec, &[state(-2e-10, 0.7), state(-1e-10, 0.7)]).is_err());
+        assert!(leakage_result(&bench, spec, &[state(-2e-10, 0.0)]).is_err());
+    }
+
     #[test]
     fn settled_limit() {
         let vdd = 0.7;

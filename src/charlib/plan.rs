@@ -318,9 +318,32 @@ pub fn value(values: &Measurements, index: usize, name: &str) -> Result<f64> {
     values.get(&format!("p{index}_{name}")).copied().ok_or_else(|| anyhow!("no value p{index}_{name}"))
 }
 
+/// BUFx4 with the fixture header, for tests that write decks without running them.
+#[cfg(test)]
+pub(crate) fn test_bench() -> Bench {
+    let text =
+        std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/fixtures/seq_rvt_tt_header.lib")).unwrap();
+    Bench {
+        cell: "BUFx4_ASAP7_75t_R".into(),
+        ports: vec!["VSS".into(), "VDD".into(), "A".into(), "Y".into()],
+        inputs: vec!["A".into()],
+        outputs: vec!["Y".into()],
+        netlist: "/dev/null".into(),
+        model: "/dev/null".into(),
+        osdi: "/dev/null".into(),
+        header: Header::read(&text).unwrap(),
+        vdd: 0.7,
+        temperature: 25.0,
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn bench() -> Bench {
+        test_bench()
+    }
 
     #[test]
     fn pwl_follows_the_steps() {
@@ -329,24 +352,6 @@ mod tests {
             "va A 0 pwl(0 0 {lead} 0 {lead+rampr} {vdd} {lead+1*step} {vdd} {lead+1*step+rampf} 0)"
         );
         assert_eq!(source("SE", &[true, true]), "vse SE 0 pwl(0 {vdd})");
-    }
-
-    fn bench() -> Bench {
-        let text =
-            std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/fixtures/seq_rvt_tt_header.lib"))
-                .unwrap();
-        Bench {
-            cell: "BUFx4_ASAP7_75t_R".into(),
-            ports: vec!["VSS".into(), "VDD".into(), "A".into(), "Y".into()],
-            inputs: vec!["A".into()],
-            outputs: vec!["Y".into()],
-            netlist: "/dev/null".into(),
-            model: "/dev/null".into(),
-            osdi: "/dev/null".into(),
-            header: Header::read(&text).unwrap(),
-            vdd: 0.7,
-            temperature: 25.0,
-        }
     }
 
     fn plan(steps: &[&[(&str, bool)]], step: f64, measures: Vec<Measure>) -> Plan {
@@ -394,5 +399,11 @@ mod tests {
         assert_eq!(point.start(0), 0.0);
         assert_eq!(point.start(1), 2e-11);
         assert!((point.end(2) - 2.02e-9).abs() < 1e-21);
+    }
+
+    #[test]
+    fn deck_needs_a_step_after_the_start() {
+        let bench = bench();
+        assert!(bench.deck(&Plan::new("one".into(), vec![BTreeMap::new()], vec![], vec![]), "one").is_err());
     }
 }

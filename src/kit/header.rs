@@ -192,6 +192,18 @@ mod tests {
     }
 
     #[test]
+    fn limits_of_percentages_and_derate() {
+        let text = sample();
+        let with = |from: &str, to: &str| Header::read(&text.replace(from, to));
+        assert!(with("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 100;").is_ok());
+        assert!(with("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 100.1;").is_err());
+        assert!(with("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 90;").is_err());
+        assert!(with("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;").is_ok());
+        assert!(with("slew_derate_from_library : 1;", "slew_derate_from_library : 1.01;").is_err());
+        assert!(with("slew_derate_from_library : 1;", "slew_derate_from_library : 0;").is_err());
+    }
+
+    #[test]
     fn missing_threshold_is_named() {
         let text = sample().replace("slew_upper_threshold_pct_rise : 90;", "");
         let error = format!("{:#}", Header::read(&text).unwrap_err());

@@ -150,6 +150,32 @@ pub fn slowest(tables: &[Vec<Vec<f64>>]) -> Result<Vec<Vec<f64>>> {
     Ok(worst)
 }
 
+/// An arc's tables over its side states: each delay and transition entry is the slowest side's,
+/// and the energy is the first side's, which is the functional state.
+pub fn slowest_side(sides: &[ArcTables]) -> Result<ArcTables> {
+    let first = sides.first().ok_or_else(|| anyhow!("an arc with no side state"))?;
+    let gather =
+        |pick: fn(&ArcTables) -> &Vec<Vec<f64>>| sides.iter().map(|side| pick(side).clone()).collect::<Vec<_>>();
+    Ok(ArcTables {
+        delay_rise: slowest(&gather(|tables| &tables.delay_rise))?,
+        delay_fall: slowest(&gather(|tables| &tables.delay_fall))?,
+        transition_rise: slowest(&gather(|tables| &tables.transition_rise))?,
+        transition_fall: slowest(&gather(|tables| &tables.transition_fall))?,
+        ..first.clone()
+    })
+}
+
+/// Runs every deck; any failure fails the whole call, listing each failed deck by name.
+fn run_every(runner: &Runner, decks: &[Deck], what: &str) -> Result<Vec<Measurements>> {
+    let results = runner.run_all(decks)?;
+    let failed: Vec<String> =
+        results.iter().filter_map(|result| result.as_ref().err().map(|error| format!("{error:#}"))).collect();
+    if !failed.is_empty() {
+        bail!("{} of {} {what} failed:\n  {}", failed.len(), decks.len(), failed.join("\n  "));
+    }
+    results.into_iter().collect()
+}
+
 /// Everything needed to write decks for one corner.
 pub struct Setup {
     pub kit: Kit,
@@ -521,13 +547,7 @@ pub fn characterise(setup: &Setup, runner: &Runner, cells: &[String]) -> Result<
 
     let started = Instant::now();
     let before = runner.tally();
-    let results = runner.run_all(&decks)?;
-    let failed: Vec<String> =
-        results.iter().filter_map(|result| result.as_ref().err().map(|error| format!("{error:#}"))).collect();
-    if !failed.is_empty() {
-        bail!("{} of {} decks failed:\n  {}", failed.len(), decks.len(), failed.join("\n  "));
-    }
-    let values: Vec<Measurements> = results.into_iter().map(Result::unwrap).collect();
+    let values = run_every(runner, &decks, "decks")?;
 
     // leakage states: DC decks started from the sequence's node voltages
     let mut state_decks = Vec::new();
@@ -541,15 +561,10 @@ pub fn characterise(setup: &Setup, runner: &Runner, cells: &[String]) -> Result<
             state_decks.extend(more);
         }
     }
-    let state_results = runner.run_all(&state_decks)?;
-    let failed: Vec<String> =
-        state_results.iter().filter_map(|result| result.as_ref().err().map(|error| format!("{error:#}"))).collect();
-    if !failed.is_empty() {
-        bail!("{} of {} leakage decks failed:\n  {}", failed.len(), state_decks.len(), failed.join("\n  "));
-    }
+    let state_results = run_every(runner, &state_decks, "leakage decks")?;
     let mut state_values: BTreeMap<String, Vec<Measurements>> = BTreeMap::new();
     for (cell, result) in state_owner.into_iter().zip(state_results) {
-        state_values.entry(cell).or_default().push(result?);
+        state_values.entry(cell).or_default().push(result);
     }
 
     // rows of every arc and side state, the leakage and the pin cases, by cell
@@ -614,21 +629,7 @@ pub fn characterise(setup: &Setup, runner: &Runner, cells: &[String]) -> Result<
                     energy_fall: column(|row| &row.energy_fall),
                 });
             }
-            let gather = |pick: fn(&ArcTables) -> &Vec<Vec<f64>>| {
-                sides.iter().map(|side| pick(side).clone()).collect::<Vec<_>>()
-            };
-            // the first side state is the functional one; its energy is the one written
-            arcs.push(ArcTables {
-                related: arc.related.into(),
-                output: arc.output.into(),
-                positive: arc.positive,
-                delay_rise: slowest(&gather(|tables| &tables.delay_rise))?,
-                delay_fall: slowest(&gather(|tables| &tables.delay_fall))?,
-                transition_rise: slowest(&gather(|tables| &tables.transition_rise))?,
-                transition_fall: slowest(&gather(|tables| &tables.transition_fall))?,
-                energy_rise: sides[0].energy_rise.clone(),
-                energy_fall: sides[0].energy_fall.clone(),
-            });
+            arcs.push(slowest_side(&sides)?);
         }
 
         let mut pins = Vec::new();
@@ -674,6 +675,33 @@ mod tests {
         assert_eq!(slowest(&[b, a.clone()]).unwrap(), expected);
         assert!(slowest(&[a, vec![vec![1.0]]]).is_err());
         assert!(slowest(&[]).is_err());
+    }
+
+    #[test]
+    fn side_tables_take_the_slowest_in_either_order_and_the_first_energy() {
+        let side = |delay: f64, transition: f64, energy: f64| ArcTables {
+            related: "CLK".into(),
+            output: "GCLK".into(),
+            positive: true,
+            delay_rise: vec![vec![delay, 1.0]],
+            delay_fall: vec![vec![1.0, delay]],
+            transition_rise: vec![vec![transition]],
+            transition_fall: vec![vec![transition]],
+            energy_rise: vec![vec![energy]],
+            energy_fall: vec![vec![energy]],
+        };
+        let open = side(14.4e-12, 6.0e-12, 1.0e-15);
+        let closed = side(14.6e-12, 5.9e-12, 2.0e-15);
+        let worst = slowest_side(&[open.clone(), closed.clone()]).unwrap();
+        assert_eq!(worst.delay_rise, vec![vec![14.6e-12, 1.0]]);
+        assert_eq!(worst.delay_fall, vec![vec![1.0, 14.6e-12]]);
+        assert_eq!(worst.transition_rise, vec![vec![6.0e-12]]);
+        assert_eq!(worst.energy_rise, vec![vec![1.0e-15]]);
+        let swapped = slowest_side(&[closed, open]).unwrap();
+        assert_eq!(swapped.delay_rise, worst.delay_rise);
+        assert_eq!(swapped.transition_fall, worst.transition_fall);
+        assert_eq!(swapped.energy_fall, vec![vec![2.0e-15]]);
+        assert!(slowest_side(&[]).is_err());
     }
 
     #[test]

@@ -226,7 +226,10 @@ impl Runner {
         for (name, value) in &values {
             text.push_str(&format!("{name} = {value:e}\n"));
         }
-        std::fs::write(&cache_file, text)?;
+        // written whole and renamed, so that a cut-short entry is never read
+        let partial = folder.join("cache.meas");
+        std::fs::write(&partial, text)?;
+        std::fs::rename(&partial, &cache_file)?;
         Ok(values)
     }
 

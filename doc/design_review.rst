@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work and fixed afterwards ("Design review of the varcx
 plan", findings R1 to R11). A second reading of the plan added four cases (S1 to S4), found
-without simulation. The table keeps each case with the fix and the test or run that covers it. Where
+without simulation. Case B1 was found while building the net generator and changes a fact of the
+plan, not its structure. The table keeps each case with the fix and the test or run that covers it. Where
 the part is not built yet, the cover names the work that will add it, and the case has a row in
 ``signoff/pending``.
 
@@ -119,3 +120,14 @@ the part is not built yet, the cover names the work that will add it, and the ca
      - Search the relative skew as well; for a quiet victim align the single-aggressor peaks
        from the reduced model, then refine in ngspice; test against a two-dimensional scan.
      - Not built yet (testbench); pending row ``brief:review2/4``.
+   * - B1
+     - The plan read the OpenRCX rule's ground column as the ground of the whole wire with two
+       neighbours (scale 0.76 on M5). OpenRCX adds it once per side: on three M5 wires at minimum
+       spacing between M4 and M6 planes it extracted 0.0721 fF/um of ground for the middle wire,
+       twice the column, and the column plus the last row for the outer wires.
+     - medium
+     - Each side carries the column at its spacing, or the last row where it has no neighbour;
+       the scale factors become 0.639, 0.653 and 0.552 on M3, M5 and M7. The ground share of the
+       M5 victim at minimum spacing rises from 16% to 27%, and its total stays at setRC's value.
+     - The OpenRCX test (three wires on M5 at 1.0x and 1.5x and on M7 at 1.0x, 2% bound) and
+       the hand calculation on M5_L200_S1p0_A2, both in CI.

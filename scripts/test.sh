@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The project's test command: unit and ngspice tests, the sample characterised afresh, sign-off.
+# The project's test command: unit and ngspice tests, the committed nets, the sample characterised afresh, sign-off.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -13,6 +13,8 @@ stage() {
 }
 
 stage "cargo test" cargo test --release
+stage "committed nets and layer table against the platform files" \
+    bash -c 'cargo run --release --quiet -- nets --check && cargo run --release --quiet -- tech --check doc/results/layer_rc.md'
 stage "characterise the sample (BUFx4 and ICGx2 at tt)" cargo run --release --quiet -- charlib --corner tt
 
 # only SIGNOFF PASS is signed off; OPEN exits 0 with every failure on the pending list

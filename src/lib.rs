@@ -1,4 +1,7 @@
 pub mod charlib;
 pub mod kit;
 pub mod liberty;
+pub mod netgen;
+pub mod network;
 pub mod spice;
+pub mod tech;

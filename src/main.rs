@@ -1,9 +1,11 @@
-use anyhow::{Context, Result};
+use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use varcx::charlib::{self, write::Library};
 use varcx::kit::{Corner, Kit, prepare};
+use varcx::netgen;
 use varcx::spice::Runner;
+use varcx::tech::Tech;
 
 #[derive(Parser)]
 #[command(name = "varcx", about = "Coupled RC clock nets in ASAP7, their reduced models and ngspice reference data")]
@@ -33,11 +35,74 @@ enum Command {
     },
     /// Prepare kit cell netlists for ngspice in build/netlists
     Prepare { cells: Vec<String> },
+    /// Write coupled RC ladders, one net per file (default: the plan's sweep and the CI pair)
+    Nets {
+        /// layers of the grid (default M3,M5,M7)
+        #[arg(long, value_delimiter = ',')]
+        layers: Vec<String>,
+        /// lengths of the grid in um (default 20,50,100,200,400)
+        #[arg(long, value_delimiter = ',')]
+        lengths: Vec<f64>,
+        /// spacings of the grid as multiples of the layer's minimum spacing (default 1.0,1.5)
+        #[arg(long, value_delimiter = ',')]
+        spacings: Vec<f64>,
+        /// aggressor counts of the grid (default 1,2)
+        #[arg(long, value_delimiter = ',')]
+        aggressors: Vec<u8>,
+        /// one more net, LAYER:LENGTH:S1[:S2], for example M3:50:1.0:1.5
+        #[arg(long = "net")]
+        nets: Vec<String>,
+        #[arg(long, default_value = "tests/cases")]
+        out: PathBuf,
+        /// compare with the files in --out instead of writing, and fail on any difference
+        #[arg(long)]
+        check: bool,
+    },
+    /// Print the per-layer wire R and C table (markdown) from the platform files
+    Tech {
+        /// compare with this committed table instead of printing, and fail where it differs
+        #[arg(long)]
+        check: Option<PathBuf>,
+    },
     /// Print what the corner's shipped Liberty header sets
     Header {
         #[arg(long, default_value = "tt")]
         corner: String,
     },
+}
+
+// The grid of the given axes (defaults elsewhere) and the --net extras, with the arguments that
+// name them; no argument at all is the default sweep.
+fn sweep(
+    layers: Vec<String>,
+    lengths: Vec<f64>,
+    spacings: Vec<f64>,
+    aggressors: Vec<u8>,
+    nets: Vec<String>,
+) -> Result<(Vec<netgen::NetSpec>, Vec<String>)> {
+    let list = |values: Vec<String>| values.join(",");
+    let mut arguments = Vec::new();
+    let grid_given = !(layers.is_empty() && lengths.is_empty() && spacings.is_empty() && aggressors.is_empty());
+    if !grid_given && nets.is_empty() {
+        return Ok((netgen::default_sweep(), arguments));
+    }
+    let mut specs = Vec::new();
+    if grid_given {
+        let layers = if layers.is_empty() { netgen::LAYERS.map(String::from).to_vec() } else { layers };
+        let lengths = if lengths.is_empty() { netgen::LENGTHS_UM.to_vec() } else { lengths };
+        let spacings = if spacings.is_empty() { netgen::SPACINGS.to_vec() } else { spacings };
+        let aggressors = if aggressors.is_empty() { netgen::AGGRESSORS.to_vec() } else { aggressors };
+        arguments.push(format!("--layers {}", list(layers.clone())));
+        arguments.push(format!("--lengths {}", list(lengths.iter().map(f64::to_string).collect())));
+        arguments.push(format!("--spacings {}", list(spacings.iter().map(f64::to_string).collect())));
+        arguments.push(format!("--aggressors {}", list(aggressors.iter().map(u8::to_string).collect())));
+        specs = netgen::grid(&layers, &lengths, &spacings, &aggressors);
+    }
+    for net in nets {
+        specs.push(netgen::NetSpec::parse(&net)?);
+        arguments.push(format!("--net {net}"));
+    }
+    Ok((specs, arguments))
 }
 
 const DEFAULT_CELLS: [&str; 2] = ["BUFx4_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"];
@@ -72,6 +137,41 @@ fn main() -> Result<()> {
             let prepared = prepare::prepare_cells(&kit, &cells, &cli.build)?;
             for cell in &cells {
                 println!("{}", prepared[cell].0.display());
+            }
+        }
+        Command::Nets { layers, lengths, spacings, aggressors, nets, out, check } => {
+            let tech = Tech::read(&kit)?;
+            let (specs, arguments) = sweep(layers, lengths, spacings, aggressors, nets)?;
+            let whole = arguments.is_empty();
+            let command = netgen::command_line(&arguments);
+            let built = netgen::build_all(&tech, &specs, &command)?;
+            if check {
+                let problems = netgen::check(&built, &out, whole)?;
+                for problem in &problems {
+                    println!("{problem}");
+                }
+                if !problems.is_empty() {
+                    bail!("{} of {} nets differ from `{command}`", problems.len(), built.len());
+                }
+                println!("{} nets in {} match `{command}`", built.len(), out.display());
+            } else {
+                let written = netgen::write(&built, &out)?;
+                println!("wrote {} nets to {}", written.len(), out.display());
+            }
+        }
+        Command::Tech { check } => {
+            let tech = Tech::read(&kit)?;
+            let text = tech.table("varcx tech > doc/results/layer_rc.md")?;
+            match check {
+                None => print!("{text}"),
+                Some(path) => {
+                    let committed =
+                        std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+                    if committed != text {
+                        bail!("{} differs from what `varcx tech` writes now; regenerate it", path.display());
+                    }
+                    println!("{} is up to date", path.display());
+                }
             }
         }
         Command::Header { corner } => {

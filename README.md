@@ -4,7 +4,7 @@ varcx makes reference data for delay calculators that handle coupled RC clock ne
 
 The coupling method follows "Coupling Analysis Methods" (Time-Domain Crosstalk Analysis, Worst-Case Analysis and Statistical Methods). We work with RC only. The inductance, transmission-line, S-parameter, eye-diagram and bathtub parts of that reference do not apply to on-chip clock wires of a few hundred micrometres, and varcx does not model them.
 
-This release holds the first link of that chain: the kit's cell netlists prepared for ngspice, the deck templates and runner with its cache, and the Liberty characterisation of BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
+This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -18,6 +18,8 @@ The tests (unit tests, ngspice cross-checks, the sample characterised afresh and
 
 `varcx charlib --corner ff --cells ICGx2_ASAP7_75t_R --jobs 4` picks the corner, the cells and the number of ngspice runs at once. `varcx prepare CELL` writes a prepared netlist to `build/netlists/`, and `varcx header --corner tt` prints what the corner's shipped Liberty header sets.
 
+`varcx nets` writes the default sweep of nets (61 files) to `tests/cases/`, and `varcx nets --check` fails where a committed net differs from what the platform files give now. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
+
 ## What it needs
 
 | tool | used for |
@@ -25,7 +27,8 @@ The tests (unit tests, ngspice cross-checks, the sample characterised afresh and
 | Rust stable (cargo) | building varcx; crates from crates.io (clap, nom, rayon, sha2, anyhow) |
 | ngspice 45 with OSDI | every simulation, BSIM-CMG through `bsimcmg.osdi` |
 | ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards `7nm_{TT,FF,SS}.pm`, `bsimcmg.osdi` |
-| ASAP7 platform in `$FLOW_HOME/platforms/asap7` | the shipped SEQ RVT Liberty headers, the cell LEF for areas |
+| ASAP7 platform in `$FLOW_HOME/platforms/asap7` | the shipped SEQ RVT Liberty headers, the cell LEF for areas, setRC.tcl, rcx_patterns.rules and the tech LEF for the nets |
+| OpenROAD (`openroad`) | OpenRCX extraction in the test of our reading of the rule file |
 | OpenSTA (`sta`) and Yosys | read our Liberty, through sign-off |
 | `signoff` | the project's sign-off |
 
@@ -36,12 +39,15 @@ The tests (unit tests, ngspice cross-checks, the sample characterised afresh and
 | folder | holds |
 |---|---|
 | `src/kit` | ASAP7 paths, netlist preparation, the Liberty header and LEF readers |
+| `src/tech` | setRC.tcl, OpenRCX rule and tech LEF readers, and the per-layer R and C |
+| `src/network` | the RC network and its SPICE subcircuit writer and reader |
+| `src/netgen` | the coupled ladders, the sweep and its check |
 | `src/spice` | SPICE and rawfile readers, deck templates, the ngspice runner and its cache |
 | `src/charlib` | the cells' vector plans, the measurements and the Liberty writer |
 | `src/liberty` | the Liberty reader |
 | `decks/` | deck templates, each runnable by hand after its `{{...}}` fields are filled |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | the characterisation method, the design review and results |
-| `tests/cases/` | inputs we wrote for the tests; `tests/fixtures/` holds files taken from the kit |
+| `doc/` | the characterisation method, the nets, the platform's RC data, the design review and results |
+| `tests/cases/` | inputs we wrote for the tests and the generated nets; `tests/fixtures/` holds files taken from the kit |
 
 Runs go to `build/runs/NAME-KEY/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. A failed run is reported by name and never cached.

@@ -1,0 +1,90 @@
+# Nets
+
+A net is one victim wire with one or two aggressor wires running beside it on the same layer for its whole length. The victim is driven at x = 0 and tapped by the four sinks at one quarter, one half, three quarters and the full length. Each aggressor is driven at x = 0 and left open at its far end. `varcx nets` writes every net of the sweep as a SPICE subcircuit in `tests/cases/`, and ngspice, the reduction engine and the SPEF writer all read that same file.
+
+## Values per unit length
+
+Every value comes from three platform files under `$FLOW_HOME/platforms/asap7`, and nothing is typed in. "Platform RC data" describes the files themselves.
+
+- Resistance per um is the layer's `set_layer_rc -resistance` in setRC.tcl, the same on every wire of the net.
+- The total capacitance per um of a wire at minimum spacing with a neighbour on both sides is the layer's `-capacitance` in setRC.tcl.
+- How that total splits into ground and coupling, and how both change with spacing, follows the OpenRCX rule table "Metal k OVER k-1 UNDER k+1" at the layer's width.
+
+A rule row gives, at one spacing, the coupling to one neighbour (cc) and the ground capacitance of one side of the wire (fr). We add them side by side as OpenRCX does. A wire with neighbours at s1 and s2 has ground fr(s1) + fr(s2) and couplings cc(s1) and cc(s2). A side with no neighbour takes fr from the table's last row, which has no coupling. All rule values of a layer are then multiplied by one scale factor, chosen so that 2 (fr + cc) at the LEF minimum spacing equals setRC's capacitance.
+
+For a two-aggressor net the per-um capacitance matrix is then, with the victim in the middle row,
+
+```
+        [ cg_a1 + cc_1        -cc_1              0          ]
+    C = [ -cc_1          cg_v + cc_1 + cc_2    -cc_2        ]
+        [ 0                   -cc_2          cg_a2 + cc_2   ]
+```
+
+where cg_v = k (fr(s1) + fr(s2)), cg_ai = k (fr(si) + fr_last) and cc_i = k cc(si). On M5 at minimum spacing (0.024 um) the row gives cc = 0.0953 fF/um and fr = 0.0360 fF/um, setRC gives 0.1716 fF/um, so k = 0.1716 / (2 x 0.1313) = 0.653. The victim then has cg_v = 0.0471 fF/um and cc = 0.0623 fF/um to each aggressor.
+
+Spacings between rows are interpolated linearly. The usable range of a layer runs from its first row to its last row with nonzero coupling, and any spacing outside it is refused with an error that names the layer, the spacing and the rows. On M6 and M7 the LEF minimum spacing (0.032 um) lies between the rows at 0.024 and 0.048 um. M1 is refused because its setRC capacitance is a placeholder (1e-10), and M8, M9 and Pad because setRC.tcl does not cover them.
+
+The values of every layer at 1.0x and 1.5x spacing are in the "Wire R and C per layer" table of the results, which `varcx tech` writes.
+
+## The ladder
+
+Each wire is a ladder of N equal segments, each a series resistor with half of the segment's capacitance at each end node. N is one segment per 5 um and at least 20, rounded up to a multiple of 4 so that every sink falls on a node. For the lengths of the sweep that gives 20 segments up to 100 um, 40 at 200 um and 80 at 400 um. Ground capacitors sit at every node, and the coupling capacitors join the victim node and the aggressor node at the same position. They are never lumped to ground.
+
+| element | nodes | value |
+|---|---|---|
+| `Rv<i>` | `v<i-1>` to `v<i>` | R per um times the segment length |
+| `Cv<i>` | `v<i>` to ground | cg_v times the segment length, half at both ends |
+| `Ra<k>_<i>`, `Ca<k>_<i>` | the same on aggressor k (`a<k>_<i>`) | with cg_ak |
+| `Cc<k>_<i>` | `v<i>` to `a<k>_<i>` | cc_k times the segment length, half at both ends |
+
+Values are written in SI units with as many digits as reading them back needs, so that the file reads back to exactly the same network.
+
+## Ports
+
+The subcircuit's ports come in a fixed order, and the reader takes the aggressor count from their number (7 or 9).
+
+| position | port | node |
+|---|---|---|
+| 1 | victim_driver | `v0` |
+| 2 to 5 | sink1 to sink4 | `v<N/4>`, `v<N/2>`, `v<3N/4>`, `v<N>` |
+| 6, 7 | aggressor1_driver, aggressor1_far | `a1_0`, `a1_<N>` |
+| 8, 9 | aggressor2_driver, aggressor2_far | `a2_0`, `a2_<N>` |
+
+The sinks are, in this order, DFFASRHQNx1_ASAP7_75t_L, DHLx1_ASAP7_75t_SL, SDFHx1_ASAP7_75t_R and DFFHQNx2_ASAP7_75t_R. The testbench connects them by port name.
+
+## Files
+
+A net is named after its layer, length, spacing and aggressor count, for example `M5_L200_S1p0_A2` (M5, 200 um, both aggressors at 1.0x the minimum spacing). A net whose two sides differ lists both, victim to aggressor 1 first (`M3_L50_S1p0_1p5_A2`). Comment lines at the top of each file give the command that wrote it, the layer, length and segment count, the spacing to each aggressor, R, Cg and Cc per um of each wire, the scale factor, and each platform file with its SHA-256. The tt Liberty header is listed as well, because setRC.tcl is in the Liberty's units (kohm/um and fF/um).
+
+The files are generated. Regenerate them rather than editing them:
+
+    cargo run --release -- nets
+
+The default sweep is layers M3, M5 and M7, lengths 20, 50, 100, 200 and 400 um, spacings 1.0x and 1.5x, and one and two aggressors, which is 60 nets. It also holds the CI pair:
+
+| net | why |
+|---|---|
+| M3_L50_S1p0_1p5_A2 | two aggressors at unequal spacings, for the worst-pattern finder in both orders |
+| M5_L50_S1p0_A1 | one aggressor |
+
+Both are 50 um long, a length that the driver fits never see (they train on 20, 100 and 400 um).
+
+Other sweeps take `--layers`, `--lengths`, `--spacings` and `--aggressors`, with the defaults above for any axis left out. `--net M3:50:1.0:1.5` adds one net. `--out` picks the folder.
+
+## Checks
+
+`varcx nets --check` rebuilds the sweep in memory and compares every file with the committed one. It fails on a file that differs, one that is missing, and, for the default sweep, a generated file that the sweep no longer writes. `varcx tech --check doc/results/layer_rc.md` does the same for the layer table. CI runs both.
+
+| check | what it compares |
+|---|---|
+| hand calculation | M5_L200_S1p0_A2: victim R, Cg and both Cc totals from the file against setRC's numbers and the rule row, typed into the test, to 1e-9. The victim's total per um equals setRC's. |
+| OpenRCX | `extract_parasitics` with rcx_patterns.rules on three parallel 50 um wires between planes on the layers below and above: M5 at 1.0x (on a row) and 1.5x (between rows), and M7 at 1.0x (0.032 um, between rows). The middle wire's coupling to each neighbour and its ground, and the outer wires' ground, must agree with the unscaled rule values within 2%. |
+| interpolation | M6 and M7 at their minimum spacing, an off-row spacing in the first interval and one in the last interval with coupling, against a linear interpolation done by hand on rows whose values all differ. The rule table has one axis (spacing), because the file has one width per layer. |
+| refusals | M1, M8, an unknown layer, a spacing just below the first row and just above the last row with coupling, a garbled setRC.tcl line and rule row, and a missing rules file, each failing with a named error |
+| reader | a file reads back to the same network, and a garbled element line fails with its line number |
+
+In the OpenRCX test run of 2026-12-19 all 15 values (5 on each of the three cases) matched the rule values to within 0.01%: the coupling, the ground of the middle wire (twice the ground column) and the ground of the outer wires (the column plus the last row).
+
+## Change from the plan
+
+The plan read the rule's ground column as the ground of the whole wire with two neighbours, which gave scale factors of 0.76, 0.76 and 0.62 on M3, M5 and M7. OpenRCX adds the column once per side. With the OpenRCX reading the factors are 0.639, 0.653 and 0.552, and at minimum spacing the ground share of the victim's total rises from 16% to 27% on M5 while the total stays at setRC's value. The design review table keeps this as case B1.

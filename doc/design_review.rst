@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work and fixed afterwards ("Design review of the varcx
 plan", findings R1 to R11). A second reading of the plan added four cases (S1 to S4), found
 without simulation. Case B1 was found while building the net generator and changes a fact of the
-plan, not its structure. The table keeps each case with the fix and the test or run that covers it. Where
+plan, not its structure. A review of that change, by reading and with OpenROAD runs, added B2 and
+B3. The table keeps each case with the fix and the test or run that covers it. Where
 the part is not built yet, the cover names the work that will add it, and the case has a row in
 ``signoff/pending``.
 
@@ -131,3 +132,17 @@ the part is not built yet, the cover names the work that will add it, and the ca
        M5 victim at minimum spacing rises from 16% to 27%, and its total stays at setRC's value.
      - The OpenRCX test (three wires on M5 at 1.0x and 1.5x and on M7 at 1.0x, 2% bound) and
        the hand calculation on M5_L200_S1p0_A2, both in CI.
+   * - B2
+     - OpenRCX looks its rule table up on a 4 nm grid that starts afresh at each row. M3 at 1.5x
+       (0.027 um) lies off that grid, and OpenRCX takes the 0.026 um value: 4.0% more coupling
+       than the straight line between rows that the nets carry.
+     - medium
+     - None to the nets: the straight line stays, because the grid is an artefact of the lookup.
+       The case stays in the OpenRCX test as a listed miss.
+     - The OpenRCX test on M3 at 1.5x; pending row ``brief:netgen/openrcx-M3-1p5``.
+   * - B3
+     - M6 and M7 rule rows start at 0.024 um, below the LEF minimum spacing of 0.032 um, so a
+       net at 0.8x (0.0256 um) was accepted.
+     - low
+     - A spacing below the LEF minimum is refused.
+     - The refusal test on M7 at 0.0256 um.

@@ -185,7 +185,13 @@ fn layers_without_values_are_refused_by_name() {
     let error = tech.layer("M12").unwrap_err().to_string();
     assert!(error.contains("unknown layer 'M12'"), "{error}");
     let error = tech.layer("M8").unwrap_err().to_string();
-    assert!(error.contains("M8"), "{error}");
+    assert!(error.contains("M8 is not set in setRC.tcl"), "{error}");
+    // M7's rows start at 0.024 um, below its LEF minimum spacing of 0.032 um
+    let m7 = tech.layer("M7").unwrap();
+    assert!(m7.rule(0.0256 * MICRON).is_ok());
+    let error = m7.wire([Some(0.0256 * MICRON), None]).unwrap_err().to_string();
+    assert!(error.contains("below the LEF minimum spacing 0.032 um"), "{error}");
+    assert!(m7.wire([Some(0.032 * MICRON), None]).is_ok());
     let spec = NetSpec { layer: "M1".into(), length_um: 50.0, multiples: vec![1.0] };
     assert!(netgen::build(&tech, &spec, "test").is_err());
     let spec = NetSpec { layer: "M5".into(), length_um: 50.0, multiples: vec![0.9, 1.0] };

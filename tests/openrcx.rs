@@ -204,20 +204,39 @@ fn extract(kit: &Kit, tech: &Tech, layer: &str, multiple: f64) -> Result<(Vec<St
     Ok((lines, outside))
 }
 
-// M5 on a row and between rows, and M7 whose minimum spacing lies between rows
+// Cases that miss the bound and stand in signoff/pending under this key, with the reason there.
+const LISTED_MISSES: [(&str, f64, &str); 1] = [("M3", 1.5, "brief:netgen/openrcx-M3-1p5")];
+
+fn pending_has(key: &str) -> Result<bool> {
+    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    Ok(text.lines().any(|line| line.split_whitespace().next() == Some(key)))
+}
+
+// M5 on a row and between rows, M7 whose minimum spacing lies between rows, and M3 at 1.5x,
+// whose 0.027 um is off OpenRCX's 4 nm lookup grid
 #[test]
 fn wires_match_the_rule_on_and_between_rows() -> Result<()> {
     let kit = Kit::locate("asap7")?;
     let tech = Tech::read(&kit)?;
-    let mut outside = Vec::new();
-    for (layer, multiple) in [("M5", 1.0), ("M5", 1.5), ("M7", 1.0)] {
+    let mut failures = Vec::new();
+    for (layer, multiple) in [("M5", 1.0), ("M5", 1.5), ("M7", 1.0), ("M3", 1.0), ("M3", 1.5)] {
         let (lines, missed) = extract(&kit, &tech, layer, multiple)?;
         for line in lines {
             eprintln!("{line}");
         }
-        outside.extend(missed);
+        let listed = LISTED_MISSES.iter().find(|(name, factor, _)| *name == layer && *factor == multiple);
+        match (listed, missed.is_empty()) {
+            (None, true) => {}
+            (None, false) => failures.extend(missed),
+            (Some((_, _, key)), false) => {
+                ensure!(pending_has(key)?, "{layer} at {multiple}x misses, and signoff/pending has no row {key}");
+                eprintln!("listed miss {key}:\n{}", missed.join("\n"));
+            }
+            (Some((_, _, key)), true) => failures.push(format!("{layer} at {multiple}x passes now; remove {key}")),
+        }
     }
-    ensure!(outside.is_empty(), "beyond {}%:\n{}", 100.0 * BOUND, outside.join("\n"));
+    ensure!(failures.is_empty(), "beyond {}%:\n{}", 100.0 * BOUND, failures.join("\n"));
     Ok(())
 }
 

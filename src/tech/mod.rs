@@ -115,12 +115,21 @@ impl Layer {
     /// A wire's values per metre with its neighbours at these spacings (None where there is none).
     /// Each side carries the rule's ground value at its spacing, or the isolated value where it is
     /// empty, as OpenRCX adds them edge by edge.
+    /// A spacing below the LEF minimum is refused even where the rule rows start lower (M6, M7).
     pub fn wire(&self, sides: [Option<f64>; 2]) -> Result<WireRc> {
         let mut ground = 0.0;
         let mut coupling = [0.0; 2];
         for (side, spacing) in sides.iter().enumerate() {
             match spacing {
                 Some(spacing) => {
+                    if *spacing < self.min_spacing * (1.0 - 1e-6) {
+                        bail!(
+                            "{}: spacing {} um is below the LEF minimum spacing {} um",
+                            self.name,
+                            um(*spacing),
+                            um(self.min_spacing)
+                        );
+                    }
                     let rule = self.rule(*spacing)?;
                     ground += rule.ground;
                     coupling[side] = rule.coupling;
@@ -172,10 +181,14 @@ impl Tech {
         let mut layers = BTreeMap::new();
         let mut refused = BTreeMap::new();
         for (name, routing) in &lef {
-            let built = routing
-                .as_ref()
-                .map_err(|error| anyhow!("{error:#}"))
-                .and_then(|routing| Tech::layer_from(name, routing, &setrc, &rules, resistance_unit, capacitance_unit));
+            // a layer that setRC.tcl leaves out is refused for that, whatever its LEF says
+            let built = if setrc.layers.contains_key(name) {
+                routing.as_ref().map_err(|error| anyhow!("{error:#}")).and_then(|routing| {
+                    Tech::layer_from(name, routing, &setrc, &rules, resistance_unit, capacitance_unit)
+                })
+            } else {
+                Err(anyhow!("{name} is not set in setRC.tcl"))
+            };
             match built {
                 Ok(layer) => {
                     layers.insert(name.clone(), layer);

@@ -22,7 +22,11 @@ For a two-aggressor net the per-um capacitance matrix is then, with the victim i
 
 where cg_v = k (fr(s1) + fr(s2)), cg_ai = k (fr(si) + fr_last) and cc_i = k cc(si). On M5 at minimum spacing (0.024 um) the row gives cc = 0.0953 fF/um and fr = 0.0360 fF/um, setRC gives 0.1716 fF/um, so k = 0.1716 / (2 x 0.1313) = 0.653. The victim then has cg_v = 0.0471 fF/um and cc = 0.0623 fF/um to each aggressor.
 
-Spacings between rows are interpolated linearly. The usable range of a layer runs from its first row to its last row with nonzero coupling, and any spacing outside it is refused with an error that names the layer, the spacing and the rows. On M6 and M7 the LEF minimum spacing (0.032 um) lies between the rows at 0.024 and 0.048 um. M1 is refused because its setRC capacitance is a placeholder (1e-10), and M8, M9 and Pad because setRC.tcl does not cover them.
+Spacings between rows are interpolated linearly. The usable range of a layer runs from its first row to its last row with nonzero coupling, and any spacing outside it is refused with an error that names the layer, the spacing and the rows. A spacing below the LEF minimum is refused too. That matters on M6 and M7, whose rows start at 0.024 um while the LEF minimum spacing is 0.032 um, so that the minimum spacing itself lies between the rows at 0.024 and 0.048 um. M1 is refused because its setRC capacitance is a placeholder (1e-10), and M8, M9 and Pad because setRC.tcl does not cover them.
+
+OpenRCX itself does not interpolate exactly. It looks the table up on a 4 nm grid that starts afresh at each row, which gives the straight-line value on M4 to M7 but not between the M1 to M3 rows. At 1.5x on M3 (0.027 um) it takes the 0.026 um value and extracts 4.0% more coupling than our nets carry. We keep the straight line, because the grid is an artefact of the lookup, and the case stands as a listed miss of the OpenRCX test.
+
+The scale factor is one number per layer, so every wire keeps OpenRCX's ratio of coupling to total capacitance, and the wire with two neighbours at minimum spacing has setRC's total. Any other wire has less than setRC's value. A victim with one aggressor at minimum spacing has 0.78 to 0.79 of it on M3, M5 and M7 (0.1355 fF/um against 0.1716 on M5). setRC.tcl is itself a fit to OpenRCX totals over whole designs, so every net carries the scale factor times what OpenRCX would extract for the same geometry (0.64, 0.65 and 0.55 on M3, M5 and M7).
 
 The values of every layer at 1.0x and 1.5x spacing are in the "Wire R and C per layer" table of the results, which `varcx tech` writes.
 
@@ -78,12 +82,12 @@ Other sweeps take `--layers`, `--lengths`, `--spacings` and `--aggressors`, with
 | check | what it compares |
 |---|---|
 | hand calculation | M5_L200_S1p0_A2: victim R, Cg and both Cc totals from the file against setRC's numbers and the rule row, typed into the test, to 1e-9. The victim's total per um equals setRC's. |
-| OpenRCX | `extract_parasitics` with rcx_patterns.rules on three parallel 50 um wires between planes on the layers below and above: M5 at 1.0x (on a row) and 1.5x (between rows), and M7 at 1.0x (0.032 um, between rows). The middle wire's coupling to each neighbour and its ground, and the outer wires' ground, must agree with the unscaled rule values within 2%. |
+| OpenRCX | `extract_parasitics` with rcx_patterns.rules on three parallel 50 um wires between planes on the layers below and above: M3 and M5 at 1.0x (on a row), M5 at 1.5x and M7 at 1.0x (between rows, on OpenRCX's 4 nm grid), and M3 at 1.5x (between rows, off the grid). The middle wire's coupling to each neighbour and its ground, and the outer wires' ground, must agree with the unscaled rule values within 2%. M3 at 1.5x misses by 4.0% on the coupling and stands in `signoff/pending`. |
 | interpolation | M6 and M7 at their minimum spacing, an off-row spacing in the first interval and one in the last interval with coupling, against a linear interpolation done by hand on rows whose values all differ. The rule table has one axis (spacing), because the file has one width per layer. |
-| refusals | M1, M8, an unknown layer, a spacing just below the first row and just above the last row with coupling, a garbled setRC.tcl line and rule row, and a missing rules file, each failing with a named error |
+| refusals | M1, M8, an unknown layer, a spacing just below the first row and just above the last row with coupling, a spacing below the LEF minimum on M7, a garbled setRC.tcl line and rule row, and a missing rules file, each failing with a named error |
 | reader | a file reads back to the same network, and a garbled element line fails with its line number |
 
-In the OpenRCX test run of 2026-12-19 all 15 values (5 on each of the three cases) matched the rule values to within 0.01%: the coupling, the ground of the middle wire (twice the ground column) and the ground of the outer wires (the column plus the last row).
+In the OpenRCX test run of 2026-12-19 the 20 values of the four cases on or near the grid matched the rule values to within 0.01%: the coupling, the ground of the middle wire (twice the ground column) and the ground of the outer wires (the column plus the last row). At M3 1.5x the coupling was 4.04% high, the middle wire's ground 0.50% low and the outer wires' ground 0.19% low.
 
 ## Change from the plan
 

@@ -20,7 +20,7 @@ Each line is a `set_layer_rc` command. Its values are per unit length in the uni
 
 Via resistances are per cut in kohm (V1 to V3 0.0172, V4 and V5 0.0118, V6 and V7 0.0082, V8 0.0063). The file also sets `set_wire_rc` for signal and clock nets. M1 capacitance is a placeholder, because the fit gave a negative value (the file's own comment).
 
-The header calls the values a "correlation result (aes, cva6, ibex, riscv32i)". The flow's `correlateRC.py` fits them by linear regression without intercept of each net's OpenRCX wire capacitance and resistance against its routed length per layer. A setRC value is therefore an average over those designs, with whatever neighbour density they had, and not the capacitance of any one geometry.
+The header calls the values a "correlation result (aes, cva6, ibex, riscv32i)". The flow's `correlateRC.py` fits them by linear regression without intercept of each net's OpenRCX wire capacitance and resistance against its routed length per layer. The flow's net RC script reads the final SPEF without `-keep_capacitive_coupling` and takes each net's `wire_capacitance`, so coupling is counted there as ground at its full value. A setRC value is therefore an average total over those designs, coupling included, with whatever neighbour density they had, and not the capacitance of any one geometry.
 
 ## Extraction rule file
 
@@ -71,7 +71,7 @@ OpenRCX measures one side of a wire at a time (`extMeasure::measureRC`, `extMeas
 
 A side with no neighbour (none within `-cc_model` tracks, 10 by default) takes its ground from the last row of the table. The lookup for this case (`extDistWidthRCTable::getFringeRC` with its default index -1) returns `getLastRC`, not the first row, and the tables have no row at spacing 0.
 
-Spacings between rows are interpolated linearly. `extDistRCTable::interpolate` fills a table on a 4 nm grid with `lineSegment` between neighbouring rows, and `extDistRCTable::getComputeRC` returns the first row at or below the first spacing and the last row from 4 nm below the last spacing upwards. A neighbour beyond the last row is therefore treated like no neighbour.
+Spacings between rows are not interpolated exactly. `extDistRCTable::interpolate` fills a table on a 4 nm grid with `lineSegment` between neighbouring rows, starting the grid afresh at each row, and a spacing is looked up at the grid point below it. `extDistRCTable::getComputeRC` returns the first row at or below the first spacing and the last row from 4 nm below the last spacing upwards. A neighbour beyond the last row is therefore treated like no neighbour. On M4 to M7 every row is a multiple of 4 nm, so a spacing on the 4 nm grid (0.032, 0.036 or 0.048 um) gets the straight-line value between its rows. On M1 to M3 the rows at 18, 45, 63 and 81 nm are not, and M3 at 27 nm gets the 26 nm value: the OpenRCX test measures 4.0% more coupling there than a straight line between the 0.018 and 0.036 um rows.
 
 Many tables end with rows whose coupling is 0 while column 3 jumps up by about the coupling that disappeared (M5 OVER 4 UNDER 6 goes from 1.88e-5 and 6.16e-5 at 0.084 um to 0 and 7.85e-5 at 0.096 um). At those spacings the generator found no separate coupling capacitor, and the neighbour's share sits in the ground column. Between the last row with coupling and the first without, interpolation makes the coupling fade linearly to zero.
 
@@ -143,7 +143,6 @@ Every wire had 1899.34 ohm, which is the RESOVER value 0.0189934 ohm/nm times 10
 
 - Why the M6 and M7 tables start at 0.024 um, below the LEF minimum spacing of 0.032 um. At 0.032 um OpenRCX interpolates between the 0.024 and 0.048 rows.
 - Which reference extractor and process stack produced the values, and by what rule small couplings became ground. The reading of the zero-coupling rows comes from the generator code and the jump in column 3, not from any record of the run.
-- How much of the coupling the net capacitance used by `correlateRC.py` contains, so we cannot say which neighbour density setRC stands for.
 - DIAGUNDER use was read in the code and not checked by experiment.
 - The second extraction flow (`extract_parasitics -version`, `extMeasureRC`) was not studied. The flow scripts use the default.
 

@@ -17,9 +17,9 @@ Layers of the tech LEF without values:
 | layer | reason |
 |---|---|
 | M1 | M1: setRC.tcl line 3 gives capacitance 1e-10, a placeholder, so the layer has no usable C |
-| M8 | LEF layer M8: a plain SPACING is missing |
-| M9 | LEF layer M9: a plain SPACING is missing |
-| Pad | LEF layer Pad: a plain SPACING is missing |
+| M8 | M8 is not set in setRC.tcl |
+| M9 | M9 is not set in setRC.tcl |
+| Pad | Pad is not set in setRC.tcl |
 
 | platform file (below $FLOW_HOME) | SHA-256 |
 |---|---|

@@ -124,11 +124,13 @@ the part is not built yet, the cover names the work that will add it, and the ca
    * - B1
      - The plan read the OpenRCX rule's ground column as the ground of the whole wire with two
        neighbours (scale 0.76 on M5). OpenRCX adds it once per side: on three M5 wires at minimum
-       spacing between M4 and M6 planes it extracted 0.0721 fF/um of ground for the middle wire,
+       spacing between M4 and M6 planes (OpenRCX test, run of 2026-12-19) it extracted 0.0721 fF/um
+       of ground for the middle wire,
        twice the column, and the column plus the last row for the outer wires.
      - medium
      - Each side carries the column at its spacing, or the last row where it has no neighbour;
-       the scale factors become 0.639, 0.653 and 0.552 on M3, M5 and M7. The ground share of the
+       the scale factors become 0.639, 0.653 and 0.552 on M3, M5 and M7 (layer table written by
+       ``varcx tech``). The ground share of the
        M5 victim at minimum spacing rises from 16% to 27%, and its total stays at setRC's value.
      - The OpenRCX test (three wires on M5 at 1.0x and 1.5x and on M7 at 1.0x, 2% bound) and
        the hand calculation on M5_L200_S1p0_A2, both in CI.

@@ -189,8 +189,10 @@ fn layers_without_values_are_refused_by_name() {
     // M7's rows start at 0.024 um, below its LEF minimum spacing of 0.032 um
     let m7 = tech.layer("M7").unwrap();
     assert!(m7.rule(0.0256 * MICRON).is_ok());
-    let error = m7.wire([Some(0.0256 * MICRON), None]).unwrap_err().to_string();
-    assert!(error.contains("below the LEF minimum spacing 0.032 um"), "{error}");
+    for spacing in [0.0256, 0.0319] {
+        let error = m7.wire([Some(spacing * MICRON), None]).unwrap_err().to_string();
+        assert!(error.contains("below the LEF minimum spacing 0.032 um"), "{error}");
+    }
     assert!(m7.wire([Some(0.032 * MICRON), None]).is_ok());
     let spec = NetSpec { layer: "M1".into(), length_um: 50.0, multiples: vec![1.0] };
     assert!(netgen::build(&tech, &spec, "test").is_err());
@@ -206,6 +208,18 @@ fn broken_platform_files_fail_by_name() {
     });
     let error = format!("{:#}", tech_at(&root).err().unwrap());
     assert!(error.contains("setRC.tcl") && error.contains("-resistanc"), "{error}");
+
+    // a setRC capacitance below 1e-3 fF/um is a placeholder; just above it is a value
+    for (capacitance, refused) in [("0.0009", true), ("0.0011", false)] {
+        let root = platform_copy(&format!("placeholder-{capacitance}"), |file, text| {
+            Some(if file == Tech::SETRC { text.replace("1.84542E-01", capacitance) } else { text })
+        });
+        let tech = tech_at(&root).unwrap();
+        match tech.layer("M2") {
+            Err(error) => assert!(refused && error.to_string().contains("placeholder"), "{capacitance}: {error}"),
+            Ok(_) => assert!(!refused, "{capacitance} was taken as a value"),
+        }
+    }
 
     let root = platform_copy("missing-rules", |file, text| (file != Tech::RULES).then_some(text));
     let error = format!("{:#}", tech_at(&root).err().unwrap());
@@ -264,4 +278,23 @@ fn command_line_refuses_what_it_cannot_build() {
     assert!(String::from_utf8_lossy(&output.stderr).contains("twice"));
     let output = run(&["nets", "--net", "M5:20:1.0", "--check"]);
     assert!(!output.status.success(), "a net that is not in the folder must fail the check");
+}
+
+#[test]
+fn layer_table_check_fails_on_a_changed_or_missing_table() {
+    let tech = |arguments: &[&str]| {
+        std::process::Command::new(env!("CARGO_BIN_EXE_varcx")).arg("tech").args(arguments).output().unwrap()
+    };
+    let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("doc/results/layer_rc.md");
+    assert!(tech(&["--check", committed.to_str().unwrap()]).status.success());
+
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("table");
+    std::fs::create_dir_all(&folder).unwrap();
+    let changed = folder.join("layer_rc.md");
+    let text = std::fs::read_to_string(&committed).unwrap();
+    std::fs::write(&changed, text.replacen("| M5 | 0.024 |", "| M5 | 0.025 |", 1)).unwrap();
+    let output = tech(&["--check", changed.to_str().unwrap()]);
+    assert!(!output.status.success() && String::from_utf8_lossy(&output.stderr).contains("differs"));
+    let output = tech(&["--check", folder.join("missing.md").to_str().unwrap()]);
+    assert!(!output.status.success());
 }

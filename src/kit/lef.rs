@@ -3,27 +3,50 @@
 use anyhow::{Result, anyhow, bail};
 use nom::{
     IResult, Parser,
-    bytes::complete::{take_while, take_while1},
-    character::complete::{char, multispace0},
-    combinator::opt,
+    branch::alt,
+    bytes::complete::{take_till, take_while, take_while1},
+    character::complete::{char, multispace1},
+    combinator::{all_consuming, value},
     multi::many0,
-    sequence::{preceded, terminated},
+    sequence::delimited,
 };
 
-// whitespace-separated words; '#' starts a comment
-fn word(input: &str) -> IResult<&str, &str> {
-    let (input, _) = multispace0(input)?;
-    let (input, _) = many0(terminated(preceded(char('#'), take_while(|c| c != '\n')), multispace0)).parse(input)?;
-    take_while1(|c: char| !c.is_whitespace()).parse(input)
+/// A LEF word, or a quoted string (PROPERTY values), whose text no reader here needs.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Token<'a> {
+    Word(&'a str),
+    Quoted,
 }
 
-fn words(input: &str) -> IResult<&str, Vec<&str>> {
-    terminated(many0(word), opt(multispace0)).parse(input)
+fn comment(input: &str) -> IResult<&str, ()> {
+    value((), (char('#'), take_till(|c| c == '\n'))).parse(input)
+}
+
+fn token(input: &str) -> IResult<&str, Option<Token<'_>>> {
+    alt((
+        value(None, multispace1),
+        value(None, comment),
+        value(Some(Token::Quoted), delimited(char('"'), take_while(|c| c != '"'), char('"'))),
+        take_while1(|c: char| !c.is_whitespace() && c != '"').map(|word| Some(Token::Word(word))),
+    ))
+    .parse(input)
+}
+
+/// LEF text as words and quoted strings; '#' starts a comment.
+pub fn tokens(text: &str) -> Result<Vec<Token<'_>>> {
+    let (_, all) = all_consuming(many0(token)).parse(text).map_err(|_| anyhow!("the LEF has an unclosed quote"))?;
+    Ok(all.into_iter().flatten().collect())
 }
 
 /// Width and height of a MACRO in micrometres.
 pub fn macro_size(text: &str, cell: &str) -> Result<(f64, f64)> {
-    let (_, all) = words(text).map_err(|_| anyhow!("LEF cannot be split into words"))?;
+    let all: Vec<&str> = tokens(text)?
+        .into_iter()
+        .map(|token| match token {
+            Token::Word(word) => word,
+            Token::Quoted => "\"\"",
+        })
+        .collect();
     let start = all
         .windows(2)
         .position(|pair| pair[0] == "MACRO" && pair[1] == cell)

@@ -1,11 +1,10 @@
 // Coupled RC ladders: one victim between one or two aggressors on one layer
 
 use crate::network::{Element, Network, Role};
-use crate::tech::{Layer, Tech};
+use crate::tech::{MICRON, Tech, WireRc, femto_per_um, um};
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::{Path, PathBuf};
 
-const MICRON: f64 = 1e-6;
 const SEGMENT_LENGTH: f64 = 5.0 * MICRON;
 const MIN_SEGMENTS: usize = 20;
 /// first words of every generated file, so that --check can find stale ones
@@ -98,18 +97,13 @@ pub struct Net {
 }
 
 fn femto(value: f64) -> String {
-    format!("{:.6} fF", value / (1e-15 / MICRON))
+    format!("{:.6} fF", femto_per_um(value))
 }
 
-fn um(value: f64) -> String {
-    format!("{}", (value / MICRON * 1e9).round() / 1e9)
-}
-
-struct Wire<'a> {
+struct Wire {
     prefix: String,
     role: u8,
-    rc: crate::tech::WireRc,
-    layer: &'a Layer,
+    rc: WireRc,
 }
 
 pub fn build(tech: &Tech, spec: &NetSpec, command: &str) -> Result<Net> {
@@ -130,10 +124,10 @@ pub fn build(tech: &Tech, spec: &NetSpec, command: &str) -> Result<Net> {
     // victim between its aggressors; each aggressor sees the victim on one side only
     let victim_sides = [Some(spacings[0]), spacings.get(1).copied()];
     let victim = layer.wire(victim_sides).with_context(|| format!("net {name}"))?;
-    let mut wires = vec![Wire { prefix: "v".into(), role: 0, rc: victim, layer }];
+    let mut wires = vec![Wire { prefix: "v".into(), role: 0, rc: victim }];
     for (index, spacing) in spacings.iter().enumerate() {
         let rc = layer.wire([Some(*spacing), None]).with_context(|| format!("net {name}"))?;
-        wires.push(Wire { prefix: format!("a{}_", index + 1), role: index as u8 + 1, rc, layer });
+        wires.push(Wire { prefix: format!("a{}_", index + 1), role: index as u8 + 1, rc });
     }
 
     let mut network = Network {
@@ -215,7 +209,7 @@ pub fn build(tech: &Tech, spec: &NetSpec, command: &str) -> Result<Net> {
     }
     comments.push(format!(
         "scale {:.6} on the rule values of '{}' (setRC C {} per um at minimum spacing with two neighbours)",
-        wire_scale(&wires),
+        layer.scale,
         layer.context,
         femto(layer.capacitance)
     ));
@@ -223,10 +217,6 @@ pub fn build(tech: &Tech, spec: &NetSpec, command: &str) -> Result<Net> {
         comments.push(format!("source $FLOW_HOME/{} sha256 {}", source.name, source.sha256));
     }
     Ok(Net { spec: spec.clone(), network, comments })
-}
-
-fn wire_scale(wires: &[Wire]) -> f64 {
-    wires[0].layer.scale
 }
 
 impl Net {

@@ -1,15 +1,7 @@
 // Routing layers of the technology LEF
 
+use crate::kit::lef::{Token, tokens};
 use anyhow::{Result, anyhow, bail};
-use nom::{
-    IResult, Parser,
-    branch::alt,
-    bytes::complete::{take_till, take_while, take_while1},
-    character::complete::{char, multispace1},
-    combinator::{all_consuming, value},
-    multi::many0,
-    sequence::delimited,
-};
 use std::collections::BTreeMap;
 
 /// A routing layer in micrometres, as the LEF gives it.
@@ -21,31 +13,6 @@ pub struct RoutingLayer {
     pub min_spacing: f64,
     /// pitch across the preferred direction
     pub pitch: f64,
-}
-
-#[derive(Debug, Clone, PartialEq)]
-enum Token<'a> {
-    Word(&'a str),
-    Quoted,
-}
-
-fn comment(input: &str) -> IResult<&str, ()> {
-    value((), (char('#'), take_till(|c| c == '\n'))).parse(input)
-}
-
-fn token(input: &str) -> IResult<&str, Option<Token<'_>>> {
-    alt((
-        value(None, multispace1),
-        value(None, comment),
-        value(Some(Token::Quoted), delimited(char('"'), take_while(|c| c != '"'), char('"'))),
-        take_while1(|c: char| !c.is_whitespace() && c != '"').map(|word| Some(Token::Word(word))),
-    ))
-    .parse(input)
-}
-
-fn tokens(text: &str) -> Result<Vec<Token<'_>>> {
-    let (_, all) = all_consuming(many0(token)).parse(text).map_err(|_| anyhow!("the LEF has an unclosed quote"))?;
-    Ok(all.into_iter().flatten().collect())
 }
 
 fn number(layer: &str, key: &str, text: &str) -> Result<f64> {

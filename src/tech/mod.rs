@@ -10,7 +10,7 @@ use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-const MICRON: f64 = 1e-6;
+pub const MICRON: f64 = 1e-6;
 // OpenRCX rule capacitance is in pF per um
 const RULE_FARADS_PER_METRE: f64 = 1e-12 / MICRON;
 // setRC.tcl below this capacitance (F/m) is a placeholder, not a value
@@ -81,7 +81,8 @@ pub struct Tech {
     pub sources: Vec<Source>,
 }
 
-fn um(metres: f64) -> String {
+/// Metres as micrometres, rounded to 1e-9 um for messages and file headers.
+pub fn um(metres: f64) -> String {
     format!("{}", (metres / MICRON * 1e9).round() / 1e9)
 }
 
@@ -273,7 +274,10 @@ impl Tech {
     }
 }
 
-const FEMTOFARADS_PER_MICRON: f64 = 1e-15 / MICRON;
+/// F/m in fF/um.
+pub fn femto_per_um(farads_per_metre: f64) -> f64 {
+    farads_per_metre / (1e-15 / MICRON)
+}
 
 impl Tech {
     /// The per-layer table of doc/results, at spacings of 1.0 and 1.5 times the minimum.
@@ -292,7 +296,7 @@ impl Tech {
         ));
         text.push_str("| layer | width (um) | min spacing (um) | R (ohm/um) | setRC C (fF/um) | scale | spacing 1.0x (um) | Cg 1.0x (fF/um) | Cc 1.0x (fF/um) | spacing 1.5x (um) | Cg 1.5x (fF/um) | Cc 1.5x (fF/um) | isolated Cg (fF/um) |\n");
         text.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|---|\n");
-        let femto = |value: f64| format!("{:.5}", value / FEMTOFARADS_PER_MICRON);
+        let femto = |value: f64| format!("{:.5}", femto_per_um(value));
         for layer in self.layers.values() {
             let mut cells = vec![
                 layer.name.clone(),

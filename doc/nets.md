@@ -20,7 +20,7 @@ For a two-aggressor net the per-um capacitance matrix is then, with the victim i
         [ 0                   -cc_2          cg_a2 + cc_2   ]
 ```
 
-where cg_v = k (fr(s1) + fr(s2)), cg_ai = k (fr(si) + fr_last) and cc_i = k cc(si). On M5 at minimum spacing (0.024 um) the row gives cc = 0.0953 fF/um and fr = 0.0360 fF/um, setRC gives 0.1716 fF/um, so k = 0.1716 / (2 x 0.1313) = 0.653. The victim then has cg_v = 0.0471 fF/um and cc = 0.0623 fF/um to each aggressor.
+where cg_v = k (fr(s1) + fr(s2)), cg_ai = k (fr(si) + fr_last) and cc_i = k cc(si). On M5 at minimum spacing (0.024 um) the row gives cc = 0.0953 fF/um and fr = 0.0360 fF/um, setRC gives 0.1716 fF/um, so k = 0.1716 / (2 x 0.1313) = 0.653. The victim then has cg_v = 0.0471 fF/um and cc = 0.0623 fF/um to each aggressor. These figures, and the others of this section that are not OpenRCX's, come from the layer table that `varcx tech` writes from the platform files.
 
 Spacings between rows are interpolated linearly. The usable range of a layer runs from its first row to its last row with nonzero coupling, and any spacing outside it is refused with an error that names the layer, the spacing and the rows. A spacing below the LEF minimum is refused too. That matters on M6 and M7, whose rows start at 0.024 um while the LEF minimum spacing is 0.032 um, so that the minimum spacing itself lies between the rows at 0.024 and 0.048 um. M1 is refused because its setRC capacitance is a placeholder (1e-10), and M8, M9 and Pad because setRC.tcl does not cover them.
 

@@ -125,8 +125,8 @@ the part is not built yet, the cover names the work that will add it, and the ca
      - The plan read the OpenRCX rule's ground column as the ground of the whole wire with two
        neighbours (scale 0.76 on M5). OpenRCX adds it once per side: on three M5 wires at minimum
        spacing between M4 and M6 planes (OpenRCX test, run of 2026-12-19) it extracted 0.0721 fF/um
-       of ground for the middle wire,
-       twice the column, and the column plus the last row for the outer wires.
+       of ground for the middle wire, twice the column, and the column plus the last row for the
+       outer wires.
      - medium
      - Each side carries the column at its spacing, or the last row where it has no neighbour;
        the scale factors become 0.639, 0.653 and 0.552 on M3, M5 and M7 (layer table written by

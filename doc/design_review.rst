@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any design work and fixed afterwards ("Design review of the varcx
-plan", findings R1 to R11). A second reading of the plan added four cases (S1 to S4), found
-without simulation. Case B1 was found while building the net generator and changes a fact of the
-plan, not its structure. A review of that change, by reading and with OpenROAD runs, added B2 and
-B3. The table keeps each case with the fix and the test or run that covers it. Where
-the part is not built yet, the cover names the work that will add it, and the case has a row in
-``signoff/pending``.
+plan", findings R1 to R11). A second reading of the plan added four cases (S1 to S4), found without
+simulation. Case B1 was found while building the net generator and changes a fact of the plan, not
+its structure. A review of that change, by reading and with OpenROAD runs, added B2 and B3. Case C1
+was found while building the reduction engine, by comparing it with ngspice. The table keeps each
+case with the fix and the test or run that covers it. Where the part is not built yet, the cover
+names the work that will add it, and the case has a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,15 +24,19 @@ the part is not built yet, the cover names the work that will add it, and the ca
      - high
      - Two-pole model is the [1/2] Pade fit from m0 to m3; where its check fails, an Arnoldi
        projection raised in order, never Elmore.
-     - Not built yet (reduction engine): unit tests on M3_L200_S1p0_A2 and M5_L200_S1p0_A2
-       against a linear ngspice run.
+     - ``fits_of_r1_on_both_nets`` finds [0/2] unstable and [1/2] stable at those sinks, and
+       ``r1_published_delays_against_linear_ngspice`` holds the published delays and slews to
+       5% or 2 ps of the linear ngspice run. Note that the [1/2] model, though stable, is 5.2%
+       slow at the far end of M5_L200_S1p0_A2, so it is published only within 0.5% or 0.2 ps
+       of the settled Arnoldi model.
    * - R2
      - With m2's sign flipped the fit overshoots, the fallback gives the clean delay and no
        figure changes.
      - high
      - Every figure records its model; the share of stable two-pole sinks is reported; MNA
        moments are checked against path tracing to 1e-9.
-     - Not built yet: the second-moment [[fault]] entry (see S1).
+     - The second-moment [[fault]] entry, caught by the check of the fit's moments against
+       path tracing (see S1). The stable and published two-pole shares are in the results.
    * - R3
      - M3, 200 um, 150 ps skew: the DFFHQNx2 clock pin crosses 50% three times, and a
        first-crossing measure shows no push-out.
@@ -52,7 +56,9 @@ the part is not built yet, the cover names the work that will add it, and the ca
      - high
      - Gated glitch figures come from the Arnoldi model; two-pole noise errors in a table of
        their own; 1 mV of the budget for the reduction.
-     - Not built yet: glitch tests on M3_L200_S1p0_A2.
+     - ``r5_glitch_peaks_against_linear_ngspice`` (near and far end within 1 mV of the linear
+       ngspice run), the coupling-to-ground [[fault]] entry, and the two-pole noise table in
+       the reduction results.
    * - R6
      - With data tied, DFFHQNx2's QN changes at most once, the measure fails and the whole-path
        check cannot run.
@@ -97,7 +103,10 @@ the part is not built yet, the cover names the work that will add it, and the ca
      - high
      - Gate m2, as used by the fit, against an independent value at fixed sinks and aim the
        planted fault at it; fail when a sink listed as two-pole falls back.
-     - Not built yet (reduction engine); pending row ``brief:review2/1``.
+     - ``fit_moments_match_path_tracing`` compares the moments as the fit used them with path
+       tracing at every sink of three nets, and ``fits_of_r1_on_both_nets`` fails when a listed
+       sink is found unstable. The second-moment [[fault]] patch flips m2 where the fit takes it
+       and is caught by the first.
    * - S2
      - Last-crossing push-out jumps back to the first crossing where the dip stops reaching the
        threshold, so the worst skew sits at the jump and the two engines can land on opposite
@@ -148,3 +157,13 @@ the part is not built yet, the cover names the work that will add it, and the ca
      - low
      - A spacing below the LEF minimum is refused.
      - The refusal test on M7 at 0.0256 um.
+   * - C1
+     - The Arnoldi order was raised until a figure moved less than its limit on one raise. On
+       M5_L400_S1p0_A2 the near-end glitch moved 0.2 mV from order 5 to 6 while it was still
+       1.8 mV off the linear ngspice run (run of 2026-12-19).
+     - medium
+     - A model has settled only when its figures move less than the limit on each of the last
+       two raises, still at most order 10. M3_L400_S1p0_A2 does not settle by order 10 under
+       this rule.
+     - ``settling_needs_two_quiet_raises`` and the comparison over the default sweep; pending
+       row ``brief:reduce/M3_L400_S1p0_A2``.

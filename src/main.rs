@@ -4,6 +4,7 @@ use std::path::PathBuf;
 use varcx::charlib::{self, write::Library};
 use varcx::kit::{Corner, Kit, prepare};
 use varcx::netgen;
+use varcx::reduce::{self, Drivers};
 use varcx::spice::Runner;
 use varcx::tech::Tech;
 
@@ -63,6 +64,42 @@ enum Command {
         /// compare with this committed table instead of printing, and fail where it differs
         #[arg(long)]
         check: Option<PathBuf>,
+    },
+    /// Reduce nets and, with --compare, check the models against linear ngspice runs
+    Reduce {
+        /// net files from tests/cases
+        cases: Vec<PathBuf>,
+        /// every net of the default sweep in tests/cases, after the named ones
+        #[arg(long)]
+        sweep: bool,
+        /// the linear drivers (TOML); the options below override single values
+        #[arg(long, default_value = "tests/cases/linear_drivers.toml")]
+        drivers: PathBuf,
+        #[arg(long)]
+        victim_ohm: Option<f64>,
+        #[arg(long)]
+        victim_hold_ohm: Option<f64>,
+        #[arg(long)]
+        victim_ramp_ps: Option<f64>,
+        #[arg(long)]
+        aggressor_ohm: Option<f64>,
+        #[arg(long)]
+        aggressor_ramp_ps: Option<f64>,
+        /// corner whose header gives the supply and the thresholds
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// run the linear ngspice reference of every net and fail where a bound is missed
+        #[arg(long)]
+        compare: bool,
+        /// write the comparison summary (markdown) to this file
+        #[arg(long, requires = "compare")]
+        write: Option<PathBuf>,
+        /// ngspice runs at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// the pending list; a net with a row brief:reduce/NET there is a listed miss
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// Print what the corner's shipped Liberty header sets
     Header {
@@ -173,6 +210,62 @@ fn main() -> Result<()> {
                     println!("{} is up to date", path.display());
                 }
             }
+        }
+        Command::Reduce {
+            cases,
+            sweep,
+            drivers,
+            victim_ohm,
+            victim_hold_ohm,
+            victim_ramp_ps,
+            aggressor_ohm,
+            aggressor_ramp_ps,
+            corner,
+            compare,
+            write,
+            jobs,
+            pending,
+        } => {
+            let mut drivers = Drivers::read(&drivers)?;
+            let overrides = [
+                (&mut drivers.victim.resistance_ohm, victim_ohm),
+                (&mut drivers.victim.hold_ohm, victim_hold_ohm),
+                (&mut drivers.victim.ramp_ps, victim_ramp_ps),
+                (&mut drivers.aggressor.resistance_ohm, aggressor_ohm),
+                (&mut drivers.aggressor.ramp_ps, aggressor_ramp_ps),
+            ];
+            for (field, value) in overrides {
+                if let Some(value) = value {
+                    *field = value;
+                }
+            }
+            let corner = Corner::parse(&corner)?;
+            let setup = reduce::Setup::new(&kit.header(corner)?, drivers)?;
+            let mut cases = cases;
+            if sweep {
+                cases.extend(
+                    netgen::default_sweep()
+                        .iter()
+                        .map(|spec| PathBuf::from("tests/cases").join(format!("{}.sp", spec.name()))),
+                );
+            }
+            if cases.is_empty() {
+                bail!("name the nets to reduce, or give --sweep");
+            }
+            let jobs =
+                jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+            let mut arguments: Vec<String> = std::env::args().skip(1).collect();
+            arguments.insert(0, "varcx".into());
+            let command = arguments.join(" ");
+            let options = reduce::run::Options {
+                compare,
+                write: write.as_deref(),
+                jobs,
+                build: &cli.build,
+                pending: Some(&pending),
+                command: &command,
+            };
+            reduce::run::run(&cases, &setup, &options)?;
         }
         Command::Header { corner } => {
             let corner = Corner::parse(&corner)?;

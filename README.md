@@ -4,15 +4,15 @@ varcx makes reference data for delay calculators that handle coupled RC clock ne
 
 The coupling method follows "Coupling Analysis Methods" (Time-Domain Crosstalk Analysis, Worst-Case Analysis and Statistical Methods). We work with RC only. The inductance, transmission-line, S-parameter, eye-diagram and bathtub parts of that reference do not apply to on-chip clock wires of a few hundred micrometres, and varcx does not model them.
 
-This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
+This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`, and the reduction engine turns each of them into moments, two-pole and Arnoldi models, a pi model of the driving point and near-end and far-end noise, checked against linear ngspice runs of the same ladder. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The main job, on its default sample (BUFx4 and ICGx2 at tt), writes `build/lib/tt/varcx_asap7_tt.lib`:
+The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, and reduces every net of the default sweep and compares it with linear ngspice, writing `doc/results/reduction.md`:
 
-    cargo run --release -- charlib
+    bash scripts/main.sh
 
-The tests (unit tests, ngspice cross-checks, the sample characterised afresh and sign-off):
+The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, the sample characterised afresh and sign-off):
 
     bash scripts/test.sh
 
@@ -20,11 +20,13 @@ The tests (unit tests, ngspice cross-checks, the sample characterised afresh and
 
 `varcx nets` writes the default sweep of nets (61 files) to `tests/cases/`, and `varcx nets --check` fails where a committed net differs from what the platform files give now. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
 
+`varcx reduce tests/cases/M5_L200_S1p0_A2.sp --compare` reduces one net, prints its moments, models, pi model and noise, and compares them with a linear ngspice run; `--sweep` takes the whole default sweep. The linear drivers come from `tests/cases/linear_drivers.toml` or the command line. The method is in `doc/reduction.md`.
+
 ## What it needs
 
 | tool | used for |
 |---|---|
-| Rust stable (cargo) | building varcx; crates from crates.io (clap, nom, rayon, sha2, anyhow) |
+| Rust stable (cargo) | building varcx; crates from crates.io (clap, nom, nalgebra, rayon, serde, toml, sha2, anyhow) |
 | ngspice 45 with OSDI | every simulation, BSIM-CMG through `bsimcmg.osdi` |
 | ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards `7nm_{TT,FF,SS}.pm`, `bsimcmg.osdi` |
 | ASAP7 platform in `$FLOW_HOME/platforms/asap7` | the shipped SEQ RVT Liberty headers, the cell LEF for areas, setRC.tcl, rcx_patterns.rules and the tech LEF for the nets |
@@ -32,7 +34,7 @@ The tests (unit tests, ngspice cross-checks, the sample characterised afresh and
 | OpenSTA (`sta`) and Yosys | read our Liberty, through sign-off |
 | `signoff` | the project's sign-off |
 
-`signoff run signoff/varcx.toml` is the project's sign-off. It reads our Liberty with OpenSTA and Yosys, simulates the cells again and compares delays, slews, capacitances, leakage and energy, and compares our tables with the kit's. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, so the library is not signed off either.
+`signoff run signoff/varcx.toml` is the project's sign-off. It reads our Liberty with OpenSTA and Yosys, simulates the cells again and compares delays, slews, capacitances, leakage and energy, and compares our tables with the kit's. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, so the library is not signed off either. Sign-off also plants each [[fault]] of `signoff/varcx.toml` (patches in `tests/faults/`) in a copy of the project and requires the named test of ours to fail there.
 
 ## Layout
 
@@ -42,12 +44,14 @@ The tests (unit tests, ngspice cross-checks, the sample characterised afresh and
 | `src/tech` | setRC.tcl, OpenRCX rule and tech LEF readers, and the per-layer R and C |
 | `src/network` | the RC network and its SPICE subcircuit writer and reader |
 | `src/netgen` | the coupled ladders, the sweep and its check |
+| `src/reduce` | moments by MNA and path tracing, two-pole and Arnoldi models, the pi model, noise, and the linear ngspice reference |
 | `src/spice` | SPICE and rawfile readers, deck templates, the ngspice runner and its cache |
 | `src/charlib` | the cells' vector plans, the measurements and the Liberty writer |
 | `src/liberty` | the Liberty reader |
 | `decks/` | deck templates, each runnable by hand after its `{{...}}` fields are filled |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | the characterisation method, the nets, the platform's RC data, the design review and results |
-| `tests/cases/` | inputs we wrote for the tests and the generated nets; `tests/fixtures/` holds files taken from the kit |
+| `doc/` | the characterisation method, the nets, the platform's RC data, the reduction, the design review and results |
+| `tests/cases/` | inputs we wrote for the tests, the generated nets and the linear drivers; `tests/fixtures/` holds files taken from the kit |
+| `tests/faults/` | planted faults, each a patch that sign-off applies to a copy |
 
 Runs go to `build/runs/NAME-KEY/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. A failed run is reported by name and never cached.

@@ -18,7 +18,7 @@ The [1/2] two-pole model is stable at 212 of 240 sinks (88.3%), and the all-pole
 
 ## Two-pole noise models
 
-Reported, never gated: the gated glitch peaks come from the Arnoldi model. A dash marks a node where a two-pole noise fit has a pole in the right half plane.
+Reported, never gated: the gated glitch peaks come from the Arnoldi model. A dash marks a node where a two-pole noise fit fails or has a pole in the right half plane.
 
 | net | near end (mV) | sink1 | sink2 | sink3 | far end |
 |---|---|---|---|---|---|
@@ -152,4 +152,4 @@ Reported, never gated: the gated glitch peaks come from the Arnoldi model. A das
 
 A listed miss stands in the pending list by name and is left out of the tables above.
 
-- listed miss: tests/cases/M3_L400_S1p0_A2.sp: net M3_L400_S1p0_A2: the Arnoldi glitch peak still moved 7.303447150911607e-4 on one of the raises to order 10, more than 5e-4
+- listed miss: tests/cases/M3_L400_S1p0_A2.sp: net M3_L400_S1p0_A2: the Arnoldi glitch peak still moved 0.730 mV on one of the last two raises to order 10, more than 0.500 mV

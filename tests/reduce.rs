@@ -138,6 +138,10 @@ fn stability_limits_just_inside_and_outside() {
     ] {
         assert!(!outside.stable(), "{outside:?}");
     }
+    // a pole that is not a number is never stable
+    let broken = PoleResidue { poles: vec![Complex::new(f64::NAN, 0.0)], residues: vec![Complex::new(1.0, 0.0)] };
+    assert!(!Verdict::of(&broken).stable());
+    assert!(Verdict::of(&broken).reason().contains("not a finite number"));
 }
 
 /// Second-order system w^2 / (s^2 + 2 zeta w s + w^2) as poles and residues.
@@ -220,26 +224,47 @@ fn moment_cross_check_just_past_its_limit() {
     assert!(reduction.moment_disagreements().is_empty());
     reduction.sinks[2].used[2] = traced * (1.0 + 1.1 * reduce::MOMENT_AGREEMENT);
     assert_eq!(reduction.moment_disagreements().len(), 1);
+    reduction.sinks[2].used[2] = traced * (1.0 - 1.1 * reduce::MOMENT_AGREEMENT);
+    assert_eq!(reduction.moment_disagreements().len(), 1);
+    reduction.sinks[2].used[2] = f64::NAN;
+    assert_eq!(reduction.moment_disagreements().len(), 1);
 }
 
 #[test]
 fn publish_takes_the_two_pole_model_only_within_its_share() {
     let arnoldi = Edge { delay: 100e-12, slew: 300e-12, crossings: 1 };
-    let stable = Ok(Verdict { real_part: -1.0, low: 0.0, high: 1.0 });
     let share = reduce::two_pole_share(arnoldi.delay);
     let near = Edge { delay: arnoldi.delay + 0.99 * share, ..arnoldi };
     let far = Edge { delay: arnoldi.delay + 1.01 * share, ..arnoldi };
-    assert_eq!(reduce::publish(&stable, Some(near), arnoldi, 5).1, Model::TwoPole);
-    assert_eq!(reduce::publish(&stable, Some(far), arnoldi, 5).1, Model::Arnoldi(5));
+    assert_eq!(reduce::publish(&Ok(near), arnoldi, 5).1, Model::TwoPole);
+    assert_eq!(reduce::publish(&Ok(far), arnoldi, 5).1, Model::Arnoldi(5));
     let slew_share = reduce::two_pole_share(arnoldi.slew);
     let far_slew = Edge { slew: arnoldi.slew - 1.01 * slew_share, ..arnoldi };
-    assert_eq!(reduce::publish(&stable, Some(far_slew), arnoldi, 5).1, Model::Arnoldi(5));
+    assert_eq!(reduce::publish(&Ok(far_slew), arnoldi, 5).1, Model::Arnoldi(5));
     // below 40 ps the 0.2 ps floor holds
     assert_eq!(reduce::two_pole_share(10e-12), 0.2e-12);
-    let unstable = Ok(Verdict { real_part: 1.0, low: 0.0, high: 1.0 });
-    let (_, model, reason) = reduce::publish(&unstable, Some(near), arnoldi, 5);
+    // an unstable fit, or a stable one whose edge could not be taken, falls back with its reason
+    let (_, model, reason) = reduce::publish(&Err("pole in the right half plane".into()), arnoldi, 5);
     assert_eq!(model, Model::Arnoldi(5));
     assert!(reason.unwrap().contains("right half plane"));
+}
+
+#[test]
+fn a_slow_stable_fit_falls_back_instead_of_failing() {
+    // 0.75 at 100 ps and 0.25 at 2 ns: stable, yet short of 90% within the stop time
+    let model = PoleResidue {
+        poles: vec![Complex::new(-1e10, 0.0), Complex::new(-5e8, 0.0)],
+        residues: vec![Complex::new(0.75e10, 0.0), Complex::new(0.25 * 5e8, 0.0)],
+    };
+    assert!(Verdict::of(&model).stable());
+    let source = Pwl::ramp(0.0, 20e-12, 0.0, 1.0);
+    let thresholds = Thresholds { input: 0.5, output: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
+    let error =
+        response::edge(&|t| response::closed_form(&model, &source, t), &source, 1.0, &thresholds, 1.22e-9).unwrap_err();
+    let arnoldi = Edge { delay: 100e-12, slew: 300e-12, crossings: 1 };
+    let (edge, model, reason) = reduce::publish(&Err(format!("two-pole edge: {error:#}")), arnoldi, 7);
+    assert_eq!((edge, model), (arnoldi, Model::Arnoldi(7)));
+    assert!(reason.unwrap().contains("never crosses 90%"));
 }
 
 // Arnoldi
@@ -269,14 +294,61 @@ fn arnoldi_matches_the_leading_moments() {
 
 #[test]
 fn settling_needs_two_quiet_raises() {
-    // figures by order: one quiet raise (3 to 4), a jump, then two quiet ones (6 to 7, 7 to 8)
+    // figures by order: one quiet raise (3 to 4), a jump, then two quiet ones (5 to 6, 6 to 7)
     let figures = [0.0, 0.1, 5.0, 5.2, 5.25, 5.3, 5.3, 5.3];
-    let (order, kept) =
-        reduce::settle("figure", ("V", 1.0), 0.5, |order| Ok((order, vec![figures[order - 3]]))).unwrap();
+    let build = |order: usize| Ok((order, vec![("near end glitch".to_string(), figures[order - 3])]));
+    let (order, kept) = reduce::settle("figure", ("V", 1.0), 0.5, build).unwrap();
     assert_eq!((order, kept), (7, 7));
-    // never quiet twice: refused at the last order
-    let error = reduce::settle("figure", ("V", 1.0), 0.5, |order| Ok(((), vec![order as f64]))).unwrap_err();
-    assert!(format!("{error}").contains("order 10"), "{error}");
+    // moving by 10 until order 8, then 0.49 to order 9 and 0.49 or 0.51 to order 10: just inside
+    // the limit settles at the last order, and just past it is refused naming the figure, which
+    // stands first or second
+    for (last, settles) in [(0.49, true), (0.51, false)] {
+        for first in [true, false] {
+            let build = |order: usize| {
+                let value = match order {
+                    9 => 80.49,
+                    10 => 80.49 + last,
+                    _ => 10.0 * order as f64,
+                };
+                let mut figures = vec![("near end".to_string(), 0.0), ("sink4 delay".to_string(), value)];
+                if first {
+                    figures.reverse();
+                }
+                Ok(((), figures))
+            };
+            match reduce::settle("figure", ("V", 1.0), 0.5, build) {
+                Ok((order, ())) => assert!(settles && order == reduce::LAST_ORDER, "settled at {order}"),
+                Err(error) => {
+                    assert!(!settles, "{error}");
+                    assert!(error.downcast_ref::<reduce::Unsettled>().is_some());
+                    assert!(format!("{error}").contains("sink4 delay moved 0.510 V from order 9 to 10"), "{error}");
+                }
+            }
+        }
+    }
+    // a figure that is not a number never settles
+    let error = reduce::settle("figure", ("V", 1.0), 0.5, |_| Ok(((), vec![("x".to_string(), f64::NAN)]))).unwrap_err();
+    assert!(format!("{error}").contains("x is NaN"), "{error}");
+}
+
+#[test]
+fn listed_misses_excuse_only_their_own_kind() {
+    use reduce::run::{Failure, sort_failures};
+    let failure = |net: &str, excusable| Failure { net: net.into(), text: format!("{net} failed"), excusable };
+    let listed = vec!["A".to_string(), "C".to_string()];
+    let nets = ["A", "B", "C"].map(String::from);
+    let (known, unmet) =
+        sort_failures(vec![failure("A", true), failure("B", true), failure("A", false)], &listed, &nets);
+    assert_eq!(known.len(), 1);
+    // B is not listed, A's run failure is never excused, and C passes while listed
+    assert_eq!(
+        unmet,
+        vec!["B failed", "A failed", "C passes now; remove its row brief:reduce/C from the pending list"]
+    );
+    let pending = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reduce-pending");
+    std::fs::write(&pending, "brief:reduce/M3_L400_S1p0_A2  reason\nbrief:bench  reason\n").unwrap();
+    assert_eq!(reduce::run::listed_nets(Some(&pending)).unwrap(), vec!["M3_L400_S1p0_A2"]);
+    assert!(reduce::run::listed_nets(Some(&pending.with_extension("missing"))).is_err());
 }
 
 // Pi model
@@ -352,10 +424,10 @@ fn delay_and_slew_of_one_pole_by_hand() {
     assert!((edge.delay - (at(0.5) - ramp / 2.0)).abs() < 1e-16, "{}", edge.delay);
     assert!((edge.slew - (at(0.9) - at(0.1))).abs() < 1e-16, "{}", edge.slew);
     assert_eq!(edge.crossings, 1);
-    // the derate scales the slew
+    // with derate 0.5 the table slew is twice the time between the thresholds
     let derated = Thresholds { derate: 0.5, ..thresholds };
-    let half = response::edge(&response, &source, 1.0, &derated, 2e-9).unwrap();
-    assert!((half.slew - 0.5 * edge.slew).abs() < 1e-16);
+    let table = response::edge(&response, &source, 1.0, &derated, 2e-9).unwrap();
+    assert!((table.slew - 2.0 * edge.slew).abs() < 1e-16);
 }
 
 #[test]
@@ -404,7 +476,7 @@ fn glitch_peak_and_width_of_a_triangle() {
 }
 
 #[test]
-fn largest_glitch_and_least_delay_in_both_orders() {
+fn largest_glitch_and_worst_row_in_both_orders() {
     // two humps of unequal height, in both orders; the larger one is the glitch
     for (first, second) in [(0.3, -0.5), (-0.5, 0.3)] {
         let wave = Pwl::new(vec![(0.0, 0.0), (10e-12, first), (20e-12, 0.0), (30e-12, second), (40e-12, 0.0)]).unwrap();
@@ -413,8 +485,6 @@ fn largest_glitch_and_least_delay_in_both_orders() {
     }
     assert_eq!(response::greatest(&[1.0, 3.0, 2.0]), Some(1));
     assert_eq!(response::greatest(&[3.0, 1.0, 2.0]), Some(0));
-    assert_eq!(response::least(&[2.0, 1.0, 3.0]), Some(1));
-    assert_eq!(response::least(&[1.0, 2.0, 3.0]), Some(0));
     assert_eq!(response::greatest(&[]), None);
 }
 
@@ -492,7 +562,8 @@ fn r1_published_delays_against_linear_ngspice() -> Result<()> {
         }
         // the two-pole delay of the first sink, published or not, against ngspice
         let first = &reduction.sinks[0];
-        let edge = first.two_pole_edge.context("no two-pole delay at sink1")?;
+        let edge =
+            first.two_pole_edge.as_ref().map_err(|reason| anyhow::anyhow!("no two-pole delay at sink1: {reason}"))?;
         let reference = rows.iter().find(|row| row.place == "sink1" && row.figure == "delay").unwrap().reference;
         ensure!(
             (edge.delay - reference).abs() <= linear::delay_bound(reference),

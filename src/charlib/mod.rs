@@ -336,8 +336,9 @@ pub fn arc_row(
         };
         row.delay_rise.push(delay_rise);
         row.delay_fall.push(delay_fall);
-        row.transition_rise.push(tran_rise * derate);
-        row.transition_fall.push(tran_fall * derate);
+        // the table slew times the derate is the time between the slew thresholds
+        row.transition_rise.push(tran_rise / derate);
+        row.transition_fall.push(tran_fall / derate);
         row.energy_rise.push(energy_rise);
         row.energy_fall.push(energy_fall);
     }

@@ -143,13 +143,14 @@ impl Header {
         Ok(header)
     }
 
-    /// Full-swing time of a straight ramp whose table slew is `slew` (rising edge).
+    /// Full-swing time of a straight ramp whose table slew is `slew` (rising edge). The table
+    /// slew times slew_derate_from_library is the time between the slew thresholds.
     pub fn ramp_rise(&self, slew: f64) -> f64 {
-        slew / (self.slew_derate * (self.slew_upper_rise - self.slew_lower_rise))
+        slew * self.slew_derate / (self.slew_upper_rise - self.slew_lower_rise)
     }
 
     pub fn ramp_fall(&self, slew: f64) -> f64 {
-        slew / (self.slew_derate * (self.slew_upper_fall - self.slew_lower_fall))
+        slew * self.slew_derate / (self.slew_upper_fall - self.slew_lower_fall)
     }
 
     pub fn time_si(&self, value: f64) -> f64 {
@@ -198,7 +199,10 @@ mod tests {
         assert!(with("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 100;").is_ok());
         assert!(with("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 100.1;").is_err());
         assert!(with("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 90;").is_err());
-        assert!(with("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;").is_ok());
+        let derated = with("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;").unwrap();
+        // a table slew of 80 ps with derate 0.5 is 40 ps from 10% to 90%, so a 50 ps full ramp
+        assert!((derated.ramp_rise(80e-12) - 50e-12).abs() < 1e-18);
+        assert!((derated.ramp_fall(80e-12) - 50e-12).abs() < 1e-18);
         assert!(with("slew_derate_from_library : 1;", "slew_derate_from_library : 1.01;").is_err());
         assert!(with("slew_derate_from_library : 1;", "slew_derate_from_library : 0;").is_err());
     }

@@ -177,7 +177,7 @@ pub fn compare(reduction: &Reduction, setup: &Setup, delay: &Measurements, noise
         let place = format!("sink{}", sink.sink);
         let reference = value(delay, &format!("delay_{place}"))?;
         let slew = (value(delay, &format!("high_{place}"))? - value(delay, &format!("low_{place}"))?)
-            * setup.thresholds.derate;
+            / setup.thresholds.derate;
         let model = sink.model.name();
         rows.push(row(
             place.clone(),
@@ -195,7 +195,7 @@ pub fn compare(reduction: &Reduction, setup: &Setup, delay: &Measurements, noise
                 rows.push(row(place.clone(), "delay", name, sink.arnoldi.delay, reference, None));
             }
             Model::Arnoldi(_) => {
-                if let Some(edge) = sink.two_pole_edge {
+                if let Ok(edge) = sink.two_pole_edge {
                     rows.push(row(place.clone(), "delay", "two-pole".into(), edge.delay, reference, None));
                 }
             }

@@ -97,6 +97,9 @@ pub const GLITCH_SETTLED: f64 = 0.5e-3;
 pub fn two_pole_share(arnoldi: f64) -> f64 {
     (0.005 * arnoldi.abs()).max(0.2e-12)
 }
+/// Largest difference, in volts, between the closed-form ramp response and the numerical
+/// convolution of every reported model, checked at 65 times over the stop time.
+pub const CONVOLUTION_AGREEMENT: f64 = 0.1e-3;
 /// Relative difference allowed between the moments used by the fit and those of path tracing.
 pub const MOMENT_AGREEMENT: f64 = 1e-9;
 /// Stop time of a response: the source ramp plus this many of the slowest time constant.
@@ -127,7 +130,8 @@ pub struct SinkDelay {
     pub used: [f64; 4],
     pub all_pole: Result<Verdict, String>,
     pub two_pole: Result<Verdict, String>,
-    pub two_pole_edge: Option<Edge>,
+    /// the stable two-pole model's edge, or why there is none
+    pub two_pole_edge: Result<Edge, String>,
     pub arnoldi: Edge,
     pub published: Edge,
     pub model: Model,
@@ -181,6 +185,8 @@ pub struct Reduction {
     pub sinks: Vec<SinkDelay>,
     pub pi: pi::Pi,
     pub noise: Vec<NoiseNode>,
+    /// largest difference between the closed-form and the convolved responses, in volts
+    pub convolution_gap: f64,
 }
 
 impl Reduction {
@@ -200,7 +206,7 @@ impl Reduction {
         for sink in &self.sinks {
             for q in 0..4 {
                 let (used, traced) = (sink.used[q], sink.traced[q]);
-                if (used - traced).abs() > MOMENT_AGREEMENT * traced.abs() {
+                if !((used - traced).abs() <= MOMENT_AGREEMENT * traced.abs()) {
                     found.push(format!(
                         "{} sink{}: m{q} used by the fit is {used:e}, path tracing gives {traced:e}",
                         self.net, sink.sink
@@ -247,6 +253,20 @@ fn glitches(transfers: &[Vec<PoleResidue>], setup: &Setup, stop: f64) -> Result<
         .collect()
 }
 
+fn convolution_gap_of(model: &PoleResidue, drive: &Pwl, stop: f64) -> f64 {
+    (0..=64)
+        .map(|step| {
+            let t = stop * step as f64 / 64.0;
+            (response::closed_form(model, drive, t) - response::convolution(model, drive, t)).abs()
+        })
+        .fold(0.0, worse)
+}
+
+/// The larger of two differences; a NaN wins, so that it cannot pass a limit.
+fn worse(a: f64, b: f64) -> f64 {
+    if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(b) }
+}
+
 fn glitch_of(model: &PoleResidue, drive: &Pwl, stop: f64) -> Result<Glitch> {
     response::glitch(&|t| response::closed_form(model, drive, t), stop)
 }
@@ -258,27 +278,51 @@ pub fn settle<T>(
     what: &str,
     unit: (&str, f64),
     settled: f64,
-    mut build: impl FnMut(usize) -> Result<(T, Vec<f64>)>,
+    mut build: impl FnMut(usize) -> Result<(T, Vec<(String, f64)>)>,
 ) -> Result<(usize, T)> {
     let (_, mut previous) = build(FIRST_ORDER)?;
-    let mut moves = Vec::new();
+    // largest move of each raise, with the figure that made it
+    let mut moves: Vec<(f64, String, usize)> = Vec::new();
     for order in FIRST_ORDER + 1..=LAST_ORDER {
         let (kept, figures) = build(order)?;
-        moves.push(figures.iter().zip(&previous).map(|(a, b)| (a - b).abs()).fold(0.0, f64::max));
-        if moves.len() >= 2 && moves[moves.len() - 2..].iter().all(|moved| *moved < settled) {
+        if let Some((label, value)) = figures.iter().find(|(_, value)| !value.is_finite()) {
+            bail!("the Arnoldi {what} at order {order}: {label} is {value}");
+        }
+        let largest = figures
+            .iter()
+            .zip(&previous)
+            .map(|((label, a), (_, b))| ((a - b).abs(), label.clone(), order))
+            .fold((0.0, String::new(), order), |best, next| if next.0 > best.0 { next } else { best });
+        moves.push(largest);
+        if moves.len() >= 2 && moves[moves.len() - 2..].iter().all(|(moved, _, _)| *moved < settled) {
             return Ok((order, kept));
         }
         previous = figures;
     }
-    let last = moves[moves.len() - 2..].iter().fold(0.0f64, |a, b| a.max(*b));
     let (name, scale) = unit;
-    bail!(
-        "the Arnoldi {what} still moved {:.3} {name} on one of the last two raises to order {LAST_ORDER}, \
-         more than {:.3} {name}",
-        last * scale,
+    let (moved, label, order) = moves[moves.len() - 2..]
+        .iter()
+        .fold((0.0, String::new(), 0), |best, next| if next.0 > best.0 { next.clone() } else { best });
+    Err(anyhow::Error::new(Unsettled(format!(
+        "the Arnoldi {what} does not settle by order {LAST_ORDER}: {label} moved {:.3} {name} from order {} to \
+         {order}, more than {:.3} {name}",
+        moved * scale,
+        order - 1,
         settled * scale
-    )
+    ))))
 }
+
+/// An Arnoldi model that has not settled by the last order.
+#[derive(Debug)]
+pub struct Unsettled(pub String);
+
+impl std::fmt::Display for Unsettled {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        formatter.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Unsettled {}
 
 pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
     network.validate()?;
@@ -296,14 +340,20 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
     let slowest = first.transfers.iter().map(|row| row[0].slowest()).fold(0.0, f64::max);
     let delay_stop = drivers.victim.ramp_ps * 1e-12 + SETTLING * slowest;
 
-    let (delay_order, arnoldi_edges) = settle("delay", ("ps", 1e12), DELAY_SETTLED, |order| {
+    let (delay_order, (delay_models, arnoldi_edges)) = settle("delay", ("ps", 1e12), DELAY_SETTLED, |order| {
         let reduced = arnoldi::project(&mna, &[0], &sinks, order)?;
         let models: Vec<PoleResidue> = reduced.transfers.iter().map(|row| row[0].clone()).collect();
         let found = edges(&models, setup, delay_stop)?;
-        let delays = found.iter().map(|edge| edge.delay).collect();
-        Ok((found, delays))
+        let delays =
+            found.iter().enumerate().map(|(index, edge)| (format!("sink{} delay", index + 1), edge.delay)).collect();
+        Ok(((models, found), delays))
     })
     .with_context(|| format!("net {}", network.name))?;
+    let victim_drive = source(setup.vdd, drivers.victim.ramp_ps * 1e-12);
+    let mut convolution_gap = 0.0f64;
+    for model in &delay_models {
+        convolution_gap = worse(convolution_gap, convolution_gap_of(model, &victim_drive, delay_stop));
+    }
 
     let mut sink_delays = Vec::new();
     for (index, &node) in sinks.iter().enumerate() {
@@ -315,12 +365,18 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
             .map_err(|error| error.to_string());
         let two_pole_model = Rational::fit(Fit::OneTwo, &used).and_then(|rational| rational.model());
         let two_pole = two_pole_model.as_ref().map(Verdict::of).map_err(|error| error.to_string());
+        // a stable fit whose edge cannot be taken falls back like an unstable one
         let two_pole_edge = match &two_pole_model {
-            Ok(model) if Verdict::of(model).stable() => Some(edges(std::slice::from_ref(model), setup, delay_stop)?[0]),
-            _ => None,
+            Err(error) => Err(format!("no [1/2] fit: {error}")),
+            Ok(model) => match Verdict::of(model) {
+                verdict if !verdict.stable() => Err(verdict.reason()),
+                _ => edges(std::slice::from_ref(model), setup, delay_stop)
+                    .map(|found| found[0])
+                    .map_err(|error| format!("two-pole edge: {error:#}")),
+            },
         };
         let arnoldi = arnoldi_edges[index];
-        let (published, model, fallback) = publish(&two_pole, two_pole_edge, arnoldi, delay_order);
+        let (published, model, fallback) = publish(&two_pole_edge, arnoldi, delay_order);
         sink_delays.push(SinkDelay {
             sink: index as u8 + 1,
             elmore: elmore[node],
@@ -352,20 +408,39 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
     let first = arnoldi::project(&quiet, &sources, &outputs, FIRST_ORDER)?;
     let slowest = first.transfers.iter().flatten().map(PoleResidue::slowest).fold(0.0, f64::max);
     let noise_stop = drivers.aggressor.ramp_ps * 1e-12 + SETTLING * slowest;
-    let (noise_order, arnoldi_glitches) = settle("glitch peak", ("mV", 1e3), GLITCH_SETTLED, |order| {
+    let (noise_order, (noise_models, arnoldi_glitches)) = settle("glitch peak", ("mV", 1e3), GLITCH_SETTLED, |order| {
         let reduced = arnoldi::project(&quiet, &sources, &outputs, order)?;
         let found = glitches(&reduced.transfers, setup, noise_stop)?;
-        let peaks = found
+        let mut peaks = Vec::new();
+        for (place, (all, singles)) in Place::ALL.iter().zip(&found) {
+            peaks.push((format!("{} glitch", place.name()), all.peak));
+            for (index, single) in singles.iter().enumerate() {
+                peaks.push((format!("{} glitch of aggressor {}", place.name(), index + 1), single.peak));
+            }
+        }
+        let sums: Vec<PoleResidue> = reduced
+            .transfers
             .iter()
-            .flat_map(|(all, singles)| std::iter::once(all.peak).chain(singles.iter().map(|glitch| glitch.peak)))
+            .map(|row| row.iter().skip(1).fold(row[0].clone(), |sum, model| sum.plus(model)))
             .collect();
-        Ok((found, peaks))
+        Ok(((sums, found), peaks))
     })
     .with_context(|| format!("net {}", network.name))?;
+    let aggressor_drive = source(setup.vdd, drivers.aggressor.ramp_ps * 1e-12);
+    for model in &noise_models {
+        convolution_gap = worse(convolution_gap, convolution_gap_of(model, &aggressor_drive, noise_stop));
+    }
+    if !(convolution_gap <= CONVOLUTION_AGREEMENT) {
+        bail!(
+            "net {}: the closed-form ramp response and the numerical convolution differ by {:.4} mV (limit {:.1} mV)",
+            network.name,
+            convolution_gap * 1e3,
+            CONVOLUTION_AGREEMENT * 1e3
+        );
+    }
 
     let noise_moments: Vec<Vec<nalgebra::DVector<f64>>> =
         sources.iter().map(|&wire| quiet.moments(wire, 4)).collect::<Result<_>>()?;
-    let drive = source(setup.vdd, drivers.aggressor.ramp_ps * 1e-12);
     let mut noise = Vec::new();
     for ((place, &node), (arnoldi, per_aggressor)) in Place::ALL.iter().zip(&outputs).zip(arnoldi_glitches) {
         let two_pole = noise_moments
@@ -382,7 +457,7 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
             .collect::<Result<Vec<_>>>()
             .and_then(|models| {
                 let all = models.iter().skip(1).fold(models[0].clone(), |sum, model| sum.plus(model));
-                glitch_of(&all, &drive, noise_stop)
+                glitch_of(&all, &aggressor_drive, noise_stop)
             })
             .map_err(|error| error.to_string());
         noise.push(NoiseNode { place: *place, arnoldi, per_aggressor, two_pole });
@@ -400,27 +475,21 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
         sinks: sink_delays,
         pi,
         noise,
+        convolution_gap,
     })
 }
 
-/// The published edge of a sink: the two-pole model's where it is stable and within
-/// `two_pole_share` of the settled Arnoldi model in delay and slew, else the Arnoldi model's,
-/// with the reason.
-pub fn publish(
-    two_pole: &Result<Verdict, String>,
-    two_pole_edge: Option<Edge>,
-    arnoldi: Edge,
-    order: usize,
-) -> (Edge, Model, Option<String>) {
-    let fallback = match (two_pole, two_pole_edge) {
-        (Err(error), _) => format!("no [1/2] fit: {error}"),
-        (Ok(verdict), None) => verdict.reason(),
-        (Ok(verdict), Some(_)) if !verdict.stable() => verdict.reason(),
-        (Ok(_), Some(edge)) => {
+/// The published edge of a sink: the two-pole model's where it has one (it is stable) and it lies
+/// within `two_pole_share` of the settled Arnoldi model in delay and slew, else the Arnoldi
+/// model's, with the reason.
+pub fn publish(two_pole_edge: &Result<Edge, String>, arnoldi: Edge, order: usize) -> (Edge, Model, Option<String>) {
+    let fallback = match two_pole_edge {
+        Err(reason) => reason.clone(),
+        Ok(edge) => {
             let delay = edge.delay - arnoldi.delay;
             let slew = edge.slew - arnoldi.slew;
             if delay.abs() <= two_pole_share(arnoldi.delay) && slew.abs() <= two_pole_share(arnoldi.slew) {
-                return (edge, Model::TwoPole, None);
+                return (*edge, Model::TwoPole, None);
             }
             format!("two-pole delay {:+.2} ps and slew {:+.2} ps off the Arnoldi model", delay * 1e12, slew * 1e12)
         }
@@ -451,10 +520,11 @@ pub fn report(reduction: &Reduction) -> String {
     );
     let _ = writeln!(
         out,
-        "  pi model at the driver: C1 {:.3} fF, R {:.1} ohm, C2 {:.3} fF",
+        "  pi model at the driver: C1 {:.3} fF, R {:.1} ohm, C2 {:.3} fF; closed form and convolution within {:.4} mV",
         reduction.pi.c1 * 1e15,
         reduction.pi.resistance,
-        reduction.pi.c2 * 1e15
+        reduction.pi.c2 * 1e15,
+        reduction.convolution_gap * 1e3
     );
     let _ = writeln!(
         out,

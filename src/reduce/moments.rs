@@ -100,7 +100,20 @@ impl Trees {
             neighbours[resistor.a].push((b, resistor.value, index));
             neighbours[b].push((resistor.a, resistor.value, index));
         }
-        let roots = driver_nodes(network, resistances)?;
+        // the roots are looked up here again, so that path tracing shares no code with MNA
+        let wires = usize::from(network.aggressors()) + 1;
+        if resistances.len() != wires {
+            bail!("net {} has {wires} wires, and {} driver resistances were given", network.name, resistances.len());
+        }
+        let mut roots = Vec::new();
+        for (wire, &resistance) in resistances.iter().enumerate() {
+            if !(resistance.is_finite() && resistance > 0.0) {
+                bail!("driver resistance {resistance} of wire {wire} is not a positive number");
+            }
+            let role = if wire == 0 { Role::VictimDriver } else { Role::AggressorDriver(wire as u8) };
+            let node = network.ports.iter().find(|(port, _)| *port == role).map(|(_, node)| *node);
+            roots.push((node.ok_or_else(|| anyhow!("net {} has no port {}", network.name, role.name()))?, resistance));
+        }
         let mut parent = vec![None; count];
         let mut seen = vec![false; count];
         let mut order = Vec::with_capacity(count);

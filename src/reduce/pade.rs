@@ -137,6 +137,9 @@ pub struct Verdict {
 
 impl Verdict {
     pub fn of(model: &PoleResidue) -> Verdict {
+        if model.poles.iter().chain(&model.residues).any(|value| !(value.re.is_finite() && value.im.is_finite())) {
+            return Verdict { real_part: f64::NAN, low: f64::NAN, high: f64::NAN };
+        }
         let real_part = model.poles.iter().map(|p| p.re).fold(f64::NEG_INFINITY, f64::max);
         if real_part >= 0.0 {
             return Verdict { real_part, low: f64::NEG_INFINITY, high: f64::INFINITY };
@@ -151,11 +154,13 @@ impl Verdict {
     }
 
     pub fn reason(&self) -> String {
-        if self.real_part >= 0.0 {
+        if self.real_part.is_nan() {
+            "a pole or residue is not a finite number".into()
+        } else if self.real_part >= 0.0 {
             format!("pole in the right half plane (Re p = {:.3e} /s)", self.real_part)
-        } else if self.low < -STEP_MARGIN {
+        } else if !(self.low >= -STEP_MARGIN) {
             format!("step response falls to {:.4} of its final value", self.low)
-        } else if self.high > 1.0 + STEP_MARGIN {
+        } else if !(self.high <= 1.0 + STEP_MARGIN) {
             format!("step response overshoots to {:.4} of its final value", self.high)
         } else {
             "stable".into()

@@ -124,7 +124,8 @@ pub fn crossings(f: &dyn Fn(f64) -> f64, level: f64, stop: f64) -> Vec<f64> {
     found
 }
 
-/// Delay and slew thresholds as shares of the swing, and the slew derate.
+/// Delay and slew thresholds as shares of the swing, and the slew derate
+/// (slew_derate_from_library).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Thresholds {
     pub input: f64,
@@ -174,7 +175,8 @@ pub fn edge(
     let (arrival, count) = last(response, thresholds.output, "the node")?;
     let (low, _) = last(response, thresholds.lower, "the node")?;
     let (high, _) = last(response, thresholds.upper, "the node")?;
-    Ok(Edge { delay: arrival - start, slew: (high - low) * thresholds.derate, crossings: count })
+    // the table slew times the derate is the time between the slew thresholds
+    Ok(Edge { delay: arrival - start, slew: (high - low) / thresholds.derate, crossings: count })
 }
 
 /// Largest excursion from the rail and the time it stays beyond half of it.
@@ -238,17 +240,6 @@ pub fn greatest(values: &[f64]) -> Option<usize> {
     let mut best: Option<usize> = None;
     for (index, value) in values.iter().enumerate() {
         if best.is_none_or(|found| *value > values[found]) {
-            best = Some(index);
-        }
-    }
-    best
-}
-
-/// Index of the smallest value; the first one on a tie.
-pub fn least(values: &[f64]) -> Option<usize> {
-    let mut best: Option<usize> = None;
-    for (index, value) in values.iter().enumerate() {
-        if best.is_none_or(|found| *value < values[found]) {
             best = Some(index);
         }
     }

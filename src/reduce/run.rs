@@ -12,8 +12,14 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 
 type Reduced = (PathBuf, Network, Reduction);
 
-/// A failure and the net it belongs to.
-pub type Failure = (String, String);
+/// A failure, the net it belongs to, and whether a pending row of that net may excuse it. Only a
+/// model that does not settle or a missed bound can be a listed miss; a failed run, a moment
+/// that disagrees with path tracing and an unreadable file never are.
+pub struct Failure {
+    pub net: String,
+    pub text: String,
+    pub excusable: bool,
+}
 
 /// Net name of a case file, from its file name.
 fn net_of(case: &Path) -> String {
@@ -46,7 +52,11 @@ fn reduce_all(cases: &[PathBuf], setup: &Setup, pool: &rayon::ThreadPool) -> (Ve
     for (case, result) in cases.iter().zip(results) {
         match result {
             Ok(found) => reduced.push(found),
-            Err(error) => failures.push((net_of(case), format!("{}: {error:#}", case.display()))),
+            Err(error) => failures.push(Failure {
+                net: net_of(case),
+                text: format!("{}: {error:#}", case.display()),
+                excusable: error.downcast_ref::<super::Unsettled>().is_some(),
+            }),
         }
     }
     (reduced, failures)
@@ -97,7 +107,11 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
     let (reduced, mut failures) = reduce_all(cases, setup, &pool);
     for (_, _, reduction) in &reduced {
         print!("{}", report(reduction));
-        failures.extend(reduction.moment_disagreements().into_iter().map(|text| (reduction.net.clone(), text)));
+        failures.extend(reduction.moment_disagreements().into_iter().map(|text| Failure {
+            net: reduction.net.clone(),
+            text,
+            excusable: false,
+        }));
     }
     let sinks: usize = reduced.iter().map(|(_, _, reduction)| reduction.sinks.len()).sum();
     let stable: usize = reduced.iter().map(|(_, _, reduction)| reduction.two_pole_stable()).sum();
@@ -118,11 +132,19 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
             match (&pair[0], &pair[1]) {
                 (Ok(delay), Ok(noise)) => match linear::compare(reduction, setup, delay, noise) {
                     Ok(found) => rows.extend(found),
-                    Err(error) => failures.push((reduction.net.clone(), format!("{}: {error:#}", reduction.net))),
+                    Err(error) => failures.push(Failure {
+                        net: reduction.net.clone(),
+                        text: format!("{}: {error:#}", reduction.net),
+                        excusable: false,
+                    }),
                 },
                 (delay, noise) => {
                     for error in [delay.as_ref().err(), noise.as_ref().err()].into_iter().flatten() {
-                        failures.push((reduction.net.clone(), format!("{}: {error:#}", reduction.net)));
+                        failures.push(Failure {
+                            net: reduction.net.clone(),
+                            text: format!("{}: {error:#}", reduction.net),
+                            excusable: false,
+                        });
                     }
                 }
             }
@@ -134,7 +156,7 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
             tally.executed, tally.cached, tally.seconds
         );
         for row in rows.iter().filter(|row| row.missed()) {
-            failures.push((row.net.clone(), row.describe()));
+            failures.push(Failure { net: row.net.clone(), text: row.describe(), excusable: true });
         }
         if let Some(path) = write {
             let listed = listed_nets(pending)?;
@@ -146,16 +168,10 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
 
     // a net with a row brief:reduce/NET in the pending list is a listed miss
     let listed = listed_nets(pending)?;
-    let (known, new): (Vec<Failure>, Vec<Failure>) = failures.into_iter().partition(|(net, _)| listed.contains(net));
-    for (_, failure) in &known {
-        println!("listed miss: {failure}");
-    }
-    let mut unmet = new.iter().map(|(_, failure)| failure.clone()).collect::<Vec<_>>();
-    for net in &listed {
-        let named = cases.iter().any(|case| net_of(case) == *net);
-        if named && !known.iter().any(|(failed, _)| failed == net) {
-            unmet.push(format!("{net} passes now; remove its row brief:reduce/{net} from the pending list"));
-        }
+    let names: Vec<String> = cases.iter().map(|case| net_of(case)).collect();
+    let (known, unmet) = sort_failures(failures, &listed, &names);
+    for failure in &known {
+        println!("listed miss: {}", failure.text);
     }
     if !unmet.is_empty() {
         println!("{} failures:", unmet.len());
@@ -171,6 +187,20 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
         known.len()
     );
     Ok(())
+}
+
+/// Splits failures into listed misses and the rest; a listed net among `nets` that has no
+/// listed miss is a failure too, until its row is removed.
+pub fn sort_failures(failures: Vec<Failure>, listed: &[String], nets: &[String]) -> (Vec<Failure>, Vec<String>) {
+    let (known, new): (Vec<Failure>, Vec<Failure>) =
+        failures.into_iter().partition(|failure| failure.excusable && listed.contains(&failure.net));
+    let mut unmet: Vec<String> = new.into_iter().map(|failure| failure.text).collect();
+    for net in listed {
+        if nets.contains(net) && !known.iter().any(|failure| failure.net == *net) {
+            unmet.push(format!("{net} passes now; remove its row brief:reduce/{net} from the pending list"));
+        }
+    }
+    (known, unmet)
 }
 
 /// Nets named by rows brief:reduce/NET of the pending list.
@@ -233,14 +263,18 @@ pub fn summary(
         out,
         "The victim switches through {} ohm with a {} ps source ramp and is held by {} ohm while the \
          aggressors switch; each aggressor switches through {} ohm with a {} ps ramp. The supply is {} V. \
-         Delays run from the source's 50% point to the sink's last 50% crossing. Glitches are for every \
-         aggressor rising at once with the victim low.\n",
+         Delays run from the source's {:.0}% point to the sink's last {:.0}% crossing, and slews between \
+         the last {:.0}% and {:.0}% crossings. Glitches are for every aggressor rising at once with the victim low.\n",
         drivers.victim.resistance_ohm,
         drivers.victim.ramp_ps,
         drivers.victim.hold_ohm,
         drivers.aggressor.resistance_ohm,
         drivers.aggressor.ramp_ps,
-        setup.vdd
+        setup.vdd,
+        setup.thresholds.input * 100.0,
+        setup.thresholds.output * 100.0,
+        setup.thresholds.lower * 100.0,
+        setup.thresholds.upper * 100.0
     );
     let sinks: usize = reduced.iter().map(|(_, _, reduction)| reduction.sinks.len()).sum();
     let stable: usize = reduced.iter().map(|(_, _, reduction)| reduction.two_pole_stable()).sum();
@@ -274,7 +308,7 @@ pub fn summary(
     let _ = writeln!(out, "| class | rows | worst error | at | model | bound | missed |");
     let _ = writeln!(out, "|---|---|---|---|---|---|---|");
     for (class, keep) in &classes {
-        let members: Vec<&Row> = rows.iter().filter(|row| keep(row)).collect();
+        let members: Vec<&Row> = rows.iter().filter(|row| keep(row) && !listed.contains(&row.net)).collect();
         let missed = members.iter().filter(|row| row.missed()).count();
         if let Some(row) = worst(members.iter().copied()) {
             let (scale, unit) = linear::unit(row.figure);
@@ -340,11 +374,14 @@ pub fn summary(
     }
     if !failures.is_empty() {
         let _ = writeln!(out, "\n## Failures\n");
-        let _ =
-            writeln!(out, "A listed miss stands in the pending list by name and is left out of the tables above.\n");
-        for (net, failure) in failures {
-            let kind = if listed.contains(net) { "listed miss" } else { "failure" };
-            let _ = writeln!(out, "- {kind}: {failure}");
+        let _ = writeln!(
+            out,
+            "A listed miss stands in the pending list by name, and its rows are left out of the class table.\n"
+        );
+        for failure in failures {
+            let listed = failure.excusable && listed.contains(&failure.net);
+            let kind = if listed { "listed miss" } else { "failure" };
+            let _ = writeln!(out, "- {kind}: {}", failure.text);
         }
     }
     out

@@ -22,7 +22,7 @@ Since the network is linear, a falling victim edge is the mirror image of the ri
 
 The network is stamped into G and C by modified nodal analysis. Each driver resistance goes from its driver node to the source, which is ground for the moments, and each coupling capacitor stays between its two nodes. A unit source on wire w injects b = e/R at its driver node, and the moments follow from G m0 = b and G mq = -C m(q-1), with one LU factorisation of G.
 
-Path tracing computes the same moments without a matrix. Every wire is a resistor tree hung from its driver resistance, so a vector of node currents gives node voltages by summing currents towards the root and then adding voltage drops outwards. The capacitor currents C m(q-1) are summed element by element, coupling capacitors included. This works on the coupled nets too, because coupling only enters through C. The two methods share no code, and every run of `varcx reduce` holds the moments that the two-pole fit used against path tracing at every sink, to 1e-9 relative. The Elmore delay is -m1 from path tracing, that is the sum of R_ik C_k along the path. It is reported and never used as a fallback.
+Path tracing computes the same moments without a matrix. Every wire is a resistor tree hung from its driver resistance, so a vector of node currents gives node voltages by summing currents towards the root and then adding voltage drops outwards. The capacitor currents C m(q-1) are summed element by element, coupling capacitors included. This works on the coupled nets too, because coupling only enters through C. The two methods share no code beyond the network they read, and every run of `varcx reduce` holds the moments that the two-pole fit used against path tracing at every sink, to 1e-9 relative. The Elmore delay is -m1 from path tracing, that is the sum of R_ik C_k along the path. It is reported and never used as a fallback.
 
 ## Two-pole model
 
@@ -30,13 +30,13 @@ At every sink the [1/2] Pade approximant (a0 + a1 s) / (1 + b1 s + b2 s^2) is fi
 
 A two-pole model is stable where both poles lie in the left half plane and its step response stays within [0, 1] of its final value to 0.1%. The extremes of the step response are found in closed form, where the impulse response is zero, so a short overshoot cannot fall between samples.
 
-The two-pole delay and slew are published where the model is stable and both lie within 0.5% or 0.2 ps, whichever is larger, of the settled Arnoldi model. That is one tenth of the mission's delay bound, in the same way as the glitch budget gives the reduction one tenth of its 10 mV. A stable [1/2] model is not always accurate: on M5_L200_S1p0_A2 it is stable at every sink yet 4.5 ps (5.2%) slow at the far end against ngspice. Where the two-pole model is not published, the report gives the reason (unstable, or how far it lies from the Arnoldi model), and the Arnoldi model gives the delay. Every delay carries the name of the model that produced it.
+The two-pole delay and slew are published where the model is stable and both lie within 0.5% or 0.2 ps, whichever is larger, of the settled Arnoldi model. That is one tenth of the mission's delay bound, in the same way as the glitch budget gives the reduction one tenth of its 10 mV. A stable [1/2] model is not always accurate: on M5_L200_S1p0_A2 it is stable at every sink yet 4.5 ps (5.2%) slow at the far end against ngspice. Where the two-pole model is not published, the report gives the reason (unstable, how far it lies from the Arnoldi model, or an edge that does not complete within the stop time), and the Arnoldi model gives the delay. Every delay carries the name of the model that produced it.
 
 ## Arnoldi model
 
 The Arnoldi model is a congruence projection (PRIMA) of the whole coupled network. The basis spans the block Krylov space of G^-1 C started from G^-1 B, one column for each switching source, and is kept orthonormal by Gram-Schmidt done twice. The reduced G and C are V^T G V and V^T C V, which stay symmetric and definite for an RC network, so the model is passive and its poles are real and negative. The transfer to each output is written in pole-residue form by a Cholesky factorisation of the reduced G and a symmetric eigendecomposition.
 
-The order is the number of Krylov blocks. It is raised from 3 by one until the 50% delays move less than 0.1 ps (delay model) or the glitch peaks less than 0.5 mV (noise model) on each of the last two raises, and it is at most 10. One quiet raise is not enough. On M5_L400_S1p0_A2 the near-end glitch moved 0.2 mV from order 5 to 6 while it was still 1.8 mV off its settled value and off ngspice. A net whose model does not settle by order 10 fails with the figure that still moves. M3_L400_S1p0_A2 is such a net (run of 2026-12-19), and it stands in `signoff/pending` as a listed miss.
+The order is the number of Krylov blocks. It is raised from 3 by one until the 50% delays move less than 0.1 ps (delay model) or the glitch peaks less than 0.5 mV (noise model) on each of the last two raises, and it is at most 10. One quiet raise is not enough. On M5_L400_S1p0_A2 the near-end glitch moved 0.2 mV from order 5 to 6 while it was still 1.8 mV off its settled value and off ngspice. A net whose model does not settle by order 10 fails with the figure that still moves. M3_L400_S1p0_A2 is such a net (run of 2026-12-19). Its near-end glitch moves 0.73 mV from order 8 to 9 and would settle at order 11, and the net stands in `signoff/pending` as a listed miss.
 
 ## Pi model
 
@@ -44,13 +44,13 @@ The driving-point admittance of the victim, with the aggressors held by their dr
 
 ## Noise
 
-The noise transfer from each aggressor's source to the victim's driver node (near end) and to every sink comes from the Arnoldi model of the noise situation. Its DC gain is zero. The response to a ramp is written in closed form: a piecewise-linear waveform is a sum of ramps that start where the slope changes, and the response to a unit ramp is the integral of the step response. A second path takes the numerical convolution of the impulse response with any piecewise-linear waveform. It is evaluated by parts, as the step response against the waveform's slope with Simpson's rule at 0.05 ps or finer, because fast poles make the impulse response too steep for a fixed grid while the step response stays smooth. The two agree to 0.1 mV on the M3_L200_S1p0_A2 transfers.
+The noise transfer from each aggressor's source to the victim's driver node (near end) and to every sink comes from the Arnoldi model of the noise situation. Its DC gain is zero. The response to a ramp is written in closed form: a piecewise-linear waveform is a sum of ramps that start where the slope changes, and the response to a unit ramp is the integral of the step response. A second path takes the numerical convolution of the impulse response with any piecewise-linear waveform. It is evaluated by parts, as the step response against the waveform's slope with Simpson's rule at 0.05 ps or finer, because fast poles make the impulse response too steep for a fixed grid while the step response stays smooth. Every run compares the two at 65 times over the stop time for every reported delay and noise model and fails where they differ by more than 0.1 mV. Over the default sweep the largest difference was 0.007 mV (run of 2026-12-19).
 
 Aggressors add by superposition: the glitch of all aggressors at once is taken from the sum of their responses, and the single-aggressor glitches are reported beside it. The glitch peak is the largest excursion from the rail, refined by golden section between samples, and the width is the time the excursion stays above half of the peak. Two-pole noise models ([1/2] fits of each noise transfer) are reported in a table of their own and never gated, because finding R5 showed them 10 to 20 mV off at 200 um.
 
 ## Delay and slew
 
-Delays run from the source's crossing of the input threshold to the node's last crossing of the output threshold. Slew is the time between the last crossings of the lower and upper slew thresholds, times the slew derate. The number of output-threshold crossings is reported, so that a response that crosses more than once (finding R3) shows up. Crossings are found on 4000 samples over the stop time and refined by bisection. The stop time is the source ramp plus ten times the slowest time constant of the order-3 model.
+Delays run from the source's crossing of the input threshold to the node's last crossing of the output threshold. Slew is the time between the last crossings of the lower and upper slew thresholds, divided by `slew_derate_from_library`, because a Liberty table slew times the derate is the time between the thresholds. ASAP7's derate is 1. The number of output-threshold crossings is reported, so that a response that crosses more than once (finding R3) shows up. Crossings are found on 4000 samples over the stop time and refined by bisection. The stop time is the source ramp plus ten times the slowest time constant of the order-3 model.
 
 ## Linear reference
 
@@ -62,8 +62,8 @@ Delays run from the source's crossing of the input threshold to the node's last 
 | glitch peak (Arnoldi) | 1 mV (the reduction's share of the 10 mV glitch bound) |
 | glitch width, Elmore delay, two-pole delays and glitches not published | reported only |
 
-The glitch width is not gated because it is badly conditioned at the near end of long nets, where the waveform stays close to half its peak for a long time. A change of a few tenths of a millivolt in the peak moves the width there by tens of picoseconds. `varcx reduce --compare` fails on any missed bound, on a run that fails and on a moment that disagrees with path tracing. A net that has a row `brief:reduce/NET` in `signoff/pending` is printed as a listed miss instead, and a listed net that passes is a failure until its row is removed. `doc/results/reduction.md` holds the comparison over the default sweep, written by the main job.
+The glitch width is not gated because it is badly conditioned at the near end of long nets, where the waveform stays close to half its peak for a long time. A change of a few tenths of a millivolt in the peak moves the width there by tens of picoseconds. `varcx reduce --compare` fails on any missed bound, on a run that fails and on a moment that disagrees with path tracing. A net that has a row `brief:reduce/NET` in `signoff/pending` is printed as a listed miss where its model does not settle or misses a bound. A failed run or a disagreeing moment is never excused, and a listed net that passes is a failure until its row is removed. `doc/results/reduction.md` holds the comparison over the default sweep, written by the main job.
 
 ## Tests
 
-`tests/reduce.rs` holds the engine's tests. Path tracing is held to MNA on a branched tree and on three coupled nets to 1e-9. The Elmore delay of the tree and the pi model of one segment are compared with hand calculations. The step extremes are compared with the second-order overshoot formula and with the dip of a zero in the right half plane, each just inside and just outside the 0.1% limit. The published delays and slews of finding R1's nets and the near-end and far-end glitches of R5's net are compared with the linear ngspice run. Two planted faults in `tests/faults/` are entered in `signoff/varcx.toml`: coupling lumped to ground must fail the R5 glitch test, and a flipped second moment must fail the check of the fit's moments against path tracing (finding R2 and case S1 of the design review).
+`tests/reduce.rs` holds the engine's tests. Path tracing is held to MNA at every node of a branched tree to 1e-9 relative, and on three coupled nets to 1e-9 of the largest moment of each order, because many aggressor-node moments are close to zero. The Elmore delay of the tree and the pi model of one segment are compared with hand calculations. The step extremes are compared with the second-order overshoot formula and with the dip of a zero in the right half plane, each just inside and just outside the 0.1% limit. The published delays and slews of finding R1's nets, the two-pole delay at their first sink, and the near-end and far-end glitch peaks and the far-end glitch width of R5's net are compared with the linear ngspice run. The width is held there to 5% or 2 ps, once, as a second simulation of that figure. Two planted faults in `tests/faults/` are entered in `signoff/varcx.toml`: coupling lumped to ground must fail the R5 glitch test, and a flipped second moment must fail the check of the fit's moments against path tracing (finding R2 and case S1 of the design review).

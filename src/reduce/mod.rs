@@ -247,7 +247,7 @@ fn glitches(transfers: &[Vec<PoleResidue>], setup: &Setup, stop: f64) -> Result<
         .iter()
         .map(|row| {
             let singles = row.iter().map(|model| glitch_of(model, &drive, stop)).collect::<Result<Vec<_>>>()?;
-            let all = row.iter().skip(1).fold(row[0].clone(), |sum, model| sum.plus(model));
+            let all = PoleResidue::sum(row);
             Ok((glitch_of(&all, &drive, stop)?, singles))
         })
         .collect()
@@ -366,14 +366,12 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
         let two_pole_model = Rational::fit(Fit::OneTwo, &used).and_then(|rational| rational.model());
         let two_pole = two_pole_model.as_ref().map(Verdict::of).map_err(|error| error.to_string());
         // a stable fit whose edge cannot be taken falls back like an unstable one
-        let two_pole_edge = match &two_pole_model {
-            Err(error) => Err(format!("no [1/2] fit: {error}")),
-            Ok(model) => match Verdict::of(model) {
-                verdict if !verdict.stable() => Err(verdict.reason()),
-                _ => edges(std::slice::from_ref(model), setup, delay_stop)
-                    .map(|found| found[0])
-                    .map_err(|error| format!("two-pole edge: {error:#}")),
-            },
+        let two_pole_edge = match (&two_pole_model, &two_pole) {
+            (Err(error), _) => Err(format!("no [1/2] fit: {error}")),
+            (Ok(_), Ok(verdict)) if !verdict.stable() => Err(verdict.reason()),
+            (Ok(model), _) => edges(std::slice::from_ref(model), setup, delay_stop)
+                .map(|found| found[0])
+                .map_err(|error| format!("two-pole edge: {error:#}")),
         };
         let arnoldi = arnoldi_edges[index];
         let (published, model, fallback) = publish(&two_pole_edge, arnoldi, delay_order);
@@ -418,11 +416,7 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
                 peaks.push((format!("{} glitch of aggressor {}", place.name(), index + 1), single.peak));
             }
         }
-        let sums: Vec<PoleResidue> = reduced
-            .transfers
-            .iter()
-            .map(|row| row.iter().skip(1).fold(row[0].clone(), |sum, model| sum.plus(model)))
-            .collect();
+        let sums: Vec<PoleResidue> = reduced.transfers.iter().map(|row| PoleResidue::sum(row)).collect();
         Ok(((sums, found), peaks))
     })
     .with_context(|| format!("net {}", network.name))?;
@@ -456,7 +450,7 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
             })
             .collect::<Result<Vec<_>>>()
             .and_then(|models| {
-                let all = models.iter().skip(1).fold(models[0].clone(), |sum, model| sum.plus(model));
+                let all = PoleResidue::sum(&models);
                 glitch_of(&all, &aggressor_drive, noise_stop)
             })
             .map_err(|error| error.to_string());

@@ -45,12 +45,12 @@ impl PoleResidue {
         self.poles.iter().zip(&self.residues).map(|(p, k)| (k / p * (((p * t).exp() - 1.0) / p - t)).re).sum()
     }
 
-    /// Sum of two models driven by the same input (superposition).
-    pub fn plus(&self, other: &PoleResidue) -> PoleResidue {
-        let mut sum = self.clone();
-        sum.poles.extend(&other.poles);
-        sum.residues.extend(&other.residues);
-        sum
+    /// Sum of models driven by the same input (superposition).
+    pub fn sum(models: &[PoleResidue]) -> PoleResidue {
+        PoleResidue {
+            poles: models.iter().flat_map(|model| model.poles.iter().copied()).collect(),
+            residues: models.iter().flat_map(|model| model.residues.iter().copied()).collect(),
+        }
     }
 }
 

@@ -27,8 +27,8 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - ``fits_of_r1_on_both_nets`` finds [0/2] unstable and [1/2] stable at those sinks, and
        ``r1_published_delays_against_linear_ngspice`` holds the published delays and slews to
        5% or 2 ps of the linear ngspice run. Note that the [1/2] model, though stable, is 5.2%
-       slow at the far end of M5_L200_S1p0_A2, so it is published only within 0.5% or 0.2 ps
-       of the settled Arnoldi model.
+       slow at the far end of M5_L200_S1p0_A2 (``varcx reduce --compare``, run of 2026-12-19),
+       so it is published only within 0.5% or 0.2 ps of the settled Arnoldi model.
    * - R2
      - With m2's sign flipped the fit overshoots, the fallback gives the clean delay and no
        figure changes.

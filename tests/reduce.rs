@@ -466,6 +466,14 @@ fn closed_form_and_convolution_agree() {
 }
 
 #[test]
+fn convolution_check_just_past_its_limit() {
+    assert!(reduce::check_convolution("n", 0.99 * reduce::CONVOLUTION_AGREEMENT).is_ok());
+    let error = reduce::check_convolution("n", 1.01 * reduce::CONVOLUTION_AGREEMENT).unwrap_err();
+    assert!(format!("{error}").contains("0.1010 mV"), "{error}");
+    assert!(reduce::check_convolution("n", f64::NAN).is_err());
+}
+
+#[test]
 fn glitch_peak_and_width_of_a_triangle() {
     let wave = Pwl::new(vec![(0.0, 0.0), (10e-12, 0.2), (20e-12, 0.0)]).unwrap();
     let glitch = response::glitch(&|t| wave.at(t), 50e-12).unwrap();

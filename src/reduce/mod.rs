@@ -262,6 +262,18 @@ fn convolution_gap_of(model: &PoleResidue, drive: &Pwl, stop: f64) -> f64 {
         .fold(0.0, worse)
 }
 
+/// Fails where the closed form and the convolution differ by more than CONVOLUTION_AGREEMENT.
+pub fn check_convolution(net: &str, gap: f64) -> Result<()> {
+    if !(gap <= CONVOLUTION_AGREEMENT) {
+        bail!(
+            "net {net}: the closed-form ramp response and the numerical convolution differ by {:.4} mV (limit {:.1} mV)",
+            gap * 1e3,
+            CONVOLUTION_AGREEMENT * 1e3
+        );
+    }
+    Ok(())
+}
+
 /// The larger of two differences; a NaN wins, so that it cannot pass a limit.
 fn worse(a: f64, b: f64) -> f64 {
     if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(b) }
@@ -424,14 +436,7 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
     for model in &noise_models {
         convolution_gap = worse(convolution_gap, convolution_gap_of(model, &aggressor_drive, noise_stop));
     }
-    if !(convolution_gap <= CONVOLUTION_AGREEMENT) {
-        bail!(
-            "net {}: the closed-form ramp response and the numerical convolution differ by {:.4} mV (limit {:.1} mV)",
-            network.name,
-            convolution_gap * 1e3,
-            CONVOLUTION_AGREEMENT * 1e3
-        );
-    }
+    check_convolution(&network.name, convolution_gap)?;
 
     let noise_moments: Vec<Vec<nalgebra::DVector<f64>>> =
         sources.iter().map(|&wire| quiet.moments(wire, 4)).collect::<Result<_>>()?;

@@ -24,9 +24,9 @@ where cg_v = k (fr(s1) + fr(s2)), cg_ai = k (fr(si) + fr_last) and cc_i = k cc(s
 
 Spacings between rows are interpolated linearly. The usable range of a layer runs from its first row to its last row with nonzero coupling, and any spacing outside it is refused with an error that names the layer, the spacing and the rows. A spacing below the LEF minimum is refused too. That matters on M6 and M7, whose rows start at 0.024 um while the LEF minimum spacing is 0.032 um, so that the minimum spacing itself lies between the rows at 0.024 and 0.048 um. M1 is refused because its setRC capacitance is a placeholder (1e-10), and M8, M9 and Pad because setRC.tcl does not cover them.
 
-OpenRCX itself does not interpolate exactly. It looks the table up on a 4 nm grid that starts afresh at each row, which gives the straight-line value on M4 to M7 but not between the M1 to M3 rows. At 1.5x on M3 (0.027 um) it takes the 0.026 um value and extracts 4.0% more coupling than our nets carry. We keep the straight line, because the grid is an artefact of the lookup, and the case stands as a listed miss of the OpenRCX test.
+OpenRCX itself does not interpolate exactly. It looks the table up on a 4 nm grid that starts afresh at each row, which gives the straight-line value on M4 to M7 but not between the M1 to M3 rows. At 1.5x on M3 (0.027 um) it takes the 0.026 um value and extracts 4.0% more coupling than our nets carry (OpenRCX test, run of 2026-12-19). We keep the straight line, because the grid is an artefact of the lookup, and the case stands as a listed miss of the OpenRCX test.
 
-The scale factor is one number per layer, so every wire keeps OpenRCX's ratio of coupling to total capacitance, and the wire with two neighbours at minimum spacing has setRC's total. Any other wire has less than setRC's value. A victim with one aggressor at minimum spacing has 0.78 to 0.79 of it on M3, M5 and M7 (0.1355 fF/um against 0.1716 on M5). setRC.tcl is itself a fit to OpenRCX totals over whole designs, so every net carries the scale factor times what OpenRCX would extract for the same geometry (0.64, 0.65 and 0.55 on M3, M5 and M7).
+The scale factor is one number per layer, so every wire keeps OpenRCX's ratio of coupling to total capacitance, and the wire with two neighbours at minimum spacing has setRC's total. Any other wire has less than setRC's value. A victim with one aggressor at minimum spacing has 0.78 to 0.79 of it on M3, M5 and M7 (0.1355 fF/um against 0.1716 on M5, from the layer table that `varcx tech` writes). setRC.tcl is itself a fit to OpenRCX totals over whole designs, so every net carries the scale factor times what OpenRCX would extract for the same geometry (0.64, 0.65 and 0.55 on M3, M5 and M7).
 
 The values of every layer at 1.0x and 1.5x spacing are in the "Wire R and C per layer" table of the results, which `varcx tech` writes.
 
@@ -91,4 +91,4 @@ In the OpenRCX test run of 2026-12-19 the 20 values of the four cases on or near
 
 ## Change from the plan
 
-The plan read the rule's ground column as the ground of the whole wire with two neighbours, which gave scale factors of 0.76, 0.76 and 0.62 on M3, M5 and M7. OpenRCX adds the column once per side. With the OpenRCX reading the factors are 0.639, 0.653 and 0.552, and at minimum spacing the ground share of the victim's total rises from 16% to 27% on M5 while the total stays at setRC's value. The design review table keeps this as case B1.
+The plan read the rule's ground column as the ground of the whole wire with two neighbours, which gave scale factors of 0.76, 0.76 and 0.62 on M3, M5 and M7. OpenRCX adds the column once per side. With the OpenRCX reading the factors are 0.639, 0.653 and 0.552 (layer table written by `varcx tech`), and at minimum spacing the ground share of the victim's total rises from 16% to 27% on M5 while the total stays at setRC's value. The design review table keeps this as case B1.

@@ -30,13 +30,13 @@ At every sink the [1/2] Pade approximant (a0 + a1 s) / (1 + b1 s + b2 s^2) is fi
 
 A two-pole model is stable where both poles lie in the left half plane and its step response stays within [0, 1] of its final value to 0.1%. The extremes of the step response are found in closed form, where the impulse response is zero, so a short overshoot cannot fall between samples.
 
-The two-pole delay and slew are published where the model is stable and both lie within 0.5% or 0.2 ps, whichever is larger, of the settled Arnoldi model. That is one tenth of the mission's delay bound, in the same way as the glitch budget gives the reduction one tenth of its 10 mV. A stable [1/2] model is not always accurate: on M5_L200_S1p0_A2 it is stable at every sink yet 4.5 ps (5.2%) slow at the far end against ngspice. Where the two-pole model is not published, the report gives the reason (unstable, how far it lies from the Arnoldi model, or an edge that does not complete within the stop time), and the Arnoldi model gives the delay. Every delay carries the name of the model that produced it.
+The two-pole delay and slew are published where the model is stable and both lie within 0.5% or 0.2 ps, whichever is larger, of the settled Arnoldi model. That is one tenth of the mission's delay bound, in the same way as the glitch budget gives the reduction one tenth of its 10 mV. A stable [1/2] model is not always accurate: on M5_L200_S1p0_A2 it is stable at every sink yet 4.5 ps (5.2%) slow at the far end against ngspice (`varcx reduce tests/cases/M5_L200_S1p0_A2.sp --compare`, run of 2026-12-19). Where the two-pole model is not published, the report gives the reason (unstable, how far it lies from the Arnoldi model, or an edge that does not complete within the stop time), and the Arnoldi model gives the delay. Every delay carries the name of the model that produced it.
 
 ## Arnoldi model
 
 The Arnoldi model is a congruence projection (PRIMA) of the whole coupled network. The basis spans the block Krylov space of G^-1 C started from G^-1 B, one column for each switching source, and is kept orthonormal by Gram-Schmidt done twice. The reduced G and C are V^T G V and V^T C V, which stay symmetric and definite for an RC network, so the model is passive and its poles are real and negative. The transfer to each output is written in pole-residue form by a Cholesky factorisation of the reduced G and a symmetric eigendecomposition.
 
-The order is the number of Krylov blocks. It is raised from 3 by one until the 50% delays move less than 0.1 ps (delay model) or the glitch peaks less than 0.5 mV (noise model) on each of the last two raises, and it is at most 10. One quiet raise is not enough. On M5_L400_S1p0_A2 the near-end glitch moved 0.2 mV from order 5 to 6 while it was still 1.8 mV off its settled value and off ngspice. A net whose model does not settle by order 10 fails with the figure that still moves. M3_L400_S1p0_A2 is such a net (run of 2026-12-19). Its near-end glitch moves 0.73 mV from order 8 to 9 and would settle at order 11, and the net stands in `signoff/pending` as a listed miss.
+The order is the number of Krylov blocks. It is raised from 3 by one until the 50% delays move less than 0.1 ps (delay model) or the glitch peaks less than 0.5 mV (noise model) on each of the last two raises, and it is at most 10. One quiet raise is not enough. On M5_L400_S1p0_A2 the near-end glitch moved 0.2 mV from order 5 to 6 while it was still 1.8 mV off its settled value and off ngspice (an order-by-order scan of the noise model from orders 3 to 14 and the linear ngspice run of the main job, both of 2026-12-19; the scan was a scratch test that is not kept in the repository). A net whose model does not settle by order 10 fails with the figure that still moves. M3_L400_S1p0_A2 is such a net. Its near-end glitch moves 0.73 mV from order 8 to 9 (main job, run of 2026-12-19) and would settle at order 11 (the same scan), and the net stands in `signoff/pending` as a listed miss.
 
 ## Pi model
 

@@ -43,14 +43,18 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - high
      - Delays at the last crossing in both engines; crossings counted and reported; skew window
        from the reduced model with the aggressor's far-end slew.
-     - Last-crossing delays are in the characterisation decks now. The testbench case at that
-       net and skew is not built yet.
+     - ``r3_three_crossings_in_ngspice_and_the_model``: M3_L200_S1p0_A2, victim rising, both
+       aggressors falling 150 ps after the clock, three crossings at the DFFHQNx2 clock pin in
+       ngspice and in the reduced model, with the delay taken at the last one. ``varcx bench``
+       lists every double clock edge by net, figure, pattern and skews.
    * - R4
      - Inverting the aggressor polarity maps the pattern set onto itself, so no check fails.
      - high
      - A sense check that shares no code with the search writes one deck at the reported worst
        skew and needs push-out above zero and pull-in below zero.
-     - Not built yet: the polarity [[fault]] entry.
+     - The aggressor-polarity [[fault]] entry, whose command is the bench on M5_L50_S1p0_A1
+       and ``varcx sense``; with the fault the reported push-out is the pull-in, and the sense
+       check fails (``signoff run``).
    * - R5
      - M3, 200 um, victim low: two-pole noise models miss the 10 mV bound by up to 20 mV.
      - high
@@ -64,7 +68,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        check cannot run.
      - high
      - Each sink's data input is driven to the complement of its ``.ic`` state.
-     - Not built yet: the whole-path check at every corner.
+     - Every rising-edge point of ``varcx bench`` fails unless each sink's output ends at its new
+       level, and CLK to each output is measured with both stored values at tt. The whole-path
+       check at every corner is not built yet.
    * - R7
      - CI characterised only BUFx4 and ICGx2 at tt, yet ran the path check at three corners.
      - high
@@ -89,12 +95,13 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - Search on the reduced model, 5-point ngspice brackets, 4 x 4 constraint tables, a fixed
        CI sample.
      - CI prints the time of each stage; the characterisation prints its runs and core-hours
-       per cell.
+       per cell, and ``varcx bench`` its ngspice points, decks and core-minutes.
    * - R11
      - The full job was about 53,000 runs, and long nets outlast a 0.7 ns window.
      - medium
      - The default job is the validation set; stop times from the reduced model.
-     - Not built yet (testbench).
+     - ``varcx bench`` sets each point's stop time from the reduced model. The default job's
+       run count is not built yet (validation set at three corners).
    * - S1
      - For an RC sink with m0 = 1, m1 = -a, m2 = b, m3 = -c, the [1/2] denominator has
        a1 = (c - ab)/(b - a^2). Flipping m2 gives a1 = -(c + ab)/(b + a^2) < 0, so every fit is
@@ -114,7 +121,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - high
      - Compare each engine's own maximum over skew, refined at the jump; keep same-skew
        comparisons on fixed unseen skews with corresponding crossings.
-     - Not built yet (testbench and gates); pending row ``brief:review2/2``.
+     - Seen in ngspice on M3_L50_S1p0_1p5_A2 (rising push-out with three crossings, where the
+       model shows no dip; ``doc/bench.md``). ngspice now refines its own worst skew by golden
+       section. The gates' comparisons are not built yet; pending row ``brief:review2/2``.
    * - S3
      - Nets at 20, 100 and 400 um are written to SPEF but compared only in the optional full
        sweep, so an unmeasured miss stays in the SPEF. Found by reading; the part is not built.
@@ -129,7 +138,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - high
      - Search the relative skew as well; for a quiet victim align the single-aggressor peaks
        from the reduced model, then refine in ngspice; test against a two-dimensional scan.
-     - Not built yet (testbench); pending row ``brief:review2/4``.
+     - ``search_matches_a_two_dimensional_scan`` (push-out against a 17 x 17 scan of both
+       skews, glitch against a scan of the relative skew, on M3_L50_S1p0_1p5_A2) and
+       ``unequal_aggressors_in_both_orders``.
    * - B1
      - The plan read the OpenRCX rule's ground column as the ground of the whole wire with two
        neighbours (scale 0.76 on M5). OpenRCX adds it once per side: on three M5 wires at minimum
@@ -167,3 +178,12 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        this rule.
      - ``settling_needs_two_quiet_raises`` and the comparison over the default sweep; pending
        row ``brief:reduce/M3_L400_S1p0_A2``.
+   * - D1
+     - Setting every node of the five sequentials with ``.ic`` ran ngspice's operating point into
+       a singular matrix and gmin stepping: 20.5 s of a 21.9 s run on M3_L50_S1p0_1p5_A2 at tt
+       (scratch runs of 2026-12-19, not kept).
+     - medium
+     - Only the gate node of every transistor of the sequentials is set (135 nodes). That keeps
+       the states, and the same run took 4.5 s.
+     - The state run checks every output's level, and every testbench point checks that each
+       output ends where the clock edge leaves it.

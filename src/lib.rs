@@ -1,8 +1,10 @@
+pub mod bench;
 pub mod charlib;
 pub mod kit;
 pub mod liberty;
 pub mod netgen;
 pub mod network;
 pub mod reduce;
+pub mod sense;
 pub mod spice;
 pub mod tech;

@@ -1,10 +1,12 @@
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
+use varcx::bench;
 use varcx::charlib::{self, write::Library};
 use varcx::kit::{Corner, Kit, prepare};
 use varcx::netgen;
 use varcx::reduce::{self, Drivers};
+use varcx::sense;
 use varcx::spice::Runner;
 use varcx::tech::Tech;
 
@@ -100,6 +102,32 @@ enum Command {
         /// the pending list; a net with a row brief:reduce/NET there is a listed miss
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+    },
+    /// Run the transistor-level testbench on nets at one corner: worst patterns and skews from
+    /// the reduced model, confirmed by ngspice
+    Bench {
+        /// net files from tests/cases
+        cases: Vec<PathBuf>,
+        /// the default validation set (M3, M5 and M7 at 50 and 200 um, 1.0x and 1.5x, one and two
+        /// aggressors), after the named nets
+        #[arg(long)]
+        validation: bool,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// write the results page (markdown) to this file
+        #[arg(long)]
+        write: Option<PathBuf>,
+        /// ngspice runs at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// the pending list; a net with a row brief:bench/NET there is a listed miss
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
+    /// Run the sense check on the worst delay points that `varcx bench` wrote
+    Sense {
+        /// files build/bench/CORNER/NET.toml
+        reports: Vec<PathBuf>,
     },
     /// Print what the corner's shipped Liberty header sets
     Header {
@@ -266,6 +294,78 @@ fn main() -> Result<()> {
                 command: &command,
             };
             reduce::run::run(&cases, &setup, &options)?;
+        }
+        Command::Bench { cases, validation, corner, write, jobs, pending } => {
+            let corner = Corner::parse(&corner)?;
+            let mut cases = cases;
+            if validation {
+                cases.extend(
+                    netgen::validation_set().iter().map(|name| PathBuf::from("tests/cases").join(format!("{name}.sp"))),
+                );
+            }
+            if cases.is_empty() {
+                bail!("name the nets to bench, or give --validation");
+            }
+            let jobs =
+                jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+            let mut arguments: Vec<String> = std::env::args().skip(1).collect();
+            arguments.insert(0, "varcx".into());
+            let command = arguments.join(" ");
+            let context = bench::Context::new(&kit, corner, &cli.build, std::path::Path::new("tests/cases"))?;
+            let runner = Runner::new(&cli.build, jobs)?;
+            let (layers, results, failures) = bench::run::bench(&context, &runner, &cases, jobs)?;
+            let folder = cli.build.join("bench").join(corner.name());
+            println!("{}", bench::report::fits(&layers));
+            for result in &results {
+                println!("{}", bench::report::net(result));
+                bench::report::write_worst(result, corner.name(), context.input_slew, &folder)?;
+            }
+            let tally = runner.tally();
+            let points: usize = results.iter().map(|result| result.points).sum();
+            println!(
+                "bench: {} nets, {points} ngspice points in {} decks run and {} from the cache, {:.1} core-minutes",
+                results.len(),
+                tally.executed,
+                tally.cached,
+                tally.seconds / 60.0
+            );
+            if let Some(path) = write {
+                let run = bench::report::Run {
+                    command: &command,
+                    version: &runner.version,
+                    seconds: tally.seconds,
+                    executed: tally.executed,
+                    cached: tally.cached,
+                };
+                let page = bench::report::page(corner.name(), &layers, &results, &run);
+                std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
+                println!("wrote {}", path.display());
+            }
+            // a failed net leaves no worst points behind for the sense check
+            for failure in &failures {
+                let stale = folder.join(format!("{}.toml", failure.net));
+                if stale.exists() {
+                    std::fs::remove_file(&stale)?;
+                }
+            }
+            let listed = std::fs::read_to_string(&pending).unwrap_or_default();
+            let mut unlisted = 0;
+            for failure in &failures {
+                let row = format!("brief:bench/{}", failure.net);
+                let is_listed = listed.lines().any(|line| line.split_whitespace().next() == Some(row.as_str()));
+                println!("{} {}: {}", if is_listed { "listed miss" } else { "FAILED" }, failure.net, failure.text);
+                if !is_listed {
+                    unlisted += 1;
+                }
+            }
+            println!("bench: {} of {} nets done, {} failed", results.len(), cases.len(), failures.len());
+            if unlisted > 0 {
+                bail!("{unlisted} nets failed and are not on the pending list");
+            }
+        }
+        Command::Sense { reports } => {
+            let runner = Runner::new(&cli.build, 2)?;
+            sense::run(&kit, &runner, &cli.build, &reports)?;
         }
         Command::Header { corner } => {
             let corner = Corner::parse(&corner)?;

@@ -75,6 +75,16 @@ pub fn grid(layers: &[String], lengths_um: &[f64], spacings: &[f64], aggressors:
     specs
 }
 
+/// Lengths of the validation set, which no driver fit sees.
+pub const VALIDATION_LENGTHS_UM: [f64; 2] = [50.0, 200.0];
+
+/// Names of the default validation set: every layer, spacing and aggressor count at the
+/// validation lengths.
+pub fn validation_set() -> Vec<String> {
+    let layers: Vec<String> = LAYERS.iter().map(|layer| layer.to_string()).collect();
+    grid(&layers, &VALIDATION_LENGTHS_UM, &SPACINGS, &AGGRESSORS).iter().map(NetSpec::name).collect()
+}
+
 pub fn default_sweep() -> Vec<NetSpec> {
     let layers: Vec<String> = LAYERS.iter().map(|layer| layer.to_string()).collect();
     let mut specs = grid(&layers, &LENGTHS_UM, &SPACINGS, &AGGRESSORS);

@@ -100,11 +100,17 @@ pub const SAMPLES: usize = 4000;
 
 /// Every time where `f` crosses `level`, each refined by bisection.
 pub fn crossings(f: &dyn Fn(f64) -> f64, level: f64, stop: f64) -> Vec<f64> {
-    let step = stop / SAMPLES as f64;
+    crossings_between(f, level, 0.0, stop, SAMPLES)
+}
+
+/// Every time in [begin, stop] where `f` crosses `level`, found between `samples` even steps and
+/// each refined by bisection.
+pub fn crossings_between(f: &dyn Fn(f64) -> f64, level: f64, begin: f64, stop: f64, samples: usize) -> Vec<f64> {
+    let step = (stop - begin) / samples as f64;
     let mut found = Vec::new();
-    let mut previous = f(0.0) - level;
-    for i in 1..=SAMPLES {
-        let t = i as f64 * step;
+    let mut previous = f(begin) - level;
+    for i in 1..=samples {
+        let t = begin + i as f64 * step;
         let value = f(t) - level;
         if (previous < 0.0) != (value < 0.0) {
             let (mut low, mut high) = (t - step, t);
@@ -142,6 +148,16 @@ impl Thresholds {
             output: header.output_threshold_rise,
             lower: header.slew_lower_rise,
             upper: header.slew_upper_rise,
+            derate: header.slew_derate,
+        }
+    }
+
+    pub fn fall(header: &crate::kit::Header) -> Thresholds {
+        Thresholds {
+            input: header.input_threshold_fall,
+            output: header.output_threshold_fall,
+            lower: header.slew_lower_fall,
+            upper: header.slew_upper_fall,
             derate: header.slew_derate,
         }
     }

@@ -216,7 +216,7 @@ pub fn listed_nets(pending: Option<&Path>) -> Result<Vec<String>> {
 }
 
 /// The date (UTC) as YYYY-MM-DD, from the days since 1970 (civil calendar).
-fn today() -> String {
+pub fn today() -> String {
     let seconds = std::time::SystemTime::now()
         .duration_since(std::time::UNIX_EPOCH)
         .map_or(0, |elapsed| elapsed.as_secs() as i64);

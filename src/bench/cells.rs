@@ -1,0 +1,90 @@
+// The cells of the testbench and how their pins are tied
+
+use anyhow::{Result, bail};
+
+pub const ICG: &str = "ICGx2_ASAP7_75t_R";
+pub const BUFFER: &str = "BUFx4_ASAP7_75t_R";
+
+/// Sinks from the driver outwards, at L/4, L/2, 3L/4 and L.
+pub const SINKS: [&str; 4] =
+    ["DFFASRHQNx1_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL", "SDFHx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_R"];
+
+/// Is the cell a latch that is open while its clock is high (DHL)?
+pub fn transparent_high(cell: &str) -> bool {
+    cell.starts_with("DHL")
+}
+
+/// Every cell of the testbench, whose netlists each deck includes.
+pub fn all() -> Vec<String> {
+    let mut cells = vec![ICG.to_string(), BUFFER.to_string()];
+    cells.extend(SINKS.iter().map(|cell| cell.to_string()));
+    cells
+}
+
+/// The instance line of sink `index` (1 to 4): its clock on `clock`, its data on `data` and its
+/// output on `output`. Set and reset are held inactive, scan enable and scan input low.
+/// Returns the line and whether the output is inverted (QN).
+pub fn sink_instance(
+    index: usize,
+    cell: &str,
+    ports: &[String],
+    clock: &str,
+    data: &str,
+    output: &str,
+) -> Result<(String, bool)> {
+    let mut nodes = Vec::new();
+    let mut inverted = None;
+    for port in ports {
+        let node = match port.to_ascii_uppercase().as_str() {
+            "VSS" | "SE" | "SI" => "vss".to_string(),
+            "VDD" | "SETN" | "RESETN" => "vdd".to_string(),
+            "CLK" => clock.to_string(),
+            "D" => data.to_string(),
+            "Q" => {
+                inverted = Some(false);
+                output.to_string()
+            }
+            "QN" => {
+                inverted = Some(true);
+                output.to_string()
+            }
+            other => bail!("sink {cell} has a port {other} that the testbench does not know"),
+        };
+        nodes.push(node);
+    }
+    let Some(inverted) = inverted else { bail!("sink {cell} has neither Q nor QN") };
+    if !nodes.iter().any(|node| node == clock) || !nodes.iter().any(|node| node == data) {
+        bail!("sink {cell} lacks CLK or D");
+    }
+    Ok((format!("xsink{index} {} {cell}", nodes.join(" ")), inverted))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn ports(list: &str) -> Vec<String> {
+        list.split_whitespace().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn sinks_are_tied_inactive() {
+        let (line, inverted) =
+            sink_instance(1, SINKS[0], &ports("VSS VDD CLK D RESETN SETN QN"), "pin1", "d1", "out1").unwrap();
+        assert_eq!(line, "xsink1 vss vdd pin1 d1 vdd vdd out1 DFFASRHQNx1_ASAP7_75t_L");
+        assert!(inverted);
+        let (line, inverted) =
+            sink_instance(3, SINKS[2], &ports("VSS VDD CLK SE D SI QN"), "pin3", "d3", "out3").unwrap();
+        assert_eq!(line, "xsink3 vss vdd pin3 vss d3 vss out3 SDFHx1_ASAP7_75t_R");
+        assert!(inverted);
+        let (_, inverted) = sink_instance(2, SINKS[1], &ports("VSS VDD CLK D Q"), "pin2", "d2", "out2").unwrap();
+        assert!(!inverted);
+    }
+
+    #[test]
+    fn unknown_or_missing_pins_fail() {
+        assert!(sink_instance(1, "X", &ports("VSS VDD CLK D SCAN QN"), "p", "d", "o").is_err());
+        assert!(sink_instance(1, "X", &ports("VSS VDD CLK D"), "p", "d", "o").is_err());
+        assert!(sink_instance(1, "X", &ports("VSS VDD D QN"), "p", "d", "o").is_err());
+    }
+}

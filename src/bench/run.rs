@@ -1,0 +1,593 @@
+// `varcx bench`: driver fits, the search on the reduced model, and the ngspice confirmation
+
+use super::Context;
+use super::deck::{self, BenchDeck, Point, Setup};
+use super::drivers::{self, Driven, Fitted};
+use super::measure::{self, HoldResult, SwitchResult};
+use super::model::{self, DriverSet, NetModel, Stimulus, SwitchFigures};
+use super::pattern::{Activity, Direction, Family, Victim, describe};
+use super::search::{self, Figure, Found, Objective};
+use crate::network::Network;
+use crate::reduce::read_case;
+use crate::spice::Runner;
+use anyhow::{Context as _, Result, anyhow, bail};
+use rayon::prelude::*;
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+/// ngspice points of a confirmation: a bracket around the model's worst skew, then golden
+/// section between the neighbours of the best of them.
+pub const BRACKET: usize = 5;
+pub const GOLDEN_RUNS: usize = 4;
+/// Bracket spacing as a share of the window that the model searched.
+pub const BRACKET_SHARE: f64 = 1.0 / 16.0;
+const GOLDEN: f64 = 0.618_033_988_749_894_8;
+
+/// The drivers of one layer, fitted on its training nets.
+pub struct Layer {
+    pub name: String,
+    pub drivers: DriverSet,
+    pub fits: Vec<(Driven, Direction, Fitted)>,
+}
+
+pub fn fit_layer(context: &Context, runner: &Runner, layer: &str) -> Result<Layer> {
+    let paths = drivers::training_nets(&context.cases, layer);
+    let nets: Vec<Network> = paths.iter().map(|path| read_case(path)).collect::<Result<_>>()?;
+    let mut fits = Vec::new();
+    let mut drives = HashMap::new();
+    for driven in [Driven::Icg, Driven::Buffer] {
+        let name = format!("{}-driver-{}-{layer}", context.corner.name(), driven.cell());
+        let deck = drivers::deck(context, driven, &paths, &nets, &name)?;
+        let values = runner.run(&deck)?;
+        for direction in Direction::BOTH {
+            let training = drivers::training(&values, nets.len(), direction)?;
+            let fitted = drivers::fit(&nets, driven, direction, &training, context.vdd, &context.thresholds(direction))
+                .with_context(|| format!("layer {layer}"))?;
+            if !fitted.worst().is_finite() {
+                bail!("the {} {} driver fit on {layer} gives no figures", driven.cell(), direction.name());
+            }
+            drives.insert((driven, direction), fitted.drive);
+            fits.push((driven, direction, fitted));
+        }
+    }
+    let get = |driven, direction| drives[&(driven, direction)];
+    let drivers = DriverSet {
+        icg: [get(Driven::Icg, Direction::Rise), get(Driven::Icg, Direction::Fall)],
+        buffer: [get(Driven::Buffer, Direction::Rise), get(Driven::Buffer, Direction::Fall)],
+    };
+    Ok(Layer { name: layer.into(), drivers, fits })
+}
+
+/// The .ic lines of every clock level and stored value.
+pub struct States {
+    lines: HashMap<(bool, bool), String>,
+}
+
+impl States {
+    pub fn run(context: &Context, runner: &Runner) -> Result<States> {
+        let mut lines = HashMap::new();
+        for stored in [false, true] {
+            let values = runner.run(&deck::state_deck(context, stored)?)?;
+            for clock_high in [false, true] {
+                lines.insert(
+                    (clock_high, stored),
+                    deck::initial_lines(&values, clock_high, stored, context.inverted, context.vdd)?,
+                );
+            }
+        }
+        Ok(States { lines })
+    }
+
+    pub fn of(&self, setup: &Setup) -> &str {
+        &self.lines[&(setup.clock_high(), setup.stored)]
+    }
+}
+
+/// Delay change at each sink against the quiet victim, or the glitch at each place.
+pub fn model_figure(model: &NetModel, quiet: &[SwitchFigures; 2], stimulus: &Stimulus) -> Result<Figure> {
+    match stimulus.victim {
+        Victim::Switch(direction) => {
+            let figures = model.switch_figures(stimulus)?;
+            let reference = &quiet[model::slot(direction)];
+            Ok(Figure {
+                values: (0..4).map(|k| figures.delays[k] - reference.delays[k]).collect(),
+                times: figures.delays.to_vec(),
+            })
+        }
+        Victim::Hold { .. } => {
+            let figures = model.hold_figures(stimulus)?;
+            Ok(Figure { values: figures.peaks.to_vec(), times: figures.times.to_vec() })
+        }
+    }
+}
+
+pub struct ModelObjective<'a> {
+    pub model: &'a NetModel,
+    pub quiet: [SwitchFigures; 2],
+}
+
+impl<'a> ModelObjective<'a> {
+    pub fn new(model: &'a NetModel) -> Result<ModelObjective<'a>> {
+        let aggressors = model.aggressors();
+        let quiet = [
+            model.switch_figures(&Stimulus::quiet(Victim::Switch(Direction::Rise), aggressors))?,
+            model.switch_figures(&Stimulus::quiet(Victim::Switch(Direction::Fall), aggressors))?,
+        ];
+        Ok(ModelObjective { model, quiet })
+    }
+
+    fn edge(family: Family, activities: &[Activity], aggressor: usize) -> Result<Direction> {
+        activities
+            .get(aggressor)
+            .and_then(|activity| activity.edge(family.victim().reference()))
+            .ok_or_else(|| anyhow!("{}: aggressor {} does not switch", family.name(), aggressor + 1))
+    }
+}
+
+impl Objective for ModelObjective<'_> {
+    fn figure(&self, family: Family, activities: &[Activity], skews: &[f64]) -> Result<Figure> {
+        let stimulus = Stimulus { victim: family.victim(), activities: activities.to_vec(), skews: skews.to_vec() };
+        model_figure(self.model, &self.quiet, &stimulus)
+    }
+
+    fn window(&self, family: Family, activities: &[Activity], aggressor: usize) -> Result<(f64, f64)> {
+        match family.victim() {
+            Victim::Switch(direction) => {
+                self.model.skew_window(direction, aggressor, Self::edge(family, activities, aggressor)?)
+            }
+            Victim::Hold { .. } => bail!("a held victim has no skew window of its own"),
+        }
+    }
+
+    fn relative_window(
+        &self,
+        family: Family,
+        activities: &[Activity],
+        first: usize,
+        second: usize,
+    ) -> Result<(f64, f64)> {
+        let high = family.victim().starts_high();
+        let (start1, end1) = self.model.aggressor_span(high, first, Self::edge(family, activities, first)?)?;
+        let (start2, end2) = self.model.aggressor_span(high, second, Self::edge(family, activities, second)?)?;
+        Ok((start1 - end2, end1 - start2))
+    }
+}
+
+/// One ngspice point with its figure.
+#[derive(Debug, Clone)]
+pub struct Evaluated {
+    pub point: Point,
+    pub figure: Figure,
+    pub switch: Option<SwitchResult>,
+    pub hold: Option<HoldResult>,
+}
+
+impl Evaluated {
+    pub fn size(&self) -> f64 {
+        self.figure.size().unwrap_or(f64::NAN)
+    }
+}
+
+/// The model's worst pattern of a family and what ngspice found around it.
+#[derive(Debug, Clone)]
+pub struct Confirmed {
+    pub family: Family,
+    pub found: Found,
+    pub searched: Vec<Found>,
+    pub window: (f64, f64),
+    pub points: Vec<Evaluated>,
+    pub best: usize,
+    pub model_at_best: Figure,
+}
+
+impl Confirmed {
+    pub fn best(&self) -> &Evaluated {
+        &self.points[self.best]
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct NetResult {
+    pub net: String,
+    pub case: PathBuf,
+    pub aggressors: usize,
+    pub layer: String,
+    /// quiet rising edge with each stored value, and the quiet falling edge
+    pub quiet_rise: [SwitchResult; 2],
+    pub quiet_fall: SwitchResult,
+    pub model_quiet: [SwitchFigures; 2],
+    pub families: Vec<Confirmed>,
+    pub points: usize,
+    pub model_evaluations: usize,
+    pub stop: f64,
+}
+
+impl NetResult {
+    /// The ngspice points with more than one crossing at a clock pin, as one line a figure:
+    /// how many of its points, their skews, and the most crossings at each sink.
+    pub fn double_edges(&self) -> Vec<String> {
+        let mut found = Vec::new();
+        for confirmed in &self.families {
+            let mut skews = Vec::new();
+            let mut most = [0usize; 4];
+            for evaluated in &confirmed.points {
+                let Some(result) = &evaluated.switch else { continue };
+                if result.crossings.iter().any(|count| *count > 1) {
+                    skews.push(format!("({})", skews_text(&evaluated.point.stimulus.skews)));
+                    for k in 0..4 {
+                        most[k] = most[k].max(result.crossings[k]);
+                    }
+                }
+            }
+            if skews.is_empty() {
+                continue;
+            }
+            let sinks: Vec<String> = (0..4)
+                .filter(|k| most[*k] > 1)
+                .map(|k| format!("sink{} up to {} crossings", k + 1, most[k]))
+                .collect();
+            found.push(format!(
+                "{}: {} ({}), {} of {} points, {}; skews {} ps",
+                self.net,
+                confirmed.family.name(),
+                describe(&confirmed.best().point.stimulus.activities),
+                skews.len(),
+                confirmed.points.len(),
+                sinks.join(", "),
+                skews.join(" ")
+            ));
+        }
+        found
+    }
+
+    pub fn false_clocks(&self) -> Vec<String> {
+        let mut found = Vec::new();
+        for confirmed in &self.families {
+            for evaluated in &confirmed.points {
+                let clocked = match (&evaluated.switch, &evaluated.hold) {
+                    (Some(result), _) => &result.false_clocks,
+                    (_, Some(result)) => &result.false_clocks,
+                    _ => continue,
+                };
+                for k in clocked {
+                    found.push(format!(
+                        "{}: {} ({}), skews {} ps: sink{k} output changed",
+                        self.net,
+                        confirmed.family.name(),
+                        describe(&evaluated.point.stimulus.activities),
+                        skews_text(&evaluated.point.stimulus.skews)
+                    ));
+                }
+            }
+        }
+        found
+    }
+}
+
+pub fn skews_text(skews: &[f64]) -> String {
+    skews.iter().map(|skew| format!("{:.1}", skew * 1e12)).collect::<Vec<_>>().join(", ")
+}
+
+struct NetRun<'a> {
+    context: &'a Context,
+    runner: &'a Runner,
+    case: &'a Path,
+    network: &'a Network,
+    model: &'a NetModel,
+    objective: &'a ModelObjective<'a>,
+    states: &'a States,
+    quiet: HashMap<Direction, SwitchResult>,
+    points: AtomicUsize,
+}
+
+impl NetRun<'_> {
+    fn prefix(&self) -> String {
+        format!("{}-{}", self.network.name, self.context.corner.name())
+    }
+
+    fn run(&self, setup: Setup, name: &str, stimuli: &[Stimulus]) -> Result<Vec<Evaluated>> {
+        let points: Vec<Point> = stimuli
+            .iter()
+            .map(|stimulus| Ok(Point::new(stimulus.clone(), self.context.ramp(), self.model.waveforms(stimulus)?.stop)))
+            .collect::<Result<_>>()?;
+        let bench = BenchDeck {
+            context: self.context,
+            case: self.case,
+            network: self.network,
+            setup,
+            initial: self.states.of(&setup),
+        };
+        let deck = bench.deck(name, &points)?;
+        let values = self.runner.run(&deck)?;
+        self.points.fetch_add(points.len(), Ordering::Relaxed);
+        let derate = self.context.header.slew_derate;
+        points
+            .into_iter()
+            .enumerate()
+            .map(|(index, point)| match setup.victim {
+                Victim::Switch(direction) => {
+                    let result = measure::switch_result(
+                        &values,
+                        index,
+                        &point,
+                        &setup,
+                        self.context.inverted,
+                        self.context.vdd,
+                        derate,
+                    )
+                    .with_context(|| format!("deck {name}"))?;
+                    let figure = match self.quiet.get(&direction) {
+                        Some(quiet) => Figure {
+                            values: (0..4).map(|k| result.clk_pin[k] - quiet.clk_pin[k]).collect(),
+                            times: result.clk_pin.to_vec(),
+                        },
+                        None => Figure { values: vec![0.0; 4], times: result.clk_pin.to_vec() },
+                    };
+                    Ok(Evaluated { point, figure, switch: Some(result), hold: None })
+                }
+                Victim::Hold { .. } => {
+                    let result = measure::hold_result(&values, index, &setup, self.context.inverted, self.context.vdd)
+                        .with_context(|| format!("deck {name}"))?;
+                    let figure = Figure { values: result.peaks.to_vec(), times: vec![0.0; 5] };
+                    Ok(Evaluated { point, figure, switch: None, hold: Some(result) })
+                }
+            })
+            .collect()
+    }
+
+    /// ngspice around the model's worst skews of a family: a bracket of BRACKET points along
+    /// one coordinate, then golden section between the neighbours of the best of them.
+    fn confirm(&self, found: &Found, searched: Vec<Found>) -> Result<Confirmed> {
+        let family = found.family;
+        let setup = Setup { victim: family.victim(), stored: false };
+        let active: Vec<usize> =
+            (0..found.activities.len()).filter(|k| found.activities[*k] != Activity::Quiet).collect();
+        let key = format!("{}-{}", self.prefix(), family.key());
+        let stimulus_at =
+            |skews: Vec<f64>| Stimulus { victim: family.victim(), activities: found.activities.clone(), skews };
+
+        let (coordinate, start, window): (Box<dyn Fn(f64) -> Vec<f64> + Sync>, f64, (f64, f64)) =
+            match (active.as_slice(), family.is_delay()) {
+                ([_], false) => {
+                    let points = self.run(setup, &format!("{key}-single"), &[stimulus_at(found.skews.clone())])?;
+                    let model_at_best = model_figure(self.model, &self.objective.quiet, &points[0].point.stimulus)?;
+                    return Ok(Confirmed {
+                        family,
+                        found: found.clone(),
+                        searched,
+                        window: (0.0, 0.0),
+                        points,
+                        best: 0,
+                        model_at_best,
+                    });
+                }
+                ([k], true) => {
+                    let k = *k;
+                    let base = found.skews.clone();
+                    let window = self.objective.window(family, &found.activities, k)?;
+                    (
+                        Box::new(move |x| {
+                            let mut skews = base.clone();
+                            skews[k] = x;
+                            skews
+                        }),
+                        found.skews[k],
+                        window,
+                    )
+                }
+                ([first, second], true) => {
+                    let base = found.skews.clone();
+                    let (low1, high1) = self.objective.window(family, &found.activities, *first)?;
+                    let (low2, high2) = self.objective.window(family, &found.activities, *second)?;
+                    (
+                        Box::new(move |x| base.iter().map(|skew| skew + x).collect()),
+                        0.0,
+                        (low1.min(low2), high1.max(high2)),
+                    )
+                }
+                ([first, second], false) => {
+                    let second = *second;
+                    let base = found.skews.clone();
+                    let window = self.objective.relative_window(family, &found.activities, *first, second)?;
+                    (
+                        Box::new(move |x| {
+                            let mut skews = base.clone();
+                            skews[second] = x;
+                            skews
+                        }),
+                        found.skews[second],
+                        window,
+                    )
+                }
+                _ => bail!("{}: the confirmation handles one or two switching aggressors", family.name()),
+            };
+        let step = (window.1 - window.0) * BRACKET_SHARE;
+        let half = (BRACKET / 2) as f64;
+        let xs: Vec<f64> = (0..BRACKET).map(|i| start + (i as f64 - half) * step).collect();
+        let mut points = self.run(
+            setup,
+            &format!("{key}-bracket"),
+            &xs.iter().map(|x| stimulus_at(coordinate(*x))).collect::<Vec<_>>(),
+        )?;
+        let top = (0..points.len()).fold(0, |best, i| if points[i].size() > points[best].size() { i } else { best });
+
+        // golden section between the bracket's neighbours of the best point
+        let (mut a, mut b) = (xs[top] - step, xs[top] + step);
+        let mut c = b - GOLDEN * (b - a);
+        let mut d = a + GOLDEN * (b - a);
+        let pair =
+            self.run(setup, &format!("{key}-golden0"), &[stimulus_at(coordinate(c)), stimulus_at(coordinate(d))])?;
+        let (mut fc, mut fd) = (pair[0].size(), pair[1].size());
+        points.extend(pair);
+        for round in 1..=GOLDEN_RUNS - 2 {
+            let lower = fc >= fd;
+            let x = if lower {
+                b = d;
+                d = c;
+                fd = fc;
+                c = b - GOLDEN * (b - a);
+                c
+            } else {
+                a = c;
+                c = d;
+                fc = fd;
+                d = a + GOLDEN * (b - a);
+                d
+            };
+            let found = self.run(setup, &format!("{key}-golden{round}"), &[stimulus_at(coordinate(x))])?;
+            if lower {
+                fc = found[0].size();
+            } else {
+                fd = found[0].size();
+            }
+            points.extend(found);
+        }
+        if points.iter().any(|point| point.size().is_nan()) {
+            bail!("{key}: an ngspice figure is not a number");
+        }
+        let best = (0..points.len()).fold(0, |best, i| if points[i].size() > points[best].size() { i } else { best });
+        let model_at_best = model_figure(self.model, &self.objective.quiet, &points[best].point.stimulus)?;
+        Ok(Confirmed { family, found: found.clone(), searched, window, points, best, model_at_best })
+    }
+}
+
+/// Benches one net: quiet runs, the model search of every family, the ngspice confirmations.
+pub fn bench_net(context: &Context, runner: &Runner, case: &Path, layer: &Layer, states: &States) -> Result<NetResult> {
+    let network = read_case(case)?;
+    let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), layer.drivers)?;
+    let objective = ModelObjective::new(&model)?;
+    let aggressors = model.aggressors();
+    let mut run = NetRun {
+        context,
+        runner,
+        case,
+        network: &network,
+        model: &model,
+        objective: &objective,
+        states,
+        quiet: HashMap::new(),
+        points: AtomicUsize::new(0),
+    };
+    let prefix = run.prefix();
+
+    // quiet aggressors: both stored values on the rising edge, so that every output edge is seen
+    let quiet_rise: Vec<SwitchResult> = [false, true]
+        .par_iter()
+        .map(|stored| {
+            let setup = Setup { victim: Victim::Switch(Direction::Rise), stored: *stored };
+            let stimulus = Stimulus::quiet(setup.victim, aggressors);
+            let evaluated = run.run(setup, &format!("{prefix}-quiet-rise-q{}", u8::from(*stored)), &[stimulus])?;
+            evaluated[0].switch.clone().ok_or_else(|| anyhow!("quiet rise gave no delays"))
+        })
+        .collect::<Result<_>>()?;
+    let fall_setup = Setup { victim: Victim::Switch(Direction::Fall), stored: false };
+    let quiet_fall =
+        run.run(fall_setup, &format!("{prefix}-quiet-fall-q0"), &[Stimulus::quiet(fall_setup.victim, aggressors)])?[0]
+            .switch
+            .clone()
+            .ok_or_else(|| anyhow!("quiet fall gave no delays"))?;
+    run.quiet.insert(Direction::Rise, quiet_rise[0].clone());
+    run.quiet.insert(Direction::Fall, quiet_fall.clone());
+
+    let evaluations = AtomicUsize::new(0);
+    let families: Vec<Confirmed> = Family::all()
+        .par_iter()
+        .map(|family| {
+            let (found, searched) = search::family(&objective, *family, aggressors)?;
+            evaluations.fetch_add(searched.iter().map(|found| found.evaluations).sum(), Ordering::Relaxed);
+            let confirmed =
+                run.confirm(&found, searched).with_context(|| format!("{} {}", network.name, family.name()))?;
+            eprintln!(
+                "bench: {} {} confirmed in {} ngspice points",
+                network.name,
+                family.name(),
+                confirmed.points.len()
+            );
+            Ok(confirmed)
+        })
+        .collect::<Result<_>>()?;
+    let stop =
+        families.iter().flat_map(|confirmed| confirmed.points.iter().map(|point| point.point.stop)).fold(0.0, f64::max);
+    Ok(NetResult {
+        net: network.name.clone(),
+        case: case.to_path_buf(),
+        aggressors,
+        layer: layer.name.clone(),
+        quiet_rise: [quiet_rise[0].clone(), quiet_rise[1].clone()],
+        quiet_fall,
+        model_quiet: objective.quiet.clone(),
+        families,
+        points: run.points.load(Ordering::Relaxed),
+        model_evaluations: evaluations.load(Ordering::Relaxed),
+        stop,
+    })
+}
+
+pub struct Failure {
+    pub net: String,
+    pub text: String,
+}
+
+/// Benches every case at one corner with `jobs` ngspice runs at once; a failed net is reported
+/// by name and does not stop the others.
+pub fn bench(
+    context: &Context,
+    runner: &Runner,
+    cases: &[PathBuf],
+    jobs: usize,
+) -> Result<(Vec<Layer>, Vec<NetResult>, Vec<Failure>)> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
+    let mut layer_names: Vec<String> = Vec::new();
+    for case in cases {
+        let name = case.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+        let layer = drivers::layer(&name)?.to_string();
+        if !layer_names.contains(&layer) {
+            layer_names.push(layer);
+        }
+    }
+    let (layers, states) = pool.install(|| -> Result<(Vec<Layer>, States)> {
+        let layers: Vec<Layer> =
+            layer_names.par_iter().map(|layer| fit_layer(context, runner, layer)).collect::<Result<_>>()?;
+        Ok((layers, States::run(context, runner)?))
+    })?;
+    let total = cases.len();
+    let done = AtomicUsize::new(0);
+    let failed = AtomicUsize::new(0);
+    let running = AtomicUsize::new(0);
+    let failures = Mutex::new(Vec::new());
+    let results: Vec<NetResult> = pool.install(|| {
+        cases
+            .par_iter()
+            .filter_map(|case| {
+                let name = case.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+                running.fetch_add(1, Ordering::Relaxed);
+                let result = drivers::layer(&name)
+                    .and_then(|layer| {
+                        layers.iter().find(|found| found.name == layer).ok_or_else(|| anyhow!("no drivers for {layer}"))
+                    })
+                    .and_then(|layer| bench_net(context, runner, case, layer, &states));
+                running.fetch_sub(1, Ordering::Relaxed);
+                let finished = done.fetch_add(1, Ordering::Relaxed) + 1;
+                let outcome = match result {
+                    Ok(found) => Some(found),
+                    Err(error) => {
+                        failed.fetch_add(1, Ordering::Relaxed);
+                        failures.lock().unwrap().push(Failure { net: name.clone(), text: format!("{error:#}") });
+                        None
+                    }
+                };
+                eprintln!(
+                    "bench: {finished} done ({} failed, {} running) of {total} nets",
+                    failed.load(Ordering::Relaxed),
+                    running.load(Ordering::Relaxed)
+                );
+                outcome
+            })
+            .collect()
+    });
+    let mut failures = failures.into_inner().unwrap();
+    failures.sort_by(|a, b| a.net.cmp(&b.net));
+    Ok((layers, results, failures))
+}

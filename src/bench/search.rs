@@ -1,0 +1,202 @@
+// Worst pattern and skew: a scan and golden-section search on the reduced model
+
+use super::measure::worst;
+use super::pattern::{Activity, Family};
+use anyhow::{Result, bail};
+
+/// Points of the first scan of a window, and evaluations of one line search in all.
+pub const SCAN: usize = 9;
+pub const LINE: usize = 16;
+const GOLDEN: f64 = 0.618_033_988_749_894_8;
+
+/// Per-place figures of one evaluation (delay change at each sink, or glitch at each place),
+/// with the time at which each one occurs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figure {
+    pub values: Vec<f64>,
+    pub times: Vec<f64>,
+}
+
+impl Figure {
+    /// The place with the largest figure by size, and the signed figure there.
+    pub fn worst(&self) -> Result<(usize, f64)> {
+        worst(&self.values)
+    }
+
+    pub fn size(&self) -> Result<f64> {
+        Ok(self.worst()?.1.abs())
+    }
+}
+
+/// What the search needs to know of a net: the figure of a pattern at given skews, each
+/// aggressor's skew window, and the window of one aggressor's skew relative to another's.
+pub trait Objective: Sync {
+    fn figure(&self, family: Family, activities: &[Activity], skews: &[f64]) -> Result<Figure>;
+    fn window(&self, family: Family, activities: &[Activity], aggressor: usize) -> Result<(f64, f64)>;
+    fn relative_window(
+        &self,
+        family: Family,
+        activities: &[Activity],
+        first: usize,
+        second: usize,
+    ) -> Result<(f64, f64)>;
+}
+
+/// Largest size of `f` over [low, high]: a scan of SCAN points, then golden section between the
+/// neighbours of the best one, LINE evaluations in all. Returns the best point with its
+/// figure, and every point with its size in the order evaluated.
+pub fn line(f: &mut dyn FnMut(f64) -> Result<Figure>, low: f64, high: f64) -> Result<((f64, Figure), Vec<(f64, f64)>)> {
+    if !(low.is_finite() && high.is_finite() && high >= low) {
+        bail!("search window [{low:e}, {high:e}] is empty or not finite");
+    }
+    let mut seen: Vec<(f64, f64)> = Vec::new();
+    let mut best: Option<(f64, Figure, f64)> = None;
+    let mut evaluate = |x: f64, seen: &mut Vec<(f64, f64)>| -> Result<f64> {
+        let figure = f(x)?;
+        let size = figure.size()?;
+        seen.push((x, size));
+        if best.as_ref().is_none_or(|(_, _, found)| size > *found) {
+            best = Some((x, figure, size));
+        }
+        Ok(size)
+    };
+    let step = (high - low) / (SCAN - 1) as f64;
+    let mut sizes = Vec::new();
+    for i in 0..SCAN {
+        sizes.push(evaluate(low + i as f64 * step, &mut seen)?);
+    }
+    let top = (0..SCAN).fold(0, |best, i| if sizes[i] > sizes[best] { i } else { best });
+    let (mut a, mut b) = (low + top.saturating_sub(1) as f64 * step, low + (top + 1).min(SCAN - 1) as f64 * step);
+    if b > a {
+        let mut c = b - GOLDEN * (b - a);
+        let mut d = a + GOLDEN * (b - a);
+        let mut fc = evaluate(c, &mut seen)?;
+        let mut fd = evaluate(d, &mut seen)?;
+        while seen.len() < LINE {
+            if fc >= fd {
+                b = d;
+                d = c;
+                fd = fc;
+                c = b - GOLDEN * (b - a);
+                fc = evaluate(c, &mut seen)?;
+            } else {
+                a = c;
+                c = d;
+                fc = fd;
+                d = a + GOLDEN * (b - a);
+                fd = evaluate(d, &mut seen)?;
+            }
+        }
+    }
+    let (x, figure, _) = best.expect("the scan evaluated at least one point");
+    Ok(((x, figure), seen))
+}
+
+/// The worst skews of one pattern and its figure.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Found {
+    pub family: Family,
+    pub activities: Vec<Activity>,
+    pub skews: Vec<f64>,
+    pub figure: Figure,
+    pub evaluations: usize,
+}
+
+impl Found {
+    pub fn size(&self) -> f64 {
+        self.figure.size().unwrap_or(f64::NAN)
+    }
+}
+
+/// Searches one pattern. One switching aggressor: a line over its window. Two on a switching
+/// victim: a line over a common skew, then one over each aggressor's own skew with the other
+/// held. Two on a held victim: the common skew does not matter, so the second aggressor is
+/// placed where its single glitch peaks at the same time as the first one's, at the place
+/// where their sum is largest, and a line refines its relative skew from there.
+pub fn pattern(objective: &dyn Objective, family: Family, activities: &[Activity]) -> Result<Found> {
+    let active: Vec<usize> = (0..activities.len()).filter(|k| activities[*k] != Activity::Quiet).collect();
+    let mut skews = vec![0.0; activities.len()];
+    let mut evaluations = 0;
+    // Each line moves the skews only where it beats the best point so far, because its own scan
+    // need not contain the point it started from.
+    let mut best: Option<Figure> = None;
+    let mut along =
+        |skews: &mut Vec<f64>, moved: &[usize], low: f64, high: f64, evaluations: &mut usize| -> Result<()> {
+            let base = skews.clone();
+            let ((x, figure), seen) = line(
+                &mut |x| {
+                    let mut trial = base.clone();
+                    for k in moved {
+                        trial[*k] = x;
+                    }
+                    objective.figure(family, activities, &trial)
+                },
+                low,
+                high,
+            )?;
+            *evaluations += seen.len();
+            let better = match &best {
+                None => true,
+                Some(found) => figure.size()? > found.size()?,
+            };
+            if better {
+                for k in moved {
+                    skews[*k] = x;
+                }
+                best = Some(figure);
+            }
+            Ok(())
+        };
+    match active.as_slice() {
+        [] => bail!("pattern {activities:?} has no switching aggressor"),
+        [_] if !family.is_delay() => {
+            evaluations += 1;
+            best = Some(objective.figure(family, activities, &skews)?);
+        }
+        [k] => {
+            let (low, high) = objective.window(family, activities, *k)?;
+            along(&mut skews, &[*k], low, high, &mut evaluations)?;
+        }
+        [first, second] if family.is_delay() => {
+            let (low1, high1) = objective.window(family, activities, *first)?;
+            let (low2, high2) = objective.window(family, activities, *second)?;
+            along(&mut skews, &[*first, *second], low1.min(low2), high1.max(high2), &mut evaluations)?;
+            along(&mut skews, &[*second], low2, high2, &mut evaluations)?;
+            along(&mut skews, &[*first], low1, high1, &mut evaluations)?;
+        }
+        [first, second] => {
+            let mut alone = |k: usize| -> Result<Figure> {
+                let single: Vec<Activity> =
+                    (0..activities.len()).map(|j| if j == k { activities[j] } else { Activity::Quiet }).collect();
+                evaluations += 1;
+                objective.figure(family, &single, &vec![0.0; activities.len()])
+            };
+            let (one, two) = (alone(*first)?, alone(*second)?);
+            let sums: Vec<f64> = one.values.iter().zip(&two.values).map(|(a, b)| a.abs() + b.abs()).collect();
+            let (place, _) = worst(&sums)?;
+            let aligned = one.times[place] - two.times[place];
+            let (low, high) = objective.relative_window(family, activities, *first, *second)?;
+            let reach = 0.5 * (high - low);
+            along(&mut skews, &[*second], aligned - reach, aligned + reach, &mut evaluations)?;
+        }
+        _ => bail!("the search handles at most two aggressors, not {}", active.len()),
+    }
+    let figure = best.expect("every branch evaluated a point");
+    Ok(Found { family, activities: activities.to_vec(), skews, figure, evaluations })
+}
+
+/// The worst pattern of a family: every pattern searched, the largest figure by size kept
+/// (the first pattern on a tie).
+pub fn family(objective: &dyn Objective, family: Family, aggressors: usize) -> Result<(Found, Vec<Found>)> {
+    let mut all = Vec::new();
+    for activities in family.patterns(aggressors) {
+        all.push(pattern(objective, family, &activities)?);
+    }
+    let mut best = 0;
+    for (index, found) in all.iter().enumerate() {
+        if found.figure.size()? > all[best].figure.size()? {
+            best = index;
+        }
+    }
+    Ok((all[best].clone(), all))
+}

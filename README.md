@@ -4,21 +4,23 @@ varcx makes reference data for delay calculators that handle coupled RC clock ne
 
 The coupling method follows "Coupling Analysis Methods" (Time-Domain Crosstalk Analysis, Worst-Case Analysis and Statistical Methods). We work with RC only. The inductance, transmission-line, S-parameter, eye-diagram and bathtub parts of that reference do not apply to on-chip clock wires of a few hundred micrometres, and varcx does not model them.
 
-This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`, and the reduction engine turns each of them into moments, two-pole and Arnoldi models, a pi model of the driving point and near-end and far-end noise, checked against linear ngspice runs of the same ladder. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
+This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`, and the reduction engine turns each of them into moments, two-pole and Arnoldi models, a pi model of the driving point and near-end and far-end noise, checked against linear ngspice runs of the same ladder. The transistor-level testbench runs any of these nets at the typical corner, searches the worst aggressor pattern and skew of every figure on the reduced model and confirms it in ngspice. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, and reduces every net of the default sweep and compares it with linear ngspice, writing `doc/results/reduction.md`:
+The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, reduces every net of the default sweep and compares it with linear ngspice (`doc/results/reduction.md`), and runs the testbench on the CI pair and the validation set at tt (`doc/results/bench_tt.md`):
 
     bash scripts/main.sh
 
-The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, the sample characterised afresh and sign-off):
+The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared and run through the testbench with its sense check, the sample characterised afresh and sign-off):
 
     bash scripts/test.sh
 
 `varcx charlib --corner ff --cells ICGx2_ASAP7_75t_R --jobs 4` picks the corner, the cells and the number of ngspice runs at once. `varcx prepare CELL` writes a prepared netlist to `build/netlists/`, and `varcx header --corner tt` prints what the corner's shipped Liberty header sets.
 
 `varcx nets` writes the default sweep of nets (61 files) to `tests/cases/`, and `varcx nets --check` fails where a committed net differs from what the platform files give now. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
+
+`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt: driver fits, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
 
 `varcx reduce tests/cases/M5_L200_S1p0_A2.sp --compare` reduces one net, prints its moments, models, pi model and noise, and compares them with a linear ngspice run; `--sweep` takes the whole default sweep. The linear drivers come from `tests/cases/linear_drivers.toml` or the command line. The method is in `doc/reduction.md`.
 
@@ -45,6 +47,8 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | `src/network` | the RC network and its SPICE subcircuit writer and reader |
 | `src/netgen` | the coupled ladders, the sweep and its check |
 | `src/reduce` | moments by MNA and path tracing, two-pole and Arnoldi models, the pi model, noise, and the linear ngspice reference |
+| `src/bench` | the testbench decks and measurements, the driver fits, the reduced-model twin, the pattern search and its ngspice confirmation |
+| `src/sense.rs` | the sense check, which writes its own deck apart from the search |
 | `src/spice` | SPICE and rawfile readers, deck templates, the ngspice runner and its cache |
 | `src/charlib` | the cells' vector plans, the measurements and the Liberty writer |
 | `src/liberty` | the Liberty reader |
@@ -52,6 +56,6 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/` | the characterisation method, the nets, the platform's RC data, the reduction, the design review and results |
 | `tests/cases/` | inputs we wrote for the tests, the generated nets and the linear drivers; `tests/fixtures/` holds files taken from the kit |
-| `tests/faults/` | planted faults, each a patch that sign-off applies to a copy |
+| `tests/faults/` | planted faults, each a patch that sign-off applies to a copy, written by `scripts/faults.sh` |
 
 Runs go to `build/runs/NAME-KEY/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. A failed run is reported by name and never cached.

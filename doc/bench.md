@@ -1,0 +1,102 @@
+# Transistor-level testbench
+
+`varcx bench` runs the clock net of the mission in ngspice at one corner. ICGx2_ASAP7_75t_R drives the victim of a net from `tests/cases/` at its near end, four sequentials tap it, and BUFx4_ASAP7_75t_R cells drive the aggressors. For every figure (push-out and pull-in on both clock edges, and with the clock held low or high the glitch towards the other rail and the excursion past the victim's own rail) the worst pattern and skew are searched on a reduced model of the same net with fitted drivers, and ngspice confirms them around the model's answer. The sense check then writes one deck of its own at the reported worst point.
+
+    cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp
+    cargo run --release -- sense build/bench/tt/M3_L50_S1p0_1p5_A2.toml build/bench/tt/M5_L50_S1p0_A1.toml
+    cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --write doc/results/bench_tt.md
+
+`--validation` adds the default validation set (M3, M5 and M7 at 50 and 200 um, 1.0x and 1.5x, one and two aggressors). `--corner` picks the corner and `--jobs` the number of ngspice runs at once. A net that fails is printed by name with the reason, and the others go on. Such a net fails the command unless `signoff/pending` lists it as `brief:bench/NET`.
+
+## The circuit
+
+| instance | cell | connection |
+|---|---|---|
+| xicg | ICGx2_ASAP7_75t_R | CLK from an ideal ramp, ENA high, SE low, GCLK on the victim's near end |
+| xsink1 | DFFASRHQNx1_ASAP7_75t_L | CLK at L/4, SETN and RESETN high |
+| xsink2 | DHLx1_ASAP7_75t_SL | CLK at L/2 (a latch, open while CLK is high) |
+| xsink3 | SDFHx1_ASAP7_75t_R | CLK at 3L/4, SE and SI low |
+| xsink4 | DFFHQNx2_ASAP7_75t_R | CLK at L |
+| xbuf1, xbuf2 | BUFx4_ASAP7_75t_R | A from an ideal ramp, Y on the aggressor's near end; far ends open |
+
+The cell netlists are the kit's `.sp` files prepared as for characterisation (`doc/characterisation.md`), and the net is the subcircuit from `tests/cases/`. The sink outputs are not loaded. The ideal ramps at the ICG's CLK and at the buffers' inputs have a table slew of 20 ps, which is 25 ps from rail to rail with the header's 10% and 90% thresholds. Transients use gear integration, reltol 1e-3 and a 2 ps maximum step.
+
+The skew of an aggressor is the time from the ICG's CLK threshold crossing to the buffer input's crossing. Every source starts at least 20 ps into the run. The stop time comes from the reduced model of the same point: its last source edge plus five of the model's slowest time constants, and 50 ps more.
+
+### Sink states
+
+Every sink holds a known value before the measured edge, and its data input is driven to the complement, so that a rising clock edge moves every output (finding R6 of the design review) and a glitch that clocks a sink shows as a changed output. The latch is the exception while the clock is high: it is open then, so its data input holds the stored value. No sink captures on a falling edge, so every output keeps its value there.
+
+The states come from a state run (`decks/state.sp`): the ICG and the four sinks share one ideal clock, which rises with D at the stored value. The flip-flops' D then moves to its complement, the clock falls, and the latch's D follows. The node voltages at two sample times (clock high, clock low) become `.ic` lines in the testbench decks, so every data input is already where the testbench drives it. Only the gate node of every transistor of the five sequentials is set (135 nodes). Setting every node of the cells made the operating point about ten times slower, because it ran into a singular matrix and gmin stepping. The state run checks that every output holds the value it was given.
+
+## Measurements
+
+Every point of a deck prints its figures as `pN_name = value`. Delays and slews use the header's thresholds, and every delay is taken at the last crossing of its threshold, because a dip can make a clock pin cross three times (finding R3).
+
+| figure | definition |
+|---|---|
+| CLK to pin | ICG CLK at the input threshold to the sink's clock pin at its last crossing of the input threshold |
+| GCLK to pin | the ICG output's last crossing of the output threshold to the same pin crossing |
+| CLK to output | ICG CLK to the sink output's last crossing of the output threshold, rising clock edges only, with each stored value |
+| slew | time between the last crossings of the slew thresholds at the pin, divided by the slew derate |
+| crossings | how often the pin crosses its threshold over the run, counted between ngspice's time points; more than one is a double clock edge |
+| push-out, pull-in | CLK to pin with the aggressors switching, less CLK to pin with them quiet at the victim's starting level |
+| glitch peak | the larger excursion from the rail of the held victim, positive towards the other rail and negative past its own, at the ICG output and at each pin |
+| undershoot, overshoot | the same figure when the aggressors push the victim past its own rail (below ground when low, above VDD when high) |
+| glitch width | time between the first and the last crossing of half the peak; the results give the number of those crossings where it is more than two |
+
+The model's glitch width is the time its excursion stays above half the peak, which is the same span for a glitch with one hump.
+
+A point fails, and is never given a value, when a measure is missing, a count is not a whole number, a delay lies outside the run, a glitch crosses its half an odd number of times (it has not returned), a pin has not settled within 2% of VDD at its rail by the stop time, or an output does not end at the level that the edge leaves. On a held victim or a falling edge a changed output is not a failure but a finding: a glitch, or a bump on the falling edge, has crossed the threshold and clocked the sink, and the report lists it.
+
+## The reduced model and the drivers
+
+The search runs on a model of the same net: an Arnoldi projection (`doc/reduction.md`) of order 10 with every wire as a source, evaluated in closed form. The ICG and each buffer are a ramp behind a resistance. A held wire keeps the resistance of the edge that pulls it to its level.
+
+The drivers are fitted per layer, cell, corner and edge. One deck per cell drives the training nets of the layer (20, 100 and 400 um, one aggressor at 1.0x, the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares. Every accuracy figure of the mission is taken on other lengths.
+
+The fit is only as good as a ramp behind one resistance allows. The worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair the model's push-out is about half of ngspice's and its glitch about 18% high (`doc/results/bench_tt.md`). The model serves here to place the search, and ngspice gives every reported figure. The accuracy of the model against ngspice is judged by the gates, which stand in `signoff/pending` as `brief:gates`.
+
+## Patterns and the search
+
+Each aggressor is quiet or switching. A family of patterns belongs to each figure:
+
+| family | victim | switching aggressors |
+|---|---|---|
+| push-out rise, fall | that edge | against the victim |
+| pull-in rise, fall | that edge | with the victim |
+| glitch low, high | held at that level | leaving the victim's rail (rising on a low victim), so the glitch heads for the threshold |
+| undershoot low, overshoot high | held at that level | moving towards the victim's rail, so it is pushed past it |
+
+Every pattern of a family (each aggressor quiet or switching as the family says, not all quiet) is searched on the model, so each level of the victim is tried with both aggressor edges. The search maximises the size of the figure at the worst sink or place and keeps its sign. The largest excursion from the rail either way is the larger of a level's two noise figures. A glitch towards the other rail is positive, and one past the victim's own rail is negative. A pattern with one aggressor switching against the victim and another switching with it belongs to no family. By superposition its push-out, or its glitch, lies below that of the first aggressor alone.
+
+The skew window of an aggressor covers every alignment in which its transition somewhere on its wire overlaps the victim's transition at some sink. Both come from the model: the victim from its first 2% to its last 98% over the four pins, and the aggressor switching alone from 2% at its near end to 98% at its far end. The far end's slew is therefore inside the window.
+
+A line search takes 9 evenly spaced points over its window, then golden section between the neighbours of the best one, 16 evaluations in all. One switching aggressor gets one line over its window. Two switching aggressors on a switching victim get a line over a common skew, then one over the second aggressor's skew with the first held, then one over the first's, at most 48 evaluations. A line moves the skews only where its best point beats the best so far, because its own scan need not contain the point it started from. A held victim does not care about the common skew, so the second aggressor is placed where its single glitch peaks at the same time as the first one's, at the place where the two single peaks add up most, and one line refines the relative skew from there (finding S4 of the second review). The worst pattern of a family is the one with the largest figure, the first in a fixed order on a tie.
+
+## Confirmation in ngspice
+
+ngspice runs 5 points around the model's worst skews along one coordinate, spaced one sixteenth of the searched window apart: the aggressor's skew for one aggressor, a common shift for two on a switching victim, and the second aggressor's skew for two on a held victim. Golden section then refines between the neighbours of the best of them in four more runs, so ngspice finds its own worst point near a jump in the last crossing rather than inheriting the model's side of it (finding S2). A noise figure with one aggressor does not depend on the skew and takes one run. Three more runs give the quiet victim: the rising edge with each stored value, and the falling edge. A two-aggressor net therefore takes 75 points and a one-aggressor net 43.
+
+The results give, for each figure, ngspice's worst point with its pattern, skews and sink, the model at the same skews and the model's own worst, and every sink and place at that point. Every ngspice point with more than one crossing at a clock pin is listed as a double clock edge by net, figure, pattern and skews.
+
+## Sense check
+
+`varcx sense` reads the worst points that `varcx bench` wrote to `build/bench/CORNER/NET.toml`, takes the largest push-out and the most negative pull-in over both edges, and writes one deck for each in `src/sense.rs`, which shares no code with the testbench decks or the search. Every aggressor that the reported pattern switches is made to switch against the victim for push-out and with it for pull-in, at the reported skews. The push-out must be above zero and the pull-in below zero, both as measured and as reported, and the two must agree within the delay bound (5% or 2 ps, whichever is larger) of the reported value (finding R4). The sink states are left to the operating point, because the check measures only the clock pin.
+
+The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "against" in the search. The push-out search then runs aggressors that switch with the victim, and its largest delay change is the pull-in, so the reported push-out is negative, and the sense check fails. `scripts/faults.sh` writes the fault patches from the current sources.
+
+## Results
+
+`doc/results/bench_tt.md` holds the results of the CI pair and the validation set at tt. All 25 nets ran, with 1491 ngspice points. Run from an empty cache they take about 140 core-minutes of ngspice (two runs of 2026-12-19 and 2026-12-20, 110 and 30 core-minutes, the second adding the undershoot and overshoot families to decks that the first had cached). The CI pair:
+
+| net | push-out, rise and fall (ps) | pull-in, rise and fall (ps) | glitch low and undershoot (mV) | glitch high and overshoot (mV) | ngspice points |
+|---|---|---|---|---|---|
+| M3_L50_S1p0_1p5_A2 | 23.52, 15.84 | -15.28, -12.89 | 174.9, -179.5 | 199.5, -183.7 | 75 |
+| M5_L50_S1p0_A1 | 12.83, 9.95 | -10.28, -8.51 | 102.1, -106.2 | 122.3, -111.3 | 43 |
+
+Across the set the rising push-out reaches 270 ps on M7_L200_S1p0_A2, where the aggressors pull the far pins back through the threshold after the first crossing. Sixteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 141 ps after the clock bumps sink3's clock pin back over the threshold, and SDFHx1 captures a new value: a false clock, which the results list. BUFx4 pulls down harder than it pulls up, so on a low victim the undershoot is larger than the glitch on 24 of the 25 nets, by up to 6.2%. M7_L50_S1p0_A2 is the exception, by 0.7%.
+
+On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink2 to sink4: both aggressors fall about 14 ps after the clock, the pins dip back below the threshold, and the last crossing is 23.5 ps late. The model sees no dip at those skews and puts its own worst, 18.9 ps, elsewhere. This is the jump of finding S2 of the second review, seen in ngspice.
+
+The case of finding R3 (M3_L200_S1p0_A2, victim rising, both aggressors falling 150 ps after the clock) gives three crossings at the DFFHQNx2 clock pin in ngspice and in the model, and the delay is taken at the last one (`r3_three_crossings_in_ngspice_and_the_model`).

@@ -82,7 +82,7 @@ The results give, for each figure, ngspice's worst point with its pattern, skews
 
 ## Sense check
 
-`varcx sense` reads the worst points that `varcx bench` wrote to `build/bench/CORNER/NET.toml`, takes the largest push-out and the most negative pull-in over both edges, and writes one deck for each in `src/sense.rs`, which shares no code with the testbench decks or the search. Every aggressor that the reported pattern switches is made to switch against the victim for push-out and with it for pull-in, at the reported skews. The push-out must be above zero and the pull-in below zero, both as measured and as reported, and the two must agree within the delay bound (5% or 2 ps, whichever is larger) of the reported value (finding R4). The sink states are left to the operating point, because the check measures only the clock pin.
+`varcx sense` reads the worst points that `varcx bench` wrote to `build/bench/CORNER/NET.toml`, takes the largest push-out and the most negative pull-in over both edges, and writes one deck for each in `src/sense.rs`. It shares nothing with the testbench decks, the patterns or the search. Only the kit's netlist preparation and the runner are common. Every aggressor that the reported pattern switches is made to switch against the victim for push-out and with it for pull-in, at the reported skews. The push-out must be above zero and the pull-in below zero, both as measured and as reported, and the two must agree within the delay bound (5% or 2 ps, whichever is larger) of the reported value (finding R4). The sink states are left to the operating point, because the check measures only the clock pin.
 
 The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "against" in the search. The push-out search then runs aggressors that switch with the victim, and its largest delay change is the pull-in, so the reported push-out is negative, and the sense check fails. `scripts/faults.sh` writes the fault patches from the current sources.
 
@@ -95,7 +95,7 @@ The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "
 | M3_L50_S1p0_1p5_A2 | 23.52, 15.84 | -15.28, -12.89 | 174.9, -179.5 | 199.5, -183.7 | 75 |
 | M5_L50_S1p0_A1 | 12.83, 9.95 | -10.28, -8.51 | 102.1, -106.2 | 122.3, -111.3 | 43 |
 
-Across the set the rising push-out reaches 270 ps on M7_L200_S1p0_A2, where the aggressors pull the far pins back through the threshold after the first crossing. Sixteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 141 ps after the clock bumps sink3's clock pin back over the threshold, and SDFHx1 captures a new value: a false clock, which the results list. BUFx4 pulls down harder than it pulls up, so on a low victim the undershoot is larger than the glitch on 24 of the 25 nets, by up to 6.2%. M7_L50_S1p0_A2 is the exception, by 0.7%.
+Across the set the rising push-out reaches 270 ps on M7_L200_S1p0_A2, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 141 ps after the clock bumps sink3's clock pin back over the threshold, and SDFHx1 captures a new value: a false clock, which the results list. BUFx4 pulls down harder than it pulls up, so on a low victim the undershoot is larger than the glitch on 24 of the 25 nets, by up to 6.2%. M7_L50_S1p0_A2 is the exception, by 0.7%.
 
 On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink2 to sink4: both aggressors fall about 14 ps after the clock, the pins dip back below the threshold, and the last crossing is 23.5 ps late. The model sees no dip at those skews and puts its own worst, 18.9 ps, elsewhere. This is the jump of finding S2 of the second review, seen in ngspice.
 

@@ -348,11 +348,10 @@ fn main() -> Result<()> {
                     std::fs::remove_file(&stale)?;
                 }
             }
-            let listed = std::fs::read_to_string(&pending).unwrap_or_default();
+            let listed = reduce::run::listed_nets(Some(&pending), "bench")?;
             let mut unlisted = 0;
             for failure in &failures {
-                let row = format!("brief:bench/{}", failure.net);
-                let is_listed = listed.lines().any(|line| line.split_whitespace().next() == Some(row.as_str()));
+                let is_listed = listed.contains(&failure.net);
                 println!("{} {}: {}", if is_listed { "listed miss" } else { "FAILED" }, failure.net, failure.text);
                 if !is_listed {
                     unlisted += 1;

@@ -135,6 +135,9 @@ fn crossing_counts_must_be_whole_and_at_least_one() {
 #[test]
 fn missing_or_garbled_values_fail() {
     let values = recorded("bench_push_out_rise.txt");
+    let mut no_output = values.clone();
+    no_output.remove("p0_clk_out2");
+    assert!(switch_result(&no_output, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0).is_err());
     let mut missing = values.clone();
     missing.remove("p0_gclk_pin3");
     let error = switch_result(&missing, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0).unwrap_err();

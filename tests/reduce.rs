@@ -347,8 +347,8 @@ fn listed_misses_excuse_only_their_own_kind() {
     );
     let pending = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reduce-pending");
     std::fs::write(&pending, "brief:reduce/M3_L400_S1p0_A2  reason\nbrief:bench  reason\n").unwrap();
-    assert_eq!(reduce::run::listed_nets(Some(&pending)).unwrap(), vec!["M3_L400_S1p0_A2"]);
-    assert!(reduce::run::listed_nets(Some(&pending.with_extension("missing"))).is_err());
+    assert_eq!(reduce::run::listed_nets(Some(&pending), "reduce").unwrap(), vec!["M3_L400_S1p0_A2"]);
+    assert!(reduce::run::listed_nets(Some(&pending.with_extension("missing")), "reduce").is_err());
 }
 
 // Pi model

@@ -21,6 +21,19 @@ pub fn all() -> Vec<String> {
     cells
 }
 
+/// The nodes of an instance of `cell` in the order of its ports, from `node` of each port name
+/// (upper case); a port that `node` does not know is an error.
+pub fn instance_nodes(cell: &str, ports: &[String], node: &dyn Fn(&str) -> Option<String>) -> Result<String> {
+    let nodes: Vec<String> = ports
+        .iter()
+        .map(|port| {
+            node(&port.to_ascii_uppercase())
+                .ok_or_else(|| anyhow::anyhow!("{cell} has a port {port} that the testbench does not know"))
+        })
+        .collect::<Result<_>>()?;
+    Ok(nodes.join(" "))
+}
+
 /// The instance line of sink `index` (1 to 4): its clock on `clock`, its data on `data` and its
 /// output on `output`. Set and reset are held inactive, scan enable and scan input low.
 /// Returns the line and whether the output is inverted (QN).
@@ -79,6 +92,18 @@ mod tests {
         assert!(inverted);
         let (_, inverted) = sink_instance(2, SINKS[1], &ports("VSS VDD CLK D Q"), "pin2", "d2", "out2").unwrap();
         assert!(!inverted);
+    }
+
+    #[test]
+    fn instance_nodes_follow_the_port_order() {
+        let node = |port: &str| match port {
+            "A" => Some("in".to_string()),
+            "Y" => Some("out".to_string()),
+            "VDD" | "VSS" => Some(port.to_ascii_lowercase()),
+            _ => None,
+        };
+        assert_eq!(instance_nodes(BUFFER, &ports("VSS VDD A Y"), &node).unwrap(), "vss vdd in out");
+        assert!(instance_nodes(BUFFER, &ports("VSS VDD A Z"), &node).is_err());
     }
 
     #[test]

@@ -160,8 +160,8 @@ fn is_state_node(node: &str) -> bool {
 }
 
 /// The .ic lines of one state sample. Only gate nodes are set: setting every node of the cells
-/// made ngspice's operating point about ten times slower, through a singular matrix and gmin
-/// stepping.
+/// made a run about five times slower, through a singular matrix and gmin stepping in the
+/// operating point.
 pub fn initial_lines(
     values: &Measurements,
     clock_high: bool,
@@ -420,17 +420,12 @@ impl BenchDeck<'_> {
 
 fn buffer_nodes(context: &Context, k: usize) -> Result<String> {
     let (_, ports) = context.netlist(cells::BUFFER)?;
-    let nodes: Vec<String> = ports
-        .iter()
-        .map(|port| match port.to_ascii_uppercase().as_str() {
-            "VSS" => Ok("vss".to_string()),
-            "VDD" => Ok("vdd".to_string()),
-            "A" => Ok(format!("ain{k}")),
-            "Y" => Ok(format!("ag{k}")),
-            other => Err(anyhow!("{} has a port {other} that the testbench does not know", cells::BUFFER)),
-        })
-        .collect::<Result<_>>()?;
-    Ok(nodes.join(" "))
+    cells::instance_nodes(cells::BUFFER, ports, &|port| match port {
+        "VSS" | "VDD" => Some(port.to_ascii_lowercase()),
+        "A" => Some(format!("ain{k}")),
+        "Y" => Some(format!("ag{k}")),
+        _ => None,
+    })
 }
 
 /// Control lines that print how often `vector` crosses `level` over the run, counted between

@@ -104,17 +104,14 @@ pub fn deck(context: &Context, driven: Driven, paths: &[PathBuf], nets: &[Networ
     for (j, (path, network)) in paths.iter().zip(nets).enumerate() {
         let path = std::fs::canonicalize(path).with_context(|| format!("training net {}", path.display()))?;
         includes.push_str(&format!(".include \"{}\"\n", path.display()));
-        let nodes: Vec<String> = ports
-            .iter()
-            .map(|port| match port.to_ascii_uppercase().as_str() {
-                "VSS" | "SE" => Ok("vss".to_string()),
-                "VDD" | "ENA" => Ok("vdd".to_string()),
-                "CLK" | "A" => Ok("in".to_string()),
-                "GCLK" | "Y" => Ok(format!("near{j}")),
-                other => Err(anyhow!("{} has a port {other} that the fit does not know", driven.cell())),
-            })
-            .collect::<Result<_>>()?;
-        instances.push_str(&format!("xcell{j} {} {}\n", nodes.join(" "), driven.cell()));
+        let nodes = super::cells::instance_nodes(driven.cell(), ports, &|port| match port {
+            "VSS" | "SE" => Some("vss".to_string()),
+            "VDD" | "ENA" => Some("vdd".to_string()),
+            "CLK" | "A" => Some("in".to_string()),
+            "GCLK" | "Y" => Some(format!("near{j}")),
+            _ => None,
+        })?;
+        instances.push_str(&format!("xcell{j} {nodes} {}\n", driven.cell()));
         let net_nodes: Vec<String> = Role::order(network.aggressors())
             .iter()
             .map(|role| {
@@ -227,7 +224,7 @@ impl Fitted {
                     (model.far_delay - measured.far_delay).abs(),
                 ]
             })
-            .fold(0.0, |worst: f64, error| if worst.is_nan() || error.is_nan() { f64::NAN } else { worst.max(error) })
+            .fold(0.0, crate::reduce::worse)
     }
 }
 
@@ -379,6 +376,47 @@ mod tests {
             (best[0] - 1.0).abs() < 1e-4 && (best[1] + 2.0).abs() < 1e-4 && (best[2] - 3.0).abs() < 1e-4,
             "{best:?}"
         );
+    }
+
+    #[test]
+    fn training_values_must_be_present_and_positive() {
+        let mut values = Measurements::new();
+        for j in 0..2 {
+            for name in ["near", "far", "slew"] {
+                values.insert(format!("{name}{j}_rise"), 10e-12 * (j + 1) as f64);
+            }
+        }
+        assert_eq!(training(&values, 2, Direction::Rise).unwrap()[1].far_delay, 20e-12);
+        values.insert("slew1_rise".into(), 1e-18);
+        assert!(training(&values, 2, Direction::Rise).is_ok());
+        values.insert("slew1_rise".into(), 0.0);
+        assert!(training(&values, 2, Direction::Rise).is_err());
+        values.insert("slew1_rise".into(), f64::NAN);
+        assert!(training(&values, 2, Direction::Rise).is_err());
+        values.remove("slew1_rise");
+        assert!(training(&values, 2, Direction::Rise).is_err());
+        assert!(training(&values, 2, Direction::Fall).is_err());
+    }
+
+    #[test]
+    fn a_fit_needs_two_training_nets() {
+        let thresholds = Thresholds { input: 0.5, output: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
+        let one = Training { near_delay: 20e-12, near_slew: 15e-12, far_delay: 22e-12 };
+        assert!(fit(&[], Driven::Icg, Direction::Rise, &[one], 0.7, &thresholds).is_err());
+        assert!(fit(&[], Driven::Icg, Direction::Rise, &[], 0.7, &thresholds).is_err());
+    }
+
+    #[test]
+    fn worst_training_error_keeps_a_nan() {
+        let row = |delay: f64| {
+            let measured = Training { near_delay: 20e-12, near_slew: 15e-12, far_delay: 22e-12 };
+            ("n".to_string(), Training { near_delay: delay, ..measured }, measured)
+        };
+        let drive = Drive { offset: 0.0, ramp: 1e-12, resistance: 1.0 };
+        assert!((Fitted { drive, rows: vec![row(21e-12), row(23e-12)] }.worst() - 3e-12).abs() < 1e-24);
+        assert!((Fitted { drive, rows: vec![row(23e-12), row(21e-12)] }.worst() - 3e-12).abs() < 1e-24);
+        assert!(Fitted { drive, rows: vec![row(f64::NAN), row(21e-12)] }.worst().is_nan());
+        assert!(Fitted { drive, rows: vec![row(21e-12), row(f64::NAN)] }.worst().is_nan());
     }
 
     #[test]

@@ -116,7 +116,7 @@ pub fn switch_result(
         }
         result.crossings[k - 1] = crossings;
     }
-    if values.contains_key(&format!("{p}_clk_out1")) {
+    if direction == Direction::Rise {
         let mut outputs = [0.0; 4];
         for k in 1..=4 {
             outputs[k - 1] = delay(format!("{p}_clk_out{k}"))?;

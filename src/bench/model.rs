@@ -387,3 +387,38 @@ impl NetModel {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::reduce::pade::Complex64;
+
+    fn model(poles: &[(f64, f64)]) -> PoleResidue {
+        PoleResidue {
+            poles: poles.iter().map(|(p, _)| Complex64::new(*p, 0.0)).collect(),
+            residues: poles.iter().map(|(_, k)| Complex64::new(*k, 0.0)).collect(),
+        }
+    }
+
+    #[test]
+    fn real_form_matches_the_closed_form() {
+        let exact = model(&[(-2e10, 1.5e10), (-7e10, 0.5e10), (-3e11, -0.2e11)]);
+        let real = RealTransfer::new(&exact).unwrap();
+        for source in
+            [Pwl::ramp(10e-12, 25e-12, 0.0, 0.7), Pwl::ramp(-5e-12, 20e-12, 0.7, 0.0), Pwl { points: vec![(0.0, 0.7)] }]
+        {
+            for t in [-20e-12, 0.0, 12e-12, 30e-12, 34.9e-12, 80e-12, 400e-12] {
+                let (a, b) = (real.respond(&source, t), response::closed_form(&exact, &source, t));
+                assert!((a - b).abs() < 1e-12, "t {t:e}: {a} against {b}");
+            }
+        }
+    }
+
+    #[test]
+    fn complex_or_unstable_poles_are_refused() {
+        let mut complex = model(&[(-2e10, 1e10)]);
+        complex.poles[0].im = 1e10;
+        assert!(RealTransfer::new(&complex).is_err());
+        assert!(RealTransfer::new(&model(&[(1e10, 1e10)])).is_err());
+    }
+}

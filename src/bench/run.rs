@@ -6,9 +6,10 @@ use super::drivers::{self, Driven, Fitted};
 use super::measure::{self, HoldResult, SwitchResult};
 use super::model::{self, DriverSet, NetModel, Stimulus, SwitchFigures};
 use super::pattern::{Activity, Direction, Family, Victim, describe};
-use super::search::{self, Figure, Found, Objective};
+use super::search::{self, Figure, Found, Golden, Objective};
 use crate::network::Network;
 use crate::reduce::read_case;
+use crate::reduce::response::greatest;
 use crate::spice::Runner;
 use anyhow::{Context as _, Result, anyhow, bail};
 use rayon::prelude::*;
@@ -23,7 +24,6 @@ pub const BRACKET: usize = 5;
 pub const GOLDEN_RUNS: usize = 4;
 /// Bracket spacing as a share of the window that the model searched.
 pub const BRACKET_SHARE: f64 = 1.0 / 16.0;
-const GOLDEN: f64 = 0.618_033_988_749_894_8;
 
 /// The drivers of one layer, fitted on its training nets.
 pub struct Layer {
@@ -224,10 +224,8 @@ impl NetResult {
             if skews.is_empty() {
                 continue;
             }
-            let sinks: Vec<String> = (0..4)
-                .filter(|k| most[*k] > 1)
-                .map(|k| format!("sink{} up to {} crossings", k + 1, most[k]))
-                .collect();
+            let sinks: Vec<String> =
+                (0..4).filter(|k| most[*k] > 1).map(|k| format!("sink{} up to {} crossings", k + 1, most[k])).collect();
             found.push(format!(
                 "{}: {} ({}), {} of {} points, {}; skews {} ps",
                 self.net,
@@ -411,43 +409,29 @@ impl NetRun<'_> {
             &format!("{key}-bracket"),
             &xs.iter().map(|x| stimulus_at(coordinate(*x))).collect::<Vec<_>>(),
         )?;
-        let top = (0..points.len()).fold(0, |best, i| if points[i].size() > points[best].size() { i } else { best });
+        let sizes = |points: &[Evaluated]| -> Result<Vec<f64>> {
+            let sizes: Vec<f64> = points.iter().map(Evaluated::size).collect();
+            if sizes.iter().any(|size| size.is_nan()) {
+                bail!("{key}: an ngspice figure is not a number");
+            }
+            Ok(sizes)
+        };
+        let top = greatest(&sizes(&points)?).expect("the bracket has points");
 
         // golden section between the bracket's neighbours of the best point
-        let (mut a, mut b) = (xs[top] - step, xs[top] + step);
-        let mut c = b - GOLDEN * (b - a);
-        let mut d = a + GOLDEN * (b - a);
+        let mut golden = Golden::new(xs[top] - step, xs[top] + step);
+        let (c, d) = golden.interior();
         let pair =
             self.run(setup, &format!("{key}-golden0"), &[stimulus_at(coordinate(c)), stimulus_at(coordinate(d))])?;
-        let (mut fc, mut fd) = (pair[0].size(), pair[1].size());
+        golden.start(pair[0].size(), pair[1].size());
         points.extend(pair);
         for round in 1..=GOLDEN_RUNS - 2 {
-            let lower = fc >= fd;
-            let x = if lower {
-                b = d;
-                d = c;
-                fd = fc;
-                c = b - GOLDEN * (b - a);
-                c
-            } else {
-                a = c;
-                c = d;
-                fc = fd;
-                d = a + GOLDEN * (b - a);
-                d
-            };
+            let x = golden.next();
             let found = self.run(setup, &format!("{key}-golden{round}"), &[stimulus_at(coordinate(x))])?;
-            if lower {
-                fc = found[0].size();
-            } else {
-                fd = found[0].size();
-            }
+            golden.record(found[0].size());
             points.extend(found);
         }
-        if points.iter().any(|point| point.size().is_nan()) {
-            bail!("{key}: an ngspice figure is not a number");
-        }
-        let best = (0..points.len()).fold(0, |best, i| if points[i].size() > points[best].size() { i } else { best });
+        let best = greatest(&sizes(&points)?).expect("the confirmation has points");
         let model_at_best = model_figure(self.model, &self.objective.quiet, &points[best].point.stimulus)?;
         Ok(Confirmed { family, found: found.clone(), searched, window, points, best, model_at_best })
     }

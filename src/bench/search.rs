@@ -2,7 +2,8 @@
 
 use super::measure::worst;
 use super::pattern::{Activity, Family};
-use anyhow::{Result, bail};
+use crate::reduce::response::greatest;
+use anyhow::{Result, anyhow, bail};
 
 /// Points of the first scan of a window, and evaluations of one line search in all.
 pub const SCAN: usize = 9;
@@ -42,6 +43,63 @@ pub trait Objective: Sync {
     ) -> Result<(f64, f64)>;
 }
 
+/// Golden-section search for a maximum between a and b, one new point a step. The model's line
+/// search and ngspice's confirmation both step through it.
+#[derive(Debug, Clone, Copy)]
+pub struct Golden {
+    a: f64,
+    b: f64,
+    c: f64,
+    d: f64,
+    fc: f64,
+    fd: f64,
+    lower: bool,
+}
+
+impl Golden {
+    pub fn new(a: f64, b: f64) -> Golden {
+        let (c, d) = (b - GOLDEN * (b - a), a + GOLDEN * (b - a));
+        Golden { a, b, c, d, fc: f64::NAN, fd: f64::NAN, lower: true }
+    }
+
+    /// The two interior points, to be evaluated first.
+    pub fn interior(&self) -> (f64, f64) {
+        (self.c, self.d)
+    }
+
+    pub fn start(&mut self, fc: f64, fd: f64) {
+        self.fc = fc;
+        self.fd = fd;
+    }
+
+    /// Narrows the interval towards the larger interior value and returns the new point.
+    pub fn next(&mut self) -> f64 {
+        self.lower = self.fc >= self.fd;
+        if self.lower {
+            self.b = self.d;
+            self.d = self.c;
+            self.fd = self.fc;
+            self.c = self.b - GOLDEN * (self.b - self.a);
+            self.c
+        } else {
+            self.a = self.c;
+            self.c = self.d;
+            self.fc = self.fd;
+            self.d = self.a + GOLDEN * (self.b - self.a);
+            self.d
+        }
+    }
+
+    /// The value at the point that `next` returned.
+    pub fn record(&mut self, value: f64) {
+        if self.lower {
+            self.fc = value;
+        } else {
+            self.fd = value;
+        }
+    }
+}
+
 /// Largest size of `f` over [low, high]: a scan of SCAN points, then golden section between the
 /// neighbours of the best one, LINE evaluations in all. Returns the best point with its
 /// figure, and every point with its size in the order evaluated.
@@ -65,27 +123,16 @@ pub fn line(f: &mut dyn FnMut(f64) -> Result<Figure>, low: f64, high: f64) -> Re
     for i in 0..SCAN {
         sizes.push(evaluate(low + i as f64 * step, &mut seen)?);
     }
-    let top = (0..SCAN).fold(0, |best, i| if sizes[i] > sizes[best] { i } else { best });
-    let (mut a, mut b) = (low + top.saturating_sub(1) as f64 * step, low + (top + 1).min(SCAN - 1) as f64 * step);
+    let top = greatest(&sizes).expect("the scan has points");
+    let (a, b) = (low + top.saturating_sub(1) as f64 * step, low + (top + 1).min(SCAN - 1) as f64 * step);
     if b > a {
-        let mut c = b - GOLDEN * (b - a);
-        let mut d = a + GOLDEN * (b - a);
-        let mut fc = evaluate(c, &mut seen)?;
-        let mut fd = evaluate(d, &mut seen)?;
+        let mut golden = Golden::new(a, b);
+        let (c, d) = golden.interior();
+        let (fc, fd) = (evaluate(c, &mut seen)?, evaluate(d, &mut seen)?);
+        golden.start(fc, fd);
         while seen.len() < LINE {
-            if fc >= fd {
-                b = d;
-                d = c;
-                fd = fc;
-                c = b - GOLDEN * (b - a);
-                fc = evaluate(c, &mut seen)?;
-            } else {
-                a = c;
-                c = d;
-                fc = fd;
-                d = a + GOLDEN * (b - a);
-                fd = evaluate(d, &mut seen)?;
-            }
+            let x = golden.next();
+            golden.record(evaluate(x, &mut seen)?);
         }
     }
     let (x, figure, _) = best.expect("the scan evaluated at least one point");
@@ -192,11 +239,7 @@ pub fn family(objective: &dyn Objective, family: Family, aggressors: usize) -> R
     for activities in family.patterns(aggressors) {
         all.push(pattern(objective, family, &activities)?);
     }
-    let mut best = 0;
-    for (index, found) in all.iter().enumerate() {
-        if found.figure.size()? > all[best].figure.size()? {
-            best = index;
-        }
-    }
+    let sizes = all.iter().map(|found| found.figure.size()).collect::<Result<Vec<_>>>()?;
+    let best = greatest(&sizes).ok_or_else(|| anyhow!("{} has no pattern", family.name()))?;
     Ok((all[best].clone(), all))
 }

@@ -275,7 +275,7 @@ pub fn check_convolution(net: &str, gap: f64) -> Result<()> {
 }
 
 /// The larger of two differences; a NaN wins, so that it cannot pass a limit.
-fn worse(a: f64, b: f64) -> f64 {
+pub fn worse(a: f64, b: f64) -> f64 {
     if a.is_nan() || b.is_nan() { f64::NAN } else { a.max(b) }
 }
 

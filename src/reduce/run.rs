@@ -159,7 +159,7 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
             failures.push(Failure { net: row.net.clone(), text: row.describe(), excusable: true });
         }
         if let Some(path) = write {
-            let listed = listed_nets(pending)?;
+            let listed = listed_nets(pending, "reduce")?;
             let text = summary(&reduced, &rows, &failures, &listed, setup, command, &runner.version);
             std::fs::write(path, text)?;
             println!("wrote {}", path.display());
@@ -167,7 +167,7 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
     }
 
     // a net with a row brief:reduce/NET in the pending list is a listed miss
-    let listed = listed_nets(pending)?;
+    let listed = listed_nets(pending, "reduce")?;
     let names: Vec<String> = cases.iter().map(|case| net_of(case)).collect();
     let (known, unmet) = sort_failures(failures, &listed, &names);
     for failure in &known {
@@ -204,13 +204,14 @@ pub fn sort_failures(failures: Vec<Failure>, listed: &[String], nets: &[String])
 }
 
 /// Nets named by rows brief:reduce/NET of the pending list.
-pub fn listed_nets(pending: Option<&Path>) -> Result<Vec<String>> {
+pub fn listed_nets(pending: Option<&Path>, area: &str) -> Result<Vec<String>> {
     let Some(path) = pending else { return Ok(Vec::new()) };
     let text = std::fs::read_to_string(path).with_context(|| format!("pending list {} is missing", path.display()))?;
+    let prefix = format!("brief:{area}/");
     Ok(text
         .lines()
         .filter_map(|line| line.split_whitespace().next())
-        .filter_map(|key| key.strip_prefix("brief:reduce/"))
+        .filter_map(|key| key.strip_prefix(prefix.as_str()))
         .map(String::from)
         .collect())
 }

@@ -27,7 +27,7 @@ The skew of an aggressor is the time from the ICG's CLK threshold crossing to th
 
 Every sink holds a known value before the measured edge, and its data input is driven to the complement, so that a rising clock edge moves every output (finding R6 of the design review) and a glitch that clocks a sink shows as a changed output. The latch is the exception while the clock is high: it is open then, so its data input holds the stored value. No sink captures on a falling edge, so every output keeps its value there.
 
-The states come from a state run (`decks/state.sp`): the ICG and the four sinks share one ideal clock, which rises with D at the stored value. The flip-flops' D then moves to its complement, the clock falls, and the latch's D follows. The node voltages at two sample times (clock high, clock low) become `.ic` lines in the testbench decks, so every data input is already where the testbench drives it. Only the gate node of every transistor of the five sequentials is set (135 nodes). Setting every node of the cells made the operating point about ten times slower, because it ran into a singular matrix and gmin stepping. The state run checks that every output holds the value it was given.
+The states come from a state run (`decks/state.sp`): the ICG and the four sinks share one ideal clock, which rises with D at the stored value. The flip-flops' D then moves to its complement, the clock falls, and the latch's D follows. The node voltages at two sample times (clock high, clock low) become `.ic` lines in the testbench decks, so every data input is already where the testbench drives it. Only the gate node of every transistor of the five sequentials is set (135 nodes). Setting every node of the cells made the run about five times slower (21.9 s against 4.5 s on M3_L50_S1p0_1p5_A2 at tt, scratch runs of 2026-12-19, case D1 of the review table), because the operating point ran into a singular matrix and gmin stepping. The state run checks that every output holds the value it was given.
 
 ## Measurements
 
@@ -55,7 +55,7 @@ The search runs on a model of the same net: an Arnoldi projection (`doc/reductio
 
 The drivers are fitted per layer, cell, corner and edge. One deck per cell drives the training nets of the layer (20, 100 and 400 um, one aggressor at 1.0x, the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares. Every accuracy figure of the mission is taken on other lengths.
 
-The fit is only as good as a ramp behind one resistance allows. The worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair the model's push-out is about half of ngspice's and its glitch about 18% high (`doc/results/bench_tt.md`). The model serves here to place the search, and ngspice gives every reported figure. The accuracy of the model against ngspice is judged by the gates, which stand in `signoff/pending` as `brief:gates`.
+The fit is only as good as a ramp behind one resistance allows. The worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair the model's push-out is about half of ngspice's and its glitch about 18% high (both in `doc/results/bench_tt.md`, run of 2026-12-20). The model serves here to place the search, and ngspice gives every reported figure. The accuracy of the model against ngspice is judged by the gates, which stand in `signoff/pending` as `brief:gates`.
 
 ## Patterns and the search
 

@@ -455,6 +455,32 @@ mod tests {
     }
 
     #[test]
+    fn initial_lines_need_the_stored_outputs_and_a_gate_node() {
+        let inverted = [true, false, true, true];
+        let limit = crate::charlib::SETTLED_SHARE * 0.7;
+        let mut values = Measurements::new();
+        // stored 0: QN outputs high, the latch's Q low
+        for (index, high) in [(1, true), (2, false), (3, true), (4, true)] {
+            values.insert(format!("low_out{index}"), if high { 0.7 } else { 0.0 });
+        }
+        values.insert("low:v(xsink4.n_m11_g)".into(), 0.7);
+        values.insert("low:v(xsink4.n_m11_d)".into(), 0.7);
+        values.insert("high:v(xsink4.n_m11_g)".into(), 0.0);
+        let lines = initial_lines(&values, false, false, inverted, 0.7).unwrap();
+        assert_eq!(lines, ".ic v(xsink4.n_m11_g)=7.000000e-1\n");
+        values.insert("low_out2".into(), limit * 0.999);
+        assert!(initial_lines(&values, false, false, inverted, 0.7).is_ok());
+        values.insert("low_out2".into(), limit * 1.001);
+        assert!(initial_lines(&values, false, false, inverted, 0.7).is_err());
+        values.insert("low_out2".into(), 0.0);
+        assert!(initial_lines(&values, false, true, inverted, 0.7).is_err());
+        values.remove("low:v(xsink4.n_m11_g)");
+        assert!(initial_lines(&values, false, false, inverted, 0.7).is_err());
+        values.remove("low_out3");
+        assert!(initial_lines(&values, false, false, inverted, 0.7).is_err());
+    }
+
+    #[test]
     fn data_is_the_complement_before_a_rising_edge() {
         let rise = Setup { victim: Victim::Switch(Direction::Rise), stored: false };
         assert!(rise.data_high(false) && rise.data_high(true));

@@ -102,6 +102,10 @@ enum Command {
         /// the pending list; a net with a row brief:reduce/NET there is a listed miss
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+        /// time the reduction of every net against its linear ngspice run, one net at a time on
+        /// one thread, and write the results page (markdown) to this file
+        #[arg(long, conflicts_with_all = ["compare", "jobs"])]
+        benchmark: Option<PathBuf>,
     },
     /// Run the transistor-level testbench on nets at one corner: worst patterns and skews from
     /// the reduced model, confirmed by ngspice
@@ -253,6 +257,7 @@ fn main() -> Result<()> {
             write,
             jobs,
             pending,
+            benchmark,
         } => {
             let mut drivers = Drivers::read(&drivers)?;
             let overrides = [
@@ -285,6 +290,16 @@ fn main() -> Result<()> {
             let mut arguments: Vec<String> = std::env::args().skip(1).collect();
             arguments.insert(0, "varcx".into());
             let command = arguments.join(" ");
+            if let Some(path) = benchmark {
+                let runner = Runner::new(&cli.build, 1)?;
+                let (timings, failures) = reduce::benchmark::run(&cases, &setup, &runner);
+                let version = runner.version.trim_start_matches('*').split(':').next().unwrap_or("").trim();
+                let page = reduce::benchmark::page(&timings, &failures, &command, version);
+                std::fs::write(&path, &page).with_context(|| format!("writing {}", path.display()))?;
+                print!("{page}");
+                println!("wrote {}", path.display());
+                return Ok(());
+            }
             let options = reduce::run::Options {
                 compare,
                 write: write.as_deref(),

@@ -8,7 +8,7 @@ use varcx::kit::{Corner, Kit};
 use varcx::network::{Element, Network, Role};
 use varcx::reduce::linear::{self, Row};
 use varcx::reduce::pade::{PoleResidue, Rational, STEP_MARGIN, Verdict, step_extremes};
-use varcx::reduce::response::{self, Edge, Pwl, Thresholds};
+use varcx::reduce::response::{self, Curve, Edge, Pwl, Thresholds};
 use varcx::reduce::{self, Drivers, Model, Reduction, Setup, arnoldi, moments, pi};
 use varcx::spice::Runner;
 
@@ -259,8 +259,7 @@ fn a_slow_stable_fit_falls_back_instead_of_failing() {
     assert!(Verdict::of(&model).stable());
     let source = Pwl::ramp(0.0, 20e-12, 0.0, 1.0);
     let thresholds = Thresholds { input: 0.5, output: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
-    let error =
-        response::edge(&|t| response::closed_form(&model, &source, t), &source, 1.0, &thresholds, 1.22e-9).unwrap_err();
+    let error = response::edge(&Curve::response(&model, &source), &source, 1.0, &thresholds, 1.22e-9).unwrap_err();
     let arnoldi = Edge { delay: 100e-12, slew: 300e-12, crossings: 1 };
     let (edge, model, reason) = reduce::publish(&Err(format!("two-pole edge: {error:#}")), arnoldi, 7);
     assert_eq!((edge, model), (arnoldi, Model::Arnoldi(7)));
@@ -418,7 +417,7 @@ fn delay_and_slew_of_one_pole_by_hand() {
     let model = one_pole(tau);
     let source = Pwl::ramp(0.0, ramp, 0.0, 1.0);
     let thresholds = Thresholds { input: 0.5, output: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
-    let response = |t: f64| response::closed_form(&model, &source, t);
+    let response = Curve::response(&model, &source);
     let edge = response::edge(&response, &source, 1.0, &thresholds, 2e-9).unwrap();
     let at = |share: f64| tau * (((ramp / tau).exp() - 1.0) * tau / ((1.0 - share) * ramp)).ln();
     assert!((edge.delay - (at(0.5) - ramp / 2.0)).abs() < 1e-16, "{}", edge.delay);
@@ -437,7 +436,7 @@ fn delay_is_taken_at_the_last_of_three_crossings() {
     // up through 50% at 40 ps, back down at 60 ps, and up for good at 80 ps
     let wave =
         Pwl::new(vec![(0.0, 0.0), (40e-12, 0.5), (50e-12, 0.6), (70e-12, 0.4), (80e-12, 0.5), (100e-12, 1.0)]).unwrap();
-    let edge = response::edge(&|t| wave.at(t), &source, 1.0, &thresholds, 200e-12).unwrap();
+    let edge = response::edge(&Curve::of_pwl(&wave), &source, 1.0, &thresholds, 200e-12).unwrap();
     assert_eq!(edge.crossings, 3);
     assert!((edge.delay - 75e-12).abs() < 1e-18, "{}", edge.delay);
 }
@@ -474,12 +473,87 @@ fn convolution_check_just_past_its_limit() {
 }
 
 #[test]
+fn a_double_crossing_narrower_than_a_sample_counts_three() {
+    // up through 50% at 41.7 ps, then a 0.1 ps dip to 40% that lies between two samples of the
+    // old 4000-point grid (0.25 ps apart over 1 ns), through a 1 fs pole
+    let input = Pwl::new(vec![
+        (0.0, 0.0),
+        (50e-12, 0.6),
+        (100.05e-12, 0.6),
+        (100.10e-12, 0.4),
+        (100.15e-12, 0.6),
+        (200e-12, 0.6),
+        (250e-12, 1.0),
+    ])
+    .unwrap();
+    let model = one_pole(1e-15);
+    let curve = Curve::response(&model, &input);
+    let found = curve.crossings(0.5, 0.0, 1e-9).unwrap();
+    assert_eq!(found.len(), 3, "{found:?}");
+    for (t, expected) in found.iter().zip([41.667e-12, 100.075e-12, 100.125e-12]) {
+        assert!((t - expected).abs() < 0.005e-12, "{t:e} against {expected:e}");
+    }
+    let sampled = response::crossings_between(&|t| curve.at(t), 0.5, 0.0, 1e-9, response::SAMPLES);
+    assert_eq!(sampled.len(), 1, "sampling was expected to miss the dip: {sampled:?}");
+    // the edge takes its delay at the last of the three
+    let source = Pwl::ramp(0.0, 10e-12, 0.0, 1.0);
+    let thresholds = Thresholds { input: 0.5, output: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
+    let edge = response::edge(&curve, &source, 1.0, &thresholds, 1e-9).unwrap();
+    assert_eq!(edge.crossings, 3);
+    assert!((edge.delay - (100.125e-12 - 5e-12)).abs() < 0.005e-12, "{}", edge.delay);
+}
+
+#[test]
+fn crossings_and_peak_of_a_ringing_pair_against_dense_samples() {
+    // complex poles at -1/50 ps +- 2 pi j / 100 ps overshoot and ring through the 90% level
+    let pole = Complex::new(-1.0 / 50e-12, 2.0 * std::f64::consts::PI / 100e-12);
+    let residue = Complex::new(0.0, -pole.norm_sqr() / (2.0 * pole.im));
+    let model = PoleResidue { poles: vec![pole, pole.conj()], residues: vec![residue, residue.conj()] };
+    assert!((model.dc() - 1.0).abs() < 1e-12);
+    let input = Pwl::ramp(0.0, 20e-12, 0.0, 1.0);
+    let curve = Curve::response(&model, &input);
+    let stop = 600e-12;
+    let dense = 600_000;
+    let samples: Vec<f64> = (0..=dense).map(|i| curve.at(stop * i as f64 / dense as f64)).collect();
+    for level in [0.5, 0.9, 1.05] {
+        let expected = samples.windows(2).filter(|pair| (pair[0] < level) != (pair[1] < level)).count();
+        let found = curve.crossings(level, 0.0, stop).unwrap();
+        assert_eq!(found.len(), expected, "level {level}: {found:?}");
+        assert!(expected >= 1);
+    }
+    // the same model as a glitch: its largest excursion from the final value
+    let (peak, time) = response::peak(&curve, stop).unwrap();
+    let highest = samples.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    assert!(peak >= highest && peak - highest < 1e-9, "{peak} against {highest}");
+    assert!((curve.at(time) - peak).abs() < 1e-12);
+}
+
+#[test]
+fn a_noise_peak_against_dense_samples_in_both_orders() {
+    // a slow pole less a fast one: a dip below zero, and its mirror image
+    for sign in [1.0, -1.0] {
+        let model = PoleResidue {
+            poles: vec![Complex::new(-1.0 / 80e-12, 0.0), Complex::new(-1.0 / 8e-12, 0.0)],
+            residues: vec![Complex::new(sign / 80e-12, 0.0), Complex::new(-sign / 8e-12, 0.0)],
+        };
+        let curve = Curve::response(&model, &Pwl::ramp(5e-12, 20e-12, 0.0, 0.7));
+        let glitch = response::glitch(&curve, 1e-9).unwrap();
+        let dense: Vec<f64> = (0..=1_000_000).map(|i| curve.at(1e-9 * i as f64 / 1e6)).collect();
+        let extreme =
+            dense.iter().copied().fold(0.0f64, |best, value| if value.abs() > best.abs() { value } else { best });
+        assert!(extreme.signum() == -sign && (glitch.peak - extreme).abs() < 1e-9, "{} against {extreme}", glitch.peak);
+        let above = dense.iter().filter(|value| -sign * **value > 0.5 * extreme.abs()).count();
+        assert!((glitch.width - above as f64 * 1e-15).abs() < 2e-15, "width {} against {above} fs", glitch.width);
+    }
+}
+
+#[test]
 fn glitch_peak_and_width_of_a_triangle() {
     let wave = Pwl::new(vec![(0.0, 0.0), (10e-12, 0.2), (20e-12, 0.0)]).unwrap();
-    let glitch = response::glitch(&|t| wave.at(t), 50e-12).unwrap();
+    let glitch = response::glitch(&Curve::of_pwl(&wave), 50e-12).unwrap();
     assert!((glitch.peak - 0.2).abs() < 1e-12 && (glitch.time - 10e-12).abs() < 1e-15);
     assert!((glitch.width - 10e-12).abs() < 1e-17, "{}", glitch.width);
-    let flat = response::glitch(&|_| 0.0, 50e-12).unwrap();
+    let flat = response::glitch(&Curve::of_pwl(&Pwl::new(vec![(0.0, 0.0)]).unwrap()), 50e-12).unwrap();
     assert_eq!(flat.peak, 0.0);
 }
 
@@ -488,7 +562,7 @@ fn largest_glitch_and_worst_row_in_both_orders() {
     // two humps of unequal height, in both orders; the larger one is the glitch
     for (first, second) in [(0.3, -0.5), (-0.5, 0.3)] {
         let wave = Pwl::new(vec![(0.0, 0.0), (10e-12, first), (20e-12, 0.0), (30e-12, second), (40e-12, 0.0)]).unwrap();
-        let glitch = response::glitch(&|t| wave.at(t), 60e-12).unwrap();
+        let glitch = response::glitch(&Curve::of_pwl(&wave), 60e-12).unwrap();
         assert!((glitch.peak + 0.5).abs() < 1e-12, "{first} then {second}: {}", glitch.peak);
     }
     assert_eq!(response::greatest(&[1.0, 3.0, 2.0]), Some(1));

@@ -339,7 +339,7 @@ impl NetModel {
         let mut figures = HoldFigures { peaks: [0.0; 5], widths: [0.0; 5], times: [0.0; 5] };
         for place in 0..5 {
             let excursion = |t: f64| towards * (waves.at(place, waves.begin + t) - rail);
-            let glitch = response::glitch(&excursion, waves.stop - waves.begin)?;
+            let glitch = response::glitch_sampled(&excursion, waves.stop - waves.begin)?;
             figures.peaks[place] = glitch.peak;
             figures.widths[place] = glitch.width;
             figures.times[place] = waves.begin + glitch.time;

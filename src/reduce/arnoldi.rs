@@ -21,74 +21,100 @@ pub struct Reduced {
 /// deep, with V^T G V and V^T C V. For RC networks both stay symmetric and definite, so
 /// the reduced model is passive and its poles are real and negative.
 pub fn project(mna: &Mna, sources: &[usize], outputs: &[usize], order: usize) -> Result<Reduced> {
-    let lu = mna.g.clone().lu();
-    let mut basis: Vec<DVector<f64>> = Vec::new();
-    let mut block: Vec<DVector<f64>> = sources
-        .iter()
-        .map(|&wire| lu.solve(&mna.input(wire)).ok_or_else(|| anyhow!("G is singular")))
-        .collect::<Result<_>>()?;
-    for _ in 0..order {
-        let mut added = Vec::new();
-        for mut column in block {
-            let before = column.norm();
-            // Gram-Schmidt twice, so that the basis stays orthogonal to machine precision
-            for _ in 0..2 {
-                for vector in basis.iter().chain(&added) {
-                    let along = vector.dot(&column);
-                    column.axpy(-along, vector, 1.0);
+    Krylov::new(mna, sources, outputs, order)?.reduce(order)
+}
+
+/// The Krylov basis and the projected matrices up to a deepest order. A lower order's basis is
+/// the leading columns of a deeper one, so every order up to it is a leading block of these.
+pub struct Krylov {
+    /// columns of the basis after each block
+    ends: Vec<usize>,
+    g: DMatrix<f64>,
+    c: DMatrix<f64>,
+    b: DMatrix<f64>,
+    l: DMatrix<f64>,
+}
+
+impl Krylov {
+    pub fn new(mna: &Mna, sources: &[usize], outputs: &[usize], deepest: usize) -> Result<Krylov> {
+        let mut basis: Vec<DVector<f64>> = Vec::new();
+        let mut ends = Vec::new();
+        let mut block: Vec<DVector<f64>> = sources.iter().map(|&wire| mna.factor.solve(&mna.input(wire))).collect();
+        for _ in 0..deepest {
+            let mut added = Vec::new();
+            for mut column in block {
+                let before = column.norm();
+                // Gram-Schmidt twice, so that the basis stays orthogonal to machine precision
+                for _ in 0..2 {
+                    for vector in basis.iter().chain(&added) {
+                        let along = vector.dot(&column);
+                        column.axpy(-along, vector, 1.0);
+                    }
+                }
+                let after = column.norm();
+                if after > DEFLATION * before && after > 0.0 {
+                    added.push(column / after);
                 }
             }
-            let after = column.norm();
-            if after > DEFLATION * before && after > 0.0 {
-                added.push(column / after);
+            if added.is_empty() {
+                break;
             }
+            block = added.iter().map(|vector| mna.factor.solve(&mna.c_entries.times(vector))).collect();
+            basis.extend(added);
+            ends.push(basis.len());
         }
-        if added.is_empty() {
-            break;
+        if basis.is_empty() {
+            bail!("the Krylov space is empty");
         }
-        block = added
-            .iter()
-            .map(|vector| lu.solve(&(&mna.c * vector)).ok_or_else(|| anyhow!("G is singular")))
-            .collect::<Result<_>>()?;
-        basis.extend(added);
-    }
-    if basis.is_empty() {
-        bail!("the Krylov space is empty");
+        let v = DMatrix::from_columns(&basis);
+        Ok(Krylov {
+            ends,
+            g: mna.g_entries.project(&v),
+            c: mna.c_entries.project(&v),
+            b: DMatrix::from_columns(&sources.iter().map(|&wire| v.transpose() * mna.input(wire)).collect::<Vec<_>>()),
+            l: DMatrix::from_columns(&outputs.iter().map(|&node| v.row(node).transpose()).collect::<Vec<_>>()),
+        })
     }
 
-    let v = DMatrix::from_columns(&basis);
-    let g = v.transpose() * &mna.g * &v;
-    let c = v.transpose() * &mna.c * &v;
-    let b = DMatrix::from_columns(&sources.iter().map(|&wire| v.transpose() * mna.input(wire)).collect::<Vec<_>>());
-    let l = DMatrix::from_columns(&outputs.iter().map(|&node| v.row(node).transpose()).collect::<Vec<_>>());
-
-    // G = L L^T and M = L^-1 C L^-T = Q diag(lambda) Q^T give
-    // H(s) = sum over k of f_k g_k / (1 + s lambda_k)
-    let cholesky = g.cholesky().ok_or_else(|| anyhow!("reduced G is not positive definite"))?;
-    let lower = cholesky.l();
-    let inverse = lower.clone().try_inverse().ok_or_else(|| anyhow!("reduced G is singular"))?;
-    let m = &inverse * c * inverse.transpose();
-    let m = (&m + m.transpose()) * 0.5;
-    let eigen = m.symmetric_eigen();
-    let f = eigen.eigenvectors.transpose() * &inverse * l;
-    let gains = eigen.eigenvectors.transpose() * &inverse * b;
-    let mut poles = Vec::new();
-    for &lambda in eigen.eigenvalues.iter() {
-        if !(lambda > 0.0) {
-            bail!("reduced C has eigenvalue {lambda:e}; the network has a node without capacitance");
+    /// The model of `order` blocks, or of every block where the space ran out sooner.
+    pub fn reduce(&self, order: usize) -> Result<Reduced> {
+        if order == 0 {
+            bail!("an Arnoldi model needs at least one block");
         }
-        poles.push(Complex64::new(-1.0 / lambda, 0.0));
-    }
-    let mut transfers = Vec::new();
-    for output in 0..outputs.len() {
-        let mut row = Vec::new();
-        for source in 0..sources.len() {
-            let residues = (0..poles.len())
-                .map(|k| Complex64::new(f[(k, output)] * gains[(k, source)] / eigen.eigenvalues[k], 0.0))
-                .collect();
-            row.push(PoleResidue { poles: poles.clone(), residues });
+        let size = self.ends[order.min(self.ends.len()) - 1];
+        let g = self.g.view((0, 0), (size, size)).into_owned();
+        let c = self.c.view((0, 0), (size, size)).into_owned();
+        let b = self.b.rows(0, size).into_owned();
+        let l = self.l.rows(0, size).into_owned();
+        let (sources, outputs) = (b.ncols(), l.ncols());
+        // G = L L^T and M = L^-1 C L^-T = Q diag(lambda) Q^T give
+        // H(s) = sum over k of f_k g_k / (1 + s lambda_k)
+        let cholesky = g.cholesky().ok_or_else(|| anyhow!("reduced G is not positive definite"))?;
+        let lower = cholesky.l();
+        let inverse = lower.clone().try_inverse().ok_or_else(|| anyhow!("reduced G is singular"))?;
+        let m = &inverse * c * inverse.transpose();
+        let m = (&m + m.transpose()) * 0.5;
+        let eigen = m.symmetric_eigen();
+        let f = eigen.eigenvectors.transpose() * &inverse * l;
+        let gains = eigen.eigenvectors.transpose() * &inverse * b;
+        let mut poles = Vec::new();
+        for &lambda in eigen.eigenvalues.iter() {
+            if !(lambda > 0.0) {
+                bail!("reduced C has eigenvalue {lambda:e}; the network has a node without capacitance");
+            }
+            poles.push(Complex64::new(-1.0 / lambda, 0.0));
         }
-        transfers.push(row);
+        let mut transfers = Vec::new();
+        for output in 0..outputs {
+            let mut row = Vec::new();
+            for source in 0..sources {
+                let residues = (0..poles.len())
+                    .map(|k| Complex64::new(f[(k, output)] * gains[(k, source)] / eigen.eigenvalues[k], 0.0))
+                    .collect();
+                row.push(PoleResidue { poles: poles.clone(), residues });
+            }
+            transfers.push(row);
+        }
+        Ok(Reduced { order, transfers })
     }
-    Ok(Reduced { order, transfers })
 }

@@ -188,7 +188,6 @@ pub fn compare(reduction: &Reduction, setup: &Setup, delay: &Measurements, noise
             Some(delay_bound(reference)),
         ));
         rows.push(row(place.clone(), "slew", model, sink.published.slew, slew, Some(delay_bound(slew))));
-        rows.push(row(place.clone(), "Elmore delay", "Elmore".into(), sink.elmore, reference, None));
         match sink.model {
             Model::TwoPole => {
                 let name = Model::Arnoldi(reduction.delay_order).name();

@@ -1,6 +1,8 @@
 // Reduced models of a driven net: moments, two-pole and Arnoldi models, pi model and noise
 
 pub mod arnoldi;
+pub mod band;
+pub mod benchmark;
 pub mod linear;
 pub mod moments;
 pub mod pade;
@@ -98,8 +100,10 @@ pub fn two_pole_share(arnoldi: f64) -> f64 {
     (0.005 * arnoldi.abs()).max(0.2e-12)
 }
 /// Largest difference, in volts, between the closed-form ramp response and the numerical
-/// convolution of every reported model, checked at 65 times over the stop time.
+/// convolution of every reported model, checked at times spread evenly over the source ramp and
+/// over the whole stop time (CONVOLUTION_POINTS, each way).
 pub const CONVOLUTION_AGREEMENT: f64 = 0.1e-3;
+pub const CONVOLUTION_POINTS: (usize, usize) = (8, 16);
 /// Relative difference allowed between the moments used by the fit and those of path tracing.
 pub const MOMENT_AGREEMENT: f64 = 1e-9;
 /// Stop time of a response: the source ramp plus this many of the slowest time constant.
@@ -185,6 +189,9 @@ pub struct Reduction {
     pub sinks: Vec<SinkDelay>,
     pub pi: pi::Pi,
     pub noise: Vec<NoiseNode>,
+    /// the settled Arnoldi models: victim driver to each sink, and all aggressors to each place
+    pub delay_models: Vec<PoleResidue>,
+    pub noise_models: Vec<PoleResidue>,
     /// largest difference between the closed-form and the convolved responses, in volts
     pub convolution_gap: f64,
 }
@@ -234,7 +241,7 @@ fn edges(models: &[PoleResidue], setup: &Setup, stop: f64) -> Result<Vec<Edge>> 
     models
         .iter()
         .map(|model| {
-            let response = |t: f64| response::closed_form(model, &drive, t);
+            let response = response::Curve::response(model, &drive);
             response::edge(&response, &drive, setup.vdd, &setup.thresholds, stop)
         })
         .collect()
@@ -253,13 +260,13 @@ fn glitches(transfers: &[Vec<PoleResidue>], setup: &Setup, stop: f64) -> Result<
         .collect()
 }
 
+// The curve that gives the figures against the numerical convolution
 fn convolution_gap_of(model: &PoleResidue, drive: &Pwl, stop: f64) -> f64 {
-    (0..=64)
-        .map(|step| {
-            let t = stop * step as f64 / 64.0;
-            (response::closed_form(model, drive, t) - response::convolution(model, drive, t)).abs()
-        })
-        .fold(0.0, worse)
+    let curve = response::Curve::response(model, drive);
+    let ramp = drive.points.last().map_or(0.0, |point| point.0);
+    let during = (1..=CONVOLUTION_POINTS.0).map(|step| ramp * step as f64 / CONVOLUTION_POINTS.0 as f64);
+    let over = (0..=CONVOLUTION_POINTS.1).map(|step| stop * step as f64 / CONVOLUTION_POINTS.1 as f64);
+    during.chain(over).map(|t| (curve.at(t) - response::convolution(model, drive, t)).abs()).fold(0.0, worse)
 }
 
 /// Fails where the closed form and the convolution differ by more than CONVOLUTION_AGREEMENT.
@@ -280,7 +287,7 @@ pub fn worse(a: f64, b: f64) -> f64 {
 }
 
 fn glitch_of(model: &PoleResidue, drive: &Pwl, stop: f64) -> Result<Glitch> {
-    response::glitch(&|t| response::closed_form(model, drive, t), stop)
+    response::glitch(&response::Curve::response(model, drive), stop)
 }
 
 /// Raises the Arnoldi order from FIRST_ORDER until `figures` have moved less than `settled` on
@@ -336,7 +343,8 @@ impl std::fmt::Display for Unsettled {
 
 impl std::error::Error for Unsettled {}
 
-pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
+/// Every model and figure of a net, without the convolution check.
+pub fn reduce_models(network: &Network, setup: &Setup) -> Result<Reduction> {
     network.validate()?;
     let aggressors = network.aggressors();
     let drivers = setup.drivers;
@@ -348,12 +356,13 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
     let all = mna.moments(0, 4)?;
     let traced = moments::path_tracing(network, &switching, 0, 4)?;
     let elmore = moments::elmore(network, &switching, 0)?;
-    let first = arnoldi::project(&mna, &[0], &sinks, FIRST_ORDER)?;
+    let krylov = arnoldi::Krylov::new(&mna, &[0], &sinks, LAST_ORDER)?;
+    let first = krylov.reduce(FIRST_ORDER)?;
     let slowest = first.transfers.iter().map(|row| row[0].slowest()).fold(0.0, f64::max);
     let delay_stop = drivers.victim.ramp_ps * 1e-12 + SETTLING * slowest;
 
     let (delay_order, (delay_models, arnoldi_edges)) = settle("delay", ("ps", 1e12), DELAY_SETTLED, |order| {
-        let reduced = arnoldi::project(&mna, &[0], &sinks, order)?;
+        let reduced = krylov.reduce(order)?;
         let models: Vec<PoleResidue> = reduced.transfers.iter().map(|row| row[0].clone()).collect();
         let found = edges(&models, setup, delay_stop)?;
         let delays =
@@ -361,11 +370,6 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
         Ok(((models, found), delays))
     })
     .with_context(|| format!("net {}", network.name))?;
-    let victim_drive = source(setup.vdd, drivers.victim.ramp_ps * 1e-12);
-    let mut convolution_gap = 0.0f64;
-    for model in &delay_models {
-        convolution_gap = worse(convolution_gap, convolution_gap_of(model, &victim_drive, delay_stop));
-    }
 
     let mut sink_delays = Vec::new();
     for (index, &node) in sinks.iter().enumerate() {
@@ -415,28 +419,29 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
     let quiet = Mna::new(network, &holding)?;
     let outputs: Vec<usize> = Place::ALL.iter().map(|place| network.port(place.role())).collect::<Result<_>>()?;
     let sources: Vec<usize> = (1..=usize::from(aggressors)).collect();
-    let first = arnoldi::project(&quiet, &sources, &outputs, FIRST_ORDER)?;
+    let krylov = arnoldi::Krylov::new(&quiet, &sources, &outputs, LAST_ORDER)?;
+    let first = krylov.reduce(FIRST_ORDER)?;
     let slowest = first.transfers.iter().flatten().map(PoleResidue::slowest).fold(0.0, f64::max);
     let noise_stop = drivers.aggressor.ramp_ps * 1e-12 + SETTLING * slowest;
-    let (noise_order, (noise_models, arnoldi_glitches)) = settle("glitch peak", ("mV", 1e3), GLITCH_SETTLED, |order| {
-        let reduced = arnoldi::project(&quiet, &sources, &outputs, order)?;
-        let found = glitches(&reduced.transfers, setup, noise_stop)?;
+    // peaks settle the order; widths are taken on the settled model only
+    let aggressor_drive = source(setup.vdd, drivers.aggressor.ramp_ps * 1e-12);
+    let (noise_order, transfers) = settle("glitch peak", ("mV", 1e3), GLITCH_SETTLED, |order| {
+        let reduced = krylov.reduce(order)?;
         let mut peaks = Vec::new();
-        for (place, (all, singles)) in Place::ALL.iter().zip(&found) {
-            peaks.push((format!("{} glitch", place.name()), all.peak));
-            for (index, single) in singles.iter().enumerate() {
-                peaks.push((format!("{} glitch of aggressor {}", place.name(), index + 1), single.peak));
+        for (place, row) in Place::ALL.iter().zip(&reduced.transfers) {
+            let peak_of = |model: &PoleResidue| {
+                response::peak(&response::Curve::response(model, &aggressor_drive), noise_stop).map(|(peak, _)| peak)
+            };
+            peaks.push((format!("{} glitch", place.name()), peak_of(&PoleResidue::sum(row))?));
+            for (index, single) in row.iter().enumerate() {
+                peaks.push((format!("{} glitch of aggressor {}", place.name(), index + 1), peak_of(single)?));
             }
         }
-        let sums: Vec<PoleResidue> = reduced.transfers.iter().map(|row| PoleResidue::sum(row)).collect();
-        Ok(((sums, found), peaks))
+        Ok((reduced.transfers, peaks))
     })
     .with_context(|| format!("net {}", network.name))?;
-    let aggressor_drive = source(setup.vdd, drivers.aggressor.ramp_ps * 1e-12);
-    for model in &noise_models {
-        convolution_gap = worse(convolution_gap, convolution_gap_of(model, &aggressor_drive, noise_stop));
-    }
-    check_convolution(&network.name, convolution_gap)?;
+    let arnoldi_glitches = glitches(&transfers, setup, noise_stop).with_context(|| format!("net {}", network.name))?;
+    let noise_models: Vec<PoleResidue> = transfers.iter().map(|row| PoleResidue::sum(row)).collect();
 
     let noise_moments: Vec<Vec<nalgebra::DVector<f64>>> =
         sources.iter().map(|&wire| quiet.moments(wire, 4)).collect::<Result<_>>()?;
@@ -474,8 +479,30 @@ pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
         sinks: sink_delays,
         pi,
         noise,
-        convolution_gap,
+        delay_models,
+        noise_models,
+        convolution_gap: f64::NAN,
     })
+}
+
+/// Reduces a net and checks the closed form of its settled models against numerical convolution.
+pub fn reduce(network: &Network, setup: &Setup) -> Result<Reduction> {
+    let mut reduction = reduce_models(network, setup)?;
+    reduction.convolution_gap = convolution_gap(&reduction, setup);
+    check_convolution(&network.name, reduction.convolution_gap)?;
+    Ok(reduction)
+}
+
+/// Largest difference between the closed form and the numerical convolution over every settled
+/// model of a reduction.
+pub fn convolution_gap(reduction: &Reduction, setup: &Setup) -> f64 {
+    let victim_drive = source(setup.vdd, reduction.drivers.victim.ramp_ps * 1e-12);
+    let aggressor_drive = source(setup.vdd, reduction.drivers.aggressor.ramp_ps * 1e-12);
+    let delay =
+        reduction.delay_models.iter().map(|model| convolution_gap_of(model, &victim_drive, reduction.delay_stop));
+    let noise =
+        reduction.noise_models.iter().map(|model| convolution_gap_of(model, &aggressor_drive, reduction.noise_stop));
+    delay.chain(noise).fold(0.0, worse)
 }
 
 /// The published edge of a sink: the two-pole model's where it has one (it is stable) and it lies

@@ -1,5 +1,6 @@
 // Moments of a driven RC network: MNA with nalgebra, and path tracing on the wire trees
 
+use super::band::Banded;
 use crate::network::{Network, Role};
 use anyhow::{Result, anyhow, bail};
 use nalgebra::{DMatrix, DVector};
@@ -12,6 +13,50 @@ pub struct Mna {
     pub c: DMatrix<f64>,
     /// driver node and resistance of every wire (0 victim, k aggressor k)
     pub drivers: Vec<(usize, f64)>,
+    pub factor: Banded,
+    /// the nonzeros of G and C, for products with few operations a node
+    pub g_entries: Sparse,
+    pub c_entries: Sparse,
+}
+
+/// The nonzero entries of a matrix.
+#[derive(Debug, Clone)]
+pub struct Sparse {
+    size: usize,
+    entries: Vec<(usize, usize, f64)>,
+}
+
+impl Sparse {
+    pub fn of(matrix: &DMatrix<f64>) -> Sparse {
+        let mut entries = Vec::new();
+        for j in 0..matrix.ncols() {
+            for i in 0..matrix.nrows() {
+                if matrix[(i, j)] != 0.0 {
+                    entries.push((i, j, matrix[(i, j)]));
+                }
+            }
+        }
+        Sparse { size: matrix.nrows(), entries }
+    }
+
+    pub fn times(&self, x: &DVector<f64>) -> DVector<f64> {
+        let mut y = DVector::zeros(self.size);
+        for &(i, j, value) in &self.entries {
+            y[i] += value * x[j];
+        }
+        y
+    }
+
+    /// V^T M V.
+    pub fn project(&self, v: &DMatrix<f64>) -> DMatrix<f64> {
+        let mut product = DMatrix::zeros(self.size, v.ncols());
+        for &(i, j, value) in &self.entries {
+            for column in 0..v.ncols() {
+                product[(i, column)] += value * v[(j, column)];
+            }
+        }
+        v.transpose() * product
+    }
 }
 
 impl Mna {
@@ -41,7 +86,9 @@ impl Mna {
         for &(node, resistance) in &drivers {
             g[(node, node)] += 1.0 / resistance;
         }
-        Ok(Mna { g, c, drivers })
+        let factor = Banded::factor(&g)?;
+        let (g_entries, c_entries) = (Sparse::of(&g), Sparse::of(&c));
+        Ok(Mna { g, c, drivers, factor, g_entries, c_entries })
     }
 
     /// Current that a unit source of `wire` pushes into its driver node.
@@ -54,10 +101,9 @@ impl Mna {
 
     /// m0 to m(count-1) of every node for a unit source on `wire`: G m0 = b, G mq = -C m(q-1).
     pub fn moments(&self, wire: usize, count: usize) -> Result<Vec<DVector<f64>>> {
-        let lu = self.g.clone().lu();
-        let mut moments = vec![lu.solve(&self.input(wire)).ok_or_else(|| anyhow!("G is singular"))?];
+        let mut moments = vec![self.factor.solve(&self.input(wire))];
         while moments.len() < count {
-            let next = lu.solve(&(&self.c * moments.last().unwrap())).ok_or_else(|| anyhow!("G is singular"))?;
+            let next = self.factor.solve(&self.c_entries.times(moments.last().unwrap()));
             moments.push(-next);
         }
         Ok(moments)

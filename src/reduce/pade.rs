@@ -5,6 +5,11 @@ use nalgebra::Complex;
 
 pub type Complex64 = Complex<f64>;
 
+/// e^x, taken as zero well below the smallest double, where libm's underflow path is slow.
+pub fn decay(x: f64) -> f64 {
+    if x < -746.0 { 0.0 } else { x.exp() }
+}
+
 /// H(s) = sum of k / (s - p) over the poles; strictly proper, so H(inf) = 0.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PoleResidue {
@@ -26,7 +31,7 @@ impl PoleResidue {
         if t < 0.0 {
             return 0.0;
         }
-        self.poles.iter().zip(&self.residues).map(|(p, k)| (k * (p * t).exp()).re).sum()
+        self.terms(|p, k| k * decay(p * t), |p, k| (k * (p * t).exp()).re)
     }
 
     /// Response to a unit step at t = 0.
@@ -34,7 +39,7 @@ impl PoleResidue {
         if t <= 0.0 {
             return 0.0;
         }
-        self.poles.iter().zip(&self.residues).map(|(p, k)| (k / p * ((p * t).exp() - 1.0)).re).sum()
+        self.terms(|p, k| k / p * (decay(p * t) - 1.0), |p, k| (k / p * ((p * t).exp() - 1.0)).re)
     }
 
     /// Response to the unit ramp t u(t), the integral of the step response.
@@ -42,7 +47,17 @@ impl PoleResidue {
         if t <= 0.0 {
             return 0.0;
         }
-        self.poles.iter().zip(&self.residues).map(|(p, k)| (k / p * (((p * t).exp() - 1.0) / p - t)).re).sum()
+        self.terms(|p, k| k / p * ((decay(p * t) - 1.0) / p - t), |p, k| (k / p * (((p * t).exp() - 1.0) / p - t)).re)
+    }
+
+    // Sum over the poles, in real arithmetic where pole and residue are real (Arnoldi models of RC
+    // nets), which is several times faster than the complex exponential.
+    fn terms(&self, real: impl Fn(f64, f64) -> f64, complex: impl Fn(Complex64, Complex64) -> f64) -> f64 {
+        self.poles
+            .iter()
+            .zip(&self.residues)
+            .map(|(p, k)| if p.im == 0.0 && k.im == 0.0 { real(p.re, k.re) } else { complex(*p, *k) })
+            .sum()
     }
 
     /// Sum of models driven by the same input (superposition).

@@ -30,7 +30,8 @@ pub fn admittance(g: &DMatrix<f64>, c: &DMatrix<f64>, node: usize) -> Result<[f6
     let c_rd = pick(c, &rest, &[node]);
     let g_dr = pick(g, &[node], &rest);
     let c_dr = pick(c, &[node], &rest);
-    let lu = g_rr.lu();
+    let factor = super::band::Banded::factor(&g_rr)
+        .map_err(|error| anyhow!("the network has no DC path from the driver: {error}"))?;
 
     // x_d is 1 in the zeroth moment and 0 after; the other nodes follow
     let mut y = [0.0; 4];
@@ -42,7 +43,7 @@ pub fn admittance(g: &DMatrix<f64>, c: &DMatrix<f64>, node: usize) -> Result<[f6
             let x_d_before = if q == 1 { 1.0 } else { 0.0 };
             rhs -= &c_rr * x_r + (&c_rd * x_d_before).column(0);
         }
-        let x_r = lu.solve(&rhs).ok_or_else(|| anyhow!("the network has no DC path from the driver"))?;
+        let x_r = factor.solve(&rhs);
         *moment = g[(node, node)] * x_d + (&g_dr * &x_r)[0];
         if let Some(before) = &previous {
             let x_d_before = if q == 1 { 1.0 } else { 0.0 };

@@ -294,7 +294,7 @@ pub fn summary(
     );
 
     type Member = Box<dyn Fn(&Row) -> bool>;
-    let classes: [(&str, Member); 7] = [
+    let classes: [(&str, Member); 6] = [
         ("delay", Box::new(|row: &Row| row.figure == "delay" && row.bound.is_some())),
         ("slew", Box::new(|row: &Row| row.figure == "slew")),
         ("glitch peak, near end", Box::new(|row: &Row| row.figure == "glitch peak" && row.place == "near end")),
@@ -304,7 +304,6 @@ pub fn summary(
         ),
         ("glitch peak, far end", Box::new(|row: &Row| row.figure == "glitch peak" && row.place == "sink4")),
         ("glitch width", Box::new(|row: &Row| row.figure == "glitch width")),
-        ("Elmore delay (reported only)", Box::new(|row: &Row| row.figure == "Elmore delay")),
     ];
     let _ = writeln!(out, "| class | rows | worst error | at | model | bound | missed |");
     let _ = writeln!(out, "|---|---|---|---|---|---|---|");
@@ -325,6 +324,35 @@ pub fn summary(
                 row.model
             );
         }
+    }
+
+    // Elmore is the first moment, not a 50% delay, so it is given as a ratio and never as an error
+    let mut ratios = Vec::new();
+    for (_, _, reduction) in reduced {
+        for sink in &reduction.sinks {
+            let place = format!("sink{}", sink.sink);
+            let delay = rows.iter().find(|row| {
+                row.net == reduction.net && row.place == place && row.figure == "delay" && row.bound.is_some()
+            });
+            if let Some(delay) = delay {
+                ratios.push((sink.elmore / delay.reference, format!("{} {place}", reduction.net)));
+            }
+        }
+    }
+    let least = ratios.iter().min_by(|a, b| a.0.total_cmp(&b.0));
+    let most = ratios.iter().max_by(|a, b| a.0.total_cmp(&b.0));
+    if let (Some(least), Some(most)) = (least, most) {
+        let _ = writeln!(
+            out,
+            "\nThe Elmore delay (-m1) is the first moment of the impulse response, a different quantity from the \
+             50% delay, so it is not set against ngspice as an error. Its ratio to ngspice's 50% delay runs from \
+             {:.2} ({}) to {:.2} ({}) over {} sinks.",
+            least.0,
+            least.1,
+            most.0,
+            most.1,
+            ratios.len()
+        );
     }
 
     let _ = writeln!(out, "\n## Two-pole noise models\n");

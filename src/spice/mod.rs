@@ -181,6 +181,26 @@ impl Runner {
             return Ok(values);
         }
 
+        let (values, _) = self.execute(deck, &key)?;
+        let mut text = String::new();
+        for (name, value) in &values {
+            text.push_str(&format!("{name} = {value:e}\n"));
+        }
+        // written whole and renamed, so that a cut-short entry is never read
+        let partial = self.runs.join(format!("{}-{}", deck.name, &key[..12])).join("cache.meas");
+        std::fs::write(&partial, text)?;
+        std::fs::rename(&partial, &cache_file)?;
+        Ok(values)
+    }
+
+    /// Runs a deck in ngspice whether or not the cache holds it, and gives its wall time; the cache
+    /// is left as it is.
+    pub fn run_timed(&self, deck: &Deck) -> Result<(Measurements, f64)> {
+        let key = self.cache_key(deck)?;
+        self.execute(deck, &key)
+    }
+
+    fn execute(&self, deck: &Deck, key: &str) -> Result<(Measurements, f64)> {
         let folder = self.runs.join(format!("{}-{}", deck.name, &key[..12]));
         if folder.exists() {
             std::fs::remove_dir_all(&folder)?;
@@ -194,7 +214,8 @@ impl Runner {
             .env("OMP_NUM_THREADS", "1")
             .output()
             .with_context(|| format!("deck {}: ngspice did not start", deck.name))?;
-        *self.seconds.lock().unwrap().entry(deck.name.clone()).or_default() += started.elapsed().as_secs_f64();
+        let seconds = started.elapsed().as_secs_f64();
+        *self.seconds.lock().unwrap().entry(deck.name.clone()).or_default() += seconds;
         self.executed.fetch_add(1, Ordering::Relaxed);
         let stdout = String::from_utf8_lossy(&result.stdout);
         let stderr = String::from_utf8_lossy(&result.stderr);
@@ -222,15 +243,7 @@ impl Runner {
             std::fs::remove_file(&path)?;
         }
         Self::check_expected(deck, &values)?;
-        let mut text = String::new();
-        for (name, value) in &values {
-            text.push_str(&format!("{name} = {value:e}\n"));
-        }
-        // written whole and renamed, so that a cut-short entry is never read
-        let partial = folder.join("cache.meas");
-        std::fs::write(&partial, text)?;
-        std::fs::rename(&partial, &cache_file)?;
-        Ok(values)
+        Ok((values, seconds))
     }
 
     /// Runs decks in a pool of `jobs` workers; every deck gets its own result.

@@ -83,3 +83,49 @@ fn pool_runs_every_deck() {
     assert!(results[1].is_err());
     assert!(results[2].is_ok());
 }
+
+// A project with its build folder, as sign-off copies it: the deck names a netlist under the build
+// folder and a net under the project, by absolute path
+fn project_deck(root: &std::path::Path) -> Deck {
+    let text = format!(
+        "runner copy test\n.include \"{}\"\n.include \"{}\"\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\n.control\n\
+         set num_threads=1\ntran 10p 1n\nmeas tran reach trig v(a) val=0.1 rise=1 targ v(b) val=0.25 rise=1\n.endc\n.end\n",
+        root.join("build/netlists/load.inc").display(),
+        root.join("tests/cases/net.inc").display()
+    );
+    Deck { name: "copy".into(), text, expects: vec!["reach".into()], raw: None }
+}
+
+#[test]
+fn a_copy_of_the_project_keeps_its_cache_and_a_changed_byte_misses() {
+    let scratch_root = scratch("runner-copy");
+    let original = scratch_root.join("original");
+    std::fs::create_dir_all(original.join("build/netlists")).unwrap();
+    std::fs::create_dir_all(original.join("tests/cases")).unwrap();
+    std::fs::write(original.join("build/netlists/load.inc"), "r2 b 0 1k\n").unwrap();
+    std::fs::write(original.join("tests/cases/net.inc"), "c1 b 0 1f\n").unwrap();
+    let runner = Runner::for_project(&original.join("build"), &original, 1).unwrap();
+    let key = runner.cache_key(&project_deck(&original)).unwrap();
+    runner.run(&project_deck(&original)).unwrap();
+    assert_eq!(runner.tally().executed, 1);
+
+    let copy = scratch_root.join("elsewhere/copy");
+    std::fs::create_dir_all(copy.parent().unwrap()).unwrap();
+    let status = std::process::Command::new("cp").arg("-r").arg(&original).arg(&copy).status().unwrap();
+    assert!(status.success());
+    let runner = Runner::for_project(&copy.join("build"), &copy, 1).unwrap();
+    let deck = project_deck(&copy);
+    assert_ne!(deck.text, project_deck(&original).text);
+    assert_eq!(runner.cache_key(&deck).unwrap(), key);
+    runner.run(&deck).unwrap();
+    assert_eq!((runner.tally().executed, runner.tally().cached), (0, 1));
+
+    // one byte of an included netlist changes the key in the copy
+    std::fs::write(copy.join("build/netlists/load.inc"), "r2 b 0 2k\n").unwrap();
+    assert_ne!(runner.cache_key(&deck).unwrap(), key);
+    runner.run(&deck).unwrap();
+    assert_eq!(runner.tally().executed, 1);
+    std::fs::write(copy.join("build/netlists/load.inc"), "r2 b 0 1k\n").unwrap();
+    std::fs::write(copy.join("tests/cases/net.inc"), "c1 b 0 2f\n").unwrap();
+    assert_ne!(runner.cache_key(&deck).unwrap(), key);
+}

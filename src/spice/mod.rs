@@ -88,6 +88,9 @@ pub fn included_files(text: &str) -> Result<Vec<PathBuf>> {
 pub struct Runner {
     pub runs: PathBuf,
     pub cache: PathBuf,
+    /// the build folder and the project root, as absolute paths, which the cache key writes as
+    /// placeholders so that a copy of the project with its build folder keeps its entries
+    places: [(String, &'static str); 2],
     pub jobs: usize,
     pub version: String,
     executed: AtomicUsize,
@@ -113,8 +116,21 @@ pub fn ngspice_version() -> Result<String> {
 }
 
 impl Runner {
+    /// A runner for the project in the current folder.
     pub fn new(build: &Path, jobs: usize) -> Result<Runner> {
+        let root = std::env::current_dir().context("the current folder cannot be read")?;
+        Runner::for_project(build, &root, jobs)
+    }
+
+    /// A runner for the project at `root`.
+    pub fn for_project(build: &Path, root: &Path, jobs: usize) -> Result<Runner> {
+        std::fs::create_dir_all(build).with_context(|| format!("creating {}", build.display()))?;
+        let absolute = |path: &Path| -> Result<String> {
+            let path = std::fs::canonicalize(path).with_context(|| format!("{} cannot be found", path.display()))?;
+            Ok(path.to_string_lossy().trim_end_matches('/').to_string() + "/")
+        };
         let runner = Runner {
+            places: [(absolute(build)?, "{build}/"), (absolute(root)?, "{project}/")],
             runs: build.join("runs"),
             cache: build.join("cache"),
             jobs: jobs.max(1),
@@ -128,16 +144,26 @@ impl Runner {
         Ok(runner)
     }
 
-    /// SHA-256 of the ngspice version line, the deck and every file it includes.
+    /// `text` with the build folder and the project root written as placeholders.
+    pub fn relative(&self, text: &str) -> String {
+        let mut text = text.to_string();
+        for (path, placeholder) in &self.places {
+            text = text.replace(path.as_str(), placeholder);
+        }
+        text
+    }
+
+    /// SHA-256 of the ngspice version line, the deck and every file it includes, with the
+    /// project's own paths made relative. Every included file is hashed by its content.
     pub fn cache_key(&self, deck: &Deck) -> Result<String> {
         let mut hash = Sha256::new();
         hash.update(self.version.as_bytes());
         hash.update(b"\0deck\0");
-        hash.update(deck.text.as_bytes());
+        hash.update(self.relative(&deck.text).as_bytes());
         for file in included_files(&deck.text)? {
             let bytes = std::fs::read(&file).with_context(|| format!("reading {}", file.display()))?;
             hash.update(b"\0file\0");
-            hash.update(file.to_string_lossy().as_bytes());
+            hash.update(self.relative(&file.to_string_lossy()).as_bytes());
             hash.update(b"\0");
             hash.update(&bytes);
         }

@@ -57,9 +57,14 @@ enum Command {
         nets: Vec<String>,
         #[arg(long, default_value = "tests/cases")]
         out: PathBuf,
-        /// compare with the files in --out instead of writing, and fail on any difference
+        /// compare with the files in --out instead of writing, run OpenRCX on every distinct layer
+        /// and spacing, and fail on any difference
         #[arg(long)]
         check: bool,
+        /// the pending list, whose rows brief:netgen/openrcx/NET name the nets that differ from
+        /// OpenRCX's lookup by more than 2%
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// Print the per-layer wire R and C table (markdown) from the platform files
     Tech {
@@ -208,24 +213,55 @@ fn main() -> Result<()> {
                 println!("{}", prepared[cell].0.display());
             }
         }
-        Command::Nets { layers, lengths, spacings, aggressors, nets, out, check } => {
+        Command::Nets { layers, lengths, spacings, aggressors, nets, out, check, pending } => {
             let tech = Tech::read(&kit)?;
             let (specs, arguments) = sweep(layers, lengths, spacings, aggressors, nets)?;
             let whole = arguments.is_empty();
             let command = netgen::command_line(&arguments);
             let built = netgen::build_all(&tech, &specs, &command)?;
+            let rows: Vec<String> = built.iter().filter_map(netgen::Net::openrcx_row).collect();
+            for row in &rows {
+                println!("beyond 2% of OpenRCX's lookup, to be listed in {}: {row}", pending.display());
+            }
             if check {
-                let problems = netgen::check(&built, &out, whole)?;
+                let mut problems = netgen::check(&built, &out, whole)?;
+                let listed = std::fs::read_to_string(&pending)
+                    .with_context(|| format!("pending list {} is missing", pending.display()))?;
+                problems.extend(netgen::check_pending(&built, &listed, whole));
+                let mut layer_names: Vec<&str> = built.iter().map(|net| net.spec.layer.as_str()).collect();
+                layer_names.sort();
+                layer_names.dedup();
+                for name in layer_names {
+                    problems.extend(netgen::check_setrc_total(tech.layer(name)?)?);
+                }
+                let (lines, missed) =
+                    netgen::compare_with_openrcx(&tech, &kit.flow_home, &built, &cli.build.join("openrcx"))?;
+                for line in &lines {
+                    println!("{line}");
+                }
+                problems.extend(missed);
                 for problem in &problems {
                     println!("{problem}");
                 }
                 if !problems.is_empty() {
-                    bail!("{} of {} nets differ from `{command}`", problems.len(), built.len());
+                    bail!("{} problems with the {} nets of `{command}`", problems.len(), built.len());
                 }
-                println!("{} nets in {} match `{command}`", built.len(), out.display());
+                println!(
+                    "{} nets in {} match `{command}`; OpenRCX agrees with our reading of its lookup at {} values; \
+                     {} nets beyond 2% of it are listed",
+                    built.len(),
+                    out.display(),
+                    lines.len(),
+                    rows.len()
+                );
             } else {
                 let written = netgen::write(&built, &out)?;
-                println!("wrote {} nets to {}", written.len(), out.display());
+                println!(
+                    "wrote {} nets to {}; {} beyond 2% of OpenRCX's lookup",
+                    written.len(),
+                    out.display(),
+                    rows.len()
+                );
             }
         }
         Command::Tech { check } => {

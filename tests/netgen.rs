@@ -168,13 +168,119 @@ fn spacings_outside_the_rows_are_refused() {
     // first row 0.024 um; last row with coupling 0.084 um, then 0.096 um without
     assert!(m5.rule(0.024 * MICRON).is_ok());
     assert!(m5.rule(0.084 * MICRON).is_ok());
-    for spacing in [0.0239, 0.0841, 0.09, 0.2] {
+    // spacings are whole database units (1 nm), so the first refused ones are 1 nm outside
+    for spacing in [0.023, 0.085, 0.09, 0.2] {
         let error = m5.rule(spacing * MICRON).unwrap_err().to_string();
         for needle in ["M5", &format!("{spacing} um"), "0.024, 0.048", "0.084"] {
             assert!(error.contains(needle), "{spacing}: {error}");
         }
     }
-    assert!(m5.wire([Some(0.0239 * MICRON), None]).is_err());
+    assert!(m5.wire([Some(0.023 * MICRON), None]).is_err());
+    // 23.9 nm rounds to the 24 nm row
+    assert_eq!(m5.rule(0.0239 * MICRON).unwrap(), m5.rule(0.024 * MICRON).unwrap());
+}
+
+// OpenRCX's lookup by hand on the M4 rows 0.024 (9.29375e-5, 3.84176e-5) and 0.048
+// (4.1382e-5, 5.15033e-5) pF/um: its grid runs 24, 28, 32 nm, and a spacing takes the point below
+#[test]
+fn openrcx_lookup_on_and_off_its_grid() {
+    let tech = Tech::read(&kit()).unwrap();
+    let m4 = tech.layer("M4").unwrap();
+    let at = |nm: f64| (9.29375e-5 + (nm - 24.0) / 24.0 * (4.1382e-5 - 9.29375e-5)) * RULE;
+    for (spacing, point) in [(28.0, 28.0), (29.0, 28.0), (30.0, 28.0), (31.0, 28.0), (32.0, 32.0)] {
+        let lookup = m4.openrcx_rule(spacing * 1e-9).unwrap();
+        assert!(close(lookup.grid_point, point * 1e-9, 1e-12), "{spacing} nm: {:e}", lookup.grid_point);
+        assert!(close(lookup.rule.coupling, at(point), 1e-12), "{spacing} nm");
+        // our straight line agrees on the grid only
+        let linear = m4.rule(spacing * 1e-9).unwrap();
+        assert_eq!(close(linear.coupling, lookup.rule.coupling, 1e-12), spacing == point, "{spacing} nm");
+    }
+    // M3 at 44 nm: the stretch from the 45 nm row writes the same grid index after the one from
+    // 36 nm, so OpenRCX takes the 45 nm row (2.78309e-5 pF/um), not 44 nm on the line below it
+    let m3 = tech.layer("M3").unwrap();
+    let lookup = m3.openrcx_rule(44e-9).unwrap();
+    assert!(close(lookup.grid_point, 45e-9, 1e-12), "{:e}", lookup.grid_point);
+    assert!(close(lookup.rule.coupling, 2.78309e-5 * RULE, 1e-12));
+    // outside the rows it refuses as the straight line does
+    assert!(m3.openrcx_rule(46e-9).is_err());
+}
+
+// A spacing of 1.5x on M5 that floating point puts a few ulps under OpenRCX's 36 nm grid point
+// (a multiple of 1.5 less one part in 1e15): rounded to database units first, it takes 36 nm and
+// not 32 nm
+#[test]
+fn a_spacing_just_under_a_grid_step_is_rounded_first() {
+    let tech = Tech::read(&kit()).unwrap();
+    let m5 = tech.layer("M5").unwrap();
+    let spacing = (1.5 - 1e-15) * m5.min_spacing;
+    assert!(spacing < 36e-9, "{spacing:e}");
+    let lookup = m5.openrcx_rule(spacing).unwrap();
+    assert_eq!(lookup.grid_point, m5.snap(36e-9));
+    assert_eq!(m5.openrcx_rule(35.999e-9).unwrap().grid_point, lookup.grid_point);
+    assert_eq!(m5.rule(spacing).unwrap(), m5.rule(36e-9).unwrap());
+    let net = netgen::build(&tech, &NetSpec::parse("M5:50:1.5").unwrap(), "test").unwrap();
+    assert!(net.openrcx_row().is_none());
+    assert!(net.openrcx.iter().all(|difference| difference.relative().abs() < 1e-12), "{:?}", net.openrcx);
+}
+
+// The review's failing case: M4 at 1.25x (0.030 um), 5.1% less coupling and 2.7% more ground
+// than OpenRCX extracts, must be found, written in the header and listed
+#[test]
+fn m4_at_1p25_is_found_and_listed() {
+    let tech = Tech::read(&kit()).unwrap();
+    let net = netgen::build(&tech, &NetSpec::parse("M4:50:1.25:1.25").unwrap(), "test").unwrap();
+    let coupling = net.openrcx.iter().find(|difference| difference.what == "victim Cc to aggressor 1").unwrap();
+    assert!((coupling.relative() + 0.0509).abs() < 0.0005, "{}", coupling.relative());
+    let ground = net.openrcx.iter().find(|difference| difference.what == "victim Cg").unwrap();
+    assert!((ground.relative() - 0.0269).abs() < 0.0005, "{}", ground.relative());
+    assert!(net.text().contains("OpenRCX looks up 0.03 um at its grid point 0.028 um"));
+    let row = net.openrcx_row().unwrap();
+    assert!(row.starts_with("brief:netgen/openrcx/M4_L50_S1p25_A2  victim Cg +2.69%"), "{row}");
+
+    // the pending check wants the row, and wants a row gone once its net is within the bound
+    let nets = [net];
+    let missing = netgen::check_pending(&nets, "brief:bench/ff  other\n", false);
+    assert!(missing.len() == 1 && missing[0].contains("needs the row"), "{missing:?}");
+    assert!(netgen::check_pending(&nets, &format!("{row}\n"), false).is_empty());
+    let within = netgen::build(&tech, &NetSpec::parse("M4:50:1.0").unwrap(), "test").unwrap();
+    let stale = netgen::check_pending(&[within], "brief:netgen/openrcx/M4_L50_S1p0_A1  old\n", true);
+    assert!(stale.len() == 1 && stale[0].contains("remove its row"), "{stale:?}");
+    let stray = netgen::check_pending(&[], "brief:netgen/openrcx/M9_L1_S1p0_A1  old\n", true);
+    assert!(stray.len() == 1 && stray[0].contains("names no net"), "{stray:?}");
+}
+
+// Every committed net of the sweep beyond the bound has its row, and no row is left over
+#[test]
+fn pending_lists_every_committed_net_beyond_the_bound() {
+    let tech = Tech::read(&kit()).unwrap();
+    let nets = netgen::build_all(&tech, &netgen::default_sweep(), "varcx nets").unwrap();
+    let pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+    assert_eq!(netgen::check_pending(&nets, &pending, true), Vec::<String>::new());
+    let listed: Vec<&str> =
+        nets.iter().filter(|net| net.openrcx_row().is_some()).map(|net| net.spec.layer.as_str()).collect();
+    assert_eq!(listed.len(), 11);
+    assert!(listed.iter().all(|layer| *layer == "M3"));
+}
+
+#[test]
+fn the_setrc_total_holds_at_minimum_spacing_on_every_layer() {
+    let tech = Tech::read(&kit()).unwrap();
+    for layer in tech.layers.values() {
+        assert_eq!(netgen::check_setrc_total(layer).unwrap(), None, "{}", layer.name);
+    }
+    let mut off = tech.layer("M5").unwrap().clone();
+    off.scale *= 1.001;
+    assert!(netgen::check_setrc_total(&off).unwrap().unwrap().contains("M5"));
+}
+
+#[test]
+fn names_read_back_to_their_specs() {
+    for name in ["M5_L200_S1p0_A2", "M3_L50_S1p0_1p5_A2", "M7_L12p5_S1p25_A1", "M4_L50_S1p25_A2"] {
+        assert_eq!(NetSpec::from_name(name).unwrap().name(), name);
+    }
+    for bad in ["", "M5", "M5_L200_S1p0", "M5_L200_S1p0_A3", "M5_Lx_S1p0_A1", "M5_L200_S1p0_1p0_A2", "M5_L200_1p0_A1"] {
+        assert!(NetSpec::from_name(bad).is_err(), "{bad}");
+    }
 }
 
 #[test]
@@ -189,7 +295,7 @@ fn layers_without_values_are_refused_by_name() {
     // M7's rows start at 0.024 um, below its LEF minimum spacing of 0.032 um
     let m7 = tech.layer("M7").unwrap();
     assert!(m7.rule(0.0256 * MICRON).is_ok());
-    for spacing in [0.0256, 0.0319] {
+    for spacing in [0.0256, 0.031] {
         let error = m7.wire([Some(spacing * MICRON), None]).unwrap_err().to_string();
         assert!(error.contains("below the LEF minimum spacing 0.032 um"), "{error}");
     }
@@ -198,7 +304,7 @@ fn layers_without_values_are_refused_by_name() {
     assert!(netgen::build(&tech, &spec, "test").is_err());
     let spec = NetSpec { layer: "M5".into(), length_um: 50.0, multiples: vec![0.9, 1.0] };
     let error = format!("{:#}", netgen::build(&tech, &spec, "test").err().unwrap());
-    assert!(error.contains("M5_L50_S0p9_1p0_A2") && error.contains("0.0216 um"), "{error}");
+    assert!(error.contains("M5_L50_S0p9_1p0_A2") && error.contains("0.022 um"), "{error}");
 }
 
 #[test]

@@ -1,7 +1,7 @@
 // Coupled RC ladders: one victim between one or two aggressors on one layer
 
 use crate::network::{Element, Network, Role};
-use crate::tech::{MICRON, Tech, WireRc, femto_per_um, um};
+use crate::tech::{Layer, MICRON, Tech, WireRc, femto_per_um, um};
 use anyhow::{Context, Result, anyhow, bail};
 use std::path::{Path, PathBuf};
 
@@ -41,6 +41,35 @@ impl NetSpec {
             all => all.iter().map(|multiple| tag(*multiple)).collect(),
         };
         format!("{}_L{}_S{}_A{}", self.layer, length, spacings.join("_"), self.multiples.len())
+    }
+
+    /// The spec back from a net's name, for example M3_L50_S1p0_1p5_A2.
+    pub fn from_name(name: &str) -> Result<NetSpec> {
+        let number = |field: &str| -> Result<f64> {
+            field.replace('p', ".").parse::<f64>().map_err(|_| anyhow!("net name {name}: '{field}' is not a number"))
+        };
+        let fields: Vec<&str> = name.split('_').collect();
+        let (layer, rest) = fields.split_first().ok_or_else(|| anyhow!("net name '{name}' is empty"))?;
+        let shape = || anyhow!("'{name}' is not a net name LAYER_L<length>_S<spacing>[_<spacing>]_A<count>");
+        let (length, rest) = rest.split_first().ok_or_else(shape)?;
+        let (count, spacings) = rest.split_last().ok_or_else(shape)?;
+        let length = number(length.strip_prefix('L').ok_or_else(shape)?)?;
+        let count: usize = count.strip_prefix('A').and_then(|count| count.parse().ok()).ok_or_else(shape)?;
+        let mut multiples = Vec::new();
+        for (index, field) in spacings.iter().enumerate() {
+            let field = if index == 0 { field.strip_prefix('S').ok_or_else(shape)? } else { field };
+            multiples.push(number(field)?);
+        }
+        match (count, multiples.len()) {
+            (1, 1) | (2, 2) => {}
+            (2, 1) => multiples.push(multiples[0]),
+            _ => bail!("net name {name}: {count} aggressors and {} spacings", multiples.len()),
+        }
+        let spec = NetSpec { layer: layer.to_string(), length_um: length, multiples };
+        if spec.name() != name {
+            bail!("net name {name} is written {} by the generator", spec.name());
+        }
+        Ok(spec)
     }
 
     /// LAYER:LENGTH:S1[:S2], for example M3:50:1.0:1.5.
@@ -104,6 +133,78 @@ pub struct Net {
     pub spec: NetSpec,
     pub network: Network,
     pub comments: Vec<String>,
+    /// our values against OpenRCX's own lookup of the rule table
+    pub openrcx: Vec<Difference>,
+}
+
+/// Largest difference from OpenRCX's lookup that a net may have and stay off the pending list.
+pub const OPENRCX_BOUND: f64 = 0.02;
+
+/// Pending rows of nets that differ from OpenRCX's lookup start with this.
+pub const OPENRCX_ROW: &str = "brief:netgen/openrcx/";
+
+/// One value of a net per metre, ours against what OpenRCX's lookup gives for the same wires,
+/// both as rule values before the setRC scale.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Difference {
+    pub what: String,
+    pub ours: f64,
+    pub openrcx: f64,
+}
+
+impl Difference {
+    pub fn relative(&self) -> f64 {
+        (self.ours - self.openrcx) / self.openrcx
+    }
+
+    pub fn text(&self) -> String {
+        format!(
+            "{} {:.6} against {:.6} fF/um ({:+.2}%)",
+            self.what,
+            femto_per_um(self.ours),
+            femto_per_um(self.openrcx),
+            100.0 * self.relative()
+        )
+    }
+}
+
+/// Ground and coupling of every wire of a net, by our straight line between rows and by
+/// OpenRCX's lookup. The victim faces the aggressors at `spacings`, each aggressor only the victim.
+pub fn openrcx_differences(layer: &Layer, spacings: &[f64]) -> Result<Vec<Difference>> {
+    let mut differences = Vec::new();
+    let side = |spacing: Option<f64>| -> Result<(f64, f64, f64, f64)> {
+        match spacing {
+            None => Ok((layer.isolated_ground, layer.isolated_ground, 0.0, 0.0)),
+            Some(spacing) => {
+                let ours = layer.rule(spacing)?;
+                let theirs = layer.openrcx_rule(spacing)?.rule;
+                Ok((ours.ground, theirs.ground, ours.coupling, theirs.coupling))
+            }
+        }
+    };
+    let victim: Vec<Option<f64>> = vec![Some(spacings[0]), spacings.get(1).copied()];
+    let mut ground = (0.0, 0.0);
+    for (index, spacing) in victim.iter().enumerate() {
+        let (ours, theirs, coupling, their_coupling) = side(*spacing)?;
+        ground = (ground.0 + ours, ground.1 + theirs);
+        if spacing.is_some() {
+            differences.push(Difference {
+                what: format!("victim Cc to aggressor {}", index + 1),
+                ours: coupling,
+                openrcx: their_coupling,
+            });
+        }
+    }
+    differences.insert(0, Difference { what: "victim Cg".into(), ours: ground.0, openrcx: ground.1 });
+    for (index, spacing) in spacings.iter().enumerate() {
+        let (ours, theirs, _, _) = side(Some(*spacing))?;
+        differences.push(Difference {
+            what: format!("aggressor {} Cg", index + 1),
+            ours: ours + layer.isolated_ground,
+            openrcx: theirs + layer.isolated_ground,
+        });
+    }
+    Ok(differences)
 }
 
 fn femto(value: f64) -> String {
@@ -190,6 +291,7 @@ pub fn build(tech: &Tech, spec: &NetSpec, command: &str) -> Result<Net> {
         network.ports.push((role, node));
     }
     network.validate()?;
+    let openrcx = openrcx_differences(layer, &spacings).with_context(|| format!("net {name}"))?;
 
     let mut comments = vec![
         format!("{name}: {MARKER}; do not edit"),
@@ -223,15 +325,56 @@ pub fn build(tech: &Tech, spec: &NetSpec, command: &str) -> Result<Net> {
         layer.context,
         femto(layer.capacitance)
     ));
+    let mut points = Vec::new();
+    for spacing in &spacings {
+        let lookup = layer.openrcx_rule(*spacing)?;
+        let point = format!("{} um at its grid point {} um", um(layer.snap(*spacing)), um(lookup.grid_point));
+        if !points.contains(&point) {
+            points.push(point);
+        }
+    }
+    comments.push(format!(
+        "OpenRCX looks up {}; ours against OpenRCX's, rule values before the scale:",
+        points.join(" and ")
+    ));
+    for difference in &openrcx {
+        comments.push(format!("  {}", difference.text()));
+    }
     for source in &tech.sources {
         comments.push(format!("source $FLOW_HOME/{} sha256 {}", source.name, source.sha256));
     }
-    Ok(Net { spec: spec.clone(), network, comments })
+    Ok(Net { spec: spec.clone(), network, comments, openrcx })
 }
 
 impl Net {
     pub fn text(&self) -> String {
         self.network.to_spice(&self.comments)
+    }
+
+    /// The value furthest from OpenRCX's lookup.
+    pub fn openrcx_worst(&self) -> Option<&Difference> {
+        self.openrcx.iter().max_by(|a, b| a.relative().abs().total_cmp(&b.relative().abs()))
+    }
+
+    /// The pending row that a net beyond OPENRCX_BOUND needs, or None for a net within it.
+    pub fn openrcx_row(&self) -> Option<String> {
+        let worst = self.openrcx_worst()?;
+        if worst.relative().abs() <= OPENRCX_BOUND {
+            return None;
+        }
+        let beyond: Vec<String> = self
+            .openrcx
+            .iter()
+            .filter(|difference| difference.relative().abs() > OPENRCX_BOUND)
+            .map(|difference| format!("{} {:+.2}%", difference.what, 100.0 * difference.relative()))
+            .collect();
+        Some(format!(
+            "{OPENRCX_ROW}{}  {} against OpenRCX's lookup of the rule table, which takes its 4 nm grid point below \
+             the spacing (bound {:.0}%); the net keeps the straight line between rule rows",
+            self.network.name,
+            beyond.join(", "),
+            100.0 * OPENRCX_BOUND
+        ))
     }
 
     pub fn file_name(&self) -> String {
@@ -304,6 +447,93 @@ pub fn check(nets: &[Net], folder: &Path, whole: bool) -> Result<Vec<String>> {
         problems.extend(stale);
     }
     Ok(problems)
+}
+
+/// Differences between the OpenRCX rows of the pending list and the nets beyond OPENRCX_BOUND:
+/// a net that needs a row and has none, and a row of a net of `nets` that needs none. Rows of nets
+/// outside `nets` are left to the check of the whole sweep, where `whole` is set.
+pub fn check_pending(nets: &[Net], pending: &str, whole: bool) -> Vec<String> {
+    let rows: Vec<&str> = pending
+        .lines()
+        .filter_map(|line| line.split_whitespace().next())
+        .filter(|key| key.starts_with(OPENRCX_ROW))
+        .collect();
+    let mut problems = Vec::new();
+    for net in nets {
+        let key = format!("{OPENRCX_ROW}{}", net.network.name);
+        match (net.openrcx_row(), rows.contains(&key.as_str())) {
+            (Some(row), false) => problems.push(format!("signoff/pending needs the row: {row}")),
+            (None, true) => problems.push(format!(
+                "{} is within {:.0}% of OpenRCX's lookup now; remove its row {key}",
+                net.network.name,
+                100.0 * OPENRCX_BOUND
+            )),
+            _ => {}
+        }
+    }
+    if whole {
+        for key in rows {
+            let name = &key[OPENRCX_ROW.len()..];
+            if !nets.iter().any(|net| net.network.name == name) {
+                problems.push(format!("signoff/pending row {key} names no net of the sweep"));
+            }
+        }
+    }
+    problems
+}
+
+/// OpenRCX on three wires at every distinct layer and spacing of `nets`, against our model of its
+/// lookup. Returns a line for every value and a line for every value beyond the bound.
+pub fn compare_with_openrcx(
+    tech: &Tech,
+    flow_home: &Path,
+    nets: &[Net],
+    work: &Path,
+) -> Result<(Vec<String>, Vec<String>)> {
+    let mut cases: Vec<(String, f64)> = Vec::new();
+    for net in nets {
+        let layer = tech.layer(&net.spec.layer)?;
+        for multiple in &net.spec.multiples {
+            let spacing = layer.snap(multiple * layer.min_spacing);
+            if !cases.iter().any(|(name, other)| *name == layer.name && *other == spacing) {
+                cases.push((layer.name.clone(), spacing));
+            }
+        }
+    }
+    let mut lines = Vec::new();
+    let mut problems = Vec::new();
+    for (name, spacing) in cases {
+        let layer = tech.layer(&name)?;
+        let extraction = crate::tech::openrcx::extract(flow_home, tech, &name, spacing, work)?;
+        let lookup = layer.openrcx_rule(spacing)?;
+        let linear = layer.rule(spacing)?;
+        let straight = extraction.against(layer, linear.coupling, linear.ground);
+        for (comparison, line) in
+            extraction.against(layer, lookup.rule.coupling, lookup.rule.ground).iter().zip(&straight)
+        {
+            lines.push(format!("{}; straight line {:+.2}%", comparison.line(), 100.0 * line.relative()));
+            if !comparison.within(crate::tech::openrcx::BOUND) {
+                problems.push(format!("our reading of OpenRCX's lookup is off: {}", comparison.line()));
+            }
+        }
+    }
+    Ok((lines, problems))
+}
+
+/// The setRC total of a layer at minimum spacing with two neighbours, against the scaled rule
+/// values there; None where they agree to 1e-9.
+pub fn check_setrc_total(layer: &Layer) -> Result<Option<String>> {
+    let rc = layer.wire([Some(layer.min_spacing), Some(layer.min_spacing)])?;
+    let total = rc.ground + rc.coupling[0] + rc.coupling[1];
+    if (total - layer.capacitance).abs() <= 1e-9 * layer.capacitance {
+        return Ok(None);
+    }
+    Ok(Some(format!(
+        "{}: the scaled total at minimum spacing is {:.6} fF/um, setRC gives {:.6} fF/um",
+        layer.name,
+        femto_per_um(total),
+        femto_per_um(layer.capacitance)
+    )))
 }
 
 #[cfg(test)]

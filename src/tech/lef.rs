@@ -56,6 +56,21 @@ fn block_end(all: &[Token], from: usize, name: &str) -> Result<usize> {
         .ok_or_else(|| anyhow!("LEF: block {name} has no END {name}"))
 }
 
+/// Database units per micron, from UNITS ... DATABASE MICRONS N.
+pub fn database_units(text: &str) -> Result<u32> {
+    let all = tokens(text)?;
+    let start = all.iter().position(|token| *token == Token::Word("UNITS")).ok_or_else(|| anyhow!("LEF: no UNITS"))?;
+    let end = block_end(&all, start + 1, "UNITS")?;
+    let found = all[start..end].windows(3).find(|words| words[0] == Token::Word("DATABASE"));
+    match found {
+        Some([_, Token::Word("MICRONS"), Token::Word(count)]) => match count.parse::<u32>() {
+            Ok(units) if units > 0 => Ok(units),
+            _ => bail!("LEF: DATABASE MICRONS '{count}' is not a positive whole number"),
+        },
+        _ => bail!("LEF: UNITS has no DATABASE MICRONS"),
+    }
+}
+
 /// Every routing layer of a technology LEF; a layer that can't be read keeps its error.
 pub fn routing_layers(text: &str) -> Result<BTreeMap<String, Result<RoutingLayer>>> {
     let all = tokens(text)?;
@@ -123,6 +138,22 @@ mod tests {
         assert_eq!((m2.width, m2.min_spacing, m2.pitch, m2.horizontal), (0.018, 0.018, 0.036, true));
         let m3 = layers["M3"].as_ref().unwrap();
         assert_eq!((m3.min_spacing, m3.pitch), (0.02, 0.036));
+    }
+
+    #[test]
+    fn database_units_and_their_faults() {
+        let units = "VERSION 5.8 ;\nUNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n";
+        assert_eq!(database_units(units).unwrap(), 1000);
+        for (from, to, needle) in [
+            ("1000", "1000.5", "whole number"),
+            ("1000", "0", "whole number"),
+            ("DATABASE MICRONS 1000 ;", "", "no DATABASE"),
+            ("END UNITS", "END", "no END UNITS"),
+            ("UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n", "", "no UNITS"),
+        ] {
+            let error = database_units(&units.replacen(from, to, 1)).unwrap_err().to_string();
+            assert!(error.contains(needle), "{to}: {error}");
+        }
     }
 
     #[test]

@@ -1,6 +1,7 @@
 // Per-layer wire R and C from the platform's setRC.tcl, OpenRCX rules and tech LEF
 
 pub mod lef;
+pub mod openrcx;
 pub mod rules;
 pub mod setrc;
 
@@ -72,6 +73,23 @@ pub struct Layer {
     pub scale: f64,
     /// the rule table's context, for messages and file headers
     pub context: String,
+    /// every row of the rule table, unscaled, for OpenRCX's own lookup
+    pub table: Vec<Rule>,
+    /// database units per metre of the tech LEF
+    pub units: f64,
+}
+
+/// OpenRCX's lookup grid: it fills its table every 4 nm from each row up to the next and looks a
+/// spacing up at the grid point below it (`extDistRCTable`, read in the OpenROAD source; the grid
+/// was confirmed by extraction at spacings between its points).
+pub const OPENRCX_GRID: f64 = 4e-9;
+
+/// What OpenRCX's own lookup gives at a spacing: the grid point that it takes and the unscaled
+/// rule values there.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Lookup {
+    pub grid_point: f64,
+    pub rule: Rule,
 }
 
 pub struct Tech {
@@ -92,8 +110,15 @@ impl Layer {
         format!("rows with coupling at {} um", spacings.join(", "))
     }
 
-    /// Unscaled rule values at `spacing` (m), linear between rows.
+    /// `spacing` rounded to whole database units, as any drawn or extracted geometry has it.
+    pub fn snap(&self, spacing: f64) -> f64 {
+        (spacing * self.units).round() / self.units
+    }
+
+    /// Unscaled rule values at `spacing` (m), linear between rows, after rounding the spacing to
+    /// whole database units.
     pub fn rule(&self, spacing: f64) -> Result<Rule> {
+        let spacing = self.snap(spacing);
         let first = self.rows[0];
         let last = self.rows[self.rows.len() - 1];
         let tolerance = 1e-6 * first.spacing;
@@ -113,6 +138,44 @@ impl Layer {
         })
     }
 
+    /// The unscaled values that OpenRCX's lookup takes at `spacing`: straight lines between rows
+    /// evaluated on a grid of OPENRCX_GRID from each row, later rows overwriting a grid index that
+    /// an earlier stretch filled, and the grid index below the spacing. Refused outside the rows
+    /// with coupling, as `rule` refuses.
+    pub fn openrcx_rule(&self, spacing: f64) -> Result<Lookup> {
+        let spacing = self.snap(spacing);
+        self.rule(spacing)?;
+        let step = (OPENRCX_GRID * self.units).round() as i64;
+        let whole = |value: f64| -> Result<i64> {
+            let units = value * self.units;
+            if (units - units.round()).abs() > 1e-6 {
+                bail!("{}: rule row {} um is not a whole number of database units", self.name, um(value));
+            }
+            Ok(units.round() as i64)
+        };
+        let target = whole(spacing)?;
+        let mut found: Option<(i64, Rule)> = None;
+        for pair in self.table.windows(2) {
+            let (low, high) = (whole(pair[0].spacing)?, whole(pair[1].spacing)?);
+            let mut at = low;
+            while at <= high {
+                if at / step == target / step {
+                    let weight = (at - low) as f64 / (high - low) as f64;
+                    let rule = Rule {
+                        spacing: at as f64 / self.units,
+                        coupling: pair[0].coupling + weight * (pair[1].coupling - pair[0].coupling),
+                        ground: pair[0].ground + weight * (pair[1].ground - pair[0].ground),
+                    };
+                    found = Some((at, rule));
+                }
+                at += step;
+            }
+        }
+        let (at, rule) =
+            found.ok_or_else(|| anyhow!("{}: OpenRCX's grid has no point for {} um", self.name, um(spacing)))?;
+        Ok(Lookup { grid_point: at as f64 / self.units, rule })
+    }
+
     /// A wire's values per metre with its neighbours at these spacings (None where there is none).
     /// Each side carries the rule's ground value at its spacing, or the isolated value where it is
     /// empty, as OpenRCX adds them edge by edge.
@@ -123,6 +186,7 @@ impl Layer {
         for (side, spacing) in sides.iter().enumerate() {
             match spacing {
                 Some(spacing) => {
+                    let spacing = &self.snap(*spacing);
                     if *spacing < self.min_spacing * (1.0 - 1e-6) {
                         bail!(
                             "{}: spacing {} um is below the LEF minimum spacing {} um",
@@ -178,6 +242,9 @@ impl Tech {
         let setrc = setrc::SetRc::read(&setrc_text).with_context(|| format!("in {}", setrc_source.path.display()))?;
         let rules = rules::Rules::read(&rules_text).with_context(|| format!("in {}", rules_source.path.display()))?;
         let lef = lef::routing_layers(&lef_text).with_context(|| format!("in {}", lef_source.path.display()))?;
+        let units =
+            f64::from(lef::database_units(&lef_text).with_context(|| format!("in {}", lef_source.path.display()))?)
+                / MICRON;
 
         let mut layers = BTreeMap::new();
         let mut refused = BTreeMap::new();
@@ -185,7 +252,7 @@ impl Tech {
             // a layer that setRC.tcl leaves out is refused for that, whatever its LEF says
             let built = if setrc.layers.contains_key(name) {
                 routing.as_ref().map_err(|error| anyhow!("{error:#}")).and_then(|routing| {
-                    Tech::layer_from(name, routing, &setrc, &rules, resistance_unit, capacitance_unit)
+                    Tech::layer_from(name, routing, &setrc, &rules, (resistance_unit, capacitance_unit), units)
                 })
             } else {
                 Err(anyhow!("{name} is not set in setRC.tcl"))
@@ -207,8 +274,8 @@ impl Tech {
         routing: &lef::RoutingLayer,
         setrc: &setrc::SetRc,
         rules: &rules::Rules,
-        resistance_unit: f64,
-        capacitance_unit: f64,
+        (resistance_unit, capacitance_unit): (f64, f64),
+        units: f64,
     ) -> Result<Layer> {
         let values = setrc.layers.get(name).ok_or_else(|| anyhow!("{name} is not set in setRC.tcl"))?;
         let capacitance = values.capacitance * capacitance_unit;
@@ -252,6 +319,16 @@ impl Tech {
             capacitance,
             rows,
             isolated_ground: last.fringe * RULE_FARADS_PER_METRE,
+            table: table
+                .rows
+                .iter()
+                .map(|row| Rule {
+                    spacing: row.spacing * MICRON,
+                    coupling: row.coupling * RULE_FARADS_PER_METRE,
+                    ground: row.fringe * RULE_FARADS_PER_METRE,
+                })
+                .collect(),
+            units,
             scale: 1.0,
             context,
         };

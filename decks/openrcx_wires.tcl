@@ -1,4 +1,4 @@
-# OpenRCX on three parallel wires between planes on the layers below and above, filled in by tests/openrcx.rs
+# OpenRCX on three parallel wires between planes on the layers below and above, filled in by varcx
 read_lef {{tech_lef}}
 read_def {{def}}
 define_process_corner -ext_model_index 0 X

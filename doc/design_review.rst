@@ -5,7 +5,10 @@ The plan was reviewed before any design work and fixed afterwards ("Design revie
 plan", findings R1 to R11). A second reading of the plan added four cases (S1 to S4), found without
 simulation. Case B1 was found while building the net generator and changes a fact of the plan, not
 its structure. A review of that change, by reading and with OpenROAD runs, added B2 and B3. Case C1
-was found while building the reduction engine, by comparing it with ngspice. The table keeps each
+was found while building the reduction engine, by comparing it with ngspice, and D1 while building
+the testbench. The review of the driver-model change ("Review of the driver-model change", third
+round) gave T1 to T5. A review of the testbench landing ran nets outside the committed sweep
+through the generator, the reduction and the testbench, and found E1 to E5. The table keeps each
 case with the fix and the test or run that covers it. Where the part is not built yet, the cover
 names the work that will add it, and the case has a row in ``signoff/pending``.
 
@@ -160,8 +163,11 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        than the straight line between rows that the nets carry.
      - medium
      - None to the nets: the straight line stays, because the grid is an artefact of the lookup.
-       The case stays in the OpenRCX test as a listed miss.
-     - The OpenRCX test on M3 at 1.5x; pending row ``brief:netgen/openrcx-M3-1p5``.
+       Since E1, OpenRCX's lookup is modelled, written in every net's header and held to
+       extraction, and each net more than 2% from it is listed.
+     - ``openrcx_lookup_matches_extraction_off_its_grid`` (M3 at 0.027 um); the eleven M3 nets at
+       1.5x stand in ``signoff/pending`` as ``brief:netgen/openrcx/NET`` with 3.89% less
+       coupling.
    * - B3
      - M6 and M7 rule rows start at 0.024 um, below the LEF minimum spacing of 0.032 um, so a
        net at 0.8x (0.0256 um) was accepted.
@@ -187,3 +193,94 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        the states, and the same run took 4.5 s.
      - The state run checks every output's level, and every testbench point checks that each
        output ends where the clock edge leaves it.
+   * - T1
+     - M3, 1.0x, two aggressors rising against a victim held high at tt: the far end reaches
+       1.023 V on a 400 um net, and a ``table2d`` driver tabled only from 0 to VDD freezes its
+       current at the edge.
+     - high
+     - The output axis of the current table spans -0.5 VDD to 1.5 VDD; a point outside the
+       table stops the solver by name, and the ``table2d`` run fails on its limit message.
+     - Not built yet: the current-source driver models (issue "Current-source driver models of
+       ICGx2 and BUFx4"), pending row ``brief:bench/driver-model``.
+   * - T2
+     - With m2 flipped, every [1/2] fit of an M3 ladder turns unstable, Arnoldi takes over and
+       gates that judge the Arnoldi net stay green.
+     - high
+     - A published two-pole figure is judged with the two-pole model, and a pinned two-pole
+       sink that falls back fails CI.
+     - The second-moment [[fault]] entry (check of the fit's moments against path tracing)
+       today; the gates are not built yet (issue "The accuracy gates at three corners"),
+       pending row ``brief:gates``.
+   * - T3
+     - OpenRCX applies no setRC factor (0.943 to 0.617 on M2 to M7), so a scaled net is 6% to
+       38% below its extraction at every spacing.
+     - high
+     - The comparison with OpenRCX is made before our scale, and the minimum-spacing total is
+       held to setRC separately.
+     - ``reading_matches_openrcx_on_its_grid_on_every_layer`` (M2 to M7, unscaled, 2%),
+       ``the_setrc_total_holds_at_minimum_spacing_on_every_layer``, and ``varcx nets --check``
+       in CI, which does both for every layer of the sweep.
+   * - T4
+     - M3, 20 um, tt: pin capacitances folded into the net with transistor sinks attached as
+       well add 4.5 ps at the far sink against a 2 ps bound.
+     - medium-high
+     - Playback uses a reduction with a port at every sink and no folded pin; the current-source
+       model uses the folded form; every figure records its form.
+     - Not built yet: playback (issue "The accuracy gates at three corners"), pending row
+       ``brief:gates``.
+   * - T5
+     - OpenRCX's 4 nm grid would turn the sensitivity study into steps; M5 at 1.5x computed as
+       35.999 nm takes the 32 nm value (+12.3%).
+     - medium
+     - Our nets keep the straight line between rows, spacing is rounded to whole database units
+       before any lookup, OpenRCX's value stands beside ours in each header, and every net more
+       than 2% from it is listed.
+     - ``a_spacing_just_under_a_grid_step_is_rounded_first`` and
+       ``openrcx_lookup_on_and_off_its_grid`` (see E1).
+   * - E1
+     - ``varcx nets --layers M4 --lengths 50 --spacings 1.25 --aggressors 2`` (0.030 um) wrote a
+       net with 5.1% less coupling and 2.7% more ground than OpenRCX extracts (it takes its
+       0.028 um point), and nothing refused, warned or listed it.
+     - medium
+     - As T5. ``varcx nets`` prints every net beyond 2% with the pending row it needs, and
+       ``varcx nets --check`` fails until every such net of the sweep has its row, and runs
+       OpenRCX on every distinct layer and spacing of the sweep against our model of its lookup.
+     - ``m4_at_1p25_is_found_and_listed``, ``pending_lists_every_committed_net_beyond_the_bound``,
+       ``openrcx_lookup_matches_extraction_off_its_grid`` (0.027 to 0.044 um on M2 to M4, within
+       0.01%), and ``varcx nets --check`` in CI.
+   * - E2
+     - ``varcx bench`` of an M4 net exited within a second with "case
+       tests/cases/M4_L20_S1p0_A1.sp is missing" and benched none of the nets given, because the
+       driver training nets existed only for M3, M5 and M7.
+     - medium
+     - The training nets are built from the platform files under ``build/training``; every net
+       is read first and a bad one is named with its file; a failed net or layer fit leaves the
+       others running.
+     - ``a_layer_with_no_committed_nets_is_trained`` (M4), ``every_bad_net_is_named_before_anything_runs``
+       and ``a_bad_net_among_good_ones_fails_alone``.
+   * - E3
+     - Sign-off plants each fault in a copy of the project, and the copy ran every deck again
+       because the cache key held absolute paths: the three faults took 907 s of a 2006 s CI run,
+       and 821 s of a clean run here on 8 cores (run of 2026-12-20).
+     - medium
+     - The cache key writes the build folder and the project root as placeholders; every
+       included file is hashed by its content.
+     - ``a_copy_of_the_project_keeps_its_cache_and_a_changed_byte_misses``, and the time of the
+       faults in CI.
+   * - E4
+     - ``varcx reduce`` of M5_L200_S1p0_A2 took 1.7 s on one core against about 0.45 s for the
+       linear ngspice run of the same net; 90% of it went into sampling pole-residue responses at
+       4000 points a figure.
+     - medium
+     - Crossings and extremes by certified root search on the closed form (exact crossing
+       counts), one banded Cholesky factor and one Krylov basis a net, and an adaptive
+       convolution check.
+     - ``a_double_crossing_narrower_than_a_sample_counts_three`` and the benchmark page
+       ``doc/results/reduction_speed.md``: a median 124 times faster than ngspice over the
+       sweep, 57 times with the convolution check (run of 2026-12-20).
+   * - E5
+     - The comparison table printed an Elmore "error" that set the first moment against the 50%
+       delay.
+     - low
+     - Elmore is given as its ratio to the ngspice 50% delay, apart from the errors.
+     - ``doc/results/reduction.md``, written by the main job.

@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # The main job on its default sample: our Liberty at tt, every net of the default sweep reduced
-# and compared with linear ngspice (doc/results/reduction.md), and the testbench on the CI pair
-# and the validation set at tt (doc/results/bench_tt.md).
+# and compared with linear ngspice (doc/results/reduction.md) and timed against it
+# (doc/results/reduction_speed.md), and the testbench on the CI pair and the validation set at tt
+# (doc/results/bench_tt.md).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
 cargo run --release -- charlib
 cargo run --release -- reduce --sweep --compare --write doc/results/reduction.md
+cargo run --release -- reduce --sweep --benchmark doc/results/reduction_speed.md
 cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --corner tt --write doc/results/bench_tt.md

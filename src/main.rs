@@ -362,9 +362,20 @@ fn main() -> Result<()> {
             let mut arguments: Vec<String> = std::env::args().skip(1).collect();
             arguments.insert(0, "varcx".into());
             let command = arguments.join(" ");
-            let context = bench::Context::new(&kit, corner, &cli.build, std::path::Path::new("tests/cases"))?;
+            // every net is read before anything is prepared or run, so a bad input shows at once
+            let tech = Tech::read(&kit)?;
+            let (loaded, unread) = bench::run::load(&tech, &cases);
+            for failure in &unread {
+                eprintln!("bench: FAILED {}: {}", failure.net, failure.text);
+            }
+            if loaded.is_empty() {
+                bail!("none of the {} nets can be read, so nothing is benched", cases.len());
+            }
+            let context = bench::Context::new(&kit, corner, &cli.build, tech)?;
             let runner = Runner::new(&cli.build, jobs)?;
-            let (layers, results, failures) = bench::run::bench(&context, &runner, &cases, jobs)?;
+            let (layers, results, mut failures) = bench::run::bench(&context, &runner, &loaded, jobs)?;
+            failures.extend(unread);
+            failures.sort_by(|a, b| a.net.cmp(&b.net));
             let folder = cli.build.join("bench").join(corner.name());
             println!("{}", bench::report::fits(&layers));
             for result in &results {
@@ -388,7 +399,7 @@ fn main() -> Result<()> {
                     executed: tally.executed,
                     cached: tally.cached,
                 };
-                let page = bench::report::page(corner.name(), &layers, &results, &run);
+                let page = bench::report::page(corner.name(), &layers, &results, &failures, &run);
                 std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
                 println!("wrote {}", path.display());
             }

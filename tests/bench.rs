@@ -16,6 +16,7 @@ use varcx::reduce::read_case;
 use varcx::reduce::response::Thresholds;
 use varcx::spice::output::read_values;
 use varcx::spice::{Deck, Measurements, Runner};
+use varcx::tech::Tech;
 
 fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -493,7 +494,7 @@ fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
     let build = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build");
     std::fs::create_dir_all(&build)?;
     let runner = Runner::new(&build, 4)?;
-    let context = Context::new(&kit, Corner::Tt, &build, &case(""))?;
+    let context = Context::new(&kit, Corner::Tt, &build, Tech::read(&kit)?)?;
     let layer = fit_layer(&context, &runner, "M3")?;
     let states = States::run(&context, &runner)?;
     let path = case("M3_L200_S1p0_A2.sp");
@@ -577,5 +578,89 @@ fn sense_report_picks_the_worst_in_both_orders_and_refuses_garbage() -> Result<(
         .is_err()
     );
     ensure!(toml::from_str::<Report>(&format!("{head}extra = 1\n")).is_err());
+    Ok(())
+}
+
+// Inputs: every bad net named before anything runs, training nets of any layer, and a bad net
+// among good ones
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+#[test]
+fn every_bad_net_is_named_before_anything_runs() -> Result<()> {
+    use varcx::bench::run::load;
+    let folder = scratch("bench-load");
+    let good = std::fs::read_to_string(case("M5_L50_S1p0_A1.sp"))?;
+    let files = [
+        ("empty.sp", String::new()),
+        ("garbled.sp", good.replacen("Rv3 v2 v3", "Rv3 v2", 1)),
+        ("liberty.sp", "library (x) {\n  time_unit : \"1ps\";\n}\n".to_string()),
+        ("M1_L50_S1p0_A1.sp", good.replace("M5_L50_S1p0_A1", "M1_L50_S1p0_A1")),
+    ];
+    let mut cases = vec![case("M5_L50_S1p0_A1.sp"), folder.join("missing.sp")];
+    for (name, text) in &files {
+        std::fs::write(folder.join(name), text)?;
+        cases.push(folder.join(name));
+    }
+    let (loaded, failures) = load(&Tech::read(&kit())?, &cases);
+    ensure!(loaded.len() == 1 && loaded[0].layer == "M5", "{} loaded", loaded.len());
+    let named: Vec<&str> = failures.iter().map(|failure| failure.net.as_str()).collect();
+    ensure!(named == ["missing", "empty", "garbled", "liberty", "M1_L50_S1p0_A1"], "{named:?}");
+    for failure in &failures {
+        ensure!(failure.text.contains(&folder.display().to_string()), "no file named: {}", failure.text);
+    }
+    ensure!(failures[4].text.contains("M1"), "{}", failures[4].text);
+    Ok(())
+}
+
+// M4 has no committed nets: its training nets come from the platform files, under the build folder
+#[test]
+fn a_layer_with_no_committed_nets_is_trained() -> Result<()> {
+    use varcx::bench::Context;
+    use varcx::bench::run::fit_layer;
+    let kit = kit();
+    let build = scratch("bench-m4");
+    let runner = Runner::new(&build, 2)?;
+    let context = Context::new(&kit, Corner::Tt, &build, Tech::read(&kit)?)?;
+    let layer = fit_layer(&context, &runner, "M4")?;
+    ensure!(layer.fits.len() == 4, "{} fits", layer.fits.len());
+    for length in [20, 100, 400] {
+        let name = format!("M4_L{length}_S1p0_A1.sp");
+        ensure!(build.join("training").join(&name).is_file(), "{name} was not built");
+        ensure!(!case(&name).exists(), "{name} was written to tests/cases");
+    }
+    Ok(())
+}
+
+// A bad net among good ones: the good one is benched, the bad one fails by name, both on the page.
+// The good one is of the CI pair and runs in the project's build folder, so that the CI stage that
+// benches the pair takes its decks from the cache.
+#[test]
+fn a_bad_net_among_good_ones_fails_alone() -> Result<()> {
+    let folder = scratch("bench-among");
+    let bad = folder.join("M5_L50_S1p0_A1_cut.sp");
+    let good = std::fs::read_to_string(case("M5_L50_S1p0_A1.sp"))?;
+    std::fs::write(&bad, good.replacen("Rv3 v2 v3", "Rv3 v2", 1))?;
+    let page = folder.join("page.md");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_varcx"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["bench", "tests/cases/M5_L50_S1p0_A1.sp"])
+        .arg(&bad)
+        .args(["--corner", "tt", "--jobs", "4", "--write"])
+        .arg(&page)
+        .output()?;
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    ensure!(!output.status.success(), "the bench passed with a bad net:\n{stdout}");
+    ensure!(stdout.contains("1 of 2 nets done, 1 failed"), "{stdout}\n{stderr}");
+    ensure!(stdout.contains(&format!("FAILED M5_L50_S1p0_A1_cut: {}", bad.display())), "{stdout}");
+    let text = std::fs::read_to_string(&page)?;
+    ensure!(text.contains("1 of 2 nets were benched and 1 failed"), "{text}");
+    ensure!(text.contains("| M5_L50_S1p0_A1_cut |") && text.contains("### M5_L50_S1p0_A1"), "{text}");
     Ok(())
 }

@@ -3,13 +3,14 @@
 use super::Context;
 use super::model::Drive;
 use super::pattern::Direction;
+use crate::netgen::{self, NetSpec};
 use crate::network::{Network, Role};
 use crate::reduce::arnoldi;
 use crate::reduce::moments::Mna;
 use crate::reduce::response::{Pwl, Thresholds, closed_form, crossings_between};
 use crate::spice::{Deck, Measurements, render, template};
 use anyhow::{Context as _, Result, anyhow, bail};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 /// Lengths of the training nets in um; every accuracy figure is taken on other lengths.
 pub const TRAINING: [u32; 3] = [20, 100, 400];
@@ -65,8 +66,29 @@ pub fn layer(net: &str) -> Result<&str> {
 }
 
 /// The training nets of a layer: one aggressor at minimum spacing, at each training length.
-pub fn training_nets(cases: &Path, layer: &str) -> Vec<PathBuf> {
-    TRAINING.iter().map(|length| cases.join(format!("{layer}_L{length}_S1p0_A1.sp"))).collect()
+pub fn training_specs(layer: &str) -> Vec<NetSpec> {
+    TRAINING.iter().map(|length| NetSpec { layer: layer.to_string(), length_um: f64::from(*length), multiples: vec![1.0] }).collect()
+}
+
+/// Builds the training nets of a layer from the platform files and writes them to
+/// BUILD/training, so that a layer with no committed nets can be benched too.
+pub fn training_nets(context: &Context, layer: &str) -> Result<(Vec<PathBuf>, Vec<Network>)> {
+    let folder = context.build.join("training");
+    std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    let mut paths = Vec::new();
+    let mut nets = Vec::new();
+    for spec in training_specs(layer) {
+        let net = netgen::build(&context.tech, &spec, &format!("varcx bench, training net of {layer}"))
+            .with_context(|| format!("training net {} of layer {layer}", spec.name()))?;
+        let path = folder.join(net.file_name());
+        // written whole and renamed, so that a run beside this one never reads half a file
+        let partial = folder.join(format!(".{}.{}", net.file_name(), std::process::id()));
+        std::fs::write(&partial, net.text()).with_context(|| format!("writing {}", partial.display()))?;
+        std::fs::rename(&partial, &path)?;
+        paths.push(path);
+        nets.push(net.network);
+    }
+    Ok((paths, nets))
 }
 
 /// What ngspice gives for one training net and edge: the delay from the cell input's threshold

@@ -12,6 +12,7 @@ pub mod search;
 
 use crate::kit::{Corner, Header, Kit, prepare};
 use crate::reduce::response::Thresholds;
+use crate::tech::Tech;
 use anyhow::{Result, anyhow, bail};
 use pattern::Direction;
 use std::collections::HashMap;
@@ -30,14 +31,16 @@ pub struct Context {
     pub model: PathBuf,
     pub osdi: PathBuf,
     pub netlists: HashMap<String, (PathBuf, Vec<String>)>,
-    pub cases: PathBuf,
+    /// the build folder, where the training nets are written
+    pub build: PathBuf,
+    pub tech: Tech,
     pub input_slew: f64,
     /// whether each sink's output is QN
     pub inverted: [bool; 4],
 }
 
 impl Context {
-    pub fn new(kit: &Kit, corner: Corner, build: &Path, cases: &Path) -> Result<Context> {
+    pub fn new(kit: &Kit, corner: Corner, build: &Path, tech: Tech) -> Result<Context> {
         let header = kit.header(corner)?;
         let prepared = prepare::prepare_cells(kit, &cells::all(), build)?;
         let mut netlists = HashMap::new();
@@ -61,7 +64,8 @@ impl Context {
             model: kit.model_card(corner)?,
             osdi: kit.osdi()?,
             netlists,
-            cases: cases.to_path_buf(),
+            build: build.to_path_buf(),
+            tech,
             input_slew: INPUT_SLEW,
             inverted,
             header,

@@ -2,7 +2,7 @@
 
 use super::drivers::Driven;
 use super::pattern::{Family, Victim, describe};
-use super::run::{Confirmed, Layer, NetResult, skews_text};
+use super::run::{Confirmed, Failure, Layer, NetResult, skews_text};
 use anyhow::Result;
 use serde::Serialize;
 use std::fmt::Write;
@@ -242,7 +242,7 @@ pub struct Run<'a> {
 }
 
 /// The results page of one corner.
-pub fn page(corner: &str, layers: &[Layer], results: &[NetResult], run: &Run) -> String {
+pub fn page(corner: &str, layers: &[Layer], results: &[NetResult], failures: &[Failure], run: &Run) -> String {
     let mut out = String::new();
     let points: usize = results.iter().map(|result| result.points).sum();
     let _ = writeln!(out, "# Testbench results at {corner}\n");
@@ -256,12 +256,22 @@ pub fn page(corner: &str, layers: &[Layer], results: &[NetResult], run: &Run) ->
     );
     let _ = writeln!(
         out,
-        "{} nets took {points} ngspice points in {} decks run and {} decks taken from the cache, and {:.1} core-minutes of ngspice in this run. Delays are in ps and glitches in mV.\n",
+        "{} of {} nets were benched and {} failed. They took {points} ngspice points in {} decks run and {} decks taken from the cache, and {:.1} core-minutes of ngspice in this run. Delays are in ps and glitches in mV.\n",
         results.len(),
+        results.len() + failures.len(),
+        failures.len(),
         run.executed,
         run.cached,
         run.seconds / 60.0
     );
+    if !failures.is_empty() {
+        let _ = writeln!(out, "## Failed nets\n\n| net | error |\n|---|---|");
+        for failure in failures {
+            let text = failure.text.replace('|', "/").replace('\n', " ");
+            let _ = writeln!(out, "| {} | {text} |", failure.net);
+        }
+        out.push('\n');
+    }
     let _ = writeln!(out, "## Driver fits\n");
     out.push_str(&fits(layers));
     let _ = writeln!(out, "\n## Nets\n");

@@ -11,6 +11,7 @@ use crate::network::Network;
 use crate::reduce::read_case;
 use crate::reduce::response::greatest;
 use crate::spice::Runner;
+use crate::tech::Tech;
 use anyhow::{Context as _, Result, anyhow, bail};
 use rayon::prelude::*;
 use std::collections::HashMap;
@@ -33,8 +34,7 @@ pub struct Layer {
 }
 
 pub fn fit_layer(context: &Context, runner: &Runner, layer: &str) -> Result<Layer> {
-    let paths = drivers::training_nets(&context.cases, layer);
-    let nets: Vec<Network> = paths.iter().map(|path| read_case(path)).collect::<Result<_>>()?;
+    let (paths, nets) = drivers::training_nets(context, layer)?;
     let mut fits = Vec::new();
     let mut drives = HashMap::new();
     for driven in [Driven::Icg, Driven::Buffer] {
@@ -438,8 +438,8 @@ impl NetRun<'_> {
 }
 
 /// Benches one net: quiet runs, the model search of every family, the ngspice confirmations.
-pub fn bench_net(context: &Context, runner: &Runner, case: &Path, layer: &Layer, states: &States) -> Result<NetResult> {
-    let network = read_case(case)?;
+pub fn bench_net(context: &Context, runner: &Runner, net: &Loaded, layer: &Layer, states: &States) -> Result<NetResult> {
+    let (case, network) = (net.case.as_path(), net.network.clone());
     let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), layer.drivers)?;
     let objective = ModelObjective::new(&model)?;
     let aggressors = model.aggressors();
@@ -514,51 +514,89 @@ pub struct Failure {
     pub text: String,
 }
 
-/// Benches every case at one corner with `jobs` ngspice runs at once; a failed net is reported
-/// by name and does not stop the others.
+/// A net read and checked before any run.
+pub struct Loaded {
+    pub case: PathBuf,
+    pub network: Network,
+    pub layer: String,
+}
+
+/// Reads every net and finds its layer among those with values, before anything runs. A net
+/// that can't be read is a failure that names its file.
+pub fn load(tech: &Tech, cases: &[PathBuf]) -> (Vec<Loaded>, Vec<Failure>) {
+    let mut loaded = Vec::new();
+    let mut failures = Vec::new();
+    for case in cases {
+        let result = read_case(case).and_then(|network| {
+            let layer = drivers::layer(&network.name)?.to_string();
+            tech.layer(&layer).with_context(|| format!("net {}", network.name))?;
+            Ok(Loaded { case: case.clone(), network, layer })
+        });
+        match result {
+            Ok(net) => loaded.push(net),
+            Err(error) => {
+                let net = case.file_stem().map_or_else(|| case.display().to_string(), |stem| stem.to_string_lossy().into());
+                failures.push(Failure { net, text: format!("{}: {error:#}", case.display()) });
+            }
+        }
+    }
+    (loaded, failures)
+}
+
+/// Benches every net at one corner with `jobs` ngspice runs at once. A failed net, or every net
+/// of a layer whose driver fit failed, is reported by name and does not stop the others.
 pub fn bench(
     context: &Context,
     runner: &Runner,
-    cases: &[PathBuf],
+    nets: &[Loaded],
     jobs: usize,
 ) -> Result<(Vec<Layer>, Vec<NetResult>, Vec<Failure>)> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
     let mut layer_names: Vec<String> = Vec::new();
-    for case in cases {
-        let name = case.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
-        let layer = drivers::layer(&name)?.to_string();
-        if !layer_names.contains(&layer) {
-            layer_names.push(layer);
+    for net in nets {
+        if !layer_names.contains(&net.layer) {
+            layer_names.push(net.layer.clone());
         }
     }
-    let (layers, states) = pool.install(|| -> Result<(Vec<Layer>, States)> {
-        let layers: Vec<Layer> =
-            layer_names.par_iter().map(|layer| fit_layer(context, runner, layer)).collect::<Result<_>>()?;
-        Ok((layers, States::run(context, runner)?))
+    let (fits, states) = pool.install(|| -> Result<(Vec<Result<Layer>>, States)> {
+        let fits: Vec<Result<Layer>> = layer_names.par_iter().map(|layer| fit_layer(context, runner, layer)).collect();
+        Ok((fits, States::run(context, runner)?))
     })?;
-    let total = cases.len();
+    let mut layers = Vec::new();
+    let mut fit_errors = HashMap::new();
+    for (name, fit) in layer_names.iter().zip(fits) {
+        match fit {
+            Ok(layer) => layers.push(layer),
+            Err(error) => {
+                eprintln!("bench: the driver fit of layer {name} failed: {error:#}");
+                fit_errors.insert(name.clone(), format!("the driver fit of layer {name} failed: {error:#}"));
+            }
+        }
+    }
+    let total = nets.len();
     let done = AtomicUsize::new(0);
     let failed = AtomicUsize::new(0);
     let running = AtomicUsize::new(0);
     let failures = Mutex::new(Vec::new());
     let results: Vec<NetResult> = pool.install(|| {
-        cases
-            .par_iter()
-            .filter_map(|case| {
-                let name = case.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+        nets.par_iter()
+            .filter_map(|net| {
+                let name = net.network.name.clone();
                 running.fetch_add(1, Ordering::Relaxed);
-                let result = drivers::layer(&name)
-                    .and_then(|layer| {
-                        layers.iter().find(|found| found.name == layer).ok_or_else(|| anyhow!("no drivers for {layer}"))
-                    })
-                    .and_then(|layer| bench_net(context, runner, case, layer, &states));
+                let result = match layers.iter().find(|found| found.name == net.layer) {
+                    Some(layer) => bench_net(context, runner, net, layer, &states),
+                    None => Err(anyhow!("{}", fit_errors.get(&net.layer).cloned().unwrap_or_default())),
+                };
                 running.fetch_sub(1, Ordering::Relaxed);
                 let finished = done.fetch_add(1, Ordering::Relaxed) + 1;
                 let outcome = match result {
                     Ok(found) => Some(found),
                     Err(error) => {
                         failed.fetch_add(1, Ordering::Relaxed);
-                        failures.lock().unwrap().push(Failure { net: name.clone(), text: format!("{error:#}") });
+                        failures.lock().unwrap().push(Failure {
+                            net: name.clone(),
+                            text: format!("{}: {error:#}", net.case.display()),
+                        });
                         None
                     }
                 };

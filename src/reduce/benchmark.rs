@@ -110,8 +110,8 @@ pub fn page(timings: &[Timing], failures: &[(String, String)], command: &str, ve
          closed form against numerical convolution, which `varcx reduce` runs on every settled model, is timed \
          apart. The linear ngspice reference of the same net (the delay deck and the noise deck of \
          `varcx reduce --compare`) then ran afresh, bypassing the cache, one deck at a time with one thread, and \
-         its wall time is given. Nothing else of ours ran meanwhile, but the machine is shared, so single figures \
-         can move by some tens of percent from run to run.\n",
+         its wall time is given. Nothing else of ours ran meanwhile. Single figures of the same net moved by up to \
+         a factor of two between runs on this machine, so the medians over the sweep are the figures to quote.\n",
         today()
     );
     let _ = writeln!(out, "| figure | value |\n|---|---|");

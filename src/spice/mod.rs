@@ -213,7 +213,7 @@ impl Runner {
             text.push_str(&format!("{name} = {value:e}\n"));
         }
         // written whole and renamed, so that a cut-short entry is never read
-        let partial = self.runs.join(format!("{}-{}", deck.name, &key[..12])).join("cache.meas");
+        let partial = self.folder(deck, &key).join("cache.meas");
         std::fs::write(&partial, text)?;
         std::fs::rename(&partial, &cache_file)?;
         Ok(values)
@@ -226,8 +226,14 @@ impl Runner {
         self.execute(deck, &key)
     }
 
+    /// The run folder of a deck in this process; two processes that run the same deck at once
+    /// (a test and the command it checks) each get their own.
+    fn folder(&self, deck: &Deck, key: &str) -> PathBuf {
+        self.runs.join(format!("{}-{}-{}", deck.name, &key[..12], std::process::id()))
+    }
+
     fn execute(&self, deck: &Deck, key: &str) -> Result<(Measurements, f64)> {
-        let folder = self.runs.join(format!("{}-{}", deck.name, &key[..12]));
+        let folder = self.folder(deck, key);
         if folder.exists() {
             std::fs::remove_dir_all(&folder)?;
         }

@@ -18,11 +18,11 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 `varcx charlib --corner ff --cells ICGx2_ASAP7_75t_R --jobs 4` picks the corner, the cells and the number of ngspice runs at once. `varcx prepare CELL` writes a prepared netlist to `build/netlists/`, and `varcx header --corner tt` prints what the corner's shipped Liberty header sets.
 
-`varcx nets` writes the default sweep of nets (61 files) to `tests/cases/`, and `varcx nets --check` fails where a committed net differs from what the platform files give now. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
+`varcx nets` writes the default sweep of nets (61 files) to `tests/cases/` and prints every net that differs from OpenRCX's own lookup of the rule table by more than 2%, which must be listed in `signoff/pending`. `varcx nets --check` fails where a committed net differs from what the platform files give now or lacks its pending row, and runs OpenRCX on every layer and spacing of the sweep. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
 
-`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt: driver fits, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
+`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt: driver fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
 
-`varcx reduce tests/cases/M5_L200_S1p0_A2.sp --compare` reduces one net, prints its moments, models, pi model and noise, and compares them with a linear ngspice run; `--sweep` takes the whole default sweep. The linear drivers come from `tests/cases/linear_drivers.toml` or the command line. The method is in `doc/reduction.md`.
+`varcx reduce tests/cases/M5_L200_S1p0_A2.sp --compare` reduces one net, prints its moments, models, pi model and noise, and compares them with a linear ngspice run; `--sweep` takes the whole default sweep. `varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times the reduction of every net against its linear ngspice run, one net at a time on one thread. The linear drivers come from `tests/cases/linear_drivers.toml` or the command line. The method is in `doc/reduction.md`.
 
 ## What it needs
 
@@ -32,7 +32,7 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | ngspice 45 with OSDI | every simulation, BSIM-CMG through `bsimcmg.osdi` |
 | ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards `7nm_{TT,FF,SS}.pm`, `bsimcmg.osdi` |
 | ASAP7 platform in `$FLOW_HOME/platforms/asap7` | the shipped SEQ RVT Liberty headers, the cell LEF for areas, setRC.tcl, rcx_patterns.rules and the tech LEF for the nets |
-| OpenROAD (`openroad`) | OpenRCX extraction in the test of our reading of the rule file |
+| OpenROAD (`openroad`) | OpenRCX extraction in `varcx nets --check` and in the tests of our reading of the rule file |
 | OpenSTA (`sta`) and Yosys | read our Liberty, through sign-off |
 | `signoff` | the project's sign-off |
 
@@ -58,4 +58,4 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | `tests/cases/` | inputs we wrote for the tests, the generated nets and the linear drivers; `tests/fixtures/` holds files taken from the kit |
 | `tests/faults/` | planted faults, each a patch that sign-off applies to a copy, written by `scripts/faults.sh` |
 
-Runs go to `build/runs/NAME-KEY/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. A failed run is reported by name and never cached.
+Runs go to `build/runs/NAME-KEY-PROCESS/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. The key writes the build folder and the project root as placeholders, so a copy of the project with its build folder (as sign-off makes for each planted fault) takes its unchanged decks from the cache. A failed run is reported by name and never cached.

@@ -6,7 +6,7 @@
     cargo run --release -- sense build/bench/tt/M3_L50_S1p0_1p5_A2.toml build/bench/tt/M5_L50_S1p0_A1.toml
     cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --write doc/results/bench_tt.md
 
-`--validation` adds the default validation set (M3, M5 and M7 at 50 and 200 um, 1.0x and 1.5x, one and two aggressors). `--corner` picks the corner and `--jobs` the number of ngspice runs at once. A net that fails is printed by name with the reason, and the others go on. Such a net fails the command unless `signoff/pending` lists it as `brief:bench/NET`.
+`--validation` adds the default validation set (M3, M5 and M7 at 50 and 200 um, 1.0x and 1.5x, one and two aggressors). `--corner` picks the corner and `--jobs` the number of ngspice runs at once. Every net is read before anything is prepared or run, so a missing, empty or garbled file, or a net on a layer without RC values, is printed by name with its file and the reason within a second. The other nets go on, and a net that fails later is reported the same way. A failed net appears on the `--write` page with its error, and it fails the command unless `signoff/pending` lists it as `brief:bench/NET`.
 
 ## The circuit
 
@@ -53,7 +53,7 @@ A point fails, and is never given a value, when a measure is missing, a count is
 
 The search runs on a model of the same net: an Arnoldi projection (`doc/reduction.md`) of order 10 with every wire as a source, evaluated in closed form. The ICG and each buffer are a ramp behind a resistance. A held wire keeps the resistance of the edge that pulls it to its level.
 
-The drivers are fitted per layer, cell, corner and edge. One deck per cell drives the training nets of the layer (20, 100 and 400 um, one aggressor at 1.0x, the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares. Every accuracy figure of the mission is taken on other lengths.
+The drivers are fitted per layer, cell, corner and edge. The training nets of a layer (20, 100 and 400 um, one aggressor at 1.0x) are built from the platform files by the net generator and written to `build/training/`, so any layer that the platform gives RC for can be benched, whether or not `tests/cases/` holds nets of it. One deck per cell drives them (the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares. Every accuracy figure of the mission is taken on other lengths.
 
 The fit is only as good as a ramp behind one resistance allows. The worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair the model's push-out is about half of ngspice's and its glitch about 18% high (both in `doc/results/bench_tt.md`, run of 2026-12-20). The model serves here to place the search, and ngspice gives every reported figure. The accuracy of the model against ngspice is judged by the gates, which stand in `signoff/pending` as `brief:gates`.
 

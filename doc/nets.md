@@ -22,9 +22,17 @@ For a two-aggressor net the per-um capacitance matrix is then, with the victim i
 
 where cg_v = k (fr(s1) + fr(s2)), cg_ai = k (fr(si) + fr_last) and cc_i = k cc(si). On M5 at minimum spacing (0.024 um) the row gives cc = 0.0953 fF/um and fr = 0.0360 fF/um, setRC gives 0.1716 fF/um, so k = 0.1716 / (2 x 0.1313) = 0.653. The victim then has cg_v = 0.0471 fF/um and cc = 0.0623 fF/um to each aggressor. These figures, and the others of this section that are not OpenRCX's, come from the layer table that `varcx tech` writes from the platform files.
 
-Spacings between rows are interpolated linearly. The usable range of a layer runs from its first row to its last row with nonzero coupling, and any spacing outside it is refused with an error that names the layer, the spacing and the rows. A spacing below the LEF minimum is refused too. That matters on M6 and M7, whose rows start at 0.024 um while the LEF minimum spacing is 0.032 um, so that the minimum spacing itself lies between the rows at 0.024 and 0.048 um. M1 is refused because its setRC capacitance is a placeholder (1e-10), and M8, M9 and Pad because setRC.tcl does not cover them.
+A spacing is first rounded to whole database units of the tech LEF (1000 per um), as any drawn wire has it, and then interpolated linearly between rows. The usable range of a layer runs from its first row to its last row with nonzero coupling, and any spacing outside it is refused with an error that names the layer, the spacing and the rows. A spacing below the LEF minimum is refused too. That matters on M6 and M7, whose rows start at 0.024 um while the LEF minimum spacing is 0.032 um, so that the minimum spacing itself lies between the rows at 0.024 and 0.048 um. M1 is refused because its setRC capacitance is a placeholder (1e-10), and M8, M9 and Pad because setRC.tcl does not cover them.
 
-OpenRCX itself does not interpolate exactly. It looks the table up on a 4 nm grid that starts afresh at each row, which gives the straight-line value on M4 to M7 but not between the M1 to M3 rows. At 1.5x on M3 (0.027 um) it takes the 0.026 um value and extracts 4.0% more coupling than our nets carry (OpenRCX test, run of 2026-12-19). We keep the straight line, because the grid is an artefact of the lookup, and the case stands as a listed miss of the OpenRCX test.
+OpenRCX itself does not interpolate exactly. It fills its table on a 4 nm grid from each row up to the next (a later stretch overwrites a grid index that the one before it filled) and takes the grid point below the spacing ("Platform RC data" gives the source). That is the straight line on the grid points and a step between them. M4 at 1.25x (0.030 um) takes the 0.028 um point, where our straight line has 5.1% less coupling and 2.7% more victim ground, and M3 at 1.5x (0.027 um) takes the 0.026 um point, 3.9% more coupling than ours. We keep the straight line, because the step is an artefact of the lookup and would turn the sensitivity study into steps, and we say where it matters. Every net's header gives OpenRCX's lookup beside ours, as rule values before the scale below, for the victim's ground and couplings and each aggressor's ground:
+
+```
+* OpenRCX looks up 0.03 um at its grid point 0.028 um; ours against OpenRCX's, rule values before the scale:
+*   victim Cg 0.083378 against 0.081197 fF/um (+2.69%)
+*   victim Cc to aggressor 1 0.080049 against 0.084345 fF/um (-5.09%)
+```
+
+A net with any of these more than 2% apart is printed by `varcx nets` with the pending row that it needs, and `varcx nets --check` fails until every such net of the sweep has its row `brief:netgen/openrcx/NET` in `signoff/pending` and no row is left for a net within 2%. In the default sweep these are the eleven M3 nets at 1.5x, with 3.89% less coupling on each 1.5x side.
 
 The scale factor is one number per layer, so every wire keeps OpenRCX's ratio of coupling to total capacitance, and the wire with two neighbours at minimum spacing has setRC's total. Any other wire has less than setRC's value. A victim with one aggressor at minimum spacing has 0.78 to 0.79 of it on M3, M5 and M7 (0.1355 fF/um against 0.1716 on M5, from the layer table that `varcx tech` writes). setRC.tcl is itself a fit to OpenRCX totals over whole designs, so every net carries the scale factor times what OpenRCX would extract for the same geometry (0.64, 0.65 and 0.55 on M3, M5 and M7).
 
@@ -77,17 +85,20 @@ Other sweeps take `--layers`, `--lengths`, `--spacings` and `--aggressors`, with
 
 ## Checks
 
-`varcx nets --check` rebuilds the sweep in memory and compares every file with the committed one. It fails on a file that differs, one that is missing, and, for the default sweep, a generated file that the sweep no longer writes. `varcx tech --check doc/results/layer_rc.md` does the same for the layer table. CI runs both.
+`varcx nets --check` rebuilds the sweep in memory and compares every file with the committed one. It fails on a file that differs, one that is missing, and, for the default sweep, a generated file that the sweep no longer writes. It then checks the pending rows of the nets beyond 2% of OpenRCX's lookup, holds the scaled total of every layer of the sweep at minimum spacing to setRC's value to 1e-9, and runs OpenRCX on three parallel wires at every distinct layer and spacing of the sweep, where the extraction must agree with our model of OpenRCX's lookup within 2%. It prints every value with the straight line's difference beside it. `varcx tech --check doc/results/layer_rc.md` does the same for the layer table. CI runs both.
 
 | check | what it compares |
 |---|---|
 | hand calculation | M5_L200_S1p0_A2: victim R, Cg and both Cc totals from the file against setRC's numbers and the rule row, typed into the test, to 1e-9. The victim's total per um equals setRC's. |
-| OpenRCX | `extract_parasitics` with rcx_patterns.rules on three parallel 50 um wires between planes on the layers below and above: M3 and M5 at 1.0x (on a row), M5 at 1.5x and M7 at 1.0x (between rows, on OpenRCX's 4 nm grid), and M3 at 1.5x (between rows, off the grid). The middle wire's coupling to each neighbour and its ground, and the outer wires' ground, must agree with the unscaled rule values within 2%. M3 at 1.5x misses by 4.0% on the coupling and stands in `signoff/pending`. |
+| OpenRCX on its grid | `extract_parasitics` with rcx_patterns.rules on three parallel 50 um wires between planes on the layers below and above, on every layer from M2 to M7 at its minimum spacing and at a second spacing on OpenRCX's grid (0.036 um on M2 to M5, 0.048 um on M6 and M7). The middle wire's coupling to each neighbour and its ground, and the outer wires' ground, must agree with our unscaled straight line within 2%. OpenRCX applies no setRC factor, so the comparison is made before our scale. |
+| OpenRCX off its grid | the same wires at 0.027 um on M3, 0.028, 0.029 and 0.030 um on M4, 0.023 um on M2 and 0.044 um on M3 (where a later stretch overwrites the grid index), against our model of OpenRCX's lookup within 2%; the straight line must miss at 0.027, 0.029 and 0.030 um and agree at 0.028 um |
+| OpenRCX's lookup | by hand on the M4 rows at 28 to 32 nm, the overwriting row at 44 nm on M3, and M5 at 1.5x computed a few ulps under 36 nm, which must round to the 36 nm point and not take 32 nm |
+| listing | M4_L50_S1p25_A2 must be found with its row, a missing row and a stale row must fail, and the committed sweep must have exactly its eleven rows |
 | interpolation | M6 and M7 at their minimum spacing, an off-row spacing in the first interval and one in the last interval with coupling, against a linear interpolation done by hand on rows whose values all differ. The rule table has one axis (spacing), because the file has one width per layer. |
-| refusals | M1, M8, an unknown layer, a spacing just below the first row and just above the last row with coupling, a spacing below the LEF minimum on M7, a garbled setRC.tcl line and rule row, and a missing rules file, each failing with a named error |
+| refusals | M1, M8, an unknown layer, a spacing 1 nm below the first row and 1 nm above the last row with coupling, a spacing below the LEF minimum on M7, a garbled setRC.tcl line and rule row, and a missing rules file, each failing with a named error |
 | reader | a file reads back to the same network, and a garbled element line fails with its line number |
 
-In the OpenRCX test run of 2026-12-19 the 20 values of the four cases on or near the grid matched the rule values to within 0.01%: the coupling, the ground of the middle wire (twice the ground column) and the ground of the outer wires (the column plus the last row). At M3 1.5x the coupling was 4.04% high, the middle wire's ground 0.50% low and the outer wires' ground 0.19% low.
+In the OpenRCX tests of 2026-12-20 (`cargo test --release --test openrcx`) every value on the grid matched our straight line within 0.01%, and every value off the grid matched our model of OpenRCX's lookup within 0.01%, including M3 at 0.044 um.
 
 ## Change from the plan
 

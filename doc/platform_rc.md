@@ -71,7 +71,7 @@ OpenRCX measures one side of a wire at a time (`extMeasure::measureRC`, `extMeas
 
 A side with no neighbour (none within `-cc_model` tracks, 10 by default) takes its ground from the last row of the table. The lookup for this case (`extDistWidthRCTable::getFringeRC` with its default index -1) returns `getLastRC`, not the first row, and the tables have no row at spacing 0.
 
-Spacings between rows are not interpolated exactly. `extDistRCTable::interpolate` fills a table on a 4 nm grid with `lineSegment` between neighbouring rows, starting the grid afresh at each row, and a spacing is looked up at the grid point below it. `extDistRCTable::getComputeRC` returns the first row at or below the first spacing and the last row from 4 nm below the last spacing upwards. A neighbour beyond the last row is therefore treated like no neighbour. On M4 to M7 every row is a multiple of 4 nm, so a spacing on the 4 nm grid (0.032, 0.036 or 0.048 um) gets the straight-line value between its rows. On M1 to M3 the rows at 18, 45, 63 and 81 nm are not, and M3 at 27 nm gets the 26 nm value: the OpenRCX test measures 4.0% more coupling there than a straight line between the 0.018 and 0.036 um rows.
+Spacings between rows are not interpolated exactly. `extDistRCTable::interpolate` fills a table on a 4 nm grid with `lineSegment` between neighbouring rows, starting the grid afresh at each row, and a spacing is looked up at the grid point below it. `extDistRCTable::getComputeRC` returns the first row at or below the first spacing and the last row from 4 nm below the last spacing upwards. A neighbour beyond the last row is therefore treated like no neighbour. On M4 to M7 every row is a multiple of 4 nm, so a spacing on the 4 nm grid (0.032, 0.036 or 0.048 um) gets the straight-line value between its rows. On M1 to M3 the rows at 18, 45, 63 and 81 nm are not, and M3 at 27 nm gets the 26 nm value: the OpenRCX test measures 4.0% more coupling there than a straight line between the 0.018 and 0.036 um rows. Where two stretches reach the same grid index, the later one wins: on M3 at 44 nm the stretch from the 45 nm row writes index 11 after the stretch from 36 nm wrote its 44 nm value there, and the extraction gives the 45 nm row (OpenRCX test, run of 2026-12-20). varcx models this lookup (`Layer::openrcx_rule`) and holds it to extraction at every layer and spacing of the sweep.
 
 Many tables end with rows whose coupling is 0 while column 3 jumps up by about the coupling that disappeared (M5 OVER 4 UNDER 6 goes from 1.88e-5 and 6.16e-5 at 0.084 um to 0 and 7.85e-5 at 0.096 um). At those spacings the generator found no separate coupling capacitor, and the neighbour's share sits in the ground column. Between the last row with coupling and the first without, interpolation makes the coupling fade linearly to zero.
 

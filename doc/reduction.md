@@ -44,13 +44,19 @@ The driving-point admittance of the victim, with the aggressors held by their dr
 
 ## Noise
 
-The noise transfer from each aggressor's source to the victim's driver node (near end) and to every sink comes from the Arnoldi model of the noise situation. Its DC gain is zero. The response to a ramp is written in closed form: a piecewise-linear waveform is a sum of ramps that start where the slope changes, and the response to a unit ramp is the integral of the step response. A second path takes the numerical convolution of the impulse response with any piecewise-linear waveform. It is evaluated by parts, as the step response against the waveform's slope with Simpson's rule at 0.05 ps or finer, because fast poles make the impulse response too steep for a fixed grid while the step response stays smooth. Every run compares the two at 65 times over the stop time for every reported delay and noise model and fails where they differ by more than 0.1 mV. Over the default sweep the largest difference was 0.007 mV (run of 2026-12-19).
+The noise transfer from each aggressor's source to the victim's driver node (near end) and to every sink comes from the Arnoldi model of the noise situation. Its DC gain is zero. The response to a ramp is written in closed form: a piecewise-linear waveform is a sum of ramps that start where the slope changes, and the response to a unit ramp is the integral of the step response. A second path takes the numerical convolution of the impulse response with any piecewise-linear waveform. It is evaluated by parts, as the step response against the waveform's slope, with adaptive Simpson to 1 uV a segment. Its panels start at an eighth of the fastest time constant at the end of the segment and double in width away from it, because the first samples of a wide panel can agree with each other while both miss the sharp bend of a fast pole's step response there (they did on M3_L20_S1p0_A2, by 0.025 mV, while the panels were uniform). Every run compares the two at 8 times over the source ramp and 17 over the stop time, for every settled delay and noise model, and fails where they differ by more than 0.1 mV. Over the default sweep the largest difference was below 0.0001 mV (`varcx reduce --sweep`, run of 2026-12-20).
 
-Aggressors add by superposition: the glitch of all aggressors at once is taken from the sum of their responses, and the single-aggressor glitches are reported beside it. The glitch peak is the largest excursion from the rail, refined by golden section between samples, and the width is the time the excursion stays above half of the peak. Two-pole noise models ([1/2] fits of each noise transfer) are reported in a table of their own and never gated, because finding R5 showed them 10 to 20 mV off at 200 um.
+Aggressors add by superposition: the glitch of all aggressors at once is taken from the sum of their responses, and the single-aggressor glitches are reported beside it. The glitch peak is the largest excursion from the rail, taken at the zeros of the response's slope (see "Crossings and extremes"), and the width is the time the excursion stays above half of the peak. Two-pole noise models ([1/2] fits of each noise transfer) are reported in a table of their own and never gated, because finding R5 showed them 10 to 20 mV off at 200 um.
 
 ## Delay and slew
 
-Delays run from the source's crossing of the input threshold to the node's last crossing of the output threshold. Slew is the time between the last crossings of the lower and upper slew thresholds, divided by `slew_derate_from_library`, because a Liberty table slew times the derate is the time between the thresholds. ASAP7's derate is 1. The number of output-threshold crossings is reported, so that a response that crosses more than once (finding R3) shows up. Crossings are found on 4000 samples over the stop time and refined by bisection. The stop time is the source ramp plus ten times the slowest time constant of the order-3 model.
+Delays run from the source's crossing of the input threshold to the node's last crossing of the output threshold. Slew is the time between the last crossings of the lower and upper slew thresholds, divided by `slew_derate_from_library`, because a Liberty table slew times the derate is the time between the thresholds. ASAP7's derate is 1. The number of output-threshold crossings is reported, so that a response that crosses more than once (finding R3) shows up. The stop time is the source ramp plus ten times the slowest time constant of the order-3 model.
+
+## Crossings and extremes
+
+Between two breakpoints of its input, a response is a + b t + sum c_k e^(p_k t), so its value, slope and curvature are known in closed form, and so is a bound M on the next derivative over any step ahead (each exponential taken at the end of the step where it is largest). From a point where the response lies a distance v from a level with slope g, a step h holds no crossing while v - g h - M h^2 / 2 stays positive, and a step shorter than |g| / M holds at most one, because the slope cannot change sign in it. The search takes the longer of the two steps, checks the sign at its end, and refines a crossing by Newton's method kept inside its bracket. So every crossing is found, however narrow, where sampling at 4000 points missed a double crossing narrower than a sample. Two crossings closer than 1e-18 s would count as none, and a search that needs more than 100,000 steps on one piece fails. Extremes are the zeros of the slope, found the same way one derivative up, and the glitch peak is the largest of them, the breakpoints and both ends. A few samples set a floor first, and stretches where the response provably stays below it are stepped over.
+
+`varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times this against ngspice. Each net is reduced five times on one thread, and the linear ngspice reference of the same net then runs afresh, in the same run. The page gives the reduction and the convolution check apart. Over the default sweep the reduction was a median 124 times faster than ngspice and at least 56 times, 47 of 60 nets at 100 times or more, and 57 times with the convolution check included (`varcx reduce --sweep --benchmark doc/results/reduction_speed.md`, run of 2026-12-20). Before this search, sampling at 4000 points made `varcx reduce` of M5_L200_S1p0_A2 take longer than its ngspice run.
 
 ## Linear reference
 
@@ -60,7 +66,8 @@ Delays run from the source's crossing of the input threshold to the node's last 
 |---|---|
 | published delay and slew | 5% or 2 ps, whichever is larger (the mission's delay bound) |
 | glitch peak (Arnoldi) | 1 mV (the reduction's share of the 10 mV glitch bound) |
-| glitch width, Elmore delay, two-pole delays and glitches not published | reported only |
+| glitch width, two-pole delays and glitches not published | reported only |
+| Elmore delay | its ratio to the ngspice 50% delay is given, not an error, because the first moment is a different quantity |
 
 The glitch width is not gated because it is badly conditioned at the near end of long nets, where the waveform stays close to half its peak for a long time. A change of a few tenths of a millivolt in the peak moves the width there by tens of picoseconds. `varcx reduce --compare` fails on any missed bound, on a run that fails and on a moment that disagrees with path tracing. A net that has a row `brief:reduce/NET` in `signoff/pending` is printed as a listed miss where its model does not settle or misses a bound. A failed run or a disagreeing moment is never excused, and a listed net that passes is a failure until its row is removed. `doc/results/reduction.md` holds the comparison over the default sweep, written by the main job.
 

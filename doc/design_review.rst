@@ -8,7 +8,8 @@ its structure. A review of that change, by reading and with OpenROAD runs, added
 was found while building the reduction engine, by comparing it with ngspice, and D1 while building
 the testbench. The review of the driver-model change ("Review of the driver-model change", third
 round) gave T1 to T5. A review of the testbench landing ran nets outside the committed sweep
-through the generator, the reduction and the testbench, and found E1 to E5. The table keeps each
+through the generator, the reduction and the testbench, and found E1 to E5. Trying every command
+from a fresh clone with about 60 bad inputs, as a new user would, found F1 to F8. The table keeps each
 case with the fix and the test or run that covers it. Where the part is not built yet, the cover
 names the work that will add it, and the case has a row in ``signoff/pending``.
 
@@ -284,3 +285,62 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - low
      - Elmore is given as its ratio to the ngspice 50% delay, apart from the errors.
      - ``doc/results/reduction.md``, written by the main job.
+   * - F1
+     - ``varcx bench --write PAGE`` on a set that holds a bad net wrote a page that said "0 nets"
+       and left the failure out.
+     - medium
+     - The page counts the nets benched and failed, and lists every failed net with its error.
+     - ``a_bad_net_among_good_ones_fails_alone``.
+   * - F2
+     - ``varcx bench`` read its nets only after the driver fits: a missing, empty or garbled net
+       was reported 145 to 212 s after the start, after six netlists were written to build/.
+     - medium
+     - Every net is read first; a bad one is named with its file at once, and with no readable
+       net the command fails before it prepares or runs anything.
+     - ``every_bad_net_is_named_before_anything_runs`` and
+       ``unreadable_nets_stop_the_bench_before_anything_is_prepared``.
+   * - F3
+     - The binary read its deck templates from the tree it was built in (seen with strace), so a
+       copy with its own binary used the original's templates, and a moved tree broke it.
+     - medium
+     - The templates of ``decks/`` are built into the binary.
+     - ``the_binary_opens_no_template_at_run_time`` (strace) and
+       ``a_copy_with_a_changed_template_runs_its_own``.
+   * - F4
+     - SIGINT stopped varcx but left its ngspice runs going for about 10 s, with run folders
+       holding only ``deck.sp``.
+     - medium
+     - An interrupt kills every ngspice and OpenROAD run that varcx started, removes their
+       folders and exits with 130; runs are started under the lock that the interrupt takes.
+     - ``an_interrupt_stops_the_runs_and_leaves_no_half_run``.
+   * - F5
+     - The cause of a net-file error went to stdout while stderr said only "0 of 1 nets reduced;
+       1 failures"; a ladder cut by a resistor moved to a new node gave "node v5 hangs from no
+       driver" and "reduced C has eigenvalue 0"; a Liberty file given as a net gave "line 1:
+       element outside the subcircuit".
+     - low
+     - The command's error holds every cause; a cut ladder names the resistor and the ports cut
+       off in reduce and bench alike; a node without capacitance is named with its resistors; a
+       file without a subcircuit says so.
+     - ``a_cut_ladder_names_its_resistor_in_reduce_and_bench`` and
+       ``a_node_without_capacitance_and_a_liberty_file_are_named``.
+   * - F6
+     - ``--victim-ohm -5`` and ``--lengths -5`` were refused by the command-line parser as
+       unexpected arguments before varcx saw them.
+     - low
+     - Numeric options take negative values, and varcx's own checks refuse them by name.
+     - ``negative_driver_values_reach_varcx`` and ``command_line_refuses_what_it_cannot_build``.
+   * - F7
+     - Every testbench deck logged "voltage source vclk has non-increasing PWL time points" from
+       placeholder parameters of zero, so a real warning would go unseen.
+     - medium
+     - The templates' placeholders give valid sources, and a run fails on any warning but the two
+       listed in the README.
+     - ``only_the_listed_warnings_pass``, and every ngspice run of CI.
+   * - F8
+     - The README did not say how long the main job takes, that it rewrites committed result
+       pages, or how to hold it to fewer cores, and ``varcx charlib`` printed nothing for minutes.
+     - low
+     - The README says so; ``JOBS`` sets the main job's ngspice runs at once; every deck pool
+       prints a progress line.
+     - The README; CI's log shows the progress lines of charlib.

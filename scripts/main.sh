@@ -5,8 +5,11 @@
 # (doc/results/bench_tt.md).
 set -euo pipefail
 cd "$(dirname "$0")/.."
+# ngspice runs at once; JOBS=2 holds the job to two cores
+jobs=${JOBS:-$(nproc)}
 
-cargo run --release -- charlib
-cargo run --release -- reduce --sweep --compare --write doc/results/reduction.md
+cargo run --release -- charlib --jobs "$jobs"
+cargo run --release -- reduce --sweep --compare --jobs "$jobs" --write doc/results/reduction.md
 cargo run --release -- reduce --sweep --benchmark doc/results/reduction_speed.md
-cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --corner tt --write doc/results/bench_tt.md
+cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --corner tt --jobs "$jobs" \
+    --write doc/results/bench_tt.md

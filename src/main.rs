@@ -44,13 +44,13 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         layers: Vec<String>,
         /// lengths of the grid in um (default 20,50,100,200,400)
-        #[arg(long, value_delimiter = ',')]
+        #[arg(long, value_delimiter = ',', allow_negative_numbers = true)]
         lengths: Vec<f64>,
         /// spacings of the grid as multiples of the layer's minimum spacing (default 1.0,1.5)
-        #[arg(long, value_delimiter = ',')]
+        #[arg(long, value_delimiter = ',', allow_negative_numbers = true)]
         spacings: Vec<f64>,
         /// aggressor counts of the grid (default 1,2)
-        #[arg(long, value_delimiter = ',')]
+        #[arg(long, value_delimiter = ',', allow_negative_numbers = true)]
         aggressors: Vec<u8>,
         /// one more net, LAYER:LENGTH:S1[:S2], for example M3:50:1.0:1.5
         #[arg(long = "net")]
@@ -82,15 +82,15 @@ enum Command {
         /// the linear drivers (TOML); the options below override single values
         #[arg(long, default_value = "tests/cases/linear_drivers.toml")]
         drivers: PathBuf,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         victim_ohm: Option<f64>,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         victim_hold_ohm: Option<f64>,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         victim_ramp_ps: Option<f64>,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         aggressor_ohm: Option<f64>,
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         aggressor_ramp_ps: Option<f64>,
         /// corner whose header gives the supply and the thresholds
         #[arg(long, default_value = "tt")]
@@ -183,6 +183,7 @@ const DEFAULT_CELLS: [&str; 2] = ["BUFx4_ASAP7_75t_R", "ICGx2_ASAP7_75t_R"];
 
 fn main() -> Result<()> {
     let cli = Cli::parse();
+    varcx::spice::stop_runs_on_interrupt()?;
     let kit = Kit::locate(&cli.kit)?;
     match cli.command {
         Command::Charlib { corner, cells, jobs } => {

@@ -210,7 +210,7 @@ pub fn deck(kit: &Kit, build: &Path, report: &Report, entry: &Reported) -> Resul
         text.push_str(&format!("xsink{index} {} {cell}\n", pin_nodes(&prepared[*cell].1.ports, &map_sink, cell)?));
     }
     let params: Vec<String> =
-        (1..=aggressors).flat_map(|k| [format!("from{k}=0"), format!("to{k}=0"), format!("start{k}=0")]).collect();
+        (1..=aggressors).flat_map(|k| [format!("from{k}=0"), format!("to{k}=0"), format!("start{k}=1n")]).collect();
     text.push_str(&format!(".param {}\n", params.join(" ")));
 
     let threshold = if rising { header.input_threshold_rise } else { header.input_threshold_fall } * vdd;

@@ -664,3 +664,28 @@ fn a_bad_net_among_good_ones_fails_alone() -> Result<()> {
     ensure!(text.contains("| M5_L50_S1p0_A1_cut |") && text.contains("### M5_L50_S1p0_A1"), "{text}");
     Ok(())
 }
+
+// Nothing readable: the command fails naming every file, before it prepares a netlist or runs
+// anything
+#[test]
+fn unreadable_nets_stop_the_bench_before_anything_is_prepared() -> Result<()> {
+    let folder = scratch("bench-unreadable");
+    std::fs::write(folder.join("empty.sp"), "")?;
+    let build = folder.join("build");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_varcx"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .arg("--build")
+        .arg(&build)
+        .arg("bench")
+        .arg(folder.join("missing.sp"))
+        .arg(folder.join("empty.sp"))
+        .output()?;
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    ensure!(!output.status.success(), "the bench passed");
+    ensure!(stderr.contains("none of the 2 nets can be read"), "{stderr}");
+    for name in ["missing.sp", "empty.sp"] {
+        ensure!(stderr.contains(&folder.join(name).display().to_string()), "{name} not named:\n{stderr}");
+    }
+    ensure!(!build.join("netlists").exists() && !build.join("runs").exists(), "something was prepared or run");
+    Ok(())
+}

@@ -384,6 +384,29 @@ fn command_line_refuses_what_it_cannot_build() {
     assert!(String::from_utf8_lossy(&output.stderr).contains("twice"));
     let output = run(&["nets", "--net", "M5:20:1.0", "--check"]);
     assert!(!output.status.success(), "a net that is not in the folder must fail the check");
+    // negative values reach varcx, whose refusal names them
+    for (arguments, needle) in [
+        (&["nets", "--lengths", "-5"][..], "length -5 um is not positive"),
+        (&["nets", "--layers", "M5", "--spacings", "-1.5"][..], "spacing -0.036 um is below"),
+    ] {
+        let output = run(arguments);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(!output.status.success() && stderr.contains(needle), "{arguments:?}: {stderr}");
+    }
+}
+
+#[test]
+fn negative_driver_values_reach_varcx() {
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_varcx"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args(["reduce", "tests/cases/M5_L20_S1p0_A1.sp", "--victim-ohm", "-5"])
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(
+        !output.status.success() && stderr.contains("victim.resistance_ohm = -5 is not a positive number"),
+        "{stderr}"
+    );
 }
 
 #[test]

@@ -704,3 +704,48 @@ fn comparison_bounds_just_inside_and_outside() {
     assert!(!row(0.1009, 0.1, linear::GLITCH_BOUND).missed());
     assert!(row(0.1011, 0.1, linear::GLITCH_BOUND).missed());
 }
+
+// Errors name their cause: a ladder cut by a resistor moved to a new node, a node without
+// capacitance, a Liberty file given as a net; and the command's error carries the cause
+
+fn written(name: &str, text: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reduce-errors");
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join(name);
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+#[test]
+fn a_cut_ladder_names_its_resistor_in_reduce_and_bench() -> Result<()> {
+    let text = std::fs::read_to_string(case("M5_L20_S1p0_A1.sp"))?;
+    let cut = written("M5_L20_S1p0_A1.sp", &text.replacen("\nRv6 v5 v6 ", "\nRv6 vx v6 ", 1));
+    let error = format!("{:#}", reduce::read_case(&cut).unwrap_err());
+    ensure!(error.contains("resistor Rv6 (vx v6) and the 16 nodes beyond it reach no driver"), "{error}");
+    ensure!(error.contains("sink2, sink3, sink4"), "{error}");
+    let (_, failures) = varcx::bench::run::load(&varcx::tech::Tech::read(&Kit::locate("asap7")?)?, &[cut.clone()]);
+    ensure!(failures.len() == 1 && failures[0].text.contains("resistor Rv6 (vx v6)"), "{}", failures[0].text);
+
+    // the command's error, on stderr, holds the cause
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_varcx"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .arg("reduce")
+        .arg(&cut)
+        .output()?;
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    ensure!(!output.status.success() && stderr.contains("resistor Rv6 (vx v6)"), "{stderr}");
+    Ok(())
+}
+
+#[test]
+fn a_node_without_capacitance_and_a_liberty_file_are_named() -> Result<()> {
+    let text = std::fs::read_to_string(case("M5_L20_S1p0_A1.sp"))?;
+    let bare = text.lines().filter(|line| !line.starts_with("Cv7 ") && !line.starts_with("Cc1_7 ")).collect::<Vec<_>>();
+    let network = Network::from_spice(&bare.join("\n"))?;
+    let error = format!("{:#}", reduce::reduce(&network, &setup()).unwrap_err());
+    ensure!(error.contains("node v7 carries no capacitance (it is joined only by Rv7, Rv8)"), "{error}");
+    let liberty = written("liberty.sp", "library (varcx) {\n  time_unit : \"1ps\" ;\n}\n");
+    let error = format!("{:#}", reduce::read_case(&liberty).unwrap_err());
+    ensure!(error.contains("holds no SPICE subcircuit"), "{error}");
+    Ok(())
+}

@@ -78,7 +78,7 @@ fn pool_runs_every_deck() {
     std::fs::write(build.join("load.inc"), "r2 b 0 1k\n").unwrap();
     let runner = Runner::new(&build, 2).unwrap();
     let decks = vec![divider(&build, 0.2), divider(&build, 0.6), divider(&build, 0.3)];
-    let results = runner.run_all(&decks).unwrap();
+    let results = runner.run_all(&decks, "pool test").unwrap();
     assert!(results[0].is_ok());
     assert!(results[1].is_err());
     assert!(results[2].is_ok());
@@ -128,4 +128,48 @@ fn a_copy_of_the_project_keeps_its_cache_and_a_changed_byte_misses() {
     std::fs::write(copy.join("build/netlists/load.inc"), "r2 b 0 1k\n").unwrap();
     std::fs::write(copy.join("tests/cases/net.inc"), "c1 b 0 2f\n").unwrap();
     assert_ne!(runner.cache_key(&deck).unwrap(), key);
+}
+
+// An interrupt stops every ngspice run that varcx started and leaves no half run behind
+#[test]
+fn an_interrupt_stops_the_runs_and_leaves_no_half_run() {
+    use std::process::{Command, Stdio};
+    let build = scratch("runner-interrupt");
+    let varcx = Command::new(env!("CARGO_BIN_EXE_varcx"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .arg("--build")
+        .arg(&build)
+        .args(["reduce", "--sweep", "--compare", "--jobs", "2"])
+        .stdout(Stdio::null())
+        .stderr(Stdio::piped())
+        .spawn()
+        .unwrap();
+    let pid = varcx.id().to_string();
+
+    // wait, by a count of polls, until ngspice runs under it
+    let mut children = Vec::new();
+    for _ in 0..400 {
+        let found = Command::new("pgrep").args(["-P", &pid, "ngspice"]).output().unwrap();
+        children = String::from_utf8_lossy(&found.stdout).split_whitespace().map(String::from).collect();
+        if !children.is_empty() {
+            break;
+        }
+        std::thread::sleep(std::time::Duration::from_millis(10));
+    }
+    assert!(!children.is_empty(), "no ngspice run started");
+    assert!(Command::new("kill").args(["-INT", &pid]).status().unwrap().success());
+    let output = varcx.wait_with_output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(130), "{stderr}");
+    assert!(stderr.contains("interrupted: stopped"), "{stderr}");
+    // a killed child may linger a moment as a zombie until it is reaped; it no longer runs
+    for child in &children {
+        let stat = std::fs::read_to_string(format!("/proc/{child}/stat")).unwrap_or_default();
+        let state = stat.rsplit(')').next().unwrap_or("").split_whitespace().next().unwrap_or("gone");
+        assert!(state == "gone" || state == "Z", "ngspice {child} still runs (state {state})");
+    }
+    for entry in std::fs::read_dir(build.join("runs")).unwrap() {
+        let folder = entry.unwrap().path();
+        assert!(folder.join("run.log").is_file(), "half run left in {}", folder.display());
+    }
 }

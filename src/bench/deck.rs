@@ -232,9 +232,10 @@ pub struct BenchDeck<'a> {
 
 impl BenchDeck<'_> {
     fn params(&self) -> String {
-        let mut params = vec!["clk0=0".to_string(), "clk1=0".into(), "tclk=0".into()];
+        // placeholders that make every PWL source valid until alterparam sets the point
+        let mut params = vec!["clk0=0".to_string(), "clk1=0".into(), "tclk=1n".into()];
         for k in 1..=self.network.aggressors() {
-            params.extend([format!("a{k}0=0"), format!("a{k}1=0"), format!("ta{k}=0")]);
+            params.extend([format!("a{k}0=0"), format!("a{k}1=0"), format!("ta{k}=1n")]);
         }
         params.join(" ")
     }

@@ -67,7 +67,10 @@ pub fn layer(net: &str) -> Result<&str> {
 
 /// The training nets of a layer: one aggressor at minimum spacing, at each training length.
 pub fn training_specs(layer: &str) -> Vec<NetSpec> {
-    TRAINING.iter().map(|length| NetSpec { layer: layer.to_string(), length_um: f64::from(*length), multiples: vec![1.0] }).collect()
+    TRAINING
+        .iter()
+        .map(|length| NetSpec { layer: layer.to_string(), length_um: f64::from(*length), multiples: vec![1.0] })
+        .collect()
 }
 
 /// Builds the training nets of a layer from the platform files and writes them to

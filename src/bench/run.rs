@@ -438,7 +438,13 @@ impl NetRun<'_> {
 }
 
 /// Benches one net: quiet runs, the model search of every family, the ngspice confirmations.
-pub fn bench_net(context: &Context, runner: &Runner, net: &Loaded, layer: &Layer, states: &States) -> Result<NetResult> {
+pub fn bench_net(
+    context: &Context,
+    runner: &Runner,
+    net: &Loaded,
+    layer: &Layer,
+    states: &States,
+) -> Result<NetResult> {
     let (case, network) = (net.case.as_path(), net.network.clone());
     let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), layer.drivers)?;
     let objective = ModelObjective::new(&model)?;
@@ -535,7 +541,8 @@ pub fn load(tech: &Tech, cases: &[PathBuf]) -> (Vec<Loaded>, Vec<Failure>) {
         match result {
             Ok(net) => loaded.push(net),
             Err(error) => {
-                let net = case.file_stem().map_or_else(|| case.display().to_string(), |stem| stem.to_string_lossy().into());
+                let net =
+                    case.file_stem().map_or_else(|| case.display().to_string(), |stem| stem.to_string_lossy().into());
                 failures.push(Failure { net, text: format!("{}: {error:#}", case.display()) });
             }
         }
@@ -593,10 +600,10 @@ pub fn bench(
                     Ok(found) => Some(found),
                     Err(error) => {
                         failed.fetch_add(1, Ordering::Relaxed);
-                        failures.lock().unwrap().push(Failure {
-                            net: name.clone(),
-                            text: format!("{}: {error:#}", net.case.display()),
-                        });
+                        failures
+                            .lock()
+                            .unwrap()
+                            .push(Failure { net: name.clone(), text: format!("{}: {error:#}", net.case.display()) });
                         None
                     }
                 };

@@ -167,7 +167,7 @@ pub fn slowest_side(sides: &[ArcTables]) -> Result<ArcTables> {
 
 /// Runs every deck; any failure fails the whole call, listing each failed deck by name.
 fn run_every(runner: &Runner, decks: &[Deck], what: &str) -> Result<Vec<Measurements>> {
-    let results = runner.run_all(decks)?;
+    let results = runner.run_all(decks, &format!("charlib {what}"))?;
     let failed: Vec<String> =
         results.iter().filter_map(|result| result.as_ref().err().map(|error| format!("{error:#}"))).collect();
     if !failed.is_empty() {

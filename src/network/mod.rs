@@ -126,6 +126,7 @@ impl Network {
             }
         }
         let wires = self.wires()?;
+        self.check_driven()?;
         for coupling in &self.couplings {
             let b = coupling.b.ok_or_else(|| anyhow!("coupling capacitor {} goes to ground", coupling.name))?;
             if wires[coupling.a] == wires[b] {
@@ -133,6 +134,63 @@ impl Network {
             }
         }
         Ok(())
+    }
+
+    /// Fails where a node has no resistive path to a driver port, naming the first such node, the
+    /// ports that hang from it and the resistors of the part that is cut off.
+    fn check_driven(&self) -> Result<()> {
+        let mut neighbours: Vec<Vec<usize>> = vec![Vec::new(); self.nodes.len()];
+        for resistor in &self.resistors {
+            if let Some(b) = resistor.b {
+                neighbours[resistor.a].push(b);
+                neighbours[b].push(resistor.a);
+            }
+        }
+        let mut reached = vec![false; self.nodes.len()];
+        let mut stack: Vec<usize> = self
+            .ports
+            .iter()
+            .filter(|(role, _)| matches!(role, Role::VictimDriver | Role::AggressorDriver(_)))
+            .map(|(_, node)| *node)
+            .collect();
+        while let Some(node) = stack.pop() {
+            if !std::mem::replace(&mut reached[node], true) {
+                stack.extend(&neighbours[node]);
+            }
+        }
+        if reached.iter().all(|reached| *reached) {
+            return Ok(());
+        }
+        let ports: Vec<String> =
+            self.ports.iter().filter(|(_, node)| !reached[*node]).map(|(role, _)| role.name()).collect();
+        let mut cut: Vec<String> = self
+            .resistors
+            .iter()
+            .filter(|resistor| !reached[resistor.a])
+            .map(|resistor| resistor.name.clone())
+            .collect();
+        if cut.len() > 4 {
+            let more = cut.len() - 3;
+            cut.truncate(3);
+            cut.push(format!("{more} more"));
+        }
+        let first =
+            self.resistors.iter().find(|resistor| !reached[resistor.a] || resistor.b.is_some_and(|b| !reached[b]));
+        let node = match first {
+            Some(resistor) => {
+                let b = resistor.b.map_or("0", |b| self.nodes[b].as_str());
+                format!("resistor {} ({} {b}) and the", resistor.name, self.nodes[resistor.a])
+            }
+            None => "the".to_string(),
+        };
+        let lost = self.nodes.iter().zip(&reached).filter(|(_, reached)| !**reached).count();
+        bail!(
+            "net {}: {node} {lost} nodes beyond it reach no driver through resistors (ports cut off: {}; resistors \
+             cut off: {})",
+            self.name,
+            if ports.is_empty() { "none".to_string() } else { ports.join(", ") },
+            if cut.is_empty() { "none".to_string() } else { cut.join(", ") }
+        )
     }
 
     /// Sum of the values of `elements` whose nodes satisfy `keep`.
@@ -162,6 +220,9 @@ impl Network {
     /// Reads a file of one subcircuit of R and C elements; the port count gives the aggressors.
     pub fn from_spice(text: &str) -> Result<Network> {
         let netlist = read_netlist(text)?;
+        if netlist.subckts.is_empty() {
+            bail!("the file holds no SPICE subcircuit (.subckt NAME PORTS ... .ends), so it is no net");
+        }
         if !netlist.top.is_empty() {
             bail!("line {}: element outside the subcircuit", netlist.top[0].line);
         }

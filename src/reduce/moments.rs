@@ -82,6 +82,21 @@ impl Mna {
             c[(capacitor.a, b)] -= capacitor.value;
             c[(b, capacitor.a)] -= capacitor.value;
         }
+        // a node without capacitance leaves C singular, and the Arnoldi model with an infinite pole
+        if let Some(node) = (0..size).find(|&node| c[(node, node)] <= 0.0) {
+            let joined: Vec<&str> = network
+                .resistors
+                .iter()
+                .filter(|resistor| resistor.a == node || resistor.b == Some(node))
+                .map(|resistor| resistor.name.as_str())
+                .collect();
+            bail!(
+                "net {}: node {} carries no capacitance (it is joined only by {}); every node of a net needs some",
+                network.name,
+                network.nodes[node],
+                if joined.is_empty() { "nothing".to_string() } else { joined.join(", ") }
+            );
+        }
         let drivers = driver_nodes(network, resistances)?;
         for &(node, resistance) in &drivers {
             g[(node, node)] += 1.0 / resistance;

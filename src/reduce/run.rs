@@ -3,7 +3,7 @@
 use super::linear::{self, Row};
 use super::{Reduction, Setup, read_case, reduce, report};
 use crate::network::Network;
-use crate::spice::{Measurements, Runner};
+use crate::spice::Runner;
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::fmt::Write;
@@ -35,7 +35,7 @@ fn reduce_all(cases: &[PathBuf], setup: &Setup, pool: &rayon::ThreadPool) -> (Ve
             .par_iter()
             .map(|case| {
                 let result = read_case(case).and_then(|network| {
-                    let reduction = reduce(&network, setup)?;
+                    let reduction = reduce(&network, setup).with_context(|| format!("case {}", case.display()))?;
                     Ok((case.clone(), network, reduction))
                 });
                 if result.is_err() {
@@ -54,39 +54,12 @@ fn reduce_all(cases: &[PathBuf], setup: &Setup, pool: &rayon::ThreadPool) -> (Ve
             Ok(found) => reduced.push(found),
             Err(error) => failures.push(Failure {
                 net: net_of(case),
-                text: format!("{}: {error:#}", case.display()),
+                text: format!("{error:#}"),
                 excusable: error.downcast_ref::<super::Unsettled>().is_some(),
             }),
         }
     }
     (reduced, failures)
-}
-
-fn run_decks(runner: &Runner, decks: &[crate::spice::Deck], pool: &rayon::ThreadPool) -> Vec<Result<Measurements>> {
-    let done = AtomicUsize::new(0);
-    let failed = AtomicUsize::new(0);
-    let running = AtomicUsize::new(0);
-    let total = decks.len();
-    pool.install(|| {
-        decks
-            .par_iter()
-            .map(|deck| {
-                running.fetch_add(1, Ordering::Relaxed);
-                let result = runner.run(deck);
-                running.fetch_sub(1, Ordering::Relaxed);
-                if result.is_err() {
-                    failed.fetch_add(1, Ordering::Relaxed);
-                }
-                let finished = done.fetch_add(1, Ordering::Relaxed) + 1;
-                eprintln!(
-                    "ngspice: {finished} done, {} running, {} failed, of {total}",
-                    running.load(Ordering::Relaxed),
-                    failed.load(Ordering::Relaxed)
-                );
-                result
-            })
-            .collect()
-    })
 }
 
 /// What `varcx reduce` was asked to do beyond reducing.
@@ -127,7 +100,7 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
         for (case, network, reduction) in &reduced {
             decks.extend(linear::decks(network, case, reduction, setup)?);
         }
-        let results = run_decks(&runner, &decks, &pool);
+        let results = runner.run_in(&pool, &decks, "ngspice");
         for ((_, _, reduction), pair) in reduced.iter().zip(results.chunks(2)) {
             match (&pair[0], &pair[1]) {
                 (Ok(delay), Ok(noise)) => match linear::compare(reduction, setup, delay, noise) {
@@ -178,7 +151,7 @@ pub fn run(cases: &[PathBuf], setup: &Setup, options: &Options) -> Result<()> {
         for failure in &unmet {
             println!("  {failure}");
         }
-        bail!("{} of {} nets reduced; {} failures", reduced.len(), cases.len(), unmet.len());
+        bail!("{} of {} nets reduced; {} failures:\n  {}", reduced.len(), cases.len(), unmet.len(), unmet.join("\n  "));
     }
     println!(
         "{} nets reduced{}; listed misses: {}",

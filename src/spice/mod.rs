@@ -9,12 +9,75 @@ use rayon::prelude::*;
 use sha2::{Digest, Sha256};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, Stdio};
 use std::sync::Mutex;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 pub type Measurements = BTreeMap<String, f64>;
+
+/// Tool runs in progress (process and run folder), so that an interrupt can stop them and leave
+/// no half run behind, and whether an interrupt has come.
+static RUNNING: Mutex<(bool, Vec<(u32, PathBuf)>)> = Mutex::new((false, Vec::new()));
+
+fn running() -> std::sync::MutexGuard<'static, (bool, Vec<(u32, PathBuf)>)> {
+    RUNNING.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+/// Starts a tool run in `folder` with `start`, unless an interrupt has come; with `fresh` the folder
+/// is made anew first. The folder and the process are made under the lock that the interrupt
+/// takes, so that none is started after the interrupt has listed the runs to stop.
+pub fn start_tracked(
+    folder: &Path,
+    fresh: bool,
+    start: impl FnOnce() -> Result<std::process::Child>,
+) -> Result<std::process::Child> {
+    let mut guard = running();
+    if guard.0 {
+        bail!("interrupted");
+    }
+    if fresh {
+        if folder.exists() {
+            std::fs::remove_dir_all(folder)?;
+        }
+        std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+    }
+    let child = start()?;
+    guard.1.push((child.id(), folder.to_path_buf()));
+    Ok(child)
+}
+
+/// Ends the tracking of a run; fails once an interrupt has come, so that nothing more is written.
+pub fn untrack(pid: u32) -> Result<()> {
+    let mut guard = running();
+    guard.1.retain(|(running, _)| *running != pid);
+    if guard.0 {
+        bail!("interrupted");
+    }
+    Ok(())
+}
+
+/// On SIGINT or SIGTERM: kill every tool run in progress, remove its folder, and exit with 130.
+/// The tools are killed outright because ngspice in batch mode carries on for seconds after an
+/// interrupt.
+pub fn stop_runs_on_interrupt() -> Result<()> {
+    ctrlc::set_handler(|| {
+        let runs = {
+            let mut guard = running();
+            guard.0 = true;
+            std::mem::take(&mut guard.1)
+        };
+        for (pid, _) in &runs {
+            let _ = Command::new("kill").arg("-KILL").arg(pid.to_string()).status();
+        }
+        for (_, folder) in &runs {
+            let _ = std::fs::remove_dir_all(folder);
+        }
+        eprintln!("interrupted: stopped {} runs and removed their folders", runs.len());
+        std::process::exit(130);
+    })
+    .context("cannot set the interrupt handler")
+}
 
 /// Fills every {{key}} of a template; a missing or an unused key is an error.
 pub fn render(template: &str, name: &str, values: &[(&str, String)]) -> Result<String> {
@@ -43,10 +106,24 @@ pub fn render(template: &str, name: &str, values: &[(&str, String)]) -> Result<S
     Ok(out)
 }
 
-/// The text of a template in decks/.
+/// The templates of decks/, built into the binary, so that it never reads the tree it was built
+/// in and goes on working when that tree moves.
+pub const TEMPLATES: [(&str, &str); 7] = [
+    ("bench.sp", include_str!("../../decks/bench.sp")),
+    ("cell.sp", include_str!("../../decks/cell.sp")),
+    ("driver.sp", include_str!("../../decks/driver.sp")),
+    ("leakage.sp", include_str!("../../decks/leakage.sp")),
+    ("linear.sp", include_str!("../../decks/linear.sp")),
+    ("openrcx_wires.tcl", include_str!("../../decks/openrcx_wires.tcl")),
+    ("state.sp", include_str!("../../decks/state.sp")),
+];
+
+/// The text of a template of decks/.
 pub fn template(name: &str) -> Result<String> {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks").join(name);
-    std::fs::read_to_string(&path).with_context(|| format!("deck template {} is missing", path.display()))
+    TEMPLATES.iter().find(|(file, _)| *file == name).map(|(_, text)| text.to_string()).ok_or_else(|| {
+        let known: Vec<&str> = TEMPLATES.iter().map(|(file, _)| *file).collect();
+        anyhow!("no deck template {name} (templates: {})", known.join(", "))
+    })
 }
 
 #[derive(Debug, Clone)]
@@ -234,18 +311,23 @@ impl Runner {
 
     fn execute(&self, deck: &Deck, key: &str) -> Result<(Measurements, f64)> {
         let folder = self.folder(deck, key);
-        if folder.exists() {
-            std::fs::remove_dir_all(&folder)?;
-        }
-        std::fs::create_dir_all(&folder)?;
-        std::fs::write(folder.join("deck.sp"), &deck.text)?;
         let started = Instant::now();
-        let result = Command::new("ngspice")
-            .args(["-b", "deck.sp"])
-            .current_dir(&folder)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .with_context(|| format!("deck {}: ngspice did not start", deck.name))?;
+        let child = start_tracked(&folder, true, || {
+            std::fs::write(folder.join("deck.sp"), &deck.text)?;
+            Command::new("ngspice")
+                .args(["-b", "deck.sp"])
+                .current_dir(&folder)
+                .env("OMP_NUM_THREADS", "1")
+                .stdin(Stdio::null())
+                .stdout(Stdio::piped())
+                .stderr(Stdio::piped())
+                .spawn()
+                .with_context(|| format!("deck {}: ngspice did not start", deck.name))
+        })?;
+        let pid = child.id();
+        let result = child.wait_with_output();
+        untrack(pid)?;
+        let result = result.with_context(|| format!("deck {}: ngspice could not be waited for", deck.name))?;
         let seconds = started.elapsed().as_secs_f64();
         *self.seconds.lock().unwrap().entry(deck.name.clone()).or_default() += seconds;
         self.executed.fetch_add(1, Ordering::Relaxed);
@@ -278,16 +360,62 @@ impl Runner {
         Ok((values, seconds))
     }
 
-    /// Runs decks in a pool of `jobs` workers; every deck gets its own result.
-    pub fn run_all(&self, decks: &[Deck]) -> Result<Vec<Result<Measurements>>> {
+    /// Runs decks in a pool of `jobs` workers; every deck gets its own result. A progress line
+    /// (done, running, failed, of how many) goes to stderr after each deck, headed `label`.
+    pub fn run_all(&self, decks: &[Deck], label: &str) -> Result<Vec<Result<Measurements>>> {
         let pool = rayon::ThreadPoolBuilder::new().num_threads(self.jobs).build()?;
-        Ok(pool.install(|| decks.par_iter().map(|deck| self.run(deck)).collect()))
+        Ok(self.run_in(&pool, decks, label))
+    }
+
+    /// `run_all` in a pool that the caller owns.
+    pub fn run_in(&self, pool: &rayon::ThreadPool, decks: &[Deck], label: &str) -> Vec<Result<Measurements>> {
+        let done = AtomicUsize::new(0);
+        let failed = AtomicUsize::new(0);
+        let running = AtomicUsize::new(0);
+        let total = decks.len();
+        pool.install(|| {
+            decks
+                .par_iter()
+                .map(|deck| {
+                    running.fetch_add(1, Ordering::Relaxed);
+                    let result = self.run(deck);
+                    running.fetch_sub(1, Ordering::Relaxed);
+                    if result.is_err() {
+                        failed.fetch_add(1, Ordering::Relaxed);
+                    }
+                    let finished = done.fetch_add(1, Ordering::Relaxed) + 1;
+                    eprintln!(
+                        "{label}: {finished} done, {} running, {} failed, of {total} decks",
+                        running.load(Ordering::Relaxed),
+                        failed.load(Ordering::Relaxed)
+                    );
+                    result
+                })
+                .collect()
+        })
     }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // every file of decks/ is built in, as it stands now
+    #[test]
+    fn every_template_of_decks_is_built_in() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        let mut files: Vec<String> = std::fs::read_dir(&folder)
+            .unwrap()
+            .map(|entry| entry.unwrap().file_name().to_string_lossy().to_string())
+            .collect();
+        files.sort();
+        let built: Vec<&str> = TEMPLATES.iter().map(|(file, _)| *file).collect();
+        assert_eq!(files, built);
+        for (file, text) in TEMPLATES {
+            assert_eq!(std::fs::read_to_string(folder.join(file)).unwrap(), text, "{file}");
+        }
+        assert!(template("nokit.sp").unwrap_err().to_string().contains("linear.sp"));
+    }
 
     #[test]
     fn render_fills_and_refuses() {

@@ -67,12 +67,37 @@ fn number_after(line: &str, key: &str) -> Option<f64> {
     line[start..].split_whitespace().next()?.parse().ok()
 }
 
-/// Lines that mean a run cannot be trusted: errors, failed measures, a stopped transient.
+/// Parameters of the kit's BSIM-CMG model cards that the OSDI model does not take; ngspice warns
+/// "Model issue" and ignores them on every load.
+pub const IGNORED_MODEL_PARAMETERS: [&str; 4] = ["version", "coremod", "capmod", "nseg"];
+
+/// Whether a warning is one of the few that every run of ours prints, and that change nothing:
+/// - "Model issue on line N", for a model card with the parameters above;
+/// - "NAME is a scalar - interpolation is not possible", where `linearize` before writing a
+///   rawfile passes over the measure results.
+fn expected_warning(line: &str) -> bool {
+    let Some(rest) = line.strip_prefix("Warning:") else { return false };
+    let rest = rest.trim();
+    rest.starts_with("Model issue on line ") || rest.ends_with(" is a scalar - interpolation is not possible")
+}
+
+/// Lines that mean a run cannot be trusted: errors, failed measures, a stopped transient, a
+/// warning not on the expected list, and a model parameter ignored that is not on its list.
 pub fn failures(stdout: &str, stderr: &str) -> Vec<String> {
     let mut found = Vec::new();
     for line in stdout.lines().chain(stderr.lines()) {
         let trimmed = line.trim();
         let lower = trimmed.to_ascii_lowercase();
+        if lower.starts_with("warning") && !expected_warning(trimmed) {
+            found.push(format!("unexpected warning: {trimmed}"));
+        }
+        if let Some(parameter) =
+            trimmed.strip_prefix("unrecognized parameter (").and_then(|rest| rest.strip_suffix(") - ignored"))
+        {
+            if !IGNORED_MODEL_PARAMETERS.contains(&parameter) {
+                found.push(format!("the model card's parameter {parameter} is ignored"));
+            }
+        }
         if let (Some(from), Some(to)) = (number_after(trimmed, " from="), number_after(trimmed, " to=")) {
             if to < from {
                 let measure = trimmed.split_whitespace().next().unwrap_or("?");
@@ -133,5 +158,22 @@ mod tests {
         let early = "a2                  =  0.000000e+00 from=  2.900000e-09 to=  2.022000e-09\n";
         assert_eq!(failures(early, "").len(), 1);
         assert!(failures("a2 = 1e-10 from=  2.9e-09 to=  3.0e-09\n", "").is_empty());
+    }
+
+    #[test]
+    fn only_the_listed_warnings_pass() {
+        let card = "Warning: Model issue on line 99 :\n  .model nmos_rvt bsimcmg_va type=1 version=107 ...\n\
+                    unrecognized parameter (version) - ignored\nunrecognized parameter (nseg) - ignored\n\
+                    Warning: low_out1 is a scalar - interpolation is not possible\nNote: Starting dynamic gmin stepping\n";
+        assert_eq!(failures("", card), Vec::<String>::new());
+        for (line, needle) in [
+            ("Warning : voltage source vclk has non-increasing PWL time points.", "unexpected warning"),
+            ("Warning: singular matrix:  check node x", "unexpected warning"),
+            ("WARNING: too many iterations", "unexpected warning"),
+            ("unrecognized parameter (tnom) - ignored", "parameter tnom is ignored"),
+        ] {
+            let found = failures("", &format!("{card}{line}\n"));
+            assert!(found.len() == 1 && found[0].contains(needle), "{line}: {found:?}");
+        }
     }
 }

@@ -131,15 +131,25 @@ pub fn wires_def(level: u32, width: i64, pitch: i64, units: i64) -> String {
 pub fn run(program: &str, folder: &Path, script: &Path, polls: u32) -> Result<String> {
     let log_path = folder.join("openroad.log");
     let errors_path = folder.join("openroad.err");
-    let mut child = Command::new(program)
-        .args(["-exit", "-no_init", "-no_splash", "-threads", "1"])
-        .arg(script)
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(File::create(&log_path)?)
-        .stderr(File::create(&errors_path)?)
-        .spawn()
-        .with_context(|| format!("cannot start {program}; OpenROAD must be on PATH"))?;
+    let mut child = crate::spice::start_tracked(folder, false, || {
+        Command::new(program)
+            .args(["-exit", "-no_init", "-no_splash", "-threads", "1"])
+            .arg(script)
+            .current_dir(folder)
+            .stdin(Stdio::null())
+            .stdout(File::create(&log_path)?)
+            .stderr(File::create(&errors_path)?)
+            .spawn()
+            .with_context(|| format!("cannot start {program}; OpenROAD must be on PATH"))
+    })?;
+    let result = wait(&mut child, program, folder, polls);
+    crate::spice::untrack(child.id())?;
+    result
+}
+
+fn wait(child: &mut std::process::Child, program: &str, folder: &Path, polls: u32) -> Result<String> {
+    let log_path = folder.join("openroad.log");
+    let errors_path = folder.join("openroad.err");
 
     let mut status = None;
     for _ in 0..polls {

@@ -8,9 +8,11 @@ This release holds the first links of that chain. The net generator builds the c
 
 ## Commands
 
-The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, reduces every net of the default sweep and compares it with linear ngspice (`doc/results/reduction.md`), and runs the testbench on the CI pair and the validation set at tt (`doc/results/bench_tt.md`):
+The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, reduces every net of the default sweep, compares it with linear ngspice (`doc/results/reduction.md`) and times it against it (`doc/results/reduction_speed.md`), and runs the testbench on the CI pair and the validation set at tt (`doc/results/bench_tt.md`):
 
     bash scripts/main.sh
+
+It rewrites those three committed result pages, so run it on a clean tree and commit what it writes. From an empty cache it needs about 150 core-minutes of ngspice, nearly all of it the testbench of the validation set (about 140 core-minutes, `doc/results/bench_tt.md`): about 20 minutes on 8 cores, and well over an hour on 2. It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
 
 The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared and run through the testbench with its sense check, the sample characterised afresh and sign-off):
 
@@ -52,10 +54,10 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | `src/spice` | SPICE and rawfile readers, deck templates, the ngspice runner and its cache |
 | `src/charlib` | the cells' vector plans, the measurements and the Liberty writer |
 | `src/liberty` | the Liberty reader |
-| `decks/` | deck templates, each runnable by hand after its `{{...}}` fields are filled |
+| `decks/` | deck templates, each runnable by hand after its `{{...}}` fields are filled; they are built into the binary, which reads no template at run time |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/` | the characterisation method, the nets, the platform's RC data, the reduction, the design review and results |
 | `tests/cases/` | inputs we wrote for the tests, the generated nets and the linear drivers; `tests/fixtures/` holds files taken from the kit |
 | `tests/faults/` | planted faults, each a patch that sign-off applies to a copy, written by `scripts/faults.sh` |
 
-Runs go to `build/runs/NAME-KEY-PROCESS/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. The key writes the build folder and the project root as placeholders, so a copy of the project with its build folder (as sign-off makes for each planted fault) takes its unchanged decks from the cache. A failed run is reported by name and never cached.
+Runs go to `build/runs/NAME-KEY-PROCESS/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. The key writes the build folder and the project root as placeholders, so a copy of the project with its build folder (as sign-off makes for each planted fault) takes its unchanged decks from the cache. A failed run is reported by name and never cached. A run fails on an error, a failed `.measure`, a transient that stopped early, and on any warning but the two that our runs print as a matter of course: "Model issue" for the kit's model-card parameters that the OSDI BSIM-CMG does not take (version, coremod, capmod and nseg, each of which must be the only ones ignored), and "is a scalar - interpolation is not possible" where `linearize` passes over the measure results before a rawfile is written. An interrupt (Ctrl-C) stops every ngspice and OpenROAD run that varcx started, removes their run folders and exits with 130.

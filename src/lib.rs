@@ -4,6 +4,7 @@ pub mod kit;
 pub mod liberty;
 pub mod netgen;
 pub mod network;
+pub mod progress;
 pub mod reduce;
 pub mod sense;
 pub mod spice;

@@ -8,6 +8,7 @@ use super::model::{self, DriverSet, NetModel, Stimulus, SwitchFigures};
 use super::pattern::{Activity, Direction, Family, Victim, describe};
 use super::search::{self, Figure, Found, Golden, Objective};
 use crate::network::Network;
+use crate::progress::Progress;
 use crate::reduce::read_case;
 use crate::reduce::response::greatest;
 use crate::spice::Runner;
@@ -580,39 +581,23 @@ pub fn bench(
             }
         }
     }
-    let total = nets.len();
-    let done = AtomicUsize::new(0);
-    let failed = AtomicUsize::new(0);
-    let running = AtomicUsize::new(0);
+    let progress = Progress::new("bench", "nets", nets.len());
     let failures = Mutex::new(Vec::new());
     let results: Vec<NetResult> = pool.install(|| {
         nets.par_iter()
             .filter_map(|net| {
-                let name = net.network.name.clone();
-                running.fetch_add(1, Ordering::Relaxed);
-                let result = match layers.iter().find(|found| found.name == net.layer) {
+                let result = progress.track(|| match layers.iter().find(|found| found.name == net.layer) {
                     Some(layer) => bench_net(context, runner, net, layer, &states),
                     None => Err(anyhow!("{}", fit_errors.get(&net.layer).cloned().unwrap_or_default())),
-                };
-                running.fetch_sub(1, Ordering::Relaxed);
-                let finished = done.fetch_add(1, Ordering::Relaxed) + 1;
-                let outcome = match result {
+                });
+                match result {
                     Ok(found) => Some(found),
                     Err(error) => {
-                        failed.fetch_add(1, Ordering::Relaxed);
-                        failures
-                            .lock()
-                            .unwrap()
-                            .push(Failure { net: name.clone(), text: format!("{}: {error:#}", net.case.display()) });
+                        let text = format!("{}: {error:#}", net.case.display());
+                        failures.lock().unwrap().push(Failure { net: net.network.name.clone(), text });
                         None
                     }
-                };
-                eprintln!(
-                    "bench: {finished} done ({} failed, {} running) of {total} nets",
-                    failed.load(Ordering::Relaxed),
-                    running.load(Ordering::Relaxed)
-                );
-                outcome
+                }
             })
             .collect()
     });

@@ -3,12 +3,12 @@
 use super::linear::{self, Row};
 use super::{Reduction, Setup, read_case, reduce, report};
 use crate::network::Network;
+use crate::progress::Progress;
 use crate::spice::Runner;
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
 
 type Reduced = (PathBuf, Network, Reduction);
 
@@ -27,23 +27,16 @@ fn net_of(case: &Path) -> String {
 }
 
 fn reduce_all(cases: &[PathBuf], setup: &Setup, pool: &rayon::ThreadPool) -> (Vec<Reduced>, Vec<Failure>) {
-    let done = AtomicUsize::new(0);
-    let failed = AtomicUsize::new(0);
-    let total = cases.len();
+    let progress = Progress::new("reduce", "nets", cases.len());
     let results: Vec<Result<Reduced>> = pool.install(|| {
         cases
             .par_iter()
             .map(|case| {
-                let result = read_case(case).and_then(|network| {
+                progress.track(|| {
+                    let network = read_case(case)?;
                     let reduction = reduce(&network, setup).with_context(|| format!("case {}", case.display()))?;
                     Ok((case.clone(), network, reduction))
-                });
-                if result.is_err() {
-                    failed.fetch_add(1, Ordering::Relaxed);
-                }
-                let finished = done.fetch_add(1, Ordering::Relaxed) + 1;
-                eprintln!("reduce: {finished} done ({} failed) of {total}", failed.load(Ordering::Relaxed));
-                result
+                })
             })
             .collect()
     });

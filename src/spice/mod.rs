@@ -369,30 +369,8 @@ impl Runner {
 
     /// `run_all` in a pool that the caller owns.
     pub fn run_in(&self, pool: &rayon::ThreadPool, decks: &[Deck], label: &str) -> Vec<Result<Measurements>> {
-        let done = AtomicUsize::new(0);
-        let failed = AtomicUsize::new(0);
-        let running = AtomicUsize::new(0);
-        let total = decks.len();
-        pool.install(|| {
-            decks
-                .par_iter()
-                .map(|deck| {
-                    running.fetch_add(1, Ordering::Relaxed);
-                    let result = self.run(deck);
-                    running.fetch_sub(1, Ordering::Relaxed);
-                    if result.is_err() {
-                        failed.fetch_add(1, Ordering::Relaxed);
-                    }
-                    let finished = done.fetch_add(1, Ordering::Relaxed) + 1;
-                    eprintln!(
-                        "{label}: {finished} done, {} running, {} failed, of {total} decks",
-                        running.load(Ordering::Relaxed),
-                        failed.load(Ordering::Relaxed)
-                    );
-                    result
-                })
-                .collect()
-        })
+        let progress = crate::progress::Progress::new(label, "decks", decks.len());
+        pool.install(|| decks.par_iter().map(|deck| progress.track(|| self.run(deck))).collect())
     }
 }
 

@@ -1,0 +1,62 @@
+// Progress lines of a pool of jobs: done, running, failed, of how many
+
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+pub struct Progress {
+    label: String,
+    unit: &'static str,
+    total: usize,
+    done: AtomicUsize,
+    running: AtomicUsize,
+    failed: AtomicUsize,
+}
+
+impl Progress {
+    pub fn new(label: &str, unit: &'static str, total: usize) -> Progress {
+        Progress {
+            label: label.to_string(),
+            unit,
+            total,
+            done: AtomicUsize::new(0),
+            running: AtomicUsize::new(0),
+            failed: AtomicUsize::new(0),
+        }
+    }
+
+    /// Runs one job, counting it as running meanwhile, and prints a line when it ends.
+    pub fn track<T, E>(&self, job: impl FnOnce() -> Result<T, E>) -> Result<T, E> {
+        self.running.fetch_add(1, Ordering::Relaxed);
+        let result = job();
+        self.running.fetch_sub(1, Ordering::Relaxed);
+        if result.is_err() {
+            self.failed.fetch_add(1, Ordering::Relaxed);
+        }
+        let finished = self.done.fetch_add(1, Ordering::Relaxed) + 1;
+        eprintln!("{}", self.line(finished));
+        result
+    }
+
+    fn line(&self, finished: usize) -> String {
+        format!(
+            "{}: {finished} done, {} running, {} failed, of {} {}",
+            self.label,
+            self.running.load(Ordering::Relaxed),
+            self.failed.load(Ordering::Relaxed),
+            self.total,
+            self.unit
+        )
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn counts_done_and_failed() {
+        let progress = Progress::new("test", "jobs", 3);
+        assert_eq!(progress.track(|| Ok::<_, ()>(1)), Ok(1));
+        assert!(progress.track(|| Err::<u8, _>("bad")).is_err());
+        assert_eq!(progress.line(2), "test: 2 done, 0 running, 1 failed, of 3 jobs");
+    }
+}

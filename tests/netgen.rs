@@ -274,16 +274,6 @@ fn the_setrc_total_holds_at_minimum_spacing_on_every_layer() {
 }
 
 #[test]
-fn names_read_back_to_their_specs() {
-    for name in ["M5_L200_S1p0_A2", "M3_L50_S1p0_1p5_A2", "M7_L12p5_S1p25_A1", "M4_L50_S1p25_A2"] {
-        assert_eq!(NetSpec::from_name(name).unwrap().name(), name);
-    }
-    for bad in ["", "M5", "M5_L200_S1p0", "M5_L200_S1p0_A3", "M5_Lx_S1p0_A1", "M5_L200_S1p0_1p0_A2", "M5_L200_1p0_A1"] {
-        assert!(NetSpec::from_name(bad).is_err(), "{bad}");
-    }
-}
-
-#[test]
 fn layers_without_values_are_refused_by_name() {
     let tech = Tech::read(&kit()).unwrap();
     let error = tech.layer("M1").unwrap_err().to_string();

@@ -43,35 +43,6 @@ impl NetSpec {
         format!("{}_L{}_S{}_A{}", self.layer, length, spacings.join("_"), self.multiples.len())
     }
 
-    /// The spec back from a net's name, for example M3_L50_S1p0_1p5_A2.
-    pub fn from_name(name: &str) -> Result<NetSpec> {
-        let number = |field: &str| -> Result<f64> {
-            field.replace('p', ".").parse::<f64>().map_err(|_| anyhow!("net name {name}: '{field}' is not a number"))
-        };
-        let fields: Vec<&str> = name.split('_').collect();
-        let (layer, rest) = fields.split_first().ok_or_else(|| anyhow!("net name '{name}' is empty"))?;
-        let shape = || anyhow!("'{name}' is not a net name LAYER_L<length>_S<spacing>[_<spacing>]_A<count>");
-        let (length, rest) = rest.split_first().ok_or_else(shape)?;
-        let (count, spacings) = rest.split_last().ok_or_else(shape)?;
-        let length = number(length.strip_prefix('L').ok_or_else(shape)?)?;
-        let count: usize = count.strip_prefix('A').and_then(|count| count.parse().ok()).ok_or_else(shape)?;
-        let mut multiples = Vec::new();
-        for (index, field) in spacings.iter().enumerate() {
-            let field = if index == 0 { field.strip_prefix('S').ok_or_else(shape)? } else { field };
-            multiples.push(number(field)?);
-        }
-        match (count, multiples.len()) {
-            (1, 1) | (2, 2) => {}
-            (2, 1) => multiples.push(multiples[0]),
-            _ => bail!("net name {name}: {count} aggressors and {} spacings", multiples.len()),
-        }
-        let spec = NetSpec { layer: layer.to_string(), length_um: length, multiples };
-        if spec.name() != name {
-            bail!("net name {name} is written {} by the generator", spec.name());
-        }
-        Ok(spec)
-    }
-
     /// LAYER:LENGTH:S1[:S2], for example M3:50:1.0:1.5.
     pub fn parse(text: &str) -> Result<NetSpec> {
         let fields: Vec<&str> = text.split(':').collect();
@@ -227,7 +198,7 @@ pub fn build(tech: &Tech, spec: &NetSpec, command: &str) -> Result<Net> {
     if !(1..=2).contains(&aggressors) {
         bail!("net {name}: a net has one or two aggressors, not {aggressors}");
     }
-    let spacings: Vec<f64> = spec.multiples.iter().map(|multiple| multiple * layer.min_spacing).collect();
+    let spacings: Vec<f64> = spec.multiples.iter().map(|multiple| layer.snap(multiple * layer.min_spacing)).collect();
     let length = spec.length_um * MICRON;
     let count = segments(length);
     let step = length / count as f64;

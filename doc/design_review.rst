@@ -266,8 +266,12 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - medium
      - The cache key writes the build folder and the project root as placeholders; every
        included file is hashed by its content.
-     - ``a_copy_of_the_project_keeps_its_cache_and_a_changed_byte_misses``, and the time of the
-       faults in CI.
+     - ``a_copy_of_the_project_keeps_its_cache_and_a_changed_byte_misses``. In clean-clone CI
+       runs of 2026-12-20 the faults' clean copies took all 27 decks of the bench from the cache,
+       and the three faults took 348 s on 8 cores (821 s before) and 454 s held to two cores
+       (462 s in the previous landing). What remains on two cores is three builds of the patched
+       crate (about 80 s each), the 16 decks that the polarity fault changes, and the bench's own
+       model work.
    * - E4
      - ``varcx reduce`` of M5_L200_S1p0_A2 took 1.7 s on one core against about 0.45 s for the
        linear ngspice run of the same net; 90% of it went into sampling pole-residue responses at

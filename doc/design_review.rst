@@ -262,13 +262,14 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
    * - E3
      - Sign-off plants each fault in a copy of the project, and the copy ran every deck again
        because the cache key held absolute paths: the three faults took 907 s of a 2006 s CI run,
-       and 821 s of a clean run here on 8 cores (run of 2026-12-20).
+       and 821 s of the test command here with an empty build folder on 8 cores (run of
+       2026-12-20).
      - medium
      - The cache key writes the build folder and the project root as placeholders; every
        included file is hashed by its content.
      - ``a_copy_of_the_project_keeps_its_cache_and_a_changed_byte_misses``. In clean-clone CI
        runs of 2026-12-20 the faults' clean copies took all 27 decks of the bench from the cache,
-       and the three faults took 348 s on 8 cores (821 s before) and 454 s held to two cores
+       and the three faults took 348 s and 306 s on 8 cores (821 s before) and 454 s held to two cores
        (462 s in the previous landing). What remains on two cores is three builds of the patched
        crate (about 80 s each), the 16 decks that the polarity fault changes, and the bench's own
        model work.

@@ -78,20 +78,7 @@ pub fn convolution(model: &PoleResidue, input: &Pwl, t: f64) -> f64 {
         if end <= start || slope == 0.0 {
             continue;
         }
-        // real poles (every Arnoldi model) in real arithmetic, with k / p taken once
-        let real: Option<Vec<(f64, f64)>> = model
-            .poles
-            .iter()
-            .zip(&model.residues)
-            .map(|(p, k)| (p.im == 0.0 && k.im == 0.0).then(|| (k.re / p.re, p.re)))
-            .collect();
-        let f = |s: f64| match &real {
-            Some(terms) => {
-                let u = t - s;
-                if u <= 0.0 { 0.0 } else { terms.iter().map(|(gain, p)| gain * (decay(p * u) - 1.0)).sum() }
-            }
-            None => model.step(t - s),
-        };
+        let f = |s: f64| model.step(t - s);
         let edges = panel_edges(start, end, t - end, slope, model);
         let tolerance = CONVOLUTION_TOLERANCE / slope.abs() / (edges.len() - 1) as f64;
         let integral: f64 =

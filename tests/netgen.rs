@@ -268,9 +268,33 @@ fn the_setrc_total_holds_at_minimum_spacing_on_every_layer() {
     for layer in tech.layers.values() {
         assert_eq!(netgen::check_setrc_total(layer).unwrap(), None, "{}", layer.name);
     }
-    let mut off = tech.layer("M5").unwrap().clone();
-    off.scale *= 1.001;
-    assert!(netgen::check_setrc_total(&off).unwrap().unwrap().contains("M5"));
+    // the limit is 1e-9 of setRC's value, on either side
+    for (factor, fails) in [(1.0 + 0.5e-9, false), (1.0 + 2e-9, true), (1.0 - 0.5e-9, false), (1.0 - 2e-9, true)] {
+        let mut off = tech.layer("M5").unwrap().clone();
+        off.scale *= factor;
+        assert_eq!(netgen::check_setrc_total(&off).unwrap().is_some(), fails, "scale times {factor}");
+    }
+}
+
+// A net is listed from just past 2% of OpenRCX's lookup, either way
+#[test]
+fn the_openrcx_listing_starts_just_past_two_percent() {
+    let tech = Tech::read(&kit()).unwrap();
+    let mut net = netgen::build(&tech, &NetSpec::parse("M5:50:1.0").unwrap(), "test").unwrap();
+    for (relative, listed) in [(0.0199, false), (0.0201, true), (-0.0199, false), (-0.0201, true)] {
+        for difference in net.openrcx.iter_mut() {
+            difference.ours = difference.openrcx * (1.0 + relative);
+        }
+        assert_eq!(net.openrcx_row().is_some(), listed, "{relative}");
+    }
+    // the worst of unequal differences, in both orders
+    for order in [[-0.03, 0.01], [0.01, -0.03]] {
+        for (difference, relative) in net.openrcx.iter_mut().zip(order) {
+            difference.ours = difference.openrcx * (1.0 + relative);
+        }
+        let worst = net.openrcx_worst().unwrap();
+        assert!((worst.relative() + 0.03).abs() < 1e-12, "{order:?}: {}", worst.relative());
+    }
 }
 
 #[test]

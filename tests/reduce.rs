@@ -528,6 +528,23 @@ fn crossings_and_peak_of_a_ringing_pair_against_dense_samples() {
     assert!((curve.at(time) - peak).abs() < 1e-12);
 }
 
+// The root search stops by a count of steps: the least count that finds the crossings of the
+// ringing pair passes, one step fewer fails by name
+#[test]
+fn the_root_search_fails_one_step_short() {
+    let pole = Complex::new(-1.0 / 50e-12, 2.0 * std::f64::consts::PI / 100e-12);
+    let residue = Complex::new(0.0, -pole.norm_sqr() / (2.0 * pole.im));
+    let model = PoleResidue { poles: vec![pole, pole.conj()], residues: vec![residue, residue.conj()] };
+    let curve = Curve::response(&model, &Pwl::ramp(0.0, 20e-12, 0.0, 1.0));
+    let full = curve.crossings(0.9, 0.0, 600e-12).unwrap();
+    let least = (1..10_000)
+        .find(|steps| curve.clone().with_step_limit(*steps).crossings(0.9, 0.0, 600e-12).is_ok())
+        .expect("the search ends within 10,000 steps");
+    assert_eq!(curve.clone().with_step_limit(least).crossings(0.9, 0.0, 600e-12).unwrap(), full);
+    let error = curve.with_step_limit(least - 1).crossings(0.9, 0.0, 600e-12).unwrap_err().to_string();
+    assert!(error.contains(&format!("more than {} steps", least - 1)), "{error}");
+}
+
 #[test]
 fn a_noise_peak_against_dense_samples_in_both_orders() {
     // a slow pole less a fast one: a dip below zero, and its mirror image

@@ -266,10 +266,19 @@ impl Piece {
     /// provably holds no crossing or provably holds at most one (the slope keeps its sign), which a
     /// sign change then shows. With a `floor`, stretches where |f| provably stays below it are
     /// stepped over, for a search of the extremes that matter to a peak.
-    fn roots(&self, q: usize, level: f64, from: f64, until: f64, floor: f64, found: &mut Vec<f64>) -> Result<()> {
+    #[allow(clippy::too_many_arguments)]
+    fn roots(
+        &self,
+        q: usize,
+        level: f64,
+        (from, until): (f64, f64),
+        floor: f64,
+        steps: usize,
+        found: &mut Vec<f64>,
+    ) -> Result<()> {
         let mut tau = from;
         let mut probe = self.probe(tau, until);
-        for _ in 0..ROOT_STEPS {
+        for _ in 0..steps {
             if tau >= until {
                 return Ok(());
             }
@@ -298,7 +307,7 @@ impl Piece {
             tau = next;
             probe = next_probe;
         }
-        bail!("the root search took more than {ROOT_STEPS} steps; the response grazes {level:e} for too long")
+        bail!("the root search took more than {steps} steps; the response grazes {level:e} for too long")
     }
 }
 
@@ -355,6 +364,8 @@ fn refine(probe: &dyn Fn(f64) -> (f64, f64), low: f64, high: f64, low_negative: 
 pub struct Curve {
     /// the first piece holds from minus infinity
     pieces: Vec<Piece>,
+    /// steps that the root search of one piece may take
+    steps: usize,
 }
 
 impl Curve {
@@ -398,7 +409,7 @@ impl Curve {
             }
             pieces.push(piece);
         }
-        Curve { pieces }
+        Curve { pieces, steps: ROOT_STEPS }
     }
 
     /// The waveform itself, piece by piece.
@@ -410,7 +421,12 @@ impl Curve {
         if let Some(&(end, value)) = input.points.last() {
             pieces.push(Piece::constant(end, value));
         }
-        Curve { pieces }
+        Curve { pieces, steps: ROOT_STEPS }
+    }
+
+    /// The same curve with another limit on the steps of a root search.
+    pub fn with_step_limit(self, steps: usize) -> Curve {
+        Curve { steps, ..self }
     }
 
     fn piece(&self, t: f64) -> &Piece {
@@ -451,7 +467,7 @@ impl Curve {
                 found.push(origin + from);
             }
             let mut local = Vec::new();
-            piece.roots(0, level, from, until, 0.0, &mut local)?;
+            piece.roots(0, level, (from, until), 0.0, self.steps, &mut local)?;
             found.extend(local.iter().map(|tau| origin + tau));
             previous = Some(piece.derivative(0, until) - level < 0.0);
         }
@@ -466,7 +482,7 @@ impl Curve {
             let origin = if piece.start.is_finite() { piece.start } else { begin };
             times.push(origin + from);
             let mut local = Vec::new();
-            piece.roots(1, 0.0, from, until, floor, &mut local)?;
+            piece.roots(1, 0.0, (from, until), floor, self.steps, &mut local)?;
             times.extend(local.iter().map(|tau| origin + tau));
         }
         times.sort_by(f64::total_cmp);

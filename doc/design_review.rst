@@ -282,8 +282,8 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        counts), one banded Cholesky factor and one Krylov basis a net, and an adaptive
        convolution check.
      - ``a_double_crossing_narrower_than_a_sample_counts_three`` and the benchmark page
-       ``doc/results/reduction_speed.md``: a median 124 times faster than ngspice over the
-       sweep, 57 times with the convolution check (run of 2026-12-20).
+       ``doc/results/reduction_speed.md``: a median 123 times faster than ngspice over the
+       sweep, 54 times with the convolution check (run of 2026-12-20).
    * - E5
      - The comparison table printed an Elmore "error" that set the first moment against the 50%
        delay.

@@ -56,7 +56,7 @@ Delays run from the source's crossing of the input threshold to the node's last 
 
 Between two breakpoints of its input, a response is a + b t + sum c_k e^(p_k t), so its value, slope and curvature are known in closed form, and so is a bound M on the next derivative over any step ahead (each exponential taken at the end of the step where it is largest). From a point where the response lies a distance v from a level with slope g, a step h holds no crossing while v - g h - M h^2 / 2 stays positive, and a step shorter than |g| / M holds at most one, because the slope cannot change sign in it. The search takes the longer of the two steps, checks the sign at its end, and refines a crossing by Newton's method kept inside its bracket. So every crossing is found, however narrow, where sampling at 4000 points missed a double crossing narrower than a sample. Two crossings closer than 1e-18 s would count as none, and a search that needs more than 100,000 steps on one piece fails. Extremes are the zeros of the slope, found the same way one derivative up, and the glitch peak is the largest of them, the breakpoints and both ends. A few samples set a floor first, and stretches where the response provably stays below it are stepped over.
 
-`varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times this against ngspice. Each net is reduced five times on one thread, and the linear ngspice reference of the same net then runs afresh, in the same run. The page gives the reduction and the convolution check apart. Over the default sweep the reduction was a median 124 times faster than ngspice and at least 56 times, 47 of 60 nets at 100 times or more, and 57 times with the convolution check included (`varcx reduce --sweep --benchmark doc/results/reduction_speed.md`, run of 2026-12-20). Before this search, sampling at 4000 points made `varcx reduce` of M5_L200_S1p0_A2 take longer than its ngspice run.
+`varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times this against ngspice. Each net is reduced five times on one thread, and the linear ngspice reference of the same net then runs afresh, in the same run. The page gives the reduction and the convolution check apart. Over the default sweep the reduction was a median 123 times faster than ngspice and at least 71 times, 41 of 60 nets at 100 times or more, and 54 times with the convolution check included (`varcx reduce --sweep --benchmark doc/results/reduction_speed.md`, run of 2026-12-20). Before this search, sampling at 4000 points made `varcx reduce` of M5_L200_S1p0_A2 take longer than its ngspice run.
 
 ## Linear reference
 

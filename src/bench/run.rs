@@ -542,8 +542,7 @@ pub fn load(tech: &Tech, cases: &[PathBuf]) -> (Vec<Loaded>, Vec<Failure>) {
         match result {
             Ok(net) => loaded.push(net),
             Err(error) => {
-                let net =
-                    case.file_stem().map_or_else(|| case.display().to_string(), |stem| stem.to_string_lossy().into());
+                let net = crate::reduce::run::net_of(case);
                 failures.push(Failure { net, text: format!("{}: {error:#}", case.display()) });
             }
         }

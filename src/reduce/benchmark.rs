@@ -1,7 +1,7 @@
 // `varcx reduce --benchmark`: time of the reduction per net beside linear ngspice on the same net
 
 use super::linear;
-use super::run::today;
+use super::run::{net_of, today};
 use super::{Setup, check_convolution, convolution_gap, read_case, reduce_models};
 use crate::spice::Runner;
 use anyhow::Result;
@@ -52,7 +52,7 @@ pub fn run(cases: &[PathBuf], setup: &Setup, runner: &Runner) -> (Vec<Timing>, V
     let mut timings = Vec::new();
     let mut failures = Vec::new();
     for (index, case) in cases.iter().enumerate() {
-        let name = case.file_stem().map_or_else(|| case.display().to_string(), |stem| stem.to_string_lossy().into());
+        let name = net_of(case);
         match time_net(case, setup, runner) {
             Ok(timing) => timings.push(timing),
             Err(error) => failures.push((name, format!("{error:#}"))),

@@ -22,7 +22,7 @@ pub struct Failure {
 }
 
 /// Net name of a case file, from its file name.
-fn net_of(case: &Path) -> String {
+pub fn net_of(case: &Path) -> String {
     case.file_stem().map_or_else(|| case.display().to_string(), |stem| stem.to_string_lossy().to_string())
 }
 

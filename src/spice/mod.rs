@@ -57,7 +57,7 @@ pub fn untrack(pid: u32) -> Result<()> {
     Ok(())
 }
 
-/// On SIGINT or SIGTERM: kill every tool run in progress, remove its folder, and exit with 130.
+/// On SIGINT, SIGTERM or SIGHUP: kill every tool run in progress, remove its folder, and exit with 130.
 /// The tools are killed outright because ngspice in batch mode carries on for seconds after an
 /// interrupt.
 pub fn stop_runs_on_interrupt() -> Result<()> {

@@ -32,7 +32,7 @@ OpenRCX itself does not interpolate exactly. It fills its table on a 4 nm grid f
 *   victim Cc to aggressor 1 0.080049 against 0.084345 fF/um (-5.09%)
 ```
 
-A net with any of these more than 2% apart is printed by `varcx nets` with the pending row that it needs, and `varcx nets --check` fails until every such net of the sweep has its row `brief:netgen/openrcx/NET` in `signoff/pending` and no row is left for a net within 2%. In the default sweep these are the eleven M3 nets at 1.5x, with 3.89% less coupling on each 1.5x side.
+A net with any of these more than 2% apart is printed by `varcx nets` with the pending row that it needs, and `varcx nets --check` fails until every such net of the sweep has its row `brief:netgen/openrcx/NET` in `signoff/pending` and no row is left for a net within 2%. In the default sweep these are the eleven M3 nets at 1.5x, with 3.89% less coupling on each 1.5x side (`varcx nets --check`, run of 2026-12-20), and the M4 figures above come from `varcx nets --layers M4 --lengths 50 --spacings 1.25 --aggressors 2` of the same day.
 
 The scale factor is one number per layer, so every wire keeps OpenRCX's ratio of coupling to total capacitance, and the wire with two neighbours at minimum spacing has setRC's total. Any other wire has less than setRC's value. A victim with one aggressor at minimum spacing has 0.78 to 0.79 of it on M3, M5 and M7 (0.1355 fF/um against 0.1716 on M5, from the layer table that `varcx tech` writes). setRC.tcl is itself a fit to OpenRCX totals over whole designs, so every net carries the scale factor times what OpenRCX would extract for the same geometry (0.64, 0.65 and 0.55 on M3, M5 and M7).
 

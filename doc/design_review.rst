@@ -6,7 +6,7 @@ plan", findings R1 to R11). A second reading of the plan added four cases (S1 to
 simulation. Case B1 was found while building the net generator and changes a fact of the plan, not
 its structure. A review of that change, by reading and with OpenROAD runs, added B2 and B3. Case C1
 was found while building the reduction engine, by comparing it with ngspice, and D1 while building
-the testbench. The review of the driver-model change ("Review of the driver-model change", third
+the testbench. D2 came from the testbench's first results. The review of the driver-model change ("Review of the driver-model change", third
 round) gave T1 to T5. A review of the testbench landing ran nets outside the committed sweep
 through the generator, the reduction and the testbench, and found E1 to E5. Trying every command
 from a fresh clone with about 60 bad inputs, as a new user would, found F1 to F8. The table keeps each
@@ -194,15 +194,39 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        the states, and the same run took 4.5 s.
      - The state run checks every output's level, and every testbench point checks that each
        output ends where the clock edge leaves it.
+   * - D2
+     - The Thevenin driver (a ramp behind one resistance per layer, cell and edge) missed its own
+       training runs by up to 12.6 ps (ICGx2 rising on M6), the quiet sink delays of the CI pair
+       by about 11% and their slews by about 28%, the glitch peaks by 18% (206 mV against 175 mV
+       at sink4 of M3_L50_S1p0_1p5_A2), and showed no push-out at ngspice's worst push-out skew
+       (``doc/results/bench_tt.md`` and a probe on M6, runs of 2026-12-20).
+     - high
+     - Current-source models of the ICG's and the buffer's output stages (tables from DC
+       sweeps, output and Miller capacitances from steps, the stage input recorded in the cell's
+       own run, the sink pins on their nodes), integrated with the reduced net; the search runs
+       on them, and the Thevenin model stays beside them as a baseline.
+     - ``doc/results/drivers_tt.md`` (run of 2026-12-20): over the 25 nets of the validation
+       set the current-source model's worst errors are +1.3 ps on quiet delays, -2.8 ps on slews,
+       -1.2 ps on pull-ins and -6.3 mV on glitches (Thevenin: -15.1 ps, -23.5 ps, +22.5 ps and
+       -58.9 mV), and three push-outs at third-crossing jumps stand in ``signoff/pending`` as
+       ``brief:drivers/tt/NET/FIGURE``. The solver is checked against its second simulation in
+       ``table2d`` (``varcx bench`` on every net, CI on the CI pair), which the ``miller-sign``
+       [[fault]] must fail. The gates that judge the models come with the issue "The accuracy
+       gates at three corners", pending row ``brief:bench/driver-model``.
    * - T1
      - M3, 1.0x, two aggressors rising against a victim held high at tt: the far end reaches
        1.023 V on a 400 um net, and a ``table2d`` driver tabled only from 0 to VDD freezes its
        current at the edge.
      - high
-     - The output axis of the current table spans -0.5 VDD to 1.5 VDD; a point outside the
+     - The output axis of the current table spans -0.5 VDD to 1.5 VDD (and the stage input -0.1
+       VDD to 1.1 VDD, because the recorded gclkn leaves the rails by 30 mV); a point outside the
        table stops the solver by name, and the ``table2d`` run fails on its limit message.
-     - Not built yet: the current-source driver models (issue "Current-source driver models of
-       ICGx2 and BUFx4"), pending row ``brief:bench/driver-model``.
+     - ``axes_hold_their_ends_in_steps_of_a_fiftieth``, ``a_point_just_outside_is_refused``,
+       ``a_point_outside_the_table_stops_the_run_with_cell_corner_and_time`` and
+       ``only_the_listed_warnings_pass`` (the ``table2d`` message fails a run). In
+       ``varcx drivers tests/cases/M3_L400_S1p0_A2.sp`` (run of 2026-12-20) both aggressors rising
+       at zero skew against the held-high victim take the far end to 0.963 V and the ICG output,
+       where the table is read, to 0.775 V, and the solver and ``table2d`` agree within 0.001 mV.
    * - T2
      - With m2 flipped, every [1/2] fit of an M3 ladder turns unstable, Arnoldi takes over and
        gates that judge the Arnoldi net stay green.

@@ -64,3 +64,13 @@ check, which writes its own deck, must fail." \
             // deliberate test bug: with and against are exchanged
             Activity::With => Some(reference.opposite()),
             Activity::Against => Some(reference),"
+
+plant miller-sign src/driver/solve.rs \
+"Deliberate test bug: the current-source model's solver takes the Miller capacitance's current
+with its sign flipped, so the stage input's edge pulls the output the wrong way. The second
+simulation of the same model, the tables as table2d sources in ngspice, must differ from the
+solver past its bounds." \
+"                .map(|driver| driver.model.capacitances.miller * (driver.input.at(t1) - driver.input.at(t0)) / h),
+=====
+                // deliberate test bug: the Miller current's sign is flipped
+                .map(|driver| -driver.model.capacitances.miller * (driver.input.at(t1) - driver.input.at(t0)) / h),"

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod charlib;
+pub mod driver;
 pub mod kit;
 pub mod liberty;
 pub mod netgen;

@@ -126,12 +126,33 @@ enum Command {
         /// write the results page (markdown) to this file
         #[arg(long)]
         write: Option<PathBuf>,
+        /// write the page of both driver models against the testbench (markdown) to this file
+        #[arg(long)]
+        drivers_page: Option<PathBuf>,
         /// ngspice runs at once (default: the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
         /// the pending list; a net with a row brief:bench/NET there is a listed miss
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+    },
+    /// Build the current-source driver models of ICGx2 and BUFx4 at one corner (output current
+    /// tables, output and Miller capacitances, the sink clock pins, the stage input recorded on
+    /// each layer's training loads) and print them
+    Drivers {
+        /// nets from tests/cases on which the second simulation (the tables as XSPICE table2d
+        /// sources driving the full ladder in ngspice) checks varcx's solver; it fails where they
+        /// differ by more than 0.5 ps or 1 mV
+        cases: Vec<PathBuf>,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// layers whose training loads record the stage inputs (default: those of the nets, or
+        /// M3,M5,M7)
+        #[arg(long, value_delimiter = ',')]
+        layers: Vec<String>,
+        /// ngspice runs at once (default: the number of cores)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Run the sense check on the worst delay points that `varcx bench` wrote
     Sense {
@@ -347,7 +368,51 @@ fn main() -> Result<()> {
             };
             reduce::run::run(&cases, &setup, &options)?;
         }
-        Command::Bench { cases, validation, corner, write, jobs, pending } => {
+        Command::Drivers { cases, corner, layers, jobs } => {
+            let corner = Corner::parse(&corner)?;
+            let jobs =
+                jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1));
+            let tech = Tech::read(&kit)?;
+            let (loaded, unread) = bench::run::load(&tech, &cases);
+            if let Some(failure) = unread.first() {
+                bail!("{}", failure.text);
+            }
+            let mut layers = layers;
+            if layers.is_empty() {
+                for net in &loaded {
+                    if !layers.contains(&net.layer) {
+                        layers.push(net.layer.clone());
+                    }
+                }
+            }
+            if layers.is_empty() {
+                layers = vec!["M3".into(), "M5".into(), "M7".into()];
+            }
+            let context = bench::Context::new(&kit, corner, &cli.build, tech)?;
+            let runner = Runner::new(&cli.build, jobs)?;
+            let states = bench::run::States::run(&context, &runner)?;
+            let models = varcx::driver::build(&context, &runner, &states, &layers, jobs)?;
+            println!("{}", varcx::driver::report::summary(&models));
+            if !loaded.is_empty() {
+                let mut rows = Vec::new();
+                for net in &loaded {
+                    let drivers = bench::model::CurrentDrivers::of(&models, &net.layer)?;
+                    rows.extend(varcx::driver::table2d::compare(&context, &runner, &net.case, &net.network, &drivers)?);
+                }
+                let (table, misses) = varcx::driver::table2d::table(&rows);
+                println!(
+                    "varcx's solver on the reduced net against the tables as table2d sources on the full ladder:\n\n{table}"
+                );
+                if !misses.is_empty() {
+                    bail!(
+                        "the two simulations of the current-source model differ past their bounds:\n{}",
+                        misses.join("\n")
+                    );
+                }
+                println!("the two simulations agree within 0.5 ps and 1 mV on all {} figures", rows.len());
+            }
+        }
+        Command::Bench { cases, validation, corner, write, drivers_page, jobs, pending } => {
             let corner = Corner::parse(&corner)?;
             let mut cases = cases;
             if validation {
@@ -374,7 +439,8 @@ fn main() -> Result<()> {
             }
             let context = bench::Context::new(&kit, corner, &cli.build, tech)?;
             let runner = Runner::new(&cli.build, jobs)?;
-            let (layers, results, mut failures) = bench::run::bench(&context, &runner, &loaded, jobs)?;
+            let bench::run::Benched { layers, models, results, mut failures } =
+                bench::run::bench(&context, &runner, &loaded, jobs)?;
             failures.extend(unread);
             failures.sort_by(|a, b| a.net.cmp(&b.net));
             let folder = cli.build.join("bench").join(corner.name());
@@ -401,6 +467,21 @@ fn main() -> Result<()> {
                     cached: tally.cached,
                 };
                 let page = bench::report::page(corner.name(), &layers, &results, &failures, &run);
+                std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
+                println!("wrote {}", path.display());
+            }
+            let missed = varcx::driver::report::misses(&results);
+            println!(
+                "current-source model past the specification's bounds: {}",
+                if missed.is_empty() {
+                    "none".to_string()
+                } else {
+                    format!("{}\n  {}", missed.len(), missed.join("\n  "))
+                }
+            );
+            if let Some(path) = drivers_page {
+                let run = varcx::driver::report::Run { command: &command, version: &runner.version };
+                let page = varcx::driver::report::page(&models, &results, &failures, &run);
                 std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
                 println!("wrote {}", path.display());
             }

@@ -6,7 +6,7 @@ use anyhow::{Context as _, Result, ensure};
 use std::path::PathBuf;
 use varcx::bench::deck::{Point, Setup};
 use varcx::bench::measure::{self, hold_result, switch_result};
-use varcx::bench::model::{Drive, DriverSet, NetModel, Stimulus};
+use varcx::bench::model::{Drive, DriverSet, Engine, NetModel, Stimulus};
 use varcx::bench::pattern::{Activity, Direction, Family, Victim};
 use varcx::bench::run::{ModelObjective, model_figure};
 use varcx::bench::search::{self, Figure, Objective};
@@ -42,7 +42,8 @@ fn drivers() -> DriverSet {
 }
 
 fn model(name: &str) -> NetModel {
-    NetModel::new(read_case(&case(&format!("{name}.sp"))).unwrap(), 0.7, thresholds(), drivers()).unwrap()
+    NetModel::new(read_case(&case(&format!("{name}.sp"))).unwrap(), 0.7, thresholds(), Engine::Thevenin(drivers()))
+        .unwrap()
 }
 
 // Measurement code on recorded ngspice output
@@ -291,8 +292,8 @@ fn exchanged(network: &Network) -> Network {
 #[test]
 fn unequal_aggressors_in_both_orders() -> Result<()> {
     let network = read_case(&case("M3_L50_S1p0_1p5_A2.sp"))?;
-    let forward = NetModel::new(network.clone(), 0.7, thresholds(), drivers())?;
-    let backward = NetModel::new(exchanged(&network), 0.7, thresholds(), drivers())?;
+    let forward = NetModel::new(network.clone(), 0.7, thresholds(), Engine::Thevenin(drivers()))?;
+    let backward = NetModel::new(exchanged(&network), 0.7, thresholds(), Engine::Thevenin(drivers()))?;
     let forward_objective = ModelObjective::new(&forward)?;
     let backward_objective = ModelObjective::new(&backward)?;
     for family in [Family::PushOut(Direction::Rise), Family::PullIn(Direction::Fall), Family::Glitch { high: false }] {
@@ -388,19 +389,19 @@ fn linear_deck(name: &str, network: &Network, stimulus: &Stimulus, model: &NetMo
         )
     };
     match stimulus.victim {
-        Victim::Switch(direction) => text.push_str(&source(0, model.drivers.icg(direction), 0.0, direction.levels())),
+        Victim::Switch(direction) => text.push_str(&source(0, drivers().icg(direction), 0.0, direction.levels())),
         Victim::Hold { high } => {
             let level = f64::from(u8::from(high));
-            let drive = model.drivers.icg(if high { Direction::Rise } else { Direction::Fall });
+            let drive = drivers().icg(if high { Direction::Rise } else { Direction::Fall });
             text.push_str(&source(0, drive, 0.0, (level, level)));
         }
     }
     for k in 0..stimulus.activities.len() {
         match stimulus.aggressor_edge(k) {
-            Some(edge) => text.push_str(&source(k + 1, model.drivers.buffer(edge), stimulus.skews[k], edge.levels())),
+            Some(edge) => text.push_str(&source(k + 1, drivers().buffer(edge), stimulus.skews[k], edge.levels())),
             None => {
                 let level = f64::from(u8::from(stimulus.quiet_high()));
-                let drive = model.drivers.buffer(if stimulus.quiet_high() { Direction::Rise } else { Direction::Fall });
+                let drive = drivers().buffer(if stimulus.quiet_high() { Direction::Rise } else { Direction::Fall });
                 text.push_str(&source(k + 1, drive, 0.0, (level, level)));
             }
         }
@@ -487,19 +488,21 @@ fn model_glitch_and_push_out_against_a_linear_ngspice_run() -> Result<()> {
 fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
     use varcx::bench::Context;
     use varcx::bench::deck::BenchDeck;
-    use varcx::bench::run::{States, fit_layer};
+    use varcx::bench::model::CurrentDrivers;
+    use varcx::bench::run::States;
     let kit = kit();
     // the project's build folder, so that the CI stage that benches the CI pair reuses the M3
-    // driver fits and the state runs from the cache
+    // driver models and the state runs from the cache
     let build = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build");
     std::fs::create_dir_all(&build)?;
     let runner = Runner::new(&build, 4)?;
     let context = Context::new(&kit, Corner::Tt, &build, Tech::read(&kit)?)?;
-    let layer = fit_layer(&context, &runner, "M3")?;
     let states = States::run(&context, &runner)?;
+    let models = varcx::driver::build(&context, &runner, &states, &["M3".to_string()], 4)?;
     let path = case("M3_L200_S1p0_A2.sp");
     let network = read_case(&path)?;
-    let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), layer.drivers)?;
+    let drivers = std::sync::Arc::new(CurrentDrivers::of(&models, "M3")?);
+    let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), Engine::Current(drivers))?;
     let stimulus = Stimulus {
         victim: Victim::Switch(Direction::Rise),
         activities: vec![Activity::Against, Activity::Against],

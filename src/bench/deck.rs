@@ -143,6 +143,7 @@ pub fn state_deck(context: &Context, stored: bool) -> Result<Deck> {
         raw: Some(RawRequest {
             file: STATE_RAW.into(),
             times: vec![("high".into(), SAMPLE_HIGH), ("low".into(), SAMPLE_LOW)],
+            series: Vec::new(),
         }),
     })
 }

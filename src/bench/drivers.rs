@@ -3,12 +3,13 @@
 use super::Context;
 use super::model::Drive;
 use super::pattern::Direction;
+use crate::driver::Stage;
 use crate::netgen::{self, NetSpec};
 use crate::network::{Network, Role};
 use crate::reduce::arnoldi;
 use crate::reduce::moments::Mna;
 use crate::reduce::response::{Pwl, Thresholds, closed_form, crossings_between};
-use crate::spice::{Deck, Measurements, render, template};
+use crate::spice::{Deck, Measurements, RawRequest, render, template};
 use anyhow::{Context as _, Result, anyhow, bail};
 use std::path::PathBuf;
 
@@ -21,7 +22,9 @@ const ORDER: usize = 8;
 /// Nelder-Mead steps of each fit.
 const STEPS: usize = 400;
 /// Lead before the input rises, and the margin left after each edge has settled.
-const LEAD: f64 = 20e-12;
+pub const LEAD: f64 = 20e-12;
+/// The rawfile of a training run, which holds the cell input and every stage input.
+const RECORD_RAW: &str = "driver.raw";
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
 pub enum Driven {
@@ -84,10 +87,7 @@ pub fn training_nets(context: &Context, layer: &str) -> Result<(Vec<PathBuf>, Ve
         let net = netgen::build(&context.tech, &spec, &format!("varcx bench, training net of {layer}"))
             .with_context(|| format!("training net {} of layer {layer}", spec.name()))?;
         let path = folder.join(net.file_name());
-        // written whole and renamed, so that a run beside this one never reads half a file
-        let partial = folder.join(format!(".{}.{}", net.file_name(), std::process::id()));
-        std::fs::write(&partial, net.text()).with_context(|| format!("writing {}", partial.display()))?;
-        std::fs::rename(&partial, &path)?;
+        crate::spice::write_whole(&path, &net.text())?;
         paths.push(path);
         nets.push(net.network);
     }
@@ -105,7 +105,7 @@ pub struct Training {
 
 /// Time from each input edge to the next one (or the end of the run): six of the slowest time
 /// constants behind 1 kohm, so that every net has settled.
-fn half_period(nets: &[Network]) -> Result<f64> {
+pub fn half_period(nets: &[Network]) -> Result<f64> {
     let mut slowest = 0.0f64;
     for network in nets {
         let wires = usize::from(network.aggressors()) + 1;
@@ -116,27 +116,25 @@ fn half_period(nets: &[Network]) -> Result<f64> {
     Ok(100e-12 + 6.0 * slowest)
 }
 
-pub fn deck(context: &Context, driven: Driven, paths: &[PathBuf], nets: &[Network], name: &str) -> Result<Deck> {
+/// The training run of one cell: a copy of it drives each training net, its input rises and
+/// then falls, and its output stage's input is recorded, through the cell's _stage subcircuit,
+/// for the current-source model.
+pub fn deck(context: &Context, stage: &Stage, paths: &[PathBuf], nets: &[Network], name: &str) -> Result<Deck> {
+    let driven = stage.driven;
     let header = &context.header;
     let vdd = context.vdd;
     let ramp = header.ramp_rise(context.input_slew);
     let half = half_period(nets)?;
-    let (netlist, ports) = context.netlist(driven.cell())?;
     let mut includes = String::new();
     let mut instances = String::new();
     let mut measures = String::new();
     let mut expects = Vec::new();
+    let recorded: Vec<String> = (0..nets.len()).map(|j| format!("v(stage{j})")).collect();
     for (j, (path, network)) in paths.iter().zip(nets).enumerate() {
         let path = std::fs::canonicalize(path).with_context(|| format!("training net {}", path.display()))?;
         includes.push_str(&format!(".include \"{}\"\n", path.display()));
-        let nodes = super::cells::instance_nodes(driven.cell(), ports, &|port| match port {
-            "VSS" | "SE" => Some("vss".to_string()),
-            "VDD" | "ENA" => Some("vdd".to_string()),
-            "CLK" | "A" => Some("in".to_string()),
-            "GCLK" | "Y" => Some(format!("near{j}")),
-            _ => None,
-        })?;
-        instances.push_str(&format!("xcell{j} {nodes} {}\n", driven.cell()));
+        instances.push_str(&stage.instance(&format!("xcell{j}"), "in", &format!("near{j}"), &format!("stage{j}"))?);
+        instances.push('\n');
         let net_nodes: Vec<String> = Role::order(network.aggressors())
             .iter()
             .map(|role| {
@@ -195,7 +193,7 @@ pub fn deck(context: &Context, driven: Driven, paths: &[PathBuf], nets: &[Networ
                 ),
             ),
             ("model", context.model.display().to_string()),
-            ("netlist", netlist.display().to_string()),
+            ("netlist", stage.path.display().to_string()),
             ("nets", includes),
             ("temp", format!("{}", context.temperature)),
             ("vdd", format!("{vdd}")),
@@ -204,9 +202,37 @@ pub fn deck(context: &Context, driven: Driven, paths: &[PathBuf], nets: &[Networ
             ("osdi", context.osdi.display().to_string()),
             ("stop", format!("{:e}", LEAD + 2.0 * half + ramp)),
             ("measures", measures),
+            ("record", format!("set filetype=ascii\nwrite {RECORD_RAW} v(in) {}", recorded.join(" "))),
         ],
     )?;
-    Ok(Deck { name: name.into(), text, expects, raw: None })
+    let mut series = vec!["v(in)".to_string()];
+    series.extend(recorded);
+    Ok(Deck {
+        name: name.into(),
+        text,
+        expects,
+        raw: Some(RawRequest { file: RECORD_RAW.into(), times: Vec::new(), series }),
+    })
+}
+
+/// One cell's training run on a layer: its values, the training nets and the time between its
+/// rising and its falling input edge.
+pub struct TrainingRun {
+    pub values: Measurements,
+    pub nets: Vec<Network>,
+    pub middle: f64,
+}
+
+pub fn training_run(
+    context: &Context,
+    runner: &crate::spice::Runner,
+    stage: &Stage,
+    layer: &str,
+) -> Result<TrainingRun> {
+    let (paths, nets) = training_nets(context, layer)?;
+    let name = format!("{}-driver-{}-{layer}", context.corner.name(), stage.driven.cell());
+    let values = runner.run(&deck(context, stage, &paths, &nets, &name)?)?;
+    Ok(TrainingRun { values, middle: LEAD + half_period(&nets)?, nets })
 }
 
 /// The training figures of every net for one edge.

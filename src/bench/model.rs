@@ -1,7 +1,10 @@
-// The testbench on the reduced model: Thevenin drivers on an Arnoldi model of the whole net
+// The testbench on the reduced model: an Arnoldi model of the whole net behind current-source
+// drivers (the search's model) or behind Thevenin drivers (the baseline)
 
 use super::pattern::{Activity, Direction, Victim};
-use crate::network::{Network, Role};
+use crate::driver::solve::{self, Driver, Input, Multiport, Sampled};
+use crate::driver::{CellModel, Pins, Recording};
+use crate::network::{Element, Network, Role};
 use crate::reduce::arnoldi;
 use crate::reduce::moments::Mna;
 use crate::reduce::pade::PoleResidue;
@@ -170,32 +173,100 @@ impl RealTransfer {
 
 type Transfers = Arc<Vec<Vec<RealTransfer>>>;
 
+/// The current-source drivers of one layer at one corner: both cells' models, their stage
+/// inputs recorded on the layer's training loads, and the sink clock pins.
+#[derive(Debug, Clone)]
+pub struct CurrentDrivers {
+    pub icg: CellModel,
+    pub buffer: CellModel,
+    pub icg_inputs: [Recording; 2],
+    pub buffer_inputs: [Recording; 2],
+    pub pins: Pins,
+}
+
+impl CurrentDrivers {
+    pub fn of(models: &crate::driver::Models, layer: &str) -> Result<CurrentDrivers> {
+        let inputs = models.inputs(layer)?;
+        Ok(CurrentDrivers {
+            icg: models.icg.clone(),
+            buffer: models.buffer.clone(),
+            icg_inputs: inputs.icg.clone(),
+            buffer_inputs: inputs.buffer.clone(),
+            pins: models.pins,
+        })
+    }
+
+    /// The stage input that holds a cell's output high or low: where its rising output edge ends
+    /// or starts.
+    pub fn hold(inputs: &[Recording; 2], high: bool) -> f64 {
+        if high { inputs[0].last() } else { inputs[0].first() }
+    }
+}
+
+/// The driver model in front of the reduced net.
+#[derive(Debug, Clone)]
+pub enum Engine {
+    Thevenin(DriverSet),
+    Current(Arc<CurrentDrivers>),
+}
+
+impl Engine {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Engine::Thevenin(_) => "Thevenin",
+            Engine::Current(_) => "current source",
+        }
+    }
+}
+
+/// Conductance from each driven port to ground in the current-source model's projection; the
+/// drivers' currents carry it back, so it only conditions the projection.
+pub const TIE: f64 = 1e-3;
+
 pub struct NetModel {
     pub network: Network,
     pub vdd: f64,
     /// the header's thresholds for a rising and a falling edge
     pub thresholds: [Thresholds; 2],
-    pub drivers: DriverSet,
+    pub engine: Engine,
     outputs: Vec<usize>,
     cache: Mutex<HashMap<Vec<u64>, Transfers>>,
+    /// the current-source model's multiport for the pins of a rising and of a falling edge
+    multiports: Mutex<HashMap<usize, Arc<Multiport>>>,
 }
 
-/// Waveforms of one stimulus: every output as a sum of ramp responses.
+enum Kind {
+    Closed { transfers: Transfers, sources: Vec<Pwl> },
+    Sampled(Sampled),
+}
+
+/// Waveforms of one stimulus: every output as a sum of ramp responses, or sampled by the
+/// current-source model's solver.
 pub struct Waveforms {
-    transfers: Transfers,
-    sources: Vec<Pwl>,
+    kind: Kind,
     pub begin: f64,
     pub stop: f64,
 }
 
 impl Waveforms {
     pub fn at(&self, output: usize, t: f64) -> f64 {
-        self.transfers[output].iter().zip(&self.sources).map(|(transfer, source)| transfer.respond(source, t)).sum()
+        match &self.kind {
+            Kind::Closed { transfers, sources } => {
+                transfers[output].iter().zip(sources).map(|(transfer, source)| transfer.respond(source, t)).sum()
+            }
+            Kind::Sampled(sampled) => sampled.at(output, t),
+        }
     }
 
-    /// Every time at which `output` crosses `level`, refined by bisection.
+    /// Every time at which `output` crosses `level`: refined by bisection in the closed form,
+    /// by linear interpolation between the solver's samples.
     pub fn crossings(&self, output: usize, level: f64) -> Vec<f64> {
-        response::crossings_between(&|t| self.at(output, t), level, self.begin, self.stop, SAMPLES)
+        match &self.kind {
+            Kind::Closed { .. } => {
+                response::crossings_between(&|t| self.at(output, t), level, self.begin, self.stop, SAMPLES)
+            }
+            Kind::Sampled(sampled) => sampled.crossings(output, level),
+        }
     }
 }
 
@@ -223,26 +294,103 @@ fn bits(values: &[f64]) -> Vec<u64> {
 }
 
 impl NetModel {
-    pub fn new(network: Network, vdd: f64, thresholds: [Thresholds; 2], drivers: DriverSet) -> Result<NetModel> {
+    pub fn new(network: Network, vdd: f64, thresholds: [Thresholds; 2], engine: Engine) -> Result<NetModel> {
         network.validate()?;
-        drivers.check()?;
+        if let Engine::Thevenin(drivers) = &engine {
+            drivers.check()?;
+        }
         let outputs = outputs(&network)?;
-        Ok(NetModel { network, vdd, thresholds, drivers, outputs, cache: Mutex::new(HashMap::new()) })
+        Ok(NetModel {
+            network,
+            vdd,
+            thresholds,
+            engine,
+            outputs,
+            cache: Mutex::new(HashMap::new()),
+            multiports: Mutex::new(HashMap::new()),
+        })
+    }
+
+    fn thevenin(&self) -> Result<&DriverSet> {
+        match &self.engine {
+            Engine::Thevenin(drivers) => Ok(drivers),
+            Engine::Current(_) => bail!("net {}: the current-source model has no Thevenin drives", self.network.name),
+        }
+    }
+
+    /// The net with the sink pins of one edge (0 rise, 1 fall) and every driver's output
+    /// capacitance on its node, projected with a port at each driven wire.
+    fn multiport(&self, drivers: &CurrentDrivers, edge: usize) -> Result<Arc<Multiport>> {
+        if let Some(found) = self.multiports.lock().unwrap().get(&edge) {
+            return Ok(found.clone());
+        }
+        let mut loaded = crate::driver::with_pins(&self.network, &drivers.pins, edge)?;
+        for wire in 0..=self.network.aggressors() {
+            let (role, cell) = if wire == 0 {
+                (Role::VictimDriver, &drivers.icg)
+            } else {
+                (Role::AggressorDriver(wire), &drivers.buffer)
+            };
+            loaded.grounded.push(Element {
+                name: format!("cdrv{wire}"),
+                a: self.network.port(role)?,
+                b: None,
+                value: cell.capacitances.output,
+            });
+        }
+        let ties = vec![TIE; usize::from(self.network.aggressors()) + 1];
+        let multiport = Arc::new(Multiport::new(&loaded, &ties, &self.outputs, ORDER)?);
+        self.multiports.lock().unwrap().insert(edge, multiport.clone());
+        Ok(multiport)
+    }
+
+    /// The current-source model's waveforms of one stimulus, sampled at the solver's step from
+    /// the first input's start to SETTLING_TIMES of the slowest mode after the last one settles.
+    fn sampled(&self, drivers: &CurrentDrivers, stimulus: &Stimulus) -> Result<Waveforms> {
+        // the pins of the victim's edge; a held-low victim takes the rising edge's, a held-high one
+        // the falling edge's
+        let edge = match stimulus.victim {
+            Victim::Switch(direction) => slot(direction),
+            Victim::Hold { high } => usize::from(high),
+        };
+        let multiport = self.multiport(drivers, edge)?;
+        let mut inputs = vec![match stimulus.victim {
+            Victim::Switch(direction) => Input::Wave { recording: &drivers.icg_inputs[slot(direction)], at: 0.0 },
+            Victim::Hold { high } => Input::Level(CurrentDrivers::hold(&drivers.icg_inputs, high)),
+        }];
+        for k in 0..stimulus.activities.len() {
+            inputs.push(match stimulus.aggressor_edge(k) {
+                Some(edge) => Input::Wave { recording: &drivers.buffer_inputs[slot(edge)], at: stimulus.skews[k] },
+                None => Input::Level(CurrentDrivers::hold(&drivers.buffer_inputs, stimulus.quiet_high())),
+            });
+        }
+        let begin = inputs.iter().map(Input::start).fold(f64::INFINITY, f64::min).min(0.0) - 1e-12;
+        let settled = inputs.iter().map(Input::settled).fold(0.0, f64::max);
+        let stop = settled + SETTLING_TIMES * multiport.slowest();
+        let cells: Vec<Driver> = inputs
+            .iter()
+            .enumerate()
+            .map(|(k, input)| Driver { model: if k == 0 { &drivers.icg } else { &drivers.buffer }, input: *input })
+            .collect();
+        let mut sampled = solve::simulate(&multiport, &cells, begin, stop)?;
+        // the rows after the ports are the outputs of `outputs`
+        sampled.values.drain(..multiport.ports());
+        Ok(Waveforms { kind: Kind::Sampled(sampled), begin, stop })
     }
 
     pub fn aggressors(&self) -> usize {
         usize::from(self.network.aggressors())
     }
 
-    fn resistances(&self, stimulus: &Stimulus) -> Vec<f64> {
+    fn resistances(&self, drivers: &DriverSet, stimulus: &Stimulus) -> Vec<f64> {
         let victim = match stimulus.victim {
-            Victim::Switch(direction) => self.drivers.icg(direction),
-            Victim::Hold { high } => self.drivers.icg(pulling(high)),
+            Victim::Switch(direction) => drivers.icg(direction),
+            Victim::Hold { high } => drivers.icg(pulling(high)),
         };
         let mut resistances = vec![victim.resistance];
         for k in 0..stimulus.activities.len() {
             let edge = stimulus.aggressor_edge(k).unwrap_or(pulling(stimulus.quiet_high()));
-            resistances.push(self.drivers.buffer(edge).resistance);
+            resistances.push(drivers.buffer(edge).resistance);
         }
         resistances
     }
@@ -267,19 +415,19 @@ impl NetModel {
     }
 
     /// Source waveforms with the ICG's CLK threshold crossing at t = 0.
-    fn sources(&self, stimulus: &Stimulus) -> Vec<Pwl> {
+    fn sources(&self, drivers: &DriverSet, stimulus: &Stimulus) -> Vec<Pwl> {
         let ramp = |drive: Drive, start: f64, direction: Direction| {
             let (from, to) = direction.levels();
             Pwl::ramp(start + drive.offset, drive.ramp, from * self.vdd, to * self.vdd)
         };
         let level = |high: bool| Pwl { points: vec![(0.0, if high { self.vdd } else { 0.0 })] };
         let mut sources = vec![match stimulus.victim {
-            Victim::Switch(direction) => ramp(self.drivers.icg(direction), 0.0, direction),
+            Victim::Switch(direction) => ramp(drivers.icg(direction), 0.0, direction),
             Victim::Hold { high } => level(high),
         }];
         for k in 0..stimulus.activities.len() {
             sources.push(match stimulus.aggressor_edge(k) {
-                Some(edge) => ramp(self.drivers.buffer(edge), stimulus.skews[k], edge),
+                Some(edge) => ramp(drivers.buffer(edge), stimulus.skews[k], edge),
                 None => level(stimulus.quiet_high()),
             });
         }
@@ -298,12 +446,16 @@ impl NetModel {
         if stimulus.skews.iter().any(|skew| !skew.is_finite()) {
             bail!("skew {:?} is not finite", stimulus.skews);
         }
-        let transfers = self.transfers(&self.resistances(stimulus))?;
-        let sources = self.sources(stimulus);
+        if let Engine::Current(drivers) = &self.engine {
+            return self.sampled(drivers, stimulus);
+        }
+        let drivers = self.thevenin()?;
+        let transfers = self.transfers(&self.resistances(drivers, stimulus))?;
+        let sources = self.sources(drivers, stimulus);
         let slowest = transfers.iter().flatten().map(|transfer| transfer.slowest).fold(0.0, f64::max);
         let begin = sources.iter().map(|source| source.points[0].0).fold(0.0, f64::min) - 1e-12;
         let last_edge = sources.iter().map(|source| source.points.last().unwrap().0).fold(0.0, f64::max);
-        Ok(Waveforms { transfers, sources, begin, stop: last_edge + SETTLING_TIMES * slowest })
+        Ok(Waveforms { kind: Kind::Closed { transfers, sources }, begin, stop: last_edge + SETTLING_TIMES * slowest })
     }
 
     /// Figures of a point whose victim switches.

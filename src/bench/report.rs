@@ -76,13 +76,13 @@ pub fn net(result: &NetResult) -> String {
     let mut out = String::new();
     let _ = writeln!(
         out,
-        "### {}\n\n{} ngspice points and {} reduced-model evaluations; the longest run is {} ps.\n",
+        "### {}\n\n{} ngspice points and {} evaluations of the search's model; the longest run is {} ps.\n",
         result.net,
         result.points,
         result.model_evaluations,
         ps(result.stop)
     );
-    let _ = writeln!(out, "Quiet aggressors, ngspice (model in brackets), in ps:\n");
+    let _ = writeln!(out, "Quiet aggressors, ngspice (the current-source model in brackets), in ps:\n");
     let _ = writeln!(
         out,
         "| sink | CLK to pin rise | CLK to pin fall | GCLK to pin rise | GCLK to pin fall | slew rise | slew fall | CLK to output, capturing 1 | CLK to output, capturing 0 |"
@@ -113,7 +113,7 @@ pub fn net(result: &NetResult) -> String {
     }
     let _ = writeln!(
         out,
-        "\nWorst pattern of each figure (ps for delays, mV for glitches): ngspice's worst point, the model at the same skews, and the model's own worst:\n"
+        "\nWorst pattern of each figure (ps for delays, mV for glitches): ngspice's worst point, the current-source model at the same skews, and that model's own worst:\n"
     );
     let _ = writeln!(
         out,
@@ -123,7 +123,10 @@ pub fn net(result: &NetResult) -> String {
     for confirmed in &result.families {
         worst_row(&mut out, confirmed);
     }
-    let _ = writeln!(out, "\nEvery sink and place at each figure's worst point (ngspice, model in brackets):\n");
+    let _ = writeln!(
+        out,
+        "\nEvery sink and place at each figure's worst point (ngspice, the current-source model in brackets):\n"
+    );
     let _ = writeln!(out, "| figure | ICG output | sink1 | sink2 | sink3 | sink4 |");
     let _ = writeln!(out, "|---|---|---|---|---|---|");
     for confirmed in &result.families {
@@ -272,7 +275,10 @@ pub fn page(corner: &str, layers: &[Layer], results: &[NetResult], failures: &[F
         }
         out.push('\n');
     }
-    let _ = writeln!(out, "## Driver fits\n");
+    let _ = writeln!(
+        out,
+        "## Thevenin fits\n\nThe baseline driver model. The search runs on the current-source model of doc/drivers.md.\n"
+    );
     out.push_str(&fits(layers));
     let _ = writeln!(out, "\n## Nets\n");
     for result in results {

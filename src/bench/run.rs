@@ -4,7 +4,7 @@ use super::Context;
 use super::deck::{self, BenchDeck, Point, Setup};
 use super::drivers::{self, Driven, Fitted};
 use super::measure::{self, HoldResult, SwitchResult};
-use super::model::{self, DriverSet, NetModel, Stimulus, SwitchFigures};
+use super::model::{self, CurrentDrivers, DriverSet, Engine, NetModel, Stimulus, SwitchFigures};
 use super::pattern::{Activity, Direction, Family, Victim, describe};
 use super::search::{self, Figure, Found, Golden, Objective};
 use crate::network::Network;
@@ -35,13 +35,11 @@ pub struct Layer {
 }
 
 pub fn fit_layer(context: &Context, runner: &Runner, layer: &str) -> Result<Layer> {
-    let (paths, nets) = drivers::training_nets(context, layer)?;
     let mut fits = Vec::new();
     let mut drives = HashMap::new();
     for driven in [Driven::Icg, Driven::Buffer] {
-        let name = format!("{}-driver-{}-{layer}", context.corner.name(), driven.cell());
-        let deck = drivers::deck(context, driven, &paths, &nets, &name)?;
-        let values = runner.run(&deck)?;
+        let stage = crate::driver::stage(context, driven)?;
+        let drivers::TrainingRun { values, nets, .. } = drivers::training_run(context, runner, &stage, layer)?;
         for direction in Direction::BOTH {
             let training = drivers::training(&values, nets.len(), direction)?;
             let fitted = drivers::fit(&nets, driven, direction, &training, context.vdd, &context.thresholds(direction))
@@ -180,7 +178,10 @@ pub struct Confirmed {
     pub window: (f64, f64),
     pub points: Vec<Evaluated>,
     pub best: usize,
+    /// the search's model (current-source drivers) at ngspice's worst point
     pub model_at_best: Figure,
+    /// the Thevenin baseline at ngspice's worst point
+    pub baseline_at_best: Figure,
 }
 
 impl Confirmed {
@@ -199,11 +200,30 @@ pub struct NetResult {
     pub quiet_rise: [SwitchResult; 2],
     pub quiet_fall: SwitchResult,
     pub model_quiet: [SwitchFigures; 2],
+    pub baseline_quiet: [SwitchFigures; 2],
     pub families: Vec<Confirmed>,
     pub points: usize,
     pub model_evaluations: usize,
     pub stop: f64,
+    /// the current-source model's solver against its second simulation in ngspice
+    pub second: Vec<crate::driver::table2d::Row>,
+    pub timing: Timing,
 }
+
+/// Wall time of one evaluation of the current-source model (a whole net, all ports, the quiet
+/// rising edge) and of one ngspice point of the same net, taken in the same run.
+#[derive(Debug, Clone, Copy)]
+pub struct Timing {
+    /// the first evaluation, with the projection of the net
+    pub model_first: f64,
+    /// the median of TIMED_EVALUATIONS evaluations after it, as the search makes them
+    pub model: f64,
+    /// the quiet rising point in ngspice, run afresh
+    pub ngspice: f64,
+}
+
+/// Evaluations timed for the median.
+pub const TIMED_EVALUATIONS: usize = 5;
 
 impl NetResult {
     /// The ngspice points with more than one crossing at a clock pin, as one line a figure:
@@ -276,6 +296,7 @@ struct NetRun<'a> {
     network: &'a Network,
     model: &'a NetModel,
     objective: &'a ModelObjective<'a>,
+    baseline: &'a ModelObjective<'a>,
     states: &'a States,
     quiet: HashMap<Direction, SwitchResult>,
     points: AtomicUsize,
@@ -286,7 +307,7 @@ impl NetRun<'_> {
         format!("{}-{}", self.network.name, self.context.corner.name())
     }
 
-    fn run(&self, setup: Setup, name: &str, stimuli: &[Stimulus]) -> Result<Vec<Evaluated>> {
+    fn deck(&self, setup: Setup, name: &str, stimuli: &[Stimulus]) -> Result<(Vec<Point>, crate::spice::Deck)> {
         let points: Vec<Point> = stimuli
             .iter()
             .map(|stimulus| Ok(Point::new(stimulus.clone(), self.context.ramp(), self.model.waveforms(stimulus)?.stop)))
@@ -299,6 +320,11 @@ impl NetRun<'_> {
             initial: self.states.of(&setup),
         };
         let deck = bench.deck(name, &points)?;
+        Ok((points, deck))
+    }
+
+    fn run(&self, setup: Setup, name: &str, stimuli: &[Stimulus]) -> Result<Vec<Evaluated>> {
+        let (points, deck) = self.deck(setup, name, stimuli)?;
         let values = self.runner.run(&deck)?;
         self.points.fetch_add(points.len(), Ordering::Relaxed);
         let derate = self.context.header.slew_derate;
@@ -351,7 +377,9 @@ impl NetRun<'_> {
             match (active.as_slice(), family.is_delay()) {
                 ([_], false) => {
                     let points = self.run(setup, &format!("{key}-single"), &[stimulus_at(found.skews.clone())])?;
-                    let model_at_best = model_figure(self.model, &self.objective.quiet, &points[0].point.stimulus)?;
+                    let stimulus = &points[0].point.stimulus;
+                    let model_at_best = model_figure(self.model, &self.objective.quiet, stimulus)?;
+                    let baseline_at_best = model_figure(self.baseline.model, &self.baseline.quiet, stimulus)?;
                     return Ok(Confirmed {
                         family,
                         found: found.clone(),
@@ -360,6 +388,7 @@ impl NetRun<'_> {
                         points,
                         best: 0,
                         model_at_best,
+                        baseline_at_best,
                     });
                 }
                 ([k], true) => {
@@ -433,8 +462,10 @@ impl NetRun<'_> {
             points.extend(found);
         }
         let best = greatest(&sizes(&points)?).expect("the confirmation has points");
-        let model_at_best = model_figure(self.model, &self.objective.quiet, &points[best].point.stimulus)?;
-        Ok(Confirmed { family, found: found.clone(), searched, window, points, best, model_at_best })
+        let stimulus = &points[best].point.stimulus;
+        let model_at_best = model_figure(self.model, &self.objective.quiet, stimulus)?;
+        let baseline_at_best = model_figure(self.baseline.model, &self.baseline.quiet, stimulus)?;
+        Ok(Confirmed { family, found: found.clone(), searched, window, points, best, model_at_best, baseline_at_best })
     }
 }
 
@@ -445,10 +476,15 @@ pub fn bench_net(
     net: &Loaded,
     layer: &Layer,
     states: &States,
+    models: &crate::driver::Models,
 ) -> Result<NetResult> {
     let (case, network) = (net.case.as_path(), net.network.clone());
-    let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), layer.drivers)?;
+    let current = Engine::Current(std::sync::Arc::new(CurrentDrivers::of(models, &layer.name)?));
+    let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), current)?;
     let objective = ModelObjective::new(&model)?;
+    let thevenin =
+        NetModel::new(network.clone(), context.vdd, context.both_thresholds(), Engine::Thevenin(layer.drivers))?;
+    let baseline = ModelObjective::new(&thevenin)?;
     let aggressors = model.aggressors();
     let mut run = NetRun {
         context,
@@ -457,6 +493,7 @@ pub fn bench_net(
         network: &network,
         model: &model,
         objective: &objective,
+        baseline: &baseline,
         states,
         quiet: HashMap::new(),
         points: AtomicUsize::new(0),
@@ -501,6 +538,38 @@ pub fn bench_net(
         .collect::<Result<_>>()?;
     let stop =
         families.iter().flat_map(|confirmed| confirmed.points.iter().map(|point| point.point.stop)).fold(0.0, f64::max);
+
+    // the second simulation of the current-source model, which must agree with the solver
+    let drivers = CurrentDrivers::of(models, &layer.name)?;
+    let second = crate::driver::table2d::compare(context, runner, case, &network, &drivers)?;
+    let (_, misses) = crate::driver::table2d::table(&second);
+    if !misses.is_empty() {
+        bail!("the solver and its second simulation in ngspice differ past their bounds:\n{}", misses.join("\n"));
+    }
+
+    // one model evaluation against one ngspice point, timed in this run
+    let rise = Stimulus::quiet(Victim::Switch(Direction::Rise), aggressors);
+    let fresh = NetModel::new(
+        network.clone(),
+        context.vdd,
+        context.both_thresholds(),
+        Engine::Current(std::sync::Arc::new(drivers)),
+    )?;
+    let started = std::time::Instant::now();
+    fresh.switch_figures(&rise)?;
+    let model_first = started.elapsed().as_secs_f64();
+    let mut times: Vec<f64> = (0..TIMED_EVALUATIONS)
+        .map(|_| -> Result<f64> {
+            let started = std::time::Instant::now();
+            fresh.switch_figures(&rise)?;
+            Ok(started.elapsed().as_secs_f64())
+        })
+        .collect::<Result<_>>()?;
+    times.sort_by(f64::total_cmp);
+    let setup = Setup { victim: rise.victim, stored: false };
+    let (_, deck) = run.deck(setup, &format!("{prefix}-timed-rise-q0"), &[rise])?;
+    let (_, ngspice) = runner.run_timed(&deck)?;
+    let timing = Timing { model_first, model: times[TIMED_EVALUATIONS / 2], ngspice };
     Ok(NetResult {
         net: network.name.clone(),
         case: case.to_path_buf(),
@@ -509,10 +578,13 @@ pub fn bench_net(
         quiet_rise: [quiet_rise[0].clone(), quiet_rise[1].clone()],
         quiet_fall,
         model_quiet: objective.quiet.clone(),
+        baseline_quiet: baseline.quiet.clone(),
         families,
         points: run.points.load(Ordering::Relaxed),
         model_evaluations: evaluations.load(Ordering::Relaxed),
         stop,
+        second,
+        timing,
     })
 }
 
@@ -550,14 +622,20 @@ pub fn load(tech: &Tech, cases: &[PathBuf]) -> (Vec<Loaded>, Vec<Failure>) {
     (loaded, failures)
 }
 
+/// What `bench` gives: the Thevenin fits of every layer, the current-source models, the benched
+/// nets and the failed ones.
+pub struct Benched {
+    pub layers: Vec<Layer>,
+    pub models: crate::driver::Models,
+    pub results: Vec<NetResult>,
+    pub failures: Vec<Failure>,
+}
+
 /// Benches every net at one corner with `jobs` ngspice runs at once. A failed net, or every net
-/// of a layer whose driver fit failed, is reported by name and does not stop the others.
-pub fn bench(
-    context: &Context,
-    runner: &Runner,
-    nets: &[Loaded],
-    jobs: usize,
-) -> Result<(Vec<Layer>, Vec<NetResult>, Vec<Failure>)> {
+/// of a layer whose driver fit or stage input recording failed, is reported by name and does not
+/// stop the others; the cells' own driver runs (tables, capacitances, pins) serve every net, so
+/// their failure stops the bench.
+pub fn bench(context: &Context, runner: &Runner, nets: &[Loaded], jobs: usize) -> Result<Benched> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
     let mut layer_names: Vec<String> = Vec::new();
     for net in nets {
@@ -565,10 +643,11 @@ pub fn bench(
             layer_names.push(net.layer.clone());
         }
     }
-    let (fits, states) = pool.install(|| -> Result<(Vec<Result<Layer>>, States)> {
-        let fits: Vec<Result<Layer>> = layer_names.par_iter().map(|layer| fit_layer(context, runner, layer)).collect();
-        Ok((fits, States::run(context, runner)?))
-    })?;
+    // the current-source models first; the Thevenin fits then take the training runs from the cache
+    let states = pool.install(|| States::run(context, runner))?;
+    let models = crate::driver::build(context, runner, &states, &layer_names, jobs)?;
+    let fits: Vec<Result<Layer>> =
+        pool.install(|| layer_names.par_iter().map(|layer| fit_layer(context, runner, layer)).collect());
     let mut layers = Vec::new();
     let mut fit_errors = HashMap::new();
     for (name, fit) in layer_names.iter().zip(fits) {
@@ -586,7 +665,7 @@ pub fn bench(
         nets.par_iter()
             .filter_map(|net| {
                 let result = progress.track(|| match layers.iter().find(|found| found.name == net.layer) {
-                    Some(layer) => bench_net(context, runner, net, layer, &states),
+                    Some(layer) => bench_net(context, runner, net, layer, &states, &models),
                     None => Err(anyhow!("{}", fit_errors.get(&net.layer).cloned().unwrap_or_default())),
                 });
                 match result {
@@ -602,5 +681,5 @@ pub fn bench(
     });
     let mut failures = failures.into_inner().unwrap();
     failures.sort_by(|a, b| a.net.cmp(&b.net));
-    Ok((layers, results, failures))
+    Ok(Benched { layers, models, results, failures })
 }

@@ -372,6 +372,7 @@ pub fn leakage_sequence_deck(bench: &Bench, spec: &CellSpec, name: &str) -> Resu
             .iter()
             .map(|state| (format!("s{}", state.step), point.end(state.step) - LEAKAGE_STEP / 2.0))
             .collect(),
+        series: Vec::new(),
     });
     Ok(deck)
 }

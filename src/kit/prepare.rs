@@ -60,6 +60,70 @@ pub fn prepare_from_text(text: &str, source: &str, cell: &str) -> Result<Prepare
     Ok(Prepared { cell: cell.into(), ports: netlist.subckts[cell].ports.clone(), text: out })
 }
 
+/// The gates of a cell's output stage, in the kit's netlist or a prepared one: the gate node of
+/// every transistor whose drain or source lies on the net of `output`, in the order of the
+/// transistors (the gclkn net of ICGx2, the output inverter's input in BUFx4). They must all lie
+/// on one extracted net, whose nodes differ only by the wire resistances inside the cell.
+pub fn stage_inputs(text: &str, cell: &str, output: &str) -> Result<Vec<String>> {
+    let netlist = read_netlist(text)?;
+    let subckt = netlist.subckts.get(cell).with_context(|| format!("cell {cell} is not in the netlist"))?;
+    if !subckt.ports.iter().any(|port| port == output) {
+        bail!("cell {cell} has no port {output}");
+    }
+    // the extracted nets: the nodes of each PM_ instance, without its ground and subcircuit name
+    let nets: Vec<&[String]> = subckt
+        .cards
+        .iter()
+        .filter(|card| card.tokens[0].starts_with(['x', 'X']) && card.tokens.len() > 3)
+        .map(|card| &card.tokens[2..card.tokens.len() - 1])
+        .collect();
+    let output_net = nets
+        .iter()
+        .find(|nodes| nodes.iter().any(|node| node == output))
+        .with_context(|| format!("cell {cell}: no extracted net holds its port {output}"))?;
+    let mut gates: Vec<String> = Vec::new();
+    for card in &subckt.cards {
+        // M in the kit's netlist, N once prepared for OSDI
+        if card.tokens[0].starts_with(['m', 'M', 'n', 'N']) && card.tokens.len() > 4 {
+            let (drain, gate, source) = (&card.tokens[1], &card.tokens[2], &card.tokens[3]);
+            if (output_net.contains(drain) || output_net.contains(source)) && !gates.contains(gate) {
+                gates.push(gate.clone());
+            }
+        }
+    }
+    let Some(first) = gates.first() else { bail!("cell {cell}: no transistor drives {output}") };
+    let stage = nets
+        .iter()
+        .find(|nodes| nodes.contains(first))
+        .with_context(|| format!("cell {cell}: gate node {first} lies on no extracted net"))?;
+    if let Some(stray) = gates.iter().find(|gate| !stage.contains(*gate)) {
+        bail!("cell {cell}: the output stage's gates {first} and {stray} lie on different nets");
+    }
+    Ok(gates)
+}
+
+/// The prepared cell as a subcircuit CELL_stage with `nodes` added as its last ports, so that a
+/// deck can force the output stage's gates or record one of them.
+pub fn expose(prepared: &Prepared, nodes: &[String]) -> Result<(String, String)> {
+    let line = format!(".subckt {} {}\n", prepared.cell, prepared.ports.join(" "));
+    if prepared.text.matches(&line).count() != 1 {
+        bail!("the prepared netlist of {} has no single .subckt line of its own", prepared.cell);
+    }
+    if nodes.is_empty() {
+        bail!("no node of {} to expose", prepared.cell);
+    }
+    for node in nodes {
+        if !prepared.text.split_whitespace().any(|word| word == node) {
+            bail!("the prepared netlist of {} has no node {node}", prepared.cell);
+        }
+    }
+    let name = format!("{}_stage", prepared.cell);
+    let added = nodes.join(" ");
+    let text = prepared.text.replacen(&line, &format!(".subckt {name} {} {added}\n", prepared.ports.join(" ")), 1);
+    let text = format!("* the output stage's gates {added} are the last ports of {name}\n{text}");
+    Ok((name, text))
+}
+
 /// Prepares each cell and writes build/netlists/CELL.sp under `build`.
 pub fn prepare_cells(kit: &Kit, cells: &[String], build: &Path) -> Result<HashMap<String, (PathBuf, Prepared)>> {
     let folder = build.join("netlists");
@@ -132,6 +196,39 @@ r1 a 0 1
         assert!(error.contains("nokit"));
     }
 
+    const STAGED: &str = "\
+.subckt PM_BUF%Y vss Y 5 6
+r1 Y 5 10
+.ends
+.subckt PM_BUF%4 vss 7 8 9
+r1 7 9 10
+.ends
+.subckt BUF VSS VDD A Y
+M0 VSS A 9 VSS nmos_rvt L=2e-08 nfin=2
+M1 N_M1_d N_M1_g VSS VSS nmos_rvt L=2e-08 nfin=3
+M2 N_M2_d N_M2_g VDD VDD pmos_rvt L=2e-08 nfin=3
+x_PM_BUF%Y vss Y N_M1_d N_M2_d PM_BUF%Y
+x_PM_BUF%4 vss N_M1_g N_M2_g N_M0_s PM_BUF%4
+.ends
+";
+
+    #[test]
+    fn stage_input_is_the_gate_of_the_output_devices() {
+        assert_eq!(stage_inputs(STAGED, "BUF", "Y").unwrap(), vec!["N_M1_g", "N_M2_g"]);
+        assert!(stage_inputs(STAGED, "BUF", "Z").unwrap_err().to_string().contains("no port Z"));
+        // the two output devices' gates on different nets
+        let split = STAGED.replace("x_PM_BUF%4 vss N_M1_g N_M2_g", "x_PM_BUF%4 vss N_M1_g N_M9_g");
+        assert!(stage_inputs(&split, "BUF", "Y").unwrap_err().to_string().contains("different nets"));
+        let prepared = prepare_from_text(STAGED, "t.sp", "BUF").unwrap();
+        let gates = vec!["N_M1_g".to_string(), "N_M2_g".to_string()];
+        let (name, text) = expose(&prepared, &gates).unwrap();
+        assert_eq!(name, "BUF_stage");
+        assert!(text.contains("\n.subckt BUF_stage VSS VDD A Y N_M1_g N_M2_g\n"), "{text}");
+        assert!(!text.contains(".subckt BUF VSS"));
+        assert!(expose(&prepared, &["N_M7_g".to_string()]).is_err());
+        assert!(expose(&prepared, &[]).is_err());
+    }
+
     #[test]
     fn real_kit_cell() {
         let kit = match Kit::locate("asap7") {
@@ -146,5 +243,11 @@ r1 a 0 1
         assert!(prepared.text.contains(".subckt PM_BUFx4_ASAP7_75t_R%Y "));
         assert!(!prepared.text.contains("1e-05"));
         assert!(kit.netlist_file("DFFHQNx2_ASAP7_75t_nokit").is_err());
+        let gates = stage_inputs(&text, "BUFx4_ASAP7_75t_R", "Y").unwrap();
+        assert_eq!(gates, ["N_M1_g", "N_M2_g", "N_M3_g", "N_M4_g", "N_M6_g", "N_M7_g", "N_M8_g", "N_M9_g"]);
+        let file = kit.netlist_file("ICGx2_ASAP7_75t_R").unwrap();
+        let text = std::fs::read_to_string(&file).unwrap();
+        let gates = stage_inputs(&text, "ICGx2_ASAP7_75t_R", "GCLK").unwrap();
+        assert_eq!(gates, ["N_M12_g", "N_M13_g", "N_M26_g", "N_M27_g"]);
     }
 }

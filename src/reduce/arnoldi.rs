@@ -76,16 +76,24 @@ impl Krylov {
         })
     }
 
-    /// The model of `order` blocks, or of every block where the space ran out sooner.
-    pub fn reduce(&self, order: usize) -> Result<Reduced> {
+    /// V^T G V, V^T C V, V^T B and the output rows of V (as columns) of the model of `order`
+    /// blocks, or of every block where the space ran out sooner.
+    pub fn matrices(&self, order: usize) -> Result<(DMatrix<f64>, DMatrix<f64>, DMatrix<f64>, DMatrix<f64>)> {
         if order == 0 {
             bail!("an Arnoldi model needs at least one block");
         }
         let size = self.ends[order.min(self.ends.len()) - 1];
-        let g = self.g.view((0, 0), (size, size)).into_owned();
-        let c = self.c.view((0, 0), (size, size)).into_owned();
-        let b = self.b.rows(0, size).into_owned();
-        let l = self.l.rows(0, size).into_owned();
+        Ok((
+            self.g.view((0, 0), (size, size)).into_owned(),
+            self.c.view((0, 0), (size, size)).into_owned(),
+            self.b.rows(0, size).into_owned(),
+            self.l.rows(0, size).into_owned(),
+        ))
+    }
+
+    /// The model of `order` blocks, or of every block where the space ran out sooner.
+    pub fn reduce(&self, order: usize) -> Result<Reduced> {
+        let (g, c, b, l) = self.matrices(order)?;
         let (sources, outputs) = (b.ncols(), l.ncols());
         // G = L L^T and M = L^-1 C L^-T = Q diag(lambda) Q^T give
         // H(s) = sum over k of f_k g_k / (1 + s lambda_k)

@@ -79,6 +79,17 @@ pub fn stop_runs_on_interrupt() -> Result<()> {
     .context("cannot set the interrupt handler")
 }
 
+/// Writes a file whole under a name of its own and renames it, so that a reader beside the
+/// writer never sees half of it; the process id and a counter keep writers apart.
+pub fn write_whole(path: &Path, text: &str) -> Result<()> {
+    static WRITES: AtomicUsize = AtomicUsize::new(0);
+    let count = WRITES.fetch_add(1, Ordering::Relaxed);
+    let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
+    let partial = path.with_file_name(format!(".{}.{}.{count}", name.to_string_lossy(), std::process::id()));
+    std::fs::write(&partial, text).with_context(|| format!("writing {}", partial.display()))?;
+    std::fs::rename(&partial, path).with_context(|| format!("renaming {} to {}", partial.display(), path.display()))
+}
+
 /// Fills every {{key}} of a template; a missing or an unused key is an error.
 pub fn render(template: &str, name: &str, values: &[(&str, String)]) -> Result<String> {
     let mut out = String::with_capacity(template.len() * 2);
@@ -108,14 +119,18 @@ pub fn render(template: &str, name: &str, values: &[(&str, String)]) -> Result<S
 
 /// The templates of decks/, built into the binary, so that it never reads the tree it was built
 /// in and goes on working when that tree moves.
-pub const TEMPLATES: [(&str, &str); 7] = [
+pub const TEMPLATES: [(&str, &str); 11] = [
     ("bench.sp", include_str!("../../decks/bench.sp")),
     ("cell.sp", include_str!("../../decks/cell.sp")),
     ("driver.sp", include_str!("../../decks/driver.sp")),
     ("leakage.sp", include_str!("../../decks/leakage.sp")),
     ("linear.sp", include_str!("../../decks/linear.sp")),
     ("openrcx_wires.tcl", include_str!("../../decks/openrcx_wires.tcl")),
+    ("pins.sp", include_str!("../../decks/pins.sp")),
+    ("stage_cap.sp", include_str!("../../decks/stage_cap.sp")),
+    ("stage_dc.sp", include_str!("../../decks/stage_dc.sp")),
     ("state.sp", include_str!("../../decks/state.sp")),
+    ("table2d.sp", include_str!("../../decks/table2d.sp")),
 ];
 
 /// The text of a template of decks/.
@@ -136,11 +151,27 @@ pub struct Deck {
     pub raw: Option<RawRequest>,
 }
 
-/// Node voltages at given times from a rawfile, kept as "LABEL:v(node)".
-#[derive(Debug, Clone)]
+/// What to keep from a rawfile that a deck writes: node voltages at given times, kept as
+/// "LABEL:v(node)", and every point of whole vectors, kept as "NAME#INDEX" with the count as
+/// "NAME#points" (the scale, the first vector, as "scale#INDEX").
+#[derive(Debug, Clone, Default)]
 pub struct RawRequest {
     pub file: String,
     pub times: Vec<(String, f64)>,
+    pub series: Vec<String>,
+}
+
+/// Every point of one vector kept by a RawRequest's `series`; a missing point is an error.
+pub fn series(values: &Measurements, name: &str) -> Result<Vec<f64>> {
+    let count = values.get(&format!("{name}#points")).copied().ok_or_else(|| anyhow!("no series {name}"))?;
+    if !(count >= 1.0 && count.fract() == 0.0) {
+        bail!("series {name} has {count} points");
+    }
+    (0..count as usize)
+        .map(|index| {
+            values.get(&format!("{name}#{index}")).copied().ok_or_else(|| anyhow!("series {name} lacks point {index}"))
+        })
+        .collect()
 }
 
 /// Files that a deck reads: .include, .lib and OSDI lines.
@@ -284,13 +315,13 @@ impl Runner {
             return Ok(values);
         }
 
-        let (values, _) = self.execute(deck, &key)?;
+        let (values, _, folder) = self.execute(deck, &key)?;
         let mut text = String::new();
         for (name, value) in &values {
             text.push_str(&format!("{name} = {value:e}\n"));
         }
         // written whole and renamed, so that a cut-short entry is never read
-        let partial = self.folder(deck, &key).join("cache.meas");
+        let partial = folder.join("cache.meas");
         std::fs::write(&partial, text)?;
         std::fs::rename(&partial, &cache_file)?;
         Ok(values)
@@ -300,16 +331,19 @@ impl Runner {
     /// is left as it is.
     pub fn run_timed(&self, deck: &Deck) -> Result<(Measurements, f64)> {
         let key = self.cache_key(deck)?;
-        self.execute(deck, &key)
+        let (values, seconds, _) = self.execute(deck, &key)?;
+        Ok((values, seconds))
     }
 
-    /// The run folder of a deck in this process; two processes that run the same deck at once
-    /// (a test and the command it checks) each get their own.
+    /// A run folder of its own for each run: two processes, or two threads of one, that run the
+    /// same deck at once (a test and the command it checks, or two tests) never share one.
     fn folder(&self, deck: &Deck, key: &str) -> PathBuf {
-        self.runs.join(format!("{}-{}-{}", deck.name, &key[..12], std::process::id()))
+        static RUNS: AtomicUsize = AtomicUsize::new(0);
+        let count = RUNS.fetch_add(1, Ordering::Relaxed);
+        self.runs.join(format!("{}-{}-{}-{count}", deck.name, &key[..12], std::process::id()))
     }
 
-    fn execute(&self, deck: &Deck, key: &str) -> Result<(Measurements, f64)> {
+    fn execute(&self, deck: &Deck, key: &str) -> Result<(Measurements, f64, PathBuf)> {
         let folder = self.folder(deck, key);
         let started = Instant::now();
         let child = start_tracked(&folder, true, || {
@@ -348,6 +382,24 @@ impl Runner {
             let text = std::fs::read_to_string(&path)
                 .with_context(|| format!("deck {}: rawfile {} is missing", deck.name, path.display()))?;
             let data = raw::read_raw(&text).with_context(|| format!("deck {}: {}", deck.name, path.display()))?;
+            if !request.series.is_empty() {
+                let length = data.points.len();
+                let mut columns = vec![("scale".to_string(), 0usize)];
+                for name in &request.series {
+                    let column = data
+                        .variables
+                        .iter()
+                        .position(|variable| variable.name.eq_ignore_ascii_case(name))
+                        .ok_or_else(|| anyhow!("deck {}: the rawfile has no vector {name}", deck.name))?;
+                    columns.push((name.clone(), column));
+                }
+                for (name, column) in columns {
+                    values.insert(format!("{name}#points"), length as f64);
+                    for (index, row) in data.points.iter().enumerate() {
+                        values.insert(format!("{name}#{index}"), row[column]);
+                    }
+                }
+            }
             for (label, time) in &request.times {
                 for (node, voltage) in data.voltages_at(*time, 1e-15).with_context(|| format!("deck {}", deck.name))? {
                     values.insert(format!("{label}:{node}"), voltage);
@@ -357,7 +409,7 @@ impl Runner {
             std::fs::remove_file(&path)?;
         }
         Self::check_expected(deck, &values)?;
-        Ok((values, seconds))
+        Ok((values, seconds, folder))
     }
 
     /// Runs decks in a pool of `jobs` workers; every deck gets its own result. A progress line

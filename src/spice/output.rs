@@ -82,7 +82,8 @@ fn expected_warning(line: &str) -> bool {
 }
 
 /// Lines that mean a run cannot be trusted: errors, failed measures, a stopped transient, a
-/// warning not on the expected list, and a model parameter ignored that is not on its list.
+/// code model's message, a warning not on the expected list, and a model parameter ignored that
+/// is not on its list.
 pub fn failures(stdout: &str, stderr: &str) -> Vec<String> {
     let mut found = Vec::new();
     for line in stdout.lines().chain(stderr.lines()) {
@@ -108,6 +109,10 @@ pub fn failures(stdout: &str, stderr: &str) -> Vec<String> {
             let measure = trimmed.split_whitespace().nth(2).unwrap_or("?");
             found.push(format!("measure {measure} failed"));
         } else if lower.starts_with("error")
+            // an XSPICE code model's complaint, such as table2d's "x value .. exceeds table
+            // limits" (outside its table it holds the edge value) or "Not enough data in file"
+            || lower.contains("exceeds table limits")
+            || (lower.starts_with("instance:") && lower.contains("message:"))
             || lower.contains("timestep too small")
             || lower.contains("simulation(s) aborted")
             || lower.contains("no such vector")
@@ -164,13 +169,16 @@ mod tests {
     fn only_the_listed_warnings_pass() {
         let card = "Warning: Model issue on line 99 :\n  .model nmos_rvt bsimcmg_va type=1 version=107 ...\n\
                     unrecognized parameter (version) - ignored\nunrecognized parameter (nseg) - ignored\n\
-                    Warning: low_out1 is a scalar - interpolation is not possible\nNote: Starting dynamic gmin stepping\n";
+                    Warning: low_out1 is a scalar - interpolation is not possible\nNote: Starting dynamic gmin stepping\n\
+                    Reducing trtol to 1 for xspice 'A' devices\n";
         assert_eq!(failures("", card), Vec::<String>::new());
         for (line, needle) in [
             ("Warning : voltage source vclk has non-increasing PWL time points.", "unexpected warning"),
             ("Warning: singular matrix:  check node x", "unexpected warning"),
             ("WARNING: too many iterations", "unexpected warning"),
             ("unrecognized parameter (tnom) - ignored", "parameter tnom is ignored"),
+            ("Instance: adrv   Message: y value 1.06 exceeds table limits,", "exceeds table limits"),
+            ("Instance: adrv   Message: Not enough data in file t.tbl", "Not enough data"),
         ] {
             let found = failures("", &format!("{card}{line}\n"));
             assert!(found.len() == 1 && found[0].contains(needle), "{line}: {found:?}");

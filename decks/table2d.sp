@@ -1,0 +1,22 @@
+varcx second simulation of the current-source drivers: {{title}}
+* The drivers' current tables drive the full ladder of the net as XSPICE table2d sources, with
+* the same capacitances and recorded stage inputs as varcx's own solver, so that ngspice
+* integrates the same model. Each driver has its recorded stage input as a PWL source; table2d
+* reads (stage input, output) and pushes the table's current into the output (table2d draws its
+* value out of the first node of %id, here ground). The whole output capacitance goes to ground,
+* and the Miller current, the Miller capacitance times the stage input's slope, flows through a
+* capacitor from the stage input to a grounded sense source and is copied into the output by an
+* F source. With verbose=1 table2d prints a message whenever a point leaves its table, where it
+* would hold the edge value, and varcx fails the run on that message.
+.include "{{net}}"
+.options method=trap reltol=1e-6 abstol=1e-15 vntol=1e-7
+{{models}}
+{{drivers}}
+xnet {{net_ports}} {{net_name}}
+{{pins}}
+.control
+set num_threads=1
+tran {{step}} {{stop}} 0 {{step}}
+{{measures}}
+.endc
+.end

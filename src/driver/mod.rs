@@ -1,0 +1,829 @@
+// Current-source models of the ICG's and the buffer's output stages: the output current as a
+// table from one nested DC sweep, the output and Miller capacitances from small steps, the stage
+// input recorded in the cell's own run, and the sink clock pins as capacitances
+
+pub mod report;
+pub mod solve;
+pub mod table;
+pub mod table2d;
+
+use crate::bench::Context;
+use crate::bench::cells::{self, SINKS};
+use crate::bench::drivers::Driven;
+use crate::bench::pattern::Direction;
+use crate::kit::prepare::{self, Prepared};
+use crate::network::{Element, Network, Role};
+use crate::reduce::response::Pwl;
+use crate::spice::{Deck, Measurements, RawRequest, render, series, template};
+use anyhow::{Context as _, Result, anyhow, bail};
+use std::path::PathBuf;
+use table::Table2;
+
+/// Table steps: VDD / STEPS on both axes.
+pub const STEPS: usize = 50;
+/// The output axis spans OUTPUT_LOW to OUTPUT_HIGH times VDD, because glitches leave the rails
+/// (a far end reached 1.023 V at tt on a 400 um M3 net) and the Miller kick of an ordinary edge
+/// takes the output below ground.
+pub const OUTPUT_LOW: f64 = -0.5;
+pub const OUTPUT_HIGH: f64 = 1.5;
+/// The stage input axis spans INPUT_LOW to INPUT_HIGH times VDD: the output's Miller kick takes
+/// the recorded stage input about 30 mV past either rail at tt.
+pub const INPUT_LOW: f64 = -0.1;
+pub const INPUT_HIGH: f64 = 1.1;
+/// Bias points of the capacitance runs, as shares of VDD.
+pub const BIAS_INPUTS: [f64; 3] = [0.0, 0.5, 1.0];
+pub const BIAS_OUTPUTS: [f64; 5] = [0.0, 0.25, 0.5, 0.75, 1.0];
+/// Times of the capacitance runs: the step starts at STEP_START, lasts STEP_TIME, and the
+/// charge is taken up to CHARGE_END.
+pub const STEP_START: f64 = 10e-12;
+pub const STEP_TIME: f64 = 1e-12;
+pub const CHARGE_END: f64 = 30e-12;
+/// The training load whose run gives the stage input waveform (100 um); the others give its
+/// spread.
+pub const NOMINAL_LOAD: usize = 1;
+/// Time of the sink pin runs before the clock edge, and after it.
+const PIN_LEAD: f64 = 20e-12;
+const PIN_TAIL: f64 = 100e-12;
+
+const DC_RAW: &str = "stage_dc.raw";
+
+/// The output port of a driver cell.
+pub fn output_port(driven: Driven) -> &'static str {
+    match driven {
+        Driven::Icg => "GCLK",
+        Driven::Buffer => "Y",
+    }
+}
+
+/// A cell with the gates of its output stage as the last ports of a subcircuit CELL_stage,
+/// named STAGE0, STAGE1 and on.
+#[derive(Debug, Clone)]
+pub struct Stage {
+    pub driven: Driven,
+    pub path: PathBuf,
+    pub subckt: String,
+    pub ports: Vec<String>,
+    /// the gate nodes in the cell; the first one is recorded
+    pub gates: Vec<String>,
+}
+
+/// Writes BUILD/netlists/CELL_stage.sp from the prepared netlist of the cell.
+pub fn stage(context: &Context, driven: Driven) -> Result<Stage> {
+    let cell = driven.cell();
+    let (path, ports) = context.netlist(cell)?;
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let gates = prepare::stage_inputs(&text, cell, output_port(driven))?;
+    let prepared = Prepared { cell: cell.to_string(), ports: ports.clone(), text };
+    let (subckt, exposed) = prepare::expose(&prepared, &gates)?;
+    let out = path.with_file_name(format!("{subckt}.sp"));
+    crate::spice::write_whole(&out, &exposed)?;
+    let mut ports = ports.clone();
+    ports.extend((0..gates.len()).map(|index| format!("STAGE{index}")));
+    Ok(Stage { driven, path: std::fs::canonicalize(&out)?, subckt, ports, gates })
+}
+
+impl Stage {
+    /// The instance nodes with every gate of the output stage on the forced node `stage`, so that
+    /// no current of the gate net's own driver drops across its wires: the other inputs hold the
+    /// stage enabled (ENA high, SE and CLK low for the ICG; A low for the buffer).
+    pub fn forced_nodes(&self) -> Result<String> {
+        cells::instance_nodes(&self.subckt, &self.ports, &|port| match port {
+            "VSS" | "SE" | "CLK" | "A" => Some("vss".to_string()),
+            "VDD" | "ENA" => Some("vdd".to_string()),
+            "GCLK" | "Y" => Some("out".to_string()),
+            gate if gate.starts_with("STAGE") => Some("stage".to_string()),
+            _ => None,
+        })
+    }
+
+    /// The instance line of the cell in a run of its own: `input` on CLK or A, `output` on GCLK or
+    /// Y, its first gate on `stage` and the others on nodes of their own.
+    pub fn instance(&self, name: &str, input: &str, output: &str, stage: &str) -> Result<String> {
+        let nodes = cells::instance_nodes(&self.subckt, &self.ports, &|port| match port {
+            "VSS" | "SE" => Some("vss".to_string()),
+            "VDD" | "ENA" => Some("vdd".to_string()),
+            "CLK" | "A" => Some(input.to_string()),
+            "GCLK" | "Y" => Some(output.to_string()),
+            "STAGE0" => Some(stage.to_string()),
+            gate if gate.starts_with("STAGE") => Some(format!("{stage}_{}", &gate[5..])),
+            _ => None,
+        })?;
+        Ok(format!("{name} {nodes} {}", self.subckt))
+    }
+}
+
+fn number(value: f64) -> String {
+    format!("{value:.9e}")
+}
+
+/// The axis from `low` to `high` times VDD in steps of VDD / STEPS.
+pub fn axis(vdd: f64, low: f64, high: f64) -> Vec<f64> {
+    let count = ((high - low) * STEPS as f64).round() as usize;
+    (0..=count).map(|index| (low + index as f64 / STEPS as f64) * vdd).collect()
+}
+
+fn sweep_of(values: &[f64]) -> (String, String, String) {
+    let step = values[1] - values[0];
+    // the stop a quarter step past the last point, so that rounding never drops it
+    (number(values[0]), number(values[values.len() - 1] + 0.25 * step), number(step))
+}
+
+/// The nested DC sweep of the output stage.
+pub fn dc_deck(context: &Context, stage: &Stage) -> Result<Deck> {
+    let vdd = context.vdd;
+    let (out_from, out_to, out_step) = sweep_of(&axis(vdd, OUTPUT_LOW, OUTPUT_HIGH));
+    let (in_from, in_to, in_step) = sweep_of(&axis(vdd, INPUT_LOW, INPUT_HIGH));
+    let cell = stage.driven.cell();
+    let text = render(
+        &template("stage_dc.sp")?,
+        "stage_dc.sp",
+        &[
+            ("title", format!("{cell} at {}", context.corner.name())),
+            ("model", context.model.display().to_string()),
+            ("netlist", stage.path.display().to_string()),
+            ("temp", format!("{}", context.temperature)),
+            ("vdd", format!("{vdd}")),
+            ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
+            ("osdi", context.osdi.display().to_string()),
+            ("out_from", out_from),
+            ("out_to", out_to),
+            ("out_step", out_step),
+            ("in_from", in_from),
+            ("in_to", in_to),
+            ("in_step", in_step),
+            ("raw", DC_RAW.into()),
+        ],
+    )?;
+    Ok(Deck {
+        name: format!("{}-stage-dc-{cell}", context.corner.name()),
+        text,
+        expects: Vec::new(),
+        raw: Some(RawRequest {
+            file: DC_RAW.into(),
+            times: Vec::new(),
+            series: vec!["v(stage)".into(), "v(out)".into(), "i(vout)".into()],
+        }),
+    })
+}
+
+/// The current table from the DC sweep's points: the output runs fastest. A sweep that stopped
+/// early, or a point whose forced levels are not those of the grid, fails.
+pub fn dc_table(values: &Measurements, vdd: f64, what: &str) -> Result<Table2> {
+    let inputs = axis(vdd, INPUT_LOW, INPUT_HIGH);
+    let outputs = axis(vdd, OUTPUT_LOW, OUTPUT_HIGH);
+    let stage = series(values, "v(stage)").with_context(|| format!("{what}: DC sweep"))?;
+    let out = series(values, "v(out)").with_context(|| format!("{what}: DC sweep"))?;
+    let current = series(values, "i(vout)").with_context(|| format!("{what}: DC sweep"))?;
+    let expected = inputs.len() * outputs.len();
+    if current.len() != expected || stage.len() != expected || out.len() != expected {
+        bail!("{what}: the DC sweep stopped early: {} of {expected} points", current.len());
+    }
+    let tolerance = 1e-6 * vdd;
+    let mut table = vec![vec![0.0; outputs.len()]; inputs.len()];
+    for (i, x) in inputs.iter().enumerate() {
+        for (j, y) in outputs.iter().enumerate() {
+            let k = i * outputs.len() + j;
+            if !((stage[k] - x).abs() <= tolerance && (out[k] - y).abs() <= tolerance) {
+                bail!(
+                    "{what}: DC point {k} forces ({:.6}, {:.6}) V where the grid has ({x:.6}, {y:.6}) V",
+                    stage[k],
+                    out[k]
+                );
+            }
+            table[i][j] = current[k];
+        }
+    }
+    Table2::new(inputs, outputs, table).with_context(|| what.to_string())
+}
+
+/// The capacitance runs of one cell: the output stepped at every bias point with the input held,
+/// then the input stepped with the output held.
+pub fn cap_deck(context: &Context, stage: &Stage) -> Result<(Deck, Vec<Bias>)> {
+    let vdd = context.vdd;
+    let step = vdd / STEPS as f64;
+    let mut biases = Vec::new();
+    for moved in [Moved::Output, Moved::Input] {
+        for input in BIAS_INPUTS {
+            for output in BIAS_OUTPUTS {
+                biases.push(Bias { moved, input: input * vdd, output: output * vdd, step });
+            }
+        }
+    }
+    let mut points = String::new();
+    let mut expects = Vec::new();
+    for (index, bias) in biases.iter().enumerate() {
+        let (din, dout) = match bias.moved {
+            Moved::Output => (0.0, bias.step),
+            Moved::Input => (bias.step, 0.0),
+        };
+        points.push_str(&format!(
+            "alterparam vin={}\nalterparam vout={}\nalterparam din={}\nalterparam dout={}\nreset\n\
+             tran 0.05p {} 0 0.1p\n\
+             meas tran c{index}_q integ i(vout) from=0 to={}\n\
+             meas tran c{index}_before find i(vout) at={}\n\
+             meas tran c{index}_after find i(vout) at={}\n",
+            number(bias.input),
+            number(bias.output),
+            number(din),
+            number(dout),
+            number(CHARGE_END),
+            number(CHARGE_END),
+            number(STEP_START),
+            number(CHARGE_END),
+        ));
+        expects.extend([format!("c{index}_q"), format!("c{index}_before"), format!("c{index}_after")]);
+    }
+    let cell = stage.driven.cell();
+    let text = render(
+        &template("stage_cap.sp")?,
+        "stage_cap.sp",
+        &[
+            ("title", format!("{cell} at {}", context.corner.name())),
+            ("model", context.model.display().to_string()),
+            ("netlist", stage.path.display().to_string()),
+            ("vdd", format!("{vdd}")),
+            ("vin", "0".into()),
+            ("vout", "0".into()),
+            ("temp", format!("{}", context.temperature)),
+            ("t0", number(STEP_START)),
+            ("t1", number(STEP_START + STEP_TIME)),
+            ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
+            ("osdi", context.osdi.display().to_string()),
+            ("points", points),
+        ],
+    )?;
+    Ok((Deck { name: format!("{}-stage-cap-{cell}", context.corner.name()), text, expects, raw: None }, biases))
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Moved {
+    Output,
+    Input,
+}
+
+/// One bias point of the capacitance runs.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Bias {
+    pub moved: Moved,
+    pub input: f64,
+    pub output: f64,
+    pub step: f64,
+}
+
+/// The capacitance of one step: the charge through the output's source less what the DC current
+/// carries (the current before the step up to its start, the mean of the two over the step, the
+/// current after it to the end), over the step. Stepping the output up draws charge out of its
+/// source, so the output capacitance is the negative of that charge over the step; stepping the
+/// input up pushes charge into the output through the Miller capacitance.
+pub fn step_capacitance(bias: &Bias, charge: f64, before: f64, after: f64) -> Result<f64> {
+    if !(charge.is_finite() && before.is_finite() && after.is_finite()) {
+        bail!("capacitance run at {bias:?}: a value is not a number");
+    }
+    let resistive =
+        before * STEP_START + 0.5 * (before + after) * STEP_TIME + after * (CHARGE_END - STEP_START - STEP_TIME);
+    let moved = charge - resistive;
+    let capacitance = match bias.moved {
+        Moved::Output => -moved / bias.step,
+        Moved::Input => moved / bias.step,
+    };
+    if !(capacitance > 0.0) {
+        bail!("capacitance run at {bias:?} gives {capacitance:e} F, which is not positive");
+    }
+    Ok(capacitance)
+}
+
+/// Output and Miller capacitances of a cell: the mean over the bias points, with every point
+/// kept for the report.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Capacitances {
+    pub output: f64,
+    pub miller: f64,
+    pub points: Vec<(Bias, f64)>,
+}
+
+pub fn capacitances(values: &Measurements, biases: &[Bias], what: &str) -> Result<Capacitances> {
+    let mut points = Vec::new();
+    for (index, bias) in biases.iter().enumerate() {
+        let get = |name: &str| {
+            values.get(&format!("c{index}_{name}")).copied().ok_or_else(|| anyhow!("{what}: no value c{index}_{name}"))
+        };
+        let capacitance =
+            step_capacitance(bias, get("q")?, get("before")?, get("after")?).with_context(|| what.to_string())?;
+        points.push((*bias, capacitance));
+    }
+    let mean = |moved: Moved| -> Result<f64> {
+        let found: Vec<f64> = points.iter().filter(|(bias, _)| bias.moved == moved).map(|(_, c)| *c).collect();
+        if found.is_empty() {
+            bail!("{what}: no capacitance run moves the {moved:?}");
+        }
+        Ok(found.iter().sum::<f64>() / found.len() as f64)
+    };
+    // the Miller charge is a transcapacitance of the transistors (with the gate net's coupling to
+    // the output), so it may exceed the output's own: in ASAP7 nearly all of the output's
+    // capacitance is to the stage input
+    Ok(Capacitances { output: mean(Moved::Output)?, miller: mean(Moved::Input)?, points })
+}
+
+/// The stage input of one edge, with the cell input's threshold crossing at t = 0.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Recording {
+    pub wave: Pwl,
+    /// largest difference from the nominal load's waveform over the other training loads, in V
+    pub spread: f64,
+    /// largest shift of the stage input's mid-swing crossing over the other loads, in s
+    pub shift: f64,
+    /// the load it was recorded into
+    pub load: String,
+}
+
+impl Recording {
+    pub fn first(&self) -> f64 {
+        self.wave.points[0].1
+    }
+
+    pub fn last(&self) -> f64 {
+        self.wave.points[self.wave.points.len() - 1].1
+    }
+
+    /// The time after which the waveform stays within `share` of its swing from its last value.
+    pub fn settled(&self, share: f64) -> f64 {
+        let swing = (self.last() - self.first()).abs();
+        let last = self.last();
+        self.wave
+            .points
+            .iter()
+            .rev()
+            .find(|(_, v)| (v - last).abs() > share * swing)
+            .map(|(t, _)| *t)
+            .unwrap_or(self.wave.points[0].0)
+    }
+}
+
+/// Time at which a sampled waveform crosses `level` in [from, to), by linear interpolation; the
+/// first crossing.
+fn crossing(times: &[f64], values: &[f64], level: f64, from: f64, to: f64) -> Option<f64> {
+    for k in 1..times.len() {
+        if times[k - 1] < from || times[k] >= to {
+            continue;
+        }
+        let (a, b) = (values[k - 1] - level, values[k] - level);
+        if a == 0.0 {
+            return Some(times[k - 1]);
+        }
+        if a * b < 0.0 {
+            return Some(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b));
+        }
+    }
+    None
+}
+
+/// The stage input of each edge from the training run's series: the rising input edge before
+/// `middle`, the falling one after it. `loads` names the training nets in the deck's order.
+pub fn recordings(
+    values: &Measurements,
+    loads: &[String],
+    middle: f64,
+    vdd: f64,
+    thresholds: [f64; 2],
+    what: &str,
+) -> Result<[Recording; 2]> {
+    let times = series(values, "scale").with_context(|| what.to_string())?;
+    let input = series(values, "v(in)").with_context(|| what.to_string())?;
+    let stages: Vec<Vec<f64>> = (0..loads.len())
+        .map(|j| series(values, &format!("v(stage{j})")).with_context(|| what.to_string()))
+        .collect::<Result<_>>()?;
+    if input.len() != times.len() || stages.iter().any(|stage| stage.len() != times.len()) {
+        bail!("{what}: the recorded vectors differ in length");
+    }
+    let end = times[times.len() - 1];
+    let mut found = Vec::new();
+    for (edge, (from, to)) in [(0.0, middle), (middle, end + 1.0)].into_iter().enumerate() {
+        let level = thresholds[edge] * vdd;
+        let zero = crossing(&times, &input, level, from, to).ok_or_else(|| {
+            anyhow!("{what}: the cell input never crosses {level:.3} V in its {} edge", ["rising", "falling"][edge])
+        })?;
+        let wave = |stage: &[f64]| -> Result<Pwl> {
+            let mut points: Vec<(f64, f64)> = Vec::new();
+            for k in 0..times.len() {
+                if times[k] < from || times[k] >= to {
+                    continue;
+                }
+                let t = times[k] - zero;
+                if points.last().is_none_or(|(last, _)| t > *last) {
+                    points.push((t, stage[k]));
+                }
+            }
+            Pwl::new(points).with_context(|| format!("{what}: recorded stage input"))
+        };
+        let nominal = wave(&stages[NOMINAL_LOAD])?;
+        let (first, last) = (nominal.points[0].1, nominal.points[nominal.points.len() - 1].1);
+        let half = 0.5 * (first + last);
+        let mid = |wave: &Pwl| -> Result<f64> {
+            let (t, v): (Vec<f64>, Vec<f64>) = wave.points.iter().copied().unzip();
+            crossing(&t, &v, half, f64::NEG_INFINITY, f64::INFINITY)
+                .ok_or_else(|| anyhow!("{what}: the stage input does not cross its mid-swing {half:.3} V"))
+        };
+        let nominal_mid = mid(&nominal)?;
+        let (mut spread, mut shift) = (0.0f64, 0.0f64);
+        for (j, stage) in stages.iter().enumerate() {
+            if j == NOMINAL_LOAD {
+                continue;
+            }
+            let other = wave(stage)?;
+            for (t, v) in &other.points {
+                spread = spread.max((v - nominal.at(*t)).abs());
+            }
+            shift = shift.max((mid(&other)? - nominal_mid).abs());
+        }
+        found.push(Recording { wave: nominal, spread, shift, load: loads[NOMINAL_LOAD].clone() });
+    }
+    let fall = found.pop().unwrap();
+    let rise = found.pop().unwrap();
+    Ok([rise, fall])
+}
+
+/// The current-source model of one cell at one corner.
+#[derive(Debug, Clone)]
+pub struct CellModel {
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    /// current that the cell pushes into its output, in A, over (stage input, output) in V
+    pub table: Table2,
+    pub capacitances: Capacitances,
+}
+
+impl CellModel {
+    /// The cell's DC current and its slope along the output at (v_in, v_out); a point outside
+    /// the table is an error that names the cell, the corner and the time.
+    pub fn current(&self, v_in: f64, v_out: f64, time: f64) -> Result<(f64, f64)> {
+        match self.table.lookup(v_in, v_out) {
+            Ok(found) => Ok((found.value, found.slope_y)),
+            Err(outside) => bail!(
+                "{} at {}: the point (stage input {:.4} V, output {:.4} V) at {:.2} ps is outside the current table \
+                 ({:.3} to {:.3} V, {:.3} to {:.3} V)",
+                self.cell,
+                self.corner,
+                outside.x,
+                outside.y,
+                time * 1e12,
+                self.table.x[0],
+                self.table.x[self.table.x.len() - 1],
+                self.table.y[0],
+                self.table.y[self.table.y.len() - 1]
+            ),
+        }
+    }
+}
+
+/// Builds the model of one cell from its DC and capacitance runs.
+pub fn cell_model(context: &Context, runner: &crate::spice::Runner, driven: Driven) -> Result<CellModel> {
+    let stage = stage(context, driven)?;
+    let what = format!("{} at {}", driven.cell(), context.corner.name());
+    let dc = runner.run(&dc_deck(context, &stage)?)?;
+    let table = dc_table(&dc, context.vdd, &what)?;
+    let (deck, biases) = cap_deck(context, &stage)?;
+    let values = runner.run(&deck)?;
+    let capacitances = capacitances(&values, &biases, &what)?;
+    Ok(CellModel {
+        cell: driven.cell().to_string(),
+        corner: context.corner.name().to_string(),
+        vdd: context.vdd,
+        table,
+        capacitances,
+    })
+}
+
+/// Rise and fall capacitance of every sink's clock pin.
+pub type Pins = [[f64; 2]; 4];
+
+/// The pin run of one edge: each sink's clock pin on an ideal ramp of its own, with data and
+/// state as in the testbench before that edge (`initial`, the .ic lines of the state run).
+pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Result<Deck> {
+    let vdd = context.vdd;
+    let ramp = context.ramp();
+    let (from, to) = direction.levels();
+    let setup = crate::bench::deck::Setup { victim: crate::bench::pattern::Victim::Switch(direction), stored: false };
+    let mut sources = String::new();
+    let mut sinks = String::new();
+    let mut measures = String::new();
+    let mut expects = Vec::new();
+    let stop = PIN_LEAD + ramp + PIN_TAIL;
+    for (slot, cell) in SINKS.iter().enumerate() {
+        let k = slot + 1;
+        sources.push_str(&format!(
+            "vpin{k} pin{k} 0 pwl(0 {} {} {} {} {})\n",
+            from * vdd,
+            number(PIN_LEAD),
+            from * vdd,
+            number(PIN_LEAD + ramp),
+            to * vdd
+        ));
+        let data = if setup.data_high(cells::transparent_high(cell)) { vdd } else { 0.0 };
+        sources.push_str(&format!("vd{k} d{k} 0 {data}\n"));
+        let (_, ports) = context.netlist(cell)?;
+        let (line, _) = cells::sink_instance(k, cell, ports, &format!("pin{k}"), &format!("d{k}"), &format!("out{k}"))?;
+        sinks.push_str(&line);
+        sinks.push('\n');
+        measures.push_str(&format!(
+            "meas tran q{k} integ i(vpin{k}) from={} to={}\n",
+            number(0.5 * PIN_LEAD),
+            number(stop)
+        ));
+        expects.push(format!("q{k}"));
+    }
+    let mut includes = String::new();
+    for cell in SINKS {
+        let (path, _) = context.netlist(cell)?;
+        includes.push_str(&format!(".include \"{}\"\n", path.display()));
+    }
+    // only the sinks are in this run; the ICG's lines of the state run are left out
+    let initial: String =
+        initial.lines().filter(|line| line.starts_with(".ic v(xsink")).map(|line| format!("{line}\n")).collect();
+    if initial.is_empty() {
+        bail!("the pin run at {} has no state for the sinks", context.corner.name());
+    }
+    let text = render(
+        &template("pins.sp")?,
+        "pins.sp",
+        &[
+            ("title", format!("{} edge at {}", direction.name(), context.corner.name())),
+            ("model", context.model.display().to_string()),
+            ("includes", includes),
+            ("temp", format!("{}", context.temperature)),
+            ("vdd", format!("{vdd}")),
+            ("sources", sources),
+            ("sinks", sinks),
+            ("initial", initial),
+            ("osdi", context.osdi.display().to_string()),
+            ("stop", number(stop)),
+            ("measures", measures),
+        ],
+    )?;
+    Ok(Deck { name: format!("{}-pins-{}", context.corner.name(), direction.name()), text, expects, raw: None })
+}
+
+/// Pin capacitances from the charge out of each clock source over its edge.
+pub fn pins(rise: &Measurements, fall: &Measurements, vdd: f64) -> Result<Pins> {
+    let mut pins = [[0.0; 2]; 4];
+    for k in 1..=4 {
+        let get = |values: &Measurements, edge: &str| {
+            values.get(&format!("q{k}")).copied().ok_or_else(|| anyhow!("pin run, {edge} edge: no value q{k}"))
+        };
+        let (c_rise, c_fall) = crate::charlib::pin_capacitance(vdd, get(rise, "rise")?, get(fall, "fall")?)
+            .with_context(|| format!("sink{k} clock pin"))?;
+        pins[k - 1] = [c_rise, c_fall];
+    }
+    Ok(pins)
+}
+
+/// The network with each sink's clock pin as a capacitor to ground on its node, for one edge of
+/// the victim (0 rise, 1 fall).
+pub fn with_pins(network: &Network, pins: &Pins, edge: usize) -> Result<Network> {
+    let mut loaded = network.clone();
+    for k in 1..=Role::SINKS {
+        let node = network.port(Role::Sink(k))?;
+        let value = pins[usize::from(k) - 1][edge];
+        if !(value > 0.0 && value.is_finite()) {
+            bail!("sink{k} pin capacitance {value:e} F is not usable");
+        }
+        loaded.grounded.push(Element { name: format!("cpin{k}"), a: node, b: None, value });
+    }
+    Ok(loaded)
+}
+
+/// The stage inputs of both cells recorded on one layer's training loads, per edge.
+#[derive(Debug, Clone)]
+pub struct LayerInputs {
+    pub layer: String,
+    pub icg: [Recording; 2],
+    pub buffer: [Recording; 2],
+}
+
+/// Everything the current-source model needs at one corner.
+#[derive(Debug, Clone)]
+pub struct Models {
+    pub corner: String,
+    pub icg: CellModel,
+    pub buffer: CellModel,
+    pub pins: Pins,
+    pub layers: Vec<LayerInputs>,
+    /// layers whose training runs failed, with the error; the other layers go on
+    pub failed: Vec<(String, String)>,
+}
+
+impl Models {
+    pub fn cell(&self, driven: Driven) -> &CellModel {
+        match driven {
+            Driven::Icg => &self.icg,
+            Driven::Buffer => &self.buffer,
+        }
+    }
+
+    pub fn inputs(&self, layer: &str) -> Result<&LayerInputs> {
+        if let Some((_, error)) = self.failed.iter().find(|(name, _)| name == layer) {
+            bail!("the stage inputs of layer {layer} at {} were not recorded: {error}", self.corner);
+        }
+        self.layers
+            .iter()
+            .find(|found| found.layer == layer)
+            .ok_or_else(|| anyhow!("no stage inputs were recorded on layer {layer} at {}", self.corner))
+    }
+}
+
+/// Runs the DC sweeps and capacitance steps of both cells, the pin runs and the training runs of
+/// every layer, `jobs` at a time, and builds the models.
+pub fn build(
+    context: &Context,
+    runner: &crate::spice::Runner,
+    states: &crate::bench::run::States,
+    layers: &[String],
+    jobs: usize,
+) -> Result<Models> {
+    use rayon::prelude::*;
+    let stages = [stage(context, Driven::Icg)?, stage(context, Driven::Buffer)?];
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
+    let progress = crate::progress::Progress::new("drivers", "runs", 4 + 2 + 2 * layers.len());
+    let what = |driven: Driven| format!("{} at {}", driven.cell(), context.corner.name());
+    pool.install(|| -> Result<Models> {
+        let cells: Vec<Result<CellModel>> = stages
+            .par_iter()
+            .map(|stage| -> Result<CellModel> {
+                let dc = progress.track(|| runner.run(&dc_deck(context, stage)?))?;
+                let table = dc_table(&dc, context.vdd, &what(stage.driven))?;
+                let (deck, biases) = cap_deck(context, stage)?;
+                let values = progress.track(|| runner.run(&deck))?;
+                Ok(CellModel {
+                    cell: stage.driven.cell().to_string(),
+                    corner: context.corner.name().to_string(),
+                    vdd: context.vdd,
+                    table,
+                    capacitances: capacitances(&values, &biases, &what(stage.driven))?,
+                })
+            })
+            .collect();
+        let pin_runs: Vec<Result<Measurements>> = Direction::BOTH
+            .par_iter()
+            .map(|direction| {
+                let setup = crate::bench::deck::Setup {
+                    victim: crate::bench::pattern::Victim::Switch(*direction),
+                    stored: false,
+                };
+                progress.track(|| runner.run(&pin_deck(context, *direction, states.of(&setup))?))
+            })
+            .collect();
+        let jobs: Vec<(&String, &Stage)> =
+            layers.iter().flat_map(|layer| stages.iter().map(move |stage| (layer, stage))).collect();
+        let recorded: Vec<Result<[Recording; 2]>> = jobs
+            .par_iter()
+            .map(|(layer, stage)| {
+                let run = progress.track(|| crate::bench::drivers::training_run(context, runner, stage, layer))?;
+                let loads: Vec<String> = run.nets.iter().map(|net| net.name.clone()).collect();
+                let thresholds = [context.thresholds(Direction::Rise).input, context.thresholds(Direction::Fall).input];
+                recordings(
+                    &run.values,
+                    &loads,
+                    run.middle,
+                    context.vdd,
+                    thresholds,
+                    &format!("{} on {layer}", what(stage.driven)),
+                )
+            })
+            .collect();
+        let mut cells = cells.into_iter();
+        let icg = cells.next().unwrap()?;
+        let buffer = cells.next().unwrap()?;
+        let mut pin_runs = pin_runs.into_iter();
+        let (rise, fall) = (pin_runs.next().unwrap()?, pin_runs.next().unwrap()?);
+        let pins = pins(&rise, &fall, context.vdd)?;
+        // a layer whose training run fails leaves the others running
+        let mut recorded = recorded.into_iter();
+        let mut found = Vec::new();
+        let mut failed = Vec::new();
+        for layer in layers {
+            match (recorded.next().unwrap(), recorded.next().unwrap()) {
+                (Ok(icg), Ok(buffer)) => found.push(LayerInputs { layer: layer.clone(), icg, buffer }),
+                (Err(error), _) | (_, Err(error)) => {
+                    eprintln!("drivers: the stage inputs of layer {layer} failed: {error:#}");
+                    failed.push((layer.clone(), format!("{error:#}")));
+                }
+            }
+        }
+        Ok(Models { corner: context.corner.name().to_string(), icg, buffer, pins, layers: found, failed })
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn axes_hold_their_ends_in_steps_of_a_fiftieth() {
+        let outputs = axis(0.7, OUTPUT_LOW, OUTPUT_HIGH);
+        assert_eq!(outputs.len(), 101);
+        assert!((outputs[0] + 0.35).abs() < 1e-15 && (outputs[100] - 1.05).abs() < 1e-12);
+        assert!(outputs.windows(2).all(|pair| pair[1] - pair[0] <= 0.7 / 50.0 + 1e-15));
+        assert_eq!(axis(0.7, INPUT_LOW, INPUT_HIGH).len(), 61);
+    }
+
+    fn sweep(vdd: f64, drop: usize, shift: f64) -> Measurements {
+        let inputs = axis(vdd, INPUT_LOW, INPUT_HIGH);
+        let outputs = axis(vdd, OUTPUT_LOW, OUTPUT_HIGH);
+        let mut values = Measurements::new();
+        let mut k = 0;
+        for x in &inputs {
+            for y in &outputs {
+                values.insert(format!("v(stage)#{k}"), *x);
+                values.insert(format!("v(out)#{k}"), *y + shift);
+                values.insert(format!("i(vout)#{k}"), 1e-4 * (vdd - x) - 2e-5 * y);
+                k += 1;
+            }
+        }
+        let points = k - drop;
+        for name in ["v(stage)", "v(out)", "i(vout)"] {
+            values.insert(format!("{name}#points"), points as f64);
+        }
+        values
+    }
+
+    #[test]
+    fn dc_table_reads_the_sweep_with_the_output_fastest() {
+        let table = dc_table(&sweep(0.7, 0, 0.0), 0.7, "t").unwrap();
+        assert!((table.value(0.7 * 0.3, 0.14).unwrap() - (1e-4 * 0.49 - 2e-5 * 0.14)).abs() < 1e-15);
+        let error = dc_table(&sweep(0.7, 1, 0.0), 0.7, "t").unwrap_err().to_string();
+        assert!(error.contains("stopped early: 6160 of 6161"), "{error}");
+        let error = dc_table(&sweep(0.7, 0, 1e-3), 0.7, "t").unwrap_err().to_string();
+        assert!(error.contains("where the grid has"), "{error}");
+        let mut missing = sweep(0.7, 0, 0.0);
+        missing.remove("i(vout)#17");
+        assert!(format!("{:#}", dc_table(&missing, 0.7, "t").unwrap_err()).contains("lacks point 17"));
+    }
+
+    // a 1 fF capacitor stepped by 14 mV behind a 10 kohm conductance: 14 aC through the
+    // capacitor, and the DC current before and after the step
+    #[test]
+    fn step_capacitance_by_hand() {
+        let bias = Bias { moved: Moved::Output, input: 0.0, output: 0.35, step: 0.014 };
+        let (g, c) = (1e-4, 1e-15);
+        let (before, after) = (1e-5, 1e-5 - g * 0.014);
+        let resistive =
+            before * STEP_START + 0.5 * (before + after) * STEP_TIME + after * (CHARGE_END - STEP_START - STEP_TIME);
+        let charge = resistive - c * 0.014;
+        assert!((step_capacitance(&bias, charge, before, after).unwrap() - c).abs() < 1e-27);
+        // the Miller step pushes charge into the output's source
+        let miller = Bias { moved: Moved::Input, ..bias };
+        assert!(
+            (step_capacitance(&miller, resistive + 0.2e-15 * 0.014, before, after).unwrap() - 0.2e-15).abs() < 1e-27
+        );
+        // the wrong sign is refused rather than taken as a capacitance
+        assert!(step_capacitance(&bias, resistive + c * 0.014, before, after).is_err());
+        assert!(step_capacitance(&bias, f64::NAN, before, after).is_err());
+    }
+
+    #[test]
+    fn recording_settling() {
+        let recording = Recording {
+            wave: Pwl::new(vec![(0.0, 0.7), (10e-12, 0.35), (20e-12, 0.0), (30e-12, 0.001)]).unwrap(),
+            spread: 0.0,
+            shift: 0.0,
+            load: "n".into(),
+        };
+        assert_eq!(recording.settled(0.01), 10e-12);
+        assert_eq!(recording.first(), 0.7);
+    }
+
+    fn training_series(shift: f64) -> Measurements {
+        // input rises at 20 ps and falls at 120 ps; the stage input falls 5 ps later, and rises
+        // 5 ps after the falling input; load 0 is 2 ps later than the nominal load 1
+        let mut values = Measurements::new();
+        let times: Vec<f64> = (0..=400).map(|k| k as f64 * 0.5e-12).collect();
+        let ramp = |t: f64, start: f64| ((t - start) / 10e-12).clamp(0.0, 1.0);
+        for (k, t) in times.iter().enumerate() {
+            values.insert(format!("scale#{k}"), *t);
+            values.insert(format!("v(in)#{k}"), 0.7 * (ramp(*t, 20e-12) - ramp(*t, 120e-12)));
+            for (j, delay) in [(0, 2e-12 + shift), (1, 0.0), (2, 0.0)] {
+                let v = 0.7 * (1.0 - ramp(*t, 25e-12 + delay) + ramp(*t, 125e-12 + delay));
+                values.insert(format!("v(stage{j})#{k}"), v);
+            }
+        }
+        for name in ["scale", "v(in)", "v(stage0)", "v(stage1)", "v(stage2)"] {
+            values.insert(format!("{name}#points"), times.len() as f64);
+        }
+        values
+    }
+
+    #[test]
+    fn recordings_start_at_the_input_crossing_and_report_their_spread() {
+        let loads: Vec<String> = ["a", "b", "c"].iter().map(|s| s.to_string()).collect();
+        let [rise, fall] = recordings(&training_series(0.0), &loads, 100e-12, 0.7, [0.5, 0.5], "t").unwrap();
+        // the input crosses half at 25 ps; the stage input crosses half 5 ps later
+        assert!((rise.wave.at(5e-12) - 0.35).abs() < 1e-9, "{}", rise.wave.at(5e-12));
+        assert!((fall.wave.at(5e-12) - 0.35).abs() < 1e-9);
+        assert!((rise.shift - 2e-12).abs() < 1e-15, "{}", rise.shift);
+        assert!((rise.spread - 0.14).abs() < 1e-9, "{}", rise.spread);
+        assert_eq!(rise.load, "b");
+        let mut cut = training_series(0.0);
+        cut.remove("v(stage2)#7");
+        assert!(recordings(&cut, &loads, 100e-12, 0.7, [0.5, 0.5], "t").is_err());
+    }
+}

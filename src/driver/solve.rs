@@ -1,0 +1,496 @@
+// The reduced net and its drivers' current sources integrated together: the trapezoidal rule at
+// a fixed step, with Newton on the port voltages
+
+use super::{CellModel, Recording};
+use crate::network::{Network, Role};
+use crate::reduce::arnoldi::Krylov;
+use crate::reduce::moments::Mna;
+use anyhow::{Result, anyhow, bail};
+use nalgebra::{DMatrix, DVector};
+
+/// The fixed time step.
+pub const STEP: f64 = 0.1e-12;
+/// Newton iterations allowed in one step.
+pub const NEWTON_STEPS: usize = 30;
+/// A step has converged when no port voltage moves by more than this in an iteration.
+pub const NEWTON_TOLERANCE: f64 = 1e-9;
+/// Time steps allowed in one run.
+pub const MAX_STEPS: usize = 400_000;
+
+/// The Arnoldi projection of a net with a port at each driven wire, in modal form: for a current
+/// u into the ports, every mode z obeys tau z' + z = beta u, and the outputs are phi z.
+#[derive(Debug, Clone)]
+pub struct Multiport {
+    pub name: String,
+    pub tau: Vec<f64>,
+    /// modes x ports
+    beta: DMatrix<f64>,
+    /// outputs x modes; the first rows are the ports
+    phi: DMatrix<f64>,
+    /// conductance from each port to ground in the projected net; the drivers' currents carry
+    /// that conductance times the port voltage on top, so that the net sees none of it
+    ties: Vec<f64>,
+}
+
+impl Multiport {
+    /// `ties` holds one conductance a wire, in wire order; the outputs are the ports followed by
+    /// `outputs`. The projection matches `order` block moments of the port impedances, so the
+    /// ties only condition it.
+    pub fn new(network: &Network, ties: &[f64], outputs: &[usize], order: usize) -> Result<Multiport> {
+        let wires = usize::from(network.aggressors()) + 1;
+        if ties.len() != wires || ties.iter().any(|tie| !(*tie > 0.0 && tie.is_finite())) {
+            bail!("net {}: {} port conductances {ties:?} for {wires} wires", network.name, ties.len());
+        }
+        let resistances: Vec<f64> = ties.iter().map(|tie| 1.0 / tie).collect();
+        let mna = Mna::new(network, &resistances)?;
+        let ports: Vec<usize> = mna.drivers.iter().map(|(node, _)| *node).collect();
+        let mut all = ports.clone();
+        all.extend_from_slice(outputs);
+        let sources: Vec<usize> = (0..wires).collect();
+        let krylov = Krylov::new(&mna, &sources, &all, order)?;
+        let (g, c, b, l) = krylov.matrices(order)?;
+        // b holds V^T e_node / R; a unit current is e_node
+        let mut unit = b.clone();
+        for (wire, tie) in ties.iter().enumerate() {
+            unit.column_mut(wire).scale_mut(1.0 / tie);
+        }
+        let cholesky =
+            g.cholesky().ok_or_else(|| anyhow!("net {}: reduced G is not positive definite", network.name))?;
+        let inverse =
+            cholesky.l().try_inverse().ok_or_else(|| anyhow!("net {}: reduced G is singular", network.name))?;
+        let m = &inverse * c * inverse.transpose();
+        let eigen = ((&m + m.transpose()) * 0.5).symmetric_eigen();
+        if let Some(bad) = eigen.eigenvalues.iter().find(|lambda| !(**lambda > 0.0)) {
+            bail!("net {}: reduced C has eigenvalue {bad:e}", network.name);
+        }
+        let beta = eigen.eigenvectors.transpose() * &inverse * unit;
+        let phi = l.transpose() * inverse.transpose() * &eigen.eigenvectors;
+        Ok(Multiport {
+            name: network.name.clone(),
+            tau: eigen.eigenvalues.iter().copied().collect(),
+            beta,
+            phi,
+            ties: ties.to_vec(),
+        })
+    }
+
+    pub fn ports(&self) -> usize {
+        self.ties.len()
+    }
+
+    pub fn outputs(&self) -> usize {
+        self.phi.nrows()
+    }
+
+    pub fn slowest(&self) -> f64 {
+        self.tau.iter().copied().fold(0.0, f64::max)
+    }
+}
+
+/// What moves the stage input of a driver.
+#[derive(Debug, Clone, Copy)]
+pub enum Input<'a> {
+    /// the recorded waveform, moved so that its t = 0 (the cell input's crossing) falls at `at`
+    Wave {
+        recording: &'a Recording,
+        at: f64,
+    },
+    Level(f64),
+}
+
+impl Input<'_> {
+    pub fn at(&self, t: f64) -> f64 {
+        match self {
+            Input::Wave { recording, at } => recording.wave.at(t - at),
+            Input::Level(level) => *level,
+        }
+    }
+
+    /// When the input has settled: the recording's settling time within 0.1% of its swing.
+    pub fn settled(&self) -> f64 {
+        match self {
+            Input::Wave { recording, at } => at + recording.settled(1e-3),
+            Input::Level(_) => f64::NEG_INFINITY,
+        }
+    }
+
+    /// When the input starts to move.
+    pub fn start(&self) -> f64 {
+        match self {
+            Input::Wave { recording, at } => at + recording.wave.points[0].0,
+            Input::Level(_) => f64::INFINITY,
+        }
+    }
+}
+
+/// One driven port: the cell's model and its stage input.
+#[derive(Debug, Clone, Copy)]
+pub struct Driver<'a> {
+    pub model: &'a CellModel,
+    pub input: Input<'a>,
+}
+
+impl Driver<'_> {
+    /// The level at which the port rests with the input where it starts.
+    fn rest(&self, t: f64) -> Result<f64> {
+        let v_in = self.input.at(t);
+        self.model.table.zero_along_y(v_in).map_err(|error| {
+            anyhow!(
+                "{} at {}: no resting output for stage input {v_in:.4} V: {error:#}",
+                self.model.cell,
+                self.model.corner
+            )
+        })
+    }
+}
+
+/// Outputs sampled at a fixed step from `begin`.
+#[derive(Debug, Clone)]
+pub struct Sampled {
+    pub begin: f64,
+    pub step: f64,
+    /// one row an output, one column a time point
+    pub values: Vec<Vec<f64>>,
+    /// the most Newton iterations that a step took
+    pub newton_most: usize,
+}
+
+impl Sampled {
+    pub fn stop(&self) -> f64 {
+        self.begin + self.step * (self.values[0].len() - 1) as f64
+    }
+
+    /// Linear interpolation between the samples; the first or last value outside them.
+    pub fn at(&self, output: usize, t: f64) -> f64 {
+        let row = &self.values[output];
+        let x = (t - self.begin) / self.step;
+        if x <= 0.0 {
+            return row[0];
+        }
+        let last = row.len() - 1;
+        let k = (x.floor() as usize).min(last);
+        if k >= last {
+            return row[last];
+        }
+        let w = x - k as f64;
+        row[k] + w * (row[k + 1] - row[k])
+    }
+
+    /// Every time at which `output` crosses `level`, between samples by linear interpolation.
+    pub fn crossings(&self, output: usize, level: f64) -> Vec<f64> {
+        let row = &self.values[output];
+        let mut found = Vec::new();
+        for k in 1..row.len() {
+            let (a, b) = (row[k - 1] - level, row[k] - level);
+            if (a < 0.0 && b >= 0.0) || (a > 0.0 && b <= 0.0) {
+                found.push(self.begin + self.step * ((k - 1) as f64 + a / (a - b)));
+            }
+        }
+        found
+    }
+}
+
+/// Solves p x p by Gaussian elimination with partial pivoting.
+fn solve_small(mut a: DMatrix<f64>, mut b: DVector<f64>) -> Option<DVector<f64>> {
+    let n = b.len();
+    for column in 0..n {
+        let pivot = (column..n).max_by(|i, j| a[(*i, column)].abs().total_cmp(&a[(*j, column)].abs()))?;
+        if a[(pivot, column)] == 0.0 || !a[(pivot, column)].is_finite() {
+            return None;
+        }
+        a.swap_rows(column, pivot);
+        b.swap_rows(column, pivot);
+        for row in column + 1..n {
+            let factor = a[(row, column)] / a[(column, column)];
+            for k in column..n {
+                a[(row, k)] -= factor * a[(column, k)];
+            }
+            b[row] -= factor * b[column];
+        }
+    }
+    for row in (0..n).rev() {
+        let mut sum = b[row];
+        for k in row + 1..n {
+            sum -= a[(row, k)] * b[k];
+        }
+        b[row] = sum / a[(row, row)];
+    }
+    Some(b)
+}
+
+/// Integrates the multiport with its drivers from `begin` to `stop` at the fixed step. The state
+/// starts at rest with every input at its value at `begin`. Each step solves the port voltages
+/// by Newton; a step that does not converge within NEWTON_STEPS fails with the net, the time
+/// and the port, and a point outside a driver's table fails with the cell, corner and time.
+pub fn simulate(multiport: &Multiport, drivers: &[Driver], begin: f64, stop: f64) -> Result<Sampled> {
+    simulate_limited(multiport, drivers, begin, stop, NEWTON_STEPS)
+}
+
+/// `simulate` with a limit of its own on the Newton iterations of a step.
+pub fn simulate_limited(
+    multiport: &Multiport,
+    drivers: &[Driver],
+    begin: f64,
+    stop: f64,
+    newton_steps: usize,
+) -> Result<Sampled> {
+    let ports = multiport.ports();
+    if drivers.len() != ports {
+        bail!("net {}: {} drivers for {ports} ports", multiport.name, drivers.len());
+    }
+    if !(stop > begin) || !begin.is_finite() || !stop.is_finite() {
+        bail!("net {}: the run from {begin:e} to {stop:e} s is empty", multiport.name);
+    }
+    let steps = ((stop - begin) / STEP).ceil() as usize;
+    if steps > MAX_STEPS {
+        bail!("net {}: {steps} steps of {:.1} ps are more than the {MAX_STEPS} allowed", multiport.name, STEP * 1e12);
+    }
+    let modes = multiport.tau.len();
+    let h = STEP;
+    let (a, c): (Vec<f64>, Vec<f64>) = multiport
+        .tau
+        .iter()
+        .map(|tau| {
+            let r = h / (2.0 * tau);
+            ((1.0 - r) / (1.0 + r), r / (1.0 + r))
+        })
+        .unzip();
+    let phi_ports = multiport.phi.rows(0, ports).into_owned();
+    // the port voltages' answer to the new step's currents
+    let mut scaled = multiport.beta.clone();
+    for mode in 0..modes {
+        scaled.row_mut(mode).scale_mut(c[mode]);
+    }
+    let z_matrix = &phi_ports * &scaled;
+
+    // at rest: every port where its driver's current is zero, the whole wire at that level
+    let mut v = DVector::zeros(ports);
+    for (k, driver) in drivers.iter().enumerate() {
+        v[k] = driver.rest(begin)?;
+    }
+    let tie_current = |v: &DVector<f64>| DVector::from_iterator(ports, (0..ports).map(|k| multiport.ties[k] * v[k]));
+    let mut u = tie_current(&v);
+    let mut z = &multiport.beta * &u;
+    let check = &phi_ports * &z;
+    if let Some(k) = (0..ports).find(|k| !((check[*k] - v[*k]).abs() <= 1e-6)) {
+        bail!(
+            "net {}: the reduced model does not rest at port {} ({} against {} V)",
+            multiport.name,
+            k,
+            check[k],
+            v[k]
+        );
+    }
+
+    let outputs = multiport.outputs();
+    let mut values = vec![Vec::with_capacity(steps + 1); outputs];
+    let record = |z: &DVector<f64>, values: &mut Vec<Vec<f64>>| {
+        let out = &multiport.phi * z;
+        for (row, value) in values.iter_mut().zip(out.iter()) {
+            row.push(*value);
+        }
+    };
+    record(&z, &mut values);
+    let mut newton_most = 0;
+    for n in 0..steps {
+        let (t0, t1) = (begin + n as f64 * h, begin + (n + 1) as f64 * h);
+        // the Miller capacitance's charge over the step, as a mean current, taken exactly from
+        // the input's change
+        let miller = DVector::from_iterator(
+            ports,
+            drivers
+                .iter()
+                .map(|driver| driver.model.capacitances.miller * (driver.input.at(t1) - driver.input.at(t0)) / h),
+        );
+        let history = DVector::from_iterator(modes, (0..modes).map(|mode| a[mode] * z[mode]))
+            + DVector::from_iterator(
+                modes,
+                (0..modes).map(|mode| c[mode] * (multiport.beta.row(mode) * (&u + 2.0 * &miller))[(0, 0)]),
+            );
+        let w = &phi_ports * &history;
+        let inputs: Vec<f64> = drivers.iter().map(|driver| driver.input.at(t1)).collect();
+        let mut converged = false;
+        let mut moved = 0;
+        let mut new_u = u.clone();
+        for iteration in 1..=newton_steps {
+            newton_most = newton_most.max(iteration);
+            let mut slopes = DVector::zeros(ports);
+            for k in 0..ports {
+                let (current, slope) = drivers[k].model.current(inputs[k], v[k], t1).map_err(|error| {
+                    anyhow!("net {}, port {} ({}): {error:#}", multiport.name, port_name(k), drivers[k].model.cell)
+                })?;
+                new_u[k] = current + multiport.ties[k] * v[k];
+                slopes[k] = slope + multiport.ties[k];
+            }
+            let residual = &v - &w - &z_matrix * &new_u;
+            let mut jacobian = DMatrix::identity(ports, ports);
+            for i in 0..ports {
+                for j in 0..ports {
+                    jacobian[(i, j)] -= z_matrix[(i, j)] * slopes[j];
+                }
+            }
+            let delta = solve_small(jacobian, -residual)
+                .ok_or_else(|| anyhow!("net {}: singular Newton step at {:.2} ps", multiport.name, t1 * 1e12))?;
+            v += &delta;
+            moved = delta.iamax();
+            if delta.amax() < NEWTON_TOLERANCE {
+                converged = true;
+                break;
+            }
+        }
+        if !converged {
+            // named by the port that moved most in the last iteration
+            bail!(
+                "net {}: Newton did not converge in {newton_steps} iterations at {:.2} ps at port {} ({:.4} V)",
+                multiport.name,
+                t1 * 1e12,
+                port_name(moved),
+                v[moved]
+            );
+        }
+        // the currents at the converged voltages
+        for k in 0..ports {
+            let (current, _) = drivers[k].model.current(inputs[k], v[k], t1)?;
+            new_u[k] = current + multiport.ties[k] * v[k];
+        }
+        z = history
+            + DVector::from_iterator(
+                modes,
+                (0..modes).map(|mode| c[mode] * (multiport.beta.row(mode) * &new_u)[(0, 0)]),
+            );
+        u = new_u;
+        record(&z, &mut values);
+    }
+    Ok(Sampled { begin, step: h, values, newton_most })
+}
+
+fn port_name(k: usize) -> String {
+    if k == 0 { Role::VictimDriver.name() } else { Role::AggressorDriver(k as u8).name() }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::driver::table::Table2;
+    use crate::driver::{Capacitances, axis};
+    use crate::network::Element;
+    use crate::reduce::response::Pwl;
+
+    const VDD: f64 = 0.7;
+    const SATURATION: f64 = 100e-6;
+
+    /// An inverter-like stage: with the input high it sinks SATURATION wherever the output is above
+    /// 0.2 V (saturation), less below; with it low it sources the same.
+    fn stage() -> CellModel {
+        let x = axis(VDD, crate::driver::INPUT_LOW, crate::driver::INPUT_HIGH);
+        let y = axis(VDD, crate::driver::OUTPUT_LOW, crate::driver::OUTPUT_HIGH);
+        let values = x
+            .iter()
+            .map(|v_in| {
+                let on = (v_in / VDD).clamp(0.0, 1.0);
+                y.iter()
+                    .map(|v_out| {
+                        let down = (v_out / 0.2).clamp(-1.0, 1.0);
+                        let up = ((VDD - v_out) / 0.2).clamp(-1.0, 1.0);
+                        SATURATION * ((1.0 - on) * up - on * down)
+                    })
+                    .collect()
+            })
+            .collect();
+        CellModel {
+            cell: "stage".into(),
+            corner: "tt".into(),
+            vdd: VDD,
+            table: Table2::new(x, y, values).unwrap(),
+            capacitances: Capacitances { output: 0.0, miller: 0.0, points: Vec::new() },
+        }
+    }
+
+    /// One wire of two nodes, 5 fF each, joined by 1 ohm; the sinks sit on the far node.
+    fn lumped() -> Network {
+        let mut ports = vec![(Role::VictimDriver, 0)];
+        ports.extend((1..=4).map(|k| (Role::Sink(k), 1)));
+        let capacitor = |name: &str, a: usize| Element { name: name.into(), a, b: None, value: 5e-15 };
+        Network {
+            name: "lumped".into(),
+            nodes: vec!["near".into(), "far".into()],
+            resistors: vec![Element { name: "r1".into(), a: 0, b: Some(1), value: 1.0 }],
+            grounded: vec![capacitor("c1", 0), capacitor("c2", 1)],
+            couplings: Vec::new(),
+            ports,
+        }
+    }
+
+    fn rising_input() -> crate::driver::Recording {
+        crate::driver::Recording {
+            wave: Pwl::new(vec![(0.0, 0.0), (1e-12, VDD)]).unwrap(),
+            spread: 0.0,
+            shift: 0.0,
+            load: "none".into(),
+        }
+    }
+
+    // hand calculation: in saturation dv/dt = -I/C = -100 uA / 10 fF = -10 mV/ps
+    #[test]
+    fn saturated_stage_into_a_capacitor_falls_at_i_over_c() {
+        let model = stage();
+        let recording = rising_input();
+        let multiport = Multiport::new(&lumped(), &[1e-3], &[1], 4).unwrap();
+        let driver = Driver { model: &model, input: Input::Wave { recording: &recording, at: 0.0 } };
+        let sampled = simulate(&multiport, &[driver], -1e-12, 300e-12).unwrap();
+        // the far node's row follows the port's
+        let far = 1;
+        let crossing = |level: f64| sampled.crossings(far, level)[0];
+        let slope = (0.45 - 0.55) / (crossing(0.45) - crossing(0.55));
+        let expected = -SATURATION / 10e-15;
+        assert!((slope / expected - 1.0).abs() < 0.01, "{slope:e} against {expected:e}");
+        // at rest before the edge, at the other rail after it
+        assert!((sampled.at(far, -0.5e-12) - VDD).abs() < 1e-6);
+        assert!(sampled.at(far, 299e-12).abs() < 1e-3);
+    }
+
+    #[test]
+    fn a_newton_count_just_past_the_limit_fails_by_name() {
+        let model = stage();
+        let recording = rising_input();
+        let multiport = Multiport::new(&lumped(), &[1e-3], &[1], 4).unwrap();
+        let driver = Driver { model: &model, input: Input::Wave { recording: &recording, at: 0.0 } };
+        let most = simulate(&multiport, &[driver], -1e-12, 20e-12).unwrap().newton_most;
+        assert!(most > 1 && most <= NEWTON_STEPS, "{most}");
+        assert!(simulate_limited(&multiport, &[driver], -1e-12, 20e-12, most).is_ok());
+        let error = simulate_limited(&multiport, &[driver], -1e-12, 20e-12, most - 1).unwrap_err().to_string();
+        assert!(
+            error.contains("lumped") && error.contains("did not converge") && error.contains("victim_driver"),
+            "{error}"
+        );
+        assert!(error.contains(" ps"), "{error}");
+    }
+
+    #[test]
+    fn a_point_outside_the_table_stops_the_run_with_cell_corner_and_time() {
+        let model = stage();
+        let beyond = crate::driver::Recording {
+            wave: Pwl::new(vec![(0.0, 0.0), (1e-12, 1.2 * VDD)]).unwrap(),
+            spread: 0.0,
+            shift: 0.0,
+            load: "none".into(),
+        };
+        let multiport = Multiport::new(&lumped(), &[1e-3], &[1], 4).unwrap();
+        let driver = Driver { model: &model, input: Input::Wave { recording: &beyond, at: 0.0 } };
+        let error = format!("{:#}", simulate(&multiport, &[driver], -1e-12, 20e-12).unwrap_err());
+        assert!(
+            error.contains("stage at tt") && error.contains("outside the current table") && error.contains(" ps"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn sampled_crossings_and_values_between_samples() {
+        let sampled = Sampled { begin: 1.0, step: 0.5, values: vec![vec![0.0, 1.0, 0.0, 2.0]], newton_most: 1 };
+        assert_eq!(sampled.crossings(0, 0.5), vec![1.25, 1.75, 2.125]);
+        assert_eq!(sampled.at(0, 1.25), 0.5);
+        assert_eq!(sampled.at(0, 0.0), 0.0);
+        assert_eq!(sampled.at(0, 9.0), 2.0);
+        assert_eq!(sampled.stop(), 2.5);
+    }
+}

@@ -1,0 +1,420 @@
+// The second simulation of the current-source model: the drivers' tables as XSPICE table2d
+// sources, with the same capacitances and recorded stage inputs, driving the full ladder in
+// ngspice, against varcx's own solver on the reduced net
+
+use super::CellModel;
+use super::table::Table2;
+use crate::bench::Context;
+use crate::bench::model::{CurrentDrivers, Engine, NetModel, Stimulus};
+use crate::bench::pattern::{Activity, Direction, Victim};
+use crate::network::Network;
+use crate::reduce::response::Pwl;
+use crate::spice::{Deck, Measurements, render, template};
+use anyhow::{Context as _, Result, anyhow, bail};
+use sha2::{Digest, Sha256};
+use std::path::{Path, PathBuf};
+
+/// Agreement required of the two simulations: delays and slews, and glitch peaks.
+pub const DELAY_BOUND: f64 = 0.5e-12;
+pub const PEAK_BOUND: f64 = 1e-3;
+/// Idle time in the deck before the earliest input moves.
+const LEAD: f64 = 10e-12;
+
+/// The table in table2d's file format: the counts of x and y points, the x values, the y values,
+/// then one row a y value with the values along x.
+pub fn table_file(table: &Table2, title: &str) -> String {
+    let mut text = format!("* {title}\n* x: stage input (V), y: output (V), value: current into the output (A)\n");
+    text.push_str(&format!("{}\n{}\n", table.x.len(), table.y.len()));
+    let line =
+        |values: &mut dyn Iterator<Item = f64>| values.map(|v| format!("{v:.12e}")).collect::<Vec<_>>().join(" ");
+    text.push_str(&line(&mut table.x.iter().copied()));
+    text.push('\n');
+    text.push_str(&line(&mut table.y.iter().copied()));
+    text.push('\n');
+    for j in 0..table.y.len() {
+        text.push_str(&line(&mut (0..table.x.len()).map(|i| table.values[i][j])));
+        text.push('\n');
+    }
+    text
+}
+
+/// Reads a table2d file back; a count that does not match its rows fails (table2d itself reads a
+/// missing row as zeros without a word).
+pub fn read_table_file(text: &str) -> Result<Table2> {
+    let lines: Vec<&str> =
+        text.lines().map(str::trim).filter(|line| !line.is_empty() && !line.starts_with('*')).collect();
+    let numbers = |line: &str| -> Result<Vec<f64>> {
+        line.split_whitespace()
+            .map(|word| word.parse::<f64>().map_err(|_| anyhow!("'{word}' is not a number")))
+            .collect()
+    };
+    let count = |index: usize, what: &str| -> Result<usize> {
+        let line = lines.get(index).ok_or_else(|| anyhow!("the table file has no {what}"))?;
+        line.parse().map_err(|_| anyhow!("the table file's {what} '{line}' is not a count"))
+    };
+    let (nx, ny) = (count(0, "x count")?, count(1, "y count")?);
+    if lines.len() != 4 + ny {
+        bail!("the table file has {} lines of values for {ny} rows", lines.len().saturating_sub(4));
+    }
+    let x = numbers(lines[2])?;
+    let y = numbers(lines[3])?;
+    if x.len() != nx || y.len() != ny {
+        bail!("the table file's axes hold {} and {} values for counts {nx} and {ny}", x.len(), y.len());
+    }
+    let mut values = vec![vec![0.0; ny]; nx];
+    for j in 0..ny {
+        let row = numbers(lines[4 + j])?;
+        if row.len() != nx {
+            bail!("row {} of the table file holds {} values for {nx}", j + 1, row.len());
+        }
+        for i in 0..nx {
+            values[i][j] = row[i];
+        }
+    }
+    Table2::new(x, y, values)
+}
+
+/// Writes the table under BUILD/tables, named by its content, so that a deck that names it
+/// changes its cache key with it.
+fn write_table(build: &Path, cell: &CellModel) -> Result<PathBuf> {
+    let text = table_file(&cell.table, &format!("{} at {}, written by varcx", cell.cell, cell.corner));
+    let digest: String = Sha256::digest(text.as_bytes()).iter().take(6).map(|byte| format!("{byte:02x}")).collect();
+    let folder = build.join("tables");
+    std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+    let path = folder.join(format!("{}-{}-{digest}.tbl", cell.cell, cell.corner));
+    if !path.exists() {
+        crate::spice::write_whole(&path, &text)?;
+    }
+    Ok(std::fs::canonicalize(path)?)
+}
+
+/// A PWL source text from a waveform moved by `shift`.
+fn pwl(wave: &Pwl, shift: f64) -> String {
+    let points: Vec<String> = wave.points.iter().map(|(t, v)| format!("{:.6e} {v:.6e}", t + shift)).collect();
+    format!("pwl({})", points.join(" "))
+}
+
+/// One case of the comparison.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Case {
+    pub name: &'static str,
+    pub stimulus: Stimulus,
+}
+
+/// The cases of a net: a quiet rising and a quiet falling edge, and the glitches past either rail
+/// with every aggressor switching against the held victim at zero skew.
+pub fn cases(aggressors: usize) -> Vec<Case> {
+    let against = |high: bool| Stimulus {
+        victim: Victim::Hold { high },
+        activities: vec![Activity::Against; aggressors],
+        skews: vec![0.0; aggressors],
+    };
+    vec![
+        Case { name: "quiet rise", stimulus: Stimulus::quiet(Victim::Switch(Direction::Rise), aggressors) },
+        Case { name: "quiet fall", stimulus: Stimulus::quiet(Victim::Switch(Direction::Fall), aggressors) },
+        Case { name: "undershoot low", stimulus: against(false) },
+        Case { name: "overshoot high", stimulus: against(true) },
+    ]
+}
+
+/// The deck of one case: where the solver's t = 0 falls in the run, and the deck.
+pub fn deck(
+    context: &Context,
+    case_file: &Path,
+    network: &Network,
+    drivers: &CurrentDrivers,
+    case: &Case,
+    stop: f64,
+) -> Result<(f64, Deck)> {
+    let stimulus = &case.stimulus;
+    let aggressors = usize::from(network.aggressors());
+    let vdd = context.vdd;
+    let icg_table = write_table(&context.build, &drivers.icg)?;
+    let buffer_table = write_table(&context.build, &drivers.buffer)?;
+    // each wire's stage input: a recording moved to its edge, or a level
+    let mut inputs: Vec<(Option<(&Pwl, f64)>, f64)> = Vec::new();
+    inputs.push(match stimulus.victim {
+        Victim::Switch(direction) => {
+            let recording = &drivers.icg_inputs[crate::bench::model::slot(direction)];
+            (Some((&recording.wave, 0.0)), 0.0)
+        }
+        Victim::Hold { high } => (None, CurrentDrivers::hold(&drivers.icg_inputs, high)),
+    });
+    for k in 0..aggressors {
+        inputs.push(match stimulus.aggressor_edge(k) {
+            Some(edge) => {
+                let recording = &drivers.buffer_inputs[crate::bench::model::slot(edge)];
+                (Some((&recording.wave, stimulus.skews[k])), 0.0)
+            }
+            None => (None, CurrentDrivers::hold(&drivers.buffer_inputs, stimulus.quiet_high())),
+        });
+    }
+    let earliest =
+        inputs.iter().filter_map(|(wave, _)| wave.map(|(wave, at)| wave.points[0].0 + at)).fold(0.0, f64::min);
+    let shift = LEAD - earliest;
+    let mut lines = String::new();
+    let mut ports = vec!["port0".to_string()];
+    ports.extend((1..=4).map(|k| format!("pin{k}")));
+    for (wire, (wave, level)) in inputs.iter().enumerate() {
+        let cell = if wire == 0 { &drivers.icg } else { &drivers.buffer };
+        let model = if wire == 0 { "tbl_icg" } else { "tbl_buffer" };
+        let source = match wave {
+            Some((wave, at)) => pwl(wave, at + shift),
+            None => format!("{level:.9e}"),
+        };
+        lines.push_str(&format!(
+            "vin{wire} in{wire} 0 {source}\n\
+             adrv{wire} in{wire} port{wire} %id(0 port{wire}) {model}\n\
+             cout{wire} port{wire} 0 {:.9e}\n\
+             cmil{wire} in{wire} sense{wire} {:.9e}\n\
+             vsense{wire} sense{wire} 0 0\n\
+             fmil{wire} 0 port{wire} vsense{wire} 1\n",
+            cell.capacitances.output, cell.capacitances.miller
+        ));
+        if wire > 0 {
+            ports.extend([format!("port{wire}"), format!("far{wire}")]);
+        }
+    }
+    let edge = match stimulus.victim {
+        Victim::Switch(direction) => crate::bench::model::slot(direction),
+        Victim::Hold { high } => usize::from(high),
+    };
+    let mut pins = String::new();
+    for k in 1..=4 {
+        pins.push_str(&format!("cpin{k} pin{k} 0 {:.9e}\n", drivers.pins[k - 1][edge]));
+    }
+    let places = ["port0", "pin1", "pin2", "pin3", "pin4"];
+    let mut measures = String::new();
+    let mut expects = Vec::new();
+    match stimulus.victim {
+        Victim::Switch(direction) => {
+            let thresholds = context.thresholds(direction);
+            let edge = direction.name();
+            for (place, node) in places.iter().enumerate() {
+                for (name, share) in [
+                    ("mid", if place == 0 { thresholds.output } else { thresholds.input }),
+                    ("low", thresholds.lower),
+                    ("high", thresholds.upper),
+                ] {
+                    measures
+                        .push_str(&format!("meas tran {name}{place} when v({node})={:.9e} {edge}=last\n", share * vdd));
+                    expects.push(format!("{name}{place}"));
+                }
+            }
+        }
+        Victim::Hold { .. } => {
+            for (place, node) in places.iter().enumerate() {
+                measures
+                    .push_str(&format!("meas tran top{place} max v({node})\nmeas tran bottom{place} min v({node})\n"));
+                expects.extend([format!("top{place}"), format!("bottom{place}")]);
+            }
+        }
+    }
+    let case_file = std::fs::canonicalize(case_file).with_context(|| format!("case {}", case_file.display()))?;
+    let text = render(
+        &template("table2d.sp")?,
+        "table2d.sp",
+        &[
+            ("title", format!("{} at {}, {}", network.name, context.corner.name(), case.name)),
+            ("net", case_file.display().to_string()),
+            (
+                "models",
+                format!(
+                    ".model tbl_icg table2d(file=\"{}\" order=2 verbose=1)\n.model tbl_buffer table2d(file=\"{}\" order=2 verbose=1)",
+                    icg_table.display(),
+                    buffer_table.display()
+                ),
+            ),
+            ("drivers", lines),
+            ("net_ports", ports.join(" ")),
+            ("net_name", network.name.clone()),
+            ("pins", pins),
+            ("step", format!("{:e}", super::solve::STEP)),
+            ("stop", format!("{:.6e}", stop + shift)),
+            ("measures", measures),
+        ],
+    )?;
+    let name = format!("{}-{}-table2d-{}", network.name, context.corner.name(), case.name.replace(' ', "-"));
+    Ok((shift, Deck { name, text, expects, raw: None }))
+}
+
+/// One figure of the comparison.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub net: String,
+    pub case: &'static str,
+    pub figure: String,
+    pub ours: f64,
+    pub ngspice: f64,
+    /// true for a time, false for a voltage
+    pub time: bool,
+}
+
+impl Row {
+    pub fn difference(&self) -> f64 {
+        self.ours - self.ngspice
+    }
+
+    pub fn bound(&self) -> f64 {
+        if self.time { DELAY_BOUND } else { PEAK_BOUND }
+    }
+
+    /// Within its bound; a figure that is not a number is not.
+    pub fn agrees(&self) -> bool {
+        self.difference().abs() <= self.bound()
+    }
+}
+
+/// The rows of one case from the solver's figures and the deck's values.
+pub fn rows(model: &NetModel, case: &Case, shift: f64, values: &Measurements, derate: f64) -> Result<Vec<Row>> {
+    let net = model.network.name.clone();
+    let get = |key: &str| values.get(key).copied().ok_or_else(|| anyhow!("{net} {}: no value {key}", case.name));
+    let names = ["ICG output", "sink1", "sink2", "sink3", "sink4"];
+    let mut rows = Vec::new();
+    let row = |figure: String, ours: f64, ngspice: f64, time: bool| Row {
+        net: net.clone(),
+        case: case.name,
+        figure,
+        ours,
+        ngspice,
+        time,
+    };
+    match case.stimulus.victim {
+        Victim::Switch(_) => {
+            let figures = model.switch_figures(&case.stimulus)?;
+            rows.push(row("ICG output crossing".into(), figures.gclk, get("mid0")? - shift, true));
+            for k in 1..=4 {
+                rows.push(row(format!("sink{k} delay"), figures.delays[k - 1], get(&format!("mid{k}"))? - shift, true));
+                let slew = (get(&format!("high{k}"))? - get(&format!("low{k}"))?).abs() / derate;
+                rows.push(row(format!("sink{k} slew"), figures.slews[k - 1], slew, true));
+            }
+        }
+        Victim::Hold { high } => {
+            let figures = model.hold_figures(&case.stimulus)?;
+            let rail = if high { model.vdd } else { 0.0 };
+            let towards = if high { -1.0 } else { 1.0 };
+            for (place, name) in names.iter().enumerate() {
+                let (top, bottom) = (get(&format!("top{place}"))?, get(&format!("bottom{place}"))?);
+                let (up, down) = (towards * (top - rail), towards * (bottom - rail));
+                let ngspice = if up.abs() >= down.abs() { up } else { down };
+                rows.push(row(format!("{name} peak"), figures.peaks[place], ngspice, false));
+            }
+        }
+    }
+    Ok(rows)
+}
+
+/// Runs the cases of one net in ngspice and in the solver.
+pub fn compare(
+    context: &Context,
+    runner: &crate::spice::Runner,
+    case_file: &Path,
+    network: &Network,
+    drivers: &CurrentDrivers,
+) -> Result<Vec<Row>> {
+    let model = NetModel::new(
+        network.clone(),
+        context.vdd,
+        context.both_thresholds(),
+        Engine::Current(std::sync::Arc::new(drivers.clone())),
+    )?;
+    let mut found = Vec::new();
+    for case in cases(usize::from(network.aggressors())) {
+        let stop = model.waveforms(&case.stimulus)?.stop;
+        let (shift, deck) = deck(context, case_file, network, drivers, &case, stop)?;
+        let values = runner.run(&deck)?;
+        found.extend(rows(&model, &case, shift, &values, context.header.slew_derate)?);
+    }
+    Ok(found)
+}
+
+/// The comparison as a markdown table, and every row past its bound.
+pub fn table(rows: &[Row]) -> (String, Vec<String>) {
+    let mut text = String::from(
+        "| net | case | figure | varcx solver | ngspice table2d | difference | bound |\n|---|---|---|---|---|---|---|\n",
+    );
+    let mut misses = Vec::new();
+    for row in rows {
+        let (scale, unit) = if row.time { (1e12, "ps") } else { (1e3, "mV") };
+        let line = format!(
+            "| {} | {} | {} | {:.3} {unit} | {:.3} {unit} | {:.3} {unit} | {:.1} {unit} |",
+            row.net,
+            row.case,
+            row.figure,
+            row.ours * scale,
+            row.ngspice * scale,
+            row.difference() * scale,
+            row.bound() * scale
+        );
+        if !row.agrees() {
+            misses.push(line.clone());
+        }
+        text.push_str(&line);
+        text.push('\n');
+    }
+    (text, misses)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table() -> Table2 {
+        crate::driver::table::sample()
+    }
+
+    #[test]
+    fn the_file_lays_x_along_each_row_and_reads_back() {
+        let text = table_file(&table(), "t");
+        let lines: Vec<&str> = text.lines().filter(|line| !line.starts_with('*')).collect();
+        assert_eq!(lines[0], "4");
+        assert_eq!(lines[1], "4");
+        // the first row is y = -0.5 with x running along it
+        let first: Vec<f64> = lines[4].split_whitespace().map(|word| word.parse().unwrap()).collect();
+        assert_eq!(first, vec![1.0, -1.0, 0.3, 9.0]);
+        assert_eq!(read_table_file(&text).unwrap(), table());
+    }
+
+    #[test]
+    fn a_garbled_or_short_file_fails() {
+        let text = table_file(&table(), "t");
+        let short: String = text.lines().take(text.lines().count() - 1).map(|line| format!("{line}\n")).collect();
+        assert!(read_table_file(&short).unwrap_err().to_string().contains("3 lines of values for 4 rows"));
+        let long = format!("{text}1 2 3 4\n");
+        assert!(read_table_file(&long).is_err());
+        assert!(read_table_file(&text.replacen("3.500000000000e0", "three", 1)).is_err());
+        assert!(read_table_file(&text.replacen("4\n", "5\n", 1)).is_err());
+        assert!(read_table_file("").is_err());
+    }
+
+    #[test]
+    fn agreement_just_inside_and_just_outside_the_bounds() {
+        let row = |ours: f64, ngspice: f64, time: bool| Row {
+            net: "n".into(),
+            case: "c",
+            figure: "f".into(),
+            ours,
+            ngspice,
+            time,
+        };
+        assert!(row(30.49e-12, 30e-12, true).agrees());
+        assert!(!row(30.51e-12, 30e-12, true).agrees());
+        assert!(row(29.51e-12, 30e-12, true).agrees());
+        assert!(!row(29.49e-12, 30e-12, true).agrees());
+        assert!(row(-0.1009, -0.1, false).agrees());
+        assert!(!row(-0.1011, -0.1, false).agrees());
+        assert!(!row(f64::NAN, -0.1, false).agrees());
+        let (text, misses) = super::table(&[row(30.2e-12, 30e-12, true), row(0.1012, 0.1, false)]);
+        assert_eq!(text.lines().count(), 4);
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains("1.200 mV"), "{}", misses[0]);
+    }
+
+    #[test]
+    fn the_cases_hold_two_edges_and_two_glitches_past_the_rails() {
+        let found = cases(2);
+        assert_eq!(found.len(), 4);
+        assert!(found.iter().filter(|case| matches!(case.stimulus.victim, Victim::Hold { .. })).count() == 2);
+        assert!(found[2].stimulus.activities.iter().all(|activity| *activity == Activity::Against));
+    }
+}

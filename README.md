@@ -4,15 +4,15 @@ varcx makes reference data for delay calculators that handle coupled RC clock ne
 
 The coupling method follows "Coupling Analysis Methods" (Time-Domain Crosstalk Analysis, Worst-Case Analysis and Statistical Methods). We work with RC only. The inductance, transmission-line, S-parameter, eye-diagram and bathtub parts of that reference do not apply to on-chip clock wires of a few hundred micrometres, and varcx does not model them.
 
-This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`, and the reduction engine turns each of them into moments, two-pole and Arnoldi models, a pi model of the driving point and near-end and far-end noise, checked against linear ngspice runs of the same ladder. The transistor-level testbench runs any of these nets at the typical corner, searches the worst aggressor pattern and skew of every figure on the reduced model and confirms it in ngspice. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
+This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`, and the reduction engine turns each of them into moments, two-pole and Arnoldi models, a pi model of the driving point and near-end and far-end noise, checked against linear ngspice runs of the same ladder. The transistor-level testbench runs any of these nets at the typical corner, searches the worst aggressor pattern and skew of every figure on the reduced model behind current-source models of the ICG and the buffers, and confirms it in ngspice. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, reduces every net of the default sweep, compares it with linear ngspice (`doc/results/reduction.md`) and times it against it (`doc/results/reduction_speed.md`), and runs the testbench on the CI pair and the validation set at tt (`doc/results/bench_tt.md`):
+The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, reduces every net of the default sweep, compares it with linear ngspice (`doc/results/reduction.md`) and times it against it (`doc/results/reduction_speed.md`), and runs the testbench on the CI pair and the validation set at tt (`doc/results/bench_tt.md`), with both driver models against it (`doc/results/drivers_tt.md`):
 
     bash scripts/main.sh
 
-It rewrites those three committed result pages, so run it on a clean tree and commit what it writes. From an empty cache it needs about 150 core-minutes of ngspice, nearly all of it the testbench of the validation set (about 140 core-minutes, `doc/results/bench_tt.md`): about 20 minutes on 8 cores, and well over an hour on 2. It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
+It rewrites those four committed result pages, so run it on a clean tree and commit what it writes. From an empty cache it needs about 330 core-minutes of ngspice, nearly all of it the testbench of the validation set (322 core-minutes in the run of 2026-12-20, `doc/results/bench_tt.md`): 45 minutes on 8 cores, and nearly three hours on 2. It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
 
 The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared and run through the testbench with its sense check, the sample characterised afresh and sign-off):
 
@@ -22,7 +22,9 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 `varcx nets` writes the default sweep of nets (61 files) to `tests/cases/` and prints every net that differs from OpenRCX's own lookup of the rule table by more than 2%, which must be listed in `signoff/pending`. `varcx nets --check` fails where a committed net differs from what the platform files give now or lacks its pending row, and runs OpenRCX on every layer and spacing of the sweep. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
 
-`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt: driver fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
+`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt: the current-source driver models and the Thevenin baseline's fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink, and the second simulation of the current-source model (its tables as XSPICE `table2d` sources on the full ladder), which must agree with our solver within 0.5 ps and 1 mV. `--drivers-page PAGE` writes both driver models against ngspice. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
+
+`varcx drivers --corner tt` builds the current-source models of ICGx2 and BUFx4 at one corner (output current tables from DC sweeps, output and Miller capacitances, the sink clock pins, the stage inputs recorded on each layer's training nets) and prints them; with nets named it also runs the second simulation on them. The method is in `doc/drivers.md`.
 
 `varcx reduce tests/cases/M5_L200_S1p0_A2.sp --compare` reduces one net, prints its moments, models, pi model and noise, and compares them with a linear ngspice run; `--sweep` takes the whole default sweep. `varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times the reduction of every net against its linear ngspice run, one net at a time on one thread. The linear drivers come from `tests/cases/linear_drivers.toml` or the command line. The method is in `doc/reduction.md`.
 
@@ -31,7 +33,7 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | tool | used for |
 |---|---|
 | Rust stable (cargo) | building varcx; crates from crates.io (clap, nom, nalgebra, rayon, serde, toml, sha2, anyhow) |
-| ngspice 45 with OSDI | every simulation, BSIM-CMG through `bsimcmg.osdi` |
+| ngspice 45 with OSDI and the XSPICE code models | every simulation, BSIM-CMG through `bsimcmg.osdi`, and `table2d` for the second simulation of the driver models |
 | ASAP7 in `$PDK_ROOT/asap7` | cell netlists (`.sp`), model cards `7nm_{TT,FF,SS}.pm`, `bsimcmg.osdi` |
 | ASAP7 platform in `$FLOW_HOME/platforms/asap7` | the shipped SEQ RVT Liberty headers, the cell LEF for areas, setRC.tcl, rcx_patterns.rules and the tech LEF for the nets |
 | OpenROAD (`openroad`) | OpenRCX extraction in `varcx nets --check` and in the tests of our reading of the rule file |
@@ -49,7 +51,8 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | `src/network` | the RC network and its SPICE subcircuit writer and reader |
 | `src/netgen` | the coupled ladders, the sweep and its check |
 | `src/reduce` | moments by MNA and path tracing, two-pole and Arnoldi models, the pi model, noise, and the linear ngspice reference |
-| `src/bench` | the testbench decks and measurements, the driver fits, the reduced-model twin, the pattern search and its ngspice confirmation |
+| `src/bench` | the testbench decks and measurements, the Thevenin fits, the reduced-model twin, the pattern search and its ngspice confirmation |
+| `src/driver` | the current-source driver models: output current tables, capacitances, stage inputs and sink pins, the solver with the reduced net, and its second simulation with `table2d` |
 | `src/sense.rs` | the sense check, which writes its own deck apart from the search |
 | `src/spice` | SPICE and rawfile readers, deck templates, the ngspice runner and its cache |
 | `src/charlib` | the cells' vector plans, the measurements and the Liberty writer |
@@ -60,4 +63,4 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | `tests/cases/` | inputs we wrote for the tests, the generated nets and the linear drivers; `tests/fixtures/` holds files taken from the kit |
 | `tests/faults/` | planted faults, each a patch that sign-off applies to a copy, written by `scripts/faults.sh` |
 
-Runs go to `build/runs/NAME-KEY-PROCESS/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/`, keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. The key writes the build folder and the project root as placeholders, so a copy of the project with its build folder (as sign-off makes for each planted fault) takes its unchanged decks from the cache. A failed run is reported by name and never cached. A run fails on an error, a failed `.measure`, a transient that stopped early, and on any warning but the two that our runs print as a matter of course: "Model issue" for the kit's model-card parameters that the OSDI BSIM-CMG does not take (version, coremod, capmod and nseg, each of which must be the only ones ignored), and "is a scalar - interpolation is not possible" where `linearize` passes over the measure results before a rawfile is written. An interrupt (Ctrl-C) stops every ngspice and OpenROAD run that varcx started, removes their run folders and exits with 130.
+Runs go to `build/runs/NAME-KEY-PROCESS/` (one folder and one thread each), and the parsed measurements of every successful run to `build/cache/` (with every point of the few vectors that a deck keeps whole, such as a DC sweep's), keyed by the SHA-256 of the deck, every file it includes and the ngspice version line. The key writes the build folder and the project root as placeholders, so a copy of the project with its build folder (as sign-off makes for each planted fault) takes its unchanged decks from the cache. A failed run is reported by name and never cached. A run fails on an error, a failed `.measure`, a transient that stopped early, a code model's message (such as `table2d`'s "exceeds table limits"), and on any warning but the two that our runs print as a matter of course: "Model issue" for the kit's model-card parameters that the OSDI BSIM-CMG does not take (version, coremod, capmod and nseg, each of which must be the only ones ignored), and "is a scalar - interpolation is not possible" where `linearize` passes over the measure results before a rawfile is written. An interrupt (Ctrl-C) stops every ngspice and OpenROAD run that varcx started, removes their run folders and exits with 130.

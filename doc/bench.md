@@ -1,6 +1,6 @@
 # Transistor-level testbench
 
-`varcx bench` runs the clock net of the mission in ngspice at one corner. ICGx2_ASAP7_75t_R drives the victim of a net from `tests/cases/` at its near end, four sequentials tap it, and BUFx4_ASAP7_75t_R cells drive the aggressors. For every figure (push-out and pull-in on both clock edges, and with the clock held low or high the glitch towards the other rail and the excursion past the victim's own rail) the worst pattern and skew are searched on a reduced model of the same net with fitted drivers, and ngspice confirms them around the model's answer. The sense check then writes one deck of its own at the reported worst point.
+`varcx bench` runs the clock net of the mission in ngspice at one corner. ICGx2_ASAP7_75t_R drives the victim of a net from `tests/cases/` at its near end, four sequentials tap it, and BUFx4_ASAP7_75t_R cells drive the aggressors. For every figure (push-out and pull-in on both clock edges, and with the clock held low or high the glitch towards the other rail and the excursion past the victim's own rail) the worst pattern and skew are searched on a reduced model of the same net behind current-source models of the ICG and the buffers, and ngspice confirms them around the model's answer. The sense check then writes one deck of its own at the reported worst point.
 
     cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp
     cargo run --release -- sense build/bench/tt/M3_L50_S1p0_1p5_A2.toml build/bench/tt/M5_L50_S1p0_A1.toml
@@ -51,11 +51,11 @@ A point fails, and is never given a value, when a measure is missing, a count is
 
 ## The reduced model and the drivers
 
-The search runs on a model of the same net: an Arnoldi projection (`doc/reduction.md`) of order 10 with every wire as a source, evaluated in closed form. The ICG and each buffer are a ramp behind a resistance. A held wire keeps the resistance of the edge that pulls it to its level.
+The search runs on a model of the same net: an Arnoldi projection (`doc/reduction.md`) of order 10 with a port at every driven wire, behind current-source models of the ICG and the buffers and with the sink clock pins on their nodes, integrated at a fixed step of 0.1 ps. `doc/drivers.md` describes the models and the solver. They are built per corner from DC sweeps and capacitance runs of the output stages, the pin runs and the stage input recorded in each cell's training run, so nothing in them is fitted to a net.
 
-The drivers are fitted per layer, cell, corner and edge. The training nets of a layer (20, 100 and 400 um, one aggressor at 1.0x) are built from the platform files by the net generator and written to `build/training/`, so any layer that the platform gives RC for can be benched, whether or not `tests/cases/` holds nets of it. One deck per cell drives them (the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares. Every accuracy figure of the mission is taken on other lengths.
+A Thevenin model runs beside it at every ngspice point as a baseline: each cell is a ramp behind a resistance, and a held wire keeps the resistance of the edge that pulls it to its level. It is fitted per layer, cell, corner and edge. The training nets of a layer (20, 100 and 400 um, one aggressor at 1.0x) are built from the platform files by the net generator and written to `build/training/`, so any layer that the platform gives RC for can be benched, whether or not `tests/cases/` holds nets of it. One deck per cell drives them (the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. The same run records the stage input for the current-source model. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares, and the model is evaluated in closed form.
 
-The fit is only as good as a ramp behind one resistance allows. The worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair the model's push-out is about half of ngspice's and its glitch about 18% high (both in `doc/results/bench_tt.md`, run of 2026-12-20). The model serves here to place the search, and ngspice gives every reported figure. The accuracy of the model against ngspice is judged by the gates, which stand in `signoff/pending` as `brief:gates`.
+A ramp behind one resistance leaves out the output stage's nonlinearity and, as fitted here, the sink pins. Its worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair its push-out was about half of ngspice's and its glitch about 18% high (`doc/results/bench_tt.md`, run of 2026-12-20, when it still placed the search). `doc/results/drivers_tt.md` compares both models with ngspice on every benched net. ngspice gives every figure that the testbench reports, and the gates that judge the models against it stand in `signoff/pending` as `brief:gates`.
 
 ## Patterns and the search
 
@@ -88,15 +88,15 @@ The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "
 
 ## Results
 
-`doc/results/bench_tt.md` holds the results of the CI pair and the validation set at tt. All 25 nets ran, with 1491 ngspice points. Run from an empty cache they take about 140 core-minutes of ngspice (two runs of 2026-12-19 and 2026-12-20, 110 and 30 core-minutes, the second adding the undershoot and overshoot families to decks that the first had cached). The CI pair:
+`doc/results/bench_tt.md` holds the results of the CI pair and the validation set at tt, and `doc/results/drivers_tt.md` both driver models against them (run of 2026-12-20). All 25 nets ran, with 1491 ngspice points in 856 decks and 322 core-minutes of ngspice, eight runs at a time on eight cores, from an empty cache. The CI pair:
 
 | net | push-out, rise and fall (ps) | pull-in, rise and fall (ps) | glitch low and undershoot (mV) | glitch high and overshoot (mV) | ngspice points |
 |---|---|---|---|---|---|
-| M3_L50_S1p0_1p5_A2 | 23.52, 15.84 | -15.28, -12.89 | 174.9, -179.5 | 199.5, -183.7 | 75 |
-| M5_L50_S1p0_A1 | 12.83, 9.95 | -10.28, -8.51 | 102.1, -106.2 | 122.3, -111.3 | 43 |
+| M3_L50_S1p0_1p5_A2 | 23.47, 15.85 | -15.28, -12.90 | 175.0, -179.6 | 199.5, -183.8 | 75 |
+| M5_L50_S1p0_A1 | 12.82, 9.95 | -10.28, -8.51 | 102.1, -106.2 | 122.3, -111.3 | 43 |
 
-Across the set the rising push-out reaches 270 ps on M7_L200_S1p0_A2, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 141 ps after the clock bumps sink3's clock pin back over the threshold, and SDFHx1 captures a new value: a false clock, which the results list. BUFx4 pulls down harder than it pulls up, so on a low victim the undershoot is larger than the glitch on 24 of the 25 nets, by up to 6.2%. M7_L50_S1p0_A2 is the exception, by 0.7%.
+Across the set the rising push-out reaches 272 ps on M7_L200_S1p0_A2, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 142.5 ps after the clock bumps sink4's clock pin back over the threshold, and DFFHQNx2 captures a new value: a false clock, which the results list. BUFx4 pulls down harder than it pulls up, so on a low victim the undershoot is larger than the glitch on 24 of the 25 nets, by up to 6.2%. M7_L50_S1p0_A2 is the exception, by 0.7%.
 
-On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink2 to sink4: both aggressors fall about 14 ps after the clock, the pins dip back below the threshold, and the last crossing is 23.5 ps late. The model sees no dip at those skews and puts its own worst, 18.9 ps, elsewhere. This is the jump of finding S2 of the second review, seen in ngspice.
+On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink2 to sink4: both aggressors fall about 13 ps after the clock, the pins dip back below the threshold, and the last crossing is 23.5 ps late. The current-source model finds the same dip and gives 23.1 ps there. Where the dip only just reaches the threshold, a small difference decides whether there is a third crossing at all, and the delay jumps by the width of the dip. On M7_L200_S1p0_A2 ngspice's worst rising push-out (271.9 ps at a skew of 286.3 ps) has its third crossing where the model has none (-1.1 ps), while the model's own worst, 260.5 ps, lies a few ps of skew away. This is the jump of finding S2 of the second review, and it gives all three figures past the bounds in `doc/results/drivers_tt.md`.
 
-The case of finding R3 (M3_L200_S1p0_A2, victim rising, both aggressors falling 150 ps after the clock) gives three crossings at the DFFHQNx2 clock pin in ngspice and in the model, and the delay is taken at the last one (`r3_three_crossings_in_ngspice_and_the_model`).
+The case of finding R3 (M3_L200_S1p0_A2, victim rising, both aggressors falling 150 ps after the clock) gives three crossings at the DFFHQNx2 clock pin in ngspice and in the current-source model, and the delay is taken at the last one (`r3_three_crossings_in_ngspice_and_the_model`: 328.3 ps in ngspice, 330.0 ps in the model).

@@ -1,0 +1,61 @@
+# Current-source driver models
+
+The reduced net needs a driver in front of it, and a ramp behind one resistance is not close enough to the transistor. While the victim switches, the ICG's output stage behaves more like a current source than like a resistor, so coupled noise moves the waveform further than a linear driver allows. We therefore model the output stage of ICGx2_ASAP7_75t_R and of BUFx4_ASAP7_75t_R as a current source controlled by its own input and output voltages, and integrate it together with the reduced net. The code is in `src/driver/`.
+
+    cargo run --release -- drivers --corner tt
+    cargo run --release -- drivers tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp
+    cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --drivers-page doc/results/drivers_tt.md
+
+The first command builds the models at one corner and prints them. With nets named, it also runs the second simulation on each of them and fails where it disagrees with our solver. `varcx bench` builds the same models, searches with them and writes the comparison of both driver models against the transistor testbench with `--drivers-page`.
+
+## The model
+
+| part | how it is obtained | deck |
+|---|---|---|
+| output current I(v_in, v_out) | one nested DC sweep with the output stage's gates and the output forced by sources | `decks/stage_dc.sp` |
+| output capacitance, Miller capacitance | charge through the output's source under small steps of the output and of the stage input, at 15 bias points each | `decks/stage_cap.sp` |
+| stage input v_in(t) | the cell's own training run into the 100 um training net of the layer, per edge, at a maximum step of 0.5 ps; its spread over the 20 and 400 um nets is reported | `decks/driver.sp` |
+| sink clock pins | the charge drawn by each sink's clock pin on an ideal ramp, per edge, with the testbench's data and state | `decks/pins.sp` |
+
+The stage input is the gate net of the transistors whose drains lie on the output net: gclkn in ICGx2 (the gates N_M12_g, N_M13_g, N_M26_g and N_M27_g in the kit's netlist) and the output inverter's input in BUFx4 (eight gates, N_M1_g to N_M9_g). `varcx` finds those gates in the extracted netlist and writes the cell again as `CELL_stage`, with every one of them as a port of its own, so that a deck can force them or record one. The DC sweep and the capacitance runs tie all of them to one source. Forcing only one point of the gate net left the others up to 3.3 mV off, because the stage that drives gclkn keeps fighting the source through the net's resistors. The recording takes the first gate.
+
+The current table spans the stage input from -0.1 VDD to 1.1 VDD and the output from -0.5 VDD to 1.5 VDD, both in steps of VDD/50 (61 by 101 points). The output leaves the rails in glitches (a far end reached 1.023 V at tt on a 400 um M3 net) and even on an ordinary edge its Miller kick takes it below ground. The stage input leaves them too: the recorded gclkn reaches 0.728 V and -30 mV at tt, because the output couples back onto it. The table is the current that the cell pushes into the net, and it is interpolated bilinearly, as XSPICE `table2d` does for its value. A point outside the table stops the solver with the cell, corner and time. It is never clamped.
+
+The capacitances come from steps of VDD/50 over 1 ps, with the charge integrated for 30 ps. The charge that the stage's DC current carries over that window is subtracted, taking the current before the step up to its start, the mean of the currents before and after over the step, and the current after it to the end. Stepping the output with the input held gives the output's capacitance. Stepping the stage input with the output held gives the Miller capacitance, the charge that an input edge pushes into the output. The bias points are every pair of the input at 0, VDD/2 and VDD and the output at 0, 1/4, 1/2, 3/4 and 1 of VDD, and the model takes the mean of each kind. At tt the ICG's output capacitance is 0.371 fF (0.347 to 0.417 fF over the bias points) and its Miller capacitance 0.382 fF (0.354 to 0.409 fF), and the buffer's are 0.700 fF and 0.748 fF. AC analysis at one bias point (input low, output high) gives the same values within 0.5% (`step_capacitances_against_ac_analysis`). The Miller capacitance is larger than the output's because it is a transcapacitance of the transistors plus the gate net's coupling to the output, and in ASAP7 nearly all of the output's capacitance is to its own gate net. These figures are from `varcx drivers --corner tt`, run of 2026-12-20, and `doc/results/drivers_tt.md` repeats them with the run that made it.
+
+The recorded stage input is shifted so that the cell input's threshold crossing falls at t = 0, the same origin as the testbench's. The training run takes a maximum step of 0.5 ps for it: at ngspice's usual 2 ps the recorded edge was 11 mV off a run at 0.2 ps, at 0.5 ps it is 0.7 mV off. Its largest difference over the other training loads is 15 to 61 mV, and its mid-swing crossing moves by at most 0.11 ps, so the model uses the nominal load's waveform for every net of the layer. A held wire takes the stage input at which the cell's rising output edge starts or ends.
+
+The sink clock pins are capacitors from each pin to ground on its node of the net, placed before the reduction, with the rise value on a rising edge and a held-low victim and the fall value otherwise. At tt they are 0.469 to 0.499 fF. Each driver's output capacitance is likewise a capacitor on its driven node.
+
+## The solver
+
+The net, with the pins and the drivers' output capacitances, is projected by block Arnoldi (`doc/reduction.md`) with a port at each driven wire, to order 10. A small conductance (1 mS) ties each port to ground so that the projection can start from a nonsingular G. The solver adds the same conductance times the port voltage to the driver's current, so the net sees none of it, and since the projection matches the port impedances' block moments the tie only conditions it. The reduced model is diagonalised into modes, each of which obeys tau z' + z = beta u for the port currents u.
+
+The modes and the drivers are integrated together by the trapezoidal rule at a fixed step of 0.1 ps. In each step the port voltages are solved by Newton on v = w + Z u(v), where w holds the previous step and Z the new currents' share, with the table's slope along the output as the Jacobian. The Miller current is the Miller capacitance times the stage input's change over the step, so that its charge is exact. Newton may take at most 30 iterations in a step, and a step that does not converge fails with the net, time and port. The run starts at rest with every wire where its driver's current is zero, and ends five of the slowest modes' time constants after the last stage input has settled within 0.1% of its swing.
+
+The testbench's search (`doc/bench.md`) runs on this model. One evaluation of a whole net with all its ports, the quiet rising edge, took 6 to 101 ms on one thread over the validation set, against 10 to 22 s for the same point in ngspice with the transistor cells, a ratio of 178 to 2210 (median about 700, `doc/results/drivers_tt.md`, run of 2026-12-20, with eight runs sharing eight cores). The long nets cost most, because their runs are longest at the fixed step.
+
+## The second simulation
+
+The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table is written in `table2d`'s file format, and an XSPICE `table2d` source reads the recorded stage input (a PWL source) and the output, and pushes the table's current into the net's driven node. The output capacitance goes to ground, and the Miller current comes from a capacitor on the stage input whose current a current-controlled source copies into the output. The net is the full ladder of `tests/cases/`, with the pin capacitors on its sink nodes. The transient uses the trapezoidal rule with a 0.1 ps maximum step and reltol 1e-6.
+
+`table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface on an uneven grid. That slows its Newton iterations but leaves the converged value alone, and our tables are on an even grid.
+
+Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. Over the validation set the largest differences were 0.002 ps and 0.003 mV (`doc/results/drivers_tt.md`), so the reduction to order 10 and the fixed step add nothing that the bounds can see. The planted fault `miller-sign` flips the Miller current's sign in our solver, and the second simulation then differs by 2.6 ps.
+
+## Against the transistor testbench
+
+`varcx bench --drivers-page` compares both driver models with ngspice on the full ladder with the transistor cells. The figures are the quiet delay and slew at every sink on both edges, and each push-out, pull-in and glitch family at ngspice's own worst skew. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stays beside the current-source model as the baseline that an NLDM-based calculator would use. No bound judges it. The specification's bounds (5% of the delay or 2 ps, whichever is larger, and 10 mV on a glitch) mark the current-source model's figures, and every net and figure past them is listed on the page and in `signoff/pending`. The gates that fail CI on them come with the accuracy gates.
+
+Over the 25 nets of the validation set at tt (run of 2026-12-20) the worst errors were:
+
+| figure | current-source model | Thevenin model |
+|---|---|---|
+| quiet delay, rise and fall | +1.26 ps, +1.08 ps | -15.1 ps, -12.1 ps |
+| quiet slew, rise and fall | -2.78 ps, -2.62 ps | -23.5 ps, -21.3 ps |
+| pull-in, rise and fall | -1.22 ps, -1.19 ps | +19.8 ps, +22.5 ps |
+| glitch, low and high | +3.79 mV, +5.82 mV | +34.7 mV, +38.9 mV |
+| undershoot low, overshoot high | -6.31 mV, +3.94 mV | -43.3 mV, -58.9 mV |
+| push-out, rise and fall | three points past the bound, below | past on 18 and 20 of 25 nets |
+
+The quiet delays are a little late and the slews a little fast on every net, by 0.7 to 1.3 ps and 0.3 to 2.8 ps. Every figure of the current-source model is within the bounds except three push-outs, each at a sink where ngspice, or the model, dips back through the threshold for a third crossing and the other does not: M5_L200_S1p5_A2 falling at sink3 (ngspice 84.1 ps, the model 0.6 ps, while at sink4 they give 94.6 ps and 92.6 ps), M7_L50_S1p0_A2 rising at sink2 (ngspice -1.0 ps, the model 29.8 ps, and 30.8 ps against 30.5 ps at sink4), and M7_L200_S1p0_A2 rising at sink4 (ngspice 271.9 ps, the model -1.1 ps, whose own worst, 260.5 ps, lies a few ps of skew away). A dip that only just reaches the threshold makes the delay jump by the dip's width, so a comparison at one skew near the jump says little about either engine. The gate for such points compares each engine's own maximum over skew (finding S2 of the second review, `brief:review2/2`).

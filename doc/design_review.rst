@@ -9,7 +9,8 @@ was found while building the reduction engine, by comparing it with ngspice, and
 the testbench. D2 came from the testbench's first results. The review of the driver-model change ("Review of the driver-model change", third
 round) gave T1 to T5. A review of the testbench landing ran nets outside the committed sweep
 through the generator, the reduction and the testbench, and found E1 to E5. Trying every command
-from a fresh clone with about 60 bad inputs, as a new user would, found F1 to F8. The table keeps each
+from a fresh clone with about 60 bad inputs, as a new user would, found F1 to F8, and a CI run held
+to two cores found G1. The table keeps each
 case with the fix and the test or run that covers it. Where the part is not built yet, the cover
 names the work that will add it, and the case has a row in ``signoff/pending``.
 
@@ -373,3 +374,11 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - The README says so; ``JOBS`` sets the main job's ngspice runs at once; every deck pool
        prints a progress line.
      - The README; CI's log shows the progress lines of charlib.
+   * - G1
+     - A clean-clone CI run held to two cores failed the interrupt test: a killed ngspice still
+       showed state R when varcx had exited (run of 2026-12-20).
+     - low
+     - After the kill the interrupt handler polls each run, at most 500 times 10 ms apart, until
+       it is gone or a zombie, and names any that still runs.
+     - ``an_interrupt_stops_the_runs_and_leaves_no_half_run``, three times in a row held to two
+       cores, and the clean-clone CI run held to two cores.

@@ -57,6 +57,22 @@ pub fn untrack(pid: u32) -> Result<()> {
     Ok(())
 }
 
+/// Polls of a killed process, 10 ms apart, before it counts as still running.
+const STOP_POLLS: usize = 500;
+
+/// Whether a process is gone or a zombie, within STOP_POLLS polls of its state.
+fn stopped(pid: u32) -> bool {
+    for _ in 0..STOP_POLLS {
+        let stat = std::fs::read_to_string(format!("/proc/{pid}/stat")).unwrap_or_default();
+        let state = stat.rsplit(')').next().unwrap_or("").split_whitespace().next().unwrap_or("");
+        if state.is_empty() || state == "Z" || state == "X" {
+            return true;
+        }
+        std::thread::sleep(std::time::Duration::from_millis(10));
+    }
+    false
+}
+
 /// On SIGINT, SIGTERM or SIGHUP: kill every tool run in progress, remove its folder, and exit with 130.
 /// The tools are killed outright because ngspice in batch mode carries on for seconds after an
 /// interrupt.
@@ -70,10 +86,17 @@ pub fn stop_runs_on_interrupt() -> Result<()> {
         for (pid, _) in &runs {
             let _ = Command::new("kill").arg("-KILL").arg(pid.to_string()).status();
         }
+        // a killed process can go on running for a moment on a busy machine, so wait, by a count
+        // of polls, until each one is gone or a zombie before its folder goes
+        let lingering: Vec<u32> = runs.iter().map(|(pid, _)| *pid).filter(|pid| !stopped(*pid)).collect();
         for (_, folder) in &runs {
             let _ = std::fs::remove_dir_all(folder);
         }
-        eprintln!("interrupted: stopped {} runs and removed their folders", runs.len());
+        if lingering.is_empty() {
+            eprintln!("interrupted: stopped {} runs and removed their folders", runs.len());
+        } else {
+            eprintln!("interrupted: {} runs still ran after the kill: processes {lingering:?}", lingering.len());
+        }
         std::process::exit(130);
     })
     .context("cannot set the interrupt handler")

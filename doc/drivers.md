@@ -19,7 +19,7 @@ The first command builds the models at one corner and prints them. With nets nam
 
 The stage input is the gate net of the transistors whose drains lie on the output net: gclkn in ICGx2 (the gates N_M12_g, N_M13_g, N_M26_g and N_M27_g in the kit's netlist) and the output inverter's input in BUFx4 (eight gates, N_M1_g to N_M9_g). `varcx` finds those gates in the extracted netlist and writes the cell again as `CELL_stage`, with every one of them as a port of its own, so that a deck can force them or record one. The DC sweep and the capacitance runs tie all of them to one source. Forcing only one point of the gate net left the others up to 3.3 mV off, because the stage that drives gclkn keeps fighting the source through the net's resistors. The recording takes the first gate.
 
-The current table spans the stage input from -0.1 VDD to 1.1 VDD and the output from -0.5 VDD to 1.5 VDD, both in steps of VDD/50 (61 by 101 points). The output leaves the rails in glitches (a far end reached 1.023 V at tt on a 400 um M3 net) and even on an ordinary edge its Miller kick takes it below ground. The stage input leaves them too: the recorded gclkn reaches 0.728 V and -30 mV at tt, because the output couples back onto it. The table is the current that the cell pushes into the net, and it is interpolated bilinearly, as XSPICE `table2d` does for its value. A point outside the table stops the solver with the cell, corner and time. It is never clamped.
+The current table spans the stage input from -0.1 VDD to 1.1 VDD and the output from -0.5 VDD to 1.5 VDD, both in steps of VDD/50 (61 by 101 points). The output leaves the rails in glitches (a far end reached 1.023 V at tt on a 400 um M3 net in the third review of the plan) and even on an ordinary edge its Miller kick takes it below ground. The stage input leaves them too: the recorded gclkn reaches 0.728 V and -30 mV at tt, because the output couples back onto it. The table is the current that the cell pushes into the net, and it is interpolated bilinearly, as XSPICE `table2d` does for its value. A point outside the table stops the solver with the cell, corner and time. It is never clamped.
 
 The capacitances come from steps of VDD/50 over 1 ps, with the charge integrated for 30 ps. The charge that the stage's DC current carries over that window is subtracted, taking the current before the step up to its start, the mean of the currents before and after over the step, and the current after it to the end. Stepping the output with the input held gives the output's capacitance. Stepping the stage input with the output held gives the Miller capacitance, the charge that an input edge pushes into the output. The bias points are every pair of the input at 0, VDD/2 and VDD and the output at 0, 1/4, 1/2, 3/4 and 1 of VDD, and the model takes the mean of each kind. At tt the ICG's output capacitance is 0.371 fF (0.347 to 0.417 fF over the bias points) and its Miller capacitance 0.382 fF (0.354 to 0.409 fF), and the buffer's are 0.700 fF and 0.748 fF. AC analysis at one bias point (input low, output high) gives the same values within 0.5% (`step_capacitances_against_ac_analysis`). The Miller capacitance is larger than the output's because it is a transcapacitance of the transistors plus the gate net's coupling to the output, and in ASAP7 nearly all of the output's capacitance is to its own gate net. These figures are from `varcx drivers --corner tt`, run of 2026-12-20, and `doc/results/drivers_tt.md` repeats them with the run that made it.
 
@@ -39,9 +39,9 @@ The testbench's search (`doc/bench.md`) runs on this model. One evaluation of a 
 
 The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table is written in `table2d`'s file format, and an XSPICE `table2d` source reads the recorded stage input (a PWL source) and the output, and pushes the table's current into the net's driven node. The output capacitance goes to ground, and the Miller current comes from a capacitor on the stage input whose current a current-controlled source copies into the output. The net is the full ladder of `tests/cases/`, with the pin capacitors on its sink nodes. The transient uses the trapezoidal rule with a 0.1 ps maximum step and reltol 1e-6.
 
-`table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface on an uneven grid. That slows its Newton iterations but leaves the converged value alone, and our tables are on an even grid.
+`table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface unless the grid spacing is one. That slows its Newton iterations but leaves the converged value alone, which is why the deck runs at reltol 1e-6.
 
-Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. Over the validation set the largest differences were 0.002 ps and 0.003 mV (`doc/results/drivers_tt.md`), so the reduction to order 10 and the fixed step add nothing that the bounds can see. The planted fault `miller-sign` flips the Miller current's sign in our solver, and the second simulation then differs by 2.6 ps.
+Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. Over the validation set the largest differences were 0.002 ps and 0.003 mV (`doc/results/drivers_tt.md`), so the reduction to order 10 and the fixed step add nothing that the bounds can see. The planted fault `miller-sign` flips the Miller current's sign in our solver, and the second simulation then differs by about 2.6 ps on the quiet edges of M5_L50_S1p0_A1 (a scratch run of 2026-12-20).
 
 ## Against the transistor testbench
 

@@ -61,7 +61,8 @@ fn number(value: f64) -> String {
     format!("{value:.6e}")
 }
 
-fn includes(context: &Context, cells: &[String]) -> Result<String> {
+/// The .include lines of the prepared netlists of `cells`.
+pub(crate) fn includes(context: &Context, cells: &[String]) -> Result<String> {
     let mut text = String::new();
     for cell in cells {
         let (path, _) = context.netlist(cell)?;
@@ -70,7 +71,9 @@ fn includes(context: &Context, cells: &[String]) -> Result<String> {
     Ok(text)
 }
 
-fn sink_lines(
+/// The instance lines of the four sinks, with the clock and data node of each; whether each output
+/// is inverted.
+pub(crate) fn sink_lines(
     context: &Context,
     clock: &dyn Fn(usize) -> String,
     data: &dyn Fn(usize) -> String,

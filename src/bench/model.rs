@@ -196,6 +196,31 @@ impl CurrentDrivers {
         })
     }
 
+    /// Each wire's stage input for a stimulus, the victim's first: the recording of its edge
+    /// placed at its skew, or the level that holds it.
+    pub fn inputs(&self, stimulus: &Stimulus) -> Vec<Input<'_>> {
+        let mut inputs = vec![match stimulus.victim {
+            Victim::Switch(direction) => Input::Wave { recording: &self.icg_inputs[slot(direction)], at: 0.0 },
+            Victim::Hold { high } => Input::Level(Self::hold(&self.icg_inputs, high)),
+        }];
+        for k in 0..stimulus.activities.len() {
+            inputs.push(match stimulus.aggressor_edge(k) {
+                Some(edge) => Input::Wave { recording: &self.buffer_inputs[slot(edge)], at: stimulus.skews[k] },
+                None => Input::Level(Self::hold(&self.buffer_inputs, stimulus.quiet_high())),
+            });
+        }
+        inputs
+    }
+
+    /// Which edge's sink pins a stimulus takes (0 rise, 1 fall): the victim's edge; a held-low
+    /// victim takes the rising edge's, a held-high one the falling edge's.
+    pub fn pin_edge(stimulus: &Stimulus) -> usize {
+        match stimulus.victim {
+            Victim::Switch(direction) => slot(direction),
+            Victim::Hold { high } => usize::from(high),
+        }
+    }
+
     /// The stage input that holds a cell's output high or low: where its rising output edge ends
     /// or starts.
     pub fn hold(inputs: &[Recording; 2], high: bool) -> f64 {
@@ -347,23 +372,8 @@ impl NetModel {
     /// The current-source model's waveforms of one stimulus, sampled at the solver's step from
     /// the first input's start to SETTLING_TIMES of the slowest mode after the last one settles.
     fn sampled(&self, drivers: &CurrentDrivers, stimulus: &Stimulus) -> Result<Waveforms> {
-        // the pins of the victim's edge; a held-low victim takes the rising edge's, a held-high one
-        // the falling edge's
-        let edge = match stimulus.victim {
-            Victim::Switch(direction) => slot(direction),
-            Victim::Hold { high } => usize::from(high),
-        };
-        let multiport = self.multiport(drivers, edge)?;
-        let mut inputs = vec![match stimulus.victim {
-            Victim::Switch(direction) => Input::Wave { recording: &drivers.icg_inputs[slot(direction)], at: 0.0 },
-            Victim::Hold { high } => Input::Level(CurrentDrivers::hold(&drivers.icg_inputs, high)),
-        }];
-        for k in 0..stimulus.activities.len() {
-            inputs.push(match stimulus.aggressor_edge(k) {
-                Some(edge) => Input::Wave { recording: &drivers.buffer_inputs[slot(edge)], at: stimulus.skews[k] },
-                None => Input::Level(CurrentDrivers::hold(&drivers.buffer_inputs, stimulus.quiet_high())),
-            });
-        }
+        let multiport = self.multiport(drivers, CurrentDrivers::pin_edge(stimulus))?;
+        let inputs = drivers.inputs(stimulus);
         let begin = inputs.iter().map(Input::start).fold(f64::INFINITY, f64::min).min(0.0) - 1e-12;
         let settled = inputs.iter().map(Input::settled).fold(0.0, f64::max);
         let stop = settled + SETTLING_TIMES * multiport.slowest();

@@ -9,6 +9,7 @@ pub mod table2d;
 
 use crate::bench::Context;
 use crate::bench::cells::{self, SINKS};
+use crate::bench::deck;
 use crate::bench::drivers::Driven;
 use crate::bench::pattern::Direction;
 use crate::kit::prepare::{self, Prepared};
@@ -505,7 +506,6 @@ pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Resul
     let (from, to) = direction.levels();
     let setup = crate::bench::deck::Setup { victim: crate::bench::pattern::Victim::Switch(direction), stored: false };
     let mut sources = String::new();
-    let mut sinks = String::new();
     let mut measures = String::new();
     let mut expects = Vec::new();
     let stop = PIN_LEAD + ramp + PIN_TAIL;
@@ -521,10 +521,6 @@ pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Resul
         ));
         let data = if setup.data_high(cells::transparent_high(cell)) { vdd } else { 0.0 };
         sources.push_str(&format!("vd{k} d{k} 0 {data}\n"));
-        let (_, ports) = context.netlist(cell)?;
-        let (line, _) = cells::sink_instance(k, cell, ports, &format!("pin{k}"), &format!("d{k}"), &format!("out{k}"))?;
-        sinks.push_str(&line);
-        sinks.push('\n');
         measures.push_str(&format!(
             "meas tran q{k} integ i(vpin{k}) from={} to={}\n",
             number(0.5 * PIN_LEAD),
@@ -532,11 +528,9 @@ pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Resul
         ));
         expects.push(format!("q{k}"));
     }
-    let mut includes = String::new();
-    for cell in SINKS {
-        let (path, _) = context.netlist(cell)?;
-        includes.push_str(&format!(".include \"{}\"\n", path.display()));
-    }
+    let (sinks, _) = deck::sink_lines(context, &|k| format!("pin{k}"), &|k| format!("d{k}"))?;
+    let sink_cells: Vec<String> = SINKS.iter().map(|cell| cell.to_string()).collect();
+    let includes = deck::includes(context, &sink_cells)?;
     // only the sinks are in this run; the ICG's lines of the state run are left out
     let initial: String =
         initial.lines().filter(|line| line.starts_with(".ic v(xsink")).map(|line| format!("{line}\n")).collect();

@@ -3,6 +3,7 @@
 // ngspice, against varcx's own solver on the reduced net
 
 use super::CellModel;
+use super::solve::Input;
 use super::table::Table2;
 use crate::bench::Context;
 use crate::bench::model::{CurrentDrivers, Engine, NetModel, Stimulus};
@@ -127,40 +128,20 @@ pub fn deck(
     stop: f64,
 ) -> Result<(f64, Deck)> {
     let stimulus = &case.stimulus;
-    let aggressors = usize::from(network.aggressors());
     let vdd = context.vdd;
     let icg_table = write_table(&context.build, &drivers.icg)?;
     let buffer_table = write_table(&context.build, &drivers.buffer)?;
-    // each wire's stage input: a recording moved to its edge, or a level
-    let mut inputs: Vec<(Option<(&Pwl, f64)>, f64)> = Vec::new();
-    inputs.push(match stimulus.victim {
-        Victim::Switch(direction) => {
-            let recording = &drivers.icg_inputs[crate::bench::model::slot(direction)];
-            (Some((&recording.wave, 0.0)), 0.0)
-        }
-        Victim::Hold { high } => (None, CurrentDrivers::hold(&drivers.icg_inputs, high)),
-    });
-    for k in 0..aggressors {
-        inputs.push(match stimulus.aggressor_edge(k) {
-            Some(edge) => {
-                let recording = &drivers.buffer_inputs[crate::bench::model::slot(edge)];
-                (Some((&recording.wave, stimulus.skews[k])), 0.0)
-            }
-            None => (None, CurrentDrivers::hold(&drivers.buffer_inputs, stimulus.quiet_high())),
-        });
-    }
-    let earliest =
-        inputs.iter().filter_map(|(wave, _)| wave.map(|(wave, at)| wave.points[0].0 + at)).fold(0.0, f64::min);
-    let shift = LEAD - earliest;
+    let inputs = drivers.inputs(stimulus);
+    let shift = LEAD - inputs.iter().map(Input::start).fold(0.0, f64::min);
     let mut lines = String::new();
     let mut ports = vec!["port0".to_string()];
     ports.extend((1..=4).map(|k| format!("pin{k}")));
-    for (wire, (wave, level)) in inputs.iter().enumerate() {
+    for (wire, input) in inputs.iter().enumerate() {
         let cell = if wire == 0 { &drivers.icg } else { &drivers.buffer };
         let model = if wire == 0 { "tbl_icg" } else { "tbl_buffer" };
-        let source = match wave {
-            Some((wave, at)) => pwl(wave, at + shift),
-            None => format!("{level:.9e}"),
+        let source = match input {
+            Input::Wave { recording, at } => pwl(&recording.wave, at + shift),
+            Input::Level(level) => format!("{level:.9e}"),
         };
         lines.push_str(&format!(
             "vin{wire} in{wire} 0 {source}\n\
@@ -175,10 +156,7 @@ pub fn deck(
             ports.extend([format!("port{wire}"), format!("far{wire}")]);
         }
     }
-    let edge = match stimulus.victim {
-        Victim::Switch(direction) => crate::bench::model::slot(direction),
-        Victim::Hold { high } => usize::from(high),
-    };
+    let edge = CurrentDrivers::pin_edge(stimulus);
     let mut pins = String::new();
     for k in 1..=4 {
         pins.push_str(&format!("cpin{k} pin{k} 0 {:.9e}\n", drivers.pins[k - 1][edge]));

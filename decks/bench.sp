@@ -6,7 +6,10 @@ varcx testbench: {{title}}
 {{includes}}
 .param vdd={{vdd}} ramp={{ramp}} {{params}}
 .temp {{temp}}
-.options method=gear reltol=1e-3
+* The operating point takes most of a point's time, so it starts with source stepping
+* (noopiter gminsteps=0) at tt and ss, where that is five times faster than the default, and
+* with gmin stepping (noopiter) at ff, where the first two fail at the ICG's latch.
+.options method=gear reltol=1e-3 {{op}}
 vdd vdd 0 {vdd}
 vss vss 0 0
 vclk clk 0 pwl(0 {clk0} {tclk} {clk0} {tclk+ramp} {clk1})

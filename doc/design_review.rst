@@ -10,7 +10,7 @@ the testbench. D2 came from the testbench's first results. The review of the dri
 round) gave T1 to T5. A review of the testbench landing ran nets outside the committed sweep
 through the generator, the reduction and the testbench, and found E1 to E5. Trying every command
 from a fresh clone with about 60 bad inputs, as a new user would, found F1 to F8, and a CI run held
-to two cores found G1. The table keeps each
+to two cores found G1. Building the gates at three corners found H1. The table keeps each
 case with the fix and the test or run that covers it. Where the part is not built yet, the cover
 names the work that will add it, and the case has a row in ``signoff/pending``.
 
@@ -105,8 +105,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - The full job was about 53,000 runs, and long nets outlast a 0.7 ns window.
      - medium
      - The default job is the validation set; stop times from the reduced model.
-     - ``varcx bench`` sets each point's stop time from the reduced model. The default job's
-       run count is not built yet (validation set at three corners).
+     - ``varcx bench`` sets each point's stop time from the reduced model. The main job runs
+       the validation set at tt and ss and prints its decks and core-minutes per corner
+       (``doc/results/accuracy.md``); ff is pending row ``brief:bench/ff`` (case H1).
    * - S1
      - For an RC sink with m0 = 1, m1 = -a, m2 = b, m3 = -c, the [1/2] denominator has
        a1 = (c - ab)/(b - a^2). Flipping m2 gives a1 = -(c + ab)/(b + a^2) < 0, so every fit is
@@ -126,9 +127,13 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - high
      - Compare each engine's own maximum over skew, refined at the jump; keep same-skew
        comparisons on fixed unseen skews with corresponding crossings.
-     - Seen in ngspice on M3_L50_S1p0_1p5_A2 (rising push-out with three crossings, where the
-       model shows no dip; ``doc/bench.md``). ngspice now refines its own worst skew by golden
-       section. The gates' comparisons are not built yet; pending row ``brief:review2/2``.
+     - The push-out and pull-in gates compare each engine's own worst over skew, and both
+       engines bisect a jump of the last crossing beside their best point (8 steps in the
+       model, 4 runs in ngspice); same-skew delays are compared at three fixed skews a family,
+       off the search's grid and more than 0.1 ps from every skew it evaluated, sink by sink
+       where the crossing counts agree. ``the_line_search_bisects_a_jump_of_the_last_crossing_on_either_side``,
+       ``jumps_are_found_beside_the_best_point_at_its_worst_place``, and the dip of every
+       double-crossing worst point in ``doc/results/accuracy.md`` (``the_dip_past_the_threshold_against_a_hand_calculation``).
    * - S3
      - Nets at 20, 100 and 400 um are written to SPEF but compared only in the optional full
        sweep, so an unmeasured miss stays in the SPEF. Found by reading; the part is not built.
@@ -212,8 +217,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        -58.9 mV), and three push-outs at third-crossing jumps stand in ``signoff/pending`` as
        ``brief:drivers/tt/NET/FIGURE``. The solver is checked against its second simulation in
        ``table2d`` (``varcx bench`` on every net, CI on the CI pair), which the ``miller-sign``
-       [[fault]] must fail. The gates that judge the models come with the issue "The accuracy
-       gates at three corners", pending row ``brief:bench/driver-model``.
+       [[fault]] must fail. The accuracy gates judge the current-source model class by class at
+       tt and ss, with the Thevenin error beside it (``doc/results/accuracy.md``), and fail CI on
+       the CI pair.
    * - T1
      - M3, 1.0x, two aggressors rising against a victim held high at tt: the far end reaches
        1.023 V on a 400 um net, and a ``table2d`` driver tabled only from 0 to VDD freezes its
@@ -234,9 +240,12 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - high
      - A published two-pole figure is judged with the two-pole model, and a pinned two-pole
        sink that falls back fails CI.
-     - The second-moment [[fault]] entry (check of the fit's moments against path tracing)
-       today; the gates are not built yet (issue "The accuracy gates at three corners"),
-       pending row ``brief:gates``.
+     - The second-moment [[fault]] entry (check of the fit's moments against path tracing);
+       ``pinned_two_pole_sinks_of_the_ci_pair_stay_two_pole`` fails when any of the six sinks
+       of the CI pair that publish the two-pole model falls back; ``varcx reduce --compare``
+       judges each published two-pole figure with the two-pole model against linear ngspice, in
+       CI on the CI pair. The bench's figures all come from the Arnoldi form, and its gates
+       name it.
    * - T3
      - OpenRCX applies no setRC factor (0.943 to 0.617 on M2 to M7), so a scaled net is 6% to
        38% below its extraction at every spacing.
@@ -252,8 +261,10 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - medium-high
      - Playback uses a reduction with a port at every sink and no folded pin; the current-source
        model uses the folded form; every figure records its form.
-     - Not built yet: playback (issue "The accuracy gates at three corners"), pending row
-       ``brief:gates``.
+     - The playback gates of ``varcx bench`` (quiet delays and slews at every sink and every
+       family at ngspice's worst point, CI pair at tt and ss in CI), and
+       ``tests/playback.rs`` (the written subcircuit against the ladder in linear ngspice, a
+       garbled one refused by name) with the read-back moments of the written form.
    * - T5
      - OpenRCX's 4 nm grid would turn the sensitivity study into steps; M5 at 1.5x computed as
        35.999 nm takes the 32 nm value (+12.3%).
@@ -382,3 +393,17 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        it is gone or a zombie, and names any that still runs.
      - ``an_interrupt_stops_the_runs_and_leaves_no_half_run``, three times in a row held to two
        cores, and the clean-clone CI run held to two cores.
+   * - H1
+     - The testbench's operating point took 20 s of a 21 s point on M5_L50_S1p0_A1 at tt: Newton
+       ran its 500 iterations without converging, then gmin stepping. At ff Newton and source
+       stepping both fail at the ICG's latch (``xicg.n_m0_d``), and the CI pair at three corners
+       would have taken about 150 core-minutes (scratch runs and a probe of the CI pair, run of
+       2026-12-20).
+     - medium
+     - The decks go straight to source stepping at tt and ss (3.6 s for the same point, every
+       figure the same to ngspice's printed digits) and straight to gmin stepping at ff (about
+       40 s a point). At ff even that failed once, in a playback deck of M5_L50_S1p0_A1, so the
+       ff corner stays out of CI and the main job for now.
+     - Every testbench run in CI and the main job at tt and ss; ``doc/results/accuracy.md``
+       gives the decks and core-minutes of each corner. The ff corner is pending row
+       ``brief:bench/ff``.

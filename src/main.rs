@@ -121,14 +121,24 @@ enum Command {
         /// aggressors), after the named nets
         #[arg(long)]
         validation: bool,
+        /// the corners, one after the other (--corner tt --corner ff)
         #[arg(long, default_value = "tt")]
-        corner: String,
-        /// write the results page (markdown) to this file
+        corner: Vec<String>,
+        /// write the results page (markdown) of each corner to this file; {corner} in the path
+        /// names the corner, and must be there when several are benched
         #[arg(long)]
         write: Option<PathBuf>,
-        /// write the page of both driver models against the testbench (markdown) to this file
+        /// write the page of both driver models against the testbench (markdown) of each corner
+        /// to this file, {corner} as for --write
         #[arg(long)]
         drivers_page: Option<PathBuf>,
+        /// write the accuracy gates' page of every corner (markdown) to this file
+        #[arg(long)]
+        accuracy: Option<PathBuf>,
+        /// fail on any comparison past the specification's bounds and on any failed net, listed
+        /// or not, as CI does on the CI pair
+        #[arg(long)]
+        gate: bool,
         /// ngspice runs at once (default: the number of cores)
         #[arg(long)]
         jobs: Option<usize>,
@@ -412,8 +422,20 @@ fn main() -> Result<()> {
                 println!("the two simulations agree within 0.5 ps and 1 mV on all {} figures", rows.len());
             }
         }
-        Command::Bench { cases, validation, corner, write, drivers_page, jobs, pending } => {
-            let corner = Corner::parse(&corner)?;
+        Command::Bench { cases, validation, corner, write, drivers_page, accuracy, gate, jobs, pending } => {
+            let corners = corner.iter().map(|name| Corner::parse(name)).collect::<Result<Vec<_>>>()?;
+            let several = corners.len() > 1;
+            for (flag, path) in [("--write", &write), ("--drivers-page", &drivers_page)] {
+                if let Some(path) = path
+                    && several
+                    && !path.to_string_lossy().contains("{corner}")
+                {
+                    bail!("{flag} {} must hold {{corner}} when several corners are benched", path.display());
+                }
+            }
+            let per_corner = |path: &Option<PathBuf>, corner: Corner| {
+                path.as_ref().map(|path| PathBuf::from(path.to_string_lossy().replace("{corner}", corner.name())))
+            };
             let mut cases = cases;
             if validation {
                 cases.extend(
@@ -428,6 +450,7 @@ fn main() -> Result<()> {
             let mut arguments: Vec<String> = std::env::args().skip(1).collect();
             arguments.insert(0, "varcx".into());
             let command = arguments.join(" ");
+            let limits = bench::gate::Limits::read(std::path::Path::new("signoff/varcx.limits.toml"))?;
             // every net is read before anything is prepared or run, so a bad input shows at once
             let tech = Tech::read(&kit)?;
             let (loaded, unread) = bench::run::load(&tech, &cases);
@@ -437,73 +460,144 @@ fn main() -> Result<()> {
             if loaded.is_empty() {
                 bail!("none of the {} nets can be read, so nothing is benched", cases.len());
             }
-            let context = bench::Context::new(&kit, corner, &cli.build, tech)?;
             let runner = Runner::new(&cli.build, jobs)?;
-            let bench::run::Benched { layers, models, results, mut failures } =
-                bench::run::bench(&context, &runner, &loaded, jobs)?;
-            failures.extend(unread);
-            failures.sort_by(|a, b| a.net.cmp(&b.net));
-            let folder = cli.build.join("bench").join(corner.name());
-            println!("{}", bench::report::fits(&layers));
-            for result in &results {
-                println!("{}", bench::report::net(result));
-                bench::report::write_worst(result, corner.name(), context.input_slew, &folder)?;
+            let listed = reduce::run::listed_nets(Some(&pending), "bench")?;
+            let mut unlisted = 0;
+            let mut corner_runs = Vec::new();
+            let mut comparisons = Vec::new();
+            let mut gate_failures = Vec::new();
+            for corner in &corners {
+                let corner = *corner;
+                let before = runner.tally();
+                let context = bench::Context::new(&kit, corner, &cli.build, Tech::read(&kit)?)?;
+                let bench::run::Benched { layers, models, results, mut failures } =
+                    bench::run::bench(&context, &runner, &loaded, jobs)?;
+                failures.extend(
+                    unread
+                        .iter()
+                        .map(|failure| bench::run::Failure { net: failure.net.clone(), text: failure.text.clone() }),
+                );
+                failures.sort_by(|a, b| a.net.cmp(&b.net));
+                let folder = cli.build.join("bench").join(corner.name());
+                println!("{}", bench::report::fits(&layers));
+                for result in &results {
+                    println!("{}", bench::report::net(result));
+                    bench::report::write_worst(result, corner.name(), context.input_slew, &folder)?;
+                }
+                let tally = runner.tally().since(&before);
+                let points: usize = results.iter().map(|result| result.points).sum();
+                println!(
+                    "bench at {}: {} nets, {points} ngspice points in {} decks run and {} from the cache, {:.1} core-minutes",
+                    corner.name(),
+                    results.len(),
+                    tally.executed,
+                    tally.cached,
+                    tally.seconds / 60.0
+                );
+                if let Some(path) = per_corner(&write, corner) {
+                    let run = bench::report::Run {
+                        command: &command,
+                        version: &runner.version,
+                        seconds: tally.seconds,
+                        executed: tally.executed,
+                        cached: tally.cached,
+                    };
+                    let page = bench::report::page(corner.name(), &layers, &results, &failures, &run);
+                    std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
+                    println!("wrote {}", path.display());
+                }
+                if let Some(path) = per_corner(&drivers_page, corner) {
+                    let run = varcx::driver::report::Run { command: &command, version: &runner.version };
+                    let page = varcx::driver::report::page(&models, &results, &failures, &run);
+                    std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
+                    println!("wrote {}", path.display());
+                }
+                // a failed net leaves no worst points behind for the sense check
+                for failure in &failures {
+                    let stale = folder.join(format!("{}.toml", failure.net));
+                    if stale.exists() {
+                        std::fs::remove_file(&stale)?;
+                    }
+                }
+                for failure in &failures {
+                    let is_listed =
+                        listed.contains(&failure.net) || listed.contains(&format!("{}/{}", corner.name(), failure.net));
+                    println!(
+                        "{} {} at {}: {}",
+                        if is_listed { "listed miss" } else { "FAILED" },
+                        failure.net,
+                        corner.name(),
+                        failure.text
+                    );
+                    if !is_listed {
+                        unlisted += 1;
+                    }
+                }
+                println!(
+                    "bench at {}: {} of {} nets done, {} failed",
+                    corner.name(),
+                    results.len(),
+                    cases.len(),
+                    failures.len()
+                );
+                for result in &results {
+                    comparisons.extend(bench::accuracy::current_source(result, corner.name())?);
+                    comparisons.extend(bench::accuracy::playback(result, corner.name())?);
+                }
+                gate_failures.extend(failures.iter().map(|failure| (corner, failure.net.clone())));
+                let failed = failures.iter().map(|failure| (failure.net.clone(), failure.text.clone())).collect();
+                corner_runs.push(bench::accuracy::CornerRun { corner, results, failures: failed, tally });
             }
-            let tally = runner.tally();
-            let points: usize = results.iter().map(|result| result.points).sum();
-            println!(
-                "bench: {} nets, {points} ngspice points in {} decks run and {} from the cache, {:.1} core-minutes",
-                results.len(),
-                tally.executed,
-                tally.cached,
-                tally.seconds / 60.0
-            );
-            if let Some(path) = write {
+
+            // the gates
+            let verdicts = bench::gate::judge(&comparisons, &limits)?;
+            println!("{}", bench::gate::table(&verdicts));
+            let misses = bench::gate::misses(&verdicts);
+            let listed_gates = reduce::run::listed_nets(Some(&pending), "gates")?;
+            let mut unlisted_misses = 0;
+            for miss in &misses {
+                let key = miss.split_whitespace().next().unwrap_or_default();
+                let is_listed = !gate && listed_gates.iter().any(|row| key == format!("brief:gates/{row}"));
+                println!("{} {miss}", if is_listed { "listed gate miss" } else { "GATE MISSED" });
+                if !is_listed {
+                    unlisted_misses += 1;
+                }
+            }
+            if let Some(path) = accuracy {
+                let total = runner.tally();
                 let run = bench::report::Run {
                     command: &command,
                     version: &runner.version,
-                    seconds: tally.seconds,
-                    executed: tally.executed,
-                    cached: tally.cached,
+                    seconds: total.seconds,
+                    executed: total.executed,
+                    cached: total.cached,
                 };
-                let page = bench::report::page(corner.name(), &layers, &results, &failures, &run);
+                let page = bench::accuracy::page(&corner_runs, &verdicts, &misses, &run)?;
                 std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
                 println!("wrote {}", path.display());
             }
-            let missed = varcx::driver::report::misses(&results);
-            println!(
-                "current-source model past the specification's bounds: {}",
-                if missed.is_empty() {
-                    "none".to_string()
-                } else {
-                    format!("{}\n  {}", missed.len(), missed.join("\n  "))
-                }
-            );
-            if let Some(path) = drivers_page {
-                let run = varcx::driver::report::Run { command: &command, version: &runner.version };
-                let page = varcx::driver::report::page(&models, &results, &failures, &run);
-                std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
-                println!("wrote {}", path.display());
+            for corner_run in &corner_runs {
+                println!(
+                    "bench stage at {}: {} decks run, {} from the cache, {:.1} core-minutes",
+                    corner_run.corner.name(),
+                    corner_run.tally.executed,
+                    corner_run.tally.cached,
+                    corner_run.tally.seconds / 60.0
+                );
             }
-            // a failed net leaves no worst points behind for the sense check
-            for failure in &failures {
-                let stale = folder.join(format!("{}.toml", failure.net));
-                if stale.exists() {
-                    std::fs::remove_file(&stale)?;
-                }
+            if gate && !gate_failures.is_empty() {
+                let names: Vec<String> =
+                    gate_failures.iter().map(|(corner, net)| format!("{net} at {}", corner.name())).collect();
+                bail!("the gates have no figures of {}, which failed", names.join(", "));
             }
-            let listed = reduce::run::listed_nets(Some(&pending), "bench")?;
-            let mut unlisted = 0;
-            for failure in &failures {
-                let is_listed = listed.contains(&failure.net);
-                println!("{} {}: {}", if is_listed { "listed miss" } else { "FAILED" }, failure.net, failure.text);
-                if !is_listed {
-                    unlisted += 1;
-                }
-            }
-            println!("bench: {} of {} nets done, {} failed", results.len(), cases.len(), failures.len());
             if unlisted > 0 {
                 bail!("{unlisted} nets failed and are not on the pending list");
+            }
+            if unlisted_misses > 0 {
+                bail!(
+                    "{unlisted_misses} comparisons missed the specification's bounds{}",
+                    if gate { "" } else { " and are not on the pending list" }
+                );
             }
         }
         Command::Sense { reports } => {

@@ -66,7 +66,7 @@ fn point(clock: f64, stop: f64) -> Point {
 }
 
 fn first_point() -> Point {
-    point(4.766791e-11, 2.084481e-10)
+    point(5.125059e-11, 2.407470e-10)
 }
 
 #[test]
@@ -82,8 +82,8 @@ fn recorded_rise_point_gives_its_figures() {
     }
     assert!(result.clk_pin.windows(2).all(|pair| pair[1] > pair[0]));
     for index in 1..5 {
-        let stops = [2.015164e-10, 1.996651e-10, 2.052923e-10, 2.122240e-10];
-        let clocks = [4.073620e-11, 3.380450e-11, 3.250000e-11, 3.250000e-11];
+        let stops = [2.407470e-10, 2.407470e-10, 2.453220e-10, 2.530972e-10];
+        let clocks = [4.347541e-11, 3.570023e-11, 3.250000e-11, 3.250000e-11];
         switch_result(&values, index, &point(clocks[index - 1], stops[index - 1]), &rise_setup(), INVERTED, VDD, 1.0)
             .unwrap();
     }
@@ -126,12 +126,31 @@ fn a_crossing_past_the_window_end_fails() {
 fn crossing_counts_must_be_whole_and_at_least_one() {
     let mut values = recorded("bench_push_out_rise.txt");
     values.insert("p0_cross2".into(), 3.0 + 0.9e-6);
+    values.insert("p0_dip2".into(), 4e-3);
     let result = switch_result(&values, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0).unwrap();
     assert_eq!(result.crossings[1], 3);
+    assert_eq!(result.dips[1], 4e-3);
     values.insert("p0_cross2".into(), 3.0 + 1.1e-6);
     assert!(switch_result(&values, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0).is_err());
     values.insert("p0_cross2".into(), 0.0);
     assert!(switch_result(&values, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0).is_err());
+}
+
+#[test]
+fn a_dip_must_agree_with_the_crossing_count() {
+    let values = recorded("bench_push_out_rise.txt");
+    let run = |values: &Measurements| switch_result(values, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0);
+    // three crossings with no dip, one crossing with a dip, a negative or a missing dip
+    for (cross, dip) in [(3.0, Some(0.0)), (1.0, Some(1e-6)), (1.0, Some(-1e-6)), (1.0, None)] {
+        let mut changed = values.clone();
+        changed.insert("p0_cross3".into(), cross);
+        match dip {
+            Some(dip) => changed.insert("p0_dip3".into(), dip),
+            None => changed.remove("p0_dip3"),
+        };
+        assert!(run(&changed).is_err(), "{cross} crossings with a dip of {dip:?} were taken");
+    }
+    assert!(run(&values).is_ok());
 }
 
 #[test]
@@ -256,7 +275,11 @@ fn line_search_finds_a_peak_in_sixteen_evaluations() {
         let ((x, figure), seen) = search::line(
             &mut |x| {
                 calls += 1;
-                Ok(Figure { values: vec![bump(x, centre, 5.0, 30.0), 0.5], times: vec![0.0, 0.0] })
+                Ok(Figure {
+                    values: vec![bump(x, centre, 5.0, 30.0), 0.5],
+                    times: vec![0.0, 0.0],
+                    crossings: Vec::new(),
+                })
             },
             -100.0,
             100.0,
@@ -267,8 +290,71 @@ fn line_search_finds_a_peak_in_sixteen_evaluations() {
         assert!((x - centre).abs() < 1.5, "centre {centre}: found {x}");
         assert!((figure.size().unwrap() - 5.0).abs() < 0.01);
     }
-    assert!(search::line(&mut |_| Ok(Figure { values: vec![1.0], times: vec![0.0] }), 1.0, 0.0).is_err());
-    assert!(search::line(&mut |_| Ok(Figure { values: vec![f64::NAN], times: vec![0.0] }), 0.0, 1.0).is_err());
+    assert!(
+        search::line(&mut |_| Ok(Figure { values: vec![1.0], times: vec![0.0], crossings: Vec::new() }), 1.0, 0.0)
+            .is_err()
+    );
+    assert!(
+        search::line(&mut |_| Ok(Figure { values: vec![f64::NAN], times: vec![0.0], crossings: Vec::new() }), 0.0, 1.0)
+            .is_err()
+    );
+}
+
+/// A push-out that grows towards a jump at `edge`, where a third crossing stops, and is small
+/// past it; the side of the jump is chosen by `rising`.
+fn jumping(x: f64, edge: f64, rising: bool) -> Figure {
+    let before = if rising { x < edge } else { x > edge };
+    let (value, count) = if before { (10.0 + 20.0 / (1.0 + (x - edge).abs()), 3) } else { (1.0, 1) };
+    Figure { values: vec![0.5, value], times: vec![0.0, 0.0], crossings: vec![1, count] }
+}
+
+#[test]
+fn the_line_search_bisects_a_jump_of_the_last_crossing_on_either_side() {
+    for rising in [true, false] {
+        for edge in [-23.3, 41.7] {
+            let ((x, figure), seen) = search::line(&mut |x| Ok(jumping(x, edge, rising)), -100.0, 100.0).unwrap();
+            // the sixteen evaluations, then the bisection
+            assert_eq!(seen.len(), search::LINE + search::JUMP_STEPS, "edge {edge}");
+            assert_eq!(figure.crossings[1], 3);
+            let step = 200.0 / 8.0 / 2f64.powi(search::JUMP_STEPS as i32);
+            assert!((x - edge).abs() < 2.0 * step, "edge {edge}, rising {rising}: {x}");
+            assert!(figure.values[1] > 29.0);
+        }
+    }
+    // a smooth figure has no jump and keeps its sixteen evaluations
+    let (_, seen) = search::line(
+        &mut |x| Ok(Figure { values: vec![bump(x, 3.0, 5.0, 30.0)], times: vec![0.0], crossings: vec![1] }),
+        -100.0,
+        100.0,
+    )
+    .unwrap();
+    assert_eq!(seen.len(), search::LINE);
+}
+
+#[test]
+fn jumps_are_found_beside_the_best_point_at_its_worst_place() {
+    let figure = |value: f64, counts: [usize; 2]| Figure {
+        values: vec![0.1, value],
+        times: vec![0.0, 0.0],
+        crossings: counts.to_vec(),
+    };
+    // the neighbours' counts differ only at the other place: no jump
+    let points = vec![(0.0, figure(5.0, [1, 3])), (1.0, figure(9.0, [1, 3])), (2.0, figure(4.0, [3, 3]))];
+    assert!(search::jumps(&points).unwrap().is_empty());
+    // a jump on either side, in both orders of the points
+    let mut points = vec![(0.0, figure(5.0, [1, 1])), (1.0, figure(9.0, [1, 3])), (2.0, figure(4.0, [1, 3]))];
+    for _ in 0..2 {
+        let found = search::jumps(&points).unwrap();
+        assert_eq!(found, vec![search::Jump { inside: 1.0, outside: 0.0, place: 1, count: 3 }]);
+        points.reverse();
+    }
+    points[2].1 = figure(4.0, [1, 1]);
+    assert_eq!(search::jumps(&points).unwrap().len(), 2);
+    // a held victim's figures carry no crossings
+    let held = vec![(0.0, Figure { values: vec![1.0], times: vec![0.0], crossings: Vec::new() })];
+    assert!(search::jumps(&held).unwrap().is_empty());
+    let garbled = vec![(0.0, Figure { values: vec![f64::NAN], times: vec![0.0], crossings: vec![1] })];
+    assert!(search::jumps(&garbled).is_err());
 }
 
 /// The net with its aggressors exchanged: ports, wires and couplings follow their aggressor.
@@ -443,6 +529,37 @@ fn runner(name: &str) -> Runner {
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
     std::fs::create_dir_all(&build).unwrap();
     Runner::new(&build, 2).unwrap()
+}
+
+/// A piecewise-linear pin that crosses 0.3 V, dips back to 0.25 V and crosses again, rising, and
+/// its mirror falling: the deck's dip is 50 mV, the threshold less the lowest corner after it.
+#[test]
+fn the_dip_past_the_threshold_against_a_hand_calculation() -> Result<()> {
+    let runner = runner("bench-dip");
+    for (direction, corners, dip) in [
+        (Direction::Rise, "0 0 100p 0.5 120p 0.25 160p 0.6 200p 0.7", 0.05),
+        (Direction::Fall, "0 0.7 100p 0.1 120p 0.35 160p 0.05 200p 0", 0.05),
+        (Direction::Rise, "0 0 100p 0.5 120p 0.32 160p 0.6 200p 0.7", 0.0),
+    ] {
+        let mut text = format!("dip test\nvpin pin 0 pwl({corners})\nrpin pin 0 1k\n.control\ntran 0.5p 250p\n");
+        text.push_str(&varcx::bench::deck::dip_lines("dip", "v(pin)", "0.3", direction));
+        text.push_str(".endc\n.end\n");
+        let name = format!("dip-{}-{}", direction.name(), (dip * 1e3) as u32);
+        let values = runner.run(&Deck { name, text, expects: vec!["dip".into()], raw: None })?;
+        ensure!(
+            (values["dip"] - dip).abs() < 0.2e-3,
+            "{}: dip {} V, from the corners {dip} V",
+            direction.name(),
+            values["dip"]
+        );
+    }
+    // the model's dip of the samples after the first crossing, in both directions
+    let rise = [0.5, 0.25, 0.6, 0.7];
+    ensure!((varcx::bench::model::dip(rise.iter().copied(), 0.3, true) - 0.05).abs() < 1e-12);
+    let fall: Vec<f64> = rise.iter().map(|v| 0.7 - v).collect();
+    ensure!((varcx::bench::model::dip(fall.iter().copied(), 0.4, false) - 0.05).abs() < 1e-12);
+    ensure!(varcx::bench::model::dip([0.5, 0.6].into_iter(), 0.3, true) == 0.0);
+    Ok(())
 }
 
 #[test]
@@ -660,8 +777,8 @@ fn a_bad_net_among_good_ones_fails_alone() -> Result<()> {
     let stdout = String::from_utf8_lossy(&output.stdout);
     let stderr = String::from_utf8_lossy(&output.stderr);
     ensure!(!output.status.success(), "the bench passed with a bad net:\n{stdout}");
-    ensure!(stdout.contains("1 of 2 nets done, 1 failed"), "{stdout}\n{stderr}");
-    ensure!(stdout.contains(&format!("FAILED M5_L50_S1p0_A1_cut: {}", bad.display())), "{stdout}");
+    ensure!(stdout.contains("bench at tt: 1 of 2 nets done, 1 failed"), "{stdout}\n{stderr}");
+    ensure!(stdout.contains(&format!("FAILED M5_L50_S1p0_A1_cut at tt: {}", bad.display())), "{stdout}");
     let text = std::fs::read_to_string(&page)?;
     ensure!(text.contains("1 of 2 nets were benched and 1 failed"), "{text}");
     ensure!(text.contains("| M5_L50_S1p0_A1_cut |") && text.contains("### M5_L50_S1p0_A1"), "{text}");

@@ -203,6 +203,25 @@ fn fits_of_r1_on_both_nets() {
 }
 
 #[test]
+fn pinned_two_pole_sinks_of_the_ci_pair_stay_two_pole() {
+    // finding T2: the CI pair's sinks that publish the two-pole model must keep it, so a fault
+    // that only the two-pole fit sees cannot hide behind the Arnoldi fallback
+    let setup = setup();
+    for (name, pinned) in [("M3_L50_S1p0_1p5_A2", vec![1usize, 2]), ("M5_L50_S1p0_A1", vec![1, 2, 3, 4])] {
+        let network = reduce::read_case(&case(&format!("{name}.sp"))).unwrap();
+        let reduction = reduce::reduce(&network, &setup).unwrap();
+        for sink in pinned {
+            let found = &reduction.sinks[sink - 1];
+            assert!(
+                found.model == reduce::Model::TwoPole,
+                "{name} sink{sink}: a pinned two-pole sink publishes the {:?} model",
+                found.model
+            );
+        }
+    }
+}
+
+#[test]
 fn fit_moments_match_path_tracing() {
     // the m2 that the [1/2] fit uses is held to path tracing at every sink of three nets
     let setup = setup();

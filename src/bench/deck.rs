@@ -11,8 +11,9 @@ use std::path::Path;
 
 /// Idle time before the first source moves.
 pub const LEAD: f64 = 20e-12;
-/// Time left after the model's stop time.
-pub const MARGIN: f64 = 50e-12;
+/// Time left after the model's stop time, for the sinks' clock-to-output: 50 ps left
+/// DFFASRHQNx1's output 24 mV short of its rail at ss.
+pub const MARGIN: f64 = 100e-12;
 /// Clock edges of the state run, and its two sample times.
 const STATE_RISE: f64 = 100e-12;
 const STATE_FLOP_DATA: f64 = 250e-12;
@@ -195,6 +196,14 @@ pub fn initial_lines(
     Ok(lines)
 }
 
+/// How ngspice finds a testbench's operating point at a corner.
+pub fn op_options(corner: crate::kit::Corner) -> &'static str {
+    match corner {
+        crate::kit::Corner::Ff => "noopiter",
+        _ => "noopiter gminsteps=0",
+    }
+}
+
 /// One point of a deck: the stimulus, and where its CLK crosses its threshold.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Point {
@@ -329,6 +338,8 @@ impl BenchDeck<'_> {
                 for k in 1..=4 {
                     lines.push_str(&count_lines(&format!("{p}_cross{k}"), &format!("v(pin{k})"), &input));
                     expects.push(format!("{p}_cross{k}"));
+                    lines.push_str(&dip_lines(&format!("{p}_dip{k}"), &format!("v(pin{k})"), &input, direction));
+                    expects.push(format!("{p}_dip{k}"));
                 }
             }
             Victim::Hold { high } => {
@@ -409,6 +420,7 @@ impl BenchDeck<'_> {
                 ("ramp", number(context.ramp())),
                 ("params", self.params()),
                 ("temp", format!("{}", context.temperature)),
+                ("op", op_options(context.corner).into()),
                 ("net_ports", net_ports.join(" ")),
                 ("net", self.network.name.clone()),
                 ("aggressors", aggressor_lines),
@@ -441,6 +453,16 @@ fn count_lines(name: &str, vector: &str, level: &str) -> String {
          let {name} = mean(abs({name}_above[1,{name}_length-1] - {name}_above[0,{name}_length-2]))*({name}_length-1)\n\
          print {name}\n"
     )
+}
+
+/// How far `vector` dips back past `level` after its first crossing in `direction`, in volts,
+/// zero where it never does. The integral of the crossed flag is zero until the first crossing.
+pub fn dip_lines(name: &str, vector: &str, level: &str, direction: Direction) -> String {
+    let (crossed, past) = match direction {
+        Direction::Rise => (format!("{vector} gt {level}"), format!("{level} - {vector}")),
+        Direction::Fall => (format!("{vector} lt {level}"), format!("{vector} - {level}")),
+    };
+    format!("let {name}_after = integ({crossed}) gt 0\nlet {name} = vecmax(({past})*{name}_after)\nprint {name}\n")
 }
 
 #[cfg(test)]

@@ -18,6 +18,8 @@ pub struct SwitchResult {
     pub gclk_pin: [f64; 4],
     pub slews: [f64; 4],
     pub crossings: [usize; 4],
+    /// how far each pin dips back past its threshold after its first crossing, in volts
+    pub dips: [f64; 4],
     /// CLK to each sink output, measured on rising edges only
     pub clk_out: Option<[f64; 4]>,
     /// sinks whose output changed on a falling edge, so a bump of the edge clocked them
@@ -90,6 +92,7 @@ pub fn switch_result(
         gclk_pin: [0.0; 4],
         slews: [0.0; 4],
         crossings: [0; 4],
+        dips: [0.0; 4],
         clk_out: None,
         false_clocks: Vec::new(),
     };
@@ -115,6 +118,11 @@ pub fn switch_result(
             bail!("{p}: sink{k} pin never crosses its threshold");
         }
         result.crossings[k - 1] = crossings;
+        let dip = get(values, &format!("{p}_dip{k}"))?;
+        if dip < 0.0 || (crossings > 1) != (dip > 0.0) {
+            bail!("{p}: sink{k} dips {:.3} mV past its threshold with {crossings} crossings", dip * 1e3);
+        }
+        result.dips[k - 1] = dip;
     }
     if direction == Direction::Rise {
         let mut outputs = [0.0; 4];

@@ -1,8 +1,10 @@
 // The transistor-level clock-net testbench, its reduced-model twin and the worst-case search
 
+pub mod accuracy;
 pub mod cells;
 pub mod deck;
 pub mod drivers;
+pub mod gate;
 pub mod measure;
 pub mod model;
 pub mod pattern;

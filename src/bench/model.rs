@@ -293,6 +293,27 @@ impl Waveforms {
             Kind::Sampled(sampled) => sampled.crossings(output, level),
         }
     }
+
+    /// How far `output` goes back past `level` after `from`, against the direction of an edge
+    /// that rises or falls through it; zero where it never does.
+    pub fn dip(&self, output: usize, level: f64, rising: bool, from: f64) -> f64 {
+        match &self.kind {
+            Kind::Closed { .. } => {
+                let step = (self.stop - from) / SAMPLES as f64;
+                dip((0..=SAMPLES).map(|k| self.at(output, from + k as f64 * step)), level, rising)
+            }
+            Kind::Sampled(sampled) => {
+                let first = ((from - sampled.begin) / sampled.step).ceil().max(0.0) as usize;
+                dip(sampled.values[output].iter().skip(first).copied(), level, rising)
+            }
+        }
+    }
+}
+
+/// How far `values` go back past `level` against an edge that rises or falls through it; zero
+/// where they never do.
+pub fn dip(values: impl Iterator<Item = f64>, level: f64, rising: bool) -> f64 {
+    values.map(|v| if rising { level - v } else { v - level }).fold(0.0, f64::max)
 }
 
 /// Delay from the ICG's CLK threshold to each sink pin's last threshold crossing, the ICG output's
@@ -303,6 +324,8 @@ pub struct SwitchFigures {
     pub delays: [f64; 4],
     pub slews: [f64; 4],
     pub crossings: [usize; 4],
+    /// how far each pin dips back past its threshold after its first crossing
+    pub dips: [f64; 4],
 }
 
 /// Glitch at the ICG output and at each sink pin, as the excursion towards the other rail
@@ -481,9 +504,14 @@ impl NetModel {
             })
         };
         let (gclk, _) = last(GCLK, thresholds.output, "the ICG output")?;
-        let mut figures = SwitchFigures { gclk, delays: [0.0; 4], slews: [0.0; 4], crossings: [0; 4] };
+        let mut figures = SwitchFigures { gclk, delays: [0.0; 4], slews: [0.0; 4], crossings: [0; 4], dips: [0.0; 4] };
         for index in 1..=4 {
             let (arrival, count) = last(pin(index), thresholds.input, &format!("sink{index}"))?;
+            if count > 1 {
+                let first = waves.crossings(pin(index), level(thresholds.input))[0];
+                figures.dips[index - 1] =
+                    waves.dip(pin(index), level(thresholds.input), direction == Direction::Rise, first);
+            }
             let (low, _) = last(pin(index), thresholds.lower, &format!("sink{index}"))?;
             let (high, _) = last(pin(index), thresholds.upper, &format!("sink{index}"))?;
             figures.delays[index - 1] = arrival;

@@ -26,6 +26,16 @@ pub const BRACKET: usize = 5;
 pub const GOLDEN_RUNS: usize = 4;
 /// Bracket spacing as a share of the window that the model searched.
 pub const BRACKET_SHARE: f64 = 1.0 / 16.0;
+/// ngspice points that bisect a jump of the last crossing, a side.
+pub const JUMP_RUNS: usize = 4;
+/// Shares of the skew window of the fixed same-skew points: odd sixteenths, so off the
+/// search's scan grid of eighths.
+pub const FIXED: [f64; 3] = [3.0 / 16.0, 9.0 / 16.0, 13.0 / 16.0];
+/// A fixed point lies more than APART from every skew that the search visited, moved by NUDGE
+/// at most NUDGES times.
+pub const APART: f64 = 0.1e-12;
+pub const NUDGE: f64 = 0.25e-12;
+pub const NUDGES: usize = 8;
 
 /// The drivers of one layer, fitted on its training nets.
 pub struct Layer {
@@ -93,11 +103,12 @@ pub fn model_figure(model: &NetModel, quiet: &[SwitchFigures; 2], stimulus: &Sti
             Ok(Figure {
                 values: (0..4).map(|k| figures.delays[k] - reference.delays[k]).collect(),
                 times: figures.delays.to_vec(),
+                crossings: figures.crossings.to_vec(),
             })
         }
         Victim::Hold { .. } => {
             let figures = model.hold_figures(stimulus)?;
-            Ok(Figure { values: figures.peaks.to_vec(), times: figures.times.to_vec() })
+            Ok(Figure { values: figures.peaks.to_vec(), times: figures.times.to_vec(), crossings: Vec::new() })
         }
     }
 }
@@ -182,6 +193,29 @@ pub struct Confirmed {
     pub model_at_best: Figure,
     /// the Thevenin baseline at ngspice's worst point
     pub baseline_at_best: Figure,
+    /// same-skew points at fixed skews that the search never visited (delay families)
+    pub fixed: Vec<Fixed>,
+    /// each aggressor alone at the worst point's skews (held victims with two switching)
+    pub singles: Vec<Evaluated>,
+}
+
+/// The reduced net played back in ngspice behind the transistor cells: the reduction's form, the
+/// quiet rising and falling edges, and each family's worst ngspice point.
+#[derive(Debug, Clone)]
+pub struct Played {
+    pub form: String,
+    pub quiet: [SwitchResult; 2],
+    pub families: Vec<(Family, Evaluated)>,
+}
+
+/// One ngspice point at a fixed skew with both models there, and how far it lies from the
+/// nearest skew that the search visited.
+#[derive(Debug, Clone)]
+pub struct Fixed {
+    pub evaluated: Evaluated,
+    pub model: Figure,
+    pub baseline: Figure,
+    pub nearest: f64,
 }
 
 impl Confirmed {
@@ -208,6 +242,7 @@ pub struct NetResult {
     /// the current-source model's solver against its second simulation in ngspice
     pub second: Vec<crate::driver::table2d::Row>,
     pub timing: Timing,
+    pub playback: Played,
 }
 
 /// Wall time of one evaluation of the current-source model (a whole net, all ports, the quiet
@@ -308,23 +343,33 @@ impl NetRun<'_> {
     }
 
     fn deck(&self, setup: Setup, name: &str, stimuli: &[Stimulus]) -> Result<(Vec<Point>, crate::spice::Deck)> {
+        self.deck_on(self.case, setup, name, stimuli)
+    }
+
+    fn deck_on(
+        &self,
+        case: &Path,
+        setup: Setup,
+        name: &str,
+        stimuli: &[Stimulus],
+    ) -> Result<(Vec<Point>, crate::spice::Deck)> {
         let points: Vec<Point> = stimuli
             .iter()
             .map(|stimulus| Ok(Point::new(stimulus.clone(), self.context.ramp(), self.model.waveforms(stimulus)?.stop)))
             .collect::<Result<_>>()?;
-        let bench = BenchDeck {
-            context: self.context,
-            case: self.case,
-            network: self.network,
-            setup,
-            initial: self.states.of(&setup),
-        };
+        let bench =
+            BenchDeck { context: self.context, case, network: self.network, setup, initial: self.states.of(&setup) };
         let deck = bench.deck(name, &points)?;
         Ok((points, deck))
     }
 
     fn run(&self, setup: Setup, name: &str, stimuli: &[Stimulus]) -> Result<Vec<Evaluated>> {
-        let (points, deck) = self.deck(setup, name, stimuli)?;
+        self.run_on(self.case, setup, name, stimuli)
+    }
+
+    /// The points in a deck that includes `case` as the net.
+    fn run_on(&self, case: &Path, setup: Setup, name: &str, stimuli: &[Stimulus]) -> Result<Vec<Evaluated>> {
+        let (points, deck) = self.deck_on(case, setup, name, stimuli)?;
         let values = self.runner.run(&deck)?;
         self.points.fetch_add(points.len(), Ordering::Relaxed);
         let derate = self.context.header.slew_derate;
@@ -347,15 +392,20 @@ impl NetRun<'_> {
                         Some(quiet) => Figure {
                             values: (0..4).map(|k| result.clk_pin[k] - quiet.clk_pin[k]).collect(),
                             times: result.clk_pin.to_vec(),
+                            crossings: result.crossings.to_vec(),
                         },
-                        None => Figure { values: vec![0.0; 4], times: result.clk_pin.to_vec() },
+                        None => Figure {
+                            values: vec![0.0; 4],
+                            times: result.clk_pin.to_vec(),
+                            crossings: result.crossings.to_vec(),
+                        },
                     };
                     Ok(Evaluated { point, figure, switch: Some(result), hold: None })
                 }
                 Victim::Hold { .. } => {
                     let result = measure::hold_result(&values, index, &setup, self.context.inverted, self.context.vdd)
                         .with_context(|| format!("deck {name}"))?;
-                    let figure = Figure { values: result.peaks.to_vec(), times: vec![0.0; 5] };
+                    let figure = Figure { values: result.peaks.to_vec(), times: vec![0.0; 5], crossings: Vec::new() };
                     Ok(Evaluated { point, figure, switch: None, hold: Some(result) })
                 }
             })
@@ -389,6 +439,8 @@ impl NetRun<'_> {
                         best: 0,
                         model_at_best,
                         baseline_at_best,
+                        fixed: Vec::new(),
+                        singles: Vec::new(),
                     });
                 }
                 ([k], true) => {
@@ -439,6 +491,7 @@ impl NetRun<'_> {
             &format!("{key}-bracket"),
             &xs.iter().map(|x| stimulus_at(coordinate(*x))).collect::<Vec<_>>(),
         )?;
+        let mut coordinates = xs.clone();
         let sizes = |points: &[Evaluated]| -> Result<Vec<f64>> {
             let sizes: Vec<f64> = points.iter().map(Evaluated::size).collect();
             if sizes.iter().any(|size| size.is_nan()) {
@@ -455,17 +508,199 @@ impl NetRun<'_> {
             self.run(setup, &format!("{key}-golden0"), &[stimulus_at(coordinate(c)), stimulus_at(coordinate(d))])?;
         golden.start(pair[0].size(), pair[1].size());
         points.extend(pair);
+        coordinates.extend([c, d]);
         for round in 1..=GOLDEN_RUNS - 2 {
             let x = golden.next();
             let found = self.run(setup, &format!("{key}-golden{round}"), &[stimulus_at(coordinate(x))])?;
             golden.record(found[0].size());
             points.extend(found);
+            coordinates.push(x);
+        }
+
+        // bisection at a jump of the last crossing beside the best point
+        let seen: Vec<(f64, Figure)> =
+            coordinates.iter().zip(&points).map(|(x, point)| (*x, point.figure.clone())).collect();
+        for (side, jump) in search::jumps(&seen)?.iter().enumerate() {
+            let mut round = 0;
+            search::bisect(
+                &mut |x| {
+                    let found = self.run(setup, &format!("{key}-jump{side}-{round}"), &[stimulus_at(coordinate(x))])?;
+                    round += 1;
+                    let figure = found[0].figure.clone();
+                    points.extend(found);
+                    coordinates.push(x);
+                    Ok(figure)
+                },
+                jump,
+                JUMP_RUNS,
+            )?;
         }
         let best = greatest(&sizes(&points)?).expect("the confirmation has points");
         let stimulus = &points[best].point.stimulus;
         let model_at_best = model_figure(self.model, &self.objective.quiet, stimulus)?;
         let baseline_at_best = model_figure(self.baseline.model, &self.baseline.quiet, stimulus)?;
-        Ok(Confirmed { family, found: found.clone(), searched, window, points, best, model_at_best, baseline_at_best })
+        let fixed = if family.is_delay() { self.fixed(found, &key)? } else { Vec::new() };
+        Ok(Confirmed {
+            family,
+            found: found.clone(),
+            searched,
+            window,
+            points,
+            best,
+            model_at_best,
+            baseline_at_best,
+            fixed,
+            singles: Vec::new(),
+        })
+    }
+
+    /// Every switching aggressor of the found pattern at FIXED shares of the skew window, moved
+    /// by NUDGE until it lies more than APART from every skew that the search visited, in ngspice
+    /// and in both models.
+    fn fixed(&self, found: &Found, key: &str) -> Result<Vec<Fixed>> {
+        let family = found.family;
+        let active: Vec<usize> =
+            (0..found.activities.len()).filter(|k| found.activities[*k] != Activity::Quiet).collect();
+        let mut low = f64::INFINITY;
+        let mut high = f64::NEG_INFINITY;
+        for k in &active {
+            let (start, end) = self.objective.window(family, &found.activities, *k)?;
+            low = low.min(start);
+            high = high.max(end);
+        }
+        let distance = |skews: &[f64]| -> f64 {
+            found
+                .visited
+                .iter()
+                .map(|visited| active.iter().map(|k| (visited[*k] - skews[*k]).abs()).fold(0.0, f64::max))
+                .fold(f64::INFINITY, f64::min)
+        };
+        let mut stimuli = Vec::new();
+        let mut nearest = Vec::new();
+        for share in FIXED {
+            let mut skews = found.skews.clone();
+            let mut at = low + share * (high - low);
+            for _ in 0..=NUDGES {
+                for k in &active {
+                    skews[*k] = at;
+                }
+                if distance(&skews) > APART {
+                    break;
+                }
+                at += NUDGE;
+            }
+            if !(distance(&skews) > APART) {
+                bail!("{key}: no fixed skew near {share} of the window lies apart from the search's points");
+            }
+            nearest.push(distance(&skews));
+            stimuli.push(Stimulus { victim: family.victim(), activities: found.activities.clone(), skews });
+        }
+        let setup = Setup { victim: family.victim(), stored: false };
+        let points = self.run(setup, &format!("{key}-fixed"), &stimuli)?;
+        points
+            .into_iter()
+            .zip(nearest)
+            .map(|(evaluated, nearest)| {
+                let stimulus = &evaluated.point.stimulus;
+                Ok(Fixed {
+                    model: model_figure(self.model, &self.objective.quiet, stimulus)?,
+                    baseline: model_figure(self.baseline.model, &self.baseline.quiet, stimulus)?,
+                    evaluated,
+                    nearest,
+                })
+            })
+            .collect()
+    }
+
+    /// The reduced net with a port at every sink, written as a subcircuit and run in place of
+    /// the ladder: the quiet edges and every family's worst ngspice point.
+    fn playback(&self, families: &[Confirmed]) -> Result<Played> {
+        let reduced = crate::reduce::playback::reduce(self.network, crate::reduce::playback::ORDER)?;
+        let folder = self.context.build.join("playback");
+        std::fs::create_dir_all(&folder)?;
+        let path = folder.join(format!("{}.sp", self.network.name));
+        let comment = format!(
+            "reduced model of {} for playback, generated by varcx bench from {}",
+            self.network.name,
+            self.case.display()
+        );
+        crate::spice::write_whole(&path, &reduced.to_spice(&[comment]))?;
+        let form =
+            format!("Arnoldi, {} blocks, {} states, ports at every sink, no pins folded", reduced.order, reduced.size);
+
+        let aggressors = self.model.aggressors();
+        let mut stimuli: Vec<(Option<Family>, Stimulus)> = Direction::BOTH
+            .iter()
+            .map(|direction| (None, Stimulus::quiet(Victim::Switch(*direction), aggressors)))
+            .collect();
+        stimuli
+            .extend(families.iter().map(|confirmed| (Some(confirmed.family), confirmed.best().point.stimulus.clone())));
+        let mut victims: Vec<Victim> = Vec::new();
+        for (_, stimulus) in &stimuli {
+            if !victims.contains(&stimulus.victim) {
+                victims.push(stimulus.victim);
+            }
+        }
+        let mut quiet: HashMap<Direction, SwitchResult> = HashMap::new();
+        let mut played = Vec::new();
+        let runs: Vec<(Victim, Vec<Evaluated>)> = victims
+            .par_iter()
+            .map(|victim| {
+                let setup = Setup { victim: *victim, stored: false };
+                let group: Vec<Stimulus> = stimuli
+                    .iter()
+                    .filter(|(_, stimulus)| stimulus.victim == *victim)
+                    .map(|(_, stimulus)| stimulus.clone())
+                    .collect();
+                let name = format!("{}-playback-{}", self.prefix(), setup.name());
+                Ok((*victim, self.run_on(&path, setup, &name, &group)?))
+            })
+            .collect::<Result<_>>()?;
+        for (victim, evaluated) in runs {
+            let group: Vec<&(Option<Family>, Stimulus)> =
+                stimuli.iter().filter(|(_, stimulus)| stimulus.victim == victim).collect();
+            for ((family, _), point) in group.iter().zip(evaluated) {
+                match (family, victim) {
+                    (None, Victim::Switch(direction)) => {
+                        let result = point.switch.ok_or_else(|| anyhow!("the quiet playback gave no delays"))?;
+                        quiet.insert(direction, result);
+                    }
+                    (Some(family), _) => played.push((*family, point)),
+                    (None, Victim::Hold { .. }) => bail!("a quiet point holds its victim"),
+                }
+            }
+        }
+        Ok(Played {
+            form,
+            quiet: [
+                quiet.remove(&Direction::Rise).expect("a quiet rise"),
+                quiet.remove(&Direction::Fall).expect("a quiet fall"),
+            ],
+            families: played,
+        })
+    }
+
+    /// Each aggressor of a held victim's worst two-aggressor point alone at its own skew, for
+    /// superposition.
+    fn singles(&self, confirmed: &Confirmed) -> Result<Vec<Evaluated>> {
+        let best = confirmed.best();
+        let stimulus = &best.point.stimulus;
+        let active: Vec<usize> =
+            (0..stimulus.activities.len()).filter(|k| stimulus.activities[*k] != Activity::Quiet).collect();
+        if confirmed.family.is_delay() || active.len() < 2 {
+            return Ok(Vec::new());
+        }
+        let stimuli: Vec<Stimulus> = active
+            .iter()
+            .map(|k| {
+                let activities = (0..stimulus.activities.len())
+                    .map(|j| if j == *k { stimulus.activities[j] } else { Activity::Quiet })
+                    .collect();
+                Stimulus { victim: stimulus.victim, activities, skews: stimulus.skews.clone() }
+            })
+            .collect();
+        let setup = Setup { victim: stimulus.victim, stored: false };
+        self.run(setup, &format!("{}-{}-singles", self.prefix(), confirmed.family.key()), &stimuli)
     }
 }
 
@@ -525,8 +760,10 @@ pub fn bench_net(
         .map(|family| {
             let (found, searched) = search::family(&objective, *family, aggressors)?;
             evaluations.fetch_add(searched.iter().map(|found| found.evaluations).sum(), Ordering::Relaxed);
-            let confirmed =
+            let mut confirmed =
                 run.confirm(&found, searched).with_context(|| format!("{} {}", network.name, family.name()))?;
+            confirmed.singles =
+                run.singles(&confirmed).with_context(|| format!("{} {} superposition", network.name, family.name()))?;
             eprintln!(
                 "bench: {} {} confirmed in {} ngspice points",
                 network.name,
@@ -538,6 +775,7 @@ pub fn bench_net(
         .collect::<Result<_>>()?;
     let stop =
         families.iter().flat_map(|confirmed| confirmed.points.iter().map(|point| point.point.stop)).fold(0.0, f64::max);
+    let playback = run.playback(&families).with_context(|| format!("{} playback", network.name))?;
 
     // the second simulation of the current-source model, which must agree with the solver
     let drivers = CurrentDrivers::of(models, &layer.name)?;
@@ -585,6 +823,7 @@ pub fn bench_net(
         stop,
         second,
         timing,
+        playback,
     })
 }
 

@@ -8,6 +8,8 @@ use anyhow::{Result, anyhow, bail};
 /// Points of the first scan of a window, and evaluations of one line search in all.
 pub const SCAN: usize = 9;
 pub const LINE: usize = 16;
+/// Bisection steps of the model's line search at a jump of the last crossing, a side.
+pub const JUMP_STEPS: usize = 8;
 const GOLDEN: f64 = 0.618_033_988_749_894_8;
 
 /// Per-place figures of one evaluation (delay change at each sink, or glitch at each place),
@@ -16,6 +18,8 @@ const GOLDEN: f64 = 0.618_033_988_749_894_8;
 pub struct Figure {
     pub values: Vec<f64>,
     pub times: Vec<f64>,
+    /// threshold crossings at each sink of a switching victim, empty for a held one
+    pub crossings: Vec<usize>,
 }
 
 impl Figure {
@@ -101,21 +105,18 @@ impl Golden {
 }
 
 /// Largest size of `f` over [low, high]: a scan of SCAN points, then golden section between the
-/// neighbours of the best one, LINE evaluations in all. Returns the best point with its
-/// figure, and every point with its size in the order evaluated.
+/// neighbours of the best one, LINE evaluations in all, then bisection at a jump of the last
+/// crossing beside the best point. Returns the best point with its figure, and every point
+/// with its size in the order evaluated.
 pub fn line(f: &mut dyn FnMut(f64) -> Result<Figure>, low: f64, high: f64) -> Result<((f64, Figure), Vec<(f64, f64)>)> {
     if !(low.is_finite() && high.is_finite() && high >= low) {
         bail!("search window [{low:e}, {high:e}] is empty or not finite");
     }
-    let mut seen: Vec<(f64, f64)> = Vec::new();
-    let mut best: Option<(f64, Figure, f64)> = None;
-    let mut evaluate = |x: f64, seen: &mut Vec<(f64, f64)>| -> Result<f64> {
+    let mut seen: Vec<(f64, Figure)> = Vec::new();
+    let mut evaluate = |x: f64, seen: &mut Vec<(f64, Figure)>| -> Result<f64> {
         let figure = f(x)?;
         let size = figure.size()?;
-        seen.push((x, size));
-        if best.as_ref().is_none_or(|(_, _, found)| size > *found) {
-            best = Some((x, figure, size));
-        }
+        seen.push((x, figure));
         Ok(size)
     };
     let step = (high - low) / (SCAN - 1) as f64;
@@ -135,8 +136,69 @@ pub fn line(f: &mut dyn FnMut(f64) -> Result<Figure>, low: f64, high: f64) -> Re
             golden.record(evaluate(x, &mut seen)?);
         }
     }
-    let (x, figure, _) = best.expect("the scan evaluated at least one point");
-    Ok(((x, figure), seen))
+    for jump in jumps(&seen)? {
+        bisect(
+            &mut |x| {
+                evaluate(x, &mut seen)?;
+                Ok(seen.last().expect("just evaluated").1.clone())
+            },
+            &jump,
+            JUMP_STEPS,
+        )?;
+    }
+    let sizes = seen.iter().map(|(_, figure)| figure.size()).collect::<Result<Vec<_>>>()?;
+    let best = greatest(&sizes).expect("the scan evaluated at least one point");
+    let found = seen[best].clone();
+    Ok((found, seen.iter().zip(sizes).map(|((x, _), size)| (*x, size)).collect()))
+}
+
+/// A jump of the last crossing beside the best point: the best point's coordinate, that of its
+/// nearest evaluated neighbour whose crossing count differs at the best point's worst place,
+/// the place and the best point's count there.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Jump {
+    pub inside: f64,
+    pub outside: f64,
+    pub place: usize,
+    pub count: usize,
+}
+
+/// The jumps on either side of the best of `points` (largest size, the first on a tie). A held
+/// victim's figures carry no crossings and have none.
+pub fn jumps(points: &[(f64, Figure)]) -> Result<Vec<Jump>> {
+    let sizes = points.iter().map(|(_, figure)| figure.size()).collect::<Result<Vec<_>>>()?;
+    let Some(best) = greatest(&sizes) else { return Ok(Vec::new()) };
+    let (x, figure) = &points[best];
+    if figure.crossings.is_empty() {
+        return Ok(Vec::new());
+    }
+    let (place, _) = figure.worst()?;
+    let count = *figure.crossings.get(place).ok_or_else(|| anyhow!("no crossing count at place {place}"))?;
+    let below = points.iter().filter(|(other, _)| other < x).max_by(|a, b| a.0.total_cmp(&b.0));
+    let above = points.iter().filter(|(other, _)| other > x).min_by(|a, b| a.0.total_cmp(&b.0));
+    let mut found = Vec::new();
+    for (other, neighbour) in [below, above].into_iter().flatten() {
+        if neighbour.crossings.get(place) != Some(&count) {
+            found.push(Jump { inside: *x, outside: *other, place, count });
+        }
+    }
+    Ok(found)
+}
+
+/// Bisects a jump `steps` times: a point with the best point's count moves the inside end to it,
+/// any other the outside end.
+pub fn bisect(evaluate: &mut dyn FnMut(f64) -> Result<Figure>, jump: &Jump, steps: usize) -> Result<()> {
+    let (mut inside, mut outside) = (jump.inside, jump.outside);
+    for _ in 0..steps {
+        let x = 0.5 * (inside + outside);
+        let figure = evaluate(x)?;
+        if figure.crossings.get(jump.place) == Some(&jump.count) {
+            inside = x;
+        } else {
+            outside = x;
+        }
+    }
+    Ok(())
 }
 
 /// The worst skews of one pattern and its figure.
@@ -147,6 +209,8 @@ pub struct Found {
     pub skews: Vec<f64>,
     pub figure: Figure,
     pub evaluations: usize,
+    /// the skews of every evaluation of the line searches
+    pub visited: Vec<Vec<f64>>,
 }
 
 impl Found {
@@ -167,6 +231,7 @@ pub fn pattern(objective: &dyn Objective, family: Family, activities: &[Activity
     // Each line moves the skews only where it beats the best point so far, because its own scan
     // need not contain the point it started from.
     let mut best: Option<Figure> = None;
+    let visited = std::cell::RefCell::new(Vec::new());
     let mut along =
         |skews: &mut Vec<f64>, moved: &[usize], low: f64, high: f64, evaluations: &mut usize| -> Result<()> {
             let base = skews.clone();
@@ -176,6 +241,7 @@ pub fn pattern(objective: &dyn Objective, family: Family, activities: &[Activity
                     for k in moved {
                         trial[*k] = x;
                     }
+                    visited.borrow_mut().push(trial.clone());
                     objective.figure(family, activities, &trial)
                 },
                 low,
@@ -229,7 +295,7 @@ pub fn pattern(objective: &dyn Objective, family: Family, activities: &[Activity
         _ => bail!("the search handles at most two aggressors, not {}", active.len()),
     }
     let figure = best.expect("every branch evaluated a point");
-    Ok(Found { family, activities: activities.to_vec(), skews, figure, evaluations })
+    Ok(Found { family, activities: activities.to_vec(), skews, figure, evaluations, visited: visited.into_inner() })
 }
 
 /// The worst pattern of a family: every pattern searched, the largest figure by size kept

@@ -7,6 +7,7 @@ pub mod linear;
 pub mod moments;
 pub mod pade;
 pub mod pi;
+pub mod playback;
 pub mod response;
 pub mod run;
 

@@ -236,6 +236,17 @@ pub struct Tally {
     pub seconds: f64,
 }
 
+impl Tally {
+    /// What was run after `before`.
+    pub fn since(&self, before: &Tally) -> Tally {
+        Tally {
+            executed: self.executed - before.executed,
+            cached: self.cached - before.cached,
+            seconds: self.seconds - before.seconds,
+        }
+    }
+}
+
 /// First line of `ngspice -v` that names the version.
 pub fn ngspice_version() -> Result<String> {
     let output = Command::new("ngspice").arg("-v").output().context("ngspice is not on PATH; install ngspice 45")?;

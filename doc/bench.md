@@ -4,7 +4,8 @@
 
     cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp
     cargo run --release -- sense build/bench/tt/M3_L50_S1p0_1p5_A2.toml build/bench/tt/M5_L50_S1p0_A1.toml
-    cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --write doc/results/bench_tt.md
+    cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --corner tt --corner ss \
+        --write 'doc/results/bench_{corner}.md' --accuracy doc/results/accuracy.md
 
 `--validation` adds the default validation set (M3, M5 and M7 at 50 and 200 um, 1.0x and 1.5x, one and two aggressors). `--corner` picks the corner and `--jobs` the number of ngspice runs at once. Every net is read before anything is prepared or run, so a missing, empty or garbled file, or a net on a layer without RC values, is printed by name with its file and the reason within a second. The other nets go on, and a net that fails later is reported the same way. A failed net appears on the `--write` page with its error, and it fails the command unless `signoff/pending` lists it as `brief:bench/NET`.
 
@@ -21,7 +22,9 @@
 
 The cell netlists are the kit's `.sp` files prepared as for characterisation (`doc/characterisation.md`), and the net is the subcircuit from `tests/cases/`. The sink outputs are not loaded. The ideal ramps at the ICG's CLK and at the buffers' inputs have a table slew of 20 ps, which is 25 ps from rail to rail with the header's 10% and 90% thresholds. Transients use gear integration, reltol 1e-3 and a 2 ps maximum step.
 
-The skew of an aggressor is the time from the ICG's CLK threshold crossing to the buffer input's crossing. Every source starts at least 20 ps into the run. The stop time comes from the reduced model of the same point: its last source edge plus five of the model's slowest time constants, and 50 ps more.
+The operating point takes most of a point's time. With ngspice's default order (Newton, then gmin stepping, then source stepping) and the sinks' `.ic` lines it took 20 s of a 21 s point on M5_L50_S1p0_A1 at tt, while the transient took 1.2 s. The decks therefore go straight to source stepping at tt and ss (`noopiter gminsteps=0`, 3.6 s for the same point, with every figure the same to the digits that ngspice prints). At ff source stepping fails at the ICG's latch (node `xicg.n_m0_d`), as does Newton within 100 iterations, so the ff decks go straight to gmin stepping (`noopiter`), about 40 s a point (scratch runs of 2026-12-20, case H1 of the review table).
+
+The skew of an aggressor is the time from the ICG's CLK threshold crossing to the buffer input's crossing. Every source starts at least 20 ps into the run. The stop time comes from the reduced model of the same point: the time after which every driver's stage input stays within 1% of its swing, plus five of the model's slowest time constants, and 100 ps more for the sinks' clock-to-output (50 ps left DFFASRHQNx1's output 24 mV short of its rail at ss).
 
 ### Sink states
 
@@ -40,6 +43,7 @@ Every point of a deck prints its figures as `pN_name = value`. Delays and slews 
 | CLK to output | ICG CLK to the sink output's last crossing of the output threshold, rising clock edges only, with each stored value |
 | slew | time between the last crossings of the slew thresholds at the pin, divided by the slew derate |
 | crossings | how often the pin crosses its threshold over the run, counted between ngspice's time points; more than one is a double clock edge |
+| dip | how far the pin goes back past its threshold after its first crossing (zero with one crossing), from the samples after the first one above the threshold on a rising edge |
 | push-out, pull-in | CLK to pin with the aggressors switching, less CLK to pin with them quiet at the victim's starting level |
 | glitch peak | the larger excursion from the rail of the held victim, positive towards the other rail and negative past its own, at the ICG output and at each pin |
 | undershoot, overshoot | the same figure when the aggressors push the victim past its own rail (below ground when low, above VDD when high) |
@@ -55,7 +59,7 @@ The search runs on a model of the same net: an Arnoldi projection (`doc/reductio
 
 A Thevenin model runs beside it at every ngspice point as a baseline: each cell is a ramp behind a resistance, and a held wire keeps the resistance of the edge that pulls it to its level. It is fitted per layer, cell, corner and edge. The training nets of a layer (20, 100 and 400 um, one aggressor at 1.0x) are built from the platform files by the net generator and written to `build/training/`, so any layer that the platform gives RC for can be benched, whether or not `tests/cases/` holds nets of it. One deck per cell drives them (the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. The same run records the stage input for the current-source model. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares, and the model is evaluated in closed form.
 
-A ramp behind one resistance leaves out the output stage's nonlinearity and, as fitted here, the sink pins. Its worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair its push-out was about half of ngspice's and its glitch about 18% high (`doc/results/bench_tt.md`, run of 2026-12-20, when it still placed the search). `doc/results/drivers_tt.md` compares both models with ngspice on every benched net. ngspice gives every figure that the testbench reports, and the gates that judge the models against it stand in `signoff/pending` as `brief:gates`.
+A ramp behind one resistance leaves out the output stage's nonlinearity and, as fitted here, the sink pins. Its worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair its push-out was about half of ngspice's and its glitch about 18% high (`doc/results/bench_tt.md`, run of 2026-12-20, when it still placed the search). The accuracy gates below compare both models with ngspice on every benched net, and judge the current-source model.
 
 ## Patterns and the search
 
@@ -76,9 +80,34 @@ A line search takes 9 evenly spaced points over its window, then golden section 
 
 ## Confirmation in ngspice
 
-ngspice runs 5 points around the model's worst skews along one coordinate, spaced one sixteenth of the searched window apart: the aggressor's skew for one aggressor, a common shift for two on a switching victim, and the second aggressor's skew for two on a held victim. Golden section then refines between the neighbours of the best of them in four more runs, so ngspice finds its own worst point near a jump in the last crossing rather than inheriting the model's side of it (finding S2). A noise figure with one aggressor does not depend on the skew and takes one run. Three more runs give the quiet victim: the rising edge with each stored value, and the falling edge. A two-aggressor net therefore takes 75 points and a one-aggressor net 43.
+ngspice runs 5 points around the model's worst skews along one coordinate, spaced one sixteenth of the searched window apart: the aggressor's skew for one aggressor, a common shift for two on a switching victim, and the second aggressor's skew for two on a held victim. Golden section then refines between the neighbours of the best of them in four more runs, so ngspice finds its own worst point near a jump in the last crossing rather than inheriting the model's side of it (finding S2). A noise figure with one aggressor does not depend on the skew and takes one run. Three more runs give the quiet victim: the rising edge with each stored value, and the falling edge.
 
-The results give, for each figure, ngspice's worst point with its pattern, skews and sink, the model at the same skews and the model's own worst, and every sink and place at that point. Every ngspice point with more than one crossing at a clock pin is listed as a double clock edge by net, figure, pattern and skews.
+Where a neighbour of the best point crosses the threshold a different number of times at the best point's sink, the last crossing jumps between them: the dip that makes a third crossing stops reaching the threshold. The worst push-out then sits at the jump, so both engines bisect it, keeping the side with the best point's count. The model bisects 8 times after its 16 evaluations of a line, and ngspice 4 times, so each engine's own maximum is refined at its own jump. Such a push-out can rest on a dip of a few mV past the threshold that is gone a few ps of skew later, so the results list, for every worst point with more than one crossing, how far the pin dips past the threshold.
+
+Beside the worst point, every delay family gets three ngspice points at fixed skews: each switching aggressor at 3/16, 9/16 and 13/16 of the skew window, off the search's scan grid of eighths, and moved by 0.25 ps until it lies more than 0.1 ps from every skew that the search evaluated. Both models are evaluated there too, and these same-skew points are compared sink by sink where both engines cross the threshold equally often.
+
+Every corner is confirmed the same way. A two-aggressor net takes about 100 points and a one-aggressor net about 65.
+
+For superposition, every held-victim family whose worst point switches both aggressors runs each aggressor alone at its own skew, and the results set the two-aggressor glitch beside the sum of the two single glitches at every place.
+
+## Playback
+
+The reduced net itself is checked by playing it back in ngspice behind the transistor cells. `src/reduce/playback.rs` projects the bare net (no pins folded, because the transistor sinks bring their own, finding T4) onto a block Krylov space with a source at every port, 3 blocks deep, keeps every port as a state of its own and diagonalises the rest, so each internal node has one capacitor and one conductance to ground and couples to the ports only. Written as R and C elements (some negative, which ngspice takes without a warning), it is a subcircuit with the net's own name and ports, so the testbench deck includes it in place of the ladder unchanged. The CI pair's nets become 36 and 28 states against 63 and 42 ladder nodes. The playback runs the quiet rising and falling edges and every family's worst ngspice point, and its delays, slews and glitches are compared with the ladder's at the same points.
+
+## Accuracy gates
+
+Each comparison belongs to a class: a figure and arc kind at one corner, judged by one check. A delay or slew passes within 5% of ngspice's delay or 2 ps, whichever is larger, and a glitch peak within 10 mV (`signoff/varcx.limits.toml` gives the first two). For push-out and pull-in the 5% is of the whole delay at ngspice's worst point.
+
+| check | class | compared |
+|---|---|---|
+| current-source model | quiet delay and slew, each edge | every sink |
+| current-source model | push-out and pull-in, each edge | each engine's own worst over skew, at its own worst sink |
+| current-source model | same-skew delay, each edge | every sink with corresponding crossings at the fixed skews |
+| current-source model | each noise family, near end and sinks | every place at ngspice's worst point |
+| playback | quiet delay and slew, each edge | every sink |
+| playback | each family | the delay at every sink with corresponding crossings, or the glitch at every place, at ngspice's worst point |
+
+The Thevenin model's error is shown beside the current-source model's in every class and judged by none. `--accuracy PAGE` writes the tables of every corner benched, the comparisons past their bounds by name, the points left out for unequal crossings, the dips and the superposition table. In CI `--gate` fails the command on any comparison past its bound and on any net that failed at any corner. Without it a miss must stand in `signoff/pending` as `brief:gates/CHECK/CORNER/NET/FIGURE` with its error, or the command fails.
 
 ## Sense check
 

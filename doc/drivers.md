@@ -4,7 +4,8 @@ The reduced net needs a driver in front of it, and a ramp behind one resistance 
 
     cargo run --release -- drivers --corner tt
     cargo run --release -- drivers tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp
-    cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --drivers-page doc/results/drivers_tt.md
+    cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --corner tt --corner ss \
+        --drivers-page 'doc/results/drivers_{corner}.md' --accuracy doc/results/accuracy.md
 
 The first command builds the models at one corner and prints them. With nets named, it also runs the second simulation on each of them and fails where it disagrees with our solver. `varcx bench` builds the same models, searches with them and writes the comparison of both driver models against the transistor testbench with `--drivers-page`.
 

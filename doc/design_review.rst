@@ -211,15 +211,15 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        sweeps, output and Miller capacitances from steps, the stage input recorded in the cell's
        own run, the sink pins on their nodes), integrated with the reduced net; the search runs
        on them, and the Thevenin model stays beside them as a baseline.
-     - ``doc/results/drivers_tt.md`` (run of 2026-12-20): over the 25 nets of the validation
-       set the current-source model's worst errors are +1.3 ps on quiet delays, -2.8 ps on slews,
-       -1.2 ps on pull-ins and -6.3 mV on glitches (Thevenin: -15.1 ps, -23.5 ps, +22.5 ps and
-       -58.9 mV), and three push-outs at third-crossing jumps stand in ``signoff/pending`` as
-       ``brief:drivers/tt/NET/FIGURE``. The solver is checked against its second simulation in
-       ``table2d`` (``varcx bench`` on every net, CI on the CI pair), which the ``miller-sign``
-       [[fault]] must fail. The accuracy gates judge the current-source model class by class at
-       tt and ss, with the Thevenin error beside it (``doc/results/accuracy.md``), and fail CI on
-       the CI pair.
+     - ``doc/results/accuracy.md`` (run of 2026-12-20): over the 25 nets of the validation set
+       the current-source model's worst errors at tt are +1.3 ps on quiet delays, -1.2 ps on
+       pull-ins, -13.9 ps (bound 18.3 ps) on the own worst push-outs and +5.8 mV on glitches
+       (Thevenin: -15.1 ps, +22.5 ps, -33.5 ps and +38.9 mV), and every class passes at tt and
+       ss but the quiet slews, which are fast by up to 2.78 ps at tt and 3.96 ps at ss and stand
+       in ``signoff/pending`` as ``brief:gates/current-source/CORNER/NET/quiet-slew-EDGE`` on six
+       and three nets. The solver is checked against its second simulation in ``table2d``
+       (``varcx bench`` on every net, CI on the CI pair), which the ``miller-sign`` [[fault]]
+       must fail. The gates fail CI on the CI pair at tt and ss.
    * - T1
      - M3, 1.0x, two aggressors rising against a victim held high at tt: the far end reaches
        1.023 V on a 400 um net, and a ``table2d`` driver tabled only from 0 to VDD freezes its

@@ -425,3 +425,219 @@ pub fn page(
     }
     Ok(out)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::deck::Point;
+    use crate::bench::gate::{Limits, judge};
+    use crate::bench::measure::{HoldResult, SwitchResult};
+    use crate::bench::model::{Stimulus, SwitchFigures};
+    use crate::bench::pattern::Activity;
+    use crate::bench::run::{Evaluated, Fixed, Played, Timing};
+    use crate::bench::search::{Figure, Found};
+
+    const PS: f64 = 1e-12;
+
+    fn switch(delays: [f64; 4], crossings: [usize; 4]) -> SwitchResult {
+        SwitchResult {
+            clk_gclk: 20.0 * PS,
+            clk_pin: delays.map(|delay| delay * PS),
+            gclk_pin: [10.0 * PS; 4],
+            slews: [40.0 * PS; 4],
+            crossings,
+            dips: crossings.map(|count| if count > 1 { 5e-3 } else { 0.0 }),
+            clk_out: None,
+            false_clocks: Vec::new(),
+        }
+    }
+
+    fn figures(delays: [f64; 4]) -> SwitchFigures {
+        SwitchFigures {
+            gclk: 20.0 * PS,
+            delays: delays.map(|delay| delay * PS),
+            slews: [39.0 * PS; 4],
+            crossings: [1; 4],
+            dips: [0.0; 4],
+        }
+    }
+
+    fn stimulus(victim: Victim, skews: Vec<f64>) -> Stimulus {
+        Stimulus { victim, activities: vec![Activity::Against; skews.len()], skews }
+    }
+
+    fn evaluated(victim: Victim, skews: Vec<f64>, switch: Option<SwitchResult>, hold: Option<HoldResult>) -> Evaluated {
+        let figure = match (&switch, &hold) {
+            (Some(result), _) => Figure {
+                values: result.clk_pin.map(|delay| delay - 30.0 * PS).to_vec(),
+                times: result.clk_pin.to_vec(),
+                crossings: result.crossings.to_vec(),
+            },
+            (_, Some(result)) => Figure { values: result.peaks.to_vec(), times: vec![0.0; 5], crossings: Vec::new() },
+            _ => unreachable!(),
+        };
+        Evaluated { point: Point { stimulus: stimulus(victim, skews), clock: 0.0, stop: 1e-9 }, figure, switch, hold }
+    }
+
+    fn held(peaks: [f64; 5]) -> HoldResult {
+        HoldResult { peaks, widths: [10.0 * PS; 5], halves: [2; 5], false_clocks: Vec::new() }
+    }
+
+    /// One net with a push-out rise family (its fixed points unequal in crossings at sink2) and a
+    /// glitch low family with two singles.
+    fn result() -> NetResult {
+        let rise = Victim::Switch(Direction::Rise);
+        let low = Victim::Hold { high: false };
+        let worst = evaluated(rise, vec![5.0 * PS, 6.0 * PS], Some(switch([40.0, 42.0, 44.0, 46.0], [1; 4])), None);
+        let model_figure = Figure {
+            values: vec![9.0 * PS, 11.0 * PS, 13.0 * PS, 17.5 * PS],
+            times: vec![39.0 * PS, 41.0 * PS, 43.0 * PS, 47.5 * PS],
+            crossings: vec![1; 4],
+        };
+        let found = Found {
+            family: Family::PushOut(Direction::Rise),
+            activities: vec![Activity::Against; 2],
+            skews: vec![4.0 * PS, 6.0 * PS],
+            figure: model_figure.clone(),
+            evaluations: 16,
+            visited: Vec::new(),
+        };
+        let fixed_point =
+            evaluated(rise, vec![-20.0 * PS, -20.0 * PS], Some(switch([31.0, 32.0, 33.0, 34.0], [1, 3, 1, 1])), None);
+        let fixed = Fixed {
+            evaluated: fixed_point,
+            model: Figure {
+                values: vec![0.0; 4],
+                times: vec![31.5 * PS, 29.0 * PS, 33.5 * PS, 34.5 * PS],
+                crossings: vec![1, 1, 1, 1],
+            },
+            baseline: Figure { values: vec![0.0; 4], times: vec![30.0 * PS; 4], crossings: vec![1; 4] },
+            nearest: 1.0 * PS,
+        };
+        let push_out = Confirmed {
+            family: Family::PushOut(Direction::Rise),
+            found: found.clone(),
+            searched: vec![found.clone()],
+            window: (-50.0 * PS, 50.0 * PS),
+            points: vec![worst.clone()],
+            best: 0,
+            model_at_best: model_figure.clone(),
+            baseline_at_best: model_figure,
+            fixed: vec![fixed],
+            singles: Vec::new(),
+        };
+        let both = evaluated(low, vec![0.0, 1.0 * PS], None, Some(held([0.09, 0.12, 0.15, 0.16, 0.17])));
+        let single = |peaks| evaluated(low, vec![0.0, 1.0 * PS], None, Some(held(peaks)));
+        let glitch_figure =
+            Figure { values: vec![0.091, 0.121, 0.152, 0.163, 0.174], times: vec![0.0; 5], crossings: Vec::new() };
+        let glitch_found = Found {
+            family: Family::Glitch { high: false },
+            activities: vec![Activity::With; 2],
+            skews: vec![0.0, 1.0 * PS],
+            figure: glitch_figure.clone(),
+            evaluations: 16,
+            visited: Vec::new(),
+        };
+        let glitch = Confirmed {
+            family: Family::Glitch { high: false },
+            found: glitch_found.clone(),
+            searched: vec![glitch_found],
+            window: (0.0, 0.0),
+            points: vec![both.clone()],
+            best: 0,
+            model_at_best: glitch_figure.clone(),
+            baseline_at_best: glitch_figure,
+            fixed: Vec::new(),
+            singles: vec![single([0.05, 0.06, 0.07, 0.08, 0.085]), single([0.04, 0.05, 0.06, 0.075, 0.08])],
+        };
+        let quiet = switch([30.0, 32.0, 34.0, 36.0], [1; 4]);
+        NetResult {
+            net: "M3_L50_test".into(),
+            case: "tests/cases/none.sp".into(),
+            aggressors: 2,
+            layer: "M3".into(),
+            quiet_rise: [quiet.clone(), quiet.clone()],
+            quiet_fall: quiet.clone(),
+            model_quiet: [figures([31.0, 33.0, 35.0, 37.0]), figures([29.0, 31.0, 33.0, 35.0])],
+            baseline_quiet: [figures([25.0, 27.0, 29.0, 31.0]), figures([25.0, 27.0, 29.0, 31.0])],
+            families: vec![push_out, glitch],
+            points: 2,
+            model_evaluations: 32,
+            stop: 1e-9,
+            second: Vec::new(),
+            timing: Timing { model_first: 0.0, model: 0.0, ngspice: 0.0 },
+            playback: Played {
+                form: "test form".into(),
+                quiet: [quiet.clone(), switch([30.5, 32.0, 34.0, 36.0], [1; 4])],
+                families: vec![(Family::PushOut(Direction::Rise), worst), (Family::Glitch { high: false }, both)],
+            },
+        }
+    }
+
+    #[test]
+    fn the_comparisons_of_a_net() {
+        let result = result();
+        let compared = current_source(&result, "tt").unwrap();
+        let of = |figure: &str| compared.iter().filter(|c| c.class.figure == figure).collect::<Vec<_>>();
+        assert_eq!(of("quiet delay rise").len(), 4);
+        assert_eq!(of("quiet slew fall").len(), 4);
+
+        // each engine's own worst: ngspice 16 ps at sink4 (46 ps less the 30 ps quiet), the model 17.5 ps
+        let own = of("push-out rise");
+        assert_eq!(own.len(), 1);
+        assert!((own[0].ngspice - 16.0 * PS).abs() < 1e-18 && (own[0].model - 17.5 * PS).abs() < 1e-18);
+        assert!((own[0].scale - 46.0 * PS).abs() < 1e-18, "the bound is a share of the whole delay");
+
+        // sink2 of the fixed point crosses three times in ngspice and once in the model
+        let same = of("same-skew delay rise");
+        assert_eq!(same.iter().map(|c| c.place.as_str()).collect::<Vec<_>>(), ["sink1", "sink3", "sink4"]);
+        assert_eq!(uncorresponding(&result).len(), 1);
+        assert!(uncorresponding(&result)[0].contains("sink2 (3 crossings in ngspice, 1 in the model)"));
+
+        // five glitch places, the near end apart
+        assert_eq!(of("glitch low, near end").len(), 1);
+        assert_eq!(of("glitch low, sinks").len(), 4);
+        let limits = Limits { fraction: 0.05, floor: 2.0 * PS, glitch: 10e-3 };
+        let verdicts = judge(&compared, &limits).unwrap();
+        let own = verdicts.iter().find(|verdict| verdict.class.figure == "push-out rise").unwrap();
+        assert!(own.passed(), "1.5 ps against 2.3 ps");
+        let quiet = verdicts.iter().find(|verdict| verdict.class.figure == "quiet delay rise").unwrap();
+        assert!(quiet.passed() && (quiet.error - 1.0 * PS).abs() < 1e-18);
+    }
+
+    #[test]
+    fn superposition_against_the_sum_of_the_singles() {
+        let rows = superposition(&result()).unwrap();
+        assert_eq!(rows.len(), 5);
+        // sink4: 0.17 V with both, 0.085 + 0.08 V alone
+        let (_, family, place, both, sum) = &rows[4];
+        assert_eq!((family.as_str(), place.as_str()), ("glitch low", "sink4"));
+        assert!((both - 0.17).abs() < 1e-12 && (sum - 0.165).abs() < 1e-12);
+    }
+
+    #[test]
+    fn playback_against_the_ladder_and_at_the_wrong_point() {
+        let mut result = result();
+        let compared = playback(&result, "ss").unwrap();
+        let quiet = compared.iter().find(|c| c.class.figure == "quiet delay fall" && c.place == "sink1").unwrap();
+        assert!((quiet.error() - 0.5 * PS).abs() < 1e-18);
+        assert!(compared.iter().all(|c| c.form == "test form" && c.baseline.is_none()));
+        result.playback.families[0].1.point.stimulus.skews[0] += 1.0 * PS;
+        assert!(playback(&result, "ss").is_err());
+        result.playback.families.clear();
+        assert_eq!(playback(&result, "ss").unwrap().len(), 16);
+    }
+
+    #[test]
+    fn dips_of_the_double_crossings() {
+        let mut result = result();
+        assert!(dips(&result).is_empty());
+        let best = &mut result.families[0].points[0];
+        let switch = best.switch.as_mut().unwrap();
+        switch.crossings[3] = 3;
+        switch.dips[3] = 7e-3;
+        let found = dips(&result);
+        assert_eq!(found.len(), 1);
+        assert!(found[0].contains("sink4: 3 crossings, the pin dips 7.00 mV"), "{}", found[0]);
+    }
+}

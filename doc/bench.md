@@ -117,15 +117,17 @@ The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "
 
 ## Results
 
-`doc/results/bench_tt.md` holds the results of the CI pair and the validation set at tt, and `doc/results/drivers_tt.md` both driver models against them (run of 2026-12-20). All 25 nets ran, with 1491 ngspice points in 856 decks and 322 core-minutes of ngspice, eight runs at a time on eight cores, from an empty cache. The CI pair:
+`doc/results/bench_tt.md` and `doc/results/bench_ss.md` hold the results of the CI pair and the validation set at tt and ss, `doc/results/drivers_tt.md` and `doc/results/drivers_ss.md` the driver models, and `doc/results/accuracy.md` the gates (run of 2026-12-20). All 25 nets ran at both corners, with 2185 ngspice points in 970 decks and 176.6 core-minutes at tt and 2169 points in 1048 decks and 217.9 core-minutes at ss, six runs at a time on six cores, 74 minutes from an empty cache. The CI pair at tt:
 
 | net | push-out, rise and fall (ps) | pull-in, rise and fall (ps) | glitch low and undershoot (mV) | glitch high and overshoot (mV) | ngspice points |
 |---|---|---|---|---|---|
-| M3_L50_S1p0_1p5_A2 | 23.47, 15.85 | -15.28, -12.90 | 175.0, -179.6 | 199.5, -183.8 | 75 |
-| M5_L50_S1p0_A1 | 12.82, 9.95 | -10.28, -8.51 | 102.1, -106.2 | 122.3, -111.3 | 43 |
+| M3_L50_S1p0_1p5_A2 | 23.47, 15.85 | -15.28, -12.90 | 175.0, -179.6 | 199.5, -183.8 | 105 |
+| M5_L50_S1p0_A1 | 12.82, 9.95 | -10.28, -8.51 | 102.1, -106.2 | 122.3, -111.3 | 65 |
 
-Across the set the rising push-out reaches 272 ps on M7_L200_S1p0_A2, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 142.5 ps after the clock bumps sink4's clock pin back over the threshold, and DFFHQNx2 captures a new value: a false clock, which the results list. BUFx4 pulls down harder than it pulls up, so on a low victim the undershoot is larger than the glitch on 24 of the 25 nets, by up to 6.2%. M7_L50_S1p0_A2 is the exception, by 0.7%.
+Across the set the rising push-out reaches 274 ps on M7_L200_S1p0_A2 at tt, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points at tt. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 142.5 ps after the clock bumps sink4's clock pin back over the threshold, and DFFHQNx2 captures a new value: a false clock, which the results list.
 
-On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink2 to sink4: both aggressors fall about 13 ps after the clock, the pins dip back below the threshold, and the last crossing is 23.5 ps late. The current-source model finds the same dip and gives 23.1 ps there. Where the dip only just reaches the threshold, a small difference decides whether there is a third crossing at all, and the delay jumps by the width of the dip. On M7_L200_S1p0_A2 ngspice's worst rising push-out (271.9 ps at a skew of 286.3 ps) has its third crossing where the model has none (-1.1 ps), while the model's own worst, 260.5 ps, lies a few ps of skew away. This is the jump of finding S2 of the second review, and it gives all three figures past the bounds in `doc/results/drivers_tt.md`.
+On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink3 and sink4: both aggressors fall about 13 ps after the clock, the pins dip 10.6 and 18.2 mV back below the threshold, and the last crossing is 23.5 ps late. The current-source model finds the same dip and gives 23.1 ps there. On M7_L200_S1p0_A2 ngspice's worst rising push-out (274.4 ps at 291.5 ps of skew) has its third crossing where the model, at the same skews, has none, while the model's own worst, 260.5 ps, lies 13.5 ps of skew earlier. Compared engine against engine at their own worst skews, the two are 13.9 ps apart against a bound of 18.3 ps.
 
-The case of finding R3 (M3_L200_S1p0_A2, victim rising, both aggressors falling 150 ps after the clock) gives three crossings at the DFFHQNx2 clock pin in ngspice and in the current-source model, and the delay is taken at the last one (`r3_three_crossings_in_ngspice_and_the_model`: 328.3 ps in ngspice, 330.0 ps in the model).
+With two aggressors the glitch of both is 3.6 to 5.8 mV larger than the sum of the single glitches on M3_L50_S1p0_1p5_A2 at tt, and within 1.4 mV of it for the undershoot and overshoot (`doc/results/accuracy.md`). The difference is the drivers' nonlinearity, which superposition on the reduced model leaves out.
+
+The case of finding R3 (M3_L200_S1p0_A2, victim rising, both aggressors falling 150 ps after the clock) gives three crossings at the DFFHQNx2 clock pin in ngspice and in the current-source model, and the delay is taken at the last one (`r3_three_crossings_in_ngspice_and_the_model`).

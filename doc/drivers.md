@@ -34,7 +34,7 @@ The net, with the pins and the drivers' output capacitances, is projected by blo
 
 The modes and the drivers are integrated together by the trapezoidal rule at a fixed step of 0.1 ps. In each step the port voltages are solved by Newton on v = w + Z u(v), where w holds the previous step and Z the new currents' share, with the table's slope along the output as the Jacobian. The Miller current is the Miller capacitance times the stage input's change over the step, so that its charge is exact. Newton may take at most 30 iterations in a step, and a step that does not converge fails with the net, time and port. The run starts at rest with every wire where its driver's current is zero, and ends five of the slowest modes' time constants after the last stage input has settled within 0.1% of its swing.
 
-The testbench's search (`doc/bench.md`) runs on this model. One evaluation of a whole net with all its ports, the quiet rising edge, took 6 to 101 ms on one thread over the validation set, against 10 to 22 s for the same point in ngspice with the transistor cells, a ratio of 178 to 2210 (median about 700, `doc/results/drivers_tt.md`, run of 2026-12-20, with eight runs sharing eight cores). The long nets cost most, because their runs are longest at the fixed step.
+The testbench's search (`doc/bench.md`) runs on this model. One evaluation of a whole net with all its ports, the quiet rising edge, took 5.7 to 91 ms on one thread over the validation set, against 3.1 to 8.7 s for the same point in ngspice with the transistor cells, a ratio of 87 to 766 (median 246, `doc/results/drivers_tt.md`, run of 2026-12-20, with six runs sharing six cores). Most of an ngspice point is its operating point (`doc/bench.md`). The long nets cost most, because their runs are longest at the fixed step.
 
 ## The second simulation
 
@@ -42,21 +42,22 @@ The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table i
 
 `table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface unless the grid spacing is one. That slows its Newton iterations but leaves the converged value alone, which is why the deck runs at reltol 1e-6.
 
-Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. Over the validation set the largest differences were 0.002 ps and 0.003 mV (`doc/results/drivers_tt.md`), so the reduction to order 10 and the fixed step add nothing that the bounds can see. The planted fault `miller-sign` flips the Miller current's sign in our solver, and the second simulation then differs by about 2.6 ps on the quiet edges of M5_L50_S1p0_A1 (a scratch run of 2026-12-20).
+Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. Over the validation set the largest differences were 0.002 ps and 0.003 mV at tt and 0.003 ps and 0.003 mV at ss (`doc/results/drivers_tt.md` and `doc/results/drivers_ss.md`, run of 2026-12-20), so the reduction to order 10 and the fixed step add nothing that the bounds can see. The planted fault `miller-sign` flips the Miller current's sign in our solver, and the second simulation then differs by about 2.6 ps on the quiet edges of M5_L50_S1p0_A1 (a scratch run of 2026-12-20).
 
 ## Against the transistor testbench
 
-`varcx bench --drivers-page` compares both driver models with ngspice on the full ladder with the transistor cells. The figures are the quiet delay and slew at every sink on both edges, and each push-out, pull-in and glitch family at ngspice's own worst skew. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stays beside the current-source model as the baseline that an NLDM-based calculator would use. No bound judges it. The specification's bounds (5% of the delay or 2 ps, whichever is larger, and 10 mV on a glitch) mark the current-source model's figures, and every net and figure past them is listed on the page and in `signoff/pending`. The gates that fail CI on them come with the accuracy gates.
+The accuracy gates of `varcx bench` (`doc/bench.md`) judge the current-source model against ngspice on the full ladder with the transistor cells, class by class at each corner: quiet delays and slews at every sink, each engine's own worst push-out and pull-in over skew, delays at fixed skews that the search never visited, and every glitch place at ngspice's worst point. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stands beside it in every class as the baseline that an NLDM-based calculator would use, and no bound judges it. `varcx bench --drivers-page` writes the models themselves, the second simulation and the timing of each net; `doc/results/accuracy.md` holds the gates.
 
-Over the 25 nets of the validation set at tt (run of 2026-12-20) the worst errors were:
+Over the 25 nets of the validation set (`doc/results/accuracy.md`, run of 2026-12-20) the error of each class's worst comparison, the one furthest past or nearest to its own bound, was:
 
-| figure | current-source model | Thevenin model |
-|---|---|---|
-| quiet delay, rise and fall | +1.26 ps, +1.08 ps | -15.1 ps, -12.1 ps |
-| quiet slew, rise and fall | -2.78 ps, -2.62 ps | -23.5 ps, -21.3 ps |
-| pull-in, rise and fall | -1.22 ps, -1.19 ps | +19.8 ps, +22.5 ps |
-| glitch, low and high | +3.79 mV, +5.82 mV | +34.7 mV, +38.9 mV |
-| undershoot low, overshoot high | -6.31 mV, +3.94 mV | -43.3 mV, -58.9 mV |
-| push-out, rise and fall | three points past the bound, below | past on 18 and 20 of 25 nets |
+| class | current-source model, tt | Thevenin, tt | current-source model, ss | Thevenin, ss |
+|---|---|---|---|---|
+| quiet delay, rise and fall | +1.26 ps, +1.08 ps | -15.1 ps, -12.1 ps | +1.76 ps, +1.40 ps | -21.9 ps, -17.7 ps |
+| quiet slew, rise and fall | -2.45 ps, -2.27 ps (past the bound on 6 nets) | -23.5 ps, -21.3 ps | -3.55 ps, -2.62 ps (past the bound on 3 nets) | -32.0 ps, -26.2 ps |
+| own worst push-out, rise and fall | -13.9 ps (bound 18.3 ps), -4.0 ps | -33.5 ps, -18.6 ps | -25.0 ps (bound 28.0 ps), +1.26 ps | -52.8 ps, -22.6 ps |
+| own worst pull-in, rise and fall | -1.19 ps, -1.14 ps | +17.0 ps, +22.5 ps | -1.88 ps, -1.93 ps | +29.8 ps, +43.1 ps |
+| same-skew delay, rise and fall | +2.39 ps (bound 3.22 ps), -6.23 ps (bound 7.65 ps) | +246 ps, -55.2 ps | +1.76 ps, +3.05 ps | +340 ps, -58.2 ps |
+| glitch at the sinks, low and high | +3.79 mV, +5.82 mV | +34.7 mV, +38.9 mV | +4.95 mV, +7.60 mV | +28.5 mV, +37.4 mV |
+| undershoot low, overshoot high at the sinks | -6.31 mV, +3.94 mV | -43.3 mV, -58.9 mV | -8.16 mV, +3.57 mV | -44.5 mV, -62.4 mV |
 
-The quiet delays are a little late and the slews a little fast on every net, by 0.7 to 1.3 ps and 0.3 to 2.8 ps. Every figure of the current-source model is within the bounds except three push-outs, each at a sink where ngspice, or the model, dips back through the threshold for a third crossing and the other does not: M5_L200_S1p5_A2 falling at sink3 (ngspice 84.1 ps, the model 0.6 ps, while at sink4 they give 94.6 ps and 92.6 ps), M7_L50_S1p0_A2 rising at sink2 (ngspice -1.0 ps, the model 29.8 ps, and 30.8 ps against 30.5 ps at sink4), and M7_L200_S1p0_A2 rising at sink4 (ngspice 271.9 ps, the model -1.1 ps, whose own worst, 260.5 ps, lies a few ps of skew away). A dip that only just reaches the threshold makes the delay jump by the dip's width, so a comparison at one skew near the jump says little about either engine. The gate for such points compares each engine's own maximum over skew (finding S2 of the second review, `brief:review2/2`).
+Every class passes at both corners except the quiet slews. The model's slews are fast, and on six 50 um nets at tt and three at ss (five of the six with one aggressor) that exceeds the bound by up to 0.46 ps at tt and 0.56 ps at ss (the largest slew errors are -2.78 ps at tt and -3.96 ps at ss, both at sink4 of M3_L50_S1p5_A1). Those nets stand in `signoff/pending` as `brief:gates/current-source/CORNER/NET/quiet-slew-EDGE` with their errors. The worst own push-outs lie on the longest net, M7_L200_S1p0_A2, where ngspice's rising push-out (a third crossing at sink4) reaches its maximum 13.5 ps of skew later than the model's. Comparing each engine's own maximum keeps that within the bound, where a comparison at ngspice's skew had missed by 273 ps (finding S2).

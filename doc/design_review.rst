@@ -402,8 +402,8 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - medium
      - The decks go straight to source stepping at tt and ss (3.6 s for the same point, every
        figure the same to ngspice's printed digits) and straight to gmin stepping at ff (about
-       40 s a point). At ff even that failed once, in a playback deck of M5_L50_S1p0_A1, so the
-       ff corner stays out of CI and the main job for now.
+       40 s a point). At ff even that fails on a playback deck of M5_L50_S1p0_A1 (two runs),
+       so the ff corner stays out of CI and the main job for now.
      - Every testbench run in CI and the main job at tt and ss; ``doc/results/accuracy.md``
        gives the decks and core-minutes of each corner. The ff corner is pending row
        ``brief:bench/ff``.

@@ -469,7 +469,7 @@ fn main() -> Result<()> {
             for corner in &corners {
                 let corner = *corner;
                 let before = runner.tally();
-                let context = bench::Context::new(&kit, corner, &cli.build, Tech::read(&kit)?)?;
+                let context = bench::Context::new(&kit, corner, &cli.build, tech.clone())?;
                 let bench::run::Benched { layers, models, results, mut failures } =
                     bench::run::bench(&context, &runner, &loaded, jobs)?;
                 failures.extend(

@@ -512,7 +512,6 @@ mod tests {
                 crossings: vec![1, 1, 1, 1],
             },
             baseline: Figure { values: vec![0.0; 4], times: vec![30.0 * PS; 4], crossings: vec![1; 4] },
-            nearest: 1.0 * PS,
         };
         let push_out = Confirmed {
             family: Family::PushOut(Direction::Rise),

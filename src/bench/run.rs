@@ -208,14 +208,13 @@ pub struct Played {
     pub families: Vec<(Family, Evaluated)>,
 }
 
-/// One ngspice point at a fixed skew with both models there, and how far it lies from the
-/// nearest skew that the search visited.
+/// One ngspice point at a fixed skew, more than APART from every skew that the search visited,
+/// with both models there.
 #[derive(Debug, Clone)]
 pub struct Fixed {
     pub evaluated: Evaluated,
     pub model: Figure,
     pub baseline: Figure,
-    pub nearest: f64,
 }
 
 impl Confirmed {
@@ -576,7 +575,6 @@ impl NetRun<'_> {
                 .fold(f64::INFINITY, f64::min)
         };
         let mut stimuli = Vec::new();
-        let mut nearest = Vec::new();
         for share in FIXED {
             let mut skews = found.skews.clone();
             let mut at = low + share * (high - low);
@@ -592,21 +590,18 @@ impl NetRun<'_> {
             if !(distance(&skews) > APART) {
                 bail!("{key}: no fixed skew near {share} of the window lies apart from the search's points");
             }
-            nearest.push(distance(&skews));
             stimuli.push(Stimulus { victim: family.victim(), activities: found.activities.clone(), skews });
         }
         let setup = Setup { victim: family.victim(), stored: false };
         let points = self.run(setup, &format!("{key}-fixed"), &stimuli)?;
         points
             .into_iter()
-            .zip(nearest)
-            .map(|(evaluated, nearest)| {
+            .map(|evaluated| {
                 let stimulus = &evaluated.point.stimulus;
                 Ok(Fixed {
                     model: model_figure(self.model, &self.objective.quiet, stimulus)?,
                     baseline: model_figure(self.baseline.model, &self.baseline.quiet, stimulus)?,
                     evaluated,
-                    nearest,
                 })
             })
             .collect()

@@ -1,8 +1,8 @@
 // Coupled RC networks and their SPICE subcircuit form
 
-use crate::spice::netlist::{read_netlist, spice_number};
+use crate::spice::netlist::{element, read_netlist};
 use anyhow::{Result, anyhow, bail};
-use std::collections::{BTreeMap, HashMap};
+use std::collections::HashMap;
 
 /// Where a port sits on the net.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -255,20 +255,14 @@ impl Network {
             couplings: Vec::new(),
             ports,
         };
-        let mut names: BTreeMap<String, usize> = BTreeMap::new();
+        let mut names: HashMap<String, usize> = HashMap::new();
         for card in &subckt.cards {
             let line = card.line;
-            let [name, a, b, value] = card.tokens.as_slice() else {
-                bail!("line {line}: an element has a name, two nodes and a value, found '{}'", card.tokens.join(" "));
-            };
-            if let Some(first) = names.insert(name.to_ascii_lowercase(), line) {
-                bail!("line {line}: element {name} is also on line {first}");
-            }
-            let value = spice_number(value).map_err(|error| anyhow!("line {line}: {error}"))?;
+            let (name, a, b, value) = element(card, &mut names)?;
             if a == "0" {
                 bail!("line {line}: element {name} has ground as its first node");
             }
-            let element = Element { name: name.clone(), a: node(a), b: (b != "0").then(|| node(b)), value };
+            let element = Element { name: name.to_string(), a: node(a), b: (b != "0").then(|| node(b)), value };
             match (name.chars().next().map(|c| c.to_ascii_uppercase()), element.b) {
                 (Some('R'), Some(_)) => network.resistors.push(element),
                 (Some('R'), None) => bail!("line {line}: resistor {name} goes to ground"),

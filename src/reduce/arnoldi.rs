@@ -17,6 +17,26 @@ pub struct Reduced {
     pub transfers: Vec<Vec<PoleResidue>>,
 }
 
+/// The columns that add to `basis`, orthonormal. Gram-Schmidt runs twice, so that the basis stays
+/// orthogonal to machine precision, and a column that adds nothing new is dropped.
+pub fn orthonormalise(basis: &[DVector<f64>], columns: Vec<DVector<f64>>) -> Vec<DVector<f64>> {
+    let mut added: Vec<DVector<f64>> = Vec::new();
+    for mut column in columns {
+        let before = column.norm();
+        for _ in 0..2 {
+            for vector in basis.iter().chain(&added) {
+                let along = vector.dot(&column);
+                column.axpy(-along, vector, 1.0);
+            }
+        }
+        let after = column.norm();
+        if after > DEFLATION * before && after > 0.0 {
+            added.push(column / after);
+        }
+    }
+    added
+}
+
 /// Projects (G + sC) x = B u onto the block Krylov space of G^-1 C and G^-1 B, `order` blocks
 /// deep, with V^T G V and V^T C V. For RC networks both stay symmetric and definite, so
 /// the reduced model is passive and its poles are real and negative.
@@ -41,21 +61,7 @@ impl Krylov {
         let mut ends = Vec::new();
         let mut block: Vec<DVector<f64>> = sources.iter().map(|&wire| mna.factor.solve(&mna.input(wire))).collect();
         for _ in 0..deepest {
-            let mut added = Vec::new();
-            for mut column in block {
-                let before = column.norm();
-                // Gram-Schmidt twice, so that the basis stays orthogonal to machine precision
-                for _ in 0..2 {
-                    for vector in basis.iter().chain(&added) {
-                        let along = vector.dot(&column);
-                        column.axpy(-along, vector, 1.0);
-                    }
-                }
-                let after = column.norm();
-                if after > DEFLATION * before && after > 0.0 {
-                    added.push(column / after);
-                }
-            }
+            let added = orthonormalise(&basis, block);
             if added.is_empty() {
                 break;
             }

@@ -1,8 +1,9 @@
 // The reduced net as a SPICE subcircuit that ngspice runs in place of the ladder
 
+use super::arnoldi::orthonormalise;
 use super::moments::Mna;
 use crate::network::{Network, Role};
-use crate::spice::netlist::{read_netlist, spice_number};
+use crate::spice::netlist::{element, read_netlist};
 use anyhow::{Context, Result, anyhow, bail};
 use nalgebra::{DMatrix, DVector};
 use std::collections::HashMap;
@@ -22,9 +23,6 @@ pub const INTERNAL_CAPACITANCE: f64 = 1e-15;
 
 /// Internal nodes are named with this and their number.
 pub const INTERNAL_PREFIX: &str = "red_m";
-
-/// A column whose norm falls below this share of its norm before orthogonalisation is dropped.
-const DEFLATION: f64 = 1e-10;
 
 /// A reduced net. The first states are the distinct port nodes, the others are internal nodes,
 /// each with INTERNAL_CAPACITANCE and one conductance to ground and coupled to the ports only.
@@ -70,25 +68,6 @@ fn unit(size: usize, node: usize) -> DVector<f64> {
     let mut vector = DVector::zeros(size);
     vector[node] = 1.0;
     vector
-}
-
-/// The columns that add to `basis`, orthonormal, by Gram-Schmidt done twice.
-fn orthonormalise(basis: &[DVector<f64>], columns: Vec<DVector<f64>>) -> Vec<DVector<f64>> {
-    let mut added: Vec<DVector<f64>> = Vec::new();
-    for mut column in columns {
-        let before = column.norm();
-        for _ in 0..2 {
-            for vector in basis.iter().chain(&added) {
-                let along = vector.dot(&column);
-                column.axpy(-along, vector, 1.0);
-            }
-        }
-        let after = column.norm();
-        if after > DEFLATION * before && after > 0.0 {
-            added.push(column / after);
-        }
-    }
-    added
 }
 
 fn symmetric(matrix: &DMatrix<f64>) -> DMatrix<f64> {
@@ -284,13 +263,7 @@ pub fn read(text: &str) -> Result<(Vec<String>, DMatrix<f64>, DMatrix<f64>)> {
     let mut stamps = Vec::new();
     for card in &subckt.cards {
         let line = card.line;
-        let [name, a, b, value] = card.tokens.as_slice() else {
-            bail!("line {line}: an element has a name, two nodes and a value, found '{}'", card.tokens.join(" "));
-        };
-        if let Some(first) = names.insert(name.to_ascii_lowercase(), line) {
-            bail!("line {line}: element {name} is also on line {first}");
-        }
-        let value = spice_number(value).map_err(|error| anyhow!("line {line}: element {name}: {error}"))?;
+        let (name, a, b, value) = element(card, &mut names)?;
         if a == b {
             bail!("line {line}: element {name} has both ends on {a}");
         }

@@ -134,6 +134,21 @@ fn scale_suffix(input: &str) -> IResult<&str, f64> {
 }
 
 /// A SPICE number with an optional scale suffix, such as 0.0052662f or 1e-05.
+/// A two-terminal element card as its name, its two nodes and its value. A card of another
+/// length, a name that `names` already holds (case-insensitive) or a value that is no number
+/// fails with its line.
+pub fn element<'a>(card: &'a Card, names: &mut HashMap<String, usize>) -> Result<(&'a str, &'a str, &'a str, f64)> {
+    let line = card.line;
+    let [name, a, b, value] = card.tokens.as_slice() else {
+        bail!("line {line}: an element has a name, two nodes and a value, found '{}'", card.tokens.join(" "));
+    };
+    if let Some(first) = names.insert(name.to_ascii_lowercase(), line) {
+        bail!("line {line}: element {name} is also on line {first}");
+    }
+    let value = spice_number(value).map_err(|error| anyhow!("line {line}: element {name}: {error}"))?;
+    Ok((name, a, b, value))
+}
+
 pub fn spice_number(text: &str) -> Result<f64> {
     let parsed: IResult<&str, (f64, f64)> = all_consuming((double, scale_suffix)).parse(text);
     match parsed {

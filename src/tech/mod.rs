@@ -92,6 +92,7 @@ pub struct Lookup {
     pub rule: Rule,
 }
 
+#[derive(Debug, Clone)]
 pub struct Tech {
     pub layers: BTreeMap<String, Layer>,
     /// why a layer that the LEF routes on has no values

@@ -50,6 +50,7 @@ fn model(name: &str) -> NetModel {
 
 const INVERTED: [bool; 4] = [true, false, true, true];
 const VDD: f64 = 0.7;
+const PS: f64 = 1e-12;
 
 fn recorded(name: &str) -> Measurements {
     read_values(&std::fs::read_to_string(case(name)).unwrap()).unwrap()
@@ -355,6 +356,32 @@ fn jumps_are_found_beside_the_best_point_at_its_worst_place() {
     assert!(search::jumps(&held).unwrap().is_empty());
     let garbled = vec![(0.0, Figure { values: vec![f64::NAN], times: vec![0.0], crossings: vec![1] })];
     assert!(search::jumps(&garbled).is_err());
+}
+
+#[test]
+fn fixed_skews_keep_apart_from_the_search() {
+    use varcx::bench::run::{APART, FIXED, NUDGE, fixed_skews};
+    let window = (-80.0 * PS, 80.0 * PS);
+    let first = window.0 + FIXED[0] * (window.1 - window.0);
+    // aggressor 2 switches, aggressor 1 is quiet and keeps its skew
+    let base = vec![7.0 * PS, 0.0];
+    let at = |visited: Vec<Vec<f64>>| fixed_skews(&base, &[1], &visited, window).unwrap();
+    let untouched = at(Vec::new());
+    assert_eq!(untouched.len(), 3);
+    assert!((untouched[0][1] - first).abs() < 1e-18 && untouched[0][0] == 7.0 * PS);
+    // a visited point just past APART leaves it; one just inside moves it by NUDGE
+    assert!((at(vec![vec![0.0, first + 1.001 * APART]])[0][1] - first).abs() < 1e-18);
+    assert!((at(vec![vec![0.0, first + 0.999 * APART]])[0][1] - first - NUDGE).abs() < 1e-18);
+    // the quiet aggressor's skew does not count, in either order of the visited points
+    let apart = vec![vec![50.0 * PS, first + 0.5 * NUDGE], vec![0.0, first]];
+    let mut reversed = apart.clone();
+    reversed.reverse();
+    assert_eq!(at(apart)[0], at(reversed)[0]);
+    // no room within the nudges, or a garbled window, fails
+    let crowded: Vec<Vec<f64>> = (0..40).map(|k| vec![0.0, first + k as f64 * 0.5 * NUDGE]).collect();
+    assert!(fixed_skews(&base, &[1], &crowded, window).is_err());
+    assert!(fixed_skews(&base, &[1], &[], (f64::NAN, 1.0 * PS)).is_err());
+    assert!(fixed_skews(&base, &[1], &[], (1.0 * PS, 1.0 * PS)).is_err());
 }
 
 /// The net with its aggressors exchanged: ports, wires and couplings follow their aggressor.

@@ -208,6 +208,41 @@ pub struct Played {
     pub families: Vec<(Family, Evaluated)>,
 }
 
+/// The skews of the fixed same-skew points: every aggressor in `active` at each FIXED share of
+/// `window`, moved by NUDGE until the point lies more than APART from every `visited` point (the
+/// largest difference over the active aggressors), and an error after NUDGES moves.
+pub fn fixed_skews(skews: &[f64], active: &[usize], visited: &[Vec<f64>], window: (f64, f64)) -> Result<Vec<Vec<f64>>> {
+    let distance = |trial: &[f64]| -> f64 {
+        visited
+            .iter()
+            .map(|point| active.iter().map(|k| (point[*k] - trial[*k]).abs()).fold(0.0, f64::max))
+            .fold(f64::INFINITY, f64::min)
+    };
+    let (low, high) = window;
+    if !(low.is_finite() && high.is_finite() && high > low) {
+        bail!("skew window [{low:e}, {high:e}] is empty or not finite");
+    }
+    let mut found = Vec::new();
+    for share in FIXED {
+        let mut trial = skews.to_vec();
+        let mut at = low + share * (high - low);
+        for _ in 0..=NUDGES {
+            for k in active {
+                trial[*k] = at;
+            }
+            if distance(&trial) > APART {
+                break;
+            }
+            at += NUDGE;
+        }
+        if !(distance(&trial) > APART) {
+            bail!("no fixed skew near {share} of the window lies apart from the search's points");
+        }
+        found.push(trial);
+    }
+    Ok(found)
+}
+
 /// One ngspice point at a fixed skew, more than APART from every skew that the search visited,
 /// with both models there.
 #[derive(Debug, Clone)]
@@ -567,31 +602,11 @@ impl NetRun<'_> {
             low = low.min(start);
             high = high.max(end);
         }
-        let distance = |skews: &[f64]| -> f64 {
-            found
-                .visited
-                .iter()
-                .map(|visited| active.iter().map(|k| (visited[*k] - skews[*k]).abs()).fold(0.0, f64::max))
-                .fold(f64::INFINITY, f64::min)
-        };
-        let mut stimuli = Vec::new();
-        for share in FIXED {
-            let mut skews = found.skews.clone();
-            let mut at = low + share * (high - low);
-            for _ in 0..=NUDGES {
-                for k in &active {
-                    skews[*k] = at;
-                }
-                if distance(&skews) > APART {
-                    break;
-                }
-                at += NUDGE;
-            }
-            if !(distance(&skews) > APART) {
-                bail!("{key}: no fixed skew near {share} of the window lies apart from the search's points");
-            }
-            stimuli.push(Stimulus { victim: family.victim(), activities: found.activities.clone(), skews });
-        }
+        let stimuli: Vec<Stimulus> = fixed_skews(&found.skews, &active, &found.visited, (low, high))
+            .with_context(|| key.to_string())?
+            .into_iter()
+            .map(|skews| Stimulus { victim: family.victim(), activities: found.activities.clone(), skews })
+            .collect();
         let setup = Setup { victim: family.victim(), stored: false };
         let points = self.run(setup, &format!("{key}-fixed"), &stimuli)?;
         points

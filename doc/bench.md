@@ -24,7 +24,7 @@ The cell netlists are the kit's `.sp` files prepared as for characterisation (`d
 
 The operating point takes most of a point's time. With ngspice's default order (Newton, then gmin stepping, then source stepping) and the sinks' `.ic` lines it took 20 s of a 21 s point on M5_L50_S1p0_A1 at tt, while the transient took 1.2 s. The decks therefore go straight to source stepping at tt and ss (`noopiter gminsteps=0`, 3.6 s for the same point, with every figure the same to the digits that ngspice prints). At ff source stepping fails at the ICG's latch (node `xicg.n_m0_d`), as does Newton within 100 iterations, so the ff decks go straight to gmin stepping (`noopiter`), about 40 s a point (scratch runs of 2026-12-20, case H1 of the review table).
 
-The skew of an aggressor is the time from the ICG's CLK threshold crossing to the buffer input's crossing. Every source starts at least 20 ps into the run. The stop time comes from the reduced model of the same point: the time after which every driver's stage input stays within 1% of its swing, plus five of the model's slowest time constants, and 100 ps more for the sinks' clock-to-output (50 ps left DFFASRHQNx1's output 24 mV short of its rail at ss).
+The skew of an aggressor is the time from the ICG's CLK threshold crossing to the buffer input's crossing. Every source starts at least 20 ps into the run. The stop time comes from the reduced model of the same point: the time after which every driver's stage input stays within 1% of its swing, plus five of the model's slowest time constants, and 100 ps more for the sinks' clock-to-output (50 ps left DFFASRHQNx1's output 24 mV short of its rail at ss in a run of M5_L50_S1p0_A1, 2026-12-20).
 
 ### Sink states
 
@@ -86,13 +86,13 @@ Where a neighbour of the best point crosses the threshold a different number of 
 
 Beside the worst point, every delay family gets three ngspice points at fixed skews: each switching aggressor at 3/16, 9/16 and 13/16 of the skew window, off the search's scan grid of eighths, and moved by 0.25 ps until it lies more than 0.1 ps from every skew that the search evaluated. Both models are evaluated there too, and these same-skew points are compared sink by sink where both engines cross the threshold equally often.
 
-Every corner is confirmed the same way. A two-aggressor net takes about 100 points and a one-aggressor net about 65.
+Every corner is confirmed the same way. At tt M3_L50_S1p0_1p5_A2 took 105 points and M5_L50_S1p0_A1 65 (`doc/results/bench_tt.md`, run of 2026-12-20).
 
 For superposition, every held-victim family whose worst point switches both aggressors runs each aggressor alone at its own skew, and the results set the two-aggressor glitch beside the sum of the two single glitches at every place.
 
 ## Playback
 
-The reduced net itself is checked by playing it back in ngspice behind the transistor cells. `src/reduce/playback.rs` projects the bare net (no pins folded, because the transistor sinks bring their own, finding T4) onto a block Krylov space with a source at every port, 3 blocks deep, keeps every port as a state of its own and diagonalises the rest, so each internal node has one capacitor and one conductance to ground and couples to the ports only. Written as R and C elements (some negative, which ngspice takes without a warning), it is a subcircuit with the net's own name and ports, so the testbench deck includes it in place of the ladder unchanged. The CI pair's nets become 36 and 28 states against 63 and 42 ladder nodes. The playback runs the quiet rising and falling edges and every family's worst ngspice point, and its delays, slews and glitches are compared with the ladder's at the same points.
+The reduced net itself is checked by playing it back in ngspice behind the transistor cells. `src/reduce/playback.rs` projects the bare net (no pins folded, because the transistor sinks bring their own, finding T4) onto a block Krylov space with a source at every port, 3 blocks deep, keeps every port as a state of its own and diagonalises the rest, so each internal node has one capacitor and one conductance to ground and couples to the ports only. Written as R and C elements (some negative, which ngspice takes without a warning), it is a subcircuit with the net's own name and ports, so the testbench deck includes it in place of the ladder unchanged. The CI pair's nets become 36 and 28 states against 63 and 42 ladder nodes (`doc/results/accuracy.md`, run of 2026-12-20). The playback runs the quiet rising and falling edges and every family's worst ngspice point, and its delays, slews and glitches are compared with the ladder's at the same points.
 
 ## Accuracy gates
 

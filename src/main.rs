@@ -553,15 +553,9 @@ fn main() -> Result<()> {
             let verdicts = bench::gate::judge(&comparisons, &limits)?;
             println!("{}", bench::gate::table(&verdicts));
             let misses = bench::gate::misses(&verdicts);
-            let listed_gates = reduce::run::listed_nets(Some(&pending), "gates")?;
-            let mut unlisted_misses = 0;
-            for miss in &misses {
-                let key = miss.split_whitespace().next().unwrap_or_default();
-                let is_listed = !gate && listed_gates.iter().any(|row| key == format!("brief:gates/{row}"));
-                println!("{} {miss}", if is_listed { "listed gate miss" } else { "GATE MISSED" });
-                if !is_listed {
-                    unlisted_misses += 1;
-                }
+            let listing = bench::gate::Listing::read(&verdicts, &pending, gate)?;
+            for line in &listing.lines {
+                println!("{line}");
             }
             if let Some(path) = accuracy {
                 let total = runner.tally();
@@ -593,12 +587,7 @@ fn main() -> Result<()> {
             if unlisted > 0 {
                 bail!("{unlisted} nets failed and are not on the pending list");
             }
-            if unlisted_misses > 0 {
-                bail!(
-                    "{unlisted_misses} comparisons missed the specification's bounds{}",
-                    if gate { "" } else { " and are not on the pending list" }
-                );
-            }
+            listing.check(&pending, gate)?;
         }
         Command::Sense { reports } => {
             let runner = Runner::new(&cli.build, 2)?;

@@ -125,10 +125,19 @@ pub struct Class {
 }
 
 impl Class {
-    fn describe(&self) -> String {
+    /// Such as "current-source push-out rise (tt)".
+    pub fn describe(&self) -> String {
         format!("{} {} ({})", self.check.name(), self.figure, self.corner)
     }
+
+    /// The pending-list key of the class at one net.
+    pub fn key(&self, net: &str) -> String {
+        format!("{GATE_ROW}{}/{}/{net}/{}", self.check.name(), self.corner, self.figure.replace(' ', "-"))
+    }
 }
+
+/// The start of a pending-list key of the gates.
+pub const GATE_ROW: &str = "brief:gates/";
 
 /// One model figure beside ngspice's, in s or V.
 #[derive(Debug, Clone, PartialEq)]
@@ -178,6 +187,43 @@ pub struct Miss {
     pub bound: f64,
 }
 
+impl Miss {
+    pub fn key(&self) -> String {
+        self.comparison.class.key(&self.comparison.net)
+    }
+
+    /// The miss as a pending row records it, such as "sink4 -2.52 ps (47.50 against 50.02 ps,
+    /// bound 2.50 ps)": the place, the error, the model's figure against ngspice's and the bound.
+    pub fn record(&self) -> String {
+        let comparison = &self.comparison;
+        let kind = comparison.class.kind;
+        let (unit, factor) = kind.unit();
+        format!(
+            "{} {} ({:.2} against {:.2} {unit}, bound {})",
+            comparison.place,
+            kind.signed(comparison.error()),
+            comparison.model * factor,
+            comparison.ngspice * factor,
+            kind.show(self.bound)
+        )
+    }
+
+    /// The miss as one line, which is itself a pending row that records it.
+    pub fn line(&self) -> String {
+        let comparison = &self.comparison;
+        let class = &comparison.class;
+        format!(
+            "{}  {} gives a {} past the specification's bound at {}, {} ({})",
+            self.key(),
+            class.check.subject(),
+            class.figure,
+            self.record(),
+            comparison.at,
+            comparison.form
+        )
+    }
+}
+
 /// The Thevenin model's largest error in a class and where it was.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Baseline {
@@ -195,6 +241,8 @@ pub struct Verdict {
     pub bound: f64,
     pub failures: Vec<Miss>,
     pub baseline: Option<Baseline>,
+    /// every net with a comparison in the class
+    pub nets: Vec<String>,
 }
 
 impl Verdict {
@@ -246,12 +294,16 @@ pub fn judge(comparisons: &[Comparison], limits: &Limits) -> Result<Vec<Verdict>
                     bound,
                     failures: Vec::new(),
                     baseline: None,
+                    nets: Vec::new(),
                 });
                 verdicts.len() - 1
             }
         };
         let verdict = &mut verdicts[at];
         verdict.count += 1;
+        if !verdict.nets.contains(&comparison.net) {
+            verdict.nets.push(comparison.net.clone());
+        }
 
         if error.abs() / bound > verdict.error.abs() / verdict.bound {
             verdict.worst = comparison.clone();
@@ -321,30 +373,160 @@ pub fn table(verdicts: &[Verdict]) -> String {
 /// A pending-list row for every comparison past its bound. Several places of one class at one
 /// net share a key.
 pub fn misses(verdicts: &[Verdict]) -> Vec<String> {
-    let mut rows = Vec::new();
-    for verdict in verdicts {
-        let class = &verdict.class;
-        let kind = class.kind;
-        for Miss { comparison, bound } in &verdict.failures {
-            rows.push(format!(
-                "brief:gates/{}/{}/{}/{}  {} gives {} of {} at {} ({}) where ngspice gives {}, error {} against a bound of {} ({})",
-                class.check.name(),
-                class.corner,
-                comparison.net,
-                class.figure.replace(' ', "-"),
-                class.check.subject(),
-                kind.show(comparison.model),
-                class.figure,
-                comparison.place,
-                comparison.at,
-                kind.show(comparison.ngspice),
-                kind.signed(comparison.error()),
-                kind.show(*bound),
-                comparison.form,
+    verdicts.iter().flat_map(|verdict| verdict.failures.iter().map(Miss::line)).collect()
+}
+
+/// The records in the text of a pending row, each as `Miss::record` writes it. A record runs
+/// from its place, after " at ", ", " or " and ", to the parenthesis that closes its bound.
+fn records(text: &str) -> Vec<&str> {
+    let mut found = Vec::new();
+    let mut from = 0;
+    while let Some(offset) = text[from..].find(", bound ") {
+        let middle = from + offset;
+        let Some(close) = text[middle..].find(')').map(|end| middle + end + 1) else { break };
+        let head = &text[from..text[from..middle].rfind('(').map_or(middle, |open| from + open)];
+        let start = [" at ", ", ", " and "]
+            .iter()
+            .filter_map(|separator| head.rfind(separator).map(|at| at + separator.len()))
+            .max()
+            .unwrap_or(0);
+        found.push(text[from + start..close].trim());
+        from = close;
+    }
+    found
+}
+
+/// The run's misses against the gate rows of the pending list.
+#[derive(Debug, Default, PartialEq)]
+pub struct Listing {
+    /// every miss, marked as listed or not
+    pub lines: Vec<String>,
+    /// the misses that no row records exactly, or every miss under `--gate`
+    pub unlisted: usize,
+    /// the keys of the rows that record what this run does not measure, each with the reason
+    pub stale: Vec<(String, String)>,
+}
+
+impl Listing {
+    /// A row excuses a miss only where it records that miss exactly, as `Miss::record` writes it,
+    /// under the miss's key. A row for a class judged at its net in this run is stale where it
+    /// records a miss that the run does not measure, records none, or the class passes there; a
+    /// row for a net, corner or check that this run did not judge is left alone. Under `gate`
+    /// no row excuses a miss.
+    pub fn sort(verdicts: &[Verdict], pending: &str, gate: bool) -> Listing {
+        let mut listing = Listing::default();
+        let mut rows: Vec<(&str, Vec<&str>)> = Vec::new();
+        for line in pending.lines() {
+            let Some(key) = line.split_whitespace().next().filter(|key| key.starts_with(GATE_ROW)) else { continue };
+            if rows.iter().any(|(other, _)| *other == key) {
+                listing.stale.push((key.into(), "the key is listed twice".into()));
+                continue;
+            }
+            if key[GATE_ROW.len()..].split('/').count() != 4 {
+                listing
+                    .stale
+                    .push((key.into(), format!("the key is not of the form {GATE_ROW}CHECK/CORNER/NET/CLASS")));
+                continue;
+            }
+            rows.push((key, records(&line[key.len()..])));
+        }
+
+        // each miss against its row
+        for verdict in verdicts {
+            for miss in &verdict.failures {
+                let (key, record) = (miss.key(), miss.record());
+                let listed =
+                    !gate && rows.iter().any(|(row, recorded)| *row == key && recorded.contains(&record.as_str()));
+                listing.lines.push(format!(
+                    "{} {}",
+                    if listed { "listed gate miss" } else { "GATE MISSED" },
+                    miss.line()
+                ));
+                if !listed {
+                    listing.unlisted += 1;
+                }
+            }
+        }
+
+        // each row of a class, net and corner that this run judged
+        for (key, recorded) in &rows {
+            let judged: Vec<&Verdict> = verdicts
+                .iter()
+                .filter(|verdict| {
+                    let prefix = format!("{GATE_ROW}{}/{}/", verdict.class.check.name(), verdict.class.corner);
+                    verdict.nets.iter().any(|net| key.starts_with(&format!("{prefix}{net}/")))
+                })
+                .collect();
+            if judged.is_empty() {
+                continue;
+            }
+            let Some(verdict) =
+                judged.iter().find(|verdict| verdict.nets.iter().any(|net| verdict.class.key(net) == *key))
+            else {
+                listing.stale.push((key.to_string(), "it names no class that this run judged at its net".into()));
+                continue;
+            };
+            let measured: Vec<String> =
+                verdict.failures.iter().filter(|miss| miss.key() == *key).map(Miss::record).collect();
+            if measured.is_empty() {
+                listing
+                    .stale
+                    .push((key.to_string(), "the class now passes at its net, so the row is to be removed".into()));
+            } else if recorded.is_empty() {
+                listing.stale.push((
+                    key.to_string(),
+                    format!("it names no error, and this run measures {}", measured.join(", ")),
+                ));
+            } else {
+                for record in recorded {
+                    if !measured.iter().any(|miss| miss == record) {
+                        listing.stale.push((
+                            key.to_string(),
+                            format!("it records {record}, and this run measures {}", measured.join(", ")),
+                        ));
+                    }
+                }
+            }
+        }
+        for (key, reason) in &listing.stale {
+            listing.lines.push(format!("STALE ROW {key}: {reason}"));
+        }
+        listing
+    }
+
+    /// `sort` on the pending list at `path`, which must be there.
+    pub fn read(verdicts: &[Verdict], path: &Path, gate: bool) -> Result<Listing> {
+        let pending =
+            std::fs::read_to_string(path).with_context(|| format!("pending list {} is missing", path.display()))?;
+        Ok(Listing::sort(verdicts, &pending, gate))
+    }
+
+    /// An error for the misses that no row excuses and for every stale row.
+    pub fn check(&self, path: &Path, gate: bool) -> Result<()> {
+        let mut problems = Vec::new();
+        if self.unlisted > 0 {
+            problems.push(format!(
+                "{} comparisons missed the specification's bounds{}.",
+                self.unlisted,
+                if gate { "" } else { " and are not on the pending list" }
             ));
         }
+        if !self.stale.is_empty() {
+            let mut keys: Vec<&str> = self.stale.iter().map(|(key, _)| key.as_str()).collect();
+            keys.sort();
+            keys.dedup();
+            problems.push(format!(
+                "{} rows of {} do not record what this run measures: {}.",
+                keys.len(),
+                path.display(),
+                keys.join(", ")
+            ));
+        }
+        if !problems.is_empty() {
+            bail!("{}", problems.join(" "));
+        }
+        Ok(())
     }
-    rows
 }
 
 #[cfg(test)]
@@ -502,7 +684,224 @@ mod tests {
         let rows = misses(&verdicts);
         assert_eq!(rows.len(), 1);
         assert!(rows[0].starts_with("brief:gates/current-source/tt/M5_L200_S1p5_A2/push-out-fall  "));
-        assert!(rows[0].contains("error -83.42 ps against a bound of 8.65 ps"));
+        assert!(rows[0].contains(" at sink3 -83.42 ps (0.64 against 84.06 ps, bound 8.65 ps), skews 91.8, 91.8 ps"));
         assert!(table(&verdicts).contains("| push-out fall | 1 | -83.42 ps | 8.65 ps |"));
+    }
+
+    /// One class at one net with one miss, -2.52 ps at sink4 against a bound of 2.50 ps.
+    fn one_miss() -> Vec<Verdict> {
+        let slew = class("quiet slew rise", Kind::Slew);
+        let miss = compare(&slew, "sink4", 50.02 * PS, 47.50 * PS, 50.02 * PS);
+        let within = compare(&slew, "sink3", 50.0 * PS, 49.0 * PS, 50.0 * PS);
+        judge(&[within, miss], &limits()).unwrap()
+    }
+
+    const KEY: &str = "brief:gates/current-source/tt/M5_L200_S1p5_A2/quiet-slew-rise";
+    const RECORD: &str = "sink4 -2.52 ps (47.50 against 50.02 ps, bound 2.50 ps)";
+
+    fn stale_keys(listing: &Listing) -> Vec<&str> {
+        listing.stale.iter().map(|(key, _)| key.as_str()).collect()
+    }
+
+    #[test]
+    fn records_of_a_row() {
+        let verdicts = one_miss();
+        assert_eq!(verdicts[0].failures[0].record(), RECORD);
+        let line = &misses(&verdicts)[0];
+        assert_eq!(records(&line[KEY.len()..]), [RECORD]);
+
+        let row = "the model's slew is fast at sink4 -2.52 ps (47.50 against 50.02 ps, bound 2.50 ps), \
+                   sink3 (model sink4) +3.10 ps (12.00 against 8.90 ps, bound 2.00 ps) and \
+                   ICG output +12.00 mV (92.00 against 80.00 mV, bound 10.00 mV) (doc/results/accuracy.md)";
+        assert_eq!(
+            records(row),
+            [
+                RECORD,
+                "sink3 (model sink4) +3.10 ps (12.00 against 8.90 ps, bound 2.00 ps)",
+                "ICG output +12.00 mV (92.00 against 80.00 mV, bound 10.00 mV)"
+            ]
+        );
+        assert!(records("the model's slew is fast at sink4 -2.52 ps (doc/results/accuracy.md)").is_empty());
+        assert_eq!(
+            records("fast at sink4 -2.52 ps 47.50 against 50.02 ps, bound 2.50 ps)"),
+            ["sink4 -2.52 ps 47.50 against 50.02 ps, bound 2.50 ps)"]
+        );
+    }
+
+    #[test]
+    fn a_row_excuses_the_miss_that_it_records() {
+        let verdicts = one_miss();
+        let row = format!("{KEY}  the slew is fast at {RECORD} (doc/results/accuracy.md)\n");
+        let listing = Listing::sort(&verdicts, &row, false);
+        assert_eq!(listing.unlisted, 0);
+        assert!(listing.stale.is_empty(), "{:?}", listing.stale);
+        assert!(listing.lines[0].starts_with(&format!("listed gate miss {KEY}  ")));
+        assert!(listing.check(Path::new("pending"), false).is_ok());
+
+        // the printed line is a row too
+        let listing = Listing::sort(&verdicts, &misses(&verdicts)[0], false);
+        assert_eq!((listing.unlisted, listing.stale.len()), (0, 0));
+
+        // no row excuses a miss under --gate
+        let listing = Listing::sort(&verdicts, &row, true);
+        assert_eq!(listing.unlisted, 1);
+        assert!(listing.lines[0].starts_with("GATE MISSED "));
+        let message = listing.check(Path::new("pending"), true).unwrap_err().to_string();
+        assert!(message.contains("1 comparisons missed the specification's bounds."), "{message}");
+    }
+
+    #[test]
+    fn a_miss_without_its_row_fails() {
+        let verdicts = one_miss();
+        let other = "brief:gates/current-source/tt/M5_L200_S1p5_A2/quiet-slew-fall  \
+                     the slew is fast at sink4 -2.52 ps (47.50 against 50.02 ps, bound 2.50 ps)\n";
+        for pending in ["", "brief:bench/M5_L200_S1p5_A2  a failed net\n", other] {
+            let listing = Listing::sort(&verdicts, pending, false);
+            assert_eq!(listing.unlisted, 1);
+            assert!(listing.lines[0].starts_with(&format!("GATE MISSED {KEY}  ")));
+            let message = listing.check(Path::new("pending"), false).unwrap_err().to_string();
+            assert!(
+                message.contains("1 comparisons missed the specification's bounds and are not on the pending list")
+            );
+        }
+        // a row of a class that this run did not judge at the net is stale
+        assert_eq!(stale_keys(&Listing::sort(&verdicts, other, false)), [&other[..other.find(' ').unwrap()]]);
+    }
+
+    #[test]
+    fn a_row_with_another_error_is_stale() {
+        let verdicts = one_miss();
+        let rows = [
+            // another error, model figure or bound
+            "sink4 -2.53 ps (47.50 against 50.03 ps, bound 2.50 ps)",
+            "sink4 -2.52 ps (47.51 against 50.03 ps, bound 2.50 ps)",
+            "sink4 -2.52 ps (47.50 against 50.02 ps, bound 2.51 ps)",
+            // another place
+            "sink3 -2.52 ps (47.50 against 50.02 ps, bound 2.50 ps)",
+            // another precision
+            "sink4 -2.5 ps (47.5 against 50.0 ps, bound 2.5 ps)",
+        ];
+        for record in rows {
+            let pending = format!("{KEY}  the slew is fast at {record}\n");
+            let listing = Listing::sort(&verdicts, &pending, false);
+            assert_eq!(listing.unlisted, 1, "{record}");
+            assert_eq!(stale_keys(&listing), [KEY]);
+            assert!(listing.stale[0].1.contains(record) && listing.stale[0].1.contains(RECORD), "{:?}", listing.stale);
+            let message = listing.check(Path::new("signoff/pending"), false).unwrap_err().to_string();
+            assert!(
+                message.contains(&format!("1 rows of signoff/pending do not record what this run measures: {KEY}."))
+            );
+        }
+
+        // the miss listed with a stale record beside it
+        let pending =
+            format!("{KEY}  the slew is fast at {RECORD}, sink3 -2.10 ps (47.90 against 50.00 ps, bound 2.50 ps)\n");
+        let listing = Listing::sort(&verdicts, &pending, false);
+        assert_eq!(listing.unlisted, 0);
+        assert_eq!(stale_keys(&listing), [KEY]);
+        assert!(
+            listing.lines.iter().any(|line| line.starts_with(&format!("STALE ROW {KEY}: it records sink3 -2.10 ps")))
+        );
+        assert!(listing.check(Path::new("pending"), false).is_err());
+    }
+
+    #[test]
+    fn a_row_without_an_error_is_stale() {
+        let verdicts = one_miss();
+        let pending =
+            format!("{KEY}  the current-source model's quiet slew rise is fast at sink4 (doc/results/accuracy.md)\n");
+        let listing = Listing::sort(&verdicts, &pending, false);
+        assert_eq!(listing.unlisted, 1);
+        assert_eq!(stale_keys(&listing), [KEY]);
+        assert!(listing.stale[0].1.contains("names no error"));
+    }
+
+    #[test]
+    fn a_row_of_another_corner() {
+        // a run at tt leaves a row at ss alone, and the miss at tt stands unexcused
+        let ss = KEY.replace("/tt/", "/ss/");
+        let pending = format!("{ss}  the slew is fast at {RECORD}\n");
+        let listing = Listing::sort(&one_miss(), &pending, false);
+        assert_eq!(listing.unlisted, 1);
+        assert!(listing.stale.is_empty());
+
+        // a run at both, where the class passes at ss, finds the row stale
+        let mut verdicts = one_miss();
+        let mut at_ss = class("quiet slew rise", Kind::Slew);
+        at_ss.corner = "ss".into();
+        verdicts.extend(judge(&[compare(&at_ss, "sink4", 60.0 * PS, 59.0 * PS, 60.0 * PS)], &limits()).unwrap());
+        let listing = Listing::sort(&verdicts, &pending, false);
+        assert_eq!(listing.unlisted, 1);
+        assert_eq!(stale_keys(&listing), [ss.as_str()]);
+        assert!(listing.stale[0].1.contains("passes"));
+    }
+
+    #[test]
+    fn a_row_of_a_class_that_passes_is_stale() {
+        let slew = class("quiet slew rise", Kind::Slew);
+        let verdicts = judge(&[compare(&slew, "sink4", 50.02 * PS, 49.0 * PS, 50.02 * PS)], &limits()).unwrap();
+        let pending = format!("{KEY}  the slew is fast at {RECORD}\n");
+        let listing = Listing::sort(&verdicts, &pending, false);
+        assert_eq!(listing.unlisted, 0);
+        assert_eq!(stale_keys(&listing), [KEY]);
+        assert!(listing.stale[0].1.contains("passes"));
+        let message = listing.check(Path::new("pending"), false).unwrap_err().to_string();
+        assert!(message.contains(KEY) && !message.contains("comparisons missed"), "{message}");
+
+        // a row of a net that this run did not bench is left alone
+        let other = pending.replace("M5_L200_S1p5_A2", "M3_L50_S1p0_A1");
+        assert_eq!(Listing::sort(&verdicts, &other, false), Listing::default());
+    }
+
+    #[test]
+    fn garbled_and_repeated_rows_are_stale() {
+        let verdicts = one_miss();
+        let row = format!("{KEY}  the slew is fast at {RECORD}\n");
+        let listing = Listing::sort(&verdicts, &format!("{row}{row}"), false);
+        assert_eq!(stale_keys(&listing), [KEY]);
+        assert!(listing.stale[0].1.contains("twice"));
+
+        let short = "brief:gates/current-source/tt/M5_L200_S1p5_A2";
+        let listing = Listing::sort(&verdicts, &format!("{row}{short}  a row without its class\n"), false);
+        assert_eq!(listing.unlisted, 0);
+        assert_eq!(stale_keys(&listing), [short]);
+
+        let typo = KEY.replace("slew", "slwe");
+        let listing = Listing::sort(&verdicts, &format!("{row}{typo}  the slew is fast at {RECORD}\n"), false);
+        assert_eq!(stale_keys(&listing), [typo.as_str()]);
+        assert!(listing.stale[0].1.contains("names no class"));
+    }
+
+    #[test]
+    fn the_rows_of_the_pending_list() {
+        // M3_L50_S1p0_A1 at tt: the rise at sink4, the fall at sink4 and sink3, as the list has them
+        let net = |class: &Class, place: &str, ngspice: f64, model: f64| {
+            let mut comparison = compare(class, place, ngspice * PS, model * PS, ngspice * PS);
+            comparison.net = "M3_L50_S1p0_A1".into();
+            comparison
+        };
+        let rise = class("quiet slew rise", Kind::Slew);
+        let fall = class("quiet slew fall", Kind::Slew);
+        let compared = [
+            net(&rise, "sink4", 50.02, 47.50),
+            net(&rise, "sink1", 40.0, 39.0),
+            net(&fall, "sink4", 41.39, 39.16),
+            net(&fall, "sink3", 41.16, 39.03),
+        ];
+        let verdicts = judge(&compared, &limits()).unwrap();
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+        let listing = Listing::read(&verdicts, &path, false).unwrap();
+        assert_eq!(listing.lines.len(), 3);
+        assert!(listing.lines.iter().all(|line| line.starts_with("listed gate miss ")), "{:?}", listing.lines);
+        assert!(listing.stale.is_empty(), "{:?}", listing.stale);
+
+        // every gate row of the list records at least one miss
+        let pending = std::fs::read_to_string(&path).unwrap();
+        let rows: Vec<&str> = pending.lines().filter(|line| line.starts_with(GATE_ROW)).collect();
+        assert!(!rows.is_empty());
+        for row in rows {
+            assert!(!records(row).is_empty(), "{row}");
+        }
+        assert!(Listing::read(&verdicts, Path::new("no/such/pending"), false).is_err());
     }
 }

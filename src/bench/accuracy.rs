@@ -3,7 +3,7 @@
 
 use super::gate::{Check, Class, Comparison, Kind};
 use super::pattern::{Direction, Family, Victim};
-use super::run::{Confirmed, NetResult, skews_text};
+use super::run::{Confirmed, Evaluated, FIXED, NetResult, skews_text};
 use anyhow::{Result, anyhow, bail};
 
 /// The reduction behind the current-source model's figures.
@@ -29,9 +29,51 @@ fn glitch_figure(family: Family, place: usize) -> String {
     format!("{}, {end}", family.name())
 }
 
+/// Sinks of a net, and places of a glitch (the ICG output and the sinks).
+const SINKS: usize = 4;
+const PLACES: usize = SINKS + 1;
+
+/// The classes of a family's comparisons in one check.
+fn family_classes(check: Check, family: Family, corner: &str) -> Vec<Class> {
+    match (family.victim(), check) {
+        (Victim::Switch(direction), Check::CurrentSource) => vec![
+            class(check, &family.name(), corner, Kind::Delay),
+            class(check, &format!("same-skew delay {}", direction.name()), corner, Kind::Delay),
+        ],
+        (Victim::Switch(_), Check::Playback) => {
+            vec![class(check, &format!("{} delay", family.name()), corner, Kind::Delay)]
+        }
+        (Victim::Hold { .. }, _) => {
+            (0..2).map(|place| class(check, &glitch_figure(family, place), corner, Kind::Glitch)).collect()
+        }
+    }
+}
+
+/// A family that was searched and left a class without one of its comparisons.
+fn lacking(result: &NetResult, classes: &[Class], why: &str) -> anyhow::Error {
+    let names: Vec<String> = classes.iter().map(Class::describe).collect();
+    anyhow!("{}: {why}, which leaves {} without a comparison", result.net, names.join(" and "))
+}
+
+/// The confirmation of a family and its best ngspice point, or an error naming its classes.
+fn confirmation<'a>(
+    result: &'a NetResult,
+    family: Family,
+    classes: &[Class],
+) -> Result<(&'a Confirmed, &'a Evaluated)> {
+    let confirmed = confirmed_of(result, family)
+        .ok_or_else(|| lacking(result, classes, &format!("{} has no ngspice confirmation", family.name())))?;
+    let best = confirmed
+        .points
+        .get(confirmed.best)
+        .ok_or_else(|| lacking(result, classes, &format!("{} has no best ngspice point", family.name())))?;
+    Ok((confirmed, best))
+}
+
 /// The current-source model's comparisons: quiet delays and slews at every sink and edge, each
 /// engine's own worst push-out and pull-in, same-skew delays at the fixed skews where both
 /// engines cross the threshold equally often, and every glitch place at ngspice's worst point.
+/// A family without its figures in either engine is an error that names its classes.
 pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
     let form = current_form();
     let mut comparisons = Vec::new();
@@ -45,7 +87,7 @@ pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison
             ngspice,
             model,
             scale,
-            baseline,
+            baseline: Some(baseline),
         })
     };
 
@@ -53,24 +95,44 @@ pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison
     for (slot, direction) in Direction::BOTH.iter().enumerate() {
         let ngspice = if slot == 0 { &result.quiet_rise[0] } else { &result.quiet_fall };
         let (model, baseline) = (&result.model_quiet[slot], &result.baseline_quiet[slot]);
-        for k in 0..4 {
+        for k in 0..SINKS {
             let delay = class(Check::CurrentSource, &format!("quiet delay {}", direction.name()), corner, Kind::Delay);
             let clk_pin = ngspice.clk_pin[k];
-            push(delay, place_name(k + 1), "quiet".into(), clk_pin, model.delays[k], clk_pin, Some(baseline.delays[k]));
+            push(delay, place_name(k + 1), "quiet".into(), clk_pin, model.delays[k], clk_pin, baseline.delays[k]);
             let slew = class(Check::CurrentSource, &format!("quiet slew {}", direction.name()), corner, Kind::Slew);
             let value = ngspice.slews[k];
-            push(slew, place_name(k + 1), "quiet".into(), value, model.slews[k], value, Some(baseline.slews[k]));
+            push(slew, place_name(k + 1), "quiet".into(), value, model.slews[k], value, baseline.slews[k]);
         }
     }
 
-    for confirmed in &result.families {
-        let family = confirmed.family;
-        let best = confirmed.best();
+    for family in Family::all() {
+        let classes = family_classes(Check::CurrentSource, family, corner);
+        let missing = |why: String| lacking(result, &classes, &why);
+        let (confirmed, best) = confirmation(result, family, &classes)?;
+        let figures = [
+            ("ngspice", &best.figure.values),
+            ("the model at its own worst point", &confirmed.found.figure.values),
+            ("the model at ngspice's worst point", &confirmed.model_at_best.values),
+            ("the Thevenin model", &confirmed.baseline_at_best.values),
+        ];
+        let places = if family.is_delay() { SINKS } else { PLACES };
+        for (engine, values) in figures {
+            if values.len() != places {
+                return Err(missing(format!(
+                    "{engine} gives {} of the {places} figures of {}",
+                    values.len(),
+                    family.name()
+                )));
+            }
+        }
         if family.is_delay() {
             // each engine's own worst over skew
             let (place, ngspice) = best.figure.worst()?;
             let (model_place, model) = confirmed.found.figure.worst()?;
-            let switch = best.switch.as_ref().ok_or_else(|| anyhow!("{}: no ngspice delays", family.name()))?;
+            let switch = best
+                .switch
+                .as_ref()
+                .ok_or_else(|| missing(format!("ngspice's worst point of {} has no delays", family.name())))?;
             let where_ = if model_place == place {
                 place_name(place + 1)
             } else {
@@ -78,51 +140,55 @@ pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison
             };
             let text =
                 format!("ngspice {}; model skews {} ps", at(&best.point.stimulus), skews_text(&confirmed.found.skews));
-            let baseline = confirmed.baseline_at_best.values.get(place).copied();
-            push(
-                class(Check::CurrentSource, &family.name(), corner, Kind::Delay),
-                where_,
-                text,
-                ngspice,
-                model,
-                switch.clk_pin[place],
-                baseline,
-            );
+            let baseline = confirmed.baseline_at_best.values[place];
+            push(classes[0].clone(), where_, text, ngspice, model, switch.clk_pin[place], baseline);
 
             // the same skews, sink by sink where the crossings correspond
-            let Victim::Switch(direction) = family.victim() else { bail!("{} holds its victim", family.name()) };
+            if confirmed.fixed.len() != FIXED.len() {
+                return Err(missing(format!(
+                    "{} of the {} same-skew points of {} have figures",
+                    confirmed.fixed.len(),
+                    FIXED.len(),
+                    family.name()
+                )));
+            }
             for fixed in &confirmed.fixed {
-                let switch = fixed.evaluated.switch.as_ref().ok_or_else(|| anyhow!("a fixed point has no delays"))?;
-                for k in 0..4 {
-                    if fixed.model.crossings.get(k) != Some(&switch.crossings[k]) {
+                let point = format!("{}, {}", family.name(), at(&fixed.evaluated.point.stimulus));
+                let switch = fixed
+                    .evaluated
+                    .switch
+                    .as_ref()
+                    .ok_or_else(|| missing(format!("ngspice gives no delays at {point}")))?;
+                for (engine, figure) in [("the model", &fixed.model), ("the Thevenin model", &fixed.baseline)] {
+                    if figure.times.len() != SINKS || figure.crossings.len() != SINKS {
+                        return Err(missing(format!("{engine} gives no delay at every sink at {point}")));
+                    }
+                }
+                for k in 0..SINKS {
+                    if fixed.model.crossings[k] != switch.crossings[k] {
                         continue;
                     }
                     push(
-                        class(
-                            Check::CurrentSource,
-                            &format!("same-skew delay {}", direction.name()),
-                            corner,
-                            Kind::Delay,
-                        ),
+                        classes[1].clone(),
                         place_name(k + 1),
-                        format!("{}, {}", family.name(), at(&fixed.evaluated.point.stimulus)),
+                        point.clone(),
                         switch.clk_pin[k],
                         fixed.model.times[k],
                         switch.clk_pin[k],
-                        fixed.baseline.times.get(k).copied(),
+                        fixed.baseline.times[k],
                     );
                 }
             }
         } else {
-            for place in 0..best.figure.values.len() {
+            for place in 0..PLACES {
                 push(
-                    class(Check::CurrentSource, &glitch_figure(family, place), corner, Kind::Glitch),
+                    classes[usize::from(place > 0)].clone(),
                     place_name(place),
                     at(&best.point.stimulus),
                     best.figure.values[place],
                     confirmed.model_at_best.values[place],
                     0.0,
-                    confirmed.baseline_at_best.values.get(place).copied(),
+                    confirmed.baseline_at_best.values[place],
                 );
             }
         }
@@ -218,7 +284,8 @@ pub fn superposition(result: &NetResult) -> Result<Vec<(String, String, String, 
 
 /// The playback's comparisons with the full ladder, both in ngspice: quiet delays and slews at
 /// every sink and edge, and every family at ngspice's own worst point, delays sink by sink where
-/// the crossings correspond and glitches at every place.
+/// the crossings correspond and glitches at every place. A family that was not played back, or
+/// was played back at another point, is an error that names its classes.
 pub fn playback(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
     let played = &result.playback;
     let mut comparisons = Vec::new();
@@ -238,27 +305,34 @@ pub fn playback(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
     for (slot, direction) in Direction::BOTH.iter().enumerate() {
         let ladder = if slot == 0 { &result.quiet_rise[0] } else { &result.quiet_fall };
         let reduced = &played.quiet[slot];
-        for k in 0..4 {
+        for k in 0..SINKS {
             let delay = class(Check::Playback, &format!("quiet delay {}", direction.name()), corner, Kind::Delay);
             push(delay, place_name(k + 1), "quiet".into(), ladder.clk_pin[k], reduced.clk_pin[k], ladder.clk_pin[k]);
             let slew = class(Check::Playback, &format!("quiet slew {}", direction.name()), corner, Kind::Slew);
             push(slew, place_name(k + 1), "quiet".into(), ladder.slews[k], reduced.slews[k], ladder.slews[k]);
         }
     }
-    for (family, point) in &played.families {
-        let confirmed = confirmed_of(result, *family).ok_or_else(|| anyhow!("{}: no ngspice points", family.name()))?;
-        let best = confirmed.best();
+    for family in Family::all() {
+        let classes = family_classes(Check::Playback, family, corner);
+        let missing = |why: String| lacking(result, &classes, &why);
+        let (_, best) = confirmation(result, family, &classes)?;
+        let mut runs = played.families.iter().filter(|(other, _)| *other == family).map(|(_, point)| point);
+        let point =
+            runs.next().ok_or_else(|| missing(format!("{} was searched and not played back", family.name())))?;
+        if runs.next().is_some() {
+            return Err(missing(format!("{} was played back more than once", family.name())));
+        }
         if best.point.stimulus != point.point.stimulus {
-            bail!("{}: {} was played back at another point than its worst", result.net, family.name());
+            return Err(missing(format!("{} was played back at another point than its worst", family.name())));
         }
         match (&best.switch, &point.switch, &best.hold, &point.hold) {
             (Some(ladder), Some(reduced), _, _) => {
-                for k in 0..4 {
+                for k in 0..SINKS {
                     if ladder.crossings[k] != reduced.crossings[k] {
                         continue;
                     }
                     push(
-                        class(Check::Playback, &format!("{} delay", family.name()), corner, Kind::Delay),
+                        classes[0].clone(),
                         place_name(k + 1),
                         at(&best.point.stimulus),
                         ladder.clk_pin[k],
@@ -268,9 +342,9 @@ pub fn playback(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
                 }
             }
             (_, _, Some(ladder), Some(reduced)) => {
-                for place in 0..5 {
+                for place in 0..PLACES {
                     push(
-                        class(Check::Playback, &glitch_figure(*family, place), corner, Kind::Glitch),
+                        classes[usize::from(place > 0)].clone(),
                         place_name(place),
                         at(&best.point.stimulus),
                         ladder.peaks[place],
@@ -279,7 +353,7 @@ pub fn playback(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
                     );
                 }
             }
-            _ => bail!("{}: {} has no figures of the same kind in both runs", result.net, family.name()),
+            _ => return Err(missing(format!("{} has no figures of the same kind in both runs", family.name()))),
         }
     }
     Ok(comparisons)
@@ -483,8 +557,27 @@ mod tests {
         HoldResult { peaks, widths: [10.0 * PS; 5], halves: [2; 5], false_clocks: Vec::new() }
     }
 
-    /// One net with a push-out rise family (its fixed points unequal in crossings at sink2) and a
-    /// glitch low family with two singles.
+    fn fixed(skew: f64, crossings: [usize; 4]) -> Fixed {
+        let rise = Victim::Switch(Direction::Rise);
+        Fixed {
+            evaluated: evaluated(
+                rise,
+                vec![skew * PS, skew * PS],
+                Some(switch([31.0, 32.0, 33.0, 34.0], crossings)),
+                None,
+            ),
+            model: Figure {
+                values: vec![0.0; 4],
+                times: vec![31.5 * PS, 29.0 * PS, 33.5 * PS, 34.5 * PS],
+                crossings: vec![1, 1, 1, 1],
+            },
+            baseline: Figure { values: vec![0.0; 4], times: vec![30.0 * PS; 4], crossings: vec![1; 4] },
+        }
+    }
+
+    /// One net with every family: each delay family as the push-out rise (its first fixed point
+    /// unequal in crossings at sink2), each held family as the glitch low, which alone has two
+    /// singles.
     fn result() -> NetResult {
         let rise = Victim::Switch(Direction::Rise);
         let low = Victim::Hold { high: false };
@@ -502,17 +595,6 @@ mod tests {
             evaluations: 16,
             visited: Vec::new(),
         };
-        let fixed_point =
-            evaluated(rise, vec![-20.0 * PS, -20.0 * PS], Some(switch([31.0, 32.0, 33.0, 34.0], [1, 3, 1, 1])), None);
-        let fixed = Fixed {
-            evaluated: fixed_point,
-            model: Figure {
-                values: vec![0.0; 4],
-                times: vec![31.5 * PS, 29.0 * PS, 33.5 * PS, 34.5 * PS],
-                crossings: vec![1, 1, 1, 1],
-            },
-            baseline: Figure { values: vec![0.0; 4], times: vec![30.0 * PS; 4], crossings: vec![1; 4] },
-        };
         let push_out = Confirmed {
             family: Family::PushOut(Direction::Rise),
             found: found.clone(),
@@ -522,7 +604,7 @@ mod tests {
             best: 0,
             model_at_best: model_figure.clone(),
             baseline_at_best: model_figure,
-            fixed: vec![fixed],
+            fixed: vec![fixed(-20.0, [1, 3, 1, 1]), fixed(10.0, [1; 4]), fixed(30.0, [1; 4])],
             singles: Vec::new(),
         };
         let both = evaluated(low, vec![0.0, 1.0 * PS], None, Some(held([0.09, 0.12, 0.15, 0.16, 0.17])));
@@ -549,6 +631,21 @@ mod tests {
             fixed: Vec::new(),
             singles: vec![single([0.05, 0.06, 0.07, 0.08, 0.085]), single([0.04, 0.05, 0.06, 0.075, 0.08])],
         };
+        let mut families = Vec::new();
+        let mut played = Vec::new();
+        for family in Family::all() {
+            let mut confirmed = if family.is_delay() { push_out.clone() } else { glitch.clone() };
+            if confirmed.family != family {
+                confirmed.family = family;
+                confirmed.found.family = family;
+                confirmed.singles.clear();
+                for fixed in &mut confirmed.fixed {
+                    fixed.evaluated.switch.as_mut().unwrap().crossings = [1; 4];
+                }
+            }
+            played.push((family, if family.is_delay() { worst.clone() } else { both.clone() }));
+            families.push(confirmed);
+        }
         let quiet = switch([30.0, 32.0, 34.0, 36.0], [1; 4]);
         NetResult {
             net: "M3_L50_test".into(),
@@ -559,7 +656,7 @@ mod tests {
             quiet_fall: quiet.clone(),
             model_quiet: [figures([31.0, 33.0, 35.0, 37.0]), figures([29.0, 31.0, 33.0, 35.0])],
             baseline_quiet: [figures([25.0, 27.0, 29.0, 31.0]), figures([25.0, 27.0, 29.0, 31.0])],
-            families: vec![push_out, glitch],
+            families,
             points: 2,
             model_evaluations: 32,
             stop: 1e-9,
@@ -568,7 +665,7 @@ mod tests {
             playback: Played {
                 form: "test form".into(),
                 quiet: [quiet.clone(), switch([30.5, 32.0, 34.0, 36.0], [1; 4])],
-                families: vec![(Family::PushOut(Direction::Rise), worst), (Family::Glitch { high: false }, both)],
+                families: played,
             },
         }
     }
@@ -587,21 +684,88 @@ mod tests {
         assert!((own[0].ngspice - 16.0 * PS).abs() < 1e-18 && (own[0].model - 17.5 * PS).abs() < 1e-18);
         assert!((own[0].scale - 46.0 * PS).abs() < 1e-18, "the bound is a share of the whole delay");
 
-        // sink2 of the fixed point crosses three times in ngspice and once in the model
-        let same = of("same-skew delay rise");
+        // sink2 of the first fixed point crosses three times in ngspice and once in the model
+        let same: Vec<_> = of("same-skew delay rise")
+            .into_iter()
+            .filter(|c| c.at.starts_with("push-out rise") && c.at.contains("skews -20.0, -20.0 ps"))
+            .collect();
         assert_eq!(same.iter().map(|c| c.place.as_str()).collect::<Vec<_>>(), ["sink1", "sink3", "sink4"]);
+        // three fixed points of push-out and pull-in rise, four sinks each, less that one
+        assert_eq!(of("same-skew delay rise").len(), 23);
         assert_eq!(uncorresponding(&result).len(), 1);
         assert!(uncorresponding(&result)[0].contains("sink2 (3 crossings in ngspice, 1 in the model)"));
 
         // five glitch places, the near end apart
         assert_eq!(of("glitch low, near end").len(), 1);
         assert_eq!(of("glitch low, sinks").len(), 4);
+        assert_eq!(of("overshoot high, sinks").len(), 4);
+        assert!(compared.iter().all(|c| c.baseline.is_some()));
         let limits = Limits { fraction: 0.05, floor: 2.0 * PS, glitch: 10e-3 };
         let verdicts = judge(&compared, &limits).unwrap();
         let own = verdicts.iter().find(|verdict| verdict.class.figure == "push-out rise").unwrap();
         assert!(own.passed(), "1.5 ps against 2.3 ps");
         let quiet = verdicts.iter().find(|verdict| verdict.class.figure == "quiet delay rise").unwrap();
         assert!(quiet.passed() && (quiet.error - 1.0 * PS).abs() < 1e-18);
+    }
+
+    #[test]
+    fn a_family_without_its_figures_fails() {
+        let named = |error: anyhow::Error, classes: &[&str]| {
+            let message = error.to_string();
+            assert!(message.starts_with("M3_L50_test: "), "{message}");
+            for class in classes {
+                assert!(message.contains(class), "{message}");
+            }
+        };
+        let mut net = result();
+        net.families.retain(|confirmed| confirmed.family != Family::PullIn(Direction::Fall));
+        named(
+            current_source(&net, "tt").unwrap_err(),
+            &["current-source pull-in fall (tt)", "current-source same-skew delay fall (tt)"],
+        );
+
+        let mut net = result();
+        net.families.retain(|confirmed| confirmed.family != (Family::PastRail { high: true }));
+        named(current_source(&net, "ss").unwrap_err(), &["current-source overshoot high, near end (ss)"]);
+
+        // a fixed point, a glitch place or a model figure short
+        let mut net = result();
+        net.families[2].fixed.pop();
+        named(current_source(&net, "tt").unwrap_err(), &["current-source same-skew delay fall (tt)"]);
+        let mut net = result();
+        net.families[1].fixed[0].model.times.pop();
+        named(current_source(&net, "tt").unwrap_err(), &["current-source pull-in rise (tt)"]);
+        let mut net = result();
+        net.families[4].points[0].figure.values.pop();
+        named(current_source(&net, "tt").unwrap_err(), &["current-source glitch low, sinks (tt)"]);
+        let mut net = result();
+        net.families[6].model_at_best.values.pop();
+        named(current_source(&net, "tt").unwrap_err(), &["current-source glitch high, near end (tt)"]);
+        let mut net = result();
+        net.families[0].points.clear();
+        named(current_source(&net, "tt").unwrap_err(), &["current-source push-out rise (tt)"]);
+
+        // the playback without one family, or without any
+        let mut net = result();
+        net.playback.families.retain(|(family, _)| *family != Family::PullIn(Direction::Fall));
+        assert!(current_source(&net, "ss").is_ok());
+        named(playback(&net, "ss").unwrap_err(), &["playback pull-in fall delay (ss)"]);
+        let mut net = result();
+        net.playback.families.retain(|(family, _)| *family != (Family::Glitch { high: false }));
+        named(
+            playback(&net, "tt").unwrap_err(),
+            &["playback glitch low, near end (tt)", "playback glitch low, sinks (tt)"],
+        );
+        let mut net = result();
+        net.playback.families.clear();
+        named(playback(&net, "ss").unwrap_err(), &["playback push-out rise delay (ss)"]);
+        let mut net = result();
+        let again = net.playback.families[3].clone();
+        net.playback.families.push(again);
+        named(playback(&net, "ss").unwrap_err(), &["playback pull-in fall delay (ss)"]);
+        let mut net = result();
+        net.families.retain(|confirmed| confirmed.family != Family::PushOut(Direction::Fall));
+        named(playback(&net, "tt").unwrap_err(), &["playback push-out fall delay (tt)"]);
     }
 
     #[test]
@@ -621,10 +785,11 @@ mod tests {
         let quiet = compared.iter().find(|c| c.class.figure == "quiet delay fall" && c.place == "sink1").unwrap();
         assert!((quiet.error() - 0.5 * PS).abs() < 1e-18);
         assert!(compared.iter().all(|c| c.form == "test form" && c.baseline.is_none()));
+        // 16 quiet, four sinks of each of four delay families, five places of each of four held ones
+        assert_eq!(compared.len(), 16 + 4 * 4 + 4 * 5);
         result.playback.families[0].1.point.stimulus.skews[0] += 1.0 * PS;
-        assert!(playback(&result, "ss").is_err());
-        result.playback.families.clear();
-        assert_eq!(playback(&result, "ss").unwrap().len(), 16);
+        let message = playback(&result, "ss").unwrap_err().to_string();
+        assert!(message.contains("another point") && message.contains("playback push-out rise delay (ss)"));
     }
 
     #[test]

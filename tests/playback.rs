@@ -62,8 +62,8 @@ fn runs(runner: &Runner, label: &str, include: &Path, network: &Network) -> (Mea
     (delay, noise)
 }
 
-// At the default order the Krylov space fills the net, so a lower order, whose model is a third of
-// the ladder's size, is run as well.
+// The model at the default order keeps 28 of the net's 42 states, and at order 2 it keeps 21, so
+// both leave states out and both must give the ladder's delays and glitch.
 #[test]
 fn playback_runs_like_the_ladder() {
     let build = scratch("playback-ngspice");

@@ -74,3 +74,13 @@ solver past its bounds." \
 =====
                 // deliberate test bug: the Miller current's sign is flipped
                 .map(|driver| -driver.model.capacitances.miller * (driver.input.at(t1) - driver.input.at(t0)) / h),"
+
+plant gate-quiet-delay src/bench/accuracy.rs \
+"Deliberate test bug: the current-source model's quiet delay at every sink reaches the accuracy
+gate 5 ps late. Only the comparison moves, so the ngspice decks are those of a clean run. The
+gate on the CI pair must miss and fail the command." \
+"            push(delay, place_name(k + 1), \"quiet\".into(), clk_pin, model.delays[k], clk_pin, baseline.delays[k]);
+=====
+            // deliberate test bug: the model's quiet delay reaches the gate 5 ps late
+            let late = model.delays[k] + 5e-12;
+            push(delay, place_name(k + 1), \"quiet\".into(), clk_pin, late, clk_pin, baseline.delays[k]);"

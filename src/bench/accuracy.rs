@@ -709,6 +709,26 @@ mod tests {
     }
 
     #[test]
+    fn push_out_bound_at_ngspice_worst_point() {
+        // ngspice's worst push-out rise is 16 ps at sink4, where the whole delay is 46 ps: the bound
+        // is 2.3 ps, not the 2 ps floor of the push-out itself nor 5% of the model's own delay
+        let limits = Limits { fraction: 0.05, floor: 2.0 * PS, glitch: 10e-3 };
+        let judged = |model: f64| {
+            let mut result = result();
+            result.families[0].found.figure.values[3] = model * PS;
+            let compared = current_source(&result, "tt").unwrap();
+            let verdicts = judge(&compared, &limits).unwrap();
+            let own = verdicts.iter().find(|verdict| verdict.class.figure == "push-out rise").unwrap();
+            assert!((own.bound - 2.3 * PS).abs() < 1e-18);
+            own.passed()
+        };
+        assert!(judged(18.29));
+        assert!(judged(13.71));
+        assert!(!judged(18.31));
+        assert!(!judged(13.69));
+    }
+
+    #[test]
     fn a_family_without_its_figures_fails() {
         let named = |error: anyhow::Error, classes: &[&str]| {
             let message = error.to_string();

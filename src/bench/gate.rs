@@ -592,6 +592,20 @@ mod tests {
     }
 
     #[test]
+    fn percentage_just_past_each_side() {
+        // 5% of 60 ps is 3 ps, above the 2 ps floor
+        let limits = limits();
+        assert!((delay("sink1", 60.0, 60.0).bound(&limits) - 3.0 * PS).abs() < 1e-18);
+        assert!(delay("sink1", 60.0, 62.99).passes(&limits));
+        assert!(delay("sink1", 60.0, 57.01).passes(&limits));
+        assert!(!delay("sink1", 60.0, 63.01).passes(&limits));
+        assert!(!delay("sink1", 60.0, 56.99).passes(&limits));
+        let verdicts = judge(&[delay("sink1", 60.0, 62.99), delay("sink2", 60.0, 56.99)], &limits).unwrap();
+        assert_eq!(verdicts[0].failures.len(), 1);
+        assert_eq!(verdicts[0].failures[0].comparison.place, "sink2");
+    }
+
+    #[test]
     fn larger_of_percentage_and_floor() {
         let limits = limits();
         assert!((limits.bound(Kind::Delay, 39.0 * PS) - 2.0 * PS).abs() < 1e-18);
@@ -606,6 +620,14 @@ mod tests {
         let push_out = compare(&class("push-out fall", Kind::Delay), "sink3", 10.0 * PS, 14.0 * PS, 100.0 * PS);
         assert!((push_out.bound(&limits) - 5.0 * PS).abs() < 1e-18);
         assert!(push_out.passes(&limits));
+
+        // 5% of the 100 ps delay, where 5% of the 10 ps push-out would give the 2 ps floor
+        let push_out =
+            |model: f64| compare(&class("push-out fall", Kind::Delay), "sink3", 10.0 * PS, model * PS, 100.0 * PS);
+        assert!(push_out(14.99).passes(&limits));
+        assert!(push_out(5.01).passes(&limits));
+        assert!(!push_out(15.01).passes(&limits));
+        assert!(!push_out(4.99).passes(&limits));
     }
 
     #[test]

@@ -1,5 +1,7 @@
 pub mod bench;
 pub mod charlib;
+pub mod circuit;
+pub mod cli;
 pub mod driver;
 pub mod kit;
 pub mod liberty;

@@ -4,12 +4,13 @@
 
 use anyhow::{Context as _, Result, ensure};
 use std::path::PathBuf;
-use varcx::bench::deck::{Point, Setup};
+use varcx::bench::deck::Point;
 use varcx::bench::measure::{self, hold_result, switch_result};
 use varcx::bench::model::{Drive, DriverSet, Engine, NetModel, Stimulus};
 use varcx::bench::pattern::{Activity, Direction, Family, Victim};
 use varcx::bench::run::{ModelObjective, model_figure};
 use varcx::bench::search::{self, Figure, Objective};
+use varcx::circuit::state::Setup;
 use varcx::kit::{Corner, Kit};
 use varcx::network::{Network, Role};
 use varcx::reduce::read_case;
@@ -630,10 +631,10 @@ fn model_glitch_and_push_out_against_a_linear_ngspice_run() -> Result<()> {
 
 #[test]
 fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
-    use varcx::bench::Context;
     use varcx::bench::deck::BenchDeck;
     use varcx::bench::model::CurrentDrivers;
-    use varcx::bench::run::States;
+    use varcx::circuit::Context;
+    use varcx::circuit::state::States;
     let kit = kit();
     // the project's build folder, so that the CI stage that benches the CI pair reuses the M3
     // driver models and the state runs from the cache
@@ -768,8 +769,8 @@ fn every_bad_net_is_named_before_anything_runs() -> Result<()> {
 // M4 has no committed nets: its training nets come from the platform files, under the build folder
 #[test]
 fn a_layer_with_no_committed_nets_is_trained() -> Result<()> {
-    use varcx::bench::Context;
     use varcx::bench::run::fit_layer;
+    use varcx::circuit::Context;
     let kit = kit();
     let build = scratch("bench-m4");
     let runner = Runner::new(&build, 2)?;

@@ -4,9 +4,9 @@
 use anyhow::{Result, anyhow, ensure};
 use std::path::PathBuf;
 use std::sync::OnceLock;
-use varcx::bench::Context;
-use varcx::bench::drivers::Driven;
-use varcx::bench::run::States;
+use varcx::circuit::Context;
+use varcx::circuit::stage::{self, Driven, Stage};
+use varcx::circuit::state::States;
 use varcx::driver::{self, Models};
 use varcx::kit::{Corner, Kit};
 use varcx::spice::{Deck, Runner};
@@ -53,7 +53,7 @@ fn the_current_table_sources_with_the_input_low_and_sinks_with_it_high() -> Resu
 
 /// An AC deck of the output stage at one bias point: the output's or the stage input's source
 /// carries the AC signal, and the output source's current gives the capacitance at 1 GHz.
-fn ac_deck(context: &Context, stage: &driver::Stage, v_in: f64, v_out: f64, moved_output: bool) -> Result<Deck> {
+fn ac_deck(context: &Context, stage: &Stage, v_in: f64, v_out: f64, moved_output: bool) -> Result<Deck> {
     let model = context.model.display();
     let osdi = context.osdi.display();
     let (ac_in, ac_out) = if moved_output { ("", " ac 1") } else { (" ac 1", "") };
@@ -84,7 +84,7 @@ fn step_capacitances_against_ac_analysis() -> Result<()> {
     let (context, runner, models) = models()?;
     let omega = 2.0 * std::f64::consts::PI * 1e9;
     for (driven, cell) in [(Driven::Icg, &models.icg), (Driven::Buffer, &models.buffer)] {
-        let stage = driver::stage(&context, driven)?;
+        let stage = stage::stage(context, driven)?;
         for moved_output in [true, false] {
             // the input low and the output high: the pull-up on, no DC current
             let (v_in, v_out) = (0.0, context.vdd);
@@ -118,11 +118,11 @@ fn sink_pins_against_ac_analysis() -> Result<()> {
     let omega = 2.0 * std::f64::consts::PI * 1e9;
     let mut includes = String::new();
     let mut sinks = String::new();
-    for (slot, cell) in varcx::bench::cells::SINKS.iter().enumerate() {
+    for (slot, cell) in varcx::circuit::cells::SINKS.iter().enumerate() {
         let k = slot + 1;
         let (path, ports) = context.netlist(cell)?;
         includes.push_str(&format!(".include \"{}\"\n", path.display()));
-        let (line, _) = varcx::bench::cells::sink_instance(
+        let (line, _) = varcx::circuit::cells::sink_instance(
             k,
             cell,
             ports,

@@ -1,7 +1,8 @@
 // Figures of one testbench point from the values that ngspice printed
 
-use super::deck::{Point, Setup, output_high};
+use super::deck::{Point, output_high};
 use super::pattern::{Direction, Victim};
+use crate::circuit::state::Setup;
 use crate::spice::Measurements;
 use anyhow::{Result, anyhow, bail};
 

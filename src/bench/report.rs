@@ -1,8 +1,8 @@
 // What `varcx bench` prints and writes: tables per net, the results page and the worst cases
 
-use super::drivers::Driven;
 use super::pattern::{Family, Victim, describe};
 use super::run::{Confirmed, Failure, Layer, NetResult, skews_text};
+use crate::circuit::stage::Driven;
 use anyhow::Result;
 use serde::Serialize;
 use std::fmt::Write;

@@ -1,12 +1,15 @@
 // `varcx bench`: driver fits, the search on the reduced model, and the ngspice confirmation
 
-use super::Context;
-use super::deck::{self, BenchDeck, Point, Setup};
-use super::drivers::{self, Driven, Fitted};
+use super::deck::{BenchDeck, Point};
+use super::drivers::{self, Fitted};
 use super::measure::{self, HoldResult, SwitchResult};
 use super::model::{self, CurrentDrivers, DriverSet, Engine, NetModel, Stimulus, SwitchFigures};
 use super::pattern::{Activity, Direction, Family, Victim, describe};
 use super::search::{self, Figure, Found, Golden, Objective};
+use crate::circuit::Context;
+use crate::circuit::stage::{self, Driven};
+use crate::circuit::state::{Setup, States};
+use crate::circuit::training::{self, TrainingRun};
 use crate::network::Network;
 use crate::progress::Progress;
 use crate::reduce::read_case;
@@ -48,10 +51,10 @@ pub fn fit_layer(context: &Context, runner: &Runner, layer: &str) -> Result<Laye
     let mut fits = Vec::new();
     let mut drives = HashMap::new();
     for driven in [Driven::Icg, Driven::Buffer] {
-        let stage = crate::driver::stage(context, driven)?;
-        let drivers::TrainingRun { values, nets, .. } = drivers::training_run(context, runner, &stage, layer)?;
+        let stage = stage::stage(context, driven)?;
+        let TrainingRun { values, nets, .. } = training::training_run(context, runner, &stage, layer)?;
         for direction in Direction::BOTH {
-            let training = drivers::training(&values, nets.len(), direction)?;
+            let training = training::training(&values, nets.len(), direction)?;
             let fitted = drivers::fit(&nets, driven, direction, &training, context.vdd, &context.thresholds(direction))
                 .with_context(|| format!("layer {layer}"))?;
             if !fitted.worst().is_finite() {
@@ -67,31 +70,6 @@ pub fn fit_layer(context: &Context, runner: &Runner, layer: &str) -> Result<Laye
         buffer: [get(Driven::Buffer, Direction::Rise), get(Driven::Buffer, Direction::Fall)],
     };
     Ok(Layer { name: layer.into(), drivers, fits })
-}
-
-/// The .ic lines of every clock level and stored value.
-pub struct States {
-    lines: HashMap<(bool, bool), String>,
-}
-
-impl States {
-    pub fn run(context: &Context, runner: &Runner) -> Result<States> {
-        let mut lines = HashMap::new();
-        for stored in [false, true] {
-            let values = runner.run(&deck::state_deck(context, stored)?)?;
-            for clock_high in [false, true] {
-                lines.insert(
-                    (clock_high, stored),
-                    deck::initial_lines(&values, clock_high, stored, context.inverted, context.vdd)?,
-                );
-            }
-        }
-        Ok(States { lines })
-    }
-
-    pub fn of(&self, setup: &Setup) -> &str {
-        &self.lines[&(setup.clock_high(), setup.stored)]
-    }
 }
 
 /// Delay change at each sink against the quiet victim, or the glitch at each place.
@@ -274,7 +252,7 @@ pub struct NetResult {
     pub model_evaluations: usize,
     pub stop: f64,
     /// the current-source model's solver against its second simulation in ngspice
-    pub second: Vec<crate::driver::table2d::Row>,
+    pub second: Vec<super::table2d::Row>,
     pub timing: Timing,
     pub playback: Played,
 }
@@ -789,8 +767,8 @@ pub fn bench_net(
 
     // the second simulation of the current-source model, which must agree with the solver
     let drivers = CurrentDrivers::of(models, &layer.name)?;
-    let second = crate::driver::table2d::compare(context, runner, case, &network, &drivers)?;
-    let (_, misses) = crate::driver::table2d::table(&second);
+    let second = super::table2d::compare(context, runner, case, &network, &drivers)?;
+    let (_, misses) = super::table2d::table(&second);
     if !misses.is_empty() {
         bail!("the solver and its second simulation in ngspice differ past their bounds:\n{}", misses.join("\n"));
     }

@@ -1,6 +1,7 @@
 // Liberty characterisation of the testbench cells from our own ngspice runs
 
 pub mod cells;
+pub mod cli;
 pub mod plan;
 pub mod write;
 

@@ -5,19 +5,17 @@
 pub mod report;
 pub mod solve;
 pub mod table;
-pub mod table2d;
 
-use crate::bench::Context;
-use crate::bench::cells::{self, SINKS};
-use crate::bench::deck;
-use crate::bench::drivers::Driven;
-use crate::bench::pattern::Direction;
-use crate::kit::prepare::{self, Prepared};
+use crate::circuit::Context;
+use crate::circuit::cells::{self, SINKS, includes, sink_lines};
+use crate::circuit::edge::{Direction, Victim};
+use crate::circuit::stage::{Driven, Stage, stage};
+use crate::circuit::state::{Setup, States};
+use crate::circuit::training::training_run;
 use crate::network::{Element, Network, Role};
 use crate::reduce::response::Pwl;
 use crate::spice::{Deck, Measurements, RawRequest, render, series, template};
 use anyhow::{Context as _, Result, anyhow, bail};
-use std::path::PathBuf;
 use table::Table2;
 
 /// Table steps: VDD / STEPS on both axes.
@@ -47,71 +45,6 @@ const PIN_LEAD: f64 = 20e-12;
 const PIN_TAIL: f64 = 100e-12;
 
 const DC_RAW: &str = "stage_dc.raw";
-
-/// The output port of a driver cell.
-pub fn output_port(driven: Driven) -> &'static str {
-    match driven {
-        Driven::Icg => "GCLK",
-        Driven::Buffer => "Y",
-    }
-}
-
-/// A cell with the gates of its output stage as the last ports of a subcircuit CELL_stage,
-/// named STAGE0, STAGE1 and on.
-#[derive(Debug, Clone)]
-pub struct Stage {
-    pub driven: Driven,
-    pub path: PathBuf,
-    pub subckt: String,
-    pub ports: Vec<String>,
-    /// the gate nodes in the cell; the first one is recorded
-    pub gates: Vec<String>,
-}
-
-/// Writes BUILD/netlists/CELL_stage.sp from the prepared netlist of the cell.
-pub fn stage(context: &Context, driven: Driven) -> Result<Stage> {
-    let cell = driven.cell();
-    let (path, ports) = context.netlist(cell)?;
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let gates = prepare::stage_inputs(&text, cell, output_port(driven))?;
-    let prepared = Prepared { cell: cell.to_string(), ports: ports.clone(), text };
-    let (subckt, exposed) = prepare::expose(&prepared, &gates)?;
-    let out = path.with_file_name(format!("{subckt}.sp"));
-    crate::spice::write_whole(&out, &exposed)?;
-    let mut ports = ports.clone();
-    ports.extend((0..gates.len()).map(|index| format!("STAGE{index}")));
-    Ok(Stage { driven, path: std::fs::canonicalize(&out)?, subckt, ports, gates })
-}
-
-impl Stage {
-    /// The instance nodes with every gate of the output stage on the forced node `stage`, so that
-    /// no current of the gate net's own driver drops across its wires: the other inputs hold the
-    /// stage enabled (ENA high, SE and CLK low for the ICG; A low for the buffer).
-    pub fn forced_nodes(&self) -> Result<String> {
-        cells::instance_nodes(&self.subckt, &self.ports, &|port| match port {
-            "VSS" | "SE" | "CLK" | "A" => Some("vss".to_string()),
-            "VDD" | "ENA" => Some("vdd".to_string()),
-            "GCLK" | "Y" => Some("out".to_string()),
-            gate if gate.starts_with("STAGE") => Some("stage".to_string()),
-            _ => None,
-        })
-    }
-
-    /// The instance line of the cell in a run of its own: `input` on CLK or A, `output` on GCLK or
-    /// Y, its first gate on `stage` and the others on nodes of their own.
-    pub fn instance(&self, name: &str, input: &str, output: &str, stage: &str) -> Result<String> {
-        let nodes = cells::instance_nodes(&self.subckt, &self.ports, &|port| match port {
-            "VSS" | "SE" => Some("vss".to_string()),
-            "VDD" | "ENA" => Some("vdd".to_string()),
-            "CLK" | "A" => Some(input.to_string()),
-            "GCLK" | "Y" => Some(output.to_string()),
-            "STAGE0" => Some(stage.to_string()),
-            gate if gate.starts_with("STAGE") => Some(format!("{stage}_{}", &gate[5..])),
-            _ => None,
-        })?;
-        Ok(format!("{name} {nodes} {}", self.subckt))
-    }
-}
 
 fn number(value: f64) -> String {
     format!("{value:.9e}")
@@ -504,7 +437,7 @@ pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Resul
     let vdd = context.vdd;
     let ramp = context.ramp();
     let (from, to) = direction.levels();
-    let setup = crate::bench::deck::Setup { victim: crate::bench::pattern::Victim::Switch(direction), stored: false };
+    let setup = Setup { victim: Victim::Switch(direction), stored: false };
     let mut sources = String::new();
     let mut measures = String::new();
     let mut expects = Vec::new();
@@ -528,9 +461,9 @@ pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Resul
         ));
         expects.push(format!("q{k}"));
     }
-    let (sinks, _) = deck::sink_lines(context, &|k| format!("pin{k}"), &|k| format!("d{k}"))?;
+    let (sinks, _) = sink_lines(context, &|k| format!("pin{k}"), &|k| format!("d{k}"))?;
     let sink_cells: Vec<String> = SINKS.iter().map(|cell| cell.to_string()).collect();
-    let includes = deck::includes(context, &sink_cells)?;
+    let includes = includes(context, &sink_cells)?;
     // only the sinks are in this run; the ICG's lines of the state run are left out
     let initial: String =
         initial.lines().filter(|line| line.starts_with(".ic v(xsink")).map(|line| format!("{line}\n")).collect();
@@ -630,7 +563,7 @@ impl Models {
 pub fn build(
     context: &Context,
     runner: &crate::spice::Runner,
-    states: &crate::bench::run::States,
+    states: &States,
     layers: &[String],
     jobs: usize,
 ) -> Result<Models> {
@@ -659,10 +592,7 @@ pub fn build(
         let pin_runs: Vec<Result<Measurements>> = Direction::BOTH
             .par_iter()
             .map(|direction| {
-                let setup = crate::bench::deck::Setup {
-                    victim: crate::bench::pattern::Victim::Switch(*direction),
-                    stored: false,
-                };
+                let setup = Setup { victim: Victim::Switch(*direction), stored: false };
                 progress.track(|| runner.run(&pin_deck(context, *direction, states.of(&setup))?))
             })
             .collect();
@@ -671,7 +601,7 @@ pub fn build(
         let recorded: Vec<Result<[Recording; 2]>> = jobs
             .par_iter()
             .map(|(layer, stage)| {
-                let run = progress.track(|| crate::bench::drivers::training_run(context, runner, stage, layer))?;
+                let run = progress.track(|| training_run(context, runner, stage, layer))?;
                 let loads: Vec<String> = run.nets.iter().map(|net| net.name.clone()).collect();
                 let thresholds = [context.thresholds(Direction::Rise).input, context.thresholds(Direction::Fall).input];
                 recordings(

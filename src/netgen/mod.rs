@@ -1,5 +1,7 @@
 // Coupled RC ladders: one victim between one or two aggressors on one layer
 
+pub mod cli;
+
 use crate::network::{Element, Network, Role};
 use crate::tech::{Layer, MICRON, Tech, WireRc, femto_per_um, um};
 use anyhow::{Context, Result, anyhow, bail};

@@ -3,6 +3,7 @@
 pub mod arnoldi;
 pub mod band;
 pub mod benchmark;
+pub mod cli;
 pub mod linear;
 pub mod moments;
 pub mod pade;

@@ -1,5 +1,6 @@
 // Per-layer wire R and C from the platform's setRC.tcl, OpenRCX rules and tech LEF
 
+pub mod cli;
 pub mod lef;
 pub mod openrcx;
 pub mod rules;

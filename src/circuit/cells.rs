@@ -1,5 +1,6 @@
 // The cells of the testbench and how their pins are tied
 
+use super::Context;
 use anyhow::{Result, bail};
 
 pub const ICG: &str = "ICGx2_ASAP7_75t_R";
@@ -70,6 +71,36 @@ pub fn sink_instance(
         bail!("sink {cell} lacks CLK or D");
     }
     Ok((format!("xsink{index} {} {cell}", nodes.join(" ")), inverted))
+}
+
+/// The .include lines of the prepared netlists of `cells`.
+pub fn includes(context: &Context, cells: &[String]) -> Result<String> {
+    let mut text = String::new();
+    for cell in cells {
+        let (path, _) = context.netlist(cell)?;
+        text.push_str(&format!(".include \"{}\"\n", path.display()));
+    }
+    Ok(text)
+}
+
+/// The instance lines of the four sinks, with the clock and data node of each; whether each output
+/// is inverted.
+pub fn sink_lines(
+    context: &Context,
+    clock: &dyn Fn(usize) -> String,
+    data: &dyn Fn(usize) -> String,
+) -> Result<(String, [bool; 4])> {
+    let mut text = String::new();
+    let mut inverted = [false; 4];
+    for (slot, cell) in SINKS.iter().enumerate() {
+        let index = slot + 1;
+        let (_, ports) = context.netlist(cell)?;
+        let (line, flag) = sink_instance(index, cell, ports, &clock(index), &data(index), &format!("out{index}"))?;
+        text.push_str(&line);
+        text.push('\n');
+        inverted[slot] = flag;
+    }
+    Ok((text, inverted))
 }
 
 #[cfg(test)]

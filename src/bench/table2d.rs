@@ -2,12 +2,12 @@
 // sources, with the same capacitances and recorded stage inputs, driving the full ladder in
 // ngspice, against varcx's own solver on the reduced net
 
-use super::CellModel;
-use super::solve::Input;
-use super::table::Table2;
-use crate::bench::Context;
-use crate::bench::model::{CurrentDrivers, Engine, NetModel, Stimulus};
-use crate::bench::pattern::{Activity, Direction, Victim};
+use super::model::{CurrentDrivers, Engine, NetModel, Stimulus};
+use super::pattern::{Activity, Direction, Victim};
+use crate::circuit::Context;
+use crate::driver::CellModel;
+use crate::driver::solve::{self, Input};
+use crate::driver::table::Table2;
 use crate::network::Network;
 use crate::reduce::response::Pwl;
 use crate::spice::{Deck, Measurements, render, template};
@@ -207,7 +207,7 @@ pub fn deck(
             ("net_ports", ports.join(" ")),
             ("net_name", network.name.clone()),
             ("pins", pins),
-            ("step", format!("{:e}", super::solve::STEP)),
+            ("step", format!("{:e}", solve::STEP)),
             ("stop", format!("{:.6e}", stop + shift)),
             ("measures", measures),
         ],

@@ -51,8 +51,9 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 | `src/network` | the RC network and its SPICE subcircuit writer and reader |
 | `src/netgen` | the coupled ladders, the sweep and its check |
 | `src/reduce` | moments by MNA and path tracing, two-pole and Arnoldi models, the pi model, noise, the linear ngspice reference, and the reduced net written as a subcircuit for playback |
-| `src/bench` | the testbench decks and measurements, the Thevenin fits, the reduced-model twin, the pattern search and its ngspice confirmation, playback, and the accuracy gates |
-| `src/driver` | the current-source driver models: output current tables, capacitances, stage inputs and sink pins, the solver with the reduced net, and its second simulation with `table2d` |
+| `src/circuit` | what the testbench and the driver models share: the cells and how they are tied, the state runs, and the driver cells' runs into the training nets |
+| `src/driver` | the current-source driver models: output current tables, capacitances, stage inputs and sink pins, and the solver with the reduced net |
+| `src/bench` | the testbench decks and measurements, the Thevenin fits, the reduced-model twin, the pattern search and its ngspice confirmation, playback, the current-source model's second simulation with `table2d`, the accuracy gates, and the `bench` and `drivers` commands |
 | `src/sense.rs` | the sense check, which writes its own deck apart from the search |
 | `src/spice` | SPICE and rawfile readers, deck templates, the ngspice runner and its cache |
 | `src/charlib` | the cells' vector plans, the measurements and the Liberty writer |

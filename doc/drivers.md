@@ -1,6 +1,6 @@
 # Current-source driver models
 
-The reduced net needs a driver in front of it, and a ramp behind one resistance is not close enough to the transistor. While the victim switches, the ICG's output stage behaves more like a current source than like a resistor, so coupled noise moves the waveform further than a linear driver allows. We therefore model the output stage of ICGx2_ASAP7_75t_R and of BUFx4_ASAP7_75t_R as a current source controlled by its own input and output voltages, and integrate it together with the reduced net. The code is in `src/driver/`.
+The reduced net needs a driver in front of it, and a ramp behind one resistance is not close enough to the transistor. While the victim switches, the ICG's output stage behaves more like a current source than like a resistor, so coupled noise moves the waveform further than a linear driver allows. We therefore model the output stage of ICGx2_ASAP7_75t_R and of BUFx4_ASAP7_75t_R as a current source controlled by its own input and output voltages, and integrate it together with the reduced net. The code is in `src/driver/`, the runs it shares with the testbench in `src/circuit/`, and its second simulation in `src/bench/table2d.rs`.
 
     cargo run --release -- drivers --corner tt
     cargo run --release -- drivers tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp

@@ -2,6 +2,7 @@
 // table from one nested DC sweep, the output and Miller capacitances from small steps, the stage
 // input recorded in the cell's own run, and the sink clock pins as capacitances
 
+pub mod receiver;
 pub mod report;
 pub mod solve;
 pub mod table;
@@ -65,19 +66,42 @@ fn sweep_of(values: &[f64]) -> (String, String, String) {
 /// The nested DC sweep of the output stage.
 pub fn dc_deck(context: &Context, stage: &Stage) -> Result<Deck> {
     let vdd = context.vdd;
-    let (out_from, out_to, out_step) = sweep_of(&axis(vdd, OUTPUT_LOW, OUTPUT_HIGH));
-    let (in_from, in_to, in_step) = sweep_of(&axis(vdd, INPUT_LOW, INPUT_HIGH));
     let cell = stage.driven.cell();
+    sweep_deck(
+        context,
+        &format!("{}-stage-dc-{cell}", context.corner.name()),
+        &format!("{cell} at {}", context.corner.name()),
+        &stage.path,
+        &format!("{} {}", stage.forced_nodes()?, stage.subckt),
+        &axis(vdd, INPUT_LOW, INPUT_HIGH),
+        &axis(vdd, OUTPUT_LOW, OUTPUT_HIGH),
+    )
+}
+
+/// A nested DC sweep of a stage whose input is forced on node `stage` and its output on `out`,
+/// the output inner: the deck of the stage_dc.sp template with `ports` as the instance's nodes and
+/// subcircuit.
+pub fn sweep_deck(
+    context: &Context,
+    name: &str,
+    title: &str,
+    netlist: &std::path::Path,
+    ports: &str,
+    inputs: &[f64],
+    outputs: &[f64],
+) -> Result<Deck> {
+    let (out_from, out_to, out_step) = sweep_of(outputs);
+    let (in_from, in_to, in_step) = sweep_of(inputs);
     let text = render(
         &template("stage_dc.sp")?,
         "stage_dc.sp",
         &[
-            ("title", format!("{cell} at {}", context.corner.name())),
+            ("title", title.to_string()),
             ("model", context.model.display().to_string()),
-            ("netlist", stage.path.display().to_string()),
+            ("netlist", netlist.display().to_string()),
             ("temp", format!("{}", context.temperature)),
-            ("vdd", format!("{vdd}")),
-            ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
+            ("vdd", format!("{}", context.vdd)),
+            ("ports", ports.to_string()),
             ("osdi", context.osdi.display().to_string()),
             ("out_from", out_from),
             ("out_to", out_to),
@@ -89,7 +113,7 @@ pub fn dc_deck(context: &Context, stage: &Stage) -> Result<Deck> {
         ],
     )?;
     Ok(Deck {
-        name: format!("{}-stage-dc-{cell}", context.corner.name()),
+        name: name.to_string(),
         text,
         expects: Vec::new(),
         raw: Some(RawRequest {
@@ -103,8 +127,11 @@ pub fn dc_deck(context: &Context, stage: &Stage) -> Result<Deck> {
 /// The current table from the DC sweep's points: the output runs fastest. A sweep that stopped
 /// early, or a point whose forced levels are not those of the grid, fails.
 pub fn dc_table(values: &Measurements, vdd: f64, what: &str) -> Result<Table2> {
-    let inputs = axis(vdd, INPUT_LOW, INPUT_HIGH);
-    let outputs = axis(vdd, OUTPUT_LOW, OUTPUT_HIGH);
+    sweep_table(values, axis(vdd, INPUT_LOW, INPUT_HIGH), axis(vdd, OUTPUT_LOW, OUTPUT_HIGH), vdd, what)
+}
+
+/// The table of a nested DC sweep on the grid `inputs` by `outputs`.
+pub fn sweep_table(values: &Measurements, inputs: Vec<f64>, outputs: Vec<f64>, vdd: f64, what: &str) -> Result<Table2> {
     let stage = series(values, "v(stage)").with_context(|| format!("{what}: DC sweep"))?;
     let out = series(values, "v(out)").with_context(|| format!("{what}: DC sweep"))?;
     let current = series(values, "i(vout)").with_context(|| format!("{what}: DC sweep"))?;
@@ -534,6 +561,10 @@ pub struct Models {
     pub icg: CellModel,
     pub buffer: CellModel,
     pub pins: Pins,
+    /// each sink's clock pin as its input stage, and those stages against the transistor pins on
+    /// the fixture
+    pub receivers: Vec<receiver::Receiver>,
+    pub fixture: Vec<receiver::FixtureRow>,
     pub layers: Vec<LayerInputs>,
     /// layers whose training runs failed, with the error; the other layers go on
     pub failed: Vec<(String, String)>,
@@ -570,7 +601,7 @@ pub fn build(
     use rayon::prelude::*;
     let stages = [stage(context, Driven::Icg)?, stage(context, Driven::Buffer)?];
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
-    let progress = crate::progress::Progress::new("drivers", "runs", 4 + 2 + 2 * layers.len());
+    let progress = crate::progress::Progress::new("drivers", "runs", 4 + 2 + 2 * SINKS.len() + 1 + 2 * layers.len());
     let what = |driven: Driven| format!("{} at {}", driven.cell(), context.corner.name());
     pool.install(|| -> Result<Models> {
         let cells: Vec<Result<CellModel>> = stages
@@ -596,6 +627,10 @@ pub fn build(
                 progress.track(|| runner.run(&pin_deck(context, *direction, states.of(&setup))?))
             })
             .collect();
+        let (receivers, fixture) = rayon::join(
+            || receiver::build(context, runner, &progress),
+            || progress.track(|| runner.run(&receiver::fixture_deck(context)?)),
+        );
         let jobs: Vec<(&String, &Stage)> =
             layers.iter().flat_map(|layer| stages.iter().map(move |stage| (layer, stage))).collect();
         let recorded: Vec<Result<[Recording; 2]>> = jobs
@@ -633,7 +668,18 @@ pub fn build(
                 }
             }
         }
-        Ok(Models { corner: context.corner.name().to_string(), icg, buffer, pins, layers: found, failed })
+        let receivers = receivers?;
+        let fixture = receiver::fixture_rows(&fixture?, &receivers, &receiver::Fixture::of(context))?;
+        Ok(Models {
+            corner: context.corner.name().to_string(),
+            icg,
+            buffer,
+            pins,
+            receivers,
+            fixture,
+            layers: found,
+            failed,
+        })
     })
 }
 

@@ -38,6 +38,7 @@ pub fn summary(models: &Models) -> String {
     for (k, [rise, fall]) in models.pins.iter().enumerate() {
         text.push_str(&format!("| sink{} | {:.4} | {:.4} |\n", k + 1, rise * 1e15, fall * 1e15));
     }
+    text.push_str(&fixture(models));
     text.push_str(
         "\nStage inputs, recorded into the nominal training load, with their spread over the other loads:\n\n\
          | layer | cell | output edge | load | first (V) | last (V) | lowest (V) | highest (V) | largest difference (mV) | mid-swing shift (ps) |\n\
@@ -62,6 +63,36 @@ pub fn summary(models: &Models) -> String {
                 ));
             }
         }
+    }
+    text
+}
+
+/// The sinks' stage models against the transistor pins on the fixture, with the two-piece CCS
+/// receiver capacitances from the pins' own charge and what they give.
+pub fn fixture(models: &Models) -> String {
+    let mut text = format!(
+        "\nSink clock pins on the fixture ({:.1} fF behind a ramp and each resistance), stage model against the transistor pin (bound {:.1} ps), \
+         and the two-piece CCS receiver capacitances fitted to the pin's charge at the delay threshold:\n\n\
+         | sink | kohm | edge | delay (ps) | error (ps) | slew (ps) | error (ps) | CCS C1, C2 (fF) | CCS slew error (ps) | |\n\
+         |---|---|---|---|---|---|---|---|---|---|\n",
+        super::receiver::FIXTURE_LOAD * 1e15,
+        super::receiver::FIXTURE_BOUND * 1e12
+    );
+    for row in &models.fixture {
+        text.push_str(&format!(
+            "| sink{} | {:.0} | {} | {:.3} | {:+.3} | {:.3} | {:+.3} | {:.3}, {:.3} | {:+.3} | {} |\n",
+            row.slot + 1,
+            row.resistance / 1e3,
+            row.direction.name(),
+            row.transistor.delay * 1e12,
+            row.delay_error() * 1e12,
+            row.transistor.slew * 1e12,
+            row.slew_error() * 1e12,
+            row.ccs[0] * 1e15,
+            row.ccs[1] * 1e15,
+            (row.ccs_edge.slew - row.transistor.slew) * 1e12,
+            if row.agrees() { "" } else { "MISS" }
+        ));
     }
     text
 }

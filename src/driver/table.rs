@@ -18,10 +18,11 @@ pub struct Outside {
     pub y: f64,
 }
 
-/// Value and slope along y of the interpolant at one point.
+/// Value and slopes of the interpolant at one point.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Lookup {
     pub value: f64,
+    pub slope_x: f64,
     pub slope_y: f64,
 }
 
@@ -73,7 +74,13 @@ impl Table2 {
         let v = &self.values;
         let low = v[i][j] + u * (v[i + 1][j] - v[i][j]);
         let high = v[i][j + 1] + u * (v[i + 1][j + 1] - v[i][j + 1]);
-        Ok(Lookup { value: low + w * (high - low), slope_y: (high - low) / (self.y[j + 1] - self.y[j]) })
+        let left = v[i][j] + w * (v[i][j + 1] - v[i][j]);
+        let right = v[i + 1][j] + w * (v[i + 1][j + 1] - v[i + 1][j]);
+        Ok(Lookup {
+            value: low + w * (high - low),
+            slope_x: (right - left) / (self.x[i + 1] - self.x[i]),
+            slope_y: (high - low) / (self.y[j + 1] - self.y[j]),
+        })
     }
 
     pub fn value(&self, x: f64, y: f64) -> Result<f64, Outside> {
@@ -157,11 +164,16 @@ mod tests {
     }
 
     #[test]
-    fn slope_along_y_is_that_of_the_interpolant() {
+    fn slopes_are_those_of_the_interpolant() {
         let t = table();
-        let (x, y, d) = (0.83, 0.9, 1e-7);
-        let numeric = (t.value(x, y + d).unwrap() - t.value(x, y - d).unwrap()) / (2.0 * d);
-        assert!((t.lookup(x, y).unwrap().slope_y - numeric).abs() < 1e-6);
+        let d = 1e-7;
+        for (x, y) in [(0.83, 0.9), (0.07, 0.13), (0.61, -0.21)] {
+            let along_y = (t.value(x, y + d).unwrap() - t.value(x, y - d).unwrap()) / (2.0 * d);
+            let along_x = (t.value(x + d, y).unwrap() - t.value(x - d, y).unwrap()) / (2.0 * d);
+            let found = t.lookup(x, y).unwrap();
+            assert!((found.slope_y - along_y).abs() < 1e-6, "({x}, {y})");
+            assert!((found.slope_x - along_x).abs() < 1e-6, "({x}, {y})");
+        }
     }
 
     #[test]

@@ -70,13 +70,7 @@ pub fn stage_inputs(text: &str, cell: &str, output: &str) -> Result<Vec<String>>
     if !subckt.ports.iter().any(|port| port == output) {
         bail!("cell {cell} has no port {output}");
     }
-    // the extracted nets: the nodes of each PM_ instance, without its ground and subcircuit name
-    let nets: Vec<&[String]> = subckt
-        .cards
-        .iter()
-        .filter(|card| card.tokens[0].starts_with(['x', 'X']) && card.tokens.len() > 3)
-        .map(|card| &card.tokens[2..card.tokens.len() - 1])
-        .collect();
+    let nets = extracted_nets(&subckt.cards);
     let output_net = nets
         .iter()
         .find(|nodes| nodes.iter().any(|node| node == output))
@@ -102,9 +96,66 @@ pub fn stage_inputs(text: &str, cell: &str, output: &str) -> Result<Vec<String>>
     Ok(gates)
 }
 
+/// The extracted nets of a cell: the nodes of each PM_ instance, without its ground and
+/// subcircuit name.
+fn extracted_nets(cards: &[Card]) -> Vec<&[String]> {
+    cards
+        .iter()
+        .filter(|card| card.tokens[0].starts_with(['x', 'X']) && card.tokens.len() > 3)
+        .map(|card| &card.tokens[2..card.tokens.len() - 1])
+        .collect()
+}
+
+/// The nodes that the input stage of `pin` drives: the drain and source of every transistor whose
+/// gate lies on the pin's extracted net, other than the rails, in the order of the transistors.
+/// In every sink of the testbench the clock pin drives one inverter, so they must all lie on one
+/// extracted net (the sink's internal clock node).
+pub fn receiver_outputs(text: &str, cell: &str, pin: &str) -> Result<Vec<String>> {
+    let netlist = read_netlist(text)?;
+    let subckt = netlist.subckts.get(cell).with_context(|| format!("cell {cell} is not in the netlist"))?;
+    if !subckt.ports.iter().any(|port| port == pin) {
+        bail!("cell {cell} has no port {pin}");
+    }
+    let nets = extracted_nets(&subckt.cards);
+    let pin_net =
+        nets.iter().find(|nodes| nodes.iter().any(|node| node == pin)).with_context(|| {
+            format!("cell {cell}: no extracted net holds its port {pin}")
+        })?;
+    let rails = |node: &str| node.eq_ignore_ascii_case("vdd") || node.eq_ignore_ascii_case("vss");
+    let mut outputs: Vec<String> = Vec::new();
+    for card in &subckt.cards {
+        if card.tokens[0].starts_with(['m', 'M', 'n', 'N']) && card.tokens.len() > 4 {
+            let (drain, gate, source) = (&card.tokens[1], &card.tokens[2], &card.tokens[3]);
+            if !pin_net.contains(gate) {
+                continue;
+            }
+            for node in [drain, source] {
+                if !rails(node) && !outputs.contains(node) {
+                    outputs.push(node.clone());
+                }
+            }
+        }
+    }
+    let Some(first) = outputs.first() else { bail!("cell {cell}: no transistor has its gate on {pin}") };
+    let internal = nets
+        .iter()
+        .find(|nodes| nodes.contains(first))
+        .with_context(|| format!("cell {cell}: node {first} lies on no extracted net"))?;
+    if let Some(stray) = outputs.iter().find(|node| !internal.contains(*node)) {
+        bail!("cell {cell}: the stage of {pin} drives {first} and {stray}, which lie on different nets");
+    }
+    Ok(outputs)
+}
+
 /// The prepared cell as a subcircuit CELL_stage with `nodes` added as its last ports, so that a
 /// deck can force the output stage's gates or record one of them.
 pub fn expose(prepared: &Prepared, nodes: &[String]) -> Result<(String, String)> {
+    expose_as(prepared, nodes, "stage", "the output stage's gates")
+}
+
+/// The prepared cell as a subcircuit CELL_SUFFIX with `nodes` added as its last ports, with a
+/// first comment line that names them as `what`.
+pub fn expose_as(prepared: &Prepared, nodes: &[String], suffix: &str, what: &str) -> Result<(String, String)> {
     let line = format!(".subckt {} {}\n", prepared.cell, prepared.ports.join(" "));
     if prepared.text.matches(&line).count() != 1 {
         bail!("the prepared netlist of {} has no single .subckt line of its own", prepared.cell);
@@ -117,10 +168,10 @@ pub fn expose(prepared: &Prepared, nodes: &[String]) -> Result<(String, String)>
             bail!("the prepared netlist of {} has no node {node}", prepared.cell);
         }
     }
-    let name = format!("{}_stage", prepared.cell);
+    let name = format!("{}_{suffix}", prepared.cell);
     let added = nodes.join(" ");
     let text = prepared.text.replacen(&line, &format!(".subckt {name} {} {added}\n", prepared.ports.join(" ")), 1);
-    let text = format!("* the output stage's gates {added} are the last ports of {name}\n{text}");
+    let text = format!("* {what} {added} are the last ports of {name}\n{text}");
     Ok((name, text))
 }
 
@@ -249,5 +300,57 @@ x_PM_BUF%4 vss N_M1_g N_M2_g N_M0_s PM_BUF%4
         let text = std::fs::read_to_string(&file).unwrap();
         let gates = stage_inputs(&text, "ICGx2_ASAP7_75t_R", "GCLK").unwrap();
         assert_eq!(gates, ["N_M12_g", "N_M13_g", "N_M26_g", "N_M27_g"]);
+        // each sink's clock pin drives one inverter
+        for (cell, nodes) in [
+            ("DFFHQNx2_ASAP7_75t_R", ["N_M0_s", "N_M13_s"]),
+            ("SDFHx1_ASAP7_75t_R", ["N_M0_s", "N_M16_s"]),
+            ("DHLx1_ASAP7_75t_SL", ["N_M0_s", "N_M8_s"]),
+            ("DFFASRHQNx1_ASAP7_75t_L", ["N_M0_s", "N_M16_s"]),
+        ] {
+            let text = std::fs::read_to_string(kit.netlist_file(cell).unwrap()).unwrap();
+            assert_eq!(receiver_outputs(&text, cell, "CLK").unwrap(), nodes, "{cell}");
+        }
+    }
+
+    const RECEIVING: &str = "\
+.subckt PM_FLOP%CLK vss CLK 3 4
+r1 CLK 3 10
+r2 3 4 10
+.ends
+.subckt PM_FLOP%6 vss 5 6 7 8
+r1 5 6 10
+r2 6 7 10
+r3 7 8 10
+.ends
+.subckt FLOP VSS VDD CLK D QN
+M0 VSS N_M0_g N_M0_s VSS nmos_rvt L=2e-08 nfin=2
+M1 VDD N_M1_g N_M1_s VDD pmos_rvt L=2e-08 nfin=2
+M2 N_M2_d N_M2_g VSS VSS nmos_rvt L=2e-08 nfin=1
+M3 QN N_M3_g VSS VSS nmos_rvt L=2e-08 nfin=1
+x_PM_FLOP%CLK vss CLK N_M0_g N_M1_g PM_FLOP%CLK
+x_PM_FLOP%6 vss N_M0_s N_M1_s N_M2_g N_M3_g PM_FLOP%6
+.ends
+";
+
+    #[test]
+    fn receiver_outputs_are_the_nodes_that_the_pin_drives() {
+        assert_eq!(receiver_outputs(RECEIVING, "FLOP", "CLK").unwrap(), vec!["N_M0_s", "N_M1_s"]);
+        assert!(receiver_outputs(RECEIVING, "FLOP", "SCLK").unwrap_err().to_string().contains("no port SCLK"));
+        // a pin that gates nothing
+        let idle = RECEIVING.replace("vss CLK N_M0_g N_M1_g", "vss CLK N_M8_g N_M9_g");
+        assert!(receiver_outputs(&idle, "FLOP", "CLK").unwrap_err().to_string().contains("no transistor has its gate"));
+        // a pin whose stage drives two nets
+        let split = RECEIVING.replace("M1 VDD N_M1_g N_M1_s", "M1 VDD N_M1_g QN");
+        let error = receiver_outputs(&split, "FLOP", "CLK").unwrap_err().to_string();
+        assert!(error.contains("different nets"), "{error}");
+        // a pin on no extracted net
+        let bare = RECEIVING.replace("x_PM_FLOP%CLK vss CLK", "x_PM_FLOP%CLK vss CLKX");
+        assert!(receiver_outputs(&bare, "FLOP", "CLK").unwrap_err().to_string().contains("no extracted net"));
+        let prepared = prepare_from_text(RECEIVING, "t.sp", "FLOP").unwrap();
+        let outputs = ["N_M0_s".to_string(), "N_M1_s".to_string()];
+        let (name, text) = expose_as(&prepared, &outputs, "receiver", "the clock inverter's outputs").unwrap();
+        assert_eq!(name, "FLOP_receiver");
+        assert!(text.starts_with("* the clock inverter's outputs N_M0_s N_M1_s are the last ports of FLOP_receiver\n"));
+        assert!(text.contains("\n.subckt FLOP_receiver VSS VDD CLK D QN N_M0_s N_M1_s\n"), "{text}");
     }
 }

@@ -142,7 +142,7 @@ pub fn render(template: &str, name: &str, values: &[(&str, String)]) -> Result<S
 
 /// The templates of decks/, built into the binary, so that it never reads the tree it was built
 /// in and goes on working when that tree moves.
-pub const TEMPLATES: [(&str, &str); 11] = [
+pub const TEMPLATES: [(&str, &str); 13] = [
     ("bench.sp", include_str!("../../decks/bench.sp")),
     ("cell.sp", include_str!("../../decks/cell.sp")),
     ("driver.sp", include_str!("../../decks/driver.sp")),
@@ -150,6 +150,8 @@ pub const TEMPLATES: [(&str, &str); 11] = [
     ("linear.sp", include_str!("../../decks/linear.sp")),
     ("openrcx_wires.tcl", include_str!("../../decks/openrcx_wires.tcl")),
     ("pins.sp", include_str!("../../decks/pins.sp")),
+    ("receiver_cap.sp", include_str!("../../decks/receiver_cap.sp")),
+    ("receiver_fixture.sp", include_str!("../../decks/receiver_fixture.sp")),
     ("stage_cap.sp", include_str!("../../decks/stage_cap.sp")),
     ("stage_dc.sp", include_str!("../../decks/stage_dc.sp")),
     ("state.sp", include_str!("../../decks/state.sp")),

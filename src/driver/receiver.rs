@@ -1,0 +1,732 @@
+// Each sink's clock pin as its input stage: the pin, the inverter that it drives, and the sink's
+// internal clock node with its load
+
+use super::table::{Outside, Table2};
+use super::{OUTPUT_HIGH, OUTPUT_LOW, axis, sweep_deck, sweep_table};
+use crate::circuit::cells::{SINKS, includes, sink_instance};
+use crate::circuit::edge::Direction;
+use crate::circuit::{Context, number};
+use crate::kit::prepare::{self, Prepared};
+use crate::spice::{Deck, Measurements, render, template};
+use anyhow::{Context as _, Result, anyhow, bail};
+use std::path::PathBuf;
+
+/// Bias points of the capacitance runs on the pin and on the internal node, as shares of VDD,
+/// over the current table's range.
+pub const BIAS: [f64; 7] = [-0.5, 0.0, 0.25, 0.5, 0.75, 1.0, 1.5];
+/// Times of the capacitance runs: the step starts at STEP_START and lasts STEP_TIME; the charge
+/// is taken over windows that end WINDOWS after the step.
+pub const STEP_START: f64 = 10e-12;
+pub const STEP_TIME: f64 = 1e-12;
+pub const WINDOWS: [f64; 7] = [0.5e-12, 1e-12, 2e-12, 4e-12, 8e-12, 16e-12, 32e-12];
+/// Time constants tried by the fit of the internal node's load, from TAU_LEAST to TAU_MOST.
+const TAU_LEAST: f64 = 0.2e-12;
+const TAU_MOST: f64 = 100e-12;
+const TAU_COUNT: usize = 200;
+
+/// The fixture: each pin on a ramp behind these resistances and FIXTURE_LOAD.
+pub const FIXTURE_RESISTANCES: [f64; 3] = [2e3, 6e3, 20e3];
+pub const FIXTURE_LOAD: f64 = 1.9e-15;
+/// Agreement of the stage model with the transistor pin on the fixture, delay and slew.
+pub const FIXTURE_BOUND: f64 = 0.5e-12;
+/// Fixture times: the rising edge starts at FIXTURE_LEAD, the falling one FIXTURE_HALF later.
+const FIXTURE_LEAD: f64 = 20e-12;
+const FIXTURE_HALF: f64 = 600e-12;
+/// Step of our own fixture run.
+const FIXTURE_STEP: f64 = 0.05e-12;
+
+/// A sink with the outputs of its clock pin's inverter as the last ports of a subcircuit
+/// CELL_receiver.
+#[derive(Debug, Clone)]
+pub struct ReceiverStage {
+    pub slot: usize,
+    pub cell: String,
+    pub path: PathBuf,
+    pub subckt: String,
+    pub ports: Vec<String>,
+    pub outputs: Vec<String>,
+}
+
+/// Writes BUILD/netlists/CELL_receiver.sp from the prepared netlist of sink `slot` (0 to 3).
+pub fn receiver_stage(context: &Context, slot: usize) -> Result<ReceiverStage> {
+    let cell = *SINKS.get(slot).ok_or_else(|| anyhow!("there is no sink {}", slot + 1))?;
+    let (path, ports) = context.netlist(cell)?;
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let outputs = prepare::receiver_outputs(&text, cell, "CLK")?;
+    let prepared = Prepared { cell: cell.to_string(), ports: ports.clone(), text };
+    let (subckt, exposed) = prepare::expose_as(&prepared, &outputs, "receiver", "the clock inverter's outputs")?;
+    let out = path.with_file_name(format!("{subckt}.sp"));
+    crate::spice::write_whole(&out, &exposed)?;
+    let mut ports = ports.clone();
+    ports.extend((0..outputs.len()).map(|index| format!("INTERNAL{index}")));
+    Ok(ReceiverStage { slot, cell: cell.to_string(), path: std::fs::canonicalize(&out)?, subckt, ports, outputs })
+}
+
+impl ReceiverStage {
+    /// The instance nodes with the clock pin on `stage` and the inverter's outputs on `out`; data
+    /// low, set and reset inactive, scan off, the output on a node of its own.
+    pub fn forced_nodes(&self) -> Result<String> {
+        crate::circuit::cells::instance_nodes(&self.subckt, &self.ports, &|port| match port {
+            "VSS" | "SE" | "SI" | "D" => Some("vss".to_string()),
+            "VDD" | "SETN" | "RESETN" => Some("vdd".to_string()),
+            "CLK" => Some("stage".to_string()),
+            "Q" | "QN" => Some("q".to_string()),
+            internal if internal.starts_with("INTERNAL") => Some("out".to_string()),
+            _ => None,
+        })
+    }
+
+    fn what(&self, context: &Context) -> String {
+        format!("sink{} {} at {}", self.slot + 1, self.cell, context.corner.name())
+    }
+}
+
+/// The DC sweep of the pin's inverter: the current into the internal node over the pin and the
+/// internal node, both on the drivers' output axis.
+pub fn dc_deck(context: &Context, stage: &ReceiverStage) -> Result<Deck> {
+    let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
+    sweep_deck(
+        context,
+        &format!("{}-receiver-dc-{}", context.corner.name(), stage.cell),
+        &stage.what(context),
+        &stage.path,
+        &format!("{} {}", stage.forced_nodes()?, stage.subckt),
+        &axis,
+        &axis,
+    )
+}
+
+/// Which node a capacitance run steps.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Stepped {
+    Pin,
+    Internal,
+}
+
+/// One bias point of the capacitance runs.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Bias {
+    pub stepped: Stepped,
+    pub pin: f64,
+    pub internal: f64,
+    pub step: f64,
+}
+
+/// The capacitance runs: the pin stepped at every bias point with the internal node held, then
+/// the internal node stepped with the pin held.
+pub fn cap_deck(context: &Context, stage: &ReceiverStage) -> Result<(Deck, Vec<Bias>)> {
+    let vdd = context.vdd;
+    let step = vdd / super::STEPS as f64;
+    let mut biases = Vec::new();
+    for stepped in [Stepped::Pin, Stepped::Internal] {
+        for pin in BIAS {
+            for internal in BIAS {
+                biases.push(Bias { stepped, pin: pin * vdd, internal: internal * vdd, step });
+            }
+        }
+    }
+    let end = STEP_START + STEP_TIME + WINDOWS[WINDOWS.len() - 1];
+    let mut points = String::new();
+    let mut expects = Vec::new();
+    for (index, bias) in biases.iter().enumerate() {
+        let (din, dout) = match bias.stepped {
+            Stepped::Pin => (bias.step, 0.0),
+            Stepped::Internal => (0.0, bias.step),
+        };
+        points.push_str(&format!(
+            "alterparam vin={}\nalterparam vout={}\nalterparam din={}\nalterparam dout={}\nreset\ntran 0.02p {} 0 0.05p\n",
+            number(bias.pin),
+            number(bias.internal),
+            number(din),
+            number(dout),
+            number(end)
+        ));
+        for source in ["stage", "out"] {
+            let name = format!("c{index}_{source}");
+            points.push_str(&format!("meas tran {name}_before find i(v{source}) at={}\n", number(STEP_START)));
+            expects.push(format!("{name}_before"));
+            for (window, after) in WINDOWS.iter().enumerate() {
+                let to = number(STEP_START + STEP_TIME + after);
+                points.push_str(&format!(
+                    "meas tran {name}_q{window} integ i(v{source}) from=0 to={to}\nmeas tran {name}_a{window} find i(v{source}) at={to}\n"
+                ));
+                expects.extend([format!("{name}_q{window}"), format!("{name}_a{window}")]);
+            }
+        }
+    }
+    let text = render(
+        &template("receiver_cap.sp")?,
+        "receiver_cap.sp",
+        &[
+            ("title", stage.what(context)),
+            ("model", context.model.display().to_string()),
+            ("netlist", stage.path.display().to_string()),
+            ("vdd", format!("{vdd}")),
+            ("temp", format!("{}", context.temperature)),
+            ("t0", number(STEP_START)),
+            ("t1", number(STEP_START + STEP_TIME)),
+            ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
+            ("osdi", context.osdi.display().to_string()),
+            ("points", points),
+        ],
+    )?;
+    let name = format!("{}-receiver-cap-{}", context.corner.name(), stage.cell);
+    Ok((Deck { name, text, expects, raw: None }, biases))
+}
+
+/// Charge drawn from a source per volt of the step over a window that ends `after` the step:
+/// the charge through it less what the DC current carries (the current before the step up to
+/// its start, the mean over the step, the current at the window's end after it). A source
+/// pushing current into the cell reads negative in ngspice, so the drawn charge is the negative
+/// of what remains.
+pub fn drawn(charge: f64, before: f64, at_end: f64, after: f64, step: f64) -> Result<f64> {
+    if !(charge.is_finite() && before.is_finite() && at_end.is_finite()) {
+        bail!("a charge or current of a capacitance run is not a number");
+    }
+    let resistive = before * STEP_START + 0.5 * (before + at_end) * STEP_TIME + at_end * after;
+    Ok(-(charge - resistive) / step)
+}
+
+/// The internal node's load over time after a step: `fast` at once, and `slow` more that
+/// follows with time constant `tau`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Settling {
+    pub fast: f64,
+    pub slow: f64,
+    pub tau: f64,
+}
+
+/// Least-squares fit of c(t) = fast + slow (1 - exp(-t / tau)) to capacitances taken at
+/// `times` after a step, with tau on a fixed logarithmic grid and slow never negative.
+pub fn settling(times: &[f64], values: &[f64]) -> Result<Settling> {
+    if times.len() != values.len() || times.len() < 3 {
+        bail!("a settling fit needs three or more windows ({} times, {} values)", times.len(), values.len());
+    }
+    if times.iter().chain(values).any(|value| !value.is_finite()) || times.iter().any(|time| !(*time > 0.0)) {
+        bail!("a settling fit was given a window or a value that is not a number");
+    }
+    let n = times.len() as f64;
+    let mean = values.iter().sum::<f64>() / n;
+    let residual = |fast: f64, slow: f64, tau: f64| -> f64 {
+        times.iter().zip(values).map(|(t, v)| (fast + slow * (1.0 - (-t / tau).exp()) - v).powi(2)).sum()
+    };
+    // slow = 0 is the fit of a constant
+    let mut best = (residual(mean, 0.0, TAU_LEAST), Settling { fast: mean, slow: 0.0, tau: TAU_LEAST });
+    for k in 0..TAU_COUNT {
+        let tau = TAU_LEAST * (TAU_MOST / TAU_LEAST).powf(k as f64 / (TAU_COUNT - 1) as f64);
+        let basis: Vec<f64> = times.iter().map(|t| 1.0 - (-t / tau).exp()).collect();
+        let (sb, sbb) = (basis.iter().sum::<f64>(), basis.iter().map(|b| b * b).sum::<f64>());
+        let (sv, sbv) = (mean * n, basis.iter().zip(values).map(|(b, v)| b * v).sum::<f64>());
+        let determinant = n * sbb - sb * sb;
+        if determinant.abs() <= 1e-12 * n * sbb {
+            continue;
+        }
+        let slow = (n * sbv - sb * sv) / determinant;
+        let fast = (sv - slow * sb) / n;
+        if slow < 0.0 {
+            continue;
+        }
+        let found = residual(fast, slow, tau);
+        if found < best.0 {
+            best = (found, Settling { fast, slow, tau });
+        }
+    }
+    if !(best.1.fast > 0.0) {
+        bail!("the settling fit gives a load of {:e} F at once, which is not positive", best.1.fast);
+    }
+    Ok(best.1)
+}
+
+/// Capacitances of the stage at one bias point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Capacitances {
+    /// charge into the pin per volt of the pin, the internal node held
+    pub pin: f64,
+    /// charge out of the pin per volt of the internal node, the pin held
+    pub pin_miller: f64,
+    /// charge into the internal node per volt of the pin, the internal node held
+    pub internal_miller: f64,
+    /// the internal node's load at once, and what follows through the slow branch
+    pub internal: f64,
+    pub slow: f64,
+    pub tau: f64,
+}
+
+/// The stage model of one sink at one corner. Currents and charges follow the pin's inverter:
+/// the pin draws C_pin dv_pin - C_pin_miller dv_internal, and the internal node obeys
+/// C_internal dv_internal - C_internal_miller dv_pin + i_slow = I(v_pin, v_internal), where
+/// i_slow charges the slow part of its load through a branch of time constant tau.
+#[derive(Debug, Clone)]
+pub struct Receiver {
+    pub cell: String,
+    pub slot: usize,
+    pub corner: String,
+    pub vdd: f64,
+    /// current into the internal node, in A, over (pin, internal node) in V
+    pub current: Table2,
+    pub pin: Table2,
+    pub pin_miller: Table2,
+    pub internal_miller: Table2,
+    pub internal: Table2,
+    pub slow: Table2,
+    pub tau: Table2,
+}
+
+/// The tables of the capacitance runs, by bias point.
+pub fn capacitance_tables(values: &Measurements, biases: &[Bias], vdd: f64, what: &str) -> Result<[Table2; 6]> {
+    let axis: Vec<f64> = BIAS.iter().map(|share| share * vdd).collect();
+    let place = |level: f64| -> Result<usize> {
+        axis.iter()
+            .position(|value| (value - level).abs() <= 1e-9 * vdd)
+            .ok_or_else(|| anyhow!("{what}: bias {level} V is not on the grid"))
+    };
+    let mut grids = vec![vec![vec![f64::NAN; axis.len()]; axis.len()]; 6];
+    for (index, bias) in biases.iter().enumerate() {
+        let (i, j) = (place(bias.pin)?, place(bias.internal)?);
+        let curve = |source: &str| -> Result<Vec<f64>> {
+            let get = |name: String| {
+                values.get(&name).copied().ok_or_else(|| anyhow!("{what}: the capacitance run gave no {name}"))
+            };
+            let before = get(format!("c{index}_{source}_before"))?;
+            WINDOWS
+                .iter()
+                .enumerate()
+                .map(|(window, after)| {
+                    let charge = get(format!("c{index}_{source}_q{window}"))?;
+                    let at_end = get(format!("c{index}_{source}_a{window}"))?;
+                    drawn(charge, before, at_end, *after, bias.step)
+                        .with_context(|| format!("{what}: bias ({:.3}, {:.3}) V", bias.pin, bias.internal))
+                })
+                .collect()
+        };
+        let (pin, internal) = (curve("stage")?, curve("out")?);
+        let last = WINDOWS.len() - 1;
+        match bias.stepped {
+            Stepped::Pin => {
+                if !(pin[last] > 0.0) {
+                    bail!(
+                        "{what}: the pin draws {:e} F at bias ({:.3}, {:.3}) V, which is not positive",
+                        pin[last],
+                        bias.pin,
+                        bias.internal
+                    );
+                }
+                grids[0][i][j] = pin[last];
+                grids[2][i][j] = -internal[last];
+            }
+            Stepped::Internal => {
+                grids[1][i][j] = -pin[last];
+                let fitted = settling(&WINDOWS, &internal)
+                    .with_context(|| format!("{what}: bias ({:.3}, {:.3}) V", bias.pin, bias.internal))?;
+                grids[3][i][j] = fitted.fast;
+                grids[4][i][j] = fitted.slow;
+                grids[5][i][j] = fitted.tau;
+            }
+        }
+    }
+    let names = ["pin", "pin Miller", "internal Miller", "internal", "slow", "tau"];
+    let mut tables = Vec::new();
+    for (grid, name) in grids.into_iter().zip(names) {
+        if grid.iter().flatten().any(|value| value.is_nan()) {
+            bail!("{what}: the capacitance runs leave bias points of the {name} table empty");
+        }
+        tables.push(Table2::new(axis.clone(), axis.clone(), grid).with_context(|| format!("{what}: {name} table"))?);
+    }
+    Ok(tables.try_into().map_err(|_| anyhow!("{what}: six tables expected"))?)
+}
+
+/// The state of one stage at a time point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct State {
+    pub pin: f64,
+    pub internal: f64,
+    /// the far node of the slow branch
+    pub far: f64,
+    /// the DC current into the internal node at (pin, internal)
+    pub current: f64,
+}
+
+/// One step of the stage for trial end voltages: the charge that the pin draws over the step, the
+/// residual of the internal node's charge balance, their slopes (capacitances held at the step's
+/// mean bias) and the far node's voltage.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Step {
+    pub charge: f64,
+    pub charge_pin: f64,
+    pub charge_internal: f64,
+    pub residual: f64,
+    pub residual_pin: f64,
+    pub residual_internal: f64,
+    pub far: f64,
+    pub current: f64,
+}
+
+impl Receiver {
+    fn outside(&self, table: &str, outside: Outside, time: f64) -> anyhow::Error {
+        anyhow!(
+            "sink{} {} at {}: the point (pin {:.4} V, internal node {:.4} V) at {:.2} ps is outside the {table} table",
+            self.slot + 1,
+            self.cell,
+            self.corner,
+            outside.x,
+            outside.y,
+            time * 1e12
+        )
+    }
+
+    pub fn capacitances(&self, pin: f64, internal: f64, time: f64) -> Result<Capacitances> {
+        let get = |table: &Table2, name: &str| table.value(pin, internal).map_err(|o| self.outside(name, o, time));
+        Ok(Capacitances {
+            pin: get(&self.pin, "pin capacitance")?,
+            pin_miller: get(&self.pin_miller, "pin Miller")?,
+            internal_miller: get(&self.internal_miller, "internal Miller")?,
+            internal: get(&self.internal, "internal capacitance")?,
+            slow: get(&self.slow, "slow load")?,
+            tau: get(&self.tau, "slow time constant")?,
+        })
+    }
+
+    /// The stage at rest with its pin at `pin`: the internal node where the inverter's current is
+    /// zero, the slow branch settled with it.
+    pub fn rest(&self, pin: f64, time: f64) -> Result<State> {
+        let internal = self.current.zero_along_y(pin).with_context(|| {
+            format!("sink{} {} at {}: no resting internal node for pin {pin:.4} V", self.slot + 1, self.cell, self.corner)
+        })?;
+        let current = self.current.value(pin, internal).map_err(|o| self.outside("current", o, time))?;
+        Ok(State { pin, internal, far: internal, current })
+    }
+
+    /// One step of length `h` from `start` to the trial voltages (`pin`, `internal`) at `time`:
+    /// the trapezoidal rule on the DC current and the slow branch, and charges over the step with
+    /// the capacitances at the mean bias.
+    pub fn step(&self, start: &State, pin: f64, internal: f64, h: f64, time: f64) -> Result<Step> {
+        let c = self.capacitances(0.5 * (start.pin + pin), 0.5 * (start.internal + internal), time)?;
+        let (dp, di) = (pin - start.pin, internal - start.internal);
+        let found = self.current.lookup(pin, internal).map_err(|o| self.outside("current", o, time))?;
+        // the slow branch: far node charged through conductance slow / tau
+        let g = if c.slow > 0.0 { c.slow / c.tau } else { 0.0 };
+        let half = 0.5 * h * g;
+        let (far, far_internal) = if c.slow > 0.0 {
+            let far = (c.slow * start.far + half * (start.internal - start.far + internal)) / (c.slow + half);
+            (far, half / (c.slow + half))
+        } else {
+            (internal, 1.0)
+        };
+        let branch = half * ((start.internal - start.far) + (internal - far));
+        Ok(Step {
+            charge: c.pin * dp - c.pin_miller * di,
+            charge_pin: c.pin,
+            charge_internal: -c.pin_miller,
+            residual: c.internal * di - c.internal_miller * dp + branch - 0.5 * h * (start.current + found.value),
+            residual_pin: -c.internal_miller - 0.5 * h * found.slope_x,
+            residual_internal: c.internal + half * (1.0 - far_internal) - 0.5 * h * found.slope_y,
+            far,
+            current: found.value,
+        })
+    }
+}
+
+/// Delay and slew of one fixture edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Edge {
+    pub delay: f64,
+    pub slew: f64,
+}
+
+/// Settings of the fixture's edges: the ramp's rail-to-rail time, the thresholds of each edge.
+#[derive(Debug, Clone, Copy)]
+pub struct Fixture {
+    pub vdd: f64,
+    pub ramp: f64,
+    pub thresholds: [crate::reduce::response::Thresholds; 2],
+}
+
+impl Fixture {
+    pub fn of(context: &Context) -> Fixture {
+        Fixture { vdd: context.vdd, ramp: context.ramp(), thresholds: context.both_thresholds() }
+    }
+
+    /// The source's level at `time` for an edge of `direction` that starts at FIXTURE_LEAD.
+    fn source(&self, direction: Direction, time: f64) -> f64 {
+        let share = ((time - FIXTURE_LEAD) / self.ramp).clamp(0.0, 1.0);
+        let (from, to) = direction.levels();
+        self.vdd * (from + (to - from) * share)
+    }
+
+    /// Delay from the source's input threshold to the pin's last crossing of it, and the pin's
+    /// slew between the slew thresholds times the derate, from sampled pin voltages.
+    fn edge(&self, direction: Direction, times: &[f64], pins: &[f64]) -> Result<Edge> {
+        let thresholds = self.thresholds[usize::from(direction == Direction::Fall)];
+        let last = |share: f64| -> Result<f64> {
+            let level = share * self.vdd;
+            let mut found = None;
+            for k in 1..pins.len() {
+                let (a, b) = (pins[k - 1] - level, pins[k] - level);
+                if (a < 0.0 && b >= 0.0) || (a > 0.0 && b <= 0.0) {
+                    found = Some(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b));
+                }
+            }
+            found.ok_or_else(|| anyhow!("the fixture's pin never crosses {level:.4} V on its {} edge", direction.name()))
+        };
+        let source = FIXTURE_LEAD + thresholds.input * self.ramp;
+        let source = if direction == Direction::Fall { FIXTURE_LEAD + (1.0 - thresholds.input) * self.ramp } else { source };
+        let slew = (last(thresholds.upper)? - last(thresholds.lower)?).abs() * thresholds.derate;
+        Ok(Edge { delay: last(thresholds.input)? - source, slew })
+    }
+
+    /// Our run of the fixture: the ramp behind `resistance` into `load` and the stage model.
+    pub fn model(&self, receiver: &Receiver, resistance: f64, load: f64, direction: Direction) -> Result<Edge> {
+        let stop = FIXTURE_LEAD + self.ramp + 12.0 * resistance * (load + 2e-15) + 50e-12;
+        let steps = (stop / FIXTURE_STEP).ceil() as usize;
+        let mut state = receiver.rest(self.source(direction, 0.0), 0.0)?;
+        let (mut times, mut pins) = (vec![0.0], vec![state.pin]);
+        for n in 0..steps {
+            let (t0, t1) = (n as f64 * FIXTURE_STEP, (n + 1) as f64 * FIXTURE_STEP);
+            let (s0, s1) = (self.source(direction, t0), self.source(direction, t1));
+            let (mut pin, mut internal) = (state.pin, state.internal);
+            let mut converged = None;
+            for _ in 0..50 {
+                let step = receiver.step(&state, pin, internal, FIXTURE_STEP, t1)?;
+                // the pin node: the resistor's current over the step feeds the load and the pin
+                let pin_residual = load * (pin - state.pin) + step.charge
+                    - 0.5 * FIXTURE_STEP * ((s0 - state.pin) + (s1 - pin)) / resistance;
+                let a = [
+                    [load + step.charge_pin + 0.5 * FIXTURE_STEP / resistance, step.charge_internal],
+                    [step.residual_pin, step.residual_internal],
+                ];
+                let determinant = a[0][0] * a[1][1] - a[0][1] * a[1][0];
+                if !(determinant.abs() > 0.0) {
+                    bail!("the fixture's Newton step is singular at {:.2} ps", t1 * 1e12);
+                }
+                let dp = -(pin_residual * a[1][1] - a[0][1] * step.residual) / determinant;
+                let di = -(a[0][0] * step.residual - a[1][0] * pin_residual) / determinant;
+                pin += dp;
+                internal += di;
+                if dp.abs().max(di.abs()) < 1e-10 {
+                    let step = receiver.step(&state, pin, internal, FIXTURE_STEP, t1)?;
+                    converged = Some(State { pin, internal, far: step.far, current: step.current });
+                    break;
+                }
+            }
+            state = converged.ok_or_else(|| {
+                anyhow!("the fixture of sink{} did not converge at {:.2} ps", receiver.slot + 1, t1 * 1e12)
+            })?;
+            times.push(t1);
+            pins.push(state.pin);
+        }
+        self.edge(direction, &times, &pins)
+    }
+
+    /// The fixture with a two-piece capacitance in place of the stage: `first` until the pin
+    /// crosses its delay threshold, `second` after, as a CCS receiver model has it.
+    pub fn two_piece(&self, first: f64, second: f64, resistance: f64, load: f64, direction: Direction) -> Result<Edge> {
+        if !(first > 0.0 && second > 0.0) {
+            bail!("receiver capacitances {first:e} and {second:e} F are not both positive");
+        }
+        let thresholds = self.thresholds[usize::from(direction == Direction::Fall)];
+        let level = thresholds.input * self.vdd;
+        let stop = FIXTURE_LEAD + self.ramp + 12.0 * resistance * (load + first.max(second)) + 50e-12;
+        let steps = (stop / FIXTURE_STEP).ceil() as usize;
+        let mut pin = self.source(direction, 0.0);
+        let mut passed = false;
+        let (mut times, mut pins) = (vec![0.0], vec![pin]);
+        for n in 0..steps {
+            let (t0, t1) = (n as f64 * FIXTURE_STEP, (n + 1) as f64 * FIXTURE_STEP);
+            let c = load + if passed { second } else { first };
+            let (s0, s1) = (self.source(direction, t0), self.source(direction, t1));
+            let k = 0.5 * FIXTURE_STEP / resistance;
+            let next = (c * pin + k * (s0 - pin + s1)) / (c + k);
+            passed |= (pin - level) * (next - level) <= 0.0 && pin != next;
+            pin = next;
+            times.push(t1);
+            pins.push(pin);
+        }
+        self.edge(direction, &times, &pins)
+    }
+}
+
+/// The transistor fixture: every sink's clock pin on one ramp behind a resistor of its own and
+/// FIXTURE_LOAD, at each of FIXTURE_RESISTANCES, rising then falling.
+pub fn fixture_deck(context: &Context) -> Result<Deck> {
+    let vdd = context.vdd;
+    let ramp = context.ramp();
+    let fall = FIXTURE_LEAD + FIXTURE_HALF;
+    let stop = fall + FIXTURE_HALF;
+    let source = format!(
+        "0 0 {} 0 {} {vdd} {} {vdd} {} 0",
+        number(FIXTURE_LEAD),
+        number(FIXTURE_LEAD + ramp),
+        number(fall),
+        number(fall + ramp)
+    );
+    let mut fixtures = String::new();
+    let mut sinks = String::new();
+    for (slot, cell) in SINKS.iter().enumerate() {
+        let k = slot + 1;
+        fixtures.push_str(&format!(
+            "rdrive{k} src node{k} {{rdrive}}\ncload{k} node{k} 0 {}\nvpin{k} node{k} pin{k} 0\nvd{k} d{k} 0 0\n",
+            number(FIXTURE_LOAD)
+        ));
+        let (_, ports) = context.netlist(cell)?;
+        let (line, _) = sink_instance(k, cell, ports, &format!("pin{k}"), &format!("d{k}"), &format!("out{k}"))?;
+        sinks.push_str(&line);
+        sinks.push('\n');
+    }
+    let mut points = String::new();
+    let mut expects = Vec::new();
+    for (point, resistance) in FIXTURE_RESISTANCES.iter().enumerate() {
+        points.push_str(&format!(
+            "alterparam rdrive={resistance:e}\nreset\ntran 0.1p {} 0 0.5p\n",
+            number(stop)
+        ));
+        for (edge, direction) in Direction::BOTH.iter().enumerate() {
+            let thresholds = context.thresholds(*direction);
+            let sense = if *direction == Direction::Rise { "rise" } else { "fall" };
+            let (from, to) = if edge == 0 { (0.0, fall) } else { (fall, stop) };
+            let window = format!("from={} to={}", number(from), number(to));
+            points.push_str(&format!(
+                "meas tran src{point}_{edge} when v(src)={:e} {sense}=1\n",
+                thresholds.input * vdd
+            ));
+            expects.push(format!("src{point}_{edge}"));
+            for k in 1..=4 {
+                let name = format!("p{point}_{k}_{edge}");
+                for (label, share) in [("mid", thresholds.input), ("low", thresholds.lower), ("high", thresholds.upper)] {
+                    points.push_str(&format!(
+                        "meas tran {label}{name} when v(node{k})={:e} {sense}=last {window}\n",
+                        share * vdd
+                    ));
+                    expects.push(format!("{label}{name}"));
+                }
+                // charge into the pin up to its threshold crossing and after it, for the CCS baseline
+                points.push_str(&format!(
+                    "meas tran first{name} integ i(vpin{k}) from={} to=$&mid{name}\n\
+                     meas tran second{name} integ i(vpin{k}) from=$&mid{name} to={}\n",
+                    number(from),
+                    number(to)
+                ));
+                expects.extend([format!("first{name}"), format!("second{name}")]);
+            }
+        }
+    }
+    let cells: Vec<String> = SINKS.iter().map(|cell| cell.to_string()).collect();
+    let text = render(
+        &template("receiver_fixture.sp")?,
+        "receiver_fixture.sp",
+        &[
+            ("title", format!("sink clock pins at {}", context.corner.name())),
+            ("model", context.model.display().to_string()),
+            ("includes", includes(context, &cells)?),
+            ("vdd", format!("{vdd}")),
+            ("temp", format!("{}", context.temperature)),
+            ("ramp", source),
+            ("fixtures", fixtures),
+            ("sinks", sinks),
+            ("osdi", context.osdi.display().to_string()),
+            ("points", points),
+        ],
+    )?;
+    Ok(Deck { name: format!("{}-receiver-fixture", context.corner.name()), text, expects, raw: None })
+}
+
+/// One row of the fixture comparison: a sink, a resistance and an edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FixtureRow {
+    pub slot: usize,
+    pub resistance: f64,
+    pub direction: Direction,
+    pub transistor: Edge,
+    pub model: Edge,
+    /// the two-piece CCS capacitances from the transistor pin's own charge, and the edge they give
+    pub ccs: [f64; 2],
+    pub ccs_edge: Edge,
+}
+
+impl FixtureRow {
+    pub fn delay_error(&self) -> f64 {
+        self.model.delay - self.transistor.delay
+    }
+
+    pub fn slew_error(&self) -> f64 {
+        self.model.slew - self.transistor.slew
+    }
+
+    /// Within FIXTURE_BOUND in delay and slew; a figure that is not a number is not.
+    pub fn agrees(&self) -> bool {
+        self.delay_error().abs() <= FIXTURE_BOUND && self.slew_error().abs() <= FIXTURE_BOUND
+    }
+}
+
+/// The fixture's rows from the transistor run and the stage models of the four sinks.
+pub fn fixture_rows(values: &Measurements, receivers: &[Receiver], fixture: &Fixture) -> Result<Vec<FixtureRow>> {
+    let get = |name: String| values.get(&name).copied().ok_or_else(|| anyhow!("the receiver fixture gave no {name}"));
+    let mut rows = Vec::new();
+    for (point, resistance) in FIXTURE_RESISTANCES.iter().enumerate() {
+        for (edge, direction) in Direction::BOTH.iter().enumerate() {
+            let thresholds = fixture.thresholds[edge];
+            let source = get(format!("src{point}_{edge}"))?;
+            for receiver in receivers {
+                let name = format!("p{point}_{}_{edge}", receiver.slot + 1);
+                let (mid, low, high) = (get(format!("mid{name}"))?, get(format!("low{name}"))?, get(format!("high{name}"))?);
+                let transistor = Edge { delay: mid - source, slew: (high - low).abs() * thresholds.derate };
+                let model = fixture
+                    .model(receiver, *resistance, FIXTURE_LOAD, *direction)
+                    .with_context(|| format!("sink{} fixture at {resistance} ohm", receiver.slot + 1))?;
+                // the series source carries the pin's current from node to pin, positive while
+                // the pin rises
+                let (first, second) = (get(format!("first{name}"))?, get(format!("second{name}"))?);
+                let level = thresholds.input * fixture.vdd;
+                let (swing_first, swing_second) = match direction {
+                    Direction::Rise => (level, fixture.vdd - level),
+                    Direction::Fall => (fixture.vdd - level, level),
+                };
+                let sign = if *direction == Direction::Rise { 1.0 } else { -1.0 };
+                let ccs = [sign * first / swing_first, sign * second / swing_second];
+                let ccs_edge = fixture.two_piece(ccs[0], ccs[1], *resistance, FIXTURE_LOAD, *direction)?;
+                rows.push(FixtureRow {
+                    slot: receiver.slot,
+                    resistance: *resistance,
+                    direction: *direction,
+                    transistor,
+                    model,
+                    ccs,
+                    ccs_edge,
+                });
+            }
+        }
+    }
+    Ok(rows)
+}
+
+/// The stage models of the four sinks at one corner, from their DC sweeps and capacitance runs,
+/// `jobs` runs at a time through the caller's pool.
+pub fn build(context: &Context, runner: &crate::spice::Runner, progress: &crate::progress::Progress) -> Result<Vec<Receiver>> {
+    use rayon::prelude::*;
+    let stages: Vec<ReceiverStage> = (0..SINKS.len()).map(|slot| receiver_stage(context, slot)).collect::<Result<_>>()?;
+    stages
+        .par_iter()
+        .map(|stage| -> Result<Receiver> {
+            let what = stage.what(context);
+            let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
+            let dc = progress.track(|| runner.run(&dc_deck(context, stage)?))?;
+            let current = sweep_table(&dc, axis.clone(), axis, context.vdd, &what)?;
+            let (deck, biases) = cap_deck(context, stage)?;
+            let values = progress.track(|| runner.run(&deck))?;
+            let [pin, pin_miller, internal_miller, internal, slow, tau] =
+                capacitance_tables(&values, &biases, context.vdd, &what)?;
+            Ok(Receiver {
+                cell: stage.cell.clone(),
+                slot: stage.slot,
+                corner: context.corner.name().to_string(),
+                vdd: context.vdd,
+                current,
+                pin,
+                pin_miller,
+                internal_miller,
+                internal,
+                slow,
+                tau,
+            })
+        })
+        .collect()
+}

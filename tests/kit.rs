@@ -1,6 +1,6 @@
 // The kit's own files on this machine: headers of every corner and a prepared cell
 
-use varcx::kit::{Corner, Kit};
+use varcx::kit::{Corner, Header, Kit};
 
 fn kit() -> Kit {
     Kit::locate("asap7").expect("the asap7 kit must be installed for this test")
@@ -20,6 +20,16 @@ fn shipped_headers_of_every_corner() {
     assert_eq!((ff.nom_voltage, ff.nom_temperature), (0.77, 0.0));
     let ss = kit.header(Corner::Ss).unwrap();
     assert_eq!((ss.nom_voltage, ss.nom_temperature), (0.63, 100.0));
+}
+
+#[test]
+fn shipped_headers_read_to_the_first_cell_match_the_whole_files() {
+    let kit = kit();
+    for corner in Corner::ALL {
+        let path = kit.header_file(corner).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert_eq!(Header::read_file(&path).unwrap(), Header::read(&text).unwrap(), "{}", path.display());
+    }
 }
 
 #[test]

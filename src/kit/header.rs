@@ -1,7 +1,13 @@
 // Thresholds, units and conditions from a shipped Liberty header
 
-use crate::liberty::{Group, number_list, read_library};
+use crate::liberty::{Group, number_list, read_header, read_library};
 use anyhow::{Context, Result, anyhow, bail};
+use std::io::Read;
+use std::path::Path;
+
+/// Bytes of a Liberty file read at first. The shipped headers end within 8 kB of files of
+/// 1.5 MB, and reading a whole file took most of the time of reading its header.
+const FIRST_READ: usize = 16 * 1024;
 
 /// A unit as written in Liberty ("1ps") and its value in SI units.
 #[derive(Debug, Clone, PartialEq)]
@@ -81,7 +87,40 @@ fn unit(library: &Group, name: &str, base: &str) -> Result<Unit> {
 
 impl Header {
     pub fn read(text: &str) -> Result<Header> {
-        let library = read_library(text, true)?;
+        Header::of(read_library(text, true)?)
+    }
+
+    /// The header of a Liberty file, read only as far as its first cell group.
+    pub fn read_file(path: &Path) -> Result<Header> {
+        let file = std::fs::File::open(path).with_context(|| format!("reading {}", path.display()))?;
+        Header::read_leading(file, FIRST_READ).with_context(|| format!("in {}", path.display()))
+    }
+
+    /// Reads `first` bytes, then twice as many each time, until the text holds the first cell
+    /// group. A file that ends before one is read whole, as `read` would read it.
+    fn read_leading(mut reader: impl Read, first: usize) -> Result<Header> {
+        let mut bytes = Vec::new();
+        let mut wanted = first.max(1);
+        loop {
+            let asked = wanted - bytes.len();
+            let got = (&mut reader).take(asked as u64).read_to_end(&mut bytes)?;
+            if got < asked {
+                let text = String::from_utf8(bytes).map_err(|_| anyhow!("the file is not UTF-8 text"))?;
+                return Header::read(&text);
+            }
+            // the cut may split a character
+            let text = match std::str::from_utf8(&bytes) {
+                Ok(text) => text,
+                Err(error) => std::str::from_utf8(&bytes[..error.valid_up_to()]).unwrap_or_default(),
+            };
+            if let Ok((library, true)) = read_header(text) {
+                return Header::of(library);
+            }
+            wanted *= 2;
+        }
+    }
+
+    fn of(library: Group) -> Result<Header> {
         let capacitance = library
             .complex("capacitive_load_unit")
             .ok_or_else(|| anyhow!("attribute capacitive_load_unit is missing from the header"))?;
@@ -225,5 +264,62 @@ mod tests {
         let text = sample().replace("time_unit : \"1ps\";", "time_unit : \"1 parsec\";");
         let error = format!("{:#}", Header::read(&text).unwrap_err());
         assert!(error.contains("time_unit"), "{error}");
+    }
+
+    // the sample's library group reopened, with a first cell group that is garbled and never
+    // closed, and a character of two bytes that a cut can split
+    fn with_cells(header: &str) -> String {
+        let open = header.trim_end().strip_suffix('}').unwrap();
+        format!("// 1 \u{b5}m\n{open}  cell (DFFHQNx1_ASAP7_75t_R) {{\n    area : ;;; {{\n")
+    }
+
+    #[test]
+    fn leading_read_stops_at_the_first_cell_group() {
+        let whole = Header::read(&sample()).unwrap();
+        let text = with_cells(&sample());
+        for first in [1, 7, 100, 4096, 1 << 20] {
+            let read = Header::read_leading(std::io::Cursor::new(text.as_bytes()), first).unwrap();
+            assert_eq!(read, whole, "first read of {first} bytes");
+        }
+        // a library without cells is read to its end
+        let read = Header::read_leading(std::io::Cursor::new(sample().into_bytes()), 100).unwrap();
+        assert_eq!(read, whole);
+    }
+
+    #[test]
+    fn leading_read_of_a_garbled_or_cut_header_fails_by_name() {
+        let read = |text: &str| {
+            let error = Header::read_leading(std::io::Cursor::new(text.as_bytes()), 64).unwrap_err();
+            format!("{error:#}")
+        };
+        let garbled = with_cells(&sample()).replace("input_threshold_pct_fall : 50;", "input_threshold_pct_fall 50;");
+        let error = read(&garbled);
+        assert!(error.contains("input_threshold_pct_fall"), "{error}");
+        let missing = with_cells(&sample()).replace("slew_upper_threshold_pct_rise : 90;", "");
+        let error = read(&missing);
+        assert!(error.contains("slew_upper_threshold_pct_rise"), "{error}");
+        let text = sample();
+        let cut = &text[..text.find("nom_voltage").unwrap() + "nom_volt".len()];
+        let error = read(cut);
+        assert!(error.contains("nom_volt"), "{error}");
+        let cut = &text[..text.find("lu_table_template").unwrap()];
+        let error = read(cut);
+        assert!(error.contains("not closed"), "{error}");
+        let mut bytes = with_cells(&sample()).into_bytes();
+        bytes[200] = 0xff;
+        let error = format!("{:#}", Header::read_leading(std::io::Cursor::new(bytes), 64).unwrap_err());
+        assert!(error.contains("UTF-8"), "{error}");
+    }
+
+    #[test]
+    fn a_file_cut_short_is_named() {
+        let path = std::env::temp_dir().join(format!("varcx-header-{}.lib", std::process::id()));
+        let text = sample();
+        std::fs::write(&path, &text[..text.find("lu_table_template").unwrap()]).unwrap();
+        let error = format!("{:#}", Header::read_file(&path).unwrap_err());
+        std::fs::remove_file(&path).unwrap();
+        assert!(error.contains(&path.display().to_string()) && error.contains("not closed"), "{error}");
+        let error = format!("{:#}", Header::read_file(&path).unwrap_err());
+        assert!(error.contains(&path.display().to_string()), "{error}");
     }
 }

@@ -124,9 +124,7 @@ impl Kit {
     }
 
     pub fn header(&self, corner: Corner) -> Result<Header> {
-        let path = self.header_file(corner)?;
-        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-        Header::read(&text).with_context(|| format!("in {}", path.display()))
+        Header::read_file(&self.header_file(corner)?)
     }
 
     /// R, L or SL from a cell name such as DHLx1_ASAP7_75t_SL.

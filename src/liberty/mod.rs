@@ -140,6 +140,16 @@ fn library_open(input: &str) -> IResult<&str, Vec<String>> {
 
 /// Reads a library group. With `header_only`, reading stops at the first cell group.
 pub fn read_library(text: &str, header_only: bool) -> Result<Group> {
+    read(text, header_only).map(|(library, _)| library)
+}
+
+/// The library group's statements before its first cell group, and whether a cell group was
+/// reached. Text cut short after the first cell group's name gives the whole header.
+pub fn read_header(text: &str) -> Result<(Group, bool)> {
+    read(text, true)
+}
+
+fn read(text: &str, header_only: bool) -> Result<(Group, bool)> {
     let (mut rest, args) = library_open(text).map_err(|_| anyhow!("line 1: no 'library (NAME) {{' group"))?;
     let mut library = Group { kind: "library".into(), args, body: Vec::new() };
     loop {
@@ -149,7 +159,7 @@ pub fn read_library(text: &str, header_only: bool) -> Result<Group> {
             if !tail.is_empty() {
                 bail!("line {}: text after the library group", line_of(text, tail));
             }
-            return Ok(library);
+            return Ok((library, false));
         }
         if after_blank.is_empty() {
             bail!("library group is not closed");
@@ -157,7 +167,7 @@ pub fn read_library(text: &str, header_only: bool) -> Result<Group> {
         if header_only {
             if let Ok((after, "cell")) = identifier(after_blank) {
                 if after.trim_start().starts_with('(') {
-                    return Ok(library);
+                    return Ok((library, true));
                 }
             }
         }

@@ -109,7 +109,8 @@ enum Command {
         pending: PathBuf,
         /// time the reduction of every net against its linear ngspice run, one net at a time on
         /// one thread, and write the results page (markdown) to this file
-        #[arg(long, conflicts_with_all = ["compare", "jobs"])]
+        #[arg(long, conflicts_with_all = ["compare", "jobs", "victim_ohm", "victim_hold_ohm", "victim_ramp_ps",
+            "aggressor_ohm", "aggressor_ramp_ps"])]
         benchmark: Option<PathBuf>,
     },
     /// Run the transistor-level testbench on nets at one corner: worst patterns and skews from
@@ -327,7 +328,8 @@ fn main() -> Result<()> {
             pending,
             benchmark,
         } => {
-            let mut drivers = Drivers::read(&drivers)?;
+            let drivers_file = drivers;
+            let mut drivers = Drivers::read(&drivers_file)?;
             let overrides = [
                 (&mut drivers.victim.resistance_ohm, victim_ohm),
                 (&mut drivers.victim.hold_ohm, victim_hold_ohm),
@@ -360,9 +362,11 @@ fn main() -> Result<()> {
             let command = arguments.join(" ");
             if let Some(path) = benchmark {
                 let runner = Runner::new(&cli.build, 1)?;
-                let (timings, failures) = reduce::benchmark::run(&cases, &setup, &runner);
+                let process =
+                    reduce::benchmark::Process::reduce(&cli.kit, &cli.build, &drivers_file, corner.name(), &pending)?;
+                let run = reduce::benchmark::run(&cases, &setup, &runner, &process)?;
                 let version = runner.version.trim_start_matches('*').split(':').next().unwrap_or("").trim();
-                let page = reduce::benchmark::page(&timings, &failures, &command, version);
+                let page = reduce::benchmark::page(&run, &command, version);
                 std::fs::write(&path, &page).with_context(|| format!("writing {}", path.display()))?;
                 print!("{page}");
                 println!("wrote {}", path.display());

@@ -6,11 +6,12 @@ use nalgebra::{Complex, DMatrix};
 use std::path::PathBuf;
 use varcx::kit::{Corner, Kit};
 use varcx::network::{Element, Network, Role};
+use varcx::reduce::benchmark::{self, Process};
 use varcx::reduce::linear::{self, Row};
 use varcx::reduce::pade::{PoleResidue, Rational, STEP_MARGIN, Verdict, step_extremes};
 use varcx::reduce::response::{self, Curve, Edge, Pwl, Thresholds};
 use varcx::reduce::{self, Drivers, Model, Reduction, Setup, arnoldi, moments, pi};
-use varcx::spice::Runner;
+use varcx::spice::{Deck, Runner};
 
 fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
@@ -783,5 +784,41 @@ fn a_node_without_capacitance_and_a_liberty_file_are_named() -> Result<()> {
     let liberty = written("liberty.sp", "library (varcx) {\n  time_unit : \"1ps\" ;\n}\n");
     let error = format!("{:#}", reduce::read_case(&liberty).unwrap_err());
     ensure!(error.contains("holds no SPICE subcircuit"), "{error}");
+    Ok(())
+}
+
+// The benchmark on one net with the built program: both ways timed, a process that fails and a
+// deck that prints no analysis time
+
+#[test]
+fn benchmark_times_a_net_both_ways_and_names_what_fails() -> Result<()> {
+    let runs = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("benchmark");
+    std::fs::create_dir_all(&runs)?;
+    let net = case("M5_L20_S1p0_A1.sp");
+    let process = |corner: &str| Process {
+        program: PathBuf::from(env!("CARGO_BIN_EXE_varcx")),
+        arguments: ["reduce", "--drivers", "tests/cases/linear_drivers.toml", "--corner", corner]
+            .map(String::from)
+            .to_vec(),
+    };
+    let timing = benchmark::time_net(&net, &setup(), &runs, &process("tt"))?;
+    ensure!(timing.net == "M5_L20_S1p0_A1" && timing.nodes == 42, "{timing:?}");
+    for value in [timing.reduction, timing.check, timing.analysis, timing.process, timing.ngspice] {
+        ensure!(value.is_finite() && value > 0.0, "{timing:?}");
+    }
+    // ngspice's analysis lies within its process, and the reduction within ours
+    ensure!(timing.analysis < timing.ngspice && timing.reduction < timing.process, "{timing:?}");
+
+    let error = format!("{:#}", benchmark::time_net(&net, &setup(), &runs, &process("nocorner")).unwrap_err());
+    ensure!(error.contains("exited with") && error.contains("nocorner"), "{error}");
+
+    let network = reduce::read_case(&net)?;
+    let reduction = reduce::reduce(&network, &setup())?;
+    let [delay, _] = linear::decks(&network, &net, &reduction, &setup())?;
+    ensure!(delay.text.contains("\nrusage time\n"), "{}", delay.text);
+    let deck = Deck { name: "untimed".into(), text: delay.text.replace("\nrusage time\n", "\n"), ..delay };
+    std::fs::write(runs.join("untimed.sp"), &deck.text)?;
+    let error = format!("{:#}", benchmark::run_deck(&runs, &deck).unwrap_err());
+    ensure!(error.contains("Total analysis time"), "{error}");
     Ok(())
 }

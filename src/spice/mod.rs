@@ -330,7 +330,7 @@ impl Runner {
             .fold(0.0, |total, (_, seconds)| total + seconds)
     }
 
-    fn check_expected(deck: &Deck, values: &Measurements) -> Result<()> {
+    pub fn check_expected(deck: &Deck, values: &Measurements) -> Result<()> {
         let missing: Vec<&str> =
             deck.expects.iter().filter(|name| !values.contains_key(*name)).map(String::as_str).collect();
         if !missing.is_empty() {

@@ -124,6 +124,23 @@ pub fn failures(stdout: &str, stderr: &str) -> Vec<String> {
     found
 }
 
+/// What `rusage time` in a control block prints once the analyses are done.
+pub const ANALYSIS_TIME: &str = "Total analysis time (seconds) =";
+
+/// ngspice's own count of its analysis time, in seconds, from the single line that `rusage time`
+/// prints. In ngspice 45 it is the user processor time spent in the analyses.
+pub fn analysis_seconds(text: &str) -> Result<f64> {
+    let mut lines = text.lines().filter_map(|line| line.trim().strip_prefix(ANALYSIS_TIME));
+    let Some(value) = lines.next() else { bail!("ngspice printed no '{ANALYSIS_TIME}' line") };
+    if lines.next().is_some() {
+        bail!("ngspice printed '{ANALYSIS_TIME}' twice");
+    }
+    match value.trim().parse::<f64>() {
+        Ok(seconds) if seconds.is_finite() && seconds >= 0.0 => Ok(seconds),
+        _ => bail!("'{ANALYSIS_TIME}{value}' gives no time in seconds"),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -182,6 +199,26 @@ mod tests {
         ] {
             let found = failures("", &format!("{card}{line}\n"));
             assert!(found.len() == 1 && found[0].contains(needle), "{line}: {found:?}");
+        }
+    }
+
+    #[test]
+    fn analysis_time_of_one_line() {
+        let log = "high_sink4          =  3.262885e-10\n\nTotal analysis time (seconds) = 0.294555\n\n\
+                   Total elapsed time (seconds) = 0.308 \n";
+        assert_eq!(analysis_seconds(log).unwrap(), 0.294555);
+        assert_eq!(analysis_seconds("Total analysis time (seconds) = 0\n").unwrap(), 0.0);
+        for (log, needle) in [
+            ("Total elapsed time (seconds) = 0.308\n", "no 'Total analysis time"),
+            ("Total analysis time (seconds) = 0.29\nTotal analysis time (seconds) = 0.30\n", "twice"),
+            ("Total analysis time (seconds) = \n", "no time"),
+            ("Total analysis time (seconds) = 0.2x\n", "no time"),
+            ("Total analysis time (seconds) = -0.01\n", "no time"),
+            ("Total analysis time (seconds) = nan\n", "no time"),
+            ("Total analysis time (seconds) 0.29\n", "no 'Total analysis time"),
+        ] {
+            let error = analysis_seconds(log).unwrap_err().to_string();
+            assert!(error.contains(needle), "{log}: {error}");
         }
     }
 }

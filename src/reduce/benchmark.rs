@@ -272,8 +272,8 @@ pub fn page(run: &Run, command: &str, version: &str) -> String {
     let _ = writeln!(
         out,
         "Written by `{command}` on {} with {version}, in {seconds:.0} s. The machine has {} cores ({}). Its load \
-         averages over 1, 5 and 15 minutes were {} when the run began and {} when it ended, so other work than \
-         ours may have shared it. Every net was timed in two ways, {REPEATS} times each, and the median of each \
+         averages over 1, 5 and 15 minutes were {} when the run began and {} when it ended. This run keeps one \
+         core busy, so the load above 1 is other work that shared the machine. Every net was timed in two ways, {REPEATS} times each, and the median of each \
          figure is given.\n",
         today(),
         machine.cores,
@@ -414,5 +414,23 @@ mod tests {
         let below = timing("below", unit, 99.99 * unit, unit, 99.99 * unit);
         let text = page(&sample(vec![at, below]), "varcx reduce", "ngspice-45");
         assert!(text.contains("| nets at 100 times or more | 1 of 2 | 1 of 2 |"), "{text}");
+    }
+
+    #[test]
+    fn ratios_of_one_net_against_the_quotients_of_its_page_figures() {
+        // M7_L400_S1p5_A2 on the committed page: 824 ms / 20.62 ms = 39.96, 871 ms / 26.3 ms = 33.12
+        let net = Timing {
+            net: "M7_L400_S1p5_A2".into(),
+            nodes: 243,
+            reduction: 20.62e-3,
+            check: 10.19e-3,
+            analysis: 824e-3,
+            process: 26.3e-3,
+            ngspice: 871e-3,
+        };
+        assert!((net.analysis_ratio() - 39.96).abs() < 0.005, "{}", net.analysis_ratio());
+        assert!((net.process_ratio() - 33.12).abs() < 0.005, "{}", net.process_ratio());
+        let text = page(&sample(vec![net]), "varcx reduce", "ngspice-45");
+        assert!(text.contains("| M7_L400_S1p5_A2 | 243 | 20.62 | 10.19 | 824 | 40 | 26.3 | 871 | 33 |"), "{text}");
     }
 }

@@ -56,7 +56,7 @@ Delays run from the source's crossing of the input threshold to the node's last 
 
 Between two breakpoints of its input, a response is a + b t + sum c_k e^(p_k t), so its value, slope and curvature are known in closed form, and so is a bound M on the next derivative over any step ahead (each exponential taken at the end of the step where it is largest). From a point where the response lies a distance v from a level with slope g, a step h holds no crossing while v - g h - M h^2 / 2 stays positive, and a step shorter than |g| / M holds at most one, because the slope cannot change sign in it. The search takes the longer of the two steps, checks the sign at its end, and refines a crossing by Newton's method kept inside its bracket. So every crossing is found, however narrow, where sampling at 4000 points missed a double crossing narrower than a sample. Two crossings closer than 1e-18 s would count as none, and a search that needs more than 100,000 steps on one piece fails. Extremes are the zeros of the slope, found the same way one derivative up, and the glitch peak is the largest of them, the breakpoints and both ends. A few samples set a floor first, and stretches where the response provably stays below it are stepped over.
 
-`varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times this against ngspice. Each net is reduced five times on one thread, and the linear ngspice reference of the same net then runs afresh, in the same run. The page gives the reduction and the convolution check apart. Over the default sweep the reduction was a median 123 times faster than ngspice and at least 71 times, 41 of 60 nets at 100 times or more, and 54 times with the convolution check included (`varcx reduce --sweep --benchmark doc/results/reduction_speed.md`, run of 2026-12-20). Before this search, sampling at 4000 points made `varcx reduce` of M5_L200_S1p0_A2 take longer than its ngspice run.
+`varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times this against ngspice in two ways, five times each, one net at a time on one thread. The analysis ratio sets the reduction alone, timed inside the process, against the analysis time that ngspice itself prints for the delay and the noise deck (`rusage time`). The process ratio sets `varcx reduce NET` as a process against ngspice as processes on the same two decks, both started and timed in the same way. Over the default sweep the analysis ratio had a median of 103 and a least of 40 (M7_L400_S1p5_A2), with 34 of 60 nets at 100 or more. The process ratio had a median of 24 and a least of 17 (M7_L20_S1p0_A2). The median share of the varcx process is 21% for the reduction and 23% for the convolution check, and the rest, a median 7.5 ms, is the process's own start, file reading, report and exit (`varcx reduce --sweep --benchmark doc/results/reduction_speed.md`, run of 2026-12-20). Before this search, sampling at 4000 points made `varcx reduce` of M5_L200_S1p0_A2 take longer than its ngspice run.
 
 ## Linear reference
 

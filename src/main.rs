@@ -104,7 +104,8 @@ enum Command {
         pending: PathBuf,
         /// time the reduction of every net against its linear ngspice run, one net at a time on
         /// one thread, and write the results page (markdown) to this file
-        #[arg(long, conflicts_with_all = ["compare", "jobs"])]
+        #[arg(long, conflicts_with_all = ["compare", "jobs", "victim_ohm", "victim_hold_ohm", "victim_ramp_ps",
+            "aggressor_ohm", "aggressor_ramp_ps"])]
         benchmark: Option<PathBuf>,
     },
     /// Run the transistor-level testbench on nets at one corner: worst patterns and skews from

@@ -56,9 +56,11 @@ impl Reduce {
         let command = crate::cli::command_line();
         if let Some(path) = self.benchmark {
             let runner = Runner::new(build, 1)?;
-            let (timings, failures) = super::benchmark::run(&cases, &setup, &runner);
+            let process =
+                super::benchmark::Process::reduce(&kit.name, build, &self.drivers, corner.name(), &self.pending)?;
+            let run = super::benchmark::run(&cases, &setup, &runner, &process)?;
             let version = runner.version.trim_start_matches('*').split(':').next().unwrap_or("").trim();
-            let page = super::benchmark::page(&timings, &failures, &command, version);
+            let page = super::benchmark::page(&run, &command, version);
             std::fs::write(&path, &page).with_context(|| format!("writing {}", path.display()))?;
             print!("{page}");
             println!("wrote {}", path.display());

@@ -1,4 +1,9 @@
-// What the commands share: the job count and the command line that a page names
+// What the commands share: the job count, the command line that a page names, and the check
+// of a page's path
+
+use anyhow::{Context, Result, bail};
+use std::fs::OpenOptions;
+use std::path::Path;
 
 /// ngspice runs at once: the number given, or one a core.
 pub fn jobs(given: Option<usize>) -> usize {
@@ -10,4 +15,74 @@ pub fn command_line() -> String {
     let mut arguments: Vec<String> = std::env::args().skip(1).collect();
     arguments.insert(0, "varcx".into());
     arguments.join(" ")
+}
+
+/// Fails unless the page `path` of option `flag` can be written: its folder exists, and the file
+/// opens for appending or can be made there. An existing page keeps its text, and a file made for
+/// the check is removed again, so that a bad path shows before any run and a good one is left
+/// as it was.
+pub fn check_writable(flag: &str, path: &Path) -> Result<()> {
+    let what = || format!("{flag} {}", path.display());
+    let folder = match path.parent() {
+        Some(folder) if !folder.as_os_str().is_empty() => folder,
+        _ => Path::new("."),
+    };
+    if !folder.is_dir() {
+        bail!("{}: the folder {} does not exist", what(), folder.display());
+    }
+    if path.is_dir() {
+        bail!("{}: a folder, not a file", what());
+    }
+    if path.exists() {
+        OpenOptions::new().append(true).open(path).with_context(|| format!("{}: cannot be written", what()))?;
+    } else {
+        OpenOptions::new()
+            .write(true)
+            .create_new(true)
+            .open(path)
+            .with_context(|| format!("{}: cannot be made", what()))?;
+        std::fs::remove_file(path).with_context(|| format!("{}: cannot remove the file made to check it", what()))?;
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> std::path::PathBuf {
+        let folder = std::env::temp_dir().join(format!("varcx-cli-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn a_page_that_can_be_written_is_left_as_it_was() {
+        let folder = scratch("good");
+        let new = folder.join("new.md");
+        check_writable("--write", &new).unwrap();
+        assert!(!new.exists(), "the check left {} behind", new.display());
+        let old = folder.join("old.md");
+        std::fs::write(&old, "the last run's page\n").unwrap();
+        check_writable("--write", &old).unwrap();
+        assert_eq!(std::fs::read_to_string(&old).unwrap(), "the last run's page\n");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_page_that_cannot_be_written_is_named() {
+        let folder = scratch("bad");
+        let file = folder.join("file.md");
+        std::fs::write(&file, "").unwrap();
+        for (path, says) in [
+            (folder.join("missing").join("page.md"), "does not exist"),
+            (file.join("page.md"), "does not exist"),
+            (folder.clone(), "a folder, not a file"),
+        ] {
+            let error = format!("{:#}", check_writable("--accuracy", &path).unwrap_err());
+            assert!(error.contains(&format!("--accuracy {}", path.display())) && error.contains(says), "{error}");
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 }

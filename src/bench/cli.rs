@@ -51,6 +51,17 @@ impl Bench {
                 bail!("{flag} {} must hold {{corner}} when several corners are benched", path.display());
             }
         }
+        // every page's path is checked before anything runs, so that a bad one shows at once
+        for corner in &corners {
+            for (flag, path) in [("--write", &self.write), ("--drivers-page", &self.drivers_page)] {
+                if let Some(path) = per_corner(path, *corner) {
+                    crate::cli::check_writable(flag, &path)?;
+                }
+            }
+        }
+        if let Some(path) = &self.accuracy {
+            crate::cli::check_writable("--accuracy", path)?;
+        }
         if self.validation {
             self.cases.extend(
                 crate::netgen::validation_set()

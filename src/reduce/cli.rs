@@ -26,6 +26,12 @@ pub struct Reduce {
 
 impl Reduce {
     pub fn run(self, kit: &Kit, build: &Path) -> Result<()> {
+        // the pages' paths are checked before anything runs, so that a bad one shows at once
+        for (flag, path) in [("--write", &self.write), ("--benchmark", &self.benchmark)] {
+            if let Some(path) = path {
+                crate::cli::check_writable(flag, path)?;
+            }
+        }
         let mut drivers = Drivers::read(&self.drivers)?;
         let overrides = [
             (&mut drivers.victim.resistance_ohm, self.victim_ohm),

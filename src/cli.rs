@@ -5,9 +5,14 @@ use anyhow::{Context, Result, bail};
 use std::fs::OpenOptions;
 use std::path::Path;
 
-/// ngspice runs at once: the number given, or one a core.
-pub fn jobs(given: Option<usize>) -> usize {
-    given.unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1))
+/// ngspice runs at once: the number given, or one a core. Zero is refused, because a pool of no
+/// threads is taken as one a core.
+pub fn jobs(given: Option<usize>) -> Result<usize> {
+    match given {
+        Some(0) => bail!("--jobs 0: at least one run at a time is needed"),
+        Some(count) => Ok(count),
+        None => Ok(std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)),
+    }
 }
 
 /// The command line as a page quotes it, from `varcx` on.
@@ -55,6 +60,13 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(&folder).unwrap();
         folder
+    }
+
+    #[test]
+    fn no_jobs_is_refused() {
+        assert!(jobs(Some(0)).is_err());
+        assert_eq!(jobs(Some(1)).unwrap(), 1);
+        assert!(jobs(None).unwrap() >= 1);
     }
 
     #[test]

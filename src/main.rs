@@ -1,9 +1,15 @@
 use anyhow::Result;
+use clap::builder::RangedU64ValueParser;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use varcx::kit::{Corner, Kit, prepare};
 use varcx::spice::Runner;
 use varcx::{bench, charlib, netgen, reduce, sense, tech};
+
+/// A job count: zero is refused, because a pool of no threads is taken as one a core.
+fn job_count() -> RangedU64ValueParser<usize> {
+    RangedU64ValueParser::<usize>::new().range(1..)
+}
 
 #[derive(Parser)]
 #[command(name = "varcx", about = "Coupled RC clock nets in ASAP7, their reduced models and ngspice reference data")]
@@ -22,13 +28,14 @@ struct Cli {
 enum Command {
     /// Characterise cells at one corner and write build/lib/CORNER/varcx_asap7_CORNER.lib
     Charlib {
+        /// corner to characterise
         #[arg(long, default_value = "tt")]
         corner: String,
         /// cells to characterise (default: BUFx4 and ICGx2)
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        /// ngspice runs at once (default: the number of cores)
-        #[arg(long)]
+        /// ngspice runs at once, one or more (default: the number of cores)
+        #[arg(long, value_parser = job_count())]
         jobs: Option<usize>,
     },
     /// Prepare kit cell netlists for ngspice in build/netlists
@@ -50,6 +57,7 @@ enum Command {
         /// one more net, LAYER:LENGTH:S1[:S2], for example M3:50:1.0:1.5
         #[arg(long = "net")]
         nets: Vec<String>,
+        /// folder of the net files, written or, with --check, compared
         #[arg(long, default_value = "tests/cases")]
         out: PathBuf,
         /// compare with the files in --out instead of writing, run OpenRCX on every distinct layer
@@ -77,14 +85,19 @@ enum Command {
         /// the linear drivers (TOML); the options below override single values
         #[arg(long, default_value = "tests/cases/linear_drivers.toml")]
         drivers: PathBuf,
+        /// victim driver resistance while its ramp switches the victim, for the delay figures (ohm)
         #[arg(long, allow_negative_numbers = true)]
         victim_ohm: Option<f64>,
+        /// victim driver resistance while it holds the victim's level, for the noise figures (ohm)
         #[arg(long, allow_negative_numbers = true)]
         victim_hold_ohm: Option<f64>,
+        /// victim source ramp, 0 to 100% (ps)
         #[arg(long, allow_negative_numbers = true)]
         victim_ramp_ps: Option<f64>,
+        /// resistance of every aggressor's driver, quiet or switching (ohm)
         #[arg(long, allow_negative_numbers = true)]
         aggressor_ohm: Option<f64>,
+        /// every aggressor's source ramp, 0 to 100% (ps)
         #[arg(long, allow_negative_numbers = true)]
         aggressor_ramp_ps: Option<f64>,
         /// corner whose header gives the supply and the thresholds
@@ -96,8 +109,8 @@ enum Command {
         /// write the comparison summary (markdown) to this file
         #[arg(long, requires = "compare")]
         write: Option<PathBuf>,
-        /// ngspice runs at once (default: the number of cores)
-        #[arg(long)]
+        /// ngspice runs at once, one or more (default: the number of cores)
+        #[arg(long, value_parser = job_count())]
         jobs: Option<usize>,
         /// the pending list; a net with a row brief:reduce/NET there is a listed miss
         #[arg(long, default_value = "signoff/pending")]
@@ -107,7 +120,7 @@ enum Command {
         #[arg(long, conflicts_with_all = ["compare", "jobs"])]
         benchmark: Option<PathBuf>,
     },
-    /// Run the transistor-level testbench on nets at one corner: worst patterns and skews from
+    /// Run the transistor-level testbench on nets at each corner given: worst patterns and skews from
     /// the reduced model, confirmed by ngspice
     Bench {
         /// net files from tests/cases
@@ -116,7 +129,7 @@ enum Command {
         /// aggressors), after the named nets
         #[arg(long)]
         validation: bool,
-        /// the corners, one after the other (--corner tt --corner ff)
+        /// the corners, one after the other: tt, ss, or both as --corner tt --corner ss
         #[arg(long, default_value = "tt")]
         corner: Vec<String>,
         /// write the results page (markdown) of each corner to this file; {corner} in the path
@@ -134,8 +147,8 @@ enum Command {
         /// or not, as CI does on the CI pair
         #[arg(long)]
         gate: bool,
-        /// ngspice runs at once (default: the number of cores)
-        #[arg(long)]
+        /// ngspice runs at once, one or more (default: the number of cores)
+        #[arg(long, value_parser = job_count())]
         jobs: Option<usize>,
         /// the pending list; a net with a row brief:bench/NET there is a listed miss
         #[arg(long, default_value = "signoff/pending")]
@@ -149,14 +162,15 @@ enum Command {
         /// sources driving the full ladder in ngspice) checks varcx's solver; it fails where they
         /// differ by more than 0.5 ps or 1 mV
         cases: Vec<PathBuf>,
+        /// corner of the models
         #[arg(long, default_value = "tt")]
         corner: String,
         /// layers whose training loads record the stage inputs (default: those of the nets, or
         /// M3,M5,M7)
         #[arg(long, value_delimiter = ',')]
         layers: Vec<String>,
-        /// ngspice runs at once (default: the number of cores)
-        #[arg(long)]
+        /// ngspice runs at once, one or more (default: the number of cores)
+        #[arg(long, value_parser = job_count())]
         jobs: Option<usize>,
     },
     /// Run the sense check on the worst delay points that `varcx bench` wrote
@@ -166,6 +180,7 @@ enum Command {
     },
     /// Print what the corner's shipped Liberty header sets
     Header {
+        /// corner whose header is printed
         #[arg(long, default_value = "tt")]
         corner: String,
     },
@@ -174,6 +189,12 @@ enum Command {
 fn main() -> Result<()> {
     let cli = Cli::parse();
     varcx::spice::stop_runs_on_interrupt()?;
+    let result = run(cli);
+    varcx::spice::await_interrupt();
+    result
+}
+
+fn run(cli: Cli) -> Result<()> {
     let kit = Kit::locate(&cli.kit)?;
     let build = &cli.build;
     match cli.command {

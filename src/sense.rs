@@ -4,7 +4,7 @@
 // cannot hide here.
 
 use crate::kit::{Corner, Kit, prepare};
-use crate::network::Role;
+use crate::network::{Network, Role};
 use crate::reduce::linear::delay_bound;
 use crate::spice::{Deck, Runner};
 use anyhow::{Context, Result, anyhow, bail};
@@ -48,6 +48,15 @@ impl Report {
     pub fn read(path: &Path) -> Result<Report> {
         let text = std::fs::read_to_string(path).with_context(|| format!("report {} is missing", path.display()))?;
         toml::from_str(&text).with_context(|| format!("report {}", path.display()))
+    }
+
+    /// The net of the report's case, which must be the net that the report names.
+    pub fn network(&self) -> Result<Network> {
+        let network = crate::reduce::read_case(Path::new(&self.case))?;
+        if network.name != self.net {
+            bail!("the report is of net {} but its case {} holds net {}", self.net, self.case, network.name);
+        }
+        Ok(network)
     }
 
     /// The largest reported push-out and the most negative pull-in, over both edges.
@@ -191,7 +200,7 @@ pub fn deck(kit: &Kit, build: &Path, report: &Report, entry: &Reported) -> Resul
             CELLS[1]
         ));
     }
-    let network = crate::reduce::read_case(Path::new(&report.case))?;
+    let network = report.network()?;
     if usize::from(network.aggressors()) != aggressors || Role::order(network.aggressors()).len() != net_nodes.len() {
         bail!("{}: the net has {} aggressors and the report {aggressors}", report.net, network.aggressors());
     }
@@ -249,10 +258,16 @@ pub fn run(kit: &Kit, runner: &Runner, build: &Path, reports: &[PathBuf]) -> Res
     if reports.is_empty() {
         bail!("name the reports that `varcx bench` wrote (build/bench/CORNER/NET.toml)");
     }
-    let mut failures = Vec::new();
+    // every report is read and matched with its net before anything runs
+    let mut read = Vec::new();
     for path in reports {
         let report = Report::read(path)?;
-        let (push_out, pull_in) = report.worst()?;
+        report.network().with_context(|| format!("report {}", path.display()))?;
+        let worst = report.worst()?;
+        read.push((report, worst));
+    }
+    let mut failures = Vec::new();
+    for (report, (push_out, pull_in)) in read {
         for entry in [push_out, pull_in] {
             let deck = deck(kit, build, &report, &entry)?;
             let values = runner.run(&deck)?;

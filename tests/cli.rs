@@ -91,3 +91,110 @@ fn the_check_leaves_an_old_page_as_it_was_and_no_new_file() {
     assert_eq!(std::fs::read_to_string(&old).unwrap(), "the last run's page\n");
     assert!(!new.exists(), "the check left {} behind", new.display());
 }
+
+#[test]
+fn a_layer_without_values_fails_the_driver_models_before_any_run() {
+    let build = scratch("cli-drivers-layer").join("build");
+    fails_at_once(&build, &words(&["drivers", "--layers", "M9", "--jobs", "1"]), &["M9", "not set in setRC.tcl"]);
+}
+
+#[test]
+fn no_jobs_is_refused_by_every_command_that_runs() {
+    let build = scratch("cli-jobs").join("build");
+    for command in [
+        words(&["charlib", "--jobs", "0"]),
+        words(&["reduce", NET, "--compare", "--jobs", "0"]),
+        words(&["bench", NET, "--jobs", "0"]),
+        words(&["drivers", NET, "--jobs", "0"]),
+    ] {
+        fails_at_once(&build, &command, &["--jobs", "'0'"]);
+    }
+}
+
+// a net that cannot be read stands in for one that cannot be timed; the page still names it
+#[test]
+fn a_net_that_cannot_be_timed_fails_the_benchmark_after_its_page() {
+    let folder = scratch("cli-benchmark");
+    let build = folder.join("build");
+    let page = folder.join("speed.md");
+    let missing = "tests/cases/M5_L50_S1p0_A9.sp";
+    let (output, _) = varcx(&build, &words(&["reduce", "--benchmark", &page.display().to_string(), missing]));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "the benchmark succeeded without its net");
+    assert!(stderr.contains("1 of 1 nets could not be timed: M5_L50_S1p0_A9"), "{stderr}");
+    let written = std::fs::read_to_string(&page).unwrap();
+    assert!(written.contains("| M5_L50_S1p0_A9 |"), "{written}");
+    assert!(ran_nothing(&build));
+}
+
+#[test]
+fn a_report_whose_case_holds_another_net_is_refused() {
+    let folder = scratch("cli-sense");
+    let build = folder.join("build");
+    let report = folder.join("M5_L50_S1p0_A1.toml");
+    std::fs::write(
+        &report,
+        "net = \"M5_L50_S1p0_A1\"\ncase = \"tests/cases/M3_L50_S1p0_1p5_A2.sp\"\ncorner = \"tt\"\n\
+         input_slew_ps = 20.0\n\n[[delay]]\nfigure = \"push_out\"\nvictim = \"rise\"\nactivities = [\"against\"]\n\
+         skews_ps = [-3.6]\nsink = 4\nvalue_ps = 12.8\nstop_ps = 100.0\n\n[[delay]]\nfigure = \"pull_in\"\n\
+         victim = \"rise\"\nactivities = [\"with\"]\nskews_ps = [1.0]\nsink = 4\nvalue_ps = -4.0\nstop_ps = 100.0\n",
+    )
+    .unwrap();
+    fails_at_once(
+        &build,
+        &words(&["sense", &report.display().to_string()]),
+        &["of net M5_L50_S1p0_A1", "holds net M3_L50_S1p0_1p5_A2"],
+    );
+}
+
+/// Options of a command's help that have no text of their own (a default alone is no text).
+fn options_without_help(help: &str) -> Vec<String> {
+    let lines: Vec<&str> = help.lines().skip_while(|line| !line.starts_with("Options:")).skip(1).collect();
+    let mut bare = Vec::new();
+    for (index, line) in lines.iter().enumerate() {
+        let trimmed = line.trim_start();
+        if !trimmed.starts_with('-') {
+            continue;
+        }
+        let (option, rest) = trimmed.split_once("  ").unwrap_or((trimmed, ""));
+        let mut text = rest.trim();
+        if text.is_empty() {
+            text = lines.get(index + 1).map(|next| next.trim()).filter(|next| !next.starts_with('-')).unwrap_or("");
+        }
+        if text.is_empty() || text.starts_with("[default") {
+            bare.push(option.trim().to_string());
+        }
+    }
+    bare
+}
+
+#[test]
+fn options_without_help_are_found_in_either_layout() {
+    let help = "Options:\n      --corner <CORNER>  [default: tt]\n      --jobs <JOBS>      runs at once\n  \
+                -h, --help             Print help\n";
+    assert_eq!(options_without_help(help), vec!["--corner <CORNER>"]);
+    let long = "Options:\n      --victim-ohm <VICTIM_OHM>\n          resistance (ohm)\n      --sweep\n      \
+                --write <WRITE>\n          the page\n";
+    assert_eq!(options_without_help(long), vec!["--sweep"]);
+    assert_eq!(options_without_help("Usage: varcx\n"), Vec::<String>::new());
+}
+
+#[test]
+fn every_option_has_help_and_the_bench_names_only_corners_that_run() {
+    let build = scratch("cli-help").join("build");
+    let help = |command: &str| {
+        let (output, _) = varcx(&build, &words(&[command, "--help"]));
+        assert!(output.status.success(), "{command} --help failed");
+        String::from_utf8_lossy(&output.stdout).to_string()
+    };
+    for command in ["charlib", "prepare", "nets", "tech", "reduce", "bench", "drivers", "sense", "header"] {
+        let text = help(command);
+        let options = text.lines().filter(|line| line.trim_start().starts_with('-')).count();
+        assert!(options >= 3, "{command} --help lists {options} options:\n{text}");
+        assert_eq!(options_without_help(&text), Vec::<String>::new(), "{command} --help");
+    }
+    let bench = help("bench");
+    let words: Vec<&str> = bench.split(|c: char| !c.is_ascii_alphanumeric()).collect();
+    assert!(words.contains(&"tt") && words.contains(&"ss"), "{bench}");
+    assert!(!words.contains(&"ff"), "bench --help names ff, which does not run:\n{bench}");
+}

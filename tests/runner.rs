@@ -130,16 +130,16 @@ fn a_copy_of_the_project_keeps_its_cache_and_a_changed_byte_misses() {
     assert_ne!(runner.cache_key(&deck).unwrap(), key);
 }
 
-// An interrupt stops every ngspice run that varcx started and leaves no half run behind
-#[test]
-fn an_interrupt_stops_the_runs_and_leaves_no_half_run() {
+/// Starts varcx with `arguments` in a build folder of its own, sends it SIGINT as soon as an
+/// ngspice run has started under it, and returns its output with the runs that it had started.
+fn interrupt_at_first_run(name: &str, arguments: &[&str]) -> (std::process::Output, Vec<String>, PathBuf) {
     use std::process::{Command, Stdio};
-    let build = scratch("runner-interrupt");
+    let build = scratch(name);
     let varcx = Command::new(env!("CARGO_BIN_EXE_varcx"))
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .arg("--build")
         .arg(&build)
-        .args(["reduce", "--sweep", "--compare", "--jobs", "2"])
+        .args(arguments)
         .stdout(Stdio::null())
         .stderr(Stdio::piped())
         .spawn()
@@ -158,7 +158,14 @@ fn an_interrupt_stops_the_runs_and_leaves_no_half_run() {
     }
     assert!(!children.is_empty(), "no ngspice run started");
     assert!(Command::new("kill").args(["-INT", &pid]).status().unwrap().success());
-    let output = varcx.wait_with_output().unwrap();
+    (varcx.wait_with_output().unwrap(), children, build)
+}
+
+// An interrupt stops every ngspice run that varcx started and leaves no half run behind
+#[test]
+fn an_interrupt_stops_the_runs_and_leaves_no_half_run() {
+    let (output, children, build) =
+        interrupt_at_first_run("runner-interrupt", &["reduce", "--sweep", "--compare", "--jobs", "2"]);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert_eq!(output.status.code(), Some(130), "{stderr}");
     assert!(stderr.contains("interrupted: stopped"), "{stderr}");
@@ -172,4 +179,16 @@ fn an_interrupt_stops_the_runs_and_leaves_no_half_run() {
         let folder = entry.unwrap().path();
         assert!(folder.join("run.log").is_file(), "half run left in {}", folder.display());
     }
+}
+
+// The bench reports the interrupt itself: the runs that the interrupt failed must not end the
+// command first with an error of their own, such as an empty gate
+#[test]
+fn an_interrupted_bench_reports_the_interrupt() {
+    let (output, _, _) =
+        interrupt_at_first_run("runner-interrupt-bench", &["bench", "tests/cases/M5_L50_S1p0_A1.sp", "--jobs", "2"]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(130), "{stderr}");
+    assert!(stderr.contains("interrupted: stopped"), "{stderr}");
+    assert!(!stderr.contains("Error"), "{stderr}");
 }

@@ -8,6 +8,7 @@ use super::run::{self, Benched, Failure, Loaded};
 use super::{driver_page, report, table2d};
 use crate::circuit::Context;
 use crate::circuit::state::States;
+use crate::circuit::training;
 use crate::kit::{Corner, Kit};
 use crate::reduce::run::listed_nets;
 use crate::spice::Runner;
@@ -72,7 +73,7 @@ impl Bench {
         if self.cases.is_empty() {
             bail!("name the nets to bench, or give --validation");
         }
-        let jobs = crate::cli::jobs(self.jobs);
+        let jobs = crate::cli::jobs(self.jobs)?;
         let command = crate::cli::command_line();
         let limits = Limits::read(Path::new("signoff/varcx.limits.toml"))?;
         // every net is read before anything is prepared or run, so a bad input shows at once
@@ -265,7 +266,7 @@ pub struct Drivers {
 impl Drivers {
     pub fn run(self, kit: &Kit, build: &Path) -> Result<()> {
         let corner = Corner::parse(&self.corner)?;
-        let jobs = crate::cli::jobs(self.jobs);
+        let jobs = crate::cli::jobs(self.jobs)?;
         let tech = Tech::read(kit)?;
         let (loaded, unread) = run::load(&tech, &self.cases);
         if let Some(failure) = unread.first() {
@@ -282,11 +283,15 @@ impl Drivers {
         if layers.is_empty() {
             layers = vec!["M3".into(), "M5".into(), "M7".into()];
         }
+        for layer in &layers {
+            training::build_training(&tech, layer)?;
+        }
         let context = Context::new(kit, corner, build, tech)?;
         let runner = Runner::new(build, jobs)?;
         let states = States::run(&context, &runner)?;
         let models = crate::driver::build(&context, &runner, &states, &layers, jobs)?;
         println!("{}", crate::driver::report::summary(&models));
+        models.all_recorded()?;
         if loaded.is_empty() {
             return Ok(());
         }

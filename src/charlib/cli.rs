@@ -23,7 +23,7 @@ impl Charlib {
         } else {
             self.cells
         };
-        let jobs = crate::cli::jobs(self.jobs);
+        let jobs = crate::cli::jobs(self.jobs)?;
         let setup = super::Setup::new(kit.clone(), corner, &cells, build)?;
         let runner = Runner::new(build, jobs)?;
         let result = super::characterise(&setup, &runner, &cells)?;

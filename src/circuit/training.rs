@@ -9,6 +9,7 @@ use crate::network::{Network, Role};
 use crate::reduce::arnoldi;
 use crate::reduce::moments::Mna;
 use crate::spice::{Deck, Measurements, RawRequest, Runner, render, template};
+use crate::tech::Tech;
 use anyhow::{Context as _, Result, anyhow, bail};
 use std::path::PathBuf;
 
@@ -27,16 +28,26 @@ pub fn training_specs(layer: &str) -> Vec<NetSpec> {
         .collect()
 }
 
-/// Builds the training nets of a layer from the platform files and writes them to
-/// BUILD/training, so that a layer with no committed nets can be benched too.
+/// The training nets of a layer, built from the platform files; a layer without usable values
+/// fails here, before any run.
+pub fn build_training(tech: &Tech, layer: &str) -> Result<Vec<netgen::Net>> {
+    training_specs(layer)
+        .iter()
+        .map(|spec| {
+            netgen::build(tech, spec, &format!("varcx bench, training net of {layer}"))
+                .with_context(|| format!("training net {} of layer {layer}", spec.name()))
+        })
+        .collect()
+}
+
+/// Builds the training nets of a layer and writes them to BUILD/training, so that a layer with
+/// no committed nets can be benched too.
 pub fn training_nets(context: &Context, layer: &str) -> Result<(Vec<PathBuf>, Vec<Network>)> {
     let folder = context.build.join("training");
     std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
     let mut paths = Vec::new();
     let mut nets = Vec::new();
-    for spec in training_specs(layer) {
-        let net = netgen::build(&context.tech, &spec, &format!("varcx bench, training net of {layer}"))
-            .with_context(|| format!("training net {} of layer {layer}", spec.name()))?;
+    for net in build_training(&context.tech, layer)? {
         let path = folder.join(net.file_name());
         crate::spice::write_whole(&path, &net.text())?;
         paths.push(path);

@@ -547,6 +547,16 @@ impl Models {
         }
     }
 
+    /// Fails when the stage inputs of any layer were not recorded, naming each layer with its
+    /// error.
+    pub fn all_recorded(&self) -> Result<()> {
+        if self.failed.is_empty() {
+            return Ok(());
+        }
+        let lines: Vec<String> = self.failed.iter().map(|(layer, error)| format!("layer {layer}: {error}")).collect();
+        bail!("the stage inputs of {} layers at {} were not recorded:\n{}", lines.len(), self.corner, lines.join("\n"))
+    }
+
     pub fn inputs(&self, layer: &str) -> Result<&LayerInputs> {
         if let Some((_, error)) = self.failed.iter().find(|(name, _)| name == layer) {
             bail!("the stage inputs of layer {layer} at {} were not recorded: {error}", self.corner);
@@ -702,6 +712,30 @@ mod tests {
         // the wrong sign is refused rather than taken as a capacitance
         assert!(step_capacitance(&bias, resistive + c * 0.014, before, after).is_err());
         assert!(step_capacitance(&bias, f64::NAN, before, after).is_err());
+    }
+
+    #[test]
+    fn a_layer_whose_stage_inputs_failed_fails_the_models() {
+        let cell = |name: &str| CellModel {
+            cell: name.into(),
+            corner: "tt".into(),
+            vdd: 0.7,
+            table: table::sample(),
+            capacitances: Capacitances { output: 1e-15, miller: 1e-15, points: Vec::new() },
+        };
+        let mut models = Models {
+            corner: "tt".into(),
+            icg: cell("icg"),
+            buffer: cell("buffer"),
+            pins: [[1e-16; 2]; 4],
+            layers: Vec::new(),
+            failed: Vec::new(),
+        };
+        assert!(models.all_recorded().is_ok());
+        models.failed.push(("M9".into(), "M9 is not set in setRC.tcl".into()));
+        let error = models.all_recorded().unwrap_err().to_string();
+        assert!(error.contains("layer M9: M9 is not set in setRC.tcl"), "{error}");
+        assert!(models.inputs("M9").is_err());
     }
 
     #[test]

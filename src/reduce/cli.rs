@@ -58,7 +58,7 @@ impl Reduce {
         if cases.is_empty() {
             bail!("name the nets to reduce, or give --sweep");
         }
-        let jobs = crate::cli::jobs(self.jobs);
+        let jobs = crate::cli::jobs(self.jobs)?;
         let command = crate::cli::command_line();
         if let Some(path) = self.benchmark {
             let runner = Runner::new(build, 1)?;
@@ -68,6 +68,10 @@ impl Reduce {
             std::fs::write(&path, &page).with_context(|| format!("writing {}", path.display()))?;
             print!("{page}");
             println!("wrote {}", path.display());
+            if !failures.is_empty() {
+                let names: Vec<&str> = failures.iter().map(|(net, _)| net.as_str()).collect();
+                bail!("{} of {} nets could not be timed: {}", failures.len(), cases.len(), names.join(", "));
+            }
             return Ok(());
         }
         let options = super::run::Options {

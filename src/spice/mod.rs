@@ -102,6 +102,22 @@ pub fn stop_runs_on_interrupt() -> Result<()> {
     .context("cannot set the interrupt handler")
 }
 
+/// Whether an interrupt has come.
+pub fn interrupted() -> bool {
+    running().0
+}
+
+/// Once an interrupt has come, waits for its handler, which stops the runs, removes their folders
+/// and exits with 130, so that an error which the interrupt caused is never reported in its place
+/// and no half run is left behind by an early exit.
+pub fn await_interrupt() {
+    if interrupted() {
+        loop {
+            std::thread::park();
+        }
+    }
+}
+
 /// Writes a file whole under a name of its own and renames it, so that a reader beside the
 /// writer never sees half of it; the process id and a counter keep writers apart.
 pub fn write_whole(path: &Path, text: &str) -> Result<()> {

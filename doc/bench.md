@@ -111,7 +111,7 @@ The Thevenin model's error is shown beside the current-source model's in every c
 
 ## Sense check
 
-`varcx sense` reads the worst points that `varcx bench` wrote to `build/bench/CORNER/NET.toml`, takes the largest push-out and the most negative pull-in over both edges, and writes one deck for each in `src/sense.rs`. It shares nothing with the testbench decks, the patterns or the search. Only the kit's netlist preparation and the runner are common. Every aggressor that the reported pattern switches is made to switch against the victim for push-out and with it for pull-in, at the reported skews. The push-out must be above zero and the pull-in below zero, both as measured and as reported, and the two must agree within the delay bound (5% or 2 ps, whichever is larger) of the reported value (finding R4). The sink states are left to the operating point, because the check measures only the clock pin.
+`varcx sense` reads the worst points that `varcx bench` wrote to `build/bench/CORNER/NET.toml`, takes the largest push-out and the most negative pull-in over both edges, and writes one deck for each in `src/sense.rs`. A report whose case file holds another net than the one it names is refused before anything runs. It shares nothing with the testbench decks, the patterns or the search. Only the kit's netlist preparation and the runner are common. Every aggressor that the reported pattern switches is made to switch against the victim for push-out and with it for pull-in, at the reported skews. The push-out must be above zero and the pull-in below zero, both as measured and as reported, and the two must agree within the delay bound (5% or 2 ps, whichever is larger) of the reported value (finding R4). The sink states are left to the operating point, because the check measures only the clock pin.
 
 The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "against" in the search. The push-out search then runs aggressors that switch with the victim, and its largest delay change is the pull-in, so the reported push-out is negative, and the sense check fails. `scripts/faults.sh` writes the fault patches from the current sources.
 

@@ -7,7 +7,7 @@ The reduced net needs a driver in front of it, and a ramp behind one resistance 
     cargo run --release -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp --validation --corner tt --corner ss \
         --drivers-page 'doc/results/drivers_{corner}.md' --accuracy doc/results/accuracy.md
 
-The first command builds the models at one corner and prints them. With nets named, it also runs the second simulation on each of them and fails where it disagrees with our solver. `varcx bench` builds the same models, searches with them and writes the comparison of both driver models against the transistor testbench with `--drivers-page`.
+The first command builds the models at one corner and prints them, and fails if the stage inputs of any layer could not be recorded. A layer without values in the platform files is refused before anything runs. With nets named, it also runs the second simulation on each of them and fails where it disagrees with our solver. `varcx bench` builds the same models, searches with them and writes the comparison of both driver models against the transistor testbench with `--drivers-page`.
 
 ## The model
 

@@ -1,6 +1,6 @@
 use anyhow::Result;
 use clap::builder::RangedU64ValueParser;
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 use varcx::kit::{Corner, Kit, prepare};
 use varcx::spice::Runner;
@@ -76,50 +76,7 @@ enum Command {
         check: Option<PathBuf>,
     },
     /// Reduce nets and, with --compare, check the models against linear ngspice runs
-    Reduce {
-        /// net files from tests/cases
-        cases: Vec<PathBuf>,
-        /// every net of the default sweep in tests/cases, after the named ones
-        #[arg(long)]
-        sweep: bool,
-        /// the linear drivers (TOML); the options below override single values
-        #[arg(long, default_value = "tests/cases/linear_drivers.toml")]
-        drivers: PathBuf,
-        /// victim driver resistance while its ramp switches the victim, for the delay figures (ohm)
-        #[arg(long, allow_negative_numbers = true)]
-        victim_ohm: Option<f64>,
-        /// victim driver resistance while it holds the victim's level, for the noise figures (ohm)
-        #[arg(long, allow_negative_numbers = true)]
-        victim_hold_ohm: Option<f64>,
-        /// victim source ramp, 0 to 100% (ps)
-        #[arg(long, allow_negative_numbers = true)]
-        victim_ramp_ps: Option<f64>,
-        /// resistance of every aggressor's driver, quiet or switching (ohm)
-        #[arg(long, allow_negative_numbers = true)]
-        aggressor_ohm: Option<f64>,
-        /// every aggressor's source ramp, 0 to 100% (ps)
-        #[arg(long, allow_negative_numbers = true)]
-        aggressor_ramp_ps: Option<f64>,
-        /// corner whose header gives the supply and the thresholds
-        #[arg(long, default_value = "tt")]
-        corner: String,
-        /// run the linear ngspice reference of every net and fail where a bound is missed
-        #[arg(long)]
-        compare: bool,
-        /// write the comparison summary (markdown) to this file
-        #[arg(long, requires = "compare")]
-        write: Option<PathBuf>,
-        /// ngspice runs at once, one or more (default: the number of cores)
-        #[arg(long, value_parser = job_count())]
-        jobs: Option<usize>,
-        /// the pending list; a net with a row brief:reduce/NET there is a listed miss
-        #[arg(long, default_value = "signoff/pending")]
-        pending: PathBuf,
-        /// time the reduction of every net against its linear ngspice run, one net at a time on
-        /// one thread, and write the results page (markdown) to this file
-        #[arg(long, conflicts_with_all = ["compare", "jobs"])]
-        benchmark: Option<PathBuf>,
-    },
+    Reduce(ReduceArgs),
     /// Run the transistor-level testbench on nets at each corner given: worst patterns and skews from
     /// the reduced model, confirmed by ngspice
     Bench {
@@ -186,6 +143,52 @@ enum Command {
     },
 }
 
+#[derive(Args)]
+struct ReduceArgs {
+    /// net files from tests/cases
+    cases: Vec<PathBuf>,
+    /// every net of the default sweep in tests/cases, after the named ones
+    #[arg(long)]
+    sweep: bool,
+    /// the linear drivers (TOML); the options below override single values
+    #[arg(long, default_value = "tests/cases/linear_drivers.toml")]
+    drivers: PathBuf,
+    /// victim driver resistance while its ramp switches the victim, for the delay figures (ohm)
+    #[arg(long, allow_negative_numbers = true)]
+    victim_ohm: Option<f64>,
+    /// victim driver resistance while it holds the victim's level, for the noise figures (ohm)
+    #[arg(long, allow_negative_numbers = true)]
+    victim_hold_ohm: Option<f64>,
+    /// victim source ramp, 0 to 100% (ps)
+    #[arg(long, allow_negative_numbers = true)]
+    victim_ramp_ps: Option<f64>,
+    /// resistance of every aggressor's driver, quiet or switching (ohm)
+    #[arg(long, allow_negative_numbers = true)]
+    aggressor_ohm: Option<f64>,
+    /// every aggressor's source ramp, 0 to 100% (ps)
+    #[arg(long, allow_negative_numbers = true)]
+    aggressor_ramp_ps: Option<f64>,
+    /// corner whose header gives the supply and the thresholds
+    #[arg(long, default_value = "tt")]
+    corner: String,
+    /// run the linear ngspice reference of every net and fail where a bound is missed
+    #[arg(long)]
+    compare: bool,
+    /// write the comparison summary (markdown) to this file
+    #[arg(long, requires = "compare")]
+    write: Option<PathBuf>,
+    /// ngspice runs at once, one or more (default: the number of cores)
+    #[arg(long, value_parser = job_count())]
+    jobs: Option<usize>,
+    /// the pending list; a net with a row brief:reduce/NET there is a listed miss
+    #[arg(long, default_value = "signoff/pending")]
+    pending: PathBuf,
+    /// time the reduction of every net against its linear ngspice run, one net at a time on
+    /// one thread, and write the results page (markdown) to this file
+    #[arg(long, conflicts_with_all = ["compare", "jobs"])]
+    benchmark: Option<PathBuf>,
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
     varcx::spice::stop_runs_on_interrupt()?;
@@ -210,36 +213,21 @@ fn run(cli: Cli) -> Result<()> {
             netgen::cli::Nets { layers, lengths, spacings, aggressors, nets, out, check, pending }.run(&kit, build)
         }
         Command::Tech { check } => tech::cli::run(&kit, check.as_deref()),
-        Command::Reduce {
-            cases,
-            sweep,
-            drivers,
-            victim_ohm,
-            victim_hold_ohm,
-            victim_ramp_ps,
-            aggressor_ohm,
-            aggressor_ramp_ps,
-            corner,
-            compare,
-            write,
-            jobs,
-            pending,
-            benchmark,
-        } => reduce::cli::Reduce {
-            cases,
-            sweep,
-            drivers,
-            victim_ohm,
-            victim_hold_ohm,
-            victim_ramp_ps,
-            aggressor_ohm,
-            aggressor_ramp_ps,
-            corner,
-            compare,
-            write,
-            jobs,
-            pending,
-            benchmark,
+        Command::Reduce(args) => reduce::cli::Reduce {
+            cases: args.cases,
+            sweep: args.sweep,
+            drivers: args.drivers,
+            victim_ohm: args.victim_ohm,
+            victim_hold_ohm: args.victim_hold_ohm,
+            victim_ramp_ps: args.victim_ramp_ps,
+            aggressor_ohm: args.aggressor_ohm,
+            aggressor_ramp_ps: args.aggressor_ramp_ps,
+            corner: args.corner,
+            compare: args.compare,
+            write: args.write,
+            jobs: args.jobs,
+            pending: args.pending,
+            benchmark: args.benchmark,
         }
         .run(&kit, build),
         Command::Drivers { cases, corner, layers, jobs } => {

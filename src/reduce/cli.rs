@@ -26,6 +26,12 @@ pub struct Reduce {
 
 impl Reduce {
     pub fn run(self, kit: &Kit, build: &Path) -> Result<()> {
+        // the pages' paths are checked before anything runs, so that a bad one shows at once
+        for (flag, path) in [("--write", &self.write), ("--benchmark", &self.benchmark)] {
+            if let Some(path) = path {
+                crate::cli::check_writable(flag, path)?;
+            }
+        }
         let mut drivers = Drivers::read(&self.drivers)?;
         let overrides = [
             (&mut drivers.victim.resistance_ohm, self.victim_ohm),
@@ -52,7 +58,7 @@ impl Reduce {
         if cases.is_empty() {
             bail!("name the nets to reduce, or give --sweep");
         }
-        let jobs = crate::cli::jobs(self.jobs);
+        let jobs = crate::cli::jobs(self.jobs)?;
         let command = crate::cli::command_line();
         if let Some(path) = self.benchmark {
             let runner = Runner::new(build, 1)?;
@@ -64,6 +70,18 @@ impl Reduce {
             std::fs::write(&path, &page).with_context(|| format!("writing {}", path.display()))?;
             print!("{page}");
             println!("wrote {}", path.display());
+            // a net that the pending list names as a listed miss of the reduction is not timed
+            // either, and stays out of the count
+            let listed = super::run::listed_nets(Some(&self.pending), "reduce")?;
+            let unlisted: Vec<&str> = run
+                .failures
+                .iter()
+                .map(|(net, _)| net.as_str())
+                .filter(|net| !listed.iter().any(|name| name == net))
+                .collect();
+            if !unlisted.is_empty() {
+                bail!("{} of {} nets could not be timed: {}", unlisted.len(), cases.len(), unlisted.join(", "));
+            }
             return Ok(());
         }
         let options = super::run::Options {

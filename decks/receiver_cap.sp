@@ -16,6 +16,7 @@ vss vss 0 0
 vstage stage 0 pwl(0 {vin} {{t0}} {vin} {{t1}} {vin+din})
 vout out 0 pwl(0 {vout} {{t0}} {vout} {{t1}} {vout+dout})
 xdut {{ports}}
+{{initial}}
 .control
 pre_osdi {{osdi}}
 set num_threads=1

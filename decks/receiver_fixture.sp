@@ -1,7 +1,7 @@
 varcx receiver fixture: {{title}}
-* Each sink's clock pin is driven by one ideal ramp through a resistor of its own, with a fixed
-* capacitance on the pin, first rising and then falling. Each point sets the resistor. A
-* zero-volt source in series with each clock pin carries the charge into the pin alone.
+* The sink's clock pin is driven by an ideal ramp through a resistor, with a fixed capacitance on
+* the pin, first rising and then falling. Each point sets the resistor. A zero-volt source in
+* series with the clock pin carries the charge into the pin alone.
 .include "{{model}}"
 {{includes}}
 .param vdd={{vdd}} rdrive=1k

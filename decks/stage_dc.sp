@@ -3,7 +3,8 @@ varcx output stage table: {{title}}
 * forced by sources. One nested DC sweep, the output inner and the stage input outer, gives the
 * current that the cell pushes into its output at every pair of levels: i(vout) is positive
 * where the cell sources current into the net. The cell's other inputs hold the values that
-* enable the output stage; the forced input overrides the stage that drives it.
+* enable the output stage; the forced input overrides the stage that drives it. A sink's sweep
+* gives Newton the sink's stored state as a starting guess, because its latches are bistable.
 .include "{{model}}"
 .include "{{netlist}}"
 .temp {{temp}}
@@ -12,6 +13,7 @@ vss vss 0 0
 vstage stage 0 0
 vout out 0 0
 xdut {{ports}}
+{{initial}}
 .control
 pre_osdi {{osdi}}
 set num_threads=1

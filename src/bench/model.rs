@@ -2,9 +2,10 @@
 // drivers (the search's model) or behind Thevenin drivers (the baseline)
 
 use super::pattern::{Activity, Direction, Victim};
-use crate::driver::solve::{self, Driver, Input, Multiport, Sampled};
-use crate::driver::{CellModel, Pins, Recording};
-use crate::network::{Element, Network, Role};
+use crate::driver::receiver::Receiver;
+use crate::driver::solve::{self, Driver, Input, PortNet, Sampled};
+use crate::driver::{CellModel, Recording};
+use crate::network::{Network, Role};
 use crate::reduce::arnoldi;
 use crate::reduce::moments::Mna;
 use crate::reduce::pade::PoleResidue;
@@ -63,6 +64,8 @@ impl DriverSet {
 
 /// Arnoldi order of the search model: the reduction's highest order.
 pub const ORDER: usize = crate::reduce::LAST_ORDER;
+/// Krylov blocks of the current-source model's port-form net, as playback writes it.
+pub const PORT_ORDER: usize = crate::reduce::playback::ORDER;
 /// Samples of each waveform between the first source edge and the stop time.
 pub const SAMPLES: usize = 2000;
 /// The skew window reaches from these shares of each transition.
@@ -94,6 +97,16 @@ impl Stimulus {
     pub fn quiet_high(&self) -> bool {
         self.victim.starts_high()
     }
+}
+
+/// The roles of the outputs, in the order of `outputs`.
+pub fn output_roles(network: &Network) -> Vec<Role> {
+    let mut roles = vec![Role::VictimDriver];
+    roles.extend((1..=Role::SINKS).map(Role::Sink));
+    for k in 1..=network.aggressors() {
+        roles.extend([Role::AggressorDriver(k), Role::AggressorFar(k)]);
+    }
+    roles
 }
 
 /// Outputs of the model, in this order: the ICG output, the four sink pins, then the near and
@@ -174,14 +187,15 @@ impl RealTransfer {
 type Transfers = Arc<Vec<Vec<RealTransfer>>>;
 
 /// The current-source drivers of one layer at one corner: both cells' models, their stage
-/// inputs recorded on the layer's training loads, and the sink clock pins.
+/// inputs recorded on the layer's training loads, and the sink clock pins as input stages.
 #[derive(Debug, Clone)]
 pub struct CurrentDrivers {
     pub icg: CellModel,
     pub buffer: CellModel,
     pub icg_inputs: [Recording; 2],
     pub buffer_inputs: [Recording; 2],
-    pub pins: Pins,
+    /// the stage model of sink k at index k - 1
+    pub receivers: Vec<Receiver>,
 }
 
 impl CurrentDrivers {
@@ -192,7 +206,7 @@ impl CurrentDrivers {
             buffer: models.buffer.clone(),
             icg_inputs: inputs.icg.clone(),
             buffer_inputs: inputs.buffer.clone(),
-            pins: models.pins,
+            receivers: models.receivers.clone(),
         })
     }
 
@@ -210,15 +224,6 @@ impl CurrentDrivers {
             });
         }
         inputs
-    }
-
-    /// Which edge's sink pins a stimulus takes (0 rise, 1 fall): the victim's edge; a held-low
-    /// victim takes the rising edge's, a held-high one the falling edge's.
-    pub fn pin_edge(stimulus: &Stimulus) -> usize {
-        match stimulus.victim {
-            Victim::Switch(direction) => slot(direction),
-            Victim::Hold { high } => usize::from(high),
-        }
     }
 
     /// The stage input that holds a cell's output high or low: where its rising output edge ends
@@ -256,8 +261,8 @@ pub struct NetModel {
     pub engine: Engine,
     outputs: Vec<usize>,
     cache: Mutex<HashMap<Vec<u64>, Transfers>>,
-    /// the current-source model's multiport for the pins of a rising and of a falling edge
-    multiports: Mutex<HashMap<usize, Arc<Multiport>>>,
+    /// the current-source model's reduced net with a port at every driver and sink
+    port_net: Mutex<Option<Arc<PortNet>>>,
 }
 
 enum Kind {
@@ -355,7 +360,7 @@ impl NetModel {
             engine,
             outputs,
             cache: Mutex::new(HashMap::new()),
-            multiports: Mutex::new(HashMap::new()),
+            port_net: Mutex::new(None),
         })
     }
 
@@ -366,48 +371,46 @@ impl NetModel {
         }
     }
 
-    /// The net with the sink pins of one edge (0 rise, 1 fall) and every driver's output
-    /// capacitance on its node, projected with a port at each driven wire.
-    fn multiport(&self, drivers: &CurrentDrivers, edge: usize) -> Result<Arc<Multiport>> {
-        if let Some(found) = self.multiports.lock().unwrap().get(&edge) {
+    /// The bare net with a port at every driver and every sink, and each driver's output
+    /// capacitance on its port; the sink pins are stages of their own at their ports.
+    fn port_net(&self, drivers: &CurrentDrivers) -> Result<Arc<PortNet>> {
+        if let Some(found) = self.port_net.lock().unwrap().as_ref() {
             return Ok(found.clone());
         }
-        let mut loaded = crate::driver::with_pins(&self.network, &drivers.pins, edge)?;
-        for wire in 0..=self.network.aggressors() {
-            let (role, cell) = if wire == 0 {
-                (Role::VictimDriver, &drivers.icg)
-            } else {
-                (Role::AggressorDriver(wire), &drivers.buffer)
-            };
-            loaded.grounded.push(Element {
-                name: format!("cdrv{wire}"),
-                a: self.network.port(role)?,
-                b: None,
-                value: cell.capacitances.output,
-            });
+        let mut added = vec![(Role::VictimDriver, drivers.icg.capacitances.output)];
+        for wire in 1..=self.network.aggressors() {
+            added.push((Role::AggressorDriver(wire), drivers.buffer.capacitances.output));
         }
-        let ties = vec![TIE; usize::from(self.network.aggressors()) + 1];
-        let multiport = Arc::new(Multiport::new(&loaded, &ties, &self.outputs, ORDER)?);
-        self.multiports.lock().unwrap().insert(edge, multiport.clone());
-        Ok(multiport)
+        let net = Arc::new(PortNet::new(&self.network, &added, PORT_ORDER)?);
+        *self.port_net.lock().unwrap() = Some(net.clone());
+        Ok(net)
     }
 
     /// The current-source model's waveforms of one stimulus, sampled at the solver's step from
     /// the first input's start to SETTLING_TIMES of the slowest mode after the last one settles.
     fn sampled(&self, drivers: &CurrentDrivers, stimulus: &Stimulus) -> Result<Waveforms> {
-        let multiport = self.multiport(drivers, CurrentDrivers::pin_edge(stimulus))?;
+        let net = self.port_net(drivers)?;
         let inputs = drivers.inputs(stimulus);
         let begin = inputs.iter().map(Input::start).fold(f64::INFINITY, f64::min).min(0.0) - 1e-12;
         let settled = inputs.iter().map(Input::settled).fold(0.0, f64::max);
-        let stop = settled + SETTLING_TIMES * multiport.slowest();
-        let cells: Vec<Driver> = inputs
+        let stop = settled + SETTLING_TIMES * net.slowest();
+        let cells: Vec<(Role, Driver)> = inputs
             .iter()
             .enumerate()
-            .map(|(k, input)| Driver { model: if k == 0 { &drivers.icg } else { &drivers.buffer }, input: *input })
+            .map(|(k, input)| {
+                if k == 0 {
+                    (Role::VictimDriver, Driver { model: &drivers.icg, input: *input })
+                } else {
+                    (Role::AggressorDriver(k as u8), Driver { model: &drivers.buffer, input: *input })
+                }
+            })
             .collect();
-        let mut sampled = solve::simulate(&multiport, &cells, begin, stop)?;
-        // the rows after the ports are the outputs of `outputs`
-        sampled.values.drain(..multiport.ports());
+        if drivers.receivers.len() != usize::from(Role::SINKS) {
+            bail!("net {}: {} sink stages for {} sinks", self.network.name, drivers.receivers.len(), Role::SINKS);
+        }
+        let receivers: Vec<(Role, &Receiver)> =
+            drivers.receivers.iter().enumerate().map(|(k, receiver)| (Role::Sink(k as u8 + 1), receiver)).collect();
+        let sampled = solve::simulate_ports(&net, &cells, &receivers, &output_roles(&self.network), begin, stop)?;
         Ok(Waveforms { kind: Kind::Sampled(sampled), begin, stop })
     }
 

@@ -2,6 +2,7 @@
 // sources, with the same capacitances and recorded stage inputs, driving the full ladder in
 // ngspice, against varcx's own solver on the reduced net
 
+use crate::driver::receiver::Receiver;
 use super::model::{CurrentDrivers, Engine, NetModel, Stimulus};
 use super::pattern::{Activity, Direction, Victim};
 use crate::circuit::Context;
@@ -24,7 +25,12 @@ const LEAD: f64 = 10e-12;
 /// The table in table2d's file format: the counts of x and y points, the x values, the y values,
 /// then one row a y value with the values along x.
 pub fn table_file(table: &Table2, title: &str) -> String {
-    let mut text = format!("* {title}\n* x: stage input (V), y: output (V), value: current into the output (A)\n");
+    described_file(table, title, "x: stage input (V), y: output (V), value: current into the output (A)")
+}
+
+/// The table in table2d's file format with `axes` saying what its axes and values are.
+pub fn described_file(table: &Table2, title: &str, axes: &str) -> String {
+    let mut text = format!("* {title}\n* {axes}\n");
     text.push_str(&format!("{}\n{}\n", table.x.len(), table.y.len()));
     let line =
         |values: &mut dyn Iterator<Item = f64>| values.map(|v| format!("{v:.12e}")).collect::<Vec<_>>().join(" ");
@@ -79,14 +85,64 @@ pub fn read_table_file(text: &str) -> Result<Table2> {
 /// changes its cache key with it.
 fn write_table(build: &Path, cell: &CellModel) -> Result<PathBuf> {
     let text = table_file(&cell.table, &format!("{} at {}, written by varcx", cell.cell, cell.corner));
+    write_named(build, &format!("{}-{}", cell.cell, cell.corner), &text)
+}
+
+/// Writes a table file under BUILD/tables as STEM-DIGEST.tbl.
+fn write_named(build: &Path, stem: &str, text: &str) -> Result<PathBuf> {
     let digest: String = Sha256::digest(text.as_bytes()).iter().take(6).map(|byte| format!("{byte:02x}")).collect();
     let folder = build.join("tables");
     std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
-    let path = folder.join(format!("{}-{}-{digest}.tbl", cell.cell, cell.corner));
+    let path = folder.join(format!("{stem}-{digest}.tbl"));
     if !path.exists() {
-        crate::spice::write_whole(&path, &text)?;
+        crate::spice::write_whole(&path, text)?;
     }
     Ok(std::fs::canonicalize(path)?)
+}
+
+/// The lines of one sink's stage model: the inverter's current into the internal node as a
+/// table2d source, and each capacitance table as a table2d source into a 1 ohm sense resistor,
+/// so that its node carries the capacitance in fF (the time constant in ps) at the present bias.
+/// B sources then draw the pin's and the internal node's charge, and the slow branch charges the
+/// far node. A 1 Tohm resistor keeps the far node defined where the slow load is zero.
+fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)> {
+    let k = receiver.slot + 1;
+    let stem = format!("{}-{}", receiver.cell, receiver.corner);
+    let title = format!("sink{k} {} at {}, written by varcx", receiver.cell, receiver.corner);
+    let axes = "x: pin (V), y: internal node (V)";
+    let scaled = |table: &Table2, factor: f64| Table2 {
+        x: table.x.clone(),
+        y: table.y.clone(),
+        values: table.values.iter().map(|row| row.iter().map(|value| value * factor).collect()).collect(),
+    };
+    let mut models = String::new();
+    let mut lines = String::new();
+    let sensed = [
+        ("current", scaled(&receiver.current, 1.0), "value: current into the internal node (A)"),
+        ("cpin", scaled(&receiver.pin, 1e15), "value: pin capacitance (fF)"),
+        ("cpm", scaled(&receiver.pin_miller, 1e15), "value: Miller charge into the pin (fF)"),
+        ("cim", scaled(&receiver.internal_miller, 1e15), "value: Miller charge into the internal node (fF)"),
+        ("cint", scaled(&receiver.internal, 1e15), "value: internal node capacitance (fF)"),
+        ("cslow", scaled(&receiver.slow, 1e15), "value: slow load of the internal node (fF)"),
+        ("tau", scaled(&receiver.tau, 1e12), "value: time constant of the slow load (ps)"),
+    ];
+    for (name, table, value) in &sensed {
+        let path = write_named(build, &format!("{stem}-{name}"), &described_file(table, &title, &format!("{axes}, {value}")))?;
+        models.push_str(&format!(".model tbl_{name}{k} table2d(file=\"{}\" order=2 verbose=1)\n", path.display()));
+        if *name == "current" {
+            lines.push_str(&format!("arx{k} pin{k} int{k} %id(0 int{k}) tbl_current{k}\n"));
+        } else {
+            lines.push_str(&format!("a{name}{k} pin{k} int{k} %id(0 {name}{k}) tbl_{name}{k}\nr{name}{k} {name}{k} 0 1\n"));
+        }
+    }
+    lines.push_str(&format!(
+        "bpin{k} pin{k} 0 i=1e-15*(v(cpin{k})*ddt(v(pin{k}))-v(cpm{k})*ddt(v(int{k})))\n\
+         bint{k} int{k} 0 i=1e-15*(v(cint{k})*ddt(v(int{k}))-v(cim{k})*ddt(v(pin{k})))\n\
+         bslow{k} int{k} far{k} i=1e-3*v(cslow{k})/v(tau{k})*(v(int{k})-v(far{k}))\n\
+         bfar{k} far{k} 0 i=1e-15*v(cslow{k})*ddt(v(far{k}))\n\
+         rfar{k} far{k} int{k} 1e12\n"
+    ));
+    Ok((models, lines))
 }
 
 /// A PWL source text from a waveform moved by `shift`.
@@ -156,10 +212,12 @@ pub fn deck(
             ports.extend([format!("port{wire}"), format!("far{wire}")]);
         }
     }
-    let edge = CurrentDrivers::pin_edge(stimulus);
     let mut pins = String::new();
-    for k in 1..=4 {
-        pins.push_str(&format!("cpin{k} pin{k} 0 {:.9e}\n", drivers.pins[k - 1][edge]));
+    let mut receiver_models = String::new();
+    for receiver in &drivers.receivers {
+        let (models, lines) = receiver_lines(&context.build, receiver)?;
+        receiver_models.push_str(&models);
+        pins.push_str(&lines);
     }
     let places = ["port0", "pin1", "pin2", "pin3", "pin4"];
     let mut measures = String::new();
@@ -198,7 +256,7 @@ pub fn deck(
             (
                 "models",
                 format!(
-                    ".model tbl_icg table2d(file=\"{}\" order=2 verbose=1)\n.model tbl_buffer table2d(file=\"{}\" order=2 verbose=1)",
+                    ".model tbl_icg table2d(file=\"{}\" order=2 verbose=1)\n.model tbl_buffer table2d(file=\"{}\" order=2 verbose=1)\n{receiver_models}",
                     icg_table.display(),
                     buffer_table.display()
                 ),

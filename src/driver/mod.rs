@@ -75,6 +75,7 @@ pub fn dc_deck(context: &Context, stage: &Stage) -> Result<Deck> {
         &format!("{} {}", stage.forced_nodes()?, stage.subckt),
         &axis(vdd, INPUT_LOW, INPUT_HIGH),
         &axis(vdd, OUTPUT_LOW, OUTPUT_HIGH),
+        "",
     )
 }
 
@@ -89,6 +90,7 @@ pub fn sweep_deck(
     ports: &str,
     inputs: &[f64],
     outputs: &[f64],
+    initial: &str,
 ) -> Result<Deck> {
     let (out_from, out_to, out_step) = sweep_of(outputs);
     let (in_from, in_to, in_step) = sweep_of(inputs);
@@ -102,6 +104,7 @@ pub fn sweep_deck(
             ("temp", format!("{}", context.temperature)),
             ("vdd", format!("{}", context.vdd)),
             ("ports", ports.to_string()),
+            ("initial", initial.to_string()),
             ("osdi", context.osdi.display().to_string()),
             ("out_from", out_from),
             ("out_to", out_to),
@@ -611,7 +614,7 @@ pub fn build(
     use rayon::prelude::*;
     let stages = [stage(context, Driven::Icg)?, stage(context, Driven::Buffer)?];
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
-    let progress = crate::progress::Progress::new("drivers", "runs", 4 + 2 + 2 * SINKS.len() + 1 + 2 * layers.len());
+    let progress = crate::progress::Progress::new("drivers", "runs", 4 + 2 + 3 * SINKS.len() + 2 * layers.len());
     let what = |driven: Driven| format!("{} at {}", driven.cell(), context.corner.name());
     pool.install(|| -> Result<Models> {
         let cells: Vec<Result<CellModel>> = stages
@@ -638,8 +641,13 @@ pub fn build(
             })
             .collect();
         let (receivers, fixture) = rayon::join(
-            || receiver::build(context, runner, &progress),
-            || progress.track(|| runner.run(&receiver::fixture_deck(context)?)),
+            || receiver::build(context, runner, states, &progress),
+            || {
+                (0..SINKS.len())
+                    .into_par_iter()
+                    .map(|slot| progress.track(|| runner.run(&receiver::fixture_deck(context, slot)?)))
+                    .collect::<Result<Vec<Measurements>>>()
+            },
         );
         let jobs: Vec<(&String, &Stage)> =
             layers.iter().flat_map(|layer| stages.iter().map(move |stage| (layer, stage))).collect();
@@ -679,7 +687,11 @@ pub fn build(
             }
         }
         let receivers = receivers?;
-        let fixture = receiver::fixture_rows(&fixture?, &receivers, &receiver::Fixture::of(context))?;
+        let mut runs = Measurements::new();
+        for values in fixture? {
+            runs.extend(values);
+        }
+        let fixture = receiver::fixture_rows(&runs, &receivers, &receiver::Fixture::of(context))?;
         Ok(Models {
             corner: context.corner.name().to_string(),
             icg,
@@ -774,6 +786,8 @@ mod tests {
             icg: cell("icg"),
             buffer: cell("buffer"),
             pins: [[1e-16; 2]; 4],
+            receivers: Vec::new(),
+            fixture: Vec::new(),
             layers: Vec::new(),
             failed: Vec::new(),
         };

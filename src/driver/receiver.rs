@@ -3,7 +3,9 @@
 
 use super::table::{Outside, Table2};
 use super::{OUTPUT_HIGH, OUTPUT_LOW, axis, sweep_deck, sweep_table};
-use crate::circuit::cells::{SINKS, includes, sink_instance};
+use crate::circuit::cells::{SINKS, includes, sink_instance, transparent_high};
+use crate::circuit::edge::Victim;
+use crate::circuit::state::{Setup, States};
 use crate::circuit::edge::Direction;
 use crate::circuit::{Context, number};
 use crate::kit::prepare::{self, Prepared};
@@ -42,6 +44,8 @@ pub struct ReceiverStage {
     pub slot: usize,
     pub cell: String,
     pub path: PathBuf,
+    /// the same subcircuit with the pin's inverter as its only transistors, for the DC sweep
+    pub alone: PathBuf,
     pub subckt: String,
     pub ports: Vec<String>,
     pub outputs: Vec<String>,
@@ -54,20 +58,34 @@ pub fn receiver_stage(context: &Context, slot: usize) -> Result<ReceiverStage> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     let outputs = prepare::receiver_outputs(&text, cell, "CLK")?;
     let prepared = Prepared { cell: cell.to_string(), ports: ports.clone(), text };
-    let (subckt, exposed) = prepare::expose_as(&prepared, &outputs, "receiver", "the clock inverter's outputs")?;
+    let what = "the clock inverter's outputs";
+    let (subckt, exposed) = prepare::expose_as(&prepared, &outputs, "receiver", what)?;
     let out = path.with_file_name(format!("{subckt}.sp"));
     crate::spice::write_whole(&out, &exposed)?;
+    let (_, alone) = prepare::expose_as(&prepare::only_stage(&prepared, "CLK")?, &outputs, "receiver", what)?;
+    let alone_path = path.with_file_name(format!("{subckt}_alone.sp"));
+    crate::spice::write_whole(&alone_path, &alone)?;
     let mut ports = ports.clone();
     ports.extend((0..outputs.len()).map(|index| format!("INTERNAL{index}")));
-    Ok(ReceiverStage { slot, cell: cell.to_string(), path: std::fs::canonicalize(&out)?, subckt, ports, outputs })
+    Ok(ReceiverStage {
+        slot,
+        cell: cell.to_string(),
+        path: std::fs::canonicalize(&out)?,
+        alone: std::fs::canonicalize(&alone_path)?,
+        subckt,
+        ports,
+        outputs,
+    })
 }
 
 impl ReceiverStage {
     /// The instance nodes with the clock pin on `stage` and the inverter's outputs on `out`; data
-    /// low, set and reset inactive, scan off, the output on a node of its own.
+    /// as in SETUP, set and reset inactive, scan off, the output on a node of its own.
     pub fn forced_nodes(&self) -> Result<String> {
+        let data = if SETUP.data_high(transparent_high(&self.cell)) { "vdd" } else { "vss" };
         crate::circuit::cells::instance_nodes(&self.subckt, &self.ports, &|port| match port {
-            "VSS" | "SE" | "SI" | "D" => Some("vss".to_string()),
+            "D" => Some(data.to_string()),
+            "VSS" | "SE" | "SI" => Some("vss".to_string()),
             "VDD" | "SETN" | "RESETN" => Some("vdd".to_string()),
             "CLK" => Some("stage".to_string()),
             "Q" | "QN" => Some("q".to_string()),
@@ -79,22 +97,47 @@ impl ReceiverStage {
     fn what(&self, context: &Context) -> String {
         format!("sink{} {} at {}", self.slot + 1, self.cell, context.corner.name())
     }
+
+    /// The state run's lines of this sink in SETUP, as a starting guess for the instance xdut.
+    pub fn initial(&self, states: &States) -> Result<String> {
+        let prefix = format!("v(xsink{}.", self.slot + 1);
+        let lines: Vec<String> = states
+            .of(&SETUP)
+            .lines()
+            .filter(|line| line.contains(&prefix))
+            .filter_map(|line| line.split_once(' ').map(|(_, rest)| format!(".nodeset {}", rest.replace(&prefix, "v(xdut."))))
+            .collect();
+        if lines.is_empty() {
+            bail!("the state run holds no node of sink{}", self.slot + 1);
+        }
+        Ok(lines.join("\n"))
+    }
 }
 
+/// The sinks' state in every receiver run: as before a rising clock edge of the testbench.
+pub const SETUP: Setup = Setup { victim: Victim::Switch(Direction::Rise), stored: false };
+
 /// The DC sweep of the pin's inverter: the current into the internal node over the pin and the
-/// internal node, both on the drivers' output axis.
+/// internal node, both on the drivers' output axis. It runs on the inverter alone, because the
+/// forced internal node leaves the sink's latches without a stable state at some points, where
+/// Newton and gmin stepping failed; the latches draw no DC current from the internal node.
 pub fn dc_deck(context: &Context, stage: &ReceiverStage) -> Result<Deck> {
     let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
     sweep_deck(
         context,
         &format!("{}-receiver-dc-{}", context.corner.name(), stage.cell),
         &stage.what(context),
-        &stage.path,
+        &stage.alone,
         &format!("{} {}", stage.forced_nodes()?, stage.subckt),
         &axis,
         &axis,
+        &format!(".options rshunt={FLOATING_SHUNT:e}"),
     )
 }
+
+/// Shunt from every node to ground in the DC sweep of the inverter alone, whose other nets float:
+/// at 1.5 VDD it carries about a picoampere against the inverter's tens of microamperes.
+pub const FLOATING_SHUNT: f64 = 1e12;
 
 /// Which node a capacitance run steps.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -114,7 +157,7 @@ pub struct Bias {
 
 /// The capacitance runs: the pin stepped at every bias point with the internal node held, then
 /// the internal node stepped with the pin held.
-pub fn cap_deck(context: &Context, stage: &ReceiverStage) -> Result<(Deck, Vec<Bias>)> {
+pub fn cap_deck(context: &Context, stage: &ReceiverStage, states: &States) -> Result<(Deck, Vec<Bias>)> {
     let vdd = context.vdd;
     let step = vdd / super::STEPS as f64;
     let mut biases = Vec::new();
@@ -166,6 +209,7 @@ pub fn cap_deck(context: &Context, stage: &ReceiverStage) -> Result<(Deck, Vec<B
             ("t0", number(STEP_START)),
             ("t1", number(STEP_START + STEP_TIME)),
             ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
+            ("initial", stage.initial(states)?),
             ("osdi", context.osdi.display().to_string()),
             ("points", points),
         ],
@@ -545,11 +589,14 @@ impl Fixture {
     }
 }
 
-/// The transistor fixture: every sink's clock pin on one ramp behind a resistor of its own and
-/// FIXTURE_LOAD, at each of FIXTURE_RESISTANCES, rising then falling.
-pub fn fixture_deck(context: &Context) -> Result<Deck> {
+/// The transistor fixture of one sink: its clock pin on one ramp behind a resistor and
+/// FIXTURE_LOAD, at each of FIXTURE_RESISTANCES, rising then falling. Each sink has a deck of its
+/// own: with all four in one circuit the operating point failed in every stepping mode.
+pub fn fixture_deck(context: &Context, slot: usize) -> Result<Deck> {
     let vdd = context.vdd;
     let ramp = context.ramp();
+    let cell = *SINKS.get(slot).ok_or_else(|| anyhow!("there is no sink {}", slot + 1))?;
+    let k = slot + 1;
     let fall = FIXTURE_LEAD + FIXTURE_HALF;
     let stop = fall + FIXTURE_HALF;
     let source = format!(
@@ -559,74 +606,56 @@ pub fn fixture_deck(context: &Context) -> Result<Deck> {
         number(fall),
         number(fall + ramp)
     );
-    let mut fixtures = String::new();
-    let mut sinks = String::new();
-    for (slot, cell) in SINKS.iter().enumerate() {
-        let k = slot + 1;
-        fixtures.push_str(&format!(
-            "rdrive{k} src node{k} {{rdrive}}\ncload{k} node{k} 0 {}\nvpin{k} node{k} pin{k} 0\nvd{k} d{k} 0 0\n",
-            number(FIXTURE_LOAD)
-        ));
-        let (_, ports) = context.netlist(cell)?;
-        let (line, _) = sink_instance(k, cell, ports, &format!("pin{k}"), &format!("d{k}"), &format!("out{k}"))?;
-        sinks.push_str(&line);
-        sinks.push('\n');
-    }
+    let fixture = format!(
+        "rdrive{k} src node{k} {{rdrive}}\ncload{k} node{k} 0 {}\nvpin{k} node{k} pin{k} 0\nvd{k} d{k} 0 {}\n",
+        number(FIXTURE_LOAD),
+        if SETUP.data_high(transparent_high(cell)) { vdd } else { 0.0 }
+    );
+    let (_, ports) = context.netlist(cell)?;
+    let (sink, _) = sink_instance(k, cell, ports, &format!("pin{k}"), &format!("d{k}"), &format!("out{k}"))?;
     let mut points = String::new();
     let mut expects = Vec::new();
     for (point, resistance) in FIXTURE_RESISTANCES.iter().enumerate() {
-        points.push_str(&format!(
-            "alterparam rdrive={resistance:e}\nreset\ntran 0.1p {} 0 0.5p\n",
-            number(stop)
-        ));
+        points.push_str(&format!("alterparam rdrive={resistance:e}\nreset\ntran 0.1p {} 0 0.5p\n", number(stop)));
         for (edge, direction) in Direction::BOTH.iter().enumerate() {
             let thresholds = context.thresholds(*direction);
             let sense = if *direction == Direction::Rise { "rise" } else { "fall" };
             let (from, to) = if edge == 0 { (0.0, fall) } else { (fall, stop) };
             let window = format!("from={} to={}", number(from), number(to));
-            points.push_str(&format!(
-                "meas tran src{point}_{edge} when v(src)={:e} {sense}=1\n",
-                thresholds.input * vdd
-            ));
+            points.push_str(&format!("meas tran src{point}_{edge} when v(src)={:e} {sense}=1\n", thresholds.input * vdd));
             expects.push(format!("src{point}_{edge}"));
-            for k in 1..=4 {
-                let name = format!("p{point}_{k}_{edge}");
-                for (label, share) in [("mid", thresholds.input), ("low", thresholds.lower), ("high", thresholds.upper)] {
-                    points.push_str(&format!(
-                        "meas tran {label}{name} when v(node{k})={:e} {sense}=last {window}\n",
-                        share * vdd
-                    ));
-                    expects.push(format!("{label}{name}"));
-                }
-                // charge into the pin up to its threshold crossing and after it, for the CCS baseline
-                points.push_str(&format!(
-                    "meas tran first{name} integ i(vpin{k}) from={} to=$&mid{name}\n\
-                     meas tran second{name} integ i(vpin{k}) from=$&mid{name} to={}\n",
-                    number(from),
-                    number(to)
-                ));
-                expects.extend([format!("first{name}"), format!("second{name}")]);
+            let name = format!("p{point}_{k}_{edge}");
+            for (label, share) in [("mid", thresholds.input), ("low", thresholds.lower), ("high", thresholds.upper)] {
+                points.push_str(&format!("meas tran {label}{name} when v(node{k})={:e} {sense}=last {window}\n", share * vdd));
+                expects.push(format!("{label}{name}"));
             }
+            // charge into the pin up to its threshold crossing and after it, for the CCS baseline
+            points.push_str(&format!(
+                "meas tran first{name} integ i(vpin{k}) from={} to=$&mid{name}\n\
+                 meas tran second{name} integ i(vpin{k}) from=$&mid{name} to={}\n",
+                number(from),
+                number(to)
+            ));
+            expects.extend([format!("first{name}"), format!("second{name}")]);
         }
     }
-    let cells: Vec<String> = SINKS.iter().map(|cell| cell.to_string()).collect();
     let text = render(
         &template("receiver_fixture.sp")?,
         "receiver_fixture.sp",
         &[
-            ("title", format!("sink clock pins at {}", context.corner.name())),
+            ("title", format!("sink{k} {cell} at {}", context.corner.name())),
             ("model", context.model.display().to_string()),
-            ("includes", includes(context, &cells)?),
+            ("includes", includes(context, &[cell.to_string()])?),
             ("vdd", format!("{vdd}")),
             ("temp", format!("{}", context.temperature)),
             ("ramp", source),
-            ("fixtures", fixtures),
-            ("sinks", sinks),
+            ("fixtures", fixture),
+            ("sinks", sink),
             ("osdi", context.osdi.display().to_string()),
             ("points", points),
         ],
     )?;
-    Ok(Deck { name: format!("{}-receiver-fixture", context.corner.name()), text, expects, raw: None })
+    Ok(Deck { name: format!("{}-receiver-fixture-{cell}", context.corner.name()), text, expects, raw: None })
 }
 
 /// One row of the fixture comparison: a sink, a resistance and an edge.
@@ -700,7 +729,12 @@ pub fn fixture_rows(values: &Measurements, receivers: &[Receiver], fixture: &Fix
 
 /// The stage models of the four sinks at one corner, from their DC sweeps and capacitance runs,
 /// `jobs` runs at a time through the caller's pool.
-pub fn build(context: &Context, runner: &crate::spice::Runner, progress: &crate::progress::Progress) -> Result<Vec<Receiver>> {
+pub fn build(
+    context: &Context,
+    runner: &crate::spice::Runner,
+    states: &States,
+    progress: &crate::progress::Progress,
+) -> Result<Vec<Receiver>> {
     use rayon::prelude::*;
     let stages: Vec<ReceiverStage> = (0..SINKS.len()).map(|slot| receiver_stage(context, slot)).collect::<Result<_>>()?;
     stages
@@ -710,7 +744,7 @@ pub fn build(context: &Context, runner: &crate::spice::Runner, progress: &crate:
             let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
             let dc = progress.track(|| runner.run(&dc_deck(context, stage)?))?;
             let current = sweep_table(&dc, axis.clone(), axis, context.vdd, &what)?;
-            let (deck, biases) = cap_deck(context, stage)?;
+            let (deck, biases) = cap_deck(context, stage, states)?;
             let values = progress.track(|| runner.run(&deck))?;
             let [pin, pin_miller, internal_miller, internal, slow, tau] =
                 capacitance_tables(&values, &biases, context.vdd, &what)?;
@@ -729,4 +763,156 @@ pub fn build(context: &Context, runner: &crate::spice::Runner, progress: &crate:
             })
         })
         .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::reduce::response::Thresholds;
+
+    const VDD: f64 = 0.7;
+
+    fn thresholds() -> [Thresholds; 2] {
+        let edge = Thresholds { input: 0.5, output: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
+        [edge, edge]
+    }
+
+    fn flat(value: f64) -> Table2 {
+        let axis: Vec<f64> = BIAS.iter().map(|share| share * VDD).collect();
+        Table2::new(axis.clone(), axis.clone(), vec![vec![value; axis.len()]; axis.len()]).unwrap()
+    }
+
+    /// A stage that is one capacitance `pin` on the pin and nothing else: no current, no Miller
+    /// charge, no slow load.
+    fn capacitor(pin: f64) -> Receiver {
+        Receiver {
+            cell: "SINK".into(),
+            slot: 0,
+            corner: "tt".into(),
+            vdd: VDD,
+            current: flat(0.0),
+            pin: flat(pin),
+            pin_miller: flat(0.0),
+            internal_miller: flat(0.0),
+            internal: flat(1e-15),
+            slow: flat(0.0),
+            tau: flat(1e-12),
+        }
+    }
+
+    /// The ramp of rail-to-rail time `ramp` through R into C: the time at which it crosses
+    /// `share` of VDD, by bisection on the closed form.
+    fn rc_crossing(ramp: f64, tau: f64, share: f64) -> f64 {
+        let v = |t: f64| {
+            if t <= ramp {
+                (t - tau * (1.0 - (-t / tau).exp())) / ramp
+            } else {
+                1.0 - tau / ramp * ((ramp / tau).exp() - 1.0) * (-t / tau).exp()
+            }
+        };
+        let (mut low, mut high) = (0.0, ramp + 50.0 * tau);
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if v(middle) < share { low = middle } else { high = middle }
+        }
+        0.5 * (low + high)
+    }
+
+    #[test]
+    fn a_linear_pin_gives_the_analytic_rc_edge_within_one_percent() {
+        let fixture = Fixture { vdd: VDD, ramp: 25e-12, thresholds: thresholds() };
+        let (resistance, load, pin) = (6e3, FIXTURE_LOAD, 0.5e-15);
+        let tau = resistance * (load + pin);
+        let slew = rc_crossing(25e-12, tau, 0.9) - rc_crossing(25e-12, tau, 0.1);
+        let delay = rc_crossing(25e-12, tau, 0.5) - 0.5 * 25e-12;
+        for direction in Direction::BOTH {
+            let edge = fixture.model(&capacitor(pin), resistance, load, direction).unwrap();
+            assert!((edge.slew / slew - 1.0).abs() < 0.01, "{direction:?}: {:e} against {slew:e}", edge.slew);
+            assert!((edge.delay / delay - 1.0).abs() < 0.01, "{direction:?}: {:e} against {delay:e}", edge.delay);
+            // the two-piece form with equal pieces is the same capacitor
+            let two = fixture.two_piece(pin, pin, resistance, load, direction).unwrap();
+            assert!((two.slew / slew - 1.0).abs() < 0.01 && (two.delay / delay - 1.0).abs() < 0.01);
+        }
+        // a second piece twice the first slows the edge after the threshold only
+        let two = fixture.two_piece(pin, 2.0 * pin, resistance, load, Direction::Rise).unwrap();
+        let one = fixture.two_piece(pin, pin, resistance, load, Direction::Rise).unwrap();
+        assert!((two.delay - one.delay).abs() < 0.05e-12 && two.slew > one.slew + 0.5e-12);
+        assert!(fixture.two_piece(0.0, pin, resistance, load, Direction::Rise).is_err());
+    }
+
+    #[test]
+    fn miller_charge_that_lags_slows_the_pin() {
+        // an inverter-like stage into a 1 fF internal node, whose Miller charge slows the pin
+        let axis = flat(0.0).x;
+        let current: Vec<Vec<f64>> = axis
+            .iter()
+            .map(|pin| {
+                let on = (pin / VDD).clamp(0.0, 1.0);
+                axis.iter().map(|internal| 40e-6 * ((1.0 - on) * (VDD - internal) - on * internal) / VDD).collect()
+            })
+            .collect();
+        let mut stage = capacitor(0.3e-15);
+        stage.current = Table2::new(axis.clone(), axis, current).unwrap();
+        let fixture = Fixture { vdd: VDD, ramp: 25e-12, thresholds: thresholds() };
+        let plain = fixture.model(&stage, 6e3, FIXTURE_LOAD, Direction::Rise).unwrap();
+        stage.pin_miller = flat(0.15e-15);
+        stage.internal_miller = flat(0.15e-15);
+        let miller = fixture.model(&stage, 6e3, FIXTURE_LOAD, Direction::Rise).unwrap();
+        assert!(miller.slew > plain.slew + 0.3e-12, "{:e} against {:e}", miller.slew, plain.slew);
+    }
+
+    #[test]
+    fn a_pin_just_outside_the_tables_stops_by_name() {
+        let stage = capacitor(0.5e-15);
+        let state = stage.rest(0.0, 0.0).unwrap();
+        let edge = OUTPUT_HIGH * VDD;
+        assert!(stage.step(&state, edge - 1e-9, 0.0, 1e-13, 0.0).is_ok());
+        let error = format!("{:#}", stage.step(&state, edge + 0.1, 0.0, 1e-13, 5e-12).unwrap_err());
+        assert!(error.contains("sink1 SINK at tt") && error.contains("outside") && error.contains("5.00 ps"), "{error}");
+    }
+
+    #[test]
+    fn settling_fit_recovers_a_known_load() {
+        let times = WINDOWS.to_vec();
+        let values: Vec<f64> = times.iter().map(|t| 0.8e-15 + 0.25e-15 * (1.0 - (-t / 4e-12).exp())).collect();
+        let fitted = settling(&times, &values).unwrap();
+        assert!((fitted.fast / 0.8e-15 - 1.0).abs() < 0.02, "{fitted:?}");
+        assert!((fitted.slow / 0.25e-15 - 1.0).abs() < 0.05, "{fitted:?}");
+        assert!((fitted.tau / 4e-12 - 1.0).abs() < 0.05, "{fitted:?}");
+        // a load that does not move has no slow part
+        let fitted = settling(&times, &[1e-15; 7]).unwrap();
+        assert!(fitted.slow.abs() < 1e-20 && (fitted.fast - 1e-15).abs() < 1e-20, "{fitted:?}");
+        // one that falls is taken as a constant, never as a negative slow load
+        let falling: Vec<f64> = times.iter().map(|t| 1e-15 - 0.1e-15 * (1.0 - (-t / 4e-12).exp())).collect();
+        assert!(settling(&times, &falling).unwrap().slow >= 0.0);
+    }
+
+    #[test]
+    fn settling_fit_refuses_garbled_input() {
+        assert!(settling(&WINDOWS[..2], &[1e-15, 1e-15]).is_err());
+        assert!(settling(&WINDOWS, &[1e-15; 6]).is_err());
+        let mut values = [1e-15; 7];
+        values[3] = f64::NAN;
+        assert!(settling(&WINDOWS, &values).is_err());
+        assert!(settling(&WINDOWS, &[-1e-15; 7]).is_err());
+    }
+
+    // 2 fF stepped by 14 mV behind 10 kohm: 28 aC through the capacitor on top of the DC current
+    #[test]
+    fn drawn_charge_by_hand() {
+        let (g, c, step, after) = (1e-4, 2e-15, 0.014, WINDOWS[6]);
+        let before = 1e-6;
+        let at_end = before + g * step;
+        let resistive = before * STEP_START + 0.5 * (before + at_end) * STEP_TIME + at_end * after;
+        let charge = resistive - c * step;
+        assert!((drawn(charge, before, at_end, after, step).unwrap() - c).abs() < 1e-27);
+        assert!(drawn(f64::NAN, before, at_end, after, step).is_err());
+    }
+
+    #[test]
+    fn fixture_rows_need_every_value() {
+        let fixture = Fixture { vdd: VDD, ramp: 25e-12, thresholds: thresholds() };
+        let error = fixture_rows(&Measurements::new(), &[capacitor(0.5e-15)], &fixture).unwrap_err().to_string();
+        assert!(error.contains("gave no src0_0"), "{error}");
+    }
 }

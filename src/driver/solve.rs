@@ -1,6 +1,7 @@
 // The reduced net and its drivers' current sources integrated together: the trapezoidal rule at
 // a fixed step, with Newton on the port voltages
 
+use super::receiver::Receiver;
 use super::{CellModel, Recording};
 use crate::network::{Network, Role};
 use crate::reduce::arnoldi::Krylov;
@@ -8,6 +9,9 @@ use crate::reduce::moments::Mna;
 use anyhow::{Result, anyhow, bail};
 use nalgebra::{DMatrix, DVector};
 
+/// Conductance from each driven port to ground when the slowest mode of a port-form net is taken;
+/// it stands in for the driving cell.
+pub const TIE: f64 = 1e-3;
 /// The fixed time step.
 pub const STEP: f64 = 0.1e-12;
 /// Newton iterations allowed in one step.
@@ -360,6 +364,266 @@ pub fn simulate_limited(
             );
         u = new_u;
         record(&z, &mut values);
+    }
+    Ok(Sampled { begin, step: h, values, newton_most })
+}
+
+/// The reduced net in port form, as playback writes it: every port node a state of its own, so
+/// that drivers and sink stages attach to states, and the trapezoidal rule's matrices for STEP.
+#[derive(Debug, Clone)]
+pub struct PortNet {
+    pub name: String,
+    /// the state of every port role
+    roles: Vec<(Role, usize)>,
+    /// port states come first
+    ports: usize,
+    g: DMatrix<f64>,
+    /// (2C/h + G)^-1 (2C/h - G) and (2C/h + G)^-1 on the port states
+    m: DMatrix<f64>,
+    z: DMatrix<f64>,
+    slowest: f64,
+}
+
+impl PortNet {
+    /// Reduces `network` with a port at every role, `order` Krylov blocks deep, and adds each
+    /// grounded capacitance of `added` at its role's node (the drivers' output capacitances).
+    pub fn new(network: &Network, added: &[(Role, f64)], order: usize) -> Result<PortNet> {
+        let reduced = crate::reduce::playback::reduce(network, order)?;
+        let ports = reduced.nodes.len();
+        let mut roles = Vec::new();
+        for (role, node) in &reduced.ports {
+            let state = reduced
+                .nodes
+                .iter()
+                .position(|found| found == node)
+                .ok_or_else(|| anyhow!("net {}: port {} has no state", network.name, role.name()))?;
+            roles.push((*role, state));
+        }
+        let mut c = reduced.c.clone();
+        for (role, value) in added {
+            if !(*value >= 0.0 && value.is_finite()) {
+                bail!("net {}: capacitance {value:e} F at {} is not usable", network.name, role.name());
+            }
+            let state = roles
+                .iter()
+                .find(|(found, _)| found == role)
+                .map(|(_, state)| *state)
+                .ok_or_else(|| anyhow!("net {} has no port {}", network.name, role.name()))?;
+            c[(state, state)] += value;
+        }
+        let g = reduced.g.clone();
+        let h = STEP;
+        let a = &c * (2.0 / h) + &g;
+        let b = &c * (2.0 / h) - &g;
+        let cholesky = a.cholesky().ok_or_else(|| anyhow!("net {}: 2C/h + G is not positive definite", network.name))?;
+        let m = cholesky.solve(&b);
+        let mut unit = DMatrix::zeros(g.nrows(), ports);
+        for state in 0..ports {
+            unit[(state, state)] = 1.0;
+        }
+        let z = cholesky.solve(&unit);
+        // the slowest mode with the drivers' ties, which stand in for their cells' conductance
+        let mut tied = g.clone();
+        for (role, state) in &roles {
+            if matches!(role, Role::VictimDriver | Role::AggressorDriver(_)) {
+                tied[(*state, *state)] += TIE;
+            }
+        }
+        let lower = c.clone().cholesky().ok_or_else(|| anyhow!("net {}: reduced C is not positive definite", network.name))?.l();
+        let inverse = lower.try_inverse().ok_or_else(|| anyhow!("net {}: reduced C is singular", network.name))?;
+        let rates = (&inverse * tied * inverse.transpose()).symmetric_eigen().eigenvalues;
+        let least = rates.iter().copied().fold(f64::INFINITY, f64::min);
+        if !(least > 0.0) {
+            bail!("net {}: the tied net has a rate {least:e}", network.name);
+        }
+        Ok(PortNet { name: network.name.clone(), roles, ports, g, m, z, slowest: 1.0 / least })
+    }
+
+    pub fn state(&self, role: Role) -> Result<usize> {
+        self.roles
+            .iter()
+            .find(|(found, _)| *found == role)
+            .map(|(_, state)| *state)
+            .ok_or_else(|| anyhow!("net {} has no port {}", self.name, role.name()))
+    }
+
+    pub fn slowest(&self) -> f64 {
+        self.slowest
+    }
+
+    /// The states at rest with every port of a wire at `levels[wire]`: the internal states from
+    /// G x = 0 on their rows, and a check that the port rows hold too.
+    fn rest(&self, levels: &[f64]) -> Result<DVector<f64>> {
+        let size = self.g.nrows();
+        let mut x = DVector::zeros(size);
+        for (role, state) in &self.roles {
+            let level = levels
+                .get(usize::from(role.wire()))
+                .ok_or_else(|| anyhow!("net {}: no rest level for wire {}", self.name, role.wire()))?;
+            x[*state] = *level;
+        }
+        let inner = size - self.ports;
+        if inner > 0 {
+            let g_ii = self.g.view((self.ports, self.ports), (inner, inner)).into_owned();
+            let g_ip = self.g.view((self.ports, 0), (inner, self.ports)).into_owned();
+            let right = -(g_ip * x.rows(0, self.ports));
+            let solved = g_ii
+                .cholesky()
+                .ok_or_else(|| anyhow!("net {}: the internal block of G is not positive definite", self.name))?
+                .solve(&right);
+            x.rows_mut(self.ports, inner).copy_from(&solved);
+        }
+        let residual = (&self.g * &x).amax();
+        let scale = self.g.amax() * x.amax().max(1e-3);
+        if !(residual <= 1e-9 * scale) {
+            bail!("net {}: the reduced net does not rest with its wires at {levels:?} ({residual:e})", self.name);
+        }
+        Ok(x)
+    }
+}
+
+/// Integrates the port-form net with drivers on their roles and sink stages on theirs, at the
+/// fixed step from `begin` to `stop`, and samples `outputs`. Every wire needs a driver, which
+/// sets the level at which the wire rests at `begin`; the stages start at rest on their pins.
+/// Each step solves the port voltages and the stages' internal nodes by Newton.
+pub fn simulate_ports(
+    net: &PortNet,
+    drivers: &[(Role, Driver)],
+    receivers: &[(Role, &Receiver)],
+    outputs: &[Role],
+    begin: f64,
+    stop: f64,
+) -> Result<Sampled> {
+    if !(stop > begin) || !begin.is_finite() || !stop.is_finite() {
+        bail!("net {}: the run from {begin:e} to {stop:e} s is empty", net.name);
+    }
+    let steps = ((stop - begin) / STEP).ceil() as usize;
+    if steps > MAX_STEPS {
+        bail!("net {}: {steps} steps of {:.1} ps are more than the {MAX_STEPS} allowed", net.name, STEP * 1e12);
+    }
+    let h = STEP;
+    let ports = net.ports;
+    let wires = drivers.iter().map(|(role, _)| usize::from(role.wire()) + 1).max().unwrap_or(0);
+    let mut levels = vec![f64::NAN; wires];
+    let mut driven = Vec::new();
+    for (role, driver) in drivers {
+        levels[usize::from(role.wire())] = driver.rest(begin)?;
+        driven.push((net.state(*role)?, *driver, role.name()));
+    }
+    if let Some(wire) = levels.iter().position(|level| level.is_nan()) {
+        bail!("net {}: wire {wire} has no driver", net.name);
+    }
+    let mut x = net.rest(&levels)?;
+    let mut stages = Vec::new();
+    for (role, receiver) in receivers {
+        let state = net.state(*role)?;
+        stages.push((state, *receiver, receiver.rest(x[state], begin)?, role.name()));
+    }
+    let rows: Vec<usize> = outputs.iter().map(|role| net.state(*role)).collect::<Result<_>>()?;
+    let mut values: Vec<Vec<f64>> = rows.iter().map(|state| vec![x[*state]]).collect();
+    let mut currents: Vec<f64> = driven
+        .iter()
+        .map(|(state, driver, name)| {
+            driver.model.current(driver.input.at(begin), x[*state], begin).map(|(current, _)| current).map_err(|error| {
+                anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell)
+            })
+        })
+        .collect::<Result<_>>()?;
+    let z_ports = net.z.rows(0, ports).into_owned();
+    let unknowns = ports + stages.len();
+    let mut newton_most = 0;
+    for n in 0..steps {
+        let (t0, t1) = (begin + n as f64 * h, begin + (n + 1) as f64 * h);
+        let history = &net.m * &x;
+        let mut v: DVector<f64> = x.rows(0, ports).into_owned();
+        let mut internal: Vec<f64> = stages.iter().map(|(_, _, state, _)| state.internal).collect();
+        let inputs: Vec<(f64, f64)> =
+            driven.iter().map(|(_, driver, _)| (driver.input.at(t0), driver.input.at(t1))).collect();
+        let mut converged = false;
+        let mut moved = 0;
+        let mut sources: DVector<f64> = DVector::zeros(ports);
+        for iteration in 1..=NEWTON_STEPS {
+            newton_most = newton_most.max(iteration);
+            let mut jacobian = DMatrix::zeros(unknowns, unknowns);
+            let mut residual = DVector::zeros(unknowns);
+            sources.fill(0.0);
+            let mut slopes: DVector<f64> = DVector::zeros(ports);
+            for (k, (state, driver, name)) in driven.iter().enumerate() {
+                let (current, slope) = driver.model.current(inputs[k].1, v[*state], t1).map_err(|error| {
+                    anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell)
+                })?;
+                let miller = driver.model.capacitances.miller * (inputs[k].1 - inputs[k].0) / h;
+                sources[*state] += currents[k] + current + 2.0 * miller;
+                slopes[*state] += slope;
+            }
+            let mut steps_of = Vec::with_capacity(stages.len());
+            for (r, (state, receiver, start, name)) in stages.iter().enumerate() {
+                let step = receiver
+                    .step(start, v[*state], internal[r], h, t1)
+                    .map_err(|error| anyhow!("net {}, port {name}: {error:#}", net.name))?;
+                sources[*state] -= 2.0 * step.charge / h;
+                slopes[*state] -= 2.0 * step.charge_pin / h;
+                residual[ports + r] = step.residual;
+                jacobian[(ports + r, *state)] = step.residual_pin;
+                jacobian[(ports + r, ports + r)] = step.residual_internal;
+                steps_of.push(step);
+            }
+            let predicted = history.rows(0, ports) + &z_ports * &sources;
+            for i in 0..ports {
+                residual[i] = v[i] - predicted[i];
+                for j in 0..ports {
+                    jacobian[(i, j)] = if i == j { 1.0 } else { 0.0 } - z_ports[(i, j)] * slopes[j];
+                }
+            }
+            for (r, (state, _, _, _)) in stages.iter().enumerate() {
+                let d_source = -2.0 * steps_of[r].charge_internal / h;
+                for i in 0..ports {
+                    jacobian[(i, ports + r)] -= z_ports[(i, *state)] * d_source;
+                }
+            }
+            let delta = solve_small(jacobian, -residual)
+                .ok_or_else(|| anyhow!("net {}: singular Newton step at {:.2} ps", net.name, t1 * 1e12))?;
+            for i in 0..ports {
+                v[i] += delta[i];
+            }
+            for r in 0..stages.len() {
+                internal[r] += delta[ports + r];
+            }
+            moved = delta.iamax();
+            if delta.amax() < NEWTON_TOLERANCE {
+                converged = true;
+                break;
+            }
+        }
+        if !converged {
+            let place = if moved < ports {
+                net.roles.iter().find(|(_, state)| *state == moved).map(|(role, _)| role.name()).unwrap_or_default()
+            } else {
+                format!("{} internal node", stages[moved - ports].3)
+            };
+            bail!(
+                "net {}: Newton did not converge in {NEWTON_STEPS} iterations at {:.2} ps at {place}",
+                net.name,
+                t1 * 1e12
+            );
+        }
+        // the sources and states at the converged voltages
+        sources.fill(0.0);
+        for (k, (state, driver, _)) in driven.iter().enumerate() {
+            let (current, _) = driver.model.current(inputs[k].1, v[*state], t1)?;
+            let miller = driver.model.capacitances.miller * (inputs[k].1 - inputs[k].0) / h;
+            sources[*state] += currents[k] + current + 2.0 * miller;
+            currents[k] = current;
+        }
+        for (r, (state, receiver, start, _)) in stages.iter_mut().enumerate() {
+            let step = receiver.step(start, v[*state], internal[r], h, t1)?;
+            sources[*state] -= 2.0 * step.charge / h;
+            *start = super::receiver::State { pin: v[*state], internal: internal[r], far: step.far, current: step.current };
+        }
+        x = history + &net.z * &sources;
+        for (row, state) in values.iter_mut().zip(&rows) {
+            row.push(x[*state]);
+        }
     }
     Ok(Sampled { begin, step: h, values, newton_most })
 }

@@ -147,6 +147,46 @@ pub fn receiver_outputs(text: &str, cell: &str, pin: &str) -> Result<Vec<String>
     Ok(outputs)
 }
 
+/// The prepared cell with only the transistors whose gate lies on the extracted net of `pin`,
+/// every wire and capacitor kept. The other nets then float, so a deck of it needs a shunt
+/// to ground on every node.
+pub fn only_stage(prepared: &Prepared, pin: &str) -> Result<Prepared> {
+    let netlist = read_netlist(&prepared.text)?;
+    let cell = &prepared.cell;
+    let subckt = netlist.subckts.get(cell).with_context(|| format!("cell {cell} is not in the netlist"))?;
+    let nets = extracted_nets(&subckt.cards);
+    let pin_net = nets
+        .iter()
+        .find(|nodes| nodes.iter().any(|node| node == pin))
+        .with_context(|| format!("cell {cell}: no extracted net holds its port {pin}"))?;
+    let devices = |card: &Card| card.tokens[0].starts_with(['m', 'M', 'n', 'N']) && card.tokens.len() > 4;
+    let dropped: Vec<&str> = subckt
+        .cards
+        .iter()
+        .filter(|card| devices(card) && !pin_net.contains(&card.tokens[2]))
+        .map(|card| card.tokens[0].as_str())
+        .collect();
+    if dropped.len() == subckt.cards.iter().filter(|card| devices(card)).count() {
+        bail!("cell {cell}: no transistor has its gate on {pin}");
+    }
+    let line = format!(".subckt {} {}\n", cell, prepared.ports.join(" "));
+    let start = prepared.text.find(&line).with_context(|| format!("the prepared netlist of {cell} has no .subckt line"))?;
+    let (head, body) = prepared.text.split_at(start);
+    let mut text = head.to_string();
+    let mut inside = true;
+    for row in body.split_inclusive('\n') {
+        let first = row.split_whitespace().next().unwrap_or("");
+        if inside && dropped.contains(&first) {
+            continue;
+        }
+        if first.eq_ignore_ascii_case(".ends") {
+            inside = false;
+        }
+        text.push_str(row);
+    }
+    Ok(Prepared { cell: cell.clone(), ports: prepared.ports.clone(), text })
+}
+
 /// The prepared cell as a subcircuit CELL_stage with `nodes` added as its last ports, so that a
 /// deck can force the output stage's gates or record one of them.
 pub fn expose(prepared: &Prepared, nodes: &[String]) -> Result<(String, String)> {
@@ -347,6 +387,11 @@ x_PM_FLOP%6 vss N_M0_s N_M1_s N_M2_g N_M3_g PM_FLOP%6
         let bare = RECEIVING.replace("x_PM_FLOP%CLK vss CLK", "x_PM_FLOP%CLK vss CLKX");
         assert!(receiver_outputs(&bare, "FLOP", "CLK").unwrap_err().to_string().contains("no extracted net"));
         let prepared = prepare_from_text(RECEIVING, "t.sp", "FLOP").unwrap();
+        let stage = only_stage(&prepared, "CLK").unwrap();
+        assert!(stage.text.contains("\nNM0 VSS N_M0_g N_M0_s VSS") && stage.text.contains("\nNM1 VDD N_M1_g N_M1_s VDD"));
+        assert!(!stage.text.contains("NM2") && !stage.text.contains("NM3"), "{}", stage.text);
+        assert!(stage.text.contains("x_PM_FLOP%6") && stage.text.contains(".subckt PM_FLOP%6"));
+        assert!(only_stage(&prepared, "D").is_err());
         let outputs = ["N_M0_s".to_string(), "N_M1_s".to_string()];
         let (name, text) = expose_as(&prepared, &outputs, "receiver", "the clock inverter's outputs").unwrap();
         assert_eq!(name, "FLOP_receiver");

@@ -8,7 +8,10 @@ use anyhow::{Result, anyhow, bail};
 
 /// The reduction behind the current-source model's figures.
 pub fn current_form() -> String {
-    format!("block Krylov, {} blocks, ports at the drivers and every sink, sink pins as input stages", super::model::PORT_ORDER)
+    format!(
+        "block Krylov, {} blocks, ports at the drivers and every sink, sink pins as input stages",
+        super::model::PORT_ORDER
+    )
 }
 
 fn place_name(place: usize) -> String {

@@ -201,6 +201,10 @@ pub struct CurrentDrivers {
 impl CurrentDrivers {
     pub fn of(models: &crate::driver::Models, layer: &str) -> Result<CurrentDrivers> {
         let inputs = models.inputs(layer)?;
+        let misses = models.fixture_misses();
+        if !misses.is_empty() {
+            bail!("the sink stage models miss the transistor pins on the fixture: {}", misses.join("; "));
+        }
         Ok(CurrentDrivers {
             icg: models.icg.clone(),
             buffer: models.buffer.clone(),
@@ -248,10 +252,6 @@ impl Engine {
         }
     }
 }
-
-/// Conductance from each driven port to ground in the current-source model's projection; the
-/// drivers' currents carry it back, so it only conditions the projection.
-pub const TIE: f64 = 1e-3;
 
 pub struct NetModel {
     pub network: Network,
@@ -410,7 +410,7 @@ impl NetModel {
         }
         let receivers: Vec<(Role, &Receiver)> =
             drivers.receivers.iter().enumerate().map(|(k, receiver)| (Role::Sink(k as u8 + 1), receiver)).collect();
-        let sampled = solve::simulate_ports(&net, &cells, &receivers, &output_roles(&self.network), begin, stop)?;
+        let sampled = solve::simulate(&net, &cells, &receivers, &output_roles(&self.network), begin, stop)?;
         Ok(Waveforms { kind: Kind::Sampled(sampled), begin, stop })
     }
 

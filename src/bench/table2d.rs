@@ -2,11 +2,11 @@
 // sources, with the same capacitances and recorded stage inputs, driving the full ladder in
 // ngspice, against varcx's own solver on the reduced net
 
-use crate::driver::receiver::Receiver;
 use super::model::{CurrentDrivers, Engine, NetModel, Stimulus};
 use super::pattern::{Activity, Direction, Victim};
 use crate::circuit::Context;
 use crate::driver::CellModel;
+use crate::driver::receiver::Receiver;
 use crate::driver::solve::{self, Input};
 use crate::driver::table::Table2;
 use crate::network::Network;
@@ -127,12 +127,15 @@ fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)>
         ("tau", scaled(&receiver.tau, 1e12), "value: time constant of the slow load (ps)"),
     ];
     for (name, table, value) in &sensed {
-        let path = write_named(build, &format!("{stem}-{name}"), &described_file(table, &title, &format!("{axes}, {value}")))?;
+        let path =
+            write_named(build, &format!("{stem}-{name}"), &described_file(table, &title, &format!("{axes}, {value}")))?;
         models.push_str(&format!(".model tbl_{name}{k} table2d(file=\"{}\" order=2 verbose=1)\n", path.display()));
         if *name == "current" {
             lines.push_str(&format!("arx{k} pin{k} int{k} %id(0 int{k}) tbl_current{k}\n"));
         } else {
-            lines.push_str(&format!("a{name}{k} pin{k} int{k} %id(0 {name}{k}) tbl_{name}{k}\nr{name}{k} {name}{k} 0 1\n"));
+            lines.push_str(&format!(
+                "a{name}{k} pin{k} int{k} %id(0 {name}{k}) tbl_{name}{k}\nr{name}{k} {name}{k} 0 1\n"
+            ));
         }
     }
     lines.push_str(&format!(

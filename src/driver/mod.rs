@@ -1,6 +1,6 @@
 // Current-source models of the ICG's and the buffer's output stages: the output current as a
 // table from one nested DC sweep, the output and Miller capacitances from small steps, the stage
-// input recorded in the cell's own run, and the sink clock pins as capacitances
+// input recorded in the cell's own run; the sink clock pins as input stages in receiver.rs
 
 pub mod receiver;
 pub mod report;
@@ -13,7 +13,6 @@ use crate::circuit::edge::{Direction, Victim};
 use crate::circuit::stage::{Driven, Stage, stage};
 use crate::circuit::state::{Setup, States};
 use crate::circuit::training::training_run;
-use crate::network::{Element, Network, Role};
 use crate::reduce::response::Pwl;
 use crate::spice::{Deck, Measurements, RawRequest, render, series, template};
 use anyhow::{Context as _, Result, anyhow, bail};
@@ -534,21 +533,6 @@ pub fn pins(rise: &Measurements, fall: &Measurements, vdd: f64) -> Result<Pins> 
     Ok(pins)
 }
 
-/// The network with each sink's clock pin as a capacitor to ground on its node, for one edge of
-/// the victim (0 rise, 1 fall).
-pub fn with_pins(network: &Network, pins: &Pins, edge: usize) -> Result<Network> {
-    let mut loaded = network.clone();
-    for k in 1..=Role::SINKS {
-        let node = network.port(Role::Sink(k))?;
-        let value = pins[usize::from(k) - 1][edge];
-        if !(value > 0.0 && value.is_finite()) {
-            bail!("sink{k} pin capacitance {value:e} F is not usable");
-        }
-        loaded.grounded.push(Element { name: format!("cpin{k}"), a: node, b: None, value });
-    }
-    Ok(loaded)
-}
-
 /// The stage inputs of both cells recorded on one layer's training loads, per edge.
 #[derive(Debug, Clone)]
 pub struct LayerInputs {
@@ -589,6 +573,28 @@ impl Models {
         }
         let lines: Vec<String> = self.failed.iter().map(|(layer, error)| format!("layer {layer}: {error}")).collect();
         bail!("the stage inputs of {} layers at {} were not recorded:\n{}", lines.len(), self.corner, lines.join("\n"))
+    }
+
+    /// Every fixture row whose stage model misses the transistor pin, by sink, resistance and
+    /// edge with its errors; no gate runs on such a stage.
+    pub fn fixture_misses(&self) -> Vec<String> {
+        self.fixture
+            .iter()
+            .filter(|row| !row.agrees())
+            .map(|row| {
+                format!(
+                    "sink{} {} at {}, {:.0} kohm {}: delay {:+.3} ps, slew {:+.3} ps (bound {:.1} ps)",
+                    row.slot + 1,
+                    crate::circuit::cells::SINKS[row.slot],
+                    self.corner,
+                    row.resistance / 1e3,
+                    row.direction.name(),
+                    row.delay_error() * 1e12,
+                    row.slew_error() * 1e12,
+                    receiver::FIXTURE_BOUND * 1e12
+                )
+            })
+            .collect()
     }
 
     pub fn inputs(&self, layer: &str) -> Result<&LayerInputs> {
@@ -792,6 +798,12 @@ mod tests {
             failed: Vec::new(),
         };
         assert!(models.all_recorded().is_ok());
+        // a stage model past the fixture's bound is named with its errors
+        models.fixture = vec![receiver::tests::row(0.1e-12, 0.2e-12), receiver::tests::row(0.0, 0.51e-12)];
+        assert_eq!(
+            models.fixture_misses(),
+            ["sink4 DFFHQNx2_ASAP7_75t_R at tt, 6 kohm fall: delay +0.000 ps, slew +0.510 ps (bound 0.5 ps)"]
+        );
         models.failed.push(("M9".into(), "M9 is not set in setRC.tcl".into()));
         let error = models.all_recorded().unwrap_err().to_string();
         assert!(error.contains("layer M9: M9 is not set in setRC.tcl"), "{error}");

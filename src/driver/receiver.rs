@@ -4,9 +4,9 @@
 use super::table::{Outside, Table2};
 use super::{OUTPUT_HIGH, OUTPUT_LOW, axis, sweep_deck, sweep_table};
 use crate::circuit::cells::{SINKS, includes, sink_instance, transparent_high};
+use crate::circuit::edge::Direction;
 use crate::circuit::edge::Victim;
 use crate::circuit::state::{Setup, States};
-use crate::circuit::edge::Direction;
 use crate::circuit::{Context, number};
 use crate::kit::prepare::{self, Prepared};
 use crate::spice::{Deck, Measurements, render, template};
@@ -105,7 +105,9 @@ impl ReceiverStage {
             .of(&SETUP)
             .lines()
             .filter(|line| line.contains(&prefix))
-            .filter_map(|line| line.split_once(' ').map(|(_, rest)| format!(".nodeset {}", rest.replace(&prefix, "v(xdut."))))
+            .filter_map(|line| {
+                line.split_once(' ').map(|(_, rest)| format!(".nodeset {}", rest.replace(&prefix, "v(xdut.")))
+            })
             .collect();
         if lines.is_empty() {
             bail!("the state run holds no node of sink{}", self.slot + 1);
@@ -177,7 +179,7 @@ pub fn cap_deck(context: &Context, stage: &ReceiverStage, states: &States) -> Re
             Stepped::Internal => (0.0, bias.step),
         };
         points.push_str(&format!(
-            "alterparam vin={}\nalterparam vout={}\nalterparam din={}\nalterparam dout={}\nreset\ntran 0.02p {} 0 0.05p\n",
+            "alterparam vin={}\nalterparam vout={}\nalterparam din={}\nalterparam dout={}\nreset\ntran 0.05p {} 0 0.1p\n",
             number(bias.pin),
             number(bias.internal),
             number(din),
@@ -434,7 +436,12 @@ impl Receiver {
     /// zero, the slow branch settled with it.
     pub fn rest(&self, pin: f64, time: f64) -> Result<State> {
         let internal = self.current.zero_along_y(pin).with_context(|| {
-            format!("sink{} {} at {}: no resting internal node for pin {pin:.4} V", self.slot + 1, self.cell, self.corner)
+            format!(
+                "sink{} {} at {}: no resting internal node for pin {pin:.4} V",
+                self.slot + 1,
+                self.cell,
+                self.corner
+            )
         })?;
         let current = self.current.value(pin, internal).map_err(|o| self.outside("current", o, time))?;
         Ok(State { pin, internal, far: internal, current })
@@ -510,10 +517,12 @@ impl Fixture {
                     found = Some(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b));
                 }
             }
-            found.ok_or_else(|| anyhow!("the fixture's pin never crosses {level:.4} V on its {} edge", direction.name()))
+            found
+                .ok_or_else(|| anyhow!("the fixture's pin never crosses {level:.4} V on its {} edge", direction.name()))
         };
         let source = FIXTURE_LEAD + thresholds.input * self.ramp;
-        let source = if direction == Direction::Fall { FIXTURE_LEAD + (1.0 - thresholds.input) * self.ramp } else { source };
+        let source =
+            if direction == Direction::Fall { FIXTURE_LEAD + (1.0 - thresholds.input) * self.ramp } else { source };
         let slew = (last(thresholds.upper)? - last(thresholds.lower)?).abs() * thresholds.derate;
         Ok(Edge { delay: last(thresholds.input)? - source, slew })
     }
@@ -622,11 +631,15 @@ pub fn fixture_deck(context: &Context, slot: usize) -> Result<Deck> {
             let sense = if *direction == Direction::Rise { "rise" } else { "fall" };
             let (from, to) = if edge == 0 { (0.0, fall) } else { (fall, stop) };
             let window = format!("from={} to={}", number(from), number(to));
-            points.push_str(&format!("meas tran src{point}_{edge} when v(src)={:e} {sense}=1\n", thresholds.input * vdd));
+            points
+                .push_str(&format!("meas tran src{point}_{edge} when v(src)={:e} {sense}=1\n", thresholds.input * vdd));
             expects.push(format!("src{point}_{edge}"));
             let name = format!("p{point}_{k}_{edge}");
             for (label, share) in [("mid", thresholds.input), ("low", thresholds.lower), ("high", thresholds.upper)] {
-                points.push_str(&format!("meas tran {label}{name} when v(node{k})={:e} {sense}=last {window}\n", share * vdd));
+                points.push_str(&format!(
+                    "meas tran {label}{name} when v(node{k})={:e} {sense}=last {window}\n",
+                    share * vdd
+                ));
                 expects.push(format!("{label}{name}"));
             }
             // charge into the pin up to its threshold crossing and after it, for the CCS baseline
@@ -696,7 +709,8 @@ pub fn fixture_rows(values: &Measurements, receivers: &[Receiver], fixture: &Fix
             let source = get(format!("src{point}_{edge}"))?;
             for receiver in receivers {
                 let name = format!("p{point}_{}_{edge}", receiver.slot + 1);
-                let (mid, low, high) = (get(format!("mid{name}"))?, get(format!("low{name}"))?, get(format!("high{name}"))?);
+                let (mid, low, high) =
+                    (get(format!("mid{name}"))?, get(format!("low{name}"))?, get(format!("high{name}"))?);
                 let transistor = Edge { delay: mid - source, slew: (high - low).abs() * thresholds.derate };
                 let model = fixture
                     .model(receiver, *resistance, FIXTURE_LOAD, *direction)
@@ -736,7 +750,8 @@ pub fn build(
     progress: &crate::progress::Progress,
 ) -> Result<Vec<Receiver>> {
     use rayon::prelude::*;
-    let stages: Vec<ReceiverStage> = (0..SINKS.len()).map(|slot| receiver_stage(context, slot)).collect::<Result<_>>()?;
+    let stages: Vec<ReceiverStage> =
+        (0..SINKS.len()).map(|slot| receiver_stage(context, slot)).collect::<Result<_>>()?;
     stages
         .par_iter()
         .map(|stage| -> Result<Receiver> {
@@ -766,7 +781,7 @@ pub fn build(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::reduce::response::Thresholds;
 
@@ -868,7 +883,10 @@ mod tests {
         let edge = OUTPUT_HIGH * VDD;
         assert!(stage.step(&state, edge - 1e-9, 0.0, 1e-13, 0.0).is_ok());
         let error = format!("{:#}", stage.step(&state, edge + 0.1, 0.0, 1e-13, 5e-12).unwrap_err());
-        assert!(error.contains("sink1 SINK at tt") && error.contains("outside") && error.contains("5.00 ps"), "{error}");
+        assert!(
+            error.contains("sink1 SINK at tt") && error.contains("outside") && error.contains("5.00 ps"),
+            "{error}"
+        );
     }
 
     #[test]
@@ -907,6 +925,29 @@ mod tests {
         let charge = resistive - c * step;
         assert!((drawn(charge, before, at_end, after, step).unwrap() - c).abs() < 1e-27);
         assert!(drawn(f64::NAN, before, at_end, after, step).is_err());
+    }
+
+    pub(crate) fn row(delay_error: f64, slew_error: f64) -> FixtureRow {
+        let transistor = Edge { delay: 11e-12, slew: 40e-12 };
+        FixtureRow {
+            slot: 3,
+            resistance: 6e3,
+            direction: Direction::Fall,
+            transistor,
+            model: Edge { delay: transistor.delay + delay_error, slew: transistor.slew + slew_error },
+            ccs: [0.3e-15, 0.6e-15],
+            ccs_edge: transistor,
+        }
+    }
+
+    #[test]
+    fn fixture_bound_just_inside_and_just_outside() {
+        for error in [0.499e-12, -0.499e-12] {
+            assert!(row(error, 0.0).agrees() && row(0.0, error).agrees());
+        }
+        for error in [0.501e-12, -0.501e-12, f64::NAN] {
+            assert!(!row(error, 0.0).agrees() && !row(0.0, error).agrees());
+        }
     }
 
     #[test]

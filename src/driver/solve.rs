@@ -1,11 +1,9 @@
-// The reduced net and its drivers' current sources integrated together: the trapezoidal rule at
-// a fixed step, with Newton on the port voltages
+// The reduced net with its drivers' current sources and the sinks' input stages, integrated
+// together: the trapezoidal rule at a fixed step, with Newton on the ports and internal nodes
 
 use super::receiver::Receiver;
 use super::{CellModel, Recording};
 use crate::network::{Network, Role};
-use crate::reduce::arnoldi::Krylov;
-use crate::reduce::moments::Mna;
 use anyhow::{Result, anyhow, bail};
 use nalgebra::{DMatrix, DVector};
 
@@ -20,76 +18,6 @@ pub const NEWTON_STEPS: usize = 30;
 pub const NEWTON_TOLERANCE: f64 = 1e-9;
 /// Time steps allowed in one run.
 pub const MAX_STEPS: usize = 400_000;
-
-/// The Arnoldi projection of a net with a port at each driven wire, in modal form: for a current
-/// u into the ports, every mode z obeys tau z' + z = beta u, and the outputs are phi z.
-#[derive(Debug, Clone)]
-pub struct Multiport {
-    pub name: String,
-    pub tau: Vec<f64>,
-    /// modes x ports
-    beta: DMatrix<f64>,
-    /// outputs x modes; the first rows are the ports
-    phi: DMatrix<f64>,
-    /// conductance from each port to ground in the projected net; the drivers' currents carry
-    /// that conductance times the port voltage on top, so that the net sees none of it
-    ties: Vec<f64>,
-}
-
-impl Multiport {
-    /// `ties` holds one conductance a wire, in wire order; the outputs are the ports followed by
-    /// `outputs`. The projection matches `order` block moments of the port impedances, so the
-    /// ties only condition it.
-    pub fn new(network: &Network, ties: &[f64], outputs: &[usize], order: usize) -> Result<Multiport> {
-        let wires = usize::from(network.aggressors()) + 1;
-        if ties.len() != wires || ties.iter().any(|tie| !(*tie > 0.0 && tie.is_finite())) {
-            bail!("net {}: {} port conductances {ties:?} for {wires} wires", network.name, ties.len());
-        }
-        let resistances: Vec<f64> = ties.iter().map(|tie| 1.0 / tie).collect();
-        let mna = Mna::new(network, &resistances)?;
-        let ports: Vec<usize> = mna.drivers.iter().map(|(node, _)| *node).collect();
-        let mut all = ports.clone();
-        all.extend_from_slice(outputs);
-        let sources: Vec<usize> = (0..wires).collect();
-        let krylov = Krylov::new(&mna, &sources, &all, order)?;
-        let (g, c, b, l) = krylov.matrices(order)?;
-        // b holds V^T e_node / R; a unit current is e_node
-        let mut unit = b.clone();
-        for (wire, tie) in ties.iter().enumerate() {
-            unit.column_mut(wire).scale_mut(1.0 / tie);
-        }
-        let cholesky =
-            g.cholesky().ok_or_else(|| anyhow!("net {}: reduced G is not positive definite", network.name))?;
-        let inverse =
-            cholesky.l().try_inverse().ok_or_else(|| anyhow!("net {}: reduced G is singular", network.name))?;
-        let m = &inverse * c * inverse.transpose();
-        let eigen = ((&m + m.transpose()) * 0.5).symmetric_eigen();
-        if let Some(bad) = eigen.eigenvalues.iter().find(|lambda| !(**lambda > 0.0)) {
-            bail!("net {}: reduced C has eigenvalue {bad:e}", network.name);
-        }
-        let beta = eigen.eigenvectors.transpose() * &inverse * unit;
-        let phi = l.transpose() * inverse.transpose() * &eigen.eigenvectors;
-        Ok(Multiport {
-            name: network.name.clone(),
-            tau: eigen.eigenvalues.iter().copied().collect(),
-            beta,
-            phi,
-            ties: ties.to_vec(),
-        })
-    }
-
-    pub fn ports(&self) -> usize {
-        self.ties.len()
-    }
-
-    pub fn outputs(&self) -> usize {
-        self.phi.nrows()
-    }
-
-    pub fn slowest(&self) -> f64 {
-        self.tau.iter().copied().fold(0.0, f64::max)
-    }
-}
 
 /// What moves the stage input of a driver.
 #[derive(Debug, Clone, Copy)]
@@ -222,152 +150,6 @@ fn solve_small(mut a: DMatrix<f64>, mut b: DVector<f64>) -> Option<DVector<f64>>
     Some(b)
 }
 
-/// Integrates the multiport with its drivers from `begin` to `stop` at the fixed step. The state
-/// starts at rest with every input at its value at `begin`. Each step solves the port voltages
-/// by Newton; a step that does not converge within NEWTON_STEPS fails with the net, the time
-/// and the port, and a point outside a driver's table fails with the cell, corner and time.
-pub fn simulate(multiport: &Multiport, drivers: &[Driver], begin: f64, stop: f64) -> Result<Sampled> {
-    simulate_limited(multiport, drivers, begin, stop, NEWTON_STEPS)
-}
-
-/// `simulate` with a limit of its own on the Newton iterations of a step.
-pub fn simulate_limited(
-    multiport: &Multiport,
-    drivers: &[Driver],
-    begin: f64,
-    stop: f64,
-    newton_steps: usize,
-) -> Result<Sampled> {
-    let ports = multiport.ports();
-    if drivers.len() != ports {
-        bail!("net {}: {} drivers for {ports} ports", multiport.name, drivers.len());
-    }
-    if !(stop > begin) || !begin.is_finite() || !stop.is_finite() {
-        bail!("net {}: the run from {begin:e} to {stop:e} s is empty", multiport.name);
-    }
-    let steps = ((stop - begin) / STEP).ceil() as usize;
-    if steps > MAX_STEPS {
-        bail!("net {}: {steps} steps of {:.1} ps are more than the {MAX_STEPS} allowed", multiport.name, STEP * 1e12);
-    }
-    let modes = multiport.tau.len();
-    let h = STEP;
-    let (a, c): (Vec<f64>, Vec<f64>) = multiport
-        .tau
-        .iter()
-        .map(|tau| {
-            let r = h / (2.0 * tau);
-            ((1.0 - r) / (1.0 + r), r / (1.0 + r))
-        })
-        .unzip();
-    let phi_ports = multiport.phi.rows(0, ports).into_owned();
-    // the port voltages' answer to the new step's currents
-    let mut scaled = multiport.beta.clone();
-    for mode in 0..modes {
-        scaled.row_mut(mode).scale_mut(c[mode]);
-    }
-    let z_matrix = &phi_ports * &scaled;
-
-    // at rest: every port where its driver's current is zero, the whole wire at that level
-    let mut v = DVector::zeros(ports);
-    for (k, driver) in drivers.iter().enumerate() {
-        v[k] = driver.rest(begin)?;
-    }
-    let tie_current = |v: &DVector<f64>| DVector::from_iterator(ports, (0..ports).map(|k| multiport.ties[k] * v[k]));
-    let mut u = tie_current(&v);
-    let mut z = &multiport.beta * &u;
-    let check = &phi_ports * &z;
-    if let Some(k) = (0..ports).find(|k| !((check[*k] - v[*k]).abs() <= 1e-6)) {
-        bail!(
-            "net {}: the reduced model does not rest at port {} ({} against {} V)",
-            multiport.name,
-            k,
-            check[k],
-            v[k]
-        );
-    }
-
-    let outputs = multiport.outputs();
-    let mut values = vec![Vec::with_capacity(steps + 1); outputs];
-    let record = |z: &DVector<f64>, values: &mut Vec<Vec<f64>>| {
-        let out = &multiport.phi * z;
-        for (row, value) in values.iter_mut().zip(out.iter()) {
-            row.push(*value);
-        }
-    };
-    record(&z, &mut values);
-    let mut newton_most = 0;
-    for n in 0..steps {
-        let (t0, t1) = (begin + n as f64 * h, begin + (n + 1) as f64 * h);
-        // the Miller capacitance's charge over the step, as a mean current, taken exactly from
-        // the input's change
-        let miller = DVector::from_iterator(
-            ports,
-            drivers
-                .iter()
-                .map(|driver| driver.model.capacitances.miller * (driver.input.at(t1) - driver.input.at(t0)) / h),
-        );
-        let history = DVector::from_iterator(modes, (0..modes).map(|mode| a[mode] * z[mode]))
-            + DVector::from_iterator(
-                modes,
-                (0..modes).map(|mode| c[mode] * (multiport.beta.row(mode) * (&u + 2.0 * &miller))[(0, 0)]),
-            );
-        let w = &phi_ports * &history;
-        let inputs: Vec<f64> = drivers.iter().map(|driver| driver.input.at(t1)).collect();
-        let mut converged = false;
-        let mut moved = 0;
-        let mut new_u = u.clone();
-        for iteration in 1..=newton_steps {
-            newton_most = newton_most.max(iteration);
-            let mut slopes = DVector::zeros(ports);
-            for k in 0..ports {
-                let (current, slope) = drivers[k].model.current(inputs[k], v[k], t1).map_err(|error| {
-                    anyhow!("net {}, port {} ({}): {error:#}", multiport.name, port_name(k), drivers[k].model.cell)
-                })?;
-                new_u[k] = current + multiport.ties[k] * v[k];
-                slopes[k] = slope + multiport.ties[k];
-            }
-            let residual = &v - &w - &z_matrix * &new_u;
-            let mut jacobian = DMatrix::identity(ports, ports);
-            for i in 0..ports {
-                for j in 0..ports {
-                    jacobian[(i, j)] -= z_matrix[(i, j)] * slopes[j];
-                }
-            }
-            let delta = solve_small(jacobian, -residual)
-                .ok_or_else(|| anyhow!("net {}: singular Newton step at {:.2} ps", multiport.name, t1 * 1e12))?;
-            v += &delta;
-            moved = delta.iamax();
-            if delta.amax() < NEWTON_TOLERANCE {
-                converged = true;
-                break;
-            }
-        }
-        if !converged {
-            // named by the port that moved most in the last iteration
-            bail!(
-                "net {}: Newton did not converge in {newton_steps} iterations at {:.2} ps at port {} ({:.4} V)",
-                multiport.name,
-                t1 * 1e12,
-                port_name(moved),
-                v[moved]
-            );
-        }
-        // the currents at the converged voltages
-        for k in 0..ports {
-            let (current, _) = drivers[k].model.current(inputs[k], v[k], t1)?;
-            new_u[k] = current + multiport.ties[k] * v[k];
-        }
-        z = history
-            + DVector::from_iterator(
-                modes,
-                (0..modes).map(|mode| c[mode] * (multiport.beta.row(mode) * &new_u)[(0, 0)]),
-            );
-        u = new_u;
-        record(&z, &mut values);
-    }
-    Ok(Sampled { begin, step: h, values, newton_most })
-}
-
 /// The reduced net in port form, as playback writes it: every port node a state of its own, so
 /// that drivers and sink stages attach to states, and the trapezoidal rule's matrices for STEP.
 #[derive(Debug, Clone)]
@@ -415,7 +197,8 @@ impl PortNet {
         let h = STEP;
         let a = &c * (2.0 / h) + &g;
         let b = &c * (2.0 / h) - &g;
-        let cholesky = a.cholesky().ok_or_else(|| anyhow!("net {}: 2C/h + G is not positive definite", network.name))?;
+        let cholesky =
+            a.cholesky().ok_or_else(|| anyhow!("net {}: 2C/h + G is not positive definite", network.name))?;
         let m = cholesky.solve(&b);
         let mut unit = DMatrix::zeros(g.nrows(), ports);
         for state in 0..ports {
@@ -429,7 +212,11 @@ impl PortNet {
                 tied[(*state, *state)] += TIE;
             }
         }
-        let lower = c.clone().cholesky().ok_or_else(|| anyhow!("net {}: reduced C is not positive definite", network.name))?.l();
+        let lower = c
+            .clone()
+            .cholesky()
+            .ok_or_else(|| anyhow!("net {}: reduced C is not positive definite", network.name))?
+            .l();
         let inverse = lower.try_inverse().ok_or_else(|| anyhow!("net {}: reduced C is singular", network.name))?;
         let rates = (&inverse * tied * inverse.transpose()).symmetric_eigen().eigenvalues;
         let least = rates.iter().copied().fold(f64::INFINITY, f64::min);
@@ -486,13 +273,26 @@ impl PortNet {
 /// fixed step from `begin` to `stop`, and samples `outputs`. Every wire needs a driver, which
 /// sets the level at which the wire rests at `begin`; the stages start at rest on their pins.
 /// Each step solves the port voltages and the stages' internal nodes by Newton.
-pub fn simulate_ports(
+pub fn simulate(
     net: &PortNet,
     drivers: &[(Role, Driver)],
     receivers: &[(Role, &Receiver)],
     outputs: &[Role],
     begin: f64,
     stop: f64,
+) -> Result<Sampled> {
+    simulate_limited(net, drivers, receivers, outputs, begin, stop, NEWTON_STEPS)
+}
+
+/// `simulate` with a limit of its own on the Newton iterations of a step.
+pub fn simulate_limited(
+    net: &PortNet,
+    drivers: &[(Role, Driver)],
+    receivers: &[(Role, &Receiver)],
+    outputs: &[Role],
+    begin: f64,
+    stop: f64,
+    newton_steps: usize,
 ) -> Result<Sampled> {
     if !(stop > begin) || !begin.is_finite() || !stop.is_finite() {
         bail!("net {}: the run from {begin:e} to {stop:e} s is empty", net.name);
@@ -524,9 +324,11 @@ pub fn simulate_ports(
     let mut currents: Vec<f64> = driven
         .iter()
         .map(|(state, driver, name)| {
-            driver.model.current(driver.input.at(begin), x[*state], begin).map(|(current, _)| current).map_err(|error| {
-                anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell)
-            })
+            driver
+                .model
+                .current(driver.input.at(begin), x[*state], begin)
+                .map(|(current, _)| current)
+                .map_err(|error| anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell))
         })
         .collect::<Result<_>>()?;
     let z_ports = net.z.rows(0, ports).into_owned();
@@ -542,16 +344,17 @@ pub fn simulate_ports(
         let mut converged = false;
         let mut moved = 0;
         let mut sources: DVector<f64> = DVector::zeros(ports);
-        for iteration in 1..=NEWTON_STEPS {
+        for iteration in 1..=newton_steps {
             newton_most = newton_most.max(iteration);
             let mut jacobian = DMatrix::zeros(unknowns, unknowns);
             let mut residual = DVector::zeros(unknowns);
             sources.fill(0.0);
             let mut slopes: DVector<f64> = DVector::zeros(ports);
             for (k, (state, driver, name)) in driven.iter().enumerate() {
-                let (current, slope) = driver.model.current(inputs[k].1, v[*state], t1).map_err(|error| {
-                    anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell)
-                })?;
+                let (current, slope) = driver
+                    .model
+                    .current(inputs[k].1, v[*state], t1)
+                    .map_err(|error| anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell))?;
                 let miller = driver.model.capacitances.miller * (inputs[k].1 - inputs[k].0) / h;
                 sources[*state] += currents[k] + current + 2.0 * miller;
                 slopes[*state] += slope;
@@ -602,7 +405,7 @@ pub fn simulate_ports(
                 format!("{} internal node", stages[moved - ports].3)
             };
             bail!(
-                "net {}: Newton did not converge in {NEWTON_STEPS} iterations at {:.2} ps at {place}",
+                "net {}: Newton did not converge in {newton_steps} iterations at {:.2} ps at {place}",
                 net.name,
                 t1 * 1e12
             );
@@ -618,7 +421,8 @@ pub fn simulate_ports(
         for (r, (state, receiver, start, _)) in stages.iter_mut().enumerate() {
             let step = receiver.step(start, v[*state], internal[r], h, t1)?;
             sources[*state] -= 2.0 * step.charge / h;
-            *start = super::receiver::State { pin: v[*state], internal: internal[r], far: step.far, current: step.current };
+            *start =
+                super::receiver::State { pin: v[*state], internal: internal[r], far: step.far, current: step.current };
         }
         x = history + &net.z * &sources;
         for (row, state) in values.iter_mut().zip(&rows) {
@@ -626,10 +430,6 @@ pub fn simulate_ports(
         }
     }
     Ok(Sampled { begin, step: h, values, newton_most })
-}
-
-fn port_name(k: usize) -> String {
-    if k == 0 { Role::VictimDriver.name() } else { Role::AggressorDriver(k as u8).name() }
 }
 
 #[cfg(test)]
@@ -694,35 +494,69 @@ mod tests {
         }
     }
 
+    /// A sink stage that is one capacitance on its pin and nothing else.
+    fn capacitor(slot: usize, pin: f64) -> Receiver {
+        let axis = axis(VDD, crate::driver::OUTPUT_LOW, crate::driver::OUTPUT_HIGH);
+        let flat =
+            |value: f64| Table2::new(axis.clone(), axis.clone(), vec![vec![value; axis.len()]; axis.len()]).unwrap();
+        Receiver {
+            cell: "SINK".into(),
+            slot,
+            corner: "tt".into(),
+            vdd: VDD,
+            current: flat(0.0),
+            pin: flat(pin),
+            pin_miller: flat(0.0),
+            internal_miller: flat(0.0),
+            internal: flat(1e-15),
+            slow: flat(0.0),
+            tau: flat(1e-12),
+        }
+    }
+
+    fn falling_slope(sampled: &Sampled, output: usize) -> f64 {
+        let crossing = |level: f64| sampled.crossings(output, level)[0];
+        (0.45 - 0.55) / (crossing(0.45) - crossing(0.55))
+    }
+
     // hand calculation: in saturation dv/dt = -I/C = -100 uA / 10 fF = -10 mV/ps
     #[test]
     fn saturated_stage_into_a_capacitor_falls_at_i_over_c() {
         let model = stage();
         let recording = rising_input();
-        let multiport = Multiport::new(&lumped(), &[1e-3], &[1], 4).unwrap();
+        let net = PortNet::new(&lumped(), &[], 4).unwrap();
         let driver = Driver { model: &model, input: Input::Wave { recording: &recording, at: 0.0 } };
-        let sampled = simulate(&multiport, &[driver], -1e-12, 300e-12).unwrap();
-        // the far node's row follows the port's
-        let far = 1;
-        let crossing = |level: f64| sampled.crossings(far, level)[0];
-        let slope = (0.45 - 0.55) / (crossing(0.45) - crossing(0.55));
+        let drivers = [(Role::VictimDriver, driver)];
+        let sampled = simulate(&net, &drivers, &[], &[Role::Sink(4)], -1e-12, 300e-12).unwrap();
         let expected = -SATURATION / 10e-15;
+        let slope = falling_slope(&sampled, 0);
         assert!((slope / expected - 1.0).abs() < 0.01, "{slope:e} against {expected:e}");
         // at rest before the edge, at the other rail after it
-        assert!((sampled.at(far, -0.5e-12) - VDD).abs() < 1e-6);
-        assert!(sampled.at(far, 299e-12).abs() < 1e-3);
+        assert!((sampled.at(0, -0.5e-12) - VDD).abs() < 1e-6);
+        assert!(sampled.at(0, 299e-12).abs() < 1e-3);
+        // four stages of 1 fF each on the far node and 2 fF of output capacitance: 16 fF
+        let stages: Vec<Receiver> = (0..4).map(|slot| capacitor(slot, 1e-15)).collect();
+        let receivers: Vec<(Role, &Receiver)> =
+            stages.iter().enumerate().map(|(k, stage)| (Role::Sink(k as u8 + 1), stage)).collect();
+        let net = PortNet::new(&lumped(), &[(Role::VictimDriver, 2e-15)], 4).unwrap();
+        let sampled = simulate(&net, &drivers, &receivers, &[Role::Sink(4)], -1e-12, 300e-12).unwrap();
+        let expected = -SATURATION / 16e-15;
+        let slope = falling_slope(&sampled, 0);
+        assert!((slope / expected - 1.0).abs() < 0.01, "{slope:e} against {expected:e}");
     }
 
     #[test]
     fn a_newton_count_just_past_the_limit_fails_by_name() {
         let model = stage();
         let recording = rising_input();
-        let multiport = Multiport::new(&lumped(), &[1e-3], &[1], 4).unwrap();
-        let driver = Driver { model: &model, input: Input::Wave { recording: &recording, at: 0.0 } };
-        let most = simulate(&multiport, &[driver], -1e-12, 20e-12).unwrap().newton_most;
+        let net = PortNet::new(&lumped(), &[], 4).unwrap();
+        let drivers =
+            [(Role::VictimDriver, Driver { model: &model, input: Input::Wave { recording: &recording, at: 0.0 } })];
+        let outputs = [Role::Sink(1)];
+        let most = simulate(&net, &drivers, &[], &outputs, -1e-12, 20e-12).unwrap().newton_most;
         assert!(most > 1 && most <= NEWTON_STEPS, "{most}");
-        assert!(simulate_limited(&multiport, &[driver], -1e-12, 20e-12, most).is_ok());
-        let error = simulate_limited(&multiport, &[driver], -1e-12, 20e-12, most - 1).unwrap_err().to_string();
+        assert!(simulate_limited(&net, &drivers, &[], &outputs, -1e-12, 20e-12, most).is_ok());
+        let error = simulate_limited(&net, &drivers, &[], &outputs, -1e-12, 20e-12, most - 1).unwrap_err().to_string();
         assert!(
             error.contains("lumped") && error.contains("did not converge") && error.contains("victim_driver"),
             "{error}"
@@ -739,13 +573,16 @@ mod tests {
             shift: 0.0,
             load: "none".into(),
         };
-        let multiport = Multiport::new(&lumped(), &[1e-3], &[1], 4).unwrap();
-        let driver = Driver { model: &model, input: Input::Wave { recording: &beyond, at: 0.0 } };
-        let error = format!("{:#}", simulate(&multiport, &[driver], -1e-12, 20e-12).unwrap_err());
+        let net = PortNet::new(&lumped(), &[], 4).unwrap();
+        let drivers =
+            [(Role::VictimDriver, Driver { model: &model, input: Input::Wave { recording: &beyond, at: 0.0 } })];
+        let error = format!("{:#}", simulate(&net, &drivers, &[], &[Role::Sink(1)], -1e-12, 20e-12).unwrap_err());
         assert!(
             error.contains("stage at tt") && error.contains("outside the current table") && error.contains(" ps"),
             "{error}"
         );
+        // a wire without a driver is refused
+        assert!(simulate(&net, &[], &[], &[Role::Sink(1)], -1e-12, 20e-12).is_err());
     }
 
     #[test]

@@ -117,10 +117,10 @@ pub fn receiver_outputs(text: &str, cell: &str, pin: &str) -> Result<Vec<String>
         bail!("cell {cell} has no port {pin}");
     }
     let nets = extracted_nets(&subckt.cards);
-    let pin_net =
-        nets.iter().find(|nodes| nodes.iter().any(|node| node == pin)).with_context(|| {
-            format!("cell {cell}: no extracted net holds its port {pin}")
-        })?;
+    let pin_net = nets
+        .iter()
+        .find(|nodes| nodes.iter().any(|node| node == pin))
+        .with_context(|| format!("cell {cell}: no extracted net holds its port {pin}"))?;
     let rails = |node: &str| node.eq_ignore_ascii_case("vdd") || node.eq_ignore_ascii_case("vss");
     let mut outputs: Vec<String> = Vec::new();
     for card in &subckt.cards {
@@ -170,7 +170,8 @@ pub fn only_stage(prepared: &Prepared, pin: &str) -> Result<Prepared> {
         bail!("cell {cell}: no transistor has its gate on {pin}");
     }
     let line = format!(".subckt {} {}\n", cell, prepared.ports.join(" "));
-    let start = prepared.text.find(&line).with_context(|| format!("the prepared netlist of {cell} has no .subckt line"))?;
+    let start =
+        prepared.text.find(&line).with_context(|| format!("the prepared netlist of {cell} has no .subckt line"))?;
     let (head, body) = prepared.text.split_at(start);
     let mut text = head.to_string();
     let mut inside = true;
@@ -388,7 +389,9 @@ x_PM_FLOP%6 vss N_M0_s N_M1_s N_M2_g N_M3_g PM_FLOP%6
         assert!(receiver_outputs(&bare, "FLOP", "CLK").unwrap_err().to_string().contains("no extracted net"));
         let prepared = prepare_from_text(RECEIVING, "t.sp", "FLOP").unwrap();
         let stage = only_stage(&prepared, "CLK").unwrap();
-        assert!(stage.text.contains("\nNM0 VSS N_M0_g N_M0_s VSS") && stage.text.contains("\nNM1 VDD N_M1_g N_M1_s VDD"));
+        assert!(
+            stage.text.contains("\nNM0 VSS N_M0_g N_M0_s VSS") && stage.text.contains("\nNM1 VDD N_M1_g N_M1_s VDD")
+        );
         assert!(!stage.text.contains("NM2") && !stage.text.contains("NM3"), "{}", stage.text);
         assert!(stage.text.contains("x_PM_FLOP%6") && stage.text.contains(".subckt PM_FLOP%6"));
         assert!(only_stage(&prepared, "D").is_err());

@@ -6,13 +6,13 @@ varcx receiver stage capacitance: {{title}}
 * own capacitance and its Miller charge into the internal node. Stepping the internal node gives
 * the Miller charge back into the pin and the internal node's load, which keeps drawing charge
 * for some picoseconds after the step through the cell's wiring and the clocked stages behind it.
-* At some bias points the latches behind the forced internal node defeat Newton and gmin
-* stepping, so a failed Newton goes straight to source stepping (gminsteps=0).
+* With the internal node near mid-swing the latches behind it have no clear state, and there
+* Newton and gmin stepping can fail before source stepping finds the operating point.
 .include "{{model}}"
 .include "{{netlist}}"
 .param vdd={{vdd}} vin=0 vout=0 din=0 dout=0
 .temp {{temp}}
-.options method=gear reltol=1e-4 itl1=500 gminsteps=0
+.options method=gear reltol=1e-4 itl1=500
 vdd vdd 0 {vdd}
 vss vss 0 0
 vstage stage 0 pwl(0 {vin} {{t0}} {vin} {{t1}} {vin+din})

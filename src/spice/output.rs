@@ -71,6 +71,9 @@ fn number_after(line: &str, key: &str) -> Option<f64> {
 /// "Model issue" and ignores them on every load.
 pub const IGNORED_MODEL_PARAMETERS: [&str; 4] = ["version", "coremod", "capmod", "nseg"];
 
+/// The warnings of a gmin stepping that failed, after which ngspice tries source stepping.
+const GMIN_FALLBACK: [&str; 2] = ["Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed"];
+
 /// Whether a warning is one of the few that every run of ours prints, and that change nothing:
 /// - "Model issue on line N", for a model card with the parameters above;
 /// - "NAME is a scalar - interpolation is not possible", where `linearize` before writing a
@@ -86,10 +89,17 @@ fn expected_warning(line: &str) -> bool {
 /// is not on its list.
 pub fn failures(stdout: &str, stderr: &str) -> Vec<String> {
     let mut found = Vec::new();
+    // a failed gmin stepping is ngspice falling back to source stepping; it passes only where a
+    // source stepping completes after it
+    let mut fallback: Vec<String> = Vec::new();
     for line in stdout.lines().chain(stderr.lines()) {
         let trimmed = line.trim();
         let lower = trimmed.to_ascii_lowercase();
-        if lower.starts_with("warning") && !expected_warning(trimmed) {
+        if GMIN_FALLBACK.contains(&trimmed) {
+            fallback.push(trimmed.to_string());
+        } else if trimmed == "Note: Source stepping completed" {
+            fallback.clear();
+        } else if lower.starts_with("warning") && !expected_warning(trimmed) {
             found.push(format!("unexpected warning: {trimmed}"));
         }
         if let Some(parameter) =
@@ -121,6 +131,11 @@ pub fn failures(stdout: &str, stderr: &str) -> Vec<String> {
             found.push(trimmed.to_string());
         }
     }
+    found.extend(
+        fallback
+            .into_iter()
+            .map(|line| format!("unexpected warning: {line}, with no source stepping completed after it")),
+    );
     found
 }
 
@@ -180,6 +195,22 @@ mod tests {
         let early = "a2                  =  0.000000e+00 from=  2.900000e-09 to=  2.022000e-09\n";
         assert_eq!(failures(early, "").len(), 1);
         assert!(failures("a2 = 1e-10 from=  2.9e-09 to=  3.0e-09\n", "").is_empty());
+    }
+
+    #[test]
+    fn a_failed_gmin_stepping_passes_only_where_source_stepping_completes_after_it() {
+        let rescued = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n\
+                       Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n\
+                       Note: Starting source stepping\nNote: Source stepping completed\n";
+        assert_eq!(failures("", rescued), Vec::<String>::new());
+        assert_eq!(failures("", &format!("{rescued}{rescued}")), Vec::<String>::new());
+        // the second fallback is not rescued
+        let found = failures("", &format!("{rescued}Warning: Dynamic gmin stepping failed\n"));
+        assert!(found.len() == 1 && found[0].contains("no source stepping completed"), "{found:?}");
+        let failed = rescued.replace("Note: Source stepping completed", "Warning: source stepping failed");
+        let found = failures("", &failed);
+        assert!(found.iter().any(|line| line.contains("source stepping failed")), "{found:?}");
+        assert!(found.iter().filter(|line| line.contains("no source stepping completed")).count() == 2, "{found:?}");
     }
 
     #[test]

@@ -16,7 +16,8 @@ The first command builds the models at one corner and prints them, and fails if 
 | output current I(v_in, v_out) | one nested DC sweep with the output stage's gates and the output forced by sources | `decks/stage_dc.sp` |
 | output capacitance, Miller capacitance | charge through the output's source under small steps of the output and of the stage input, at 15 bias points each | `decks/stage_cap.sp` |
 | stage input v_in(t) | the cell's own training run into the 100 um training net of the layer, per edge, at a maximum step of 0.5 ps; its spread over the 20 and 400 um nets is reported | `decks/driver.sp` |
-| sink clock pins | the charge drawn by each sink's clock pin on an ideal ramp, per edge, with the testbench's data and state | `decks/pins.sp` |
+| sink clock pins | each sink's clock pin as its input stage: the current of the pin's inverter into the sink's internal clock node from a nested DC sweep of that inverter alone, and the charge of the pin and of the internal node under small steps of each, at 49 bias points | `decks/stage_dc.sp`, `decks/receiver_cap.sp` |
+| stage model check | every sink's clock pin behind a ramp, 2, 6 and 20 kohm and 1.9 fF, both edges, transistor pin against stage model | `decks/receiver_fixture.sp` |
 
 The stage input is the gate net of the transistors whose drains lie on the output net: gclkn in ICGx2 (the gates N_M12_g, N_M13_g, N_M26_g and N_M27_g in the kit's netlist) and the output inverter's input in BUFx4 (eight gates, N_M1_g to N_M9_g). `varcx` finds those gates in the extracted netlist and writes the cell again as `CELL_stage`, with every one of them as a port of its own, so that a deck can force them or record one. The DC sweep and the capacitance runs tie all of them to one source. Forcing only one point of the gate net left the others up to 3.3 mV off, because the stage that drives gclkn keeps fighting the source through the net's resistors. The recording takes the first gate.
 
@@ -26,7 +27,23 @@ The capacitances come from steps of VDD/50 over 1 ps, with the charge integrated
 
 The recorded stage input is shifted so that the cell input's threshold crossing falls at t = 0, the same origin as the testbench's. The training run takes a maximum step of 0.5 ps for it: at ngspice's usual 2 ps the recorded edge was 11 mV off a run at 0.2 ps, at 0.5 ps it is 0.7 mV off. Its largest difference over the other training loads is 15 to 61 mV, and its mid-swing crossing moves by at most 0.11 ps, so the model uses the nominal load's waveform for every net of the layer. A held wire takes the stage input at which the cell's rising output edge starts or ends.
 
-The sink clock pins are capacitors from each pin to ground on its node of the net, placed before the reduction, with the rise value on a rising edge and a held-low victim and the fall value otherwise. At tt they are 0.469 to 0.499 fF. Each driver's output capacitance is likewise a capacitor on its driven node.
+## The sink clock pins
+
+Each sink's clock pin drives one inverter, whose output is the sink's internal clock node (N_M0_s with N_M13_s in DFFHQNx2, N_M0_s with N_M16_s in SDFHx1 and DFFASRHQNx1, N_M0_s with N_M8_s in DHLx1). A pin modelled as one capacitance per edge made the quiet slews 2 to 4 ps fast on 50 um nets, and no charge q(v) of the pin alone mends that (finding P1 of the fourth review): much of the pin's charge is Miller charge through the inverter, which follows the internal node, and the internal node lags the pin. So each pin is modelled as that input stage, with the internal node as a state of its own:
+
+    i_pin = C_pin dv_pin/dt - C_pin,int dv_int/dt
+    C_int dv_int/dt - C_int,pin dv_pin/dt + i_slow = I(v_pin, v_int)
+    C_slow dv_far/dt = i_slow = (C_slow / tau) (v_int - v_far)
+
+`varcx` finds the inverter in the extracted netlist (the transistors whose gate lies on the CLK net) and writes the sink again as `CELL_receiver`, with the inverter's outputs as ports. The current table I(v_pin, v_int) comes from a nested DC sweep with the pin and the internal node forced, both from -0.5 VDD to 1.5 VDD in steps of VDD/50. That sweep runs on a copy of the cell with the inverter as its only transistors, because with the internal node forced the sink's latches lose their stable states at some points, where Newton and gmin stepping failed. The latches draw no DC current from the internal node, and a 1 Tohm shunt on every node keeps the floating nets defined.
+
+The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin and the internal node at -0.5, 0, 1/4, 1/2, 3/4, 1 and 1.5 of VDD, with the sink's stored state as Newton's starting guess. Stepping the pin gives C_pin and C_int,pin. Stepping the internal node gives C_pin,int, and the charge that the internal node draws over windows from 0.5 to 32 ps after the step. That charge keeps growing for some picoseconds through the cell's wiring and the clocked stages behind the node, so it is fitted as C_int at once plus C_slow that follows with time constant tau, by least squares with tau on a fixed logarithmic grid and C_slow never negative. All six are bilinear tables over the bias, held at the step's mean bias in each time step. The capacitances are not reciprocal (C_int,pin is about 0.16 fF and C_pin,int about 0.14 fF at tt), and bias matters: with the means of each table the 6 kohm slews were up to 0.58 ps slow, with the tables within 0.35 ps (scratch runs of the same fixture, 2026-12-20).
+
+Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors and stops every net of its corner. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
+
+{fixture_table}
+
+Each driver's output capacitance is a capacitor on its driven node.
 
 ## The solver
 

@@ -6,8 +6,11 @@ varcx second simulation of the current-source drivers: {{title}}
 * value out of the first node of %id, here ground). The whole output capacitance goes to ground,
 * and the Miller current, the Miller capacitance times the stage input's slope, flows through a
 * capacitor from the stage input to a grounded sense source and is copied into the output by an
-* F source. With verbose=1 table2d prints a message whenever a point leaves its table, where it
-* would hold the edge value, and varcx fails the run on that message.
+* F source. Each sink's clock pin is its input stage: a table2d source for the inverter's current
+* into the internal node, and table2d sources into 1 ohm sense resistors whose voltages are the
+* stage's capacitances at the present bias, used by B sources. With verbose=1 table2d prints a
+* message whenever a point leaves its table, where it would hold the edge value, and varcx fails
+* the run on that message.
 .include "{{net}}"
 .options method=trap reltol=1e-6 abstol=1e-15 vntol=1e-7
 {{models}}

@@ -10,7 +10,9 @@ the testbench. D2 came from the testbench's first results. The review of the dri
 round) gave T1 to T5. A review of the testbench landing ran nets outside the committed sweep
 through the generator, the reduction and the testbench, and found E1 to E5. Trying every command
 from a fresh clone with about 60 bad inputs, as a new user would, found F1 to F8, and a CI run held
-to two cores found G1. Building the gates at three corners found H1. The table keeps each
+to two cores found G1. Building the gates at three corners found H1. The review of the pin and
+operating-point change ("Review of the pin and operating-point change", fourth round) gave P1 and P2,
+and a review of the gates landing (issue 26) gave K1 to K9. The table keeps each
 case with the fix and the test or run that covers it. Where the part is not built yet, the cover
 names the work that will add it, and the case has a row in ``signoff/pending``.
 
@@ -318,8 +320,10 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        counts), one banded Cholesky factor and one Krylov basis a net, and an adaptive
        convolution check.
      - ``a_double_crossing_narrower_than_a_sample_counts_three`` and the benchmark page
-       ``doc/results/reduction_speed.md``: a median 123 times faster than ngspice over the
-       sweep, 54 times with the convolution check (run of 2026-12-20).
+       ``doc/results/reduction_speed.md``, which since K7 times both sides alike: the reduction
+       alone a median 103 times ngspice's own analysis time over the sweep, the whole process
+       24 times ngspice's (run of 2026-12-20); the goal of 100 times is row
+       ``brief:reduce-speed``.
    * - E5
      - The comparison table printed an Elmore "error" that set the first moment against the 50%
        delay.
@@ -407,3 +411,83 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - Every testbench run in CI and the main job at tt and ss; ``doc/results/accuracy.md``
        gives the decks and core-minutes of each corner. The ff corner is pending row
        ``brief:bench/ff``.
+   * - P1
+     - A DFFHQNx2 clock pin at tt behind a ramp, 6 kohm and 1.9 fF: the transistor pin gives a
+       38.01 ps slew, one capacitance 35.62 ps and a slow-sweep q(v) 35.70 ps, because the
+       pin's extra charge is Miller charge that follows the lagging internal node. The
+       current-source model's quiet slews were 2 to 4 ps fast on 50 um nets.
+     - high
+     - Each sink's clock pin is its input stage: the inverter's DC table into the internal
+       clock node, bias tables of the pin's and the internal node's charge, and the internal
+       node's slow load, solved with the net in port form. A stage that misses the fixture by
+       more than 0.5 ps stops the gates of its corner.
+     - ``a_linear_pin_gives_the_analytic_rc_edge_within_one_percent``,
+       ``miller_charge_that_lags_slows_the_pin``, the fixture table that ``varcx drivers`` and
+       ``varcx bench`` print (``doc/drivers.md``), and the gates of the CI pair.
+   * - P2
+     - ``tran ... uic`` from a saved operating point starts every run with a false glitch of up
+       to 80 mV, because BSIM-CMG's internal nodes cannot be named; at ff Newton failed at the
+       ICG's latch from no guess.
+     - high
+     - Every testbench deck gives Newton the state run's voltages on every named node of the ICG
+       and the sinks as ``.nodeset``, without ``uic``.
+     - See ``doc/bench.md`` (operating point) and the match test of a point with the guess
+       against one that solves its own.
+   * - K1
+     - Pending rows without errors excused 24 gate misses in a probe.
+     - high
+     - A row excuses a miss only where it records that miss, with the run's error at the row's
+       precision; a stale row fails the run by name.
+     - ``a_row_excuses_the_miss_that_it_records``, ``a_row_with_another_error_is_stale``,
+       ``a_row_without_an_error_is_stale`` and ``the_rows_of_the_pending_list``.
+   * - K2
+     - A playback with no families gave 16 comparisons and no error.
+     - high
+     - Every family that the search covers must give its comparisons in both engines, or the
+       run fails naming the net, class and corner.
+     - ``a_family_without_its_figures_fails``.
+   * - K3
+     - The gate's tests did not sit just outside the 5% bound where the percentage governs, nor
+       at the push-out bound, and no run of ``--gate`` had to fail.
+     - medium
+     - Tests at 2.99 and 3.01 ps on a 60 ps delay and at the push-out bound at ngspice's worst
+       point, and the planted fault ``gate-quiet-delay``.
+     - ``percentage_just_past_each_side``, ``push_out_bound_at_ngspice_worst_point`` and the
+       ``[[fault]]`` entry, which ``bench --gate`` on the CI pair must fail.
+   * - K4
+     - A bad output path was found after the work (7.2 core-minutes for one net, the whole main
+       job for the accuracy page).
+     - medium
+     - Every page path is checked for writing before the first run, and the error names it.
+     - ``tests/cli.rs``.
+   * - K5
+     - ``drivers --layers M9`` exited 0 after a failed stage; ``--jobs 0`` was taken; a net that
+       could not be timed left the benchmark at exit 0; ``sense`` ran another net than the case;
+       an interrupt reported "no model figures to judge"; options lacked help; ``bench --help``
+       named ff.
+     - medium
+     - Each refused or failed at once and by name; an interrupt waits for its own report.
+     - ``tests/cli.rs`` and ``tests/runner.rs``.
+   * - K6
+     - The README gave no cost of the main job or the tests on two cores, and did not say which
+       tools come with the machine.
+     - low
+     - The README gives them from named runs.
+     - The README.
+   * - K7
+     - The speed page timed the reduction inside the process against ngspice as a whole
+       process: 142 to 164 times on the page against about 30 times measured alike.
+     - medium
+     - Two ratios per net, each timed alike: the reduction against ngspice's own analysis time,
+       and the process against the process; the Liberty header is read only to its first cell.
+     - ``doc/results/reduction_speed.md`` and its tests in ``tests/reduce.rs``.
+   * - K8
+     - ``src/driver`` imported ``src/bench`` and the reverse, and ``main`` was 399 lines.
+     - low
+     - What both use moved into ``src/circuit``; each command's body lives beside its module.
+     - A unit test that fails if ``src/driver`` names the testbench.
+   * - K9
+     - A comment in tests/playback.rs said that the Krylov space fills the net.
+     - low
+     - It now gives the 28 of 42 states.
+     - tests/playback.rs.

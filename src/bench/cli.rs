@@ -119,6 +119,7 @@ impl Bench {
         failures.sort_by(|a, b| a.net.cmp(&b.net));
         let folder = context.build.join("bench").join(corner.name());
         println!("{}", report::fits(&layers));
+        println!("{}", crate::driver::report::fixture(&models));
         for result in &results {
             println!("{}", report::net(result));
             report::write_worst(result, corner.name(), context.input_slew, &folder)?;

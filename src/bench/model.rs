@@ -194,23 +194,20 @@ pub struct CurrentDrivers {
     pub buffer: CellModel,
     pub icg_inputs: [Recording; 2],
     pub buffer_inputs: [Recording; 2],
-    /// the stage model of sink k at index k - 1
+    /// the pin model of sink k at index k - 1: its input stage, or one capacitance where the
+    /// stage misses the fixture
     pub receivers: Vec<Receiver>,
 }
 
 impl CurrentDrivers {
     pub fn of(models: &crate::driver::Models, layer: &str) -> Result<CurrentDrivers> {
         let inputs = models.inputs(layer)?;
-        let misses = models.fixture_misses();
-        if !misses.is_empty() {
-            bail!("the sink stage models miss the transistor pins on the fixture: {}", misses.join("; "));
-        }
         Ok(CurrentDrivers {
             icg: models.icg.clone(),
             buffer: models.buffer.clone(),
             icg_inputs: inputs.icg.clone(),
             buffer_inputs: inputs.buffer.clone(),
-            receivers: models.receivers.clone(),
+            receivers: models.pin_models()?,
         })
     }
 

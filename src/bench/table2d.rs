@@ -103,8 +103,9 @@ fn write_named(build: &Path, stem: &str, text: &str) -> Result<PathBuf> {
 /// The lines of one sink's stage model: the inverter's current into the internal node as a
 /// table2d source, and each capacitance table as a table2d source into a 1 ohm sense resistor,
 /// so that its node carries the capacitance in fF (the time constant in ps) at the present bias.
-/// B sources then draw the pin's and the internal node's charge, and the slow branch charges the
-/// far node. A 1 Tohm resistor keeps the far node defined where the slow load is zero.
+/// B sources then draw the pin's and the internal node's charge from each node's slope, and the
+/// slow branch charges the far node. A 1 Tohm resistor keeps the far node defined where the slow
+/// load is zero.
 fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)> {
     let k = receiver.slot + 1;
     let stem = format!("{}-{}", receiver.cell, receiver.corner);
@@ -138,11 +139,17 @@ fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)>
             ));
         }
     }
+    // each node's slope comes from a 1 fF capacitor into a grounded sense source, and the B sources
+    // carry the rest of each capacitance; a B source with ddt() of its own node left ngspice's
+    // operating point singular
+    for node in ["pin", "int", "far"] {
+        lines.push_str(&format!("cd{node}{k} {node}{k} sd{node}{k} 1f\nvsd{node}{k} sd{node}{k} 0 0\n"));
+    }
     lines.push_str(&format!(
-        "bpin{k} pin{k} 0 i=1e-15*(v(cpin{k})*ddt(v(pin{k}))-v(cpm{k})*ddt(v(int{k})))\n\
-         bint{k} int{k} 0 i=1e-15*(v(cint{k})*ddt(v(int{k}))-v(cim{k})*ddt(v(pin{k})))\n\
+        "bpin{k} pin{k} 0 i=(v(cpin{k})-1)*i(vsdpin{k})-v(cpm{k})*i(vsdint{k})\n\
+         bint{k} int{k} 0 i=(v(cint{k})-1)*i(vsdint{k})-v(cim{k})*i(vsdpin{k})\n\
          bslow{k} int{k} far{k} i=1e-3*v(cslow{k})/v(tau{k})*(v(int{k})-v(far{k}))\n\
-         bfar{k} far{k} 0 i=1e-15*v(cslow{k})*ddt(v(far{k}))\n\
+         bfar{k} far{k} 0 i=(v(cslow{k})-1)*i(vsdfar{k})\n\
          rfar{k} far{k} int{k} 1e12\n"
     ));
     Ok((models, lines))
@@ -217,10 +224,16 @@ pub fn deck(
     }
     let mut pins = String::new();
     let mut receiver_models = String::new();
+    // Newton's guess for each stage's internal nodes: where it rests on the victim's first level,
+    // because table2d reports every iterate that leaves its table
+    let level = if stimulus.victim.starts_high() { vdd } else { 0.0 };
     for receiver in &drivers.receivers {
         let (models, lines) = receiver_lines(&context.build, receiver)?;
         receiver_models.push_str(&models);
         pins.push_str(&lines);
+        let rest = receiver.rest(level, 0.0)?;
+        let k = receiver.slot + 1;
+        pins.push_str(&format!(".nodeset v(int{k})={:.6e} v(far{k})={:.6e}\n", rest.internal, rest.far));
     }
     let places = ["port0", "pin1", "pin2", "pin3", "pin4"];
     let mut measures = String::new();

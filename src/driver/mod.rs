@@ -575,6 +575,23 @@ impl Models {
         bail!("the stage inputs of {} layers at {} were not recorded:\n{}", lines.len(), self.corner, lines.join("\n"))
     }
 
+    /// The pin model of every sink: its stage where every fixture row of it agrees, else one
+    /// capacitance, the mean of its rising and falling edge's.
+    pub fn pin_models(&self) -> Result<Vec<receiver::Receiver>> {
+        self.receivers
+            .iter()
+            .map(|stage| {
+                let rows: Vec<&receiver::FixtureRow> =
+                    self.fixture.iter().filter(|row| row.slot == stage.slot).collect();
+                if !rows.is_empty() && rows.iter().all(|row| row.agrees()) {
+                    return Ok(stage.clone());
+                }
+                let [rise, fall] = self.pins[stage.slot];
+                receiver::Receiver::capacitance(&stage.cell, stage.slot, &stage.corner, stage.vdd, 0.5 * (rise + fall))
+            })
+            .collect()
+    }
+
     /// Every fixture row whose stage model misses the transistor pin, by sink, resistance and
     /// edge with its errors; no gate runs on such a stage.
     pub fn fixture_misses(&self) -> Vec<String> {
@@ -804,6 +821,24 @@ mod tests {
             models.fixture_misses(),
             ["sink4 DFFHQNx2_ASAP7_75t_R at tt, 6 kohm fall: delay +0.000 ps, slew +0.510 ps (bound 0.5 ps)"]
         );
+        // sink4 misses its fixture and falls back to one capacitance; sink3 keeps its stage
+        models.pins[3] = [0.46e-15, 0.48e-15];
+        let stage = |slot: usize| {
+            let mut stage = receiver::Receiver::capacitance("SINK", slot, "tt", 0.7, 0.9e-15).unwrap();
+            stage.form = receiver::PinForm::Stage;
+            stage
+        };
+        models.receivers = vec![stage(2), stage(3)];
+        let mut third = receiver::tests::row(0.1e-12, 0.2e-12);
+        third.slot = 2;
+        models.fixture.push(third);
+        let pins = models.pin_models().unwrap();
+        assert_eq!(pins[0].form, receiver::PinForm::Stage);
+        assert_eq!(pins[1].form, receiver::PinForm::Capacitance);
+        assert!((pins[1].pin.value(0.35, 0.0).unwrap() - 0.47e-15).abs() < 1e-24);
+        // a sink with no fixture rows is not taken as passing
+        models.fixture.clear();
+        assert!(models.pin_models().unwrap().iter().all(|pin| pin.form == receiver::PinForm::Capacitance));
         models.failed.push(("M9".into(), "M9 is not set in setRC.tcl".into()));
         let error = models.all_recorded().unwrap_err().to_string();
         assert!(error.contains("layer M9: M9 is not set in setRC.tcl"), "{error}");

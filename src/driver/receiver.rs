@@ -308,6 +308,7 @@ pub struct Receiver {
     pub slot: usize,
     pub corner: String,
     pub vdd: f64,
+    pub form: PinForm,
     /// current into the internal node, in A, over (pin, internal node) in V
     pub current: Table2,
     pub pin: Table2,
@@ -316,6 +317,24 @@ pub struct Receiver {
     pub internal: Table2,
     pub slow: Table2,
     pub tau: Table2,
+}
+
+/// How a sink's clock pin is modelled.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PinForm {
+    /// its input stage
+    Stage,
+    /// one capacitance, where the stage misses the fixture
+    Capacitance,
+}
+
+impl PinForm {
+    pub fn name(self) -> &'static str {
+        match self {
+            PinForm::Stage => "input stage",
+            PinForm::Capacitance => "one capacitance",
+        }
+    }
 }
 
 /// The tables of the capacitance runs, by bias point.
@@ -408,6 +427,30 @@ pub struct Step {
 }
 
 impl Receiver {
+    /// A pin that is one capacitance and nothing else: no current, no Miller charge, no slow
+    /// load, over the current table's range.
+    pub fn capacitance(cell: &str, slot: usize, corner: &str, vdd: f64, value: f64) -> Result<Receiver> {
+        if !(value > 0.0 && value.is_finite()) {
+            bail!("sink{} pin capacitance {value:e} F is not usable", slot + 1);
+        }
+        let ends = vec![OUTPUT_LOW * vdd, OUTPUT_HIGH * vdd];
+        let flat = |value: f64| Table2::new(ends.clone(), ends.clone(), vec![vec![value; 2]; 2]);
+        Ok(Receiver {
+            cell: cell.to_string(),
+            slot,
+            corner: corner.to_string(),
+            vdd,
+            form: PinForm::Capacitance,
+            current: flat(0.0)?,
+            pin: flat(value)?,
+            pin_miller: flat(0.0)?,
+            internal_miller: flat(0.0)?,
+            internal: flat(1e-15)?,
+            slow: flat(0.0)?,
+            tau: flat(1e-12)?,
+        })
+    }
+
     fn outside(&self, table: &str, outside: Outside, time: f64) -> anyhow::Error {
         anyhow!(
             "sink{} {} at {}: the point (pin {:.4} V, internal node {:.4} V) at {:.2} ps is outside the {table} table",
@@ -768,6 +811,7 @@ pub fn build(
                 slot: stage.slot,
                 corner: context.corner.name().to_string(),
                 vdd: context.vdd,
+                form: PinForm::Stage,
                 current,
                 pin,
                 pin_miller,
@@ -805,6 +849,7 @@ pub(crate) mod tests {
             slot: 0,
             corner: "tt".into(),
             vdd: VDD,
+            form: PinForm::Stage,
             current: flat(0.0),
             pin: flat(pin),
             pin_miller: flat(0.0),

@@ -94,5 +94,17 @@ pub fn fixture(models: &Models) -> String {
             if row.agrees() { "" } else { "MISS" }
         ));
     }
+    match models.pin_models() {
+        Ok(pins) => {
+            let forms: Vec<String> =
+                pins.iter().map(|pin| format!("sink{} {}", pin.slot + 1, pin.form.name())).collect();
+            text.push_str(&format!(
+                "\nPin models of the current-source model at {}: {}.\n",
+                models.corner,
+                forms.join(", ")
+            ));
+        }
+        Err(error) => text.push_str(&format!("\nThe pin models at {} cannot be built: {error:#}\n", models.corner)),
+    }
     text
 }

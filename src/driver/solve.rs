@@ -496,22 +496,7 @@ mod tests {
 
     /// A sink stage that is one capacitance on its pin and nothing else.
     fn capacitor(slot: usize, pin: f64) -> Receiver {
-        let axis = axis(VDD, crate::driver::OUTPUT_LOW, crate::driver::OUTPUT_HIGH);
-        let flat =
-            |value: f64| Table2::new(axis.clone(), axis.clone(), vec![vec![value; axis.len()]; axis.len()]).unwrap();
-        Receiver {
-            cell: "SINK".into(),
-            slot,
-            corner: "tt".into(),
-            vdd: VDD,
-            current: flat(0.0),
-            pin: flat(pin),
-            pin_miller: flat(0.0),
-            internal_miller: flat(0.0),
-            internal: flat(1e-15),
-            slow: flat(0.0),
-            tau: flat(1e-12),
-        }
+        Receiver::capacitance("SINK", slot, "tt", VDD, pin).unwrap()
     }
 
     fn falling_slope(sampled: &Sampled, output: usize) -> f64 {

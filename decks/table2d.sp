@@ -12,7 +12,7 @@ varcx second simulation of the current-source drivers: {{title}}
 * message whenever a point leaves its table, where it would hold the edge value, and varcx fails
 * the run on that message.
 .include "{{net}}"
-.options method=trap reltol=1e-6 abstol=1e-15 vntol=1e-7
+.options method=trap reltol=1e-6
 {{models}}
 {{drivers}}
 xnet {{net_ports}} {{net_name}}

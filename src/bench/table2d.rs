@@ -104,8 +104,7 @@ fn write_named(build: &Path, stem: &str, text: &str) -> Result<PathBuf> {
 /// table2d source, and each capacitance table as a table2d source into a 1 ohm sense resistor,
 /// so that its node carries the capacitance in fF (the time constant in ps) at the present bias.
 /// B sources then draw the pin's and the internal node's charge from each node's slope, and the
-/// slow branch charges the far node. A 1 Tohm resistor keeps the far node defined where the slow
-/// load is zero.
+/// slow branch's current.
 fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)> {
     let k = receiver.slot + 1;
     let stem = format!("{}-{}", receiver.cell, receiver.corner);
@@ -141,16 +140,18 @@ fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)>
     }
     // each node's slope comes from a 1 fF capacitor into a grounded sense source, and the B sources
     // carry the rest of each capacitance; a B source with ddt() of its own node left ngspice's
-    // operating point singular
-    for node in ["pin", "int", "far"] {
+    // operating point singular. The far node of the slow branch follows the internal node with
+    // time constant tau on a 1 fF capacitor of its own, while the internal node gives up the
+    // branch's current C_slow / tau times their difference.
+    for node in ["pin", "int"] {
         lines.push_str(&format!("cd{node}{k} {node}{k} sd{node}{k} 1f\nvsd{node}{k} sd{node}{k} 0 0\n"));
     }
     lines.push_str(&format!(
         "bpin{k} pin{k} 0 i=(v(cpin{k})-1)*i(vsdpin{k})-v(cpm{k})*i(vsdint{k})\n\
          bint{k} int{k} 0 i=(v(cint{k})-1)*i(vsdint{k})-v(cim{k})*i(vsdpin{k})\n\
-         bslow{k} int{k} far{k} i=1e-3*v(cslow{k})/v(tau{k})*(v(int{k})-v(far{k}))\n\
-         bfar{k} far{k} 0 i=(v(cslow{k})-1)*i(vsdfar{k})\n\
-         rfar{k} far{k} int{k} 1e12\n"
+         bslow{k} int{k} 0 i=1e-3*v(cslow{k})/v(tau{k})*(v(int{k})-v(far{k}))\n\
+         cfar{k} far{k} 0 1f\n\
+         bfar{k} 0 far{k} i=1e-3*(v(int{k})-v(far{k}))/v(tau{k})\n"
     ));
     Ok((models, lines))
 }

@@ -140,7 +140,7 @@ fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)>
     }
     // each node's slope comes from a 1 fF capacitor into a grounded sense source, and the B sources
     // carry the rest of each capacitance; a B source with ddt() of its own node left ngspice's
-    // operating point singular. The far node of the slow branch follows the internal node with
+    // operating point singular. The slow branch's far node (lag) follows the internal node with
     // time constant tau on a 1 fF capacitor of its own, while the internal node gives up the
     // branch's current C_slow / tau times their difference.
     for node in ["pin", "int"] {
@@ -149,9 +149,9 @@ fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)>
     lines.push_str(&format!(
         "bpin{k} pin{k} 0 i=(v(cpin{k})-1)*i(vsdpin{k})-v(cpm{k})*i(vsdint{k})\n\
          bint{k} int{k} 0 i=(v(cint{k})-1)*i(vsdint{k})-v(cim{k})*i(vsdpin{k})\n\
-         bslow{k} int{k} 0 i=1e-3*v(cslow{k})/v(tau{k})*(v(int{k})-v(far{k}))\n\
-         cfar{k} far{k} 0 1f\n\
-         bfar{k} 0 far{k} i=1e-3*(v(int{k})-v(far{k}))/v(tau{k})\n"
+         bslow{k} int{k} 0 i=1e-3*v(cslow{k})/v(tau{k})*(v(int{k})-v(lag{k}))\n\
+         clag{k} lag{k} 0 1f\n\
+         blag{k} 0 lag{k} i=1e-3*(v(int{k})-v(lag{k}))/v(tau{k})\n"
     ));
     Ok((models, lines))
 }
@@ -234,7 +234,7 @@ pub fn deck(
         pins.push_str(&lines);
         let rest = receiver.rest(level, 0.0)?;
         let k = receiver.slot + 1;
-        pins.push_str(&format!(".nodeset v(int{k})={:.6e} v(far{k})={:.6e}\n", rest.internal, rest.far));
+        pins.push_str(&format!(".nodeset v(int{k})={:.6e} v(lag{k})={:.6e}\n", rest.internal, rest.far));
     }
     let places = ["port0", "pin1", "pin2", "pin3", "pin4"];
     let mut measures = String::new();
@@ -414,6 +414,36 @@ mod tests {
 
     fn table() -> Table2 {
         crate::driver::table::sample()
+    }
+
+    // a stage's node named like a port of the net (the aggressors' far ends are far1 and far2)
+    // ties the stage to the net; this happened once and moved a glitch by 29 mV
+    #[test]
+    fn stage_nodes_never_meet_the_nets_or_the_drivers_nodes() {
+        let build = std::env::temp_dir().join(format!("varcx-stage-nodes-{}", std::process::id()));
+        let mut taken = vec!["0".to_string(), "port0".to_string()];
+        for k in 1..=4 {
+            taken.push(format!("pin{k}"));
+        }
+        for wire in 0..=2 {
+            taken.extend([format!("port{wire}"), format!("far{wire}"), format!("in{wire}"), format!("sense{wire}")]);
+        }
+        for slot in 0..4 {
+            let stage = Receiver::capacitance("SINK", slot, "tt", 0.7, 0.5e-15).unwrap();
+            let (_, lines) = receiver_lines(&build, &stage).unwrap();
+            let k = slot + 1;
+            for line in lines.lines() {
+                let nodes: Vec<&str> = line
+                    .split(|c: char| c.is_whitespace() || "()%,=*-/".contains(c))
+                    .filter(|word| !word.is_empty())
+                    .collect();
+                for node in nodes.iter().skip(1) {
+                    let shared = *node == format!("pin{k}") || *node == "0";
+                    assert!(shared || !taken.contains(&node.to_string()), "{node} in: {line}");
+                }
+            }
+        }
+        std::fs::remove_dir_all(&build).ok();
     }
 
     #[test]

@@ -435,13 +435,17 @@ impl Receiver {
         }
         let ends = vec![OUTPUT_LOW * vdd, OUTPUT_HIGH * vdd];
         let flat = |value: f64| Table2::new(ends.clone(), ends.clone(), vec![vec![value; 2]; 2]);
+        // the internal node, which nothing couples to the pin, held at ground by 1 uS so that it
+        // rests inside the tables
+        let hold: Vec<f64> = ends.iter().map(|level| -1e-6 * level).collect();
+        let current = Table2::new(ends.clone(), ends.clone(), vec![hold.clone(), hold])?;
         Ok(Receiver {
             cell: cell.to_string(),
             slot,
             corner: corner.to_string(),
             vdd,
             form: PinForm::Capacitance,
-            current: flat(0.0)?,
+            current,
             pin: flat(value)?,
             pin_miller: flat(0.0)?,
             internal_miller: flat(0.0)?,

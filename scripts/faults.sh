@@ -70,10 +70,10 @@ plant miller-sign src/driver/solve.rs \
 with its sign flipped, so the stage input's edge pulls the output the wrong way. The second
 simulation of the same model, the tables as table2d sources in ngspice, must differ from the
 solver past its bounds." \
-"                .map(|driver| driver.model.capacitances.miller * (driver.input.at(t1) - driver.input.at(t0)) / h),
+"            .map(|((_, driver, _), (start, end))| driver.model.capacitances.miller * (end - start) / h)
 =====
-                // deliberate test bug: the Miller current's sign is flipped
-                .map(|driver| -driver.model.capacitances.miller * (driver.input.at(t1) - driver.input.at(t0)) / h),"
+            // deliberate test bug: the Miller current's sign is flipped
+            .map(|((_, driver, _), (start, end))| -driver.model.capacitances.miller * (end - start) / h)"
 
 plant gate-quiet-delay src/bench/accuracy.rs \
 "Deliberate test bug: the current-source model's quiet delay at every sink reaches the accuracy

@@ -341,6 +341,13 @@ pub fn simulate_limited(
         let mut internal: Vec<f64> = stages.iter().map(|(_, _, state, _)| state.internal).collect();
         let inputs: Vec<(f64, f64)> =
             driven.iter().map(|(_, driver, _)| (driver.input.at(t0), driver.input.at(t1))).collect();
+        // the Miller capacitance's charge over the step, as a mean current, taken exactly from the
+        // stage input's change
+        let millers: Vec<f64> = driven
+            .iter()
+            .zip(&inputs)
+            .map(|((_, driver, _), (start, end))| driver.model.capacitances.miller * (end - start) / h)
+            .collect();
         let mut converged = false;
         let mut moved = 0;
         let mut sources: DVector<f64> = DVector::zeros(ports);
@@ -355,8 +362,7 @@ pub fn simulate_limited(
                     .model
                     .current(inputs[k].1, v[*state], t1)
                     .map_err(|error| anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell))?;
-                let miller = driver.model.capacitances.miller * (inputs[k].1 - inputs[k].0) / h;
-                sources[*state] += currents[k] + current + 2.0 * miller;
+                sources[*state] += currents[k] + current + 2.0 * millers[k];
                 slopes[*state] += slope;
             }
             let mut steps_of = Vec::with_capacity(stages.len());
@@ -414,8 +420,7 @@ pub fn simulate_limited(
         sources.fill(0.0);
         for (k, (state, driver, _)) in driven.iter().enumerate() {
             let (current, _) = driver.model.current(inputs[k].1, v[*state], t1)?;
-            let miller = driver.model.capacitances.miller * (inputs[k].1 - inputs[k].0) / h;
-            sources[*state] += currents[k] + current + 2.0 * miller;
+            sources[*state] += currents[k] + current + 2.0 * millers[k];
             currents[k] = current;
         }
         for (r, (state, receiver, start, _)) in stages.iter_mut().enumerate() {

@@ -47,15 +47,15 @@ Each driver's output capacitance is a capacitor on its driven node.
 
 ## The solver
 
-The net, with the pins and the drivers' output capacitances, is projected by block Arnoldi (`doc/reduction.md`) with a port at each driven wire, to order 10. A small conductance (1 mS) ties each port to ground so that the projection can start from a nonsingular G. The solver adds the same conductance times the port voltage to the driver's current, so the net sees none of it, and since the projection matches the port impedances' block moments the tie only conditions it. The reduced model is diagonalised into modes, each of which obeys tau z' + z = beta u for the port currents u.
+The bare net, with each driver's output capacitance on its driven node, is reduced in the port form that playback also uses (`doc/bench.md`): block Krylov projection from every port, three blocks deep, with every port node (the drivers, the four sinks and the aggressors' far ends) a state of its own. No pin is folded into the net, because each sink's stage sits at its port (finding T4). The reduced net C x' + G x = E u is integrated by the trapezoidal rule at a fixed step of 0.1 ps, so that each step is x1 = (2C/h + G)^-1 ((2C/h - G) x0 + E (u0 + u1)) with both matrices factored once.
 
-The modes and the drivers are integrated together by the trapezoidal rule at a fixed step of 0.1 ps. In each step the port voltages are solved by Newton on v = w + Z u(v), where w holds the previous step and Z the new currents' share, with the table's slope along the output as the Jacobian. The Miller current is the Miller capacitance times the stage input's change over the step, so that its charge is exact. Newton may take at most 30 iterations in a step, and a step that does not converge fails with the net, time and port. The run starts at rest with every wire where its driver's current is zero, and ends five of the slowest modes' time constants after the last stage input has settled within 0.1% of its swing.
+In each step Newton solves the port voltages and each stage's internal node together. A driver injects its table's current at the start and end of the step, with the table's slope along the output in the Jacobian, and its Miller current as the Miller capacitance times the stage input's change over the step, so that the Miller charge is exact. A sink's stage draws the charge C_pin dv_pin - C_pin,int dv_int over the step, with its capacitances at the step's mean bias, and its internal node obeys the trapezoidal rule on the inverter's current and the slow branch. Newton may take at most 30 iterations in a step, and a step that does not converge fails with the net, the time and the port or internal node that moved most. The run starts at rest with every wire where its driver's current is zero and each stage where its inverter's current is zero, and ends five of the slowest time constants of the net (with 1 mS at each driver standing in for the cell) after the last stage input has settled within 0.1% of its swing.
 
 The testbench's search (`doc/bench.md`) runs on this model. One evaluation of a whole net with all its ports, the quiet rising edge, took 5.7 to 91 ms on one thread over the validation set, against 3.1 to 8.7 s for the same point in ngspice with the transistor cells, a ratio of 87 to 766 (median 246, `doc/results/drivers_tt.md`, run of 2026-12-20, with six runs sharing six cores). Most of an ngspice point is its operating point (`doc/bench.md`). The long nets cost most, because their runs are longest at the fixed step.
 
 ## The second simulation
 
-The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table is written in `table2d`'s file format, and an XSPICE `table2d` source reads the recorded stage input (a PWL source) and the output, and pushes the table's current into the net's driven node. The output capacitance goes to ground, and the Miller current comes from a capacitor on the stage input whose current a current-controlled source copies into the output. The net is the full ladder of `tests/cases/`, with the pin capacitors on its sink nodes. The transient uses the trapezoidal rule with a 0.1 ps maximum step and reltol 1e-6.
+The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table is written in `table2d`'s file format, and an XSPICE `table2d` source reads the recorded stage input (a PWL source) and the output, and pushes the table's current into the net's driven node. The output capacitance goes to ground, and the Miller current comes from a capacitor on the stage input whose current a current-controlled source copies into the output. The net is the full ladder of `tests/cases/`. Each sink's stage is a `table2d` source of the inverter's current into the internal node, and six more `table2d` sources put the stage's capacitances, at the present bias, as voltages on 1 ohm sense resistors (in fF and ps). B sources draw the pin's and the internal node's charge from the nodes' slopes, which 1 fF capacitors into grounded sense sources give, because a B source with `ddt()` of its own node left the operating point singular. The slow branch's far node follows the internal node with time constant tau on a capacitor of its own. The transient uses the trapezoidal rule with a 0.1 ps maximum step and reltol 1e-6, and ngspice's own absolute tolerances, because at 1e-15 A the sense currents stopped the first step.
 
 `table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface unless the grid spacing is one. That slows its Newton iterations but leaves the converged value alone, which is why the deck runs at reltol 1e-6.
 

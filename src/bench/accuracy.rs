@@ -9,7 +9,7 @@ use anyhow::{Result, anyhow, bail};
 /// The reduction behind the current-source model's figures.
 pub fn current_form() -> String {
     format!(
-        "block Krylov, {} blocks, ports at the drivers and every sink, sink pins as input stages",
+        "block Krylov, {} blocks, ports at the drivers and every sink, each sink pin its input stage where that passes the fixture, else one capacitance",
         super::model::PORT_ORDER
     )
 }

@@ -12,7 +12,7 @@ The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `b
 
     bash scripts/main.sh
 
-It rewrites those committed result pages, so run it on a clean tree and commit what it writes. From an empty cache nearly all of its ngspice time is the testbench of the validation set (`doc/results/accuracy.md` gives the decks and core-minutes of each corner of the last run). The ff corner is not in it yet (`signoff/pending`). It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
+It rewrites those committed result pages, so run it on a clean tree and commit what it writes. From an empty cache nearly all of its ngspice time is the testbench of the validation set: its last run took 394.5 core-minutes of ngspice for 2018 decks at tt and ss (`doc/results/accuracy.md`, run of 2026-12-20 with six runs at once). At `JOBS=8` that is about 50 minutes of wall time and at `JOBS=2` about 3.3 hours; both are the core-minutes divided by the runs at once, not timed runs of the whole job. The ff corner is not in it yet (`signoff/pending`). It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
 
 The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, run through the testbench at tt and ss with the accuracy gates and its sense check, the sample characterised afresh and sign-off):
 
@@ -24,11 +24,13 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 `varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt (`--corner tt --corner ss` runs both corners one after the other): the current-source driver models and the Thevenin baseline's fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink, and the second simulation of the current-source model (its tables as XSPICE `table2d` sources on the full ladder), which must agree with our solver within 0.5 ps and 1 mV. It also plays the reduced net back in ngspice behind the transistor cells. `--drivers-page PAGE` writes both driver models against ngspice, and `--accuracy PAGE` the accuracy gates of every corner benched, which judge the current-source model and the playback against the testbench on the full ladder class by class; `--gate` fails on any comparison past the specification's bounds, as CI does on the CI pair at tt and ss. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
 
-`varcx drivers --corner tt` builds the current-source models of ICGx2 and BUFx4 at one corner (output current tables from DC sweeps, output and Miller capacitances, the sink clock pins, the stage inputs recorded on each layer's training nets) and prints them; with nets named it also runs the second simulation on them. The method is in `doc/drivers.md`.
+`varcx drivers --corner tt` builds the current-source models of ICGx2 and BUFx4 at one corner (output current tables from DC sweeps, output and Miller capacitances, the stage inputs recorded on each layer's training nets) and each sink's clock pin as its input stage, which must match the transistor pin on a fixture of 2, 6 and 20 kohm within 0.5 ps before the model uses it, and prints them; with nets named it also runs the second simulation on them. The method is in `doc/drivers.md`.
 
 `varcx reduce tests/cases/M5_L200_S1p0_A2.sp --compare` reduces one net, prints its moments, models, pi model and noise, and compares them with a linear ngspice run; `--sweep` takes the whole default sweep. `varcx reduce --sweep --benchmark doc/results/reduction_speed.md` times the reduction of every net against its linear ngspice run, one net at a time on one thread. The linear drivers come from `tests/cases/linear_drivers.toml` or the command line. The method is in `doc/reduction.md`.
 
 ## What it needs
+
+Every tool below but Rust's crates comes with the machine image, and `.ci/run` checks that each is there and installs the Debian packages that the tests use besides (strace and procps). The test command took 2720 s (45 minutes) on two cores in a clean-clone run of `.ci/run` at commit 0c379ef (2026-12-20, held to cores 0 and 1 with `taskset`). `doc/results/tt.md` holds the characterisation and sign-off figures of one such CI run (its first line names the commit and date).
 
 | tool | used for |
 |---|---|

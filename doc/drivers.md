@@ -41,7 +41,20 @@ The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin an
 
 Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors and stops every net of its corner. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
 
-{fixture_table}
+The worst error of each sink over the three resistances and both edges (`varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner tt --gate` and the same at ss, runs of 2026-12-20, which print the whole table):
+
+| sink | corner | delay error (ps) | slew error (ps) | where | CCS slew error (ps) | pin model |
+|---|---|---|---|---|---|---|
+| sink1 DFFASRHQNx1 | tt | -0.034 | +0.322 | 20 kohm fall | -0.894 | input stage |
+| sink2 DHLx1 | tt | -0.022 | +0.122 | 6 kohm fall | -0.979 | input stage |
+| sink3 SDFHx1 | tt | +0.007 | +0.277 | 6 kohm rise | -1.907 | input stage |
+| sink4 DFFHQNx2 | tt | +0.007 | +0.267 | 6 kohm rise | -1.779 | input stage |
+| sink1 DFFASRHQNx1 | ss | -0.020 | +0.261 | 6 kohm rise | -2.231 | input stage |
+| sink2 DHLx1 | ss | -0.016 | +0.230 | 6 kohm fall | -0.819 | input stage |
+| sink3 SDFHx1 | ss | -0.013 | +0.848 | 20 kohm fall | -2.761 | one capacitance |
+| sink4 DFFHQNx2 | ss | -0.013 | +0.649 | 20 kohm fall | -2.860 | one capacitance |
+
+Every stage passes at tt. At ss the stages of SDFHx1 and DFFHQNx2 are too slow on the slowest falling edge, so the model keeps one capacitance for those two pins at ss (the mean of the rising and falling edge's charge, 0.47 fF at tt) and they stand in `signoff/pending` with their errors. Their error grows with the edge's length, which points at the next stage: the internal clock node drives a second inverter whose Miller charge lags the internal node as the first one's lags the pin. The CCS baseline misses by up to 2.9 ps on the same fixture.
 
 Each driver's output capacitance is a capacitor on its driven node.
 
@@ -59,9 +72,12 @@ The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table i
 
 `table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface unless the grid spacing is one. That slows its Newton iterations but leaves the converged value alone, which is why the deck runs at reltol 1e-6.
 
-Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. Over the validation set the largest differences were 0.002 ps and 0.003 mV at tt and 0.003 ps and 0.003 mV at ss (`doc/results/drivers_tt.md` and `doc/results/drivers_ss.md`, run of 2026-12-20), so the reduction to order 10 and the fixed step add nothing that the bounds can see. The planted fault `miller-sign` flips the Miller current's sign in our solver, and the second simulation then differs by about 2.6 ps on the quiet edges of M5_L50_S1p0_A1 (a scratch run of 2026-12-20).
+Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. With the stages on the CI pair at tt the largest differences were below 0.001 ps and 0.003 mV (`varcx drivers tests/cases/M5_L50_S1p0_A1.sp tests/cases/M3_L50_S1p0_1p5_A2.sp --corner tt`, run of 2026-12-20), so the port-form reduction and the fixed step add nothing that the bounds can see. Over the validation set, with the earlier pins of one capacitance and the modal solver, they were 0.002 ps and 0.003 mV at tt and 0.003 ps and 0.003 mV at ss (`doc/results/drivers_tt.md` and `doc/results/drivers_ss.md`, run of 2026-12-20). The planted fault `miller-sign` flips the Miller current's sign in our solver, which the second simulation must then disagree with; with the earlier solver it differed by about 2.6 ps on the quiet edges of M5_L50_S1p0_A1 (a scratch run of 2026-12-20).
 
 ## Against the transistor testbench
+
+With the sink stages in place, the gates of the CI pair pass at tt and ss (`varcx bench ... --corner tt --gate` and `--corner ss --gate`, runs of 2026-12-20). The quiet slews, which the pins of one capacitance had left 2.0 to 2.3 ps fast on this pair, are now +0.24 ps (rise) and +0.79 ps (fall) at worst at tt, against bounds of 2.79 and 2.33 ps, and the quiet delays -0.06 and -0.15 ps. At ss, where sinks 3 and 4 keep one capacitance, the worst quiet slews are -2.09 ps (rise, bound 3.78 ps) and -1.42 ps (fall, bound 3.16 ps). The second simulation agrees within 0.001 ps and 0.003 mV on both nets at tt (`varcx drivers` on the CI pair, run of 2026-12-20). The validation set has not been run with the stages yet, so the table below is from the pins of one capacitance (`signoff/pending`, row `brief:drivers/validation-rerun`).
+
 
 The accuracy gates of `varcx bench` (`doc/bench.md`) judge the current-source model against ngspice on the full ladder with the transistor cells, class by class at each corner: quiet delays and slews at every sink, each engine's own worst push-out and pull-in over skew, delays at fixed skews that the search never visited, and every glitch place at ngspice's worst point. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stands beside it in every class as the baseline that an NLDM-based calculator would use, and no bound judges it. `varcx bench --drivers-page` writes the models themselves, the second simulation and the timing of each net; `doc/results/accuracy.md` holds the gates.
 

@@ -64,7 +64,7 @@ The bare net, with each driver's output capacitance on its driven node, is reduc
 
 In each step Newton solves the port voltages and each stage's internal node together. A driver injects its table's current at the start and end of the step, with the table's slope along the output in the Jacobian, and its Miller current as the Miller capacitance times the stage input's change over the step, so that the Miller charge is exact. A sink's stage draws the charge C_pin dv_pin - C_pin,int dv_int over the step, with its capacitances at the step's mean bias, and its internal node obeys the trapezoidal rule on the inverter's current and the slow branch. Newton may take at most 30 iterations in a step, and a step that does not converge fails with the net, the time and the port or internal node that moved most. The run starts at rest with every wire where its driver's current is zero and each stage where its inverter's current is zero, and ends five of the slowest time constants of the net (with 1 mS at each driver standing in for the cell) after the last stage input has settled within 0.1% of its swing.
 
-The testbench's search (`doc/bench.md`) runs on this model. One evaluation of a whole net with all its ports, the quiet rising edge, took 5.7 to 91 ms on one thread over the validation set, against 3.1 to 8.7 s for the same point in ngspice with the transistor cells, a ratio of 87 to 766 (median 246, `doc/results/drivers_tt.md`, run of 2026-12-20, with six runs sharing six cores). Most of an ngspice point is its operating point (`doc/bench.md`). The long nets cost most, because their runs are longest at the fixed step.
+The testbench's search (`doc/bench.md`) runs on this model. With the earlier modal solver and pins of one capacitance, one evaluation of a whole net with all its ports, the quiet rising edge, took 5.7 to 91 ms on one thread over the validation set, against 3.1 to 8.7 s for the same point in ngspice with the transistor cells, a ratio of 87 to 766 (median 246, `doc/results/drivers_tt.md`, run of 2026-12-20, with six runs sharing six cores). Most of an ngspice point is its operating point (`doc/bench.md`). The long nets cost most, because their runs are longest at the fixed step. The port-form solver has not been timed over the validation set yet.
 
 ## The second simulation
 

@@ -85,15 +85,24 @@ pub fn stage_inputs(text: &str, cell: &str, output: &str) -> Result<Vec<String>>
             }
         }
     }
-    let Some(first) = gates.first() else { bail!("cell {cell}: no transistor drives {output}") };
-    let stage = nets
-        .iter()
-        .find(|nodes| nodes.contains(first))
-        .with_context(|| format!("cell {cell}: gate node {first} lies on no extracted net"))?;
-    if let Some(stray) = gates.iter().find(|gate| !stage.contains(*gate)) {
-        bail!("cell {cell}: the output stage's gates {first} and {stray} lie on different nets");
+    if gates.is_empty() {
+        bail!("cell {cell}: no transistor drives {output}");
     }
+    on_one_net(&nets, &gates, cell, "the output stage's gates")?;
     Ok(gates)
+}
+
+/// Fails unless every node of `nodes` (at least one) lies on the extracted net of the first.
+fn on_one_net(nets: &[&[String]], nodes: &[String], cell: &str, what: &str) -> Result<()> {
+    let first = nodes.first().with_context(|| format!("cell {cell}: no {what}"))?;
+    let net = nets
+        .iter()
+        .find(|net| net.contains(first))
+        .with_context(|| format!("cell {cell}: node {first} lies on no extracted net"))?;
+    if let Some(stray) = nodes.iter().find(|node| !net.contains(*node)) {
+        bail!("cell {cell}: {what} {first} and {stray} lie on different nets");
+    }
+    Ok(())
 }
 
 /// The extracted nets of a cell: the nodes of each PM_ instance, without its ground and
@@ -136,14 +145,10 @@ pub fn receiver_outputs(text: &str, cell: &str, pin: &str) -> Result<Vec<String>
             }
         }
     }
-    let Some(first) = outputs.first() else { bail!("cell {cell}: no transistor has its gate on {pin}") };
-    let internal = nets
-        .iter()
-        .find(|nodes| nodes.contains(first))
-        .with_context(|| format!("cell {cell}: node {first} lies on no extracted net"))?;
-    if let Some(stray) = outputs.iter().find(|node| !internal.contains(*node)) {
-        bail!("cell {cell}: the stage of {pin} drives {first} and {stray}, which lie on different nets");
+    if outputs.is_empty() {
+        bail!("cell {cell}: no transistor has its gate on {pin}");
     }
+    on_one_net(&nets, &outputs, cell, &format!("the nodes that {pin} drives,"))?;
     Ok(outputs)
 }
 

@@ -72,7 +72,7 @@ The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table i
 
 `table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface unless the grid spacing is one. That slows its Newton iterations but leaves the converged value alone, which is why the deck runs at reltol 1e-6.
 
-Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. With the stages on the CI pair at tt the largest differences were below 0.001 ps and 0.003 mV (`varcx drivers tests/cases/M5_L50_S1p0_A1.sp tests/cases/M3_L50_S1p0_1p5_A2.sp --corner tt`, run of 2026-12-20), so the port-form reduction and the fixed step add nothing that the bounds can see. Over the validation set, with the earlier pins of one capacitance and the modal solver, they were 0.002 ps and 0.003 mV at tt and 0.003 ps and 0.003 mV at ss (`doc/results/drivers_tt.md` and `doc/results/drivers_ss.md`, run of 2026-12-20). The planted fault `miller-sign` flips the Miller current's sign in our solver, which the second simulation must then disagree with; with the earlier solver it differed by about 2.6 ps on the quiet edges of M5_L50_S1p0_A1 (a scratch run of 2026-12-20).
+Each net runs four cases: a quiet rising and a quiet falling edge, and the glitches past either rail with every aggressor switching against the held victim at zero skew. Our solver on the reduced net must agree with it within 0.5 ps on every delay and slew and 1 mV on every glitch peak. `varcx bench` runs it on every net that it benches and fails the net where they disagree, so CI runs it on the CI pair. With the stages on the CI pair at tt the largest differences were below 0.001 ps and 0.003 mV (`varcx drivers tests/cases/M5_L50_S1p0_A1.sp tests/cases/M3_L50_S1p0_1p5_A2.sp --corner tt`, run of 2026-12-20), so the port-form reduction and the fixed step add nothing that the bounds can see. Over the validation set, with the earlier pins of one capacitance and the modal solver, they were 0.002 ps and 0.003 mV at tt and 0.003 ps and 0.003 mV at ss (`doc/results/drivers_tt.md` and `doc/results/drivers_ss.md`, run of 2026-12-20). The planted fault `miller-sign` flips the Miller current's sign in our solver, which the second simulation must then disagree with: on a copy with the fault, `varcx drivers tests/cases/M5_L50_S1p0_A1.sp` found sink4's quiet rising delay 2.52 ps early against the second simulation and failed (a scratch run of 2026-12-20).
 
 ## Against the transistor testbench
 

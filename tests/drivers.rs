@@ -164,3 +164,36 @@ fn sink_pins_against_ac_analysis() -> Result<()> {
     }
     Ok(())
 }
+
+/// Each sink's stage model against its transistor pin on the fixture at 2, 6 and 20 kohm, both
+/// edges, within 0.5 ps of delay and slew; and its inverter pulls the internal node up with the
+/// pin low and down with it high.
+#[test]
+fn every_sink_stage_matches_its_transistor_pin_on_the_fixture_at_tt() -> Result<()> {
+    let (context, _, models) = models()?;
+    let vdd = context.vdd;
+    ensure!(models.receivers.len() == 4, "{} sink stages", models.receivers.len());
+    ensure!(models.fixture.len() == 4 * 3 * 2, "{} fixture rows", models.fixture.len());
+    for row in &models.fixture {
+        eprintln!(
+            "sink{} {:.0} kohm {}: delay {:+.3} ps, slew {:+.3} ps",
+            row.slot + 1,
+            row.resistance / 1e3,
+            row.direction.name(),
+            row.delay_error() * 1e12,
+            row.slew_error() * 1e12
+        );
+    }
+    let misses = models.fixture_misses();
+    ensure!(misses.is_empty(), "{}", misses.join("\n"));
+    for stage in &models.receivers {
+        let up = stage.current.value(0.0, 0.5 * vdd).map_err(|outside| anyhow!("{outside:?}"))?;
+        let down = stage.current.value(vdd, 0.5 * vdd).map_err(|outside| anyhow!("{outside:?}"))?;
+        ensure!(
+            up > 1e-6 && down < -1e-6,
+            "sink{}: {up:e} A with the pin low, {down:e} A with it high",
+            stage.slot + 1
+        );
+    }
+    Ok(())
+}

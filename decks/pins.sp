@@ -10,7 +10,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{sources}}
 {{sinks}}
-* sink states from the state run, on the gate node of every transistor of the four sinks
+* Newton's starting guess on every named node of the four sinks, from the state run
 {{initial}}
 .control
 pre_osdi {{osdi}}

@@ -1,6 +1,6 @@
 // The testbench: measurement code on recorded ngspice output, the search on unequal aggressors in
 // both orders and against a two-dimensional scan, R3 in ngspice and the model, the model against
-// a linear ngspice run, and the sense check
+// a linear ngspice run, the operating point, and the sense check
 
 use anyhow::{Context as _, Result, ensure};
 use std::path::PathBuf;
@@ -68,7 +68,7 @@ fn point(clock: f64, stop: f64) -> Point {
 }
 
 fn first_point() -> Point {
-    point(5.125059e-11, 2.407470e-10)
+    point(5.125058e-11, 3.484976e-10)
 }
 
 #[test]
@@ -84,8 +84,8 @@ fn recorded_rise_point_gives_its_figures() {
     }
     assert!(result.clk_pin.windows(2).all(|pair| pair[1] > pair[0]));
     for index in 1..5 {
-        let stops = [2.407470e-10, 2.407470e-10, 2.453220e-10, 2.530972e-10];
-        let clocks = [4.347541e-11, 3.570023e-11, 3.250000e-11, 3.250000e-11];
+        let stops = [3.407224e-10, 3.342470e-10, 3.388220e-10, 3.465972e-10];
+        let clocks = [4.347539e-11, 3.570020e-11, 3.250000e-11, 3.250000e-11];
         switch_result(&values, index, &point(clocks[index - 1], stops[index - 1]), &rise_setup(), INVERTED, VDD, 1.0)
             .unwrap();
     }
@@ -107,6 +107,32 @@ fn settled_pin_and_moved_output_just_past_their_limits() {
     assert!(switch_result(&values, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0).is_err());
     values.insert("p0_end_out4".into(), limit * 0.999);
     assert!(switch_result(&values, 0, &first_point(), &rise_setup(), INVERTED, VDD, 1.0).is_ok());
+}
+
+#[test]
+fn an_output_that_starts_off_its_stored_value_fails() {
+    // stored 0: sink2's Q starts low, the QN outputs high
+    let limit = measure::SETTLED_SHARE * VDD;
+    let hold = Setup { victim: Victim::Hold { high: false }, stored: false };
+    for (file, setup) in [("bench_push_out_rise.txt", rise_setup()), ("bench_glitch_low.txt", hold)] {
+        let run = |values: &Measurements| match setup.victim {
+            Victim::Switch(_) => switch_result(values, 0, &first_point(), &setup, INVERTED, VDD, 1.0).map(|_| ()),
+            Victim::Hold { .. } => hold_result(values, 0, &setup, INVERTED, VDD).map(|_| ()),
+        };
+        let mut values = recorded(file);
+        assert!(run(&values).is_ok());
+        values.insert("p0_start_out2".into(), limit * 0.999);
+        values.insert("p0_start_out3".into(), VDD - limit * 0.999);
+        assert!(run(&values).is_ok());
+        values.insert("p0_start_out3".into(), VDD - limit * 1.001);
+        let error = run(&values).unwrap_err();
+        assert!(error.to_string().contains("sink3 output starts"), "{error}");
+        values.insert("p0_start_out3".into(), VDD);
+        values.insert("p0_start_out2".into(), limit * 1.001);
+        assert!(run(&values).is_err());
+        values.remove("p0_start_out2");
+        assert!(run(&values).is_err());
+    }
 }
 
 #[test]
@@ -211,18 +237,18 @@ fn recorded_glitch_point_and_a_false_clock() {
     let values = recorded("bench_glitch_low.txt");
     let setup = Setup { victim: Victim::Hold { high: false }, stored: false };
     let result = hold_result(&values, 0, &setup, INVERTED, VDD).unwrap();
-    assert!((result.peaks[4] - 0.1020943).abs() < 1e-9);
-    assert!((result.widths[0] - 3.010439e-11).abs() < 1e-18);
+    assert!((result.peaks[4] - 0.1020942).abs() < 1e-9);
+    assert!((result.widths[0] - 3.010438e-11).abs() < 1e-18);
     assert!(result.false_clocks.is_empty());
     // the same excursion measured from the high rail
     let high = Setup { victim: Victim::Hold { high: true }, stored: false };
     let mut from_high = values.clone();
     from_high.insert("p0_top4".into(), VDD);
-    from_high.insert("p0_bottom4".into(), VDD - 0.1020943);
+    from_high.insert("p0_bottom4".into(), VDD - 0.1020942);
     for k in 1..=4 {
         from_high.insert(format!("p0_end_pin{k}"), VDD);
     }
-    assert!((hold_result(&from_high, 0, &high, INVERTED, VDD).unwrap().peaks[4] - 0.1020943).abs() < 1e-9);
+    assert!((hold_result(&from_high, 0, &high, INVERTED, VDD).unwrap().peaks[4] - 0.1020942).abs() < 1e-9);
 
     // the larger excursion wins, in both orders, and one past the victim's own rail is negative
     let mut both = values.clone();
@@ -657,7 +683,7 @@ fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
     eprintln!("model: sink4 crosses {} times, last at {:.1} ps", figures.crossings[3], figures.delays[3] * 1e12);
 
     let setup = Setup { victim: stimulus.victim, stored: false };
-    let bench = BenchDeck { context: &context, case: &path, network: &network, setup, initial: states.of(&setup) };
+    let bench = BenchDeck { context: &context, case: &path, network: &network, setup, states: &states };
     let point = Point::new(stimulus.clone(), context.ramp(), model.waveforms(&stimulus)?.stop);
     let values = runner.run(&bench.deck("r3", std::slice::from_ref(&point))?)?;
     let result = switch_result(&values, 0, &point, &setup, context.inverted, context.vdd, 1.0).context("R3 point")?;
@@ -671,6 +697,138 @@ fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
         "ngspice delay {:e} is not taken at the last crossing",
         result.clk_pin[3]
     );
+    Ok(())
+}
+
+// The operating point: a point started from the state run's guesses against one that solves its
+// own from the stored logic levels alone
+
+/// `text` with every number that has an exponent (every voltage of a guess) moved to the rail
+/// of its logic level.
+fn to_rails(text: &str, vdd: f64) -> String {
+    let chars: Vec<char> = text.chars().collect();
+    let mut out = String::new();
+    let mut i = 0;
+    while i < chars.len() {
+        let starts =
+            chars[i].is_ascii_digit() && (i == 0 || !(chars[i - 1].is_ascii_alphanumeric() || chars[i - 1] == '.'));
+        if !starts {
+            out.push(chars[i]);
+            i += 1;
+            continue;
+        }
+        let mut end = i;
+        while end < chars.len()
+            && (chars[end].is_ascii_digit()
+                || chars[end] == '.'
+                || chars[end] == 'e'
+                || (matches!(chars[end], '-' | '+') && chars[end - 1] == 'e'))
+        {
+            end += 1;
+        }
+        let token: String = chars[i..end].iter().collect();
+        match token.parse::<f64>() {
+            Ok(value) if token.contains('e') => out.push_str(if value >= 0.5 * vdd { "vdd" } else { "0" }),
+            _ => out.push_str(&token),
+        }
+        i = end;
+    }
+    out
+}
+
+/// The deck with every `.nodeset` at the rail of its logic level, so that ngspice solves the
+/// operating point from the stored state alone and not from the state run's voltages.
+fn at_logic_levels(deck: &Deck, vdd: f64) -> Deck {
+    let text: String = deck
+        .text
+        .lines()
+        .map(|line| match line.strip_prefix(".nodeset ").and_then(|rest| rest.split_once('=')) {
+            Some((node, value)) => format!(".nodeset {node}={{{}}}\n", to_rails(value.trim_matches(['{', '}']), vdd)),
+            None => format!("{line}\n"),
+        })
+        .collect();
+    Deck { name: format!("{}-logic", deck.name), text, expects: deck.expects.clone(), raw: None }
+}
+
+#[test]
+fn rails_keep_the_expression_and_the_sign() {
+    assert_eq!(to_rails("6.999998e-1", 0.7), "vdd");
+    assert_eq!(to_rails("-1.2e-9", 0.7), "-0");
+    assert_eq!(to_rails("3.4e-1*(1-a10/vdd)+3.6e-1*a10/vdd", 0.7), "0*(1-a10/vdd)+vdd*a10/vdd");
+    assert_eq!(to_rails("1.0", 0.7), "1.0");
+}
+
+#[test]
+fn state_guesses_and_logic_levels_give_the_same_point() -> Result<()> {
+    use varcx::bench::deck::BenchDeck;
+    use varcx::circuit::Context;
+    use varcx::circuit::state::States;
+    let kit = kit();
+    let build = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build");
+    let runner = Runner::new(&build, 2)?;
+    let path = case("M5_L50_S1p0_A1.sp");
+    let network = read_case(&path)?;
+    let mut misses = Vec::new();
+    for corner in [Corner::Tt, Corner::Ff] {
+        let context = Context::new(&kit, corner, &build, Tech::read(&kit)?)?;
+        let states = States::run(&context, &runner)?;
+        let vdd = context.vdd;
+        for (victim, activity) in
+            [(Victim::Switch(Direction::Rise), Activity::Quiet), (Victim::Hold { high: false }, Activity::With)]
+        {
+            let setup = Setup { victim, stored: false };
+            let bench = BenchDeck { context: &context, case: &path, network: &network, setup, states: &states };
+            let stimulus = Stimulus { victim, activities: vec![activity], skews: vec![0.0] };
+            let point = Point::new(stimulus, context.ramp(), 200e-12);
+            let name = format!("op-{}-{}", corner.name(), setup.name());
+            let guessed = bench.deck(&name, std::slice::from_ref(&point))?;
+            let values = [runner.run(&guessed)?, runner.run(&at_logic_levels(&guessed, vdd))?];
+
+            // (figure, value from the guesses, value from the logic levels), in the printed unit
+            let mut figures: Vec<(String, f64, f64, &str)> = Vec::new();
+            let mut add = |name: String, pair: [f64; 2], scale: f64, unit: &'static str| {
+                figures.push((name, pair[0] * scale, pair[1] * scale, unit))
+            };
+            match victim {
+                Victim::Switch(_) => {
+                    let derate = context.header.slew_derate;
+                    let results =
+                        [0, 1].map(|run| switch_result(&values[run], 0, &point, &setup, context.inverted, vdd, derate));
+                    let [guess, logic] = results.map(|result| result.expect("a switching point"));
+                    add("clk_gclk".into(), [guess.clk_gclk, logic.clk_gclk], 1e12, "ps");
+                    for k in 0..4 {
+                        add(format!("clk_pin{}", k + 1), [guess.clk_pin[k], logic.clk_pin[k]], 1e12, "ps");
+                        add(format!("gclk_pin{}", k + 1), [guess.gclk_pin[k], logic.gclk_pin[k]], 1e12, "ps");
+                        add(format!("slew{}", k + 1), [guess.slews[k], logic.slews[k]], 1e12, "ps");
+                        let outputs = [guess.clk_out.unwrap()[k], logic.clk_out.unwrap()[k]];
+                        add(format!("clk_out{}", k + 1), outputs, 1e12, "ps");
+                    }
+                }
+                Victim::Hold { .. } => {
+                    let [guess, logic] = [0, 1]
+                        .map(|run| hold_result(&values[run], 0, &setup, context.inverted, vdd).expect("a held point"));
+                    for place in 0..5 {
+                        add(format!("peak{place}"), [guess.peaks[place], logic.peaks[place]], 1e3, "mV");
+                        add(format!("width{place}"), [guess.widths[place], logic.widths[place]], 1e12, "ps");
+                    }
+                }
+            }
+            for k in 1..=4 {
+                let key = format!("p0_start_out{k}");
+                add(format!("start_out{k}"), [values[0][&key], values[1][&key]], 1e3, "mV");
+            }
+
+            // the pages print ps and mV with two decimals
+            for (figure, guess, logic, unit) in figures {
+                let difference = guess - logic;
+                eprintln!("{name} {figure}: {guess:.4} against {logic:.4} {unit}, difference {difference:+.5} {unit}");
+                if difference.abs() > 0.005 {
+                    misses.push(format!("{name} {figure} {difference:+.4} {unit}"));
+                }
+            }
+        }
+    }
+    ensure!(misses.is_empty(), "past the print precision: {}", misses.join(", "));
     Ok(())
 }
 

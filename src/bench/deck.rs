@@ -3,7 +3,7 @@
 use super::model::Stimulus;
 use super::pattern::{Direction, Victim};
 use crate::circuit::cells::{self, SINKS, includes, sink_lines};
-use crate::circuit::state::Setup;
+use crate::circuit::state::{Setup, States};
 use crate::circuit::{Context, number};
 use crate::network::Network;
 use crate::spice::{Deck, render, template};
@@ -15,14 +15,6 @@ pub const LEAD: f64 = 20e-12;
 /// Time left after the model's stop time, for the sinks' clock-to-output: 50 ps left
 /// DFFASRHQNx1's output 24 mV short of its rail at ss.
 pub const MARGIN: f64 = 100e-12;
-/// How ngspice finds a testbench's operating point at a corner.
-pub fn op_options(corner: crate::kit::Corner) -> &'static str {
-    match corner {
-        crate::kit::Corner::Ff => "noopiter",
-        _ => "noopiter gminsteps=0",
-    }
-}
-
 /// One point of a deck: the stimulus, and where its CLK crosses its threshold.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Point {
@@ -59,7 +51,7 @@ pub struct BenchDeck<'a> {
     pub case: &'a Path,
     pub network: &'a Network,
     pub setup: Setup,
-    pub initial: &'a str,
+    pub states: &'a States,
 }
 
 impl BenchDeck<'_> {
@@ -70,6 +62,35 @@ impl BenchDeck<'_> {
             params.extend([format!("a{k}0=0"), format!("a{k}1=0"), format!("ta{k}=1n")]);
         }
         params.join(" ")
+    }
+
+    /// Newton's starting guess on every named node of the ICG and the sinks, from the state run,
+    /// on the victim's wire ends at the ICG output's level, and on each aggressor buffer and its
+    /// wire ends at the level of the buffer's input at the start of each point.
+    fn guesses(&self) -> Result<String> {
+        let sample = self.states.sample(&self.setup);
+        let mut lines = sample.lines.clone();
+        for node in ["gclk", "pin1", "pin2", "pin3", "pin4"] {
+            lines.push_str(&format!(".nodeset v({node})={:.6e}\n", sample.clock));
+        }
+        let buffer = self.states.buffer(&self.setup)?;
+        for k in 1..=self.network.aggressors() {
+            // a{k}0 is 0 or vdd, so this picks one of the two samples
+            let level = |low: f64, high: f64| format!("{{{low:.6e}*(1-a{k}0/vdd)+{high:.6e}*a{k}0/vdd}}");
+            for node in &buffer {
+                match &node.name {
+                    Some(name) => {
+                        lines.push_str(&format!(".nodeset v(xbuf{k}.{name})={}\n", level(node.low, node.high)))
+                    }
+                    None => {
+                        for end in [format!("ag{k}"), format!("ag{k}far")] {
+                            lines.push_str(&format!(".nodeset v({end})={}\n", level(node.low, node.high)));
+                        }
+                    }
+                }
+            }
+        }
+        Ok(lines)
     }
 
     fn point_lines(&self, index: usize, point: &Point, expects: &mut Vec<String>) -> Result<String> {
@@ -192,6 +213,11 @@ impl BenchDeck<'_> {
                 }
             }
         }
+        // the state that the operating point starts from
+        for k in 1..=4 {
+            lines.push_str(&format!("meas tran {p}_start_out{k} find v(out{k}) at=0\n"));
+            expects.push(format!("{p}_start_out{k}"));
+        }
         lines.push_str("destroy all\n");
         Ok(lines)
     }
@@ -209,9 +235,8 @@ impl BenchDeck<'_> {
         for k in 1..=aggressors {
             net_ports.extend([format!("ag{k}"), format!("ag{k}far")]);
             aggressor_lines.push_str(&format!(
-                "va{k} ain{k} 0 pwl(0 {{a{k}0}} {{ta{k}}} {{a{k}0}} {{ta{k}+ramp}} {{a{k}1}})\nxbuf{k} {} {}\n",
-                buffer_nodes(context, k)?,
-                cells::BUFFER
+                "va{k} ain{k} 0 pwl(0 {{a{k}0}} {{ta{k}}} {{a{k}0}} {{ta{k}+ramp}} {{a{k}1}})\n{}\n",
+                cells::buffer_instance(context, &format!("xbuf{k}"), &format!("ain{k}"), &format!("ag{k}"))?
             ));
             saved.extend([format!("v(ag{k})"), format!("v(ag{k}far)")]);
         }
@@ -239,12 +264,11 @@ impl BenchDeck<'_> {
                 ("ramp", number(context.ramp())),
                 ("params", self.params()),
                 ("temp", format!("{}", context.temperature)),
-                ("op", op_options(context.corner).into()),
                 ("net_ports", net_ports.join(" ")),
                 ("net", self.network.name.clone()),
                 ("aggressors", aggressor_lines),
                 ("sinks", sinks),
-                ("initial", self.initial.to_string()),
+                ("guesses", self.guesses()?),
                 ("osdi", context.osdi.display().to_string()),
                 ("saved", saved.join(" ")),
                 ("points", body),
@@ -252,16 +276,6 @@ impl BenchDeck<'_> {
         )?;
         Ok(Deck { name: name.into(), text, expects, raw: None })
     }
-}
-
-fn buffer_nodes(context: &Context, k: usize) -> Result<String> {
-    let (_, ports) = context.netlist(cells::BUFFER)?;
-    cells::instance_nodes(cells::BUFFER, ports, &|port| match port {
-        "VSS" | "VDD" => Some(port.to_ascii_lowercase()),
-        "A" => Some(format!("ain{k}")),
-        "Y" => Some(format!("ag{k}")),
-        _ => None,
-    })
 }
 
 /// Control lines that print how often `vector` crosses `level` over the run, counted between

@@ -62,6 +62,22 @@ fn settled(level: f64, high: bool, vdd: f64) -> bool {
     (level - rail).abs() <= SETTLED_SHARE * vdd
 }
 
+/// Fails unless every sink output starts at the value stored before the edge. An operating
+/// point that left the state run's state (a latch in the other state) would otherwise pass
+/// for a glitch that clocked the sink.
+pub fn check_start(values: &Measurements, index: usize, setup: &Setup, inverted: [bool; 4], vdd: f64) -> Result<()> {
+    for k in 1..=4 {
+        let start = get(values, &format!("p{index}_start_out{k}"))?;
+        if !settled(start, setup.stored != inverted[k - 1], vdd) {
+            bail!(
+                "p{index}: sink{k} output starts at {start:.4} V, not at the stored value, so the operating \
+                 point left the state of the state run"
+            );
+        }
+    }
+    Ok(())
+}
+
 pub fn switch_result(
     values: &Measurements,
     index: usize,
@@ -85,6 +101,7 @@ pub fn switch_result(
         }
         Ok(value)
     };
+    check_start(values, index, setup, inverted, vdd)?;
     let pin_high = !setup.victim.starts_high();
     let outputs = output_high(setup, inverted);
     let mut result = SwitchResult {
@@ -143,6 +160,7 @@ pub fn hold_result(
     vdd: f64,
 ) -> Result<HoldResult> {
     let Victim::Hold { high } = setup.victim else { bail!("point p{index} does not hold the victim") };
+    check_start(values, index, setup, inverted, vdd)?;
     let p = format!("p{index}");
     let outputs = output_high(setup, inverted);
     let mut result = HoldResult { peaks: [0.0; 5], widths: [0.0; 5], halves: [0; 5], false_clocks: Vec::new() };

@@ -369,8 +369,7 @@ impl NetRun<'_> {
             .iter()
             .map(|stimulus| Ok(Point::new(stimulus.clone(), self.context.ramp(), self.model.waveforms(stimulus)?.stop)))
             .collect::<Result<_>>()?;
-        let bench =
-            BenchDeck { context: self.context, case, network: self.network, setup, initial: self.states.of(&setup) };
+        let bench = BenchDeck { context: self.context, case, network: self.network, setup, states: self.states };
         let deck = bench.deck(name, &points)?;
         Ok((points, deck))
     }

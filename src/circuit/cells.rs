@@ -73,6 +73,18 @@ pub fn sink_instance(
     Ok((format!("xsink{index} {} {cell}", nodes.join(" ")), inverted))
 }
 
+/// The instance line of a BUFx4 named `name`, from `input` to `output`.
+pub fn buffer_instance(context: &Context, name: &str, input: &str, output: &str) -> Result<String> {
+    let (_, ports) = context.netlist(BUFFER)?;
+    let nodes = instance_nodes(BUFFER, ports, &|port| match port {
+        "VSS" | "VDD" => Some(port.to_ascii_lowercase()),
+        "A" => Some(input.to_string()),
+        "Y" => Some(output.to_string()),
+        _ => None,
+    })?;
+    Ok(format!("{name} {nodes} {BUFFER}"))
+}
+
 /// The .include lines of the prepared netlists of `cells`.
 pub fn includes(context: &Context, cells: &[String]) -> Result<String> {
     let mut text = String::new();

@@ -432,7 +432,7 @@ pub fn cell_model(context: &Context, runner: &crate::spice::Runner, driven: Driv
 pub type Pins = [[f64; 2]; 4];
 
 /// The pin run of one edge: each sink's clock pin on an ideal ramp of its own, with data and
-/// state as in the testbench before that edge (`initial`, the .ic lines of the state run).
+/// state as in the testbench before that edge (`initial`, the .nodeset lines of the state run).
 pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Result<Deck> {
     let vdd = context.vdd;
     let ramp = context.ramp();
@@ -466,7 +466,7 @@ pub fn pin_deck(context: &Context, direction: Direction, initial: &str) -> Resul
     let includes = includes(context, &sink_cells)?;
     // only the sinks are in this run; the ICG's lines of the state run are left out
     let initial: String =
-        initial.lines().filter(|line| line.starts_with(".ic v(xsink")).map(|line| format!("{line}\n")).collect();
+        initial.lines().filter(|line| line.starts_with(".nodeset v(xsink")).map(|line| format!("{line}\n")).collect();
     if initial.is_empty() {
         bail!("the pin run at {} has no state for the sinks", context.corner.name());
     }

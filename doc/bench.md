@@ -22,15 +22,45 @@
 
 The cell netlists are the kit's `.sp` files prepared as for characterisation (`doc/characterisation.md`), and the net is the subcircuit from `tests/cases/`. The sink outputs are not loaded. The ideal ramps at the ICG's CLK and at the buffers' inputs have a table slew of 20 ps, which is 25 ps from rail to rail with the header's 10% and 90% thresholds. Transients use gear integration, reltol 1e-3 and a 2 ps maximum step.
 
-The operating point takes most of a point's time. With ngspice's default order (Newton, then gmin stepping, then source stepping) and the sinks' `.ic` lines it took 20 s of a 21 s point on M5_L50_S1p0_A1 at tt, while the transient took 1.2 s. The decks therefore go straight to source stepping at tt and ss (`noopiter gminsteps=0`, 3.6 s for the same point, with every figure the same to the digits that ngspice prints). At ff source stepping fails at the ICG's latch (node `xicg.n_m0_d`), as does Newton within 100 iterations, so the ff decks go straight to gmin stepping (`noopiter`), about 40 s a point (scratch runs of 2026-12-20, case H1 of the review table).
-
 The skew of an aggressor is the time from the ICG's CLK threshold crossing to the buffer input's crossing. Every source starts at least 20 ps into the run. The stop time comes from the reduced model of the same point: the time after which every driver's stage input stays within 1% of its swing, plus five of the model's slowest time constants, and 100 ps more for the sinks' clock-to-output (50 ps left DFFASRHQNx1's output 24 mV short of its rail at ss in a run of M5_L50_S1p0_A1, 2026-12-20).
 
 ### Sink states
 
 Every sink holds a known value before the measured edge, and its data input is driven to the complement, so that a rising clock edge moves every output (finding R6 of the design review) and a glitch that clocks a sink shows as a changed output. The latch is the exception while the clock is high: it is open then, so its data input holds the stored value. No sink captures on a falling edge, so every output keeps its value there.
 
-The states come from a state run (`decks/state.sp`): the ICG and the four sinks share one ideal clock, which rises with D at the stored value. The flip-flops' D then moves to its complement, the clock falls, and the latch's D follows. The node voltages at two sample times (clock high, clock low) become `.ic` lines in the testbench decks, so every data input is already where the testbench drives it. Only the gate node of every transistor of the five sequentials is set (135 nodes). Setting every node of the cells made the run about five times slower (21.9 s against 4.5 s on M3_L50_S1p0_1p5_A2 at tt, scratch runs of 2026-12-19, case D1 of the review table), because the operating point ran into a singular matrix and gmin stepping. The state run checks that every output holds the value it was given.
+The states come from a state run (`decks/state.sp`): the ICG and the four sinks share one ideal clock, which rises with D at the stored value. The flip-flops' D then moves to its complement, the clock falls, and the latch's D follows. A BUFx4 on the same clock sits beside them. The node voltages at two sample times (clock high, clock low) become the starting guesses of the testbench decks (below), so every data input is already where the testbench drives it. The state run checks that every output holds the value it was given, and that the ICG output and the buffer output follow the clock.
+
+### Operating point
+
+Every point starts from a DC operating point that ngspice solves by plain Newton from a `.nodeset` guess on every node that a transistor touches. Every named node of the ICG and the sinks (2167 nodes with the sink outputs, most of them in the cells' parasitic networks) takes its voltage from the state run's sample of the same clock level and stored value. The victim's wire ends take the ICG output's level in that sample. Each aggressor buffer and its wire ends take the state run's buffer, with its input low or high as the point's aggressor starts, through a parameter expression of `a10`, `a20` that `alterparam` sets point by point. The guess must cover the buffers too: from 0 V Newton fails even on a lone BUFx4, and gmin stepping from nothing leaves DHLx1 holding the other value.
+
+No node is held with `.ic`. An `.ic` clamps the operating point to the sample, which is taken while slow stack nodes are still moving (`xicg.n_m4_d` is at 0.24 V in the tt sample with the clock low and at 0.03 V in the operating point). `tran ... uic` is not used either, because BSIM-CMG's internal nodes cannot be named and would start at 0 V, which puts a false glitch of up to 80 mV at the start of a run (finding P2 of the fourth review). Newton gets 300 iterations instead of ngspice's 100, because M3_L50_S1p0_1p5_A2 at ff with the victim low and both aggressors high needs 101 from these guesses (and 98 from its own operating point). ngspice's default order stays, so gmin stepping and then source stepping still follow if Newton fails. Those start from nothing and can land a latch in the other state, so every point measures the sink outputs at t = 0 and fails unless each starts at the stored value.
+
+Before this, the decks set only the gate nodes of the sequentials with `.ic` and skipped Newton (`noopiter gminsteps=0` at tt and ss, `noopiter` at ff). At ff source stepping failed at the ICG's latch, gmin stepping took 9 to 42 s a point, and in two runs it failed outright on the playback deck victim-low of M5_L50_S1p0_A1. The table compares the two on ten single-point decks per corner: both nets of the CI pair, each with the quiet rising and falling edge, the victim held low with the aggressors rising, held high with them falling, and rising against falling aggressors. Each deck was written by `BenchDeck` at the commit before and after the change, given `rusage totiter traniter time trantime` after its point and run with `ngspice -b`, three at a time on the shared machine (2026-12-20). Operating point iterations are the total less the transient's, and its seconds are ngspice's analysis time less the transient's.
+
+| corner | Newton iterations, before | after | operating point (s), before | after | point (s), before | after |
+|---|---|---|---|---|---|---|
+| tt | 66 (62 to 72) | 22 (21 to 23) | 1.43 | 1.13 | 3.0 | 3.2 |
+| ss | 59 (59) | 18 (17 to 19) | 1.33 | 1.15 | 3.1 | 3.3 |
+| ff | 1495 (320 to 2016) | 38 (22 to 101) | 32.39 | 1.17 | 34.2 | 3.0 |
+
+The iterations are means with their range, the seconds means. Before the change every tt and ss point went through source stepping and every ff point through gmin stepping; after it none of the thirty needs either. The point times at tt and ss move within the machine's noise, because most of what remains of the operating point is ngspice's own handling of 2400 guesses, not the Newton iterations.
+
+The CI pair through the whole testbench, after the change:
+
+    cargo run --release --quiet -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner ff --jobs 3
+    cargo run --release --quiet -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner tt --gate --jobs 3
+
+| corner | points | decks run, from the cache | core-minutes | wall time | Newton iterations a point | s a point |
+|---|---|---|---|---|---|---|
+| tt | 170 | 80, 24 | 10.6 | 5 min 17 s | 22 (21 to 28) | 4.34 |
+| ff | 170 | 80, 24 | 10.6 | 4 min 54 s | 23 (14 to 101) | 4.07 |
+
+Both ran on 2026-12-20 beside the other runs of the machine, and took their state runs, driver models and pin runs from the cache of earlier runs of the same decks that day. The last two columns come from running every testbench deck of each run again with `rusage` after each point, three at a time (median and range of the iterations, and ngspice seconds over points). No deck of either corner fell back to gmin or source stepping. The 101 iterations at ff are the 21 points of M3_L50_S1p0_1p5_A2 with the victim low and both aggressors starting high (push-out rise and undershoot low), and the playback decks take up to 74, because the reduced net's internal nodes have no guess. An ff point costs 0.94 times a tt point here, and 1.11 times in the same measure of an earlier pair of runs of the same points (3.73 s against 3.36 s), so the two corners differ by less than the machine's noise. At tt every figure of the CI pair is the same as before to the two decimals that the pages print but one: CLK to sink2's output capturing 0 on M3_L50_S1p0_1p5_A2 is 60.15 ps against 60.16 ps.
+
+A saved operating point reused within a deck would start Newton on the exact solution. In scratch decks of M5_L50_S1p0_A1's quiet rise that took their guesses from the deck's own operating point, Newton took 5 iterations at tt and 13 at ff, against 22 and 24 from the state run. It saved no time beyond the noise of three repeated runs (1.0 to 1.4 s of operating point against 1.3 to 1.45 s), because the cost is in the guesses rather than the iterations, and ngspice cannot change a `.nodeset` from the control block, so each reuse would need a rawfile and a second deck. The decks therefore do not reuse one.
+
+`state_guesses_and_logic_levels_give_the_same_point` in `tests/bench.rs` holds the operating point to what ngspice solves on its own. On M5_L50_S1p0_A1 at tt and ff it runs the quiet rising edge and the victim held low with the aggressor rising twice: once as the testbench writes it, and once with every guess moved to the rail of its logic level, so that only the stored state is given. Every delay, slew and CLK-to-output time, every glitch peak and width, and every sink output at t = 0 must agree within half the pages' last digit (0.005 ps, 0.005 mV). The largest difference is 0.0034 ps, CLK to sink4's output at ff; the glitches and the outputs at t = 0 agree to 0.00001 mV. A reference with no guess at all cannot be used: it starts DHLx1 at the other rail at both corners.
 
 ## Measurements
 
@@ -51,7 +81,7 @@ Every point of a deck prints its figures as `pN_name = value`. Delays and slews 
 
 The model's glitch width is the time its excursion stays above half the peak, which is the same span for a glitch with one hump.
 
-A point fails, and is never given a value, when a measure is missing, a count is not a whole number, a delay lies outside the run, a glitch crosses its half an odd number of times (it has not returned), a pin has not settled within 2% of VDD at its rail by the stop time, or an output does not end at the level that the edge leaves. On a held victim or a falling edge a changed output is not a failure but a finding: a glitch, or a bump on the falling edge, has crossed the threshold and clocked the sink, and the report lists it.
+A point fails, and is never given a value, when a sink output does not start at its stored value, a measure is missing, a count is not a whole number, a delay lies outside the run, a glitch crosses its half an odd number of times (it has not returned), a pin has not settled within 2% of VDD at its rail by the stop time, or an output does not end at the level that the edge leaves. On a held victim or a falling edge a changed output is not a failure but a finding: a glitch, or a bump on the falling edge, has crossed the threshold and clocked the sink, and the report lists it.
 
 ## The reduced model and the drivers
 

@@ -74,7 +74,7 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - With data tied, DFFHQNx2's QN changes at most once, the measure fails and the whole-path
        check cannot run.
      - high
-     - Each sink's data input is driven to the complement of its ``.ic`` state.
+     - Each sink's data input is driven to the complement of the state it holds.
      - Every rising-edge point of ``varcx bench`` fails unless each sink's output ends at its new
        level, and CLK to each output is measured with both stored values at tt. The whole-path
        check at every corner is not built yet.
@@ -198,8 +198,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        a singular matrix and gmin stepping: 20.5 s of a 21.9 s run on M3_L50_S1p0_1p5_A2 at tt
        (scratch runs of 2026-12-19, not kept).
      - medium
-     - Only the gate node of every transistor of the sequentials is set (135 nodes). That keeps
-       the states, and the same run took 4.5 s.
+     - Only the gate node of every transistor of the sequentials was set (135 nodes), which
+       kept the states and took 4.5 s. Since P2 no node is set with ``.ic``: every named node
+       of the ICG, the sinks and the aggressor buffers gets a ``.nodeset`` guess instead.
      - The state run checks every output's level, and every testbench point checks that each
        output ends where the clock edge leaves it.
    * - D2
@@ -430,9 +431,13 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        ICG's latch from no guess.
      - high
      - Every testbench deck gives Newton the state run's voltages on every named node of the ICG
-       and the sinks as ``.nodeset``, without ``uic``.
-     - See ``doc/bench.md`` (operating point) and the match test of a point with the guess
-       against one that solves its own.
+       and the sinks as ``.nodeset``, and guesses for the wire ends and the aggressor buffers
+       (a BUFx4 joined the state run), without ``uic``, with 300 Newton iterations; every point
+       checks the sink outputs at t = 0. At ff an operating point took 38 Newton iterations and
+       1.17 s against 1495 and 32.4 s before, and the CI pair ran every deck at ff.
+     - ``state_guesses_and_logic_levels_give_the_same_point`` at tt and ff (the reference gives
+       only the logic levels, because a deck with no guess starts DHLx1 in the wrong state), and
+       the table in ``doc/bench.md`` (runs of 2026-12-20).
    * - K1
      - Pending rows without errors excused 24 gate misses in a probe.
      - high

@@ -98,13 +98,17 @@ impl ReceiverStage {
         format!("sink{} {} at {}", self.slot + 1, self.cell, context.corner.name())
     }
 
-    /// The state run's lines of this sink in SETUP, as a starting guess for the instance xdut.
+    /// The state run's lines of this sink in SETUP, as a starting guess for the instance xdut;
+    /// the inverter's outputs are ports here, forced by the deck, so they are left out.
     pub fn initial(&self, states: &States) -> Result<String> {
         let prefix = format!("v(xsink{}.", self.slot + 1);
+        let forced: Vec<String> =
+            self.outputs.iter().map(|node| format!("{prefix}{})", node.to_ascii_lowercase())).collect();
         let lines: Vec<String> = states
             .of(&SETUP)
             .lines()
             .filter(|line| line.contains(&prefix))
+            .filter(|line| !forced.iter().any(|node| line.to_ascii_lowercase().contains(&format!("{node}="))))
             .filter_map(|line| {
                 line.split_once(' ').map(|(_, rest)| format!(".nodeset {}", rest.replace(&prefix, "v(xdut.")))
             })

@@ -6,8 +6,9 @@ varcx receiver stage capacitance: {{title}}
 * own capacitance and its Miller charge into the internal node. Stepping the internal node gives
 * the Miller charge back into the pin and the internal node's load, which keeps drawing charge
 * for some picoseconds after the step through the cell's wiring and the clocked stages behind it.
-* With the internal node near mid-swing the latches behind it have no clear state, and there
-* Newton and gmin stepping can fail before source stepping finds the operating point.
+* No node of the sink is guessed: one guess of its stored state sent Newton to NaN where the bias
+* is far from it. With the internal node near mid-swing the latches behind it have no clear state,
+* and there Newton and gmin stepping can fail before source stepping finds the operating point.
 .include "{{model}}"
 .include "{{netlist}}"
 .param vdd={{vdd}} vin=0 vout=0 din=0 dout=0
@@ -18,7 +19,6 @@ vss vss 0 0
 vstage stage 0 pwl(0 {vin} {{t0}} {vin} {{t1}} {vin+din})
 vout out 0 pwl(0 {vout} {{t0}} {vout} {{t1}} {vout+dout})
 xdut {{ports}}
-{{initial}}
 .control
 pre_osdi {{osdi}}
 set num_threads=1

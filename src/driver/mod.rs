@@ -664,7 +664,7 @@ pub fn build(
             })
             .collect();
         let (receivers, fixture) = rayon::join(
-            || receiver::build(context, runner, states, &progress),
+            || receiver::build(context, runner, &progress),
             || {
                 (0..SINKS.len())
                     .into_par_iter()

@@ -6,7 +6,7 @@ use super::{OUTPUT_HIGH, OUTPUT_LOW, axis, sweep_deck, sweep_table};
 use crate::circuit::cells::{SINKS, includes, sink_instance, transparent_high};
 use crate::circuit::edge::Direction;
 use crate::circuit::edge::Victim;
-use crate::circuit::state::{Setup, States};
+use crate::circuit::state::Setup;
 use crate::circuit::{Context, number};
 use crate::kit::prepare::{self, Prepared};
 use crate::spice::{Deck, Measurements, render, template};
@@ -97,27 +97,6 @@ impl ReceiverStage {
     fn what(&self, context: &Context) -> String {
         format!("sink{} {} at {}", self.slot + 1, self.cell, context.corner.name())
     }
-
-    /// The state run's lines of this sink in SETUP, as a starting guess for the instance xdut;
-    /// the inverter's outputs are ports here, forced by the deck, so they are left out.
-    pub fn initial(&self, states: &States) -> Result<String> {
-        let prefix = format!("v(xsink{}.", self.slot + 1);
-        let forced: Vec<String> =
-            self.outputs.iter().map(|node| format!("{prefix}{})", node.to_ascii_lowercase())).collect();
-        let lines: Vec<String> = states
-            .of(&SETUP)
-            .lines()
-            .filter(|line| line.contains(&prefix))
-            .filter(|line| !forced.iter().any(|node| line.to_ascii_lowercase().contains(&format!("{node}="))))
-            .filter_map(|line| {
-                line.split_once(' ').map(|(_, rest)| format!(".nodeset {}", rest.replace(&prefix, "v(xdut.")))
-            })
-            .collect();
-        if lines.is_empty() {
-            bail!("the state run holds no node of sink{}", self.slot + 1);
-        }
-        Ok(lines.join("\n"))
-    }
 }
 
 /// The sinks' state in every receiver run: as before a rising clock edge of the testbench.
@@ -163,7 +142,7 @@ pub struct Bias {
 
 /// The capacitance runs: the pin stepped at every bias point with the internal node held, then
 /// the internal node stepped with the pin held.
-pub fn cap_deck(context: &Context, stage: &ReceiverStage, states: &States) -> Result<(Deck, Vec<Bias>)> {
+pub fn cap_deck(context: &Context, stage: &ReceiverStage) -> Result<(Deck, Vec<Bias>)> {
     let vdd = context.vdd;
     let step = vdd / super::STEPS as f64;
     let mut biases = Vec::new();
@@ -215,7 +194,6 @@ pub fn cap_deck(context: &Context, stage: &ReceiverStage, states: &States) -> Re
             ("t0", number(STEP_START)),
             ("t1", number(STEP_START + STEP_TIME)),
             ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
-            ("initial", stage.initial(states)?),
             ("osdi", context.osdi.display().to_string()),
             ("points", points),
         ],
@@ -797,7 +775,6 @@ pub fn fixture_rows(values: &Measurements, receivers: &[Receiver], fixture: &Fix
 pub fn build(
     context: &Context,
     runner: &crate::spice::Runner,
-    states: &States,
     progress: &crate::progress::Progress,
 ) -> Result<Vec<Receiver>> {
     use rayon::prelude::*;
@@ -810,7 +787,7 @@ pub fn build(
             let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
             let dc = progress.track(|| runner.run(&dc_deck(context, stage)?))?;
             let current = sweep_table(&dc, axis.clone(), axis, context.vdd, &what)?;
-            let (deck, biases) = cap_deck(context, stage, states)?;
+            let (deck, biases) = cap_deck(context, stage)?;
             let values = progress.track(|| runner.run(&deck))?;
             let [pin, pin_miller, internal_miller, internal, slow, tau] =
                 capacitance_tables(&values, &biases, context.vdd, &what)?;

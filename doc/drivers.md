@@ -37,20 +37,20 @@ Each sink's clock pin drives one inverter, whose output is the sink's internal c
 
 `varcx` finds the inverter in the extracted netlist (the transistors whose gate lies on the CLK net) and writes the sink again as `CELL_receiver`, with the inverter's outputs as ports. The current table I(v_pin, v_int) comes from a nested DC sweep with the pin and the internal node forced, both from -0.5 VDD to 1.5 VDD in steps of VDD/50. That sweep runs on a copy of the cell with the inverter as its only transistors, because with the internal node forced the sink's latches lose their stable states at some points, where Newton and gmin stepping failed. The latches draw no DC current from the internal node, and a 1 Tohm shunt on every node keeps the floating nets defined.
 
-The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin and the internal node at -0.5, 0, 1/4, 1/2, 3/4, 1 and 1.5 of VDD, with the sink's stored state as Newton's starting guess. Stepping the pin gives C_pin and C_int,pin. Stepping the internal node gives C_pin,int, and the charge that the internal node draws over windows from 0.5 to 32 ps after the step. That charge keeps growing for some picoseconds through the cell's wiring and the clocked stages behind the node, so it is fitted as C_int at once plus C_slow that follows with time constant tau, by least squares with tau on a fixed logarithmic grid and C_slow never negative. All six are bilinear tables over the bias, held at the step's mean bias in each time step. The capacitances are not reciprocal (C_int,pin is about 0.16 fF and C_pin,int about 0.14 fF at tt), and bias matters: with the means of each table the 6 kohm slews were up to 0.58 ps slow, with the tables within 0.35 ps (scratch runs of the same fixture, 2026-12-20).
+The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin and the internal node at -0.5, 0, 1/4, 1/2, 3/4, 1 and 1.5 of VDD, with no guess of the sink's state, because one guess sent Newton to NaN at the bias points far from it. Stepping the pin gives C_pin and C_int,pin. Stepping the internal node gives C_pin,int, and the charge that the internal node draws over windows from 0.5 to 32 ps after the step. That charge keeps growing for some picoseconds through the cell's wiring and the clocked stages behind the node, so it is fitted as C_int at once plus C_slow that follows with time constant tau, by least squares with tau on a fixed logarithmic grid and C_slow never negative. All six are bilinear tables over the bias, held at the step's mean bias in each time step. The capacitances are not reciprocal (C_int,pin is about 0.16 fF and C_pin,int about 0.14 fF at tt), and bias matters: with the means of each table the 6 kohm slews were up to 0.58 ps slow, with the tables within 0.35 ps (scratch runs of the same fixture, 2026-12-20).
 
 Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors and stops every net of its corner. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
 
-The worst error of each sink over the three resistances and both edges (`varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner tt --gate` and the same at ss, runs of 2026-12-20, which print the whole table):
+The worst error of each sink over the three resistances and both edges (`varcx drivers --corner tt --layers M5` and the same at ss, runs of 2026-12-20, which print the whole table):
 
 | sink | corner | delay error (ps) | slew error (ps) | where | CCS slew error (ps) | pin model |
 |---|---|---|---|---|---|---|
 | sink1 DFFASRHQNx1 | tt | -0.034 | +0.322 | 20 kohm fall | -0.894 | input stage |
-| sink2 DHLx1 | tt | -0.022 | +0.122 | 6 kohm fall | -0.979 | input stage |
+| sink2 DHLx1 | tt | -0.022 | +0.110 | 6 kohm fall | -0.979 | input stage |
 | sink3 SDFHx1 | tt | +0.007 | +0.277 | 6 kohm rise | -1.907 | input stage |
-| sink4 DFFHQNx2 | tt | +0.007 | +0.267 | 6 kohm rise | -1.779 | input stage |
+| sink4 DFFHQNx2 | tt | +0.009 | +0.267 | 6 kohm rise | -1.779 | input stage |
 | sink1 DFFASRHQNx1 | ss | -0.020 | +0.261 | 6 kohm rise | -2.231 | input stage |
-| sink2 DHLx1 | ss | -0.016 | +0.230 | 6 kohm fall | -0.819 | input stage |
+| sink2 DHLx1 | ss | -0.016 | +0.158 | 6 kohm rise | -0.819 | input stage |
 | sink3 SDFHx1 | ss | -0.013 | +0.848 | 20 kohm fall | -2.761 | one capacitance |
 | sink4 DFFHQNx2 | ss | -0.013 | +0.649 | 20 kohm fall | -2.860 | one capacitance |
 

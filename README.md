@@ -30,7 +30,7 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 ## What it needs
 
-Every tool below but Rust's crates comes with the machine image, and `.ci/run` checks that each is there and installs the Debian packages that the tests use besides (strace and procps). The test command took 2720 s (45 minutes) on two cores in a clean-clone run of `.ci/run` at commit 0c379ef (2026-12-20, held to cores 0 and 1 with `taskset`). `doc/results/tt.md` holds the characterisation and sign-off figures of one such CI run (its first line names the commit and date).
+Every tool below but Rust's crates comes with the machine image, and `.ci/run` checks that each is there and installs the Debian packages that the tests use besides (strace and procps). The test command took 2720 s (45 minutes) on two cores in a clean-clone run of `.ci/run` at commit 0c379ef (2026-12-20, held to cores 0 and 1 with `taskset`), before the sink stage models. With them, a clean-clone run at commit a9b1f04 took 1980 s on eight cores (2026-12-20); it has not been timed on two cores. `doc/results/tt.md` holds the characterisation and sign-off figures of one such CI run (its first line names the commit and date).
 
 | tool | used for |
 |---|---|

@@ -76,7 +76,7 @@ Each net runs four cases: a quiet rising and a quiet falling edge, and the glitc
 
 ## Against the transistor testbench
 
-With the sink stages in place, the gates of the CI pair pass at tt and ss (`varcx bench ... --corner tt --gate` and `--corner ss --gate`, runs of 2026-12-20). The quiet slews, which the pins of one capacitance had left 2.0 to 2.3 ps fast on this pair, are now +0.24 ps (rise) and +0.79 ps (fall) at worst at tt, against bounds of 2.79 and 2.33 ps, and the quiet delays -0.06 and -0.15 ps. At ss, where sinks 3 and 4 keep one capacitance, the worst quiet slews are -2.09 ps (rise, bound 3.78 ps) and -1.42 ps (fall, bound 3.16 ps). The second simulation agrees within 0.001 ps and 0.003 mV on both nets at tt (`varcx drivers` on the CI pair, run of 2026-12-20). The validation set has not been run with the stages yet, so the table below is from the pins of one capacitance (`signoff/pending`, row `brief:drivers/validation-rerun`).
+With the sink stages in place, the gates of the CI pair pass at tt and ss (`varcx bench ... --corner tt --gate` and `--corner ss --gate`, runs of 2026-12-20). The quiet slews, which the pins of one capacitance had left 2.0 to 2.3 ps fast on this pair, are now +0.24 ps (rise) and +0.79 ps (fall) at worst at tt, against bounds of 2.79 and 2.33 ps, and the quiet delays -0.06 and -0.15 ps. At ss, where sinks 3 and 4 keep one capacitance, the worst quiet slews are -2.10 ps (rise, bound 3.78 ps) and -1.43 ps (fall, bound 3.16 ps) in the clean-clone CI run at commit a9b1f04 (2026-12-20). The second simulation agrees within 0.001 ps and 0.003 mV on both nets at tt (`varcx drivers` on the CI pair, run of 2026-12-20). The validation set has not been run with the stages yet, so the table below is from the pins of one capacitance (`signoff/pending`, row `brief:drivers/validation-rerun`).
 
 
 The accuracy gates of `varcx bench` (`doc/bench.md`) judge the current-source model against ngspice on the full ladder with the transistor cells, class by class at each corner: quiet delays and slews at every sink, each engine's own worst push-out and pull-in over skew, delays at fixed skews that the search never visited, and every glitch place at ngspice's worst point. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stands beside it in every class as the baseline that an NLDM-based calculator would use, and no bound judges it. `varcx bench --drivers-page` writes the models themselves, the second simulation and the timing of each net; `doc/results/accuracy.md` holds the gates.

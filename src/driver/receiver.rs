@@ -549,9 +549,9 @@ impl Fixture {
             found
                 .ok_or_else(|| anyhow!("the fixture's pin never crosses {level:.4} V on its {} edge", direction.name()))
         };
-        let source = FIXTURE_LEAD + thresholds.input * self.ramp;
-        let source =
-            if direction == Direction::Fall { FIXTURE_LEAD + (1.0 - thresholds.input) * self.ramp } else { source };
+        // the source's crossing of its threshold, rising or falling from FIXTURE_LEAD
+        let share = if direction == Direction::Fall { 1.0 - thresholds.input } else { thresholds.input };
+        let source = FIXTURE_LEAD + share * self.ramp;
         let slew = (last(thresholds.upper)? - last(thresholds.lower)?).abs() * thresholds.derate;
         Ok(Edge { delay: last(thresholds.input)? - source, slew })
     }
@@ -978,6 +978,73 @@ pub(crate) mod tests {
         for error in [0.501e-12, -0.501e-12, f64::NAN] {
             assert!(!row(error, 0.0).agrees() && !row(0.0, error).agrees());
         }
+    }
+
+    /// The capacitance runs' values for a stage whose every source draws `pin` when the pin
+    /// steps, and whose internal node draws 0.8 fF at once and 0.2 fF more with 4 ps, and the
+    /// Miller charges 0.15 fF one way and 0.14 fF the other.
+    fn capacitance_runs(biases: &[Bias]) -> Measurements {
+        let mut values = Measurements::new();
+        for (index, bias) in biases.iter().enumerate() {
+            let (pin, internal) = match bias.stepped {
+                Stepped::Pin => ([0.33e-15; 7], [-0.15e-15; 7]),
+                Stepped::Internal => {
+                    let mut load = [0.0; 7];
+                    for (k, after) in WINDOWS.iter().enumerate() {
+                        load[k] = 0.8e-15 + 0.2e-15 * (1.0 - (-after / 4e-12).exp());
+                    }
+                    ([-0.14e-15; 7], load)
+                }
+            };
+            for (source, drawn) in [("stage", pin), ("out", internal)] {
+                values.insert(format!("c{index}_{source}_before"), 0.0);
+                for (k, capacitance) in drawn.iter().enumerate() {
+                    // with no DC current the drawn charge is the negative of the source's
+                    values.insert(format!("c{index}_{source}_q{k}"), -capacitance * bias.step);
+                    values.insert(format!("c{index}_{source}_a{k}"), 0.0);
+                }
+            }
+        }
+        values
+    }
+
+    fn biases() -> Vec<Bias> {
+        let mut biases = Vec::new();
+        for stepped in [Stepped::Pin, Stepped::Internal] {
+            for pin in BIAS {
+                for internal in BIAS {
+                    biases.push(Bias { stepped, pin: pin * VDD, internal: internal * VDD, step: VDD / 50.0 });
+                }
+            }
+        }
+        biases
+    }
+
+    #[test]
+    fn capacitance_tables_from_the_runs_and_their_faults() {
+        let biases = biases();
+        let [pin, pin_miller, internal_miller, internal, slow, tau] =
+            capacitance_tables(&capacitance_runs(&biases), &biases, VDD, "t").unwrap();
+        let at = |table: &Table2| table.value(0.3, 0.2).unwrap();
+        assert!((at(&pin) - 0.33e-15).abs() < 1e-24);
+        assert!((at(&internal_miller) - 0.15e-15).abs() < 1e-24 && (at(&pin_miller) - 0.14e-15).abs() < 1e-24);
+        assert!((at(&internal) / 0.8e-15 - 1.0).abs() < 0.02 && (at(&slow) / 0.2e-15 - 1.0).abs() < 0.05);
+        assert!((at(&tau) / 4e-12 - 1.0).abs() < 0.05, "{}", at(&tau));
+        // a missing value, a pin that gives charge back, a bias off the grid, a bias left out
+        let mut missing = capacitance_runs(&biases);
+        missing.remove("c17_out_q3");
+        let error = format!("{:#}", capacitance_tables(&missing, &biases, VDD, "t").unwrap_err());
+        assert!(error.contains("gave no c17_out_q3"), "{error}");
+        let mut giving = capacitance_runs(&biases);
+        giving.insert("c5_stage_q6".into(), 0.1e-15 * VDD / 50.0);
+        let error = format!("{:#}", capacitance_tables(&giving, &biases, VDD, "t").unwrap_err());
+        assert!(error.contains("not positive"), "{error}");
+        let mut off = biases.clone();
+        off[3].pin += 0.01;
+        assert!(capacitance_tables(&capacitance_runs(&off), &off, VDD, "t").is_err());
+        let error =
+            format!("{:#}", capacitance_tables(&capacitance_runs(&biases[1..]), &biases[1..], VDD, "t").unwrap_err());
+        assert!(error.contains("left out") || error.contains("empty"), "{error}");
     }
 
     #[test]

@@ -76,10 +76,12 @@ fn confirmation<'a>(
 /// The current-source model's comparisons: quiet delays and slews at every sink and edge, each
 /// engine's own worst push-out and pull-in, same-skew delays at the fixed skews where both
 /// engines cross the threshold equally often, and every glitch place at ngspice's worst point.
-/// A family without its figures in either engine is an error that names its classes.
+/// A family without its figures in either engine is an error that names its classes, and so is
+/// a same-skew class that unequal crossings leave without a single sink.
 pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
     let form = current_form();
     let mut comparisons = Vec::new();
+    let mut left_out: Vec<(Class, String)> = Vec::new();
     let mut push = |class: Class, place: String, at: String, ngspice: f64, model: f64, scale: f64, baseline| {
         comparisons.push(Comparison {
             class,
@@ -167,8 +169,15 @@ pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison
                         return Err(missing(format!("{engine} gives no delay at every sink at {point}")));
                     }
                 }
+                let mut unequal = Vec::new();
                 for k in 0..SINKS {
                     if fixed.model.crossings[k] != switch.crossings[k] {
+                        unequal.push(format!(
+                            "{} ({} crossings in ngspice, {} in the model)",
+                            place_name(k + 1),
+                            switch.crossings[k],
+                            fixed.model.crossings[k]
+                        ));
                         continue;
                     }
                     push(
@@ -180,6 +189,9 @@ pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison
                         switch.clk_pin[k],
                         fixed.baseline.times[k],
                     );
+                }
+                if !unequal.is_empty() {
+                    left_out.push((classes[1].clone(), format!("{point}: {}", unequal.join(", "))));
                 }
             }
         } else {
@@ -195,6 +207,20 @@ pub fn current_source(result: &NetResult, corner: &str) -> Result<Vec<Comparison
                 );
             }
         }
+    }
+
+    // a same-skew class with no sink left
+    if let Some((class, _)) = left_out.iter().find(|(class, _)| comparisons.iter().all(|other| other.class != *class)) {
+        let points: Vec<&str> =
+            left_out.iter().filter(|(other, _)| other == class).map(|(_, text)| text.as_str()).collect();
+        return Err(lacking(
+            result,
+            std::slice::from_ref(class),
+            &format!(
+                "the engines cross the threshold a different number of times at every sink of every same-skew point [{}]",
+                points.join("; ")
+            ),
+        ));
     }
     Ok(comparisons)
 }
@@ -287,8 +313,9 @@ pub fn superposition(result: &NetResult) -> Result<Vec<(String, String, String, 
 
 /// The playback's comparisons with the full ladder, both in ngspice: quiet delays and slews at
 /// every sink and edge, and every family at ngspice's own worst point, delays sink by sink where
-/// the crossings correspond and glitches at every place. A family that was not played back, or
-/// was played back at another point, is an error that names its classes.
+/// the crossings correspond and glitches at every place. A family that was not played back, was
+/// played back at another point, or crosses unequally at every sink is an error that names its
+/// classes.
 pub fn playback(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
     let played = &result.playback;
     let mut comparisons = Vec::new();
@@ -330,8 +357,15 @@ pub fn playback(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
         }
         match (&best.switch, &point.switch, &best.hold, &point.hold) {
             (Some(ladder), Some(reduced), _, _) => {
+                let mut unequal = Vec::new();
                 for k in 0..SINKS {
                     if ladder.crossings[k] != reduced.crossings[k] {
+                        unequal.push(format!(
+                            "{} ({} crossings on the ladder, {} in the playback)",
+                            place_name(k + 1),
+                            ladder.crossings[k],
+                            reduced.crossings[k]
+                        ));
                         continue;
                     }
                     push(
@@ -342,6 +376,14 @@ pub fn playback(result: &NetResult, corner: &str) -> Result<Vec<Comparison>> {
                         reduced.clk_pin[k],
                         ladder.clk_pin[k],
                     );
+                }
+                if unequal.len() == SINKS {
+                    return Err(missing(format!(
+                        "the ladder and the playback cross the threshold a different number of times at every sink of {} [{}: {}]",
+                        family.name(),
+                        at(&best.point.stimulus),
+                        unequal.join(", ")
+                    )));
                 }
             }
             (_, _, Some(ladder), Some(reduced)) => {
@@ -789,6 +831,81 @@ mod tests {
         let mut net = result();
         net.families.retain(|confirmed| confirmed.family != Family::PushOut(Direction::Fall));
         named(playback(&net, "tt").unwrap_err(), &["playback push-out fall delay (tt)"]);
+    }
+
+    /// Every same-skew point of both rise families crossing three times in ngspice at every sink
+    /// but `kept` (family, point, sink), which crosses once as the model does.
+    fn rise_crossing_apart(kept: Option<(usize, usize, usize)>) -> NetResult {
+        let mut net = result();
+        for family in 0..2 {
+            for (point, fixed) in net.families[family].fixed.iter_mut().enumerate() {
+                let switch = fixed.evaluated.switch.as_mut().unwrap();
+                for sink in 0..SINKS {
+                    switch.crossings[sink] = if kept == Some((family, point, sink)) { 1 } else { 3 };
+                }
+            }
+        }
+        net
+    }
+
+    #[test]
+    fn a_same_skew_class_without_a_sink_fails() {
+        let message = current_source(&rise_crossing_apart(None), "ss").unwrap_err().to_string();
+        assert!(message.starts_with("M3_L50_test: "), "{message}");
+        assert!(
+            message.ends_with("which leaves current-source same-skew delay rise (ss) without a comparison"),
+            "{message}"
+        );
+        assert!(
+            message.contains("pull-in rise, against, against, skews 30.0, 30.0 ps: sink1 (3 crossings in ngspice, 1 in the model), sink2"),
+            "{message}"
+        );
+        assert_eq!(message.matches(" (3 crossings in ngspice, 1 in the model)").count(), 24, "{message}");
+
+        // one sink compared, before or after every sink left out
+        for kept in [(0, 0, 0), (1, 2, 3)] {
+            let net = rise_crossing_apart(Some(kept));
+            let compared = current_source(&net, "ss").unwrap();
+            let same: Vec<_> = compared.iter().filter(|c| c.class.figure == "same-skew delay rise").collect();
+            assert_eq!(same.len(), 1);
+            assert_eq!(same[0].place, format!("sink{}", kept.2 + 1));
+            assert_eq!(compared.iter().filter(|c| c.class.figure == "same-skew delay fall").count(), 24);
+            let listed = uncorresponding(&net);
+            assert_eq!(listed.len(), 6);
+            assert_eq!(listed.iter().map(|line| line.matches("3 crossings in ngspice").count()).sum::<usize>(), 23);
+        }
+    }
+
+    #[test]
+    fn a_playback_delay_without_a_sink_fails() {
+        // pull-in fall played back with three crossings at every sink but `kept`
+        let apart = |kept: Option<usize>| {
+            let mut net = result();
+            let switch = net.playback.families[3].1.switch.as_mut().unwrap();
+            for sink in 0..SINKS {
+                switch.crossings[sink] = if kept == Some(sink) { 1 } else { 3 };
+            }
+            net
+        };
+        let message = playback(&apart(None), "tt").unwrap_err().to_string();
+        assert!(message.starts_with("M3_L50_test: "), "{message}");
+        assert!(message.ends_with("which leaves playback pull-in fall delay (tt) without a comparison"), "{message}");
+        assert!(
+            message
+                .contains("[against, against, skews 5.0, 6.0 ps: sink1 (1 crossings on the ladder, 3 in the playback)"),
+            "{message}"
+        );
+        assert_eq!(message.matches("1 crossings on the ladder, 3 in the playback").count(), 4, "{message}");
+        assert!(current_source(&apart(None), "tt").is_ok());
+
+        for kept in [0, 3] {
+            let net = apart(Some(kept));
+            let compared = playback(&net, "tt").unwrap();
+            let delays: Vec<_> = compared.iter().filter(|c| c.class.figure == "pull-in fall delay").collect();
+            assert_eq!(delays.len(), 1);
+            assert_eq!(delays[0].place, format!("sink{}", kept + 1));
+            assert_eq!(playback_uncorresponding(&net).len(), 3);
+        }
     }
 
     #[test]

@@ -137,7 +137,7 @@ Each comparison belongs to a class: a figure and arc kind at one corner, judged 
 | playback | quiet delay and slew, each edge | every sink |
 | playback | each family | the delay at every sink with corresponding crossings, or the glitch at every place, at ngspice's worst point |
 
-The Thevenin model's error is shown beside the current-source model's in every class and judged by none. `--accuracy PAGE` writes the tables of every corner benched, the comparisons past their bounds by name, the points left out for unequal crossings, the dips and the superposition table. In CI `--gate` fails the command on any comparison past its bound and on any net that failed at any corner. Without it a miss must stand in `signoff/pending` as `brief:gates/CHECK/CORNER/NET/FIGURE`, and the row must record it exactly as the command prints it, place, error, both figures and bound at two decimals (`sink4 -2.52 ps (47.50 against 50.02 ps, bound 2.50 ps)`), or the command fails. A row of a class that this run judged at its net fails the command as well where it records an error that the run does not measure, records none, or the class now passes. A class that a searched family leaves without a comparison in either engine fails the command with its net, class and corner.
+The Thevenin model's error is shown beside the current-source model's in every class and judged by none. `--accuracy PAGE` writes the tables of every corner benched, the comparisons past their bounds by name, the points left out for unequal crossings, the dips and the superposition table. In CI `--gate` fails the command on any comparison past its bound and on any net that failed at any corner. Without it a miss must stand in `signoff/pending` as `brief:gates/CHECK/CORNER/NET/FIGURE`, and the row must record it exactly as the command prints it, place, error, both figures and bound at two decimals (`sink4 -2.52 ps (47.50 against 50.02 ps, bound 2.50 ps)`), or the command fails. A row of a class that this run judged at its net fails the command as well where it records an error that the run does not measure, records none, or the class now passes. A class that a searched family leaves without a comparison in either engine fails the command with its net, class and corner. So does a delay class whose every sink at a net is left out for unequal crossings, and the error gives both engines' crossing counts at each point and sink. A point left out where other sinks of its class still compare is only listed.
 
 ## Sense check
 

@@ -51,6 +51,52 @@ pub fn check_writable(flag: &str, path: &Path) -> Result<()> {
     Ok(())
 }
 
+/// Fails unless the folder `folder` of option `flag` takes new files: it is a folder in which a
+/// file can be made, or it is missing and its nearest existing parent is a folder in which a
+/// folder can be made. The file or folder made for the check is removed again.
+pub fn check_folder(flag: &str, folder: &Path) -> Result<()> {
+    folder_takes_files(&format!("{flag} {}", folder.display()), folder)
+}
+
+/// Fails unless the file `path` of option `flag` can be written once its folder is made.
+pub fn check_output(flag: &str, path: &Path) -> Result<()> {
+    let folder = match path.parent() {
+        Some(folder) if !folder.as_os_str().is_empty() => folder,
+        _ => Path::new("."),
+    };
+    folder_takes_files(&format!("{flag} {}", path.display()), folder)?;
+    if folder.is_dir() { check_writable(flag, path) } else { Ok(()) }
+}
+
+fn folder_takes_files(what: &str, folder: &Path) -> Result<()> {
+    let folder = if folder.as_os_str().is_empty() { Path::new(".") } else { folder };
+    let mut existing = folder;
+    while !existing.exists() {
+        existing = match existing.parent() {
+            Some(parent) if !parent.as_os_str().is_empty() => parent,
+            _ if existing != Path::new(".") => Path::new("."),
+            _ => bail!("{what}: the working folder is gone"),
+        };
+    }
+    if !existing.is_dir() {
+        bail!("{what}: {} is a file, so the folder {} cannot be made", existing.display(), folder.display());
+    }
+    let probe = existing.join(format!(".varcx-check-{}", std::process::id()));
+    if existing == folder {
+        OpenOptions::new()
+            .write(true)
+            .create_new(true)
+            .open(&probe)
+            .with_context(|| format!("{what}: no file can be made in {}", folder.display()))?;
+        std::fs::remove_file(&probe)
+    } else {
+        std::fs::create_dir(&probe)
+            .with_context(|| format!("{what}: no folder can be made in {}", existing.display()))?;
+        std::fs::remove_dir(&probe)
+    }
+    .with_context(|| format!("{what}: cannot remove {}, made to check it", probe.display()))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -95,6 +141,51 @@ mod tests {
             let error = format!("{:#}", check_writable("--accuracy", &path).unwrap_err());
             assert!(error.contains(&format!("--accuracy {}", path.display())) && error.contains(says), "{error}");
         }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_folder_that_takes_files_is_left_as_it_was() {
+        let folder = scratch("folder-good");
+        check_folder("--out", &folder).unwrap();
+        assert_eq!(std::fs::read_dir(&folder).unwrap().count(), 0, "the check left a file in {}", folder.display());
+        let deep = folder.join("nets").join("more");
+        check_folder("--out", &deep).unwrap();
+        assert!(!folder.join("nets").exists(), "the check made {}", deep.display());
+
+        // a file in a folder yet to be made, and one that is there
+        let page = folder.join("lib").join("tt").join("cells.lib");
+        check_output("library", &page).unwrap();
+        assert!(!folder.join("lib").exists());
+        std::fs::create_dir_all(page.parent().unwrap()).unwrap();
+        std::fs::write(&page, "the last run's library\n").unwrap();
+        check_output("library", &page).unwrap();
+        assert_eq!(std::fs::read_to_string(&page).unwrap(), "the last run's library\n");
+        assert_eq!(std::fs::read_dir(page.parent().unwrap()).unwrap().count(), 1);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_folder_that_cannot_be_made_is_named() {
+        let folder = scratch("folder-bad");
+        let file = folder.join("file");
+        std::fs::write(&file, "").unwrap();
+        for (path, says) in [
+            (file.join("nets"), format!("{} is a file", file.display())),
+            (file.join("nets").join("more"), format!("{} is a file", file.display())),
+            (file.clone(), format!("{} is a file", file.display())),
+        ] {
+            let error = format!("{:#}", check_folder("--out", &path).unwrap_err());
+            assert!(error.contains(&format!("--out {}", path.display())) && error.contains(&says), "{error}");
+        }
+        for (path, says) in [
+            (file.join("tt").join("cells.lib"), format!("{} is a file", file.display())),
+            (folder.clone(), "a folder, not a file".to_string()),
+        ] {
+            let error = format!("{:#}", check_output("library", &path).unwrap_err());
+            assert!(error.contains(&format!("library {}", path.display())) && error.contains(&says), "{error}");
+        }
+        assert_eq!(std::fs::read_to_string(&file).unwrap(), "");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 }

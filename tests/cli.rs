@@ -75,6 +75,44 @@ fn a_page_that_cannot_be_written_fails_before_any_run() {
     for (arguments, path) in &cases {
         fails_at_once(&build, arguments, &[path]);
     }
+
+    // the nets' folder under a file, a file itself, or missing for --check
+    let is_a_file = format!("{} is a file", text(&file));
+    let folders = [
+        (words(&["nets", "--net", "M3:50:1.0", "--out", &under_file]), &under_file, &is_a_file),
+        (words(&["nets", "--out", &text(&file)]), &text(&file), &is_a_file),
+        (words(&["nets", "--check", "--net", "M3:50:1.0", "--out", &missing]), &missing, &"no folder".to_string()),
+    ];
+    for (arguments, path, says) in &folders {
+        fails_at_once(&build, arguments, &[&format!("--out {path}"), says]);
+    }
+}
+
+#[test]
+fn a_library_that_cannot_be_written_fails_before_any_run() {
+    let folder = scratch("cli-library");
+    let file = folder.join("file");
+    std::fs::write(&file, "").unwrap();
+    let library = |build: &Path, corner: &str| {
+        build.join("lib").join(corner).join(format!("varcx_asap7_{corner}.lib")).display().to_string()
+    };
+
+    // the build folder under a file, its lib folder a file, and the library a folder
+    let under_file = file.join("build");
+    let lib_a_file = folder.join("lib-a-file");
+    std::fs::create_dir_all(&lib_a_file).unwrap();
+    std::fs::write(lib_a_file.join("lib"), "").unwrap();
+    let library_a_folder = folder.join("library-a-folder");
+    std::fs::create_dir_all(library(&library_a_folder, "ss")).unwrap();
+    let cases = [
+        (&under_file, "tt", format!("{} is a file", file.display())),
+        (&lib_a_file, "ss", format!("{} is a file", lib_a_file.join("lib").display())),
+        (&library_a_folder, "ss", "a folder, not a file".to_string()),
+    ];
+    for (build, corner, says) in &cases {
+        let arguments = words(&["charlib", "--corner", corner, "--cells", "BUFx4_ASAP7_75t_R", "--jobs", "1"]);
+        fails_at_once(build, &arguments, &[&format!("library {}", library(build, corner)), says]);
+    }
 }
 
 #[test]

@@ -24,15 +24,16 @@ impl Charlib {
             self.cells
         };
         let jobs = crate::cli::jobs(self.jobs)?;
+        let folder = build.join("lib").join(corner.name());
+        let path = folder.join(format!("varcx_asap7_{}.lib", corner.name()));
+        crate::cli::check_output("library", &path)?;
         let setup = super::Setup::new(kit.clone(), corner, &cells, build)?;
         let runner = Runner::new(build, jobs)?;
         let result = super::characterise(&setup, &runner, &cells)?;
         let command = format!("varcx charlib --corner {} --cells {}", corner.name(), cells.join(","));
         let library = Library { corner, header: &setup.header, axes: &setup.axes, command };
         let text = library.text(&result)?;
-        let folder = build.join("lib").join(corner.name());
-        std::fs::create_dir_all(&folder)?;
-        let path = folder.join(format!("varcx_asap7_{}.lib", corner.name()));
+        std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
         std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
         println!("{:<24} {:>10} {:>12}", "cell", "analyses", "core-hours");
         for cell in &result {

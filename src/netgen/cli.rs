@@ -52,6 +52,14 @@ impl Nets {
     }
 
     pub fn run(self, kit: &Kit, build: &Path) -> Result<()> {
+        // the folder is checked before any net is built, so that a bad one shows at once
+        if self.check {
+            if !self.out.is_dir() {
+                bail!("--out {}: no folder to compare with", self.out.display());
+            }
+        } else {
+            crate::cli::check_folder("--out", &self.out)?;
+        }
         let tech = Tech::read(kit)?;
         let (specs, arguments) = self.sweep()?;
         let whole = arguments.is_empty();

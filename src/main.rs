@@ -86,7 +86,7 @@ enum Command {
         /// aggressors), after the named nets
         #[arg(long)]
         validation: bool,
-        /// the corners, one after the other: tt, ss, or both as --corner tt --corner ss
+        /// the corners, one after the other: tt, ss or ff, or several as --corner tt --corner ss --corner ff
         #[arg(long, default_value = "tt")]
         corner: Vec<String>,
         /// write the results page (markdown) of each corner to this file; {corner} in the path

@@ -552,6 +552,8 @@ pub struct Models {
     /// the fixture
     pub receivers: Vec<receiver::Receiver>,
     pub fixture: Vec<receiver::FixtureRow>,
+    /// sinks whose stage runs failed, by slot with the error; their pins are one capacitance
+    pub unmeasured: Vec<(usize, String)>,
     pub layers: Vec<LayerInputs>,
     /// layers whose training runs failed, with the error; the other layers go on
     pub failed: Vec<(String, String)>,
@@ -576,19 +578,28 @@ impl Models {
     }
 
     /// The pin model of every sink: its stage where every fixture row of it agrees, else one
-    /// capacitance, the mean of its rising and falling edge's.
+    /// capacitance, the mean of its rising and falling edge's, as where its stage was not
+    /// measured.
     pub fn pin_models(&self) -> Result<Vec<receiver::Receiver>> {
-        self.receivers
-            .iter()
-            .map(|stage| {
-                let rows: Vec<&receiver::FixtureRow> =
-                    self.fixture.iter().filter(|row| row.slot == stage.slot).collect();
-                if !rows.is_empty() && rows.iter().all(|row| row.agrees()) {
-                    return Ok(stage.clone());
+        (0..SINKS.len())
+            .map(|slot| {
+                if let Some(stage) = self.receivers.iter().find(|stage| stage.slot == slot) {
+                    let rows: Vec<&receiver::FixtureRow> = self.fixture.iter().filter(|row| row.slot == slot).collect();
+                    if !rows.is_empty() && rows.iter().all(|row| row.agrees()) {
+                        return Ok(stage.clone());
+                    }
                 }
-                let [rise, fall] = self.pins[stage.slot];
-                receiver::Receiver::capacitance(&stage.cell, stage.slot, &stage.corner, stage.vdd, 0.5 * (rise + fall))
+                let [rise, fall] = self.pins[slot];
+                receiver::Receiver::capacitance(SINKS[slot], slot, &self.corner, self.icg.vdd, 0.5 * (rise + fall))
             })
+            .collect()
+    }
+
+    /// Every sink whose stage was not measured, with the error.
+    pub fn unmeasured_stages(&self) -> Vec<String> {
+        self.unmeasured
+            .iter()
+            .map(|(slot, error)| format!("sink{} {} at {}: {error}", slot + 1, SINKS[*slot], self.corner))
             .collect()
     }
 
@@ -637,7 +648,7 @@ pub fn build(
     use rayon::prelude::*;
     let stages = [stage(context, Driven::Icg)?, stage(context, Driven::Buffer)?];
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs.max(1)).build()?;
-    let progress = crate::progress::Progress::new("drivers", "runs", 4 + 2 + 3 * SINKS.len() + 2 * layers.len());
+    let progress = crate::progress::Progress::new("drivers", "runs", 4 + 2 + 5 * SINKS.len() + 2 * layers.len());
     let what = |driven: Driven| format!("{} at {}", driven.cell(), context.corner.name());
     pool.install(|| -> Result<Models> {
         let cells: Vec<Result<CellModel>> = stages
@@ -664,11 +675,11 @@ pub fn build(
             })
             .collect();
         let (receivers, fixture) = rayon::join(
-            || receiver::build(context, runner, &progress),
+            || receiver::build(context, runner, states, &progress),
             || {
                 (0..SINKS.len())
                     .into_par_iter()
-                    .map(|slot| progress.track(|| runner.run(&receiver::fixture_deck(context, slot)?)))
+                    .map(|slot| progress.track(|| runner.run(&receiver::fixture_deck(context, slot, states)?)))
                     .collect::<Result<Vec<Measurements>>>()
             },
         );
@@ -709,7 +720,7 @@ pub fn build(
                 }
             }
         }
-        let receivers = receivers?;
+        let (receivers, unmeasured) = receivers?;
         let mut runs = Measurements::new();
         for values in fixture? {
             runs.extend(values);
@@ -722,6 +733,7 @@ pub fn build(
             pins,
             receivers,
             fixture,
+            unmeasured,
             layers: found,
             failed,
         })
@@ -811,6 +823,7 @@ mod tests {
             pins: [[1e-16; 2]; 4],
             receivers: Vec::new(),
             fixture: Vec::new(),
+            unmeasured: Vec::new(),
             layers: Vec::new(),
             failed: Vec::new(),
         };
@@ -833,9 +846,18 @@ mod tests {
         third.slot = 2;
         models.fixture.push(third);
         let pins = models.pin_models().unwrap();
-        assert_eq!(pins[0].form, receiver::PinForm::Stage);
-        assert_eq!(pins[1].form, receiver::PinForm::Capacitance);
-        assert!((pins[1].pin.value(0.35, 0.0).unwrap() - 0.47e-15).abs() < 1e-24);
+        assert_eq!(pins.len(), 4);
+        assert_eq!(pins[2].form, receiver::PinForm::Stage);
+        assert_eq!(pins[3].form, receiver::PinForm::Capacitance);
+        assert!((pins[3].pin.value(0.35, 0.0).unwrap() - 0.47e-15).abs() < 1e-24);
+        // sinks 1 and 2, whose stages were not measured, are one capacitance and named
+        assert!(pins[..2].iter().all(|pin| pin.form == receiver::PinForm::Capacitance));
+        assert_eq!((pins[0].slot, pins[1].slot), (0, 1));
+        models.unmeasured.push((0, "deck tt-receiver-cap-X-low failed".into()));
+        assert_eq!(
+            models.unmeasured_stages(),
+            ["sink1 DFFASRHQNx1_ASAP7_75t_L at tt: deck tt-receiver-cap-X-low failed"]
+        );
         // a sink with no fixture rows is not taken as passing
         models.fixture.clear();
         assert!(models.pin_models().unwrap().iter().all(|pin| pin.form == receiver::PinForm::Capacitance));

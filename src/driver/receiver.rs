@@ -6,7 +6,7 @@ use super::{OUTPUT_HIGH, OUTPUT_LOW, axis, sweep_deck, sweep_table};
 use crate::circuit::cells::{SINKS, includes, sink_instance, transparent_high};
 use crate::circuit::edge::Direction;
 use crate::circuit::edge::Victim;
-use crate::circuit::state::Setup;
+use crate::circuit::state::{Setup, States};
 use crate::circuit::{Context, number};
 use crate::kit::prepare::{self, Prepared};
 use crate::spice::{Deck, Measurements, render, template};
@@ -14,8 +14,10 @@ use anyhow::{Context as _, Result, anyhow, bail};
 use std::path::PathBuf;
 
 /// Bias points of the capacitance runs on the pin and on the internal node, as shares of VDD,
-/// over the current table's range.
-pub const BIAS: [f64; 7] = [-0.5, 0.0, 0.25, 0.5, 0.75, 1.0, 1.5];
+/// over the current table's range. The internal node, which an inverter drives, stops at 1.25
+/// VDD, because at ff BSIM-CMG gave NaN with SDFHx1's internal clock node at 1.5 VDD.
+pub const PIN_BIAS: [f64; 7] = [-0.5, 0.0, 0.25, 0.5, 0.75, 1.0, 1.5];
+pub const INTERNAL_BIAS: [f64; 7] = [-0.5, 0.0, 0.25, 0.5, 0.75, 1.0, 1.25];
 /// Times of the capacitance runs: the step starts at STEP_START and lasts STEP_TIME; the charge
 /// is taken over windows that end WINDOWS after the step.
 pub const STEP_START: f64 = 10e-12;
@@ -97,6 +99,28 @@ impl ReceiverStage {
     fn what(&self, context: &Context) -> String {
         format!("sink{} {} at {}", self.slot + 1, self.cell, context.corner.name())
     }
+
+    /// The state run's lines of this sink before the edge of `setup`, as a starting guess for
+    /// the instance xdut. The inverter's outputs are ports here, forced by the deck, so they are
+    /// left out.
+    pub fn initial(&self, states: &States, setup: &Setup) -> Result<String> {
+        let prefix = format!("v(xsink{}.", self.slot + 1);
+        let forced: Vec<String> =
+            self.outputs.iter().map(|node| format!("{prefix}{})", node.to_ascii_lowercase())).collect();
+        let lines: Vec<String> = states
+            .of(setup)
+            .lines()
+            .filter(|line| line.contains(&prefix))
+            .filter(|line| !forced.iter().any(|node| line.to_ascii_lowercase().contains(&format!("{node}="))))
+            .filter_map(|line| {
+                line.split_once(' ').map(|(_, rest)| format!(".nodeset {}", rest.replace(&prefix, "v(xdut.")))
+            })
+            .collect();
+        if lines.is_empty() {
+            bail!("the state run holds no node of sink{}", self.slot + 1);
+        }
+        Ok(lines.join("\n"))
+    }
 }
 
 /// The sinks' state in every receiver run: as before a rising clock edge of the testbench.
@@ -141,65 +165,97 @@ pub struct Bias {
 }
 
 /// The capacitance runs: the pin stepped at every bias point with the internal node held, then
-/// the internal node stepped with the pin held.
-pub fn cap_deck(context: &Context, stage: &ReceiverStage) -> Result<(Deck, Vec<Bias>)> {
+/// the internal node stepped with the pin held. The points go into three decks by the internal
+/// node's level. Below mid-swing Newton starts from the sink's state run with the clock high,
+/// above it from the state with the clock low, and at mid-swing, where the latches behind the
+/// node have no clear state, from no guess. With no guess Newton went to NaN at ff where the
+/// pin was high and the internal node low, and with the clock-low guess at every point it did
+/// so at tt where the internal node was low.
+pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> Result<(Vec<Deck>, Vec<Bias>)> {
     let vdd = context.vdd;
     let step = vdd / super::STEPS as f64;
     let mut biases = Vec::new();
     for stepped in [Stepped::Pin, Stepped::Internal] {
-        for pin in BIAS {
-            for internal in BIAS {
+        for pin in PIN_BIAS {
+            for internal in INTERNAL_BIAS {
                 biases.push(Bias { stepped, pin: pin * vdd, internal: internal * vdd, step });
             }
         }
     }
     let end = STEP_START + STEP_TIME + WINDOWS[WINDOWS.len() - 1];
-    let mut points = String::new();
-    let mut expects = Vec::new();
-    for (index, bias) in biases.iter().enumerate() {
-        let (din, dout) = match bias.stepped {
-            Stepped::Pin => (bias.step, 0.0),
-            Stepped::Internal => (0.0, bias.step),
-        };
-        points.push_str(&format!(
-            "alterparam vin={}\nalterparam vout={}\nalterparam din={}\nalterparam dout={}\nreset\ntran 0.05p {} 0 0.1p\n",
-            number(bias.pin),
-            number(bias.internal),
-            number(din),
-            number(dout),
-            number(end)
-        ));
-        for source in ["stage", "out"] {
-            let name = format!("c{index}_{source}");
-            points.push_str(&format!("meas tran {name}_before find i(v{source}) at={}\n", number(STEP_START)));
-            expects.push(format!("{name}_before"));
-            for (window, after) in WINDOWS.iter().enumerate() {
-                let to = number(STEP_START + STEP_TIME + after);
-                points.push_str(&format!(
-                    "meas tran {name}_q{window} integ i(v{source}) from=0 to={to}\nmeas tran {name}_a{window} find i(v{source}) at={to}\n"
-                ));
-                expects.extend([format!("{name}_q{window}"), format!("{name}_a{window}")]);
+    let groups = [
+        ("low", Some(Setup { victim: Victim::Switch(Direction::Fall), stored: SETUP.stored })),
+        ("middle", None),
+        ("high", Some(SETUP)),
+    ];
+    let mut decks = Vec::new();
+    for (place, (label, setup)) in groups.iter().enumerate() {
+        let mut points = String::new();
+        let mut expects = Vec::new();
+        for (index, bias) in biases.iter().enumerate().filter(|(_, bias)| internal_group(bias.internal / vdd) == place)
+        {
+            let (din, dout) = match bias.stepped {
+                Stepped::Pin => (bias.step, 0.0),
+                Stepped::Internal => (0.0, bias.step),
+            };
+            points.push_str(&format!(
+                "alterparam vin={}\nalterparam vout={}\nalterparam din={}\nalterparam dout={}\nreset\ntran 0.05p {} 0 0.1p\n",
+                number(bias.pin),
+                number(bias.internal),
+                number(din),
+                number(dout),
+                number(end)
+            ));
+            for source in ["stage", "out"] {
+                let name = format!("c{index}_{source}");
+                points.push_str(&format!("meas tran {name}_before find i(v{source}) at={}\n", number(STEP_START)));
+                expects.push(format!("{name}_before"));
+                for (window, after) in WINDOWS.iter().enumerate() {
+                    let to = number(STEP_START + STEP_TIME + after);
+                    points.push_str(&format!(
+                        "meas tran {name}_q{window} integ i(v{source}) from=0 to={to}\nmeas tran {name}_a{window} find i(v{source}) at={to}\n"
+                    ));
+                    expects.extend([format!("{name}_q{window}"), format!("{name}_a{window}")]);
+                }
             }
         }
+        let initial = match setup {
+            Some(setup) => stage.initial(states, setup)?,
+            None => String::new(),
+        };
+        let text = render(
+            &template("receiver_cap.sp")?,
+            "receiver_cap.sp",
+            &[
+                ("title", format!("{}, internal node {label}", stage.what(context))),
+                ("model", context.model.display().to_string()),
+                ("netlist", stage.path.display().to_string()),
+                ("vdd", format!("{vdd}")),
+                ("temp", format!("{}", context.temperature)),
+                ("t0", number(STEP_START)),
+                ("t1", number(STEP_START + STEP_TIME)),
+                ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
+                ("initial", initial),
+                ("osdi", context.osdi.display().to_string()),
+                ("points", points),
+            ],
+        )?;
+        let name = format!("{}-receiver-cap-{}-{label}", context.corner.name(), stage.cell);
+        decks.push(Deck { name, text, expects, raw: None });
     }
-    let text = render(
-        &template("receiver_cap.sp")?,
-        "receiver_cap.sp",
-        &[
-            ("title", stage.what(context)),
-            ("model", context.model.display().to_string()),
-            ("netlist", stage.path.display().to_string()),
-            ("vdd", format!("{vdd}")),
-            ("temp", format!("{}", context.temperature)),
-            ("t0", number(STEP_START)),
-            ("t1", number(STEP_START + STEP_TIME)),
-            ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
-            ("osdi", context.osdi.display().to_string()),
-            ("points", points),
-        ],
-    )?;
-    let name = format!("{}-receiver-cap-{}", context.corner.name(), stage.cell);
-    Ok((Deck { name, text, expects, raw: None }, biases))
+    Ok((decks, biases))
+}
+
+/// The capacitance deck of an internal node at `share` of VDD: 0 below mid-swing, 1 at it, 2
+/// above it.
+pub fn internal_group(share: f64) -> usize {
+    if (share - 0.5).abs() < 1e-9 {
+        1
+    } else if share < 0.5 {
+        0
+    } else {
+        2
+    }
 }
 
 /// Charge drawn from a source per volt of the step over a window that ends `after` the step:
@@ -321,15 +377,16 @@ impl PinForm {
 
 /// The tables of the capacitance runs, by bias point.
 pub fn capacitance_tables(values: &Measurements, biases: &[Bias], vdd: f64, what: &str) -> Result<[Table2; 6]> {
-    let axis: Vec<f64> = BIAS.iter().map(|share| share * vdd).collect();
-    let place = |level: f64| -> Result<usize> {
+    let pins: Vec<f64> = PIN_BIAS.iter().map(|share| share * vdd).collect();
+    let internals: Vec<f64> = INTERNAL_BIAS.iter().map(|share| share * vdd).collect();
+    let place = |axis: &[f64], level: f64| -> Result<usize> {
         axis.iter()
             .position(|value| (value - level).abs() <= 1e-9 * vdd)
             .ok_or_else(|| anyhow!("{what}: bias {level} V is not on the grid"))
     };
-    let mut grids = vec![vec![vec![f64::NAN; axis.len()]; axis.len()]; 6];
+    let mut grids = vec![vec![vec![f64::NAN; internals.len()]; pins.len()]; 6];
     for (index, bias) in biases.iter().enumerate() {
-        let (i, j) = (place(bias.pin)?, place(bias.internal)?);
+        let (i, j) = (place(&pins, bias.pin)?, place(&internals, bias.internal)?);
         let curve = |source: &str| -> Result<Vec<f64>> {
             let get = |name: String| {
                 values.get(&name).copied().ok_or_else(|| anyhow!("{what}: the capacitance run gave no {name}"))
@@ -377,7 +434,8 @@ pub fn capacitance_tables(values: &Measurements, biases: &[Bias], vdd: f64, what
         if grid.iter().flatten().any(|value| value.is_nan()) {
             bail!("{what}: the capacitance runs leave bias points of the {name} table empty");
         }
-        tables.push(Table2::new(axis.clone(), axis.clone(), grid).with_context(|| format!("{what}: {name} table"))?);
+        tables
+            .push(Table2::new(pins.clone(), internals.clone(), grid).with_context(|| format!("{what}: {name} table"))?);
     }
     Ok(tables.try_into().map_err(|_| anyhow!("{what}: six tables expected"))?)
 }
@@ -629,8 +687,9 @@ impl Fixture {
 
 /// The transistor fixture of one sink: its clock pin on one ramp behind a resistor and
 /// FIXTURE_LOAD, at each of FIXTURE_RESISTANCES, rising then falling. Each sink has a deck of its
-/// own: with all four in one circuit the operating point failed in every stepping mode.
-pub fn fixture_deck(context: &Context, slot: usize) -> Result<Deck> {
+/// own: with all four in one circuit the operating point failed in every stepping mode. The state
+/// run's voltages of the sink and its output, before a rising edge, are Newton's starting guess.
+pub fn fixture_deck(context: &Context, slot: usize, states: &States) -> Result<Deck> {
     let vdd = context.vdd;
     let ramp = context.ramp();
     let cell = *SINKS.get(slot).ok_or_else(|| anyhow!("there is no sink {}", slot + 1))?;
@@ -651,6 +710,16 @@ pub fn fixture_deck(context: &Context, slot: usize) -> Result<Deck> {
     );
     let (_, ports) = context.netlist(cell)?;
     let (sink, _) = sink_instance(k, cell, ports, &format!("pin{k}"), &format!("d{k}"), &format!("out{k}"))?;
+    let (inside, output) = (format!(".nodeset v(xsink{k}."), format!(".nodeset v(out{k})="));
+    let initial: String = states
+        .of(&SETUP)
+        .lines()
+        .filter(|line| line.starts_with(&inside) || line.starts_with(&output))
+        .map(|line| format!("{line}\n"))
+        .collect();
+    if !initial.contains(&inside) {
+        bail!("the state run at {} holds no node of sink{k}", context.corner.name());
+    }
     let mut points = String::new();
     let mut expects = Vec::new();
     for (point, resistance) in FIXTURE_RESISTANCES.iter().enumerate() {
@@ -693,6 +762,7 @@ pub fn fixture_deck(context: &Context, slot: usize) -> Result<Deck> {
             ("ramp", source),
             ("fixtures", fixture),
             ("sinks", sink),
+            ("initial", initial),
             ("osdi", context.osdi.display().to_string()),
             ("points", points),
         ],
@@ -771,24 +841,28 @@ pub fn fixture_rows(values: &Measurements, receivers: &[Receiver], fixture: &Fix
 }
 
 /// The stage models of the four sinks at one corner, from their DC sweeps and capacitance runs,
-/// `jobs` runs at a time through the caller's pool.
+/// `jobs` runs at a time through the caller's pool. A sink whose runs fail is returned apart with
+/// its error, and the other sinks go on.
 pub fn build(
     context: &Context,
     runner: &crate::spice::Runner,
+    states: &States,
     progress: &crate::progress::Progress,
-) -> Result<Vec<Receiver>> {
+) -> Result<(Vec<Receiver>, Vec<(usize, String)>)> {
     use rayon::prelude::*;
     let stages: Vec<ReceiverStage> =
         (0..SINKS.len()).map(|slot| receiver_stage(context, slot)).collect::<Result<_>>()?;
-    stages
+    let built: Vec<Result<Receiver>> = stages
         .par_iter()
         .map(|stage| -> Result<Receiver> {
             let what = stage.what(context);
             let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
             let dc = progress.track(|| runner.run(&dc_deck(context, stage)?))?;
             let current = sweep_table(&dc, axis.clone(), axis, context.vdd, &what)?;
-            let (deck, biases) = cap_deck(context, stage)?;
-            let values = progress.track(|| runner.run(&deck))?;
+            let (decks, biases) = cap_decks(context, stage, states)?;
+            let runs: Vec<Result<Measurements>> =
+                decks.par_iter().map(|deck| progress.track(|| runner.run(deck))).collect();
+            let values: Measurements = runs.into_iter().collect::<Result<Vec<_>>>()?.into_iter().flatten().collect();
             let [pin, pin_miller, internal_miller, internal, slow, tau] =
                 capacitance_tables(&values, &biases, context.vdd, &what)?;
             Ok(Receiver {
@@ -806,7 +880,25 @@ pub fn build(
                 tau,
             })
         })
-        .collect()
+        .collect();
+    let mut receivers = Vec::new();
+    let mut unmeasured = Vec::new();
+    for (stage, found) in stages.iter().zip(built) {
+        match found {
+            Ok(receiver) => receivers.push(receiver),
+            Err(error) => {
+                // a failed deck lists every measurement that it lost; its log holds them all
+                let mut text = format!("{error:#}");
+                if let Some((end, _)) = text.char_indices().nth(400) {
+                    text.truncate(end);
+                    text.push_str(" ...");
+                }
+                eprintln!("drivers: the stage of {} was not measured: {text}", stage.what(context));
+                unmeasured.push((stage.slot, text));
+            }
+        }
+    }
+    Ok((receivers, unmeasured))
 }
 
 #[cfg(test)]
@@ -822,8 +914,9 @@ pub(crate) mod tests {
     }
 
     fn flat(value: f64) -> Table2 {
-        let axis: Vec<f64> = BIAS.iter().map(|share| share * VDD).collect();
-        Table2::new(axis.clone(), axis.clone(), vec![vec![value; axis.len()]; axis.len()]).unwrap()
+        let pins: Vec<f64> = PIN_BIAS.iter().map(|share| share * VDD).collect();
+        let internals: Vec<f64> = INTERNAL_BIAS.iter().map(|share| share * VDD).collect();
+        Table2::new(pins.clone(), internals.clone(), vec![vec![value; internals.len()]; pins.len()]).unwrap()
     }
 
     /// A stage that is one capacitance `pin` on the pin and nothing else: no current, no Miller
@@ -1011,8 +1104,8 @@ pub(crate) mod tests {
     fn biases() -> Vec<Bias> {
         let mut biases = Vec::new();
         for stepped in [Stepped::Pin, Stepped::Internal] {
-            for pin in BIAS {
-                for internal in BIAS {
+            for pin in PIN_BIAS {
+                for internal in INTERNAL_BIAS {
                     biases.push(Bias { stepped, pin: pin * VDD, internal: internal * VDD, step: VDD / 50.0 });
                 }
             }
@@ -1045,6 +1138,15 @@ pub(crate) mod tests {
         let error =
             format!("{:#}", capacitance_tables(&capacitance_runs(&biases[1..]), &biases[1..], VDD, "t").unwrap_err());
         assert!(error.contains("left out") || error.contains("empty"), "{error}");
+    }
+
+    #[test]
+    fn internal_levels_pick_their_capacitance_deck() {
+        assert_eq!(internal_group(0.5), 1);
+        assert_eq!(internal_group(0.5 - 1e-6), 0);
+        assert_eq!(internal_group(0.5 + 1e-6), 2);
+        let groups: Vec<usize> = INTERNAL_BIAS.iter().map(|share| internal_group(*share)).collect();
+        assert_eq!(groups, [0, 0, 0, 1, 2, 2, 2]);
     }
 
     #[test]

@@ -94,6 +94,9 @@ pub fn fixture(models: &Models) -> String {
             if row.agrees() { "" } else { "MISS" }
         ));
     }
+    for line in models.unmeasured_stages() {
+        text.push_str(&format!("\nStage not measured, so the pin is one capacitance: {line}\n"));
+    }
     match models.pin_models() {
         Ok(pins) => {
             let forms: Vec<String> =

@@ -16,7 +16,7 @@ The first command builds the models at one corner and prints them, and fails if 
 | output current I(v_in, v_out) | one nested DC sweep with the output stage's gates and the output forced by sources | `decks/stage_dc.sp` |
 | output capacitance, Miller capacitance | charge through the output's source under small steps of the output and of the stage input, at 15 bias points each | `decks/stage_cap.sp` |
 | stage input v_in(t) | the cell's own training run into the 100 um training net of the layer, per edge, at a maximum step of 0.5 ps; its spread over the 20 and 400 um nets is reported | `decks/driver.sp` |
-| sink clock pins | each sink's clock pin as its input stage: the current of the pin's inverter into the sink's internal clock node from a nested DC sweep of that inverter alone, and the charge of the pin and of the internal node under small steps of each, at 49 bias points | `decks/stage_dc.sp`, `decks/receiver_cap.sp` |
+| sink clock pins | each sink's clock pin as its input stage: the current of the pin's inverter into the sink's internal clock node from a nested DC sweep of that inverter alone, and the charge of the pin and of the internal node under small steps of each, at 49 bias points in three decks | `decks/stage_dc.sp`, `decks/receiver_cap.sp` |
 | stage model check | every sink's clock pin behind a ramp, 2, 6 and 20 kohm and 1.9 fF, both edges, transistor pin against stage model | `decks/receiver_fixture.sp` |
 
 The stage input is the gate net of the transistors whose drains lie on the output net: gclkn in ICGx2 (the gates N_M12_g, N_M13_g, N_M26_g and N_M27_g in the kit's netlist) and the output inverter's input in BUFx4 (eight gates, N_M1_g to N_M9_g). `varcx` finds those gates in the extracted netlist and writes the cell again as `CELL_stage`, with every one of them as a port of its own, so that a deck can force them or record one. The DC sweep and the capacitance runs tie all of them to one source. Forcing only one point of the gate net left the others up to 3.3 mV off, because the stage that drives gclkn keeps fighting the source through the net's resistors. The recording takes the first gate.
@@ -37,24 +37,31 @@ Each sink's clock pin drives one inverter, whose output is the sink's internal c
 
 `varcx` finds the inverter in the extracted netlist (the transistors whose gate lies on the CLK net) and writes the sink again as `CELL_receiver`, with the inverter's outputs as ports. The current table I(v_pin, v_int) comes from a nested DC sweep with the pin and the internal node forced, both from -0.5 VDD to 1.5 VDD in steps of VDD/50. That sweep runs on a copy of the cell with the inverter as its only transistors, because with the internal node forced the sink's latches lose their stable states at some points, where Newton and gmin stepping failed. The latches draw no DC current from the internal node, and a 1 Tohm shunt on every node keeps the floating nets defined.
 
-The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin and the internal node at -0.5, 0, 1/4, 1/2, 3/4, 1 and 1.5 of VDD, with no guess of the sink's state, because one guess sent Newton to NaN at the bias points far from it. Stepping the pin gives C_pin and C_int,pin. Stepping the internal node gives C_pin,int, and the charge that the internal node draws over windows from 0.5 to 32 ps after the step. That charge keeps growing for some picoseconds through the cell's wiring and the clocked stages behind the node, so it is fitted as C_int at once plus C_slow that follows with time constant tau, by least squares with tau on a fixed logarithmic grid and C_slow never negative. All six are bilinear tables over the bias, held at the step's mean bias in each time step. The capacitances are not reciprocal (C_int,pin is about 0.16 fF and C_pin,int about 0.14 fF at tt), and bias matters: with the means of each table the 6 kohm slews were up to 0.58 ps slow, with the tables within 0.35 ps (scratch runs of the same fixture, 2026-12-20).
+The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin at -0.5, 0, 1/4, 1/2, 3/4, 1 and 1.5 of VDD and the internal node at the same levels but for 1.25 VDD in place of 1.5 VDD. An inverter keeps the internal node near its rails, and at ff BSIM-CMG gave NaN with SDFHx1's internal node at 1.5 VDD. Stepping the pin gives C_pin and C_int,pin. Stepping the internal node gives C_pin,int, and the charge that the internal node draws over windows from 0.5 to 32 ps after the step. That charge keeps growing for some picoseconds through the cell's wiring and the clocked stages behind the node, so it is fitted as C_int at once plus C_slow that follows with time constant tau, by least squares with tau on a fixed logarithmic grid and C_slow never negative. All six are bilinear tables over the bias, held at the step's mean bias in each time step. The capacitances are not reciprocal (C_int,pin is about 0.16 fF and C_pin,int about 0.14 fF at tt), and bias matters: with the means of each table the 6 kohm slews were up to 0.58 ps slow, with the tables within 0.35 ps (scratch runs of the same fixture, 2026-12-20).
+
+The latches behind the internal node make its operating point hard to find. The runs go into three decks by the internal node's level: below mid-swing Newton starts from the sink's voltages in the state run with the clock high, above it from those with the clock low, and at mid-swing, where the latches have no clear state, from no guess. Every node has a 1 Tohm shunt to ground. With the clock-low guess at every point Newton went to NaN at tt where the internal node was low, and at ff without the shunt it did so at some points below mid-swing. Two stages still cannot be measured at ff: SDFHx1's runs fail wherever its internal node is at or below mid-swing, and DFFHQNx2's at some points above it. There BSIM-CMG gives NaN from either guess and from none, and gmin and source stepping fail as well. A sink whose runs fail is named with its error, and its pin is one capacitance at that corner.
 
 Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors and stops every net of its corner. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
 
-The worst error of each sink over the three resistances and both edges (`varcx drivers --corner tt --layers M5` and the same at ss, runs of 2026-12-20, which print the whole table):
+The fixture's transistor decks start Newton from the sink's voltages in the state run and allow it 300 iterations. Without them, at ff no operating point was found for the 6 kohm point of SDFHx1 and DFFHQNx2. With the guess DHLx1 also starts from the state that the testbench gives it, which moved its 6 kohm rising slew at ss by 0.2 ps.
+
+The worst error of each sink over the three resistances and both edges (`varcx drivers --corner CORNER --layers M5` at tt, ss and ff, runs of 2026-12-21, which print the whole table):
 
 | sink | corner | delay error (ps) | slew error (ps) | where | CCS slew error (ps) | pin model |
 |---|---|---|---|---|---|---|
 | sink1 DFFASRHQNx1 | tt | -0.034 | +0.322 | 20 kohm fall | -0.894 | input stage |
-| sink2 DHLx1 | tt | -0.022 | +0.110 | 6 kohm fall | -0.979 | input stage |
-| sink3 SDFHx1 | tt | +0.007 | +0.277 | 6 kohm rise | -1.907 | input stage |
-| sink4 DFFHQNx2 | tt | +0.009 | +0.267 | 6 kohm rise | -1.779 | input stage |
-| sink1 DFFASRHQNx1 | ss | -0.020 | +0.261 | 6 kohm rise | -2.231 | input stage |
-| sink2 DHLx1 | ss | -0.016 | +0.158 | 6 kohm rise | -0.819 | input stage |
-| sink3 SDFHx1 | ss | -0.013 | +0.848 | 20 kohm fall | -2.761 | one capacitance |
-| sink4 DFFHQNx2 | ss | -0.013 | +0.649 | 20 kohm fall | -2.860 | one capacitance |
-
-Every stage passes at tt. At ss the stages of SDFHx1 and DFFHQNx2 are too slow on the slowest falling edge, so the model keeps one capacitance for those two pins at ss (the mean of the rising and falling edge's charge, 0.47 fF at tt) and they stand in `signoff/pending` with their errors. Their error grows with the edge's length, which points at the next stage: the internal clock node drives a second inverter whose Miller charge lags the internal node as the first one's lags the pin. The CCS baseline misses by up to 2.9 ps on the same fixture.
+| sink2 DHLx1 | tt | -0.022 | -0.255 | 6 kohm rise | -0.967 | input stage |
+| sink3 SDFHx1 | tt | +0.009 | +0.277 | 6 kohm rise | -1.907 | input stage |
+| sink4 DFFHQNx2 | tt | +0.009 | +0.271 | 6 kohm rise | -1.779 | input stage |
+| sink1 DFFASRHQNx1 | ss | -0.020 | +0.205 | 20 kohm fall | -2.231 | input stage |
+| sink2 DHLx1 | ss | -0.016 | +0.210 | 20 kohm rise | -1.009 | input stage |
+| sink3 SDFHx1 | ss | -0.013 | +0.855 | 20 kohm fall | -2.761 | one capacitance |
+| sink4 DFFHQNx2 | ss | -0.013 | +0.651 | 20 kohm fall | -2.860 | one capacitance |
+| sink1 DFFASRHQNx1 | ff | -0.055 | +0.290 | 20 kohm fall | -0.820 | input stage |
+| sink2 DHLx1 | ff | -0.033 | +0.177 | 20 kohm rise | +0.899 | input stage |
+| sink3 SDFHx1 | ff | | | stage not measured | | one capacitance |
+| sink4 DFFHQNx2 | ff | | | stage not measured | | one capacitance |
+Every stage that was measured passes at tt and ff. At ss the stages of SDFHx1 and DFFHQNx2 are too slow on the slowest falling edge, so the model keeps one capacitance for those two pins at ss (the mean of the rising and falling edge's charge, 0.44 fF at ss). At ff the same two stages could not be measured, so their pins are one capacitance there too. All four stand in `signoff/pending` with their errors. The ss error grows with the edge's length. Waveforms of SDFHx1's 20 kohm falling edge at ss show why: the transistor's internal node slows while the second inverter's output swings (0.50 V against the model's 0.51 V 100 ps into the edge, 0.54 V against 0.57 V 8 ps later), so the second inverter's Miller charge lags the internal node as the first one's lags the pin. Neither a denser bias grid (11 levels on either axis) nor charge windows to 128 ps mended it (scratch runs of 2026-12-21). The CCS baseline misses by up to 2.9 ps on the same fixture.
 
 Each driver's output capacitance is a capacitor on its driven node.
 

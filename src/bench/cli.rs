@@ -5,7 +5,7 @@ use super::accuracy::{self, CornerRun};
 use super::gate::{self, Comparison, Limits};
 use super::model::CurrentDrivers;
 use super::run::{self, Benched, Failure, Loaded};
-use super::{driver_page, report, table2d};
+use super::{bias, ccs, driver_page, report, table2d};
 use crate::circuit::Context;
 use crate::circuit::state::States;
 use crate::circuit::training;
@@ -147,7 +147,10 @@ impl Bench {
             println!("wrote {}", path.display());
         }
         if let Some(path) = per_corner(&self.drivers_page, corner) {
-            let page = driver_page::page(&models, &results, &failures, &run);
+            let ccs = ccs::baseline(context, &models, &results)
+                .with_context(|| format!("the CCS receiver baseline at {}", corner.name()))?;
+            println!("{}", ccs::section(ccs.as_ref()));
+            let page = driver_page::page(&models, &results, &failures, &run, ccs.as_ref());
             std::fs::write(&path, page).with_context(|| format!("writing {}", path.display()))?;
             println!("wrote {}", path.display());
         }
@@ -286,10 +289,23 @@ impl Drivers {
             return Ok(());
         }
         let mut rows = Vec::new();
+        let mut shifted = Vec::new();
         for net in &loaded {
             let drivers = CurrentDrivers::of(&models, &net.layer)?;
+            shifted.push(bias::bias_slews(
+                &net.network,
+                context.vdd,
+                context.both_thresholds(),
+                &drivers,
+                corner.name(),
+            )?);
             rows.extend(table2d::compare(&context, &runner, &net.case, &net.network, &drivers)?);
         }
+        println!(
+            "Quiet slews of the current-source model with both cells' output and Miller capacitances at their means, \
+             at the least and at the greatest of each cell's own bias points:\n\n{}",
+            bias::table(&shifted)?
+        );
         let (table, misses) = table2d::table(&rows);
         println!(
             "varcx's solver on the reduced net against the tables as table2d sources on the full ladder:\n\n{table}"

@@ -6,7 +6,13 @@ use crate::driver::Models;
 use crate::driver::report::summary;
 
 /// The results page of the two driver models against the transistor testbench.
-pub fn page(models: &Models, results: &[NetResult], failures: &[Failure], run: &Run) -> String {
+pub fn page(
+    models: &Models,
+    results: &[NetResult],
+    failures: &[Failure],
+    run: &Run,
+    ccs: Option<&super::ccs::Baseline>,
+) -> String {
     let mut out = format!("# Driver models against the transistor testbench at {}\n\n", models.corner);
     let version = run.version.trim_start_matches('*').split(':').next().unwrap_or(run.version).trim();
     out.push_str(&format!(
@@ -32,6 +38,7 @@ pub fn page(models: &Models, results: &[NetResult], failures: &[Failure], run: &
     }
     out.push_str("## The models\n\n");
     out.push_str(&summary(models));
+    out.push_str(&super::ccs::section(ccs));
 
     out.push_str(
         "\n## The solver against its second simulation\n\n\

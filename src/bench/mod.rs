@@ -1,6 +1,8 @@
 // The transistor-level clock-net testbench, its reduced-model twin and the worst-case search
 
 pub mod accuracy;
+pub mod bias;
+pub mod ccs;
 pub mod cli;
 pub mod deck;
 pub mod driver_page;

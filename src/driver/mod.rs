@@ -287,6 +287,55 @@ pub fn capacitances(values: &Measurements, biases: &[Bias], what: &str) -> Resul
     Ok(Capacitances { output: mean(Moved::Output)?, miller: mean(Moved::Input)?, points })
 }
 
+/// Where a cell's output and Miller capacitances are taken among its bias points: their means (the
+/// model), or the least or the greatest of each kind.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum BiasPick {
+    Mean,
+    Least,
+    Greatest,
+}
+
+impl BiasPick {
+    pub const ALL: [BiasPick; 3] = [BiasPick::Mean, BiasPick::Least, BiasPick::Greatest];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            BiasPick::Mean => "mean",
+            BiasPick::Least => "least",
+            BiasPick::Greatest => "greatest",
+        }
+    }
+}
+
+impl Capacitances {
+    /// The output and Miller capacitances at `pick`, each over the bias points of its own kind,
+    /// with the points kept. A kind without points, or with a point that is not a number, fails.
+    pub fn picked(&self, pick: BiasPick) -> Result<Capacitances> {
+        let extreme = |moved: Moved| -> Result<f64> {
+            let found: Vec<f64> = self.points.iter().filter(|(bias, _)| bias.moved == moved).map(|(_, c)| *c).collect();
+            if found.is_empty() {
+                bail!("no capacitance run moves the {moved:?}");
+            }
+            if let Some(value) = found.iter().find(|value| !value.is_finite()) {
+                bail!("a capacitance run that moves the {moved:?} gives {value:e} F");
+            }
+            Ok(match pick {
+                BiasPick::Least => found.iter().copied().fold(f64::INFINITY, f64::min),
+                _ => found.iter().copied().fold(f64::NEG_INFINITY, f64::max),
+            })
+        };
+        match pick {
+            BiasPick::Mean => Ok(self.clone()),
+            _ => Ok(Capacitances {
+                output: extreme(Moved::Output)?,
+                miller: extreme(Moved::Input)?,
+                points: self.points.clone(),
+            }),
+        }
+    }
+}
+
 /// The stage input of one edge, with the cell input's threshold crossing at t = 0.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Recording {
@@ -793,6 +842,33 @@ mod tests {
         // the wrong sign is refused rather than taken as a capacitance
         assert!(step_capacitance(&bias, resistive + c * 0.014, before, after).is_err());
         assert!(step_capacitance(&bias, f64::NAN, before, after).is_err());
+    }
+
+    fn spread(values: &[(Moved, f64)]) -> Capacitances {
+        let points = values
+            .iter()
+            .map(|(moved, c)| (Bias { moved: *moved, input: 0.0, output: 0.35, step: 0.014 }, *c))
+            .collect();
+        Capacitances { output: 0.5e-15, miller: 0.6e-15, points }
+    }
+
+    #[test]
+    fn least_and_greatest_bias_points_in_either_order() {
+        let forward =
+            [(Moved::Output, 0.40e-15), (Moved::Output, 0.45e-15), (Moved::Input, 0.70e-15), (Moved::Input, 0.62e-15)];
+        let mut backward = forward;
+        backward.reverse();
+        for values in [forward, backward] {
+            let capacitances = spread(&values);
+            let least = capacitances.picked(BiasPick::Least).unwrap();
+            let greatest = capacitances.picked(BiasPick::Greatest).unwrap();
+            assert_eq!((least.output, least.miller), (0.40e-15, 0.62e-15));
+            assert_eq!((greatest.output, greatest.miller), (0.45e-15, 0.70e-15));
+            assert_eq!(capacitances.picked(BiasPick::Mean).unwrap(), capacitances);
+        }
+        // a kind without points, or a point that is not a number, fails
+        assert!(spread(&forward[..2]).picked(BiasPick::Least).is_err());
+        assert!(spread(&[(Moved::Output, f64::NAN), (Moved::Input, 0.6e-15)]).picked(BiasPick::Greatest).is_err());
     }
 
     #[test]

@@ -437,6 +437,43 @@ impl Receiver {
         })
     }
 
+    /// A pin of two capacitances as a CCS receiver model has them: `pieces[0]` while the pin is on
+    /// its starting side of `level` on an edge of `direction`, `pieces[1]` after it, and nothing
+    /// else, as in `capacitance`. The pin table steps across a ramp of RAMP centred on `level`.
+    /// Its mean over the ramp is that of the step, so an edge that has passed it has drawn the
+    /// step's charge. A sharper step leaves Newton without a root in the time step that crosses
+    /// the level whenever the second piece is the larger, because the capacitance is taken at
+    /// the step's mean bias, and the iterations then swing between the two pieces.
+    pub fn two_piece(
+        cell: &str,
+        slot: usize,
+        corner: &str,
+        vdd: f64,
+        direction: Direction,
+        level: f64,
+        pieces: [f64; 2],
+    ) -> Result<Receiver> {
+        const RAMP: f64 = 1e-3;
+        if let Some(value) = pieces.iter().find(|value| !(**value > 0.0 && value.is_finite())) {
+            bail!("sink{} CCS receiver capacitance {value:e} F is not usable", slot + 1);
+        }
+        let (low, high) = (OUTPUT_LOW * vdd, OUTPUT_HIGH * vdd);
+        let half = 0.5 * RAMP;
+        if !(level - half > low && level + half < high) {
+            bail!("sink{} CCS receiver threshold {level} V is not inside the pin's range", slot + 1);
+        }
+        let (below, above) = match direction {
+            Direction::Rise => (pieces[0], pieces[1]),
+            Direction::Fall => (pieces[1], pieces[0]),
+        };
+        let mut receiver = Receiver::capacitance(cell, slot, corner, vdd, below)?;
+        let pins = vec![low, level - half, level + half, high];
+        let ends = receiver.pin.y.clone();
+        let values = vec![vec![below; 2], vec![below; 2], vec![above; 2], vec![above; 2]];
+        receiver.pin = Table2::new(pins, ends, values)?;
+        Ok(receiver)
+    }
+
     fn outside(&self, table: &str, outside: Outside, time: f64) -> anyhow::Error {
         anyhow!(
             "sink{} {} at {}: the point (pin {:.4} V, internal node {:.4} V) at {:.2} ps is outside the {table} table",

@@ -535,6 +535,42 @@ mod tests {
         assert!((slope / expected - 1.0).abs() < 0.01, "{slope:e} against {expected:e}");
     }
 
+    // in saturation the edge falls at I over the net's 10 fF and four pins of C1 above the
+    // threshold, and of C2 below it; the input moves through a whole time step in twenty phases,
+    // so that the threshold falls everywhere within the step that crosses it
+    #[test]
+    fn two_piece_pins_change_the_slope_at_their_threshold() {
+        let model = stage();
+        let recording = rising_input();
+        let net = PortNet::new(&lumped(), &[], 4).unwrap();
+        let level = 0.35;
+        let slope = |sampled: &Sampled, from: f64, to: f64| {
+            (to - from) / (sampled.crossings(0, to)[0] - sampled.crossings(0, from)[0])
+        };
+        let expected = |pin: f64| -SATURATION / (10e-15 + 4.0 * pin);
+        for (first, second) in [(0.5e-15, 2e-15), (2e-15, 0.5e-15), (1e-15, 1e-15)] {
+            let pins: Vec<Receiver> = (0..4)
+                .map(|slot| {
+                    let direction = crate::circuit::edge::Direction::Fall;
+                    Receiver::two_piece("SINK", slot, "tt", VDD, direction, level, [first, second]).unwrap()
+                })
+                .collect();
+            let receivers: Vec<(Role, &Receiver)> =
+                pins.iter().enumerate().map(|(k, pin)| (Role::Sink(k as u8 + 1), pin)).collect();
+            for phase in 0..20 {
+                let at = phase as f64 * STEP / 20.0;
+                let driver = Driver { model: &model, input: Input::Wave { recording: &recording, at } };
+                let drivers = [(Role::VictimDriver, driver)];
+                let sampled = simulate(&net, &drivers, &receivers, &[Role::Sink(4)], -1e-12, 300e-12)
+                    .unwrap_or_else(|error| panic!("C1 {first:e}, C2 {second:e}, phase {phase}: {error:#}"));
+                assert_eq!(sampled.crossings(0, level).len(), 1);
+                let (above, below) = (slope(&sampled, 0.5, 0.45), slope(&sampled, 0.3, 0.25));
+                assert!((above / expected(first) - 1.0).abs() < 0.01, "{above:e} against {:e}", expected(first));
+                assert!((below / expected(second) - 1.0).abs() < 0.01, "{below:e} against {:e}", expected(second));
+            }
+        }
+    }
+
     #[test]
     fn a_newton_count_just_past_the_limit_fails_by_name() {
         let model = stage();

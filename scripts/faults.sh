@@ -66,14 +66,14 @@ check, which writes its own deck, must fail." \
             Activity::Against => Some(reference),"
 
 plant miller-sign src/driver/solve.rs \
-"Deliberate test bug: the current-source model's solver takes the Miller capacitance's current
+"Deliberate test bug: the current-source model's solver takes the Miller capacitance's charge
 with its sign flipped, so the stage input's edge pulls the output the wrong way. The second
 simulation of the same model, the tables as table2d sources in ngspice, must differ from the
 solver past its bounds." \
-"            .map(|((_, driver, _), (start, end))| driver.model.capacitances.miller * (end - start) / h)
+"            Ok((miller * (end - start) - output * (port - x[*state]), -output))
 =====
-            // deliberate test bug: the Miller current's sign is flipped
-            .map(|((_, driver, _), (start, end))| -driver.model.capacitances.miller * (end - start) / h)"
+            // deliberate test bug: the Miller charge's sign is flipped
+            Ok((-miller * (end - start) - output * (port - x[*state]), -output))"
 
 plant gate-quiet-delay src/bench/accuracy.rs \
 "Deliberate test bug: the current-source model's quiet delay at every sink reaches the accuracy

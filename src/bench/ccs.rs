@@ -163,7 +163,7 @@ pub fn section(baseline: Option<&Baseline>) -> String {
         found.forms.iter().enumerate().map(|(k, form)| format!("sink{} {}", k + 1, form.name())).collect();
     text.push_str(&format!(
         "What a CCS-based calculator would get on {net}, the benched net whose current-source quiet slew lies furthest from ngspice's \
-         (the largest error over every sink and both edges, {error:+.3} ps at sink{sink} on the {edge} edge): the same drivers and solver with each sink's clock pin \
+         (the largest error in ps over every sink and both edges, not the error against its bound by which the gates rank, here {error:+.3} ps at sink{sink} on the {edge} edge): the same drivers and solver with each sink's clock pin \
          as the two-piece CCS receiver capacitance in place of its pin model ({forms}). The pin draws C1 until it crosses its delay threshold and C2 after it. \
          Both come from the fixture rows of that sink and edge, interpolated linearly in the fixture's transistor slew at ngspice's slew at that sink \
          and held at the end rows' values outside them. No gate judges these figures.\n\n\

@@ -303,7 +303,7 @@ impl Drivers {
         }
         println!(
             "Quiet slews of the current-source model with both cells' output and Miller capacitances at their means, \
-             at the least and at the greatest of each cell's own bias points:\n\n{}",
+             at the least and at the greatest of each cell's own bias points, and as the model's tables over the bias:\n\n{}",
             bias::table(&shifted)?
         );
         let (table, misses) = table2d::table(&rows);

@@ -368,17 +368,13 @@ impl NetModel {
         }
     }
 
-    /// The bare net with a port at every driver and every sink, and each driver's output
-    /// capacitance on its port; the sink pins are stages of their own at their ports.
-    fn port_net(&self, drivers: &CurrentDrivers) -> Result<Arc<PortNet>> {
+    /// The bare net with a port at every driver and every sink; the drivers' capacitances and
+    /// the sink pins' stages, which depend on the bias, are the solver's at their ports.
+    fn port_net(&self) -> Result<Arc<PortNet>> {
         if let Some(found) = self.port_net.lock().unwrap().as_ref() {
             return Ok(found.clone());
         }
-        let mut added = vec![(Role::VictimDriver, drivers.icg.capacitances.output)];
-        for wire in 1..=self.network.aggressors() {
-            added.push((Role::AggressorDriver(wire), drivers.buffer.capacitances.output));
-        }
-        let net = Arc::new(PortNet::new(&self.network, &added, PORT_ORDER)?);
+        let net = Arc::new(PortNet::new(&self.network, &[], PORT_ORDER)?);
         *self.port_net.lock().unwrap() = Some(net.clone());
         Ok(net)
     }
@@ -386,7 +382,7 @@ impl NetModel {
     /// The current-source model's waveforms of one stimulus, sampled at the solver's step from
     /// the first input's start to SETTLING_TIMES of the slowest mode after the last one settles.
     fn sampled(&self, drivers: &CurrentDrivers, stimulus: &Stimulus) -> Result<Waveforms> {
-        let net = self.port_net(drivers)?;
+        let net = self.port_net()?;
         let inputs = drivers.inputs(stimulus);
         let begin = inputs.iter().map(Input::start).fold(f64::INFINITY, f64::min).min(0.0) - 1e-12;
         let settled = inputs.iter().map(Input::settled).fold(0.0, f64::max);

@@ -88,6 +88,26 @@ fn write_table(build: &Path, cell: &CellModel) -> Result<PathBuf> {
     write_named(build, &format!("{}-{}", cell.cell, cell.corner), &text)
 }
 
+/// Writes a cell's output and Miller capacitance tables in fF under BUILD/tables.
+fn write_capacitances(build: &Path, cell: &CellModel) -> Result<[PathBuf; 2]> {
+    let title = format!("{} at {}, written by varcx", cell.cell, cell.corner);
+    let in_femtofarads = |table: &Table2| Table2 {
+        x: table.x.clone(),
+        y: table.y.clone(),
+        values: table.values.iter().map(|row| row.iter().map(|value| value * 1e15).collect()).collect(),
+    };
+    let mut paths = Vec::new();
+    for (name, table, what) in [
+        ("cout", &cell.capacitances.output_table, "output capacitance"),
+        ("cmil", &cell.capacitances.miller_table, "Miller capacitance"),
+    ] {
+        let axes = format!("x: stage input (V), y: output (V), value: {what} (fF)");
+        let text = described_file(&in_femtofarads(table), &title, &axes);
+        paths.push(write_named(build, &format!("{}-{}-{name}", cell.cell, cell.corner), &text)?);
+    }
+    Ok([paths[0].clone(), paths[1].clone()])
+}
+
 /// Writes a table file under BUILD/tables as STEM-DIGEST.tbl.
 fn write_named(build: &Path, stem: &str, text: &str) -> Result<PathBuf> {
     let digest: String = Sha256::digest(text.as_bytes()).iter().take(6).map(|byte| format!("{byte:02x}")).collect();
@@ -198,26 +218,48 @@ pub fn deck(
     let vdd = context.vdd;
     let icg_table = write_table(&context.build, &drivers.icg)?;
     let buffer_table = write_table(&context.build, &drivers.buffer)?;
+    let mut cell_models = format!(
+        ".model tbl_icg table2d(file=\"{}\" order=2 verbose=1)\n.model tbl_buffer table2d(file=\"{}\" order=2 verbose=1)\n",
+        icg_table.display(),
+        buffer_table.display()
+    );
+    for (name, cell) in [("icg", &drivers.icg), ("buffer", &drivers.buffer)] {
+        let [output, miller] = write_capacitances(&context.build, cell)?;
+        cell_models.push_str(&format!(
+            ".model tbl_{name}_cout table2d(file=\"{}\" order=2 verbose=1)\n\
+             .model tbl_{name}_cmil table2d(file=\"{}\" order=2 verbose=1)\n",
+            output.display(),
+            miller.display()
+        ));
+    }
     let inputs = drivers.inputs(stimulus);
     let shift = LEAD - inputs.iter().map(Input::start).fold(0.0, f64::min);
     let mut lines = String::new();
     let mut ports = vec!["port0".to_string()];
     ports.extend((1..=4).map(|k| format!("pin{k}")));
     for (wire, input) in inputs.iter().enumerate() {
-        let cell = if wire == 0 { &drivers.icg } else { &drivers.buffer };
         let model = if wire == 0 { "tbl_icg" } else { "tbl_buffer" };
         let source = match input {
             Input::Wave { recording, at } => pwl(&recording.wave, at + shift),
             Input::Level(level) => format!("{level:.9e}"),
         };
+        // the capacitances at the present bias as voltages on 1 ohm sense resistors (in fF); a
+        // 1 fF capacitor from the output into a grounded sense source gives the output's slope,
+        // and one from the stage input the input's, for the B sources that draw the output
+        // capacitance's charge and push the Miller charge into the output
         lines.push_str(&format!(
             "vin{wire} in{wire} 0 {source}\n\
              adrv{wire} in{wire} port{wire} %id(0 port{wire}) {model}\n\
-             cout{wire} port{wire} 0 {:.9e}\n\
-             cmil{wire} in{wire} sense{wire} {:.9e}\n\
+             acout{wire} in{wire} port{wire} %id(0 capout{wire}) {model}_cout\n\
+             rcout{wire} capout{wire} 0 1\n\
+             acmil{wire} in{wire} port{wire} %id(0 capmil{wire}) {model}_cmil\n\
+             rcmil{wire} capmil{wire} 0 1\n\
+             cdout{wire} port{wire} sdout{wire} 1f\n\
+             vsdout{wire} sdout{wire} 0 0\n\
+             bout{wire} port{wire} 0 i=(v(capout{wire})-1)*i(vsdout{wire})\n\
+             cmil{wire} in{wire} sense{wire} 1f\n\
              vsense{wire} sense{wire} 0 0\n\
-             fmil{wire} 0 port{wire} vsense{wire} 1\n",
-            cell.capacitances.output, cell.capacitances.miller
+             bmil{wire} 0 port{wire} i=v(capmil{wire})*i(vsense{wire})\n"
         ));
         if wire > 0 {
             ports.extend([format!("port{wire}"), format!("far{wire}")]);
@@ -270,14 +312,7 @@ pub fn deck(
         &[
             ("title", format!("{} at {}, {}", network.name, context.corner.name(), case.name)),
             ("net", case_file.display().to_string()),
-            (
-                "models",
-                format!(
-                    ".model tbl_icg table2d(file=\"{}\" order=2 verbose=1)\n.model tbl_buffer table2d(file=\"{}\" order=2 verbose=1)\n{receiver_models}",
-                    icg_table.display(),
-                    buffer_table.display()
-                ),
-            ),
+            ("models", format!("{cell_models}{receiver_models}")),
             ("drivers", lines),
             ("net_ports", ports.join(" ")),
             ("net_name", network.name.clone()),

@@ -255,16 +255,19 @@ pub fn step_capacitance(bias: &Bias, charge: f64, before: f64, after: f64) -> Re
     Ok(capacitance)
 }
 
-/// Output and Miller capacitances of a cell: the mean over the bias points, with every point
-/// kept for the report.
+/// Output and Miller capacitances of a cell: bilinear tables over (stage input, output) from the
+/// bias points, which the solver takes, the mean of each kind for the report, and every point.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Capacitances {
     pub output: f64,
     pub miller: f64,
+    /// in F over (stage input, output) in V, on the current table's range
+    pub output_table: Table2,
+    pub miller_table: Table2,
     pub points: Vec<(Bias, f64)>,
 }
 
-pub fn capacitances(values: &Measurements, biases: &[Bias], what: &str) -> Result<Capacitances> {
+pub fn capacitances(values: &Measurements, biases: &[Bias], vdd: f64, what: &str) -> Result<Capacitances> {
     let mut points = Vec::new();
     for (index, bias) in biases.iter().enumerate() {
         let get = |name: &str| {
@@ -284,23 +287,77 @@ pub fn capacitances(values: &Measurements, biases: &[Bias], what: &str) -> Resul
     // the Miller charge is a transcapacitance of the transistors (with the gate net's coupling to
     // the output), so it may exceed the output's own: in ASAP7 nearly all of the output's
     // capacitance is to the stage input
-    Ok(Capacitances { output: mean(Moved::Output)?, miller: mean(Moved::Input)?, points })
+    Ok(Capacitances {
+        output: mean(Moved::Output)?,
+        miller: mean(Moved::Input)?,
+        output_table: bias_table(&points, Moved::Output, vdd)
+            .with_context(|| format!("{what}: output capacitance table"))?,
+        miller_table: bias_table(&points, Moved::Input, vdd)
+            .with_context(|| format!("{what}: Miller capacitance table"))?,
+        points,
+    })
 }
 
-/// Where a cell's output and Miller capacitances are taken among its bias points: their means (the
-/// model), or the least or the greatest of each kind.
+/// The table of the runs that move `moved` over BIAS_INPUTS by BIAS_OUTPUTS. The runs reach only
+/// from ground to VDD, so the table holds its edge values out to the current table's range, where
+/// the solver and table2d look it up. A run off the grid, a grid point without a run or with two,
+/// or a value that is not a number fails.
+pub fn bias_table(points: &[(Bias, f64)], moved: Moved, vdd: f64) -> Result<Table2> {
+    let inputs: Vec<f64> = BIAS_INPUTS.iter().map(|share| share * vdd).collect();
+    let outputs: Vec<f64> = BIAS_OUTPUTS.iter().map(|share| share * vdd).collect();
+    let place = |axis: &[f64], level: f64| axis.iter().position(|value| (value - level).abs() <= 1e-9 * vdd);
+    let mut grid = vec![vec![f64::NAN; outputs.len()]; inputs.len()];
+    for (bias, capacitance) in points.iter().filter(|(bias, _)| bias.moved == moved) {
+        let (Some(i), Some(j)) = (place(&inputs, bias.input), place(&outputs, bias.output)) else {
+            bail!("the run at bias ({:.4}, {:.4}) V is not on the grid", bias.input, bias.output);
+        };
+        if !grid[i][j].is_nan() {
+            bail!("two runs at bias ({:.4}, {:.4}) V", bias.input, bias.output);
+        }
+        if !capacitance.is_finite() {
+            bail!("the run at bias ({:.4}, {:.4}) V gives {capacitance:e} F", bias.input, bias.output);
+        }
+        grid[i][j] = *capacitance;
+    }
+    if grid.iter().flatten().any(|value| value.is_nan()) {
+        bail!("the runs that move the {moved:?} leave bias points of the table empty");
+    }
+    let widen = |row: &Vec<f64>| {
+        let mut wide = vec![row[0]];
+        wide.extend(row);
+        wide.push(row[row.len() - 1]);
+        wide
+    };
+    let mut values = vec![widen(&grid[0])];
+    values.extend(grid.iter().map(widen));
+    values.push(widen(&grid[grid.len() - 1]));
+    // the current table's own ends, so that no point of it falls outside by a rounding
+    let reach = |low: f64, points: Vec<f64>, high: f64| {
+        let ends = axis(vdd, low, high);
+        let mut wide = vec![ends[0]];
+        wide.extend(points);
+        wide.push(ends[ends.len() - 1]);
+        wide
+    };
+    Table2::new(reach(INPUT_LOW, inputs, INPUT_HIGH), reach(OUTPUT_LOW, outputs, OUTPUT_HIGH), values)
+}
+
+/// Where a cell's output and Miller capacitances are taken: its tables over the bias (the model),
+/// or everywhere the mean, the least or the greatest of its bias points, each kind on its own.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum BiasPick {
+    Tables,
     Mean,
     Least,
     Greatest,
 }
 
 impl BiasPick {
-    pub const ALL: [BiasPick; 3] = [BiasPick::Mean, BiasPick::Least, BiasPick::Greatest];
+    pub const ALL: [BiasPick; 4] = [BiasPick::Tables, BiasPick::Mean, BiasPick::Least, BiasPick::Greatest];
 
     pub fn name(self) -> &'static str {
         match self {
+            BiasPick::Tables => "tables",
             BiasPick::Mean => "mean",
             BiasPick::Least => "least",
             BiasPick::Greatest => "greatest",
@@ -308,9 +365,32 @@ impl BiasPick {
     }
 }
 
+/// A table on the axes of `like` with `value` everywhere.
+fn level(like: &Table2, value: f64) -> Result<Table2> {
+    Table2::new(like.x.clone(), like.y.clone(), vec![vec![value; like.y.len()]; like.x.len()])
+}
+
 impl Capacitances {
-    /// The output and Miller capacitances at `pick`, each over the bias points of its own kind,
-    /// with the points kept. A kind without points, or with a point that is not a number, fails.
+    /// Capacitances that are the same at every bias, on the current table's range, without
+    /// bias points.
+    pub fn flat(output: f64, miller: f64, vdd: f64) -> Result<Capacitances> {
+        let ends = |low: f64, high: f64| {
+            let points = axis(vdd, low, high);
+            vec![points[0], points[points.len() - 1]]
+        };
+        let like = Table2::new(ends(INPUT_LOW, INPUT_HIGH), ends(OUTPUT_LOW, OUTPUT_HIGH), vec![vec![0.0; 2]; 2])?;
+        Ok(Capacitances {
+            output,
+            miller,
+            output_table: level(&like, output)?,
+            miller_table: level(&like, miller)?,
+            points: Vec::new(),
+        })
+    }
+
+    /// The capacitances at `pick`: the tables as they are, or each kind's mean, least or greatest
+    /// over its own bias points at every bias, with the points kept. A kind without points, or
+    /// with a point that is not a number, fails.
     pub fn picked(&self, pick: BiasPick) -> Result<Capacitances> {
         let extreme = |moved: Moved| -> Result<f64> {
             let found: Vec<f64> = self.points.iter().filter(|(bias, _)| bias.moved == moved).map(|(_, c)| *c).collect();
@@ -325,14 +405,18 @@ impl Capacitances {
                 _ => found.iter().copied().fold(f64::NEG_INFINITY, f64::max),
             })
         };
-        match pick {
-            BiasPick::Mean => Ok(self.clone()),
-            _ => Ok(Capacitances {
-                output: extreme(Moved::Output)?,
-                miller: extreme(Moved::Input)?,
-                points: self.points.clone(),
-            }),
-        }
+        let (output, miller) = match pick {
+            BiasPick::Tables => return Ok(self.clone()),
+            BiasPick::Mean => (self.output, self.miller),
+            BiasPick::Least | BiasPick::Greatest => (extreme(Moved::Output)?, extreme(Moved::Input)?),
+        };
+        Ok(Capacitances {
+            output,
+            miller,
+            output_table: level(&self.output_table, output)?,
+            miller_table: level(&self.miller_table, miller)?,
+            points: self.points.clone(),
+        })
     }
 }
 
@@ -488,6 +572,27 @@ impl CellModel {
     }
 }
 
+impl CellModel {
+    /// The output and Miller capacitances at (v_in, v_out); a point outside their tables is an
+    /// error that names the cell, the corner and the time.
+    pub fn capacitances_at(&self, v_in: f64, v_out: f64, time: f64) -> Result<(f64, f64)> {
+        let get = |table: &Table2, name: &str| {
+            table.value(v_in, v_out).map_err(|outside| {
+                anyhow!(
+                    "{} at {}: the point (stage input {:.4} V, output {:.4} V) at {:.2} ps is outside the {name} \
+                     capacitance table",
+                    self.cell,
+                    self.corner,
+                    outside.x,
+                    outside.y,
+                    time * 1e12
+                )
+            })
+        };
+        Ok((get(&self.capacitances.output_table, "output")?, get(&self.capacitances.miller_table, "Miller")?))
+    }
+}
+
 /// Builds the model of one cell from its DC and capacitance runs.
 pub fn cell_model(context: &Context, runner: &crate::spice::Runner, driven: Driven) -> Result<CellModel> {
     let stage = stage(context, driven)?;
@@ -496,7 +601,7 @@ pub fn cell_model(context: &Context, runner: &crate::spice::Runner, driven: Driv
     let table = dc_table(&dc, context.vdd, &what)?;
     let (deck, biases) = cap_deck(context, &stage)?;
     let values = runner.run(&deck)?;
-    let capacitances = capacitances(&values, &biases, &what)?;
+    let capacitances = capacitances(&values, &biases, context.vdd, &what)?;
     Ok(CellModel {
         cell: driven.cell().to_string(),
         corner: context.corner.name().to_string(),
@@ -701,7 +806,7 @@ pub fn build(
                     corner: context.corner.name().to_string(),
                     vdd: context.vdd,
                     table,
-                    capacitances: capacitances(&values, &biases, &what(stage.driven))?,
+                    capacitances: capacitances(&values, &biases, context.vdd, &what(stage.driven))?,
                 })
             })
             .collect();
@@ -849,7 +954,57 @@ mod tests {
             .iter()
             .map(|(moved, c)| (Bias { moved: *moved, input: 0.0, output: 0.35, step: 0.014 }, *c))
             .collect();
-        Capacitances { output: 0.5e-15, miller: 0.6e-15, points }
+        Capacitances { points, ..Capacitances::flat(0.5e-15, 0.6e-15, 0.7).unwrap() }
+    }
+
+    /// Runs of both kinds at every bias point: the output's capacitance 0.4 fF plus 0.1 fF per
+    /// volt of the input and 0.05 fF per volt of the output, the Miller's 0.1 fF more.
+    fn bias_runs(vdd: f64) -> Vec<(Bias, f64)> {
+        let mut points = Vec::new();
+        for (moved, extra) in [(Moved::Output, 0.0), (Moved::Input, 0.1e-15)] {
+            for input in BIAS_INPUTS {
+                for output in BIAS_OUTPUTS {
+                    let (input, output) = (input * vdd, output * vdd);
+                    let capacitance = 0.4e-15 + extra + 0.1e-15 * input + 0.05e-15 * output;
+                    points.push((Bias { moved, input, output, step: vdd / 50.0 }, capacitance));
+                }
+            }
+        }
+        points
+    }
+
+    #[test]
+    fn bias_tables_between_points_and_held_past_the_rails() {
+        let vdd = 0.7;
+        let points = bias_runs(vdd);
+        let output = bias_table(&points, Moved::Output, vdd).unwrap();
+        let miller = bias_table(&points, Moved::Input, vdd).unwrap();
+        let plane = |v_in: f64, v_out: f64| 0.4e-15 + 0.1e-15 * v_in + 0.05e-15 * v_out;
+        // the plane is bilinear, so the table gives it between the bias points
+        for (v_in, v_out) in [(0.1, 0.2), (0.35, 0.6), (0.69, 0.01)] {
+            assert!((output.value(v_in, v_out).unwrap() - plane(v_in, v_out)).abs() < 1e-27);
+            assert!((miller.value(v_in, v_out).unwrap() - plane(v_in, v_out) - 0.1e-15).abs() < 1e-27);
+        }
+        // held at the rails' values out to the current table's range, and refused past it
+        let (inputs, outputs) = (axis(vdd, INPUT_LOW, INPUT_HIGH), axis(vdd, OUTPUT_LOW, OUTPUT_HIGH));
+        let (first, last) = ((inputs[0], outputs[0]), (inputs[inputs.len() - 1], outputs[outputs.len() - 1]));
+        assert!((output.value(first.0, first.1).unwrap() - plane(0.0, 0.0)).abs() < 1e-27);
+        assert!((output.value(last.0, last.1).unwrap() - plane(0.7, 0.7)).abs() < 1e-27);
+        assert!((output.value(0.3, last.1).unwrap() - plane(0.3, 0.7)).abs() < 1e-27);
+        assert!(output.value(last.0 + 1e-9, 0.5).is_err() && output.value(0.3, first.1 - 1e-9).is_err());
+        // a run left out, a run twice, a run off the grid, a value that is not a number
+        let left = points[1..].to_vec();
+        assert!(bias_table(&left, Moved::Output, vdd).unwrap_err().to_string().contains("empty"));
+        assert!(bias_table(&left, Moved::Input, vdd).is_ok());
+        let mut twice = points.clone();
+        twice[1].0 = twice[0].0;
+        assert!(bias_table(&twice, Moved::Output, vdd).unwrap_err().to_string().contains("two runs"));
+        let mut off = points.clone();
+        off[2].0.output += 0.01;
+        assert!(bias_table(&off, Moved::Output, vdd).unwrap_err().to_string().contains("not on the grid"));
+        let mut garbled = points;
+        garbled[20].1 = f64::NAN;
+        assert!(bias_table(&garbled, Moved::Input, vdd).is_err());
     }
 
     #[test]
@@ -864,7 +1019,19 @@ mod tests {
             let greatest = capacitances.picked(BiasPick::Greatest).unwrap();
             assert_eq!((least.output, least.miller), (0.40e-15, 0.62e-15));
             assert_eq!((greatest.output, greatest.miller), (0.45e-15, 0.70e-15));
-            assert_eq!(capacitances.picked(BiasPick::Mean).unwrap(), capacitances);
+            assert_eq!(capacitances.picked(BiasPick::Tables).unwrap(), capacitances);
+            // a pick holds its values at every bias
+            for (pick, output, miller) in [
+                (BiasPick::Mean, 0.5e-15, 0.6e-15),
+                (BiasPick::Least, 0.40e-15, 0.62e-15),
+                (BiasPick::Greatest, 0.45e-15, 0.70e-15),
+            ] {
+                let picked = capacitances.picked(pick).unwrap();
+                for (v_in, v_out) in [(-0.069, -0.349), (0.3, 0.2), (0.769, 1.049)] {
+                    assert_eq!(picked.output_table.value(v_in, v_out).unwrap(), output, "{pick:?}");
+                    assert_eq!(picked.miller_table.value(v_in, v_out).unwrap(), miller, "{pick:?}");
+                }
+            }
         }
         // a kind without points, or a point that is not a number, fails
         assert!(spread(&forward[..2]).picked(BiasPick::Least).is_err());
@@ -878,7 +1045,7 @@ mod tests {
             corner: "tt".into(),
             vdd: 0.7,
             table: table::sample(),
-            capacitances: Capacitances { output: 1e-15, miller: 1e-15, points: Vec::new() },
+            capacitances: Capacitances::flat(1e-15, 1e-15, 0.7).unwrap(),
         };
         let mut models = Models {
             corner: "tt".into(),

@@ -5,9 +5,13 @@ use super::{Models, Moved};
 /// The models at one corner: each cell's table extremes, capacitances with their spread over the
 /// bias points, the sink pins, and each recorded stage input with its spread over the loads.
 pub fn summary(models: &Models) -> String {
-    let mut text = format!("Current-source drivers at {}:\n\n", models.corner);
+    let mut text = format!(
+        "Current-source drivers at {}, each with its output and Miller capacitances as bilinear tables over its {} bias points:\n\n",
+        models.corner,
+        super::BIAS_INPUTS.len() * super::BIAS_OUTPUTS.len()
+    );
     text.push_str(
-        "| cell | table points | largest current out (uA) | largest current in (uA) | C out (fF) | C out range (fF) | C Miller (fF) | C Miller range (fF) |\n\
+        "| cell | table points | largest current out (uA) | largest current in (uA) | C out mean (fF) | C out range (fF) | C Miller mean (fF) | C Miller range (fF) |\n\
          |---|---|---|---|---|---|---|---|\n",
     );
     for cell in [&models.icg, &models.buffer] {

@@ -168,7 +168,8 @@ pub struct PortNet {
 
 impl PortNet {
     /// Reduces `network` with a port at every role, `order` Krylov blocks deep, and adds each
-    /// grounded capacitance of `added` at its role's node (the drivers' output capacitances).
+    /// grounded capacitance of `added` at its role's node. The model adds none, because the
+    /// drivers' output capacitances depend on the bias and are the solver's charges.
     pub fn new(network: &Network, added: &[(Role, f64)], order: usize) -> Result<PortNet> {
         let reduced = crate::reduce::playback::reduce(network, order)?;
         let ports = reduced.nodes.len();
@@ -341,13 +342,18 @@ pub fn simulate_limited(
         let mut internal: Vec<f64> = stages.iter().map(|(_, _, state, _)| state.internal).collect();
         let inputs: Vec<(f64, f64)> =
             driven.iter().map(|(_, driver, _)| (driver.input.at(t0), driver.input.at(t1))).collect();
-        // the Miller capacitance's charge over the step, as a mean current, taken exactly from the
-        // stage input's change
-        let millers: Vec<f64> = driven
-            .iter()
-            .zip(&inputs)
-            .map(|((_, driver, _), (start, end))| driver.model.capacitances.miller * (end - start) / h)
-            .collect();
+        // each driver's charge into its port over the step, the Miller charge less the output
+        // capacitance's, with both capacitances at the step's mean bias, and its slope along
+        // the port's end voltage
+        let charge = |k: usize, port: f64| -> Result<(f64, f64)> {
+            let (state, driver, name) = &driven[k];
+            let (start, end) = inputs[k];
+            let (output, miller) = driver
+                .model
+                .capacitances_at(0.5 * (start + end), 0.5 * (x[*state] + port), t1)
+                .map_err(|error| anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell))?;
+            Ok((miller * (end - start) - output * (port - x[*state]), -output))
+        };
         let mut converged = false;
         let mut moved = 0;
         let mut sources: DVector<f64> = DVector::zeros(ports);
@@ -362,8 +368,9 @@ pub fn simulate_limited(
                     .model
                     .current(inputs[k].1, v[*state], t1)
                     .map_err(|error| anyhow!("net {}, port {name} ({}): {error:#}", net.name, driver.model.cell))?;
-                sources[*state] += currents[k] + current + 2.0 * millers[k];
-                slopes[*state] += slope;
+                let (moved, moved_slope) = charge(k, v[*state])?;
+                sources[*state] += currents[k] + current + 2.0 * moved / h;
+                slopes[*state] += slope + 2.0 * moved_slope / h;
             }
             let mut steps_of = Vec::with_capacity(stages.len());
             for (r, (state, receiver, start, name)) in stages.iter().enumerate() {
@@ -420,7 +427,8 @@ pub fn simulate_limited(
         sources.fill(0.0);
         for (k, (state, driver, _)) in driven.iter().enumerate() {
             let (current, _) = driver.model.current(inputs[k].1, v[*state], t1)?;
-            sources[*state] += currents[k] + current + 2.0 * millers[k];
+            let (moved, _) = charge(k, v[*state])?;
+            sources[*state] += currents[k] + current + 2.0 * moved / h;
             currents[k] = current;
         }
         for (r, (state, receiver, start, _)) in stages.iter_mut().enumerate() {
@@ -471,7 +479,7 @@ mod tests {
             corner: "tt".into(),
             vdd: VDD,
             table: Table2::new(x, y, values).unwrap(),
-            capacitances: Capacitances { output: 0.0, miller: 0.0, points: Vec::new() },
+            capacitances: Capacitances::flat(0.0, 0.0, VDD).unwrap(),
         }
     }
 
@@ -569,6 +577,32 @@ mod tests {
                 assert!((below / expected(second) - 1.0).abs() < 0.01, "{below:e} against {:e}", expected(second));
             }
         }
+    }
+
+    // the output capacitance as the driver's charge at the step's mean bias against the same
+    // capacitor in the net: the trapezoidal rule makes both the same equation
+    #[test]
+    fn the_drivers_output_capacitance_as_charge_or_in_the_net() {
+        let recording = rising_input();
+        let mut charged = stage();
+        charged.capacitances = Capacitances::flat(2e-15, 0.0, VDD).unwrap();
+        let run = |model: &CellModel, added: &[(Role, f64)]| {
+            let net = PortNet::new(&lumped(), added, 4).unwrap();
+            let drivers =
+                [(Role::VictimDriver, Driver { model, input: Input::Wave { recording: &recording, at: 0.0 } })];
+            simulate(&net, &drivers, &[], &[Role::VictimDriver, Role::Sink(4)], -1e-12, 300e-12).unwrap()
+        };
+        let (ours, netted) = (run(&charged, &[]), run(&stage(), &[(Role::VictimDriver, 2e-15)]));
+        for output in 0..2 {
+            for (a, b) in ours.values[output].iter().zip(&netted.values[output]) {
+                assert!((a - b).abs() < 1e-9, "{a} against {b}");
+            }
+        }
+        // a Miller capacitance pushes the output against the input's edge
+        charged.capacitances = Capacitances::flat(2e-15, 1e-15, VDD).unwrap();
+        let miller = run(&charged, &[]);
+        let highest = miller.values[0].iter().copied().fold(f64::MIN, f64::max);
+        assert!(highest > VDD + 0.01, "{highest}");
     }
 
     #[test]

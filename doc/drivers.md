@@ -23,7 +23,18 @@ The stage input is the gate net of the transistors whose drains lie on the outpu
 
 The current table spans the stage input from -0.1 VDD to 1.1 VDD and the output from -0.5 VDD to 1.5 VDD, both in steps of VDD/50 (61 by 101 points). The output leaves the rails in glitches (a far end reached 1.023 V at tt on a 400 um M3 net in the third review of the plan) and even on an ordinary edge its Miller kick takes it below ground. The stage input leaves them too: the recorded gclkn reaches 0.728 V and -30 mV at tt, because the output couples back onto it. The table is the current that the cell pushes into the net, and it is interpolated bilinearly, as XSPICE `table2d` does for its value. A point outside the table stops the solver with the cell, corner and time. It is never clamped.
 
-The capacitances come from steps of VDD/50 over 1 ps, with the charge integrated for 30 ps. The charge that the stage's DC current carries over that window is subtracted, taking the current before the step up to its start, the mean of the currents before and after over the step, and the current after it to the end. Stepping the output with the input held gives the output's capacitance. Stepping the stage input with the output held gives the Miller capacitance, the charge that an input edge pushes into the output. The bias points are every pair of the input at 0, VDD/2 and VDD and the output at 0, 1/4, 1/2, 3/4 and 1 of VDD, and the model takes the mean of each kind. At tt the ICG's output capacitance is 0.371 fF (0.347 to 0.417 fF over the bias points) and its Miller capacitance 0.382 fF (0.354 to 0.409 fF), and the buffer's are 0.700 fF and 0.748 fF. AC analysis at one bias point (input low, output high) gives the same values within 0.5% (`step_capacitances_against_ac_analysis`). The Miller capacitance is larger than the output's because it is a transcapacitance of the transistors plus the gate net's coupling to the output, and in ASAP7 nearly all of the output's capacitance is to its own gate net. These figures are from `varcx drivers --corner tt`, run of 2026-12-20, and `doc/results/drivers_tt.md` repeats them with the run that made it.
+The capacitances come from steps of VDD/50 over 1 ps, with the charge integrated for 30 ps. The charge that the stage's DC current carries over that window is subtracted, taking the current before the step up to its start, the mean of the currents before and after over the step, and the current after it to the end. Stepping the output with the input held gives the output's capacitance. Stepping the stage input with the output held gives the Miller capacitance, the charge that an input edge pushes into the output. The bias points are every pair of the input at 0, VDD/2 and VDD and the output at 0, 1/4, 1/2, 3/4 and 1 of VDD, and the model takes each kind as a bilinear table over them. At tt the ICG's output capacitance averages 0.371 fF (0.347 to 0.417 fF over the bias points) and its Miller capacitance 0.382 fF (0.354 to 0.409 fF), and the buffer's are 0.700 fF and 0.748 fF. AC analysis at one bias point (input low, output high) gives the same values within 0.5% (`step_capacitances_against_ac_analysis`). The Miller capacitance is larger than the output's because it is a transcapacitance of the transistors plus the gate net's coupling to the output, and in ASAP7 nearly all of the output's capacitance is to its own gate net. These figures are from `varcx drivers --corner tt`, run of 2026-12-20, and `doc/results/drivers_tt.md` repeats them with the run that made it.
+
+The model first took the mean of each kind. To see whether that is enough, `varcx drivers NETS` runs the quiet edges of every net it is given (rising and falling victim, aggressors quiet) with both cells' output and Miller capacitances at their means, then at the least of each kind's own bias points everywhere, then at the greatest (both cells moved together, and the output and Miller capacitance together), and prints every sink's slew with its shift from the means. On the CI pair the extremes moved the quiet slews by up to 0.25 ps, more than the 0.1 ps that a single value per kind may cost, so each kind is now a bilinear table over (stage input, output) on its 3 by 5 bias points, as the sink stages have theirs. The runs reach from ground to VDD only, so each table holds its values at the rails out to the current table's range, where glitches and Miller kicks take the output past the rails. The solver draws the output capacitance's charge and pushes the Miller charge over each step with both taken at the step's mean bias, as it does for the sink stages, and the second simulation reads the same tables through `table2d` sources. `varcx drivers` prints the slews with the tables beside the others. Largest shifts from the means over both edges and every sink, all at sink1 on the rising edge (`varcx drivers tests/cases/M5_L50_S1p0_A1.sp tests/cases/M3_L50_S1p0_1p5_A2.sp --corner tt` and the same with `--corner ss`, runs of 2026-12-21):
+
+| net | corner | least (ps) | greatest (ps) | tables (ps) |
+|---|---|---|---|---|
+| M5_L50_S1p0_A1 | tt | -0.092 | +0.179 | +0.041 |
+| M3_L50_S1p0_1p5_A2 | tt | -0.089 | +0.168 | +0.046 |
+| M5_L50_S1p0_A1 | ss | -0.126 | +0.248 | +0.062 |
+| M3_L50_S1p0_1p5_A2 | ss | -0.123 | +0.239 | +0.068 |
+
+The tables move no quiet slew of the pair by more than 0.07 ps from the means. An edge sweeps the output from one rail to the other, so it meets values on both sides of the mean. The greatest bias point moves the slews about twice as far as the least because the capacitances spread unevenly about their means (the ICG's output capacitance lies 0.024 fF below and 0.046 fF above its mean at tt). With the tables the second simulation agrees with the solver within 0.001 ps and 0.002 mV at both corners (the same runs).
 
 The recorded stage input is shifted so that the cell input's threshold crossing falls at t = 0, the same origin as the testbench's. The training run takes a maximum step of 0.5 ps for it: at ngspice's usual 2 ps the recorded edge was 11 mV off a run at 0.2 ps, at 0.5 ps it is 0.7 mV off. Its largest difference over the other training loads is 15 to 61 mV, and its mid-swing crossing moves by at most 0.11 ps, so the model uses the nominal load's waveform for every net of the layer. A held wire takes the stage input at which the cell's rising output edge starts or ends.
 
@@ -94,3 +105,20 @@ Over the 25 nets of the validation set (`doc/results/accuracy.md`, run of 2026-1
 | undershoot low, overshoot high at the sinks | -6.31 mV, +3.94 mV | -43.3 mV, -58.9 mV | -8.16 mV, +3.57 mV | -44.5 mV, -62.4 mV |
 
 Every class passes at both corners except the quiet slews. The model's slews are fast, and on six 50 um nets at tt and three at ss (five of the six with one aggressor) that exceeds the bound by up to 0.46 ps at tt and 0.56 ps at ss (the largest slew errors are -2.78 ps at tt and -3.96 ps at ss, both at sink4 of M3_L50_S1p5_A1). Those nets stand in `signoff/pending` as `brief:gates/current-source/CORNER/NET/quiet-slew-EDGE` with their errors. The worst own push-outs lie on the longest net, M7_L200_S1p0_A2, where ngspice's rising push-out (a third crossing at sink4) reaches its maximum 13.5 ps of skew later than the model's. Comparing each engine's own maximum keeps that within the bound, where a comparison at ngspice's skew had missed by 273 ps (finding S2).
+
+## A CCS receiver baseline
+
+The drivers page of `varcx bench` (`doc/results/drivers_CORNER.md`) also shows what a calculator with CCS receiver models would get. It takes the benched net whose current-source quiet slew lies furthest from ngspice's, by the largest error in picoseconds over every sink and both edges rather than by the error against its bound, which the gates rank by. Its quiet edges run again with the same drivers and solver, but with each sink's clock pin as two capacitances, C1 until the pin crosses its delay threshold and C2 after it. C1 and C2 of each sink and edge come from the fixture's rows (above), interpolated linearly in the fixture's transistor slew at the slew that ngspice gives at that sink, and held at the end rows' values outside the three resistances. No gate judges these figures.
+
+The pin's table steps from C1 to C2 across 1 mV centred on the threshold, so the pin has drawn exactly the step's charge once it is past it. A step of a microvolt left Newton swinging between the two capacitances in the time step that crosses the threshold whenever C2 is the larger, because the solver takes a stage's capacitances at the step's mean bias (a scratch run of `two_piece_pins_change_the_slope_at_their_threshold` with that step, 2026-12-21). Steps of 0.2 and 5 mV moved the CI pair's slews at tt by at most 0.002 ps (scratch runs of the bench, 2026-12-21).
+
+On the CI pair (`varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner tt --corner ss --gate --drivers-page PAGE`, run of 2026-12-21, with the drivers' capacitance tables) the net is M3_L50_S1p0_1p5_A2 at both corners. Its quiet slew errors against ngspice over the four sinks were:
+
+| corner | edge | current-source model (ps) | with CCS pins (ps) |
+|---|---|---|---|
+| tt | rise | +0.17 to +0.28 | -1.21 to -0.77 |
+| tt | fall | +0.30 to +0.80 | -0.90 to -0.73 |
+| ss | rise | -2.08 to -1.84 | -1.75 to -1.32 |
+| ss | fall | -1.42 to -0.48 | -1.12 to -0.74 |
+
+At ss the current-source model keeps one capacitance for sinks 3 and 4, and there the CCS pins come closer. The validation set has not been benched with the baseline yet.

@@ -629,7 +629,7 @@ impl Fixture {
     }
 
     /// Delay from the source's input threshold to the pin's last crossing of it, and the pin's
-    /// slew between the slew thresholds times the derate, from sampled pin voltages.
+    /// slew, the time between the slew thresholds over the derate, from sampled pin voltages.
     fn edge(&self, direction: Direction, times: &[f64], pins: &[f64]) -> Result<Edge> {
         let thresholds = self.thresholds[usize::from(direction == Direction::Fall)];
         let last = |share: f64| -> Result<f64> {
@@ -647,7 +647,7 @@ impl Fixture {
         // the source's crossing of its threshold, rising or falling from FIXTURE_LEAD
         let share = if direction == Direction::Fall { 1.0 - thresholds.input } else { thresholds.input };
         let source = FIXTURE_LEAD + share * self.ramp;
-        let slew = (last(thresholds.upper)? - last(thresholds.lower)?).abs() * thresholds.derate;
+        let slew = (last(thresholds.upper)? - last(thresholds.lower)?).abs() / thresholds.derate;
         Ok(Edge { delay: last(thresholds.input)? - source, slew })
     }
 
@@ -847,7 +847,7 @@ pub fn fixture_rows(values: &Measurements, receivers: &[Receiver], fixture: &Fix
                 let name = format!("p{point}_{}_{edge}", receiver.slot + 1);
                 let (mid, low, high) =
                     (get(format!("mid{name}"))?, get(format!("low{name}"))?, get(format!("high{name}"))?);
-                let transistor = Edge { delay: mid - source, slew: (high - low).abs() * thresholds.derate };
+                let transistor = Edge { delay: mid - source, slew: (high - low).abs() / thresholds.derate };
                 let model = fixture
                     .model(receiver, *resistance, FIXTURE_LOAD, *direction)
                     .with_context(|| format!("sink{} fixture at {resistance} ohm", receiver.slot + 1))?;
@@ -1013,6 +1013,13 @@ pub(crate) mod tests {
         let one = fixture.two_piece(pin, pin, resistance, load, Direction::Rise).unwrap();
         assert!((two.delay - one.delay).abs() < 0.05e-12 && two.slew > one.slew + 0.5e-12);
         assert!(fixture.two_piece(0.0, pin, resistance, load, Direction::Rise).is_err());
+        // with slew_derate_from_library 0.5 the same crossings are a slew of twice the time
+        let mut derated = fixture;
+        for edge in &mut derated.thresholds {
+            edge.derate = 0.5;
+        }
+        let edge = derated.model(&capacitor(pin), resistance, load, Direction::Rise).unwrap();
+        assert!((edge.slew / (2.0 * slew) - 1.0).abs() < 0.01, "{:e} against {:e}", edge.slew, 2.0 * slew);
     }
 
     #[test]

@@ -3,10 +3,11 @@ varcx second simulation of the current-source drivers: {{title}}
 * the same capacitances and recorded stage inputs as varcx's own solver, so that ngspice
 * integrates the same model. Each driver has its recorded stage input as a PWL source; table2d
 * reads (stage input, output) and pushes the table's current into the output (table2d draws its
-* value out of the first node of %id, here ground). The whole output capacitance goes to ground,
-* and the Miller current, the Miller capacitance times the stage input's slope, flows through a
-* capacitor from the stage input to a grounded sense source and is copied into the output by an
-* F source. Each sink's clock pin is its input stage: a table2d source for the inverter's current
+* value out of the first node of %id, here ground). Two more table2d sources give the output and
+* Miller capacitances at the present bias as voltages on 1 ohm sense resistors, and B sources draw
+* the output capacitance's charge from the output's slope and push the Miller capacitance times
+* the stage input's slope into the output, both slopes from 1 fF capacitors into grounded sense
+* sources. Each sink's clock pin is its input stage: a table2d source for the inverter's current
 * into the internal node, and table2d sources into 1 ohm sense resistors whose voltages are the
 * stage's capacitances at the present bias, used by B sources. With verbose=1 table2d prints a
 * message whenever a point leaves its table, where it would hold the edge value, and varcx fails

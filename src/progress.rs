@@ -1,4 +1,4 @@
-// Progress lines of a pool of jobs: done, running, failed, of how many
+// Progress lines of a pool of jobs: done, running, failed, skipped, of how many
 
 use std::sync::atomic::{AtomicUsize, Ordering};
 
@@ -9,6 +9,7 @@ pub struct Progress {
     done: AtomicUsize,
     running: AtomicUsize,
     failed: AtomicUsize,
+    skipped: AtomicUsize,
 }
 
 impl Progress {
@@ -20,6 +21,7 @@ impl Progress {
             done: AtomicUsize::new(0),
             running: AtomicUsize::new(0),
             failed: AtomicUsize::new(0),
+            skipped: AtomicUsize::new(0),
         }
     }
 
@@ -36,12 +38,24 @@ impl Progress {
         result
     }
 
+    /// Counts `count` jobs that will not run, because one before them failed, and prints a line.
+    pub fn skip(&self, count: usize) {
+        if count == 0 {
+            return;
+        }
+        self.skipped.fetch_add(count, Ordering::Relaxed);
+        let finished = self.done.fetch_add(count, Ordering::Relaxed) + count;
+        eprintln!("{}", self.line(finished));
+    }
+
     fn line(&self, finished: usize) -> String {
+        let skipped = self.skipped.load(Ordering::Relaxed);
         format!(
-            "{}: {finished} done, {} running, {} failed, of {} {}",
+            "{}: {finished} done, {} running, {} failed, {}of {} {}",
             self.label,
             self.running.load(Ordering::Relaxed),
             self.failed.load(Ordering::Relaxed),
+            if skipped > 0 { format!("{skipped} skipped, ") } else { String::new() },
             self.total,
             self.unit
         )
@@ -58,5 +72,7 @@ mod tests {
         assert_eq!(progress.track(|| Ok::<_, ()>(1)), Ok(1));
         assert!(progress.track(|| Err::<u8, _>("bad")).is_err());
         assert_eq!(progress.line(2), "test: 2 done, 0 running, 1 failed, of 3 jobs");
+        progress.skip(1);
+        assert_eq!(progress.line(3), "test: 3 done, 0 running, 1 failed, 1 skipped, of 3 jobs");
     }
 }

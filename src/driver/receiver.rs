@@ -183,10 +183,11 @@ pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> R
         }
     }
     let end = STEP_START + STEP_TIME + WINDOWS[WINDOWS.len() - 1];
+    // high first: of the two stages that fail at ff, one fails only there
     let groups = [
-        ("low", Some(Setup { victim: Victim::Switch(Direction::Fall), stored: SETUP.stored })),
-        ("middle", None),
         ("high", Some(SETUP)),
+        ("middle", None),
+        ("low", Some(Setup { victim: Victim::Switch(Direction::Fall), stored: SETUP.stored })),
     ];
     let mut decks = Vec::new();
     for (place, (label, setup)) in groups.iter().enumerate() {
@@ -246,12 +247,12 @@ pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> R
     Ok((decks, biases))
 }
 
-/// The capacitance deck of an internal node at `share` of VDD: 0 below mid-swing, 1 at it, 2
-/// above it.
+/// The capacitance deck of an internal node at `share` of VDD: 0 above mid-swing, 1 at it, 2
+/// below it.
 pub fn internal_group(share: f64) -> usize {
     if (share - 0.5).abs() < 1e-9 {
         1
-    } else if share < 0.5 {
+    } else if share > 0.5 {
         0
     } else {
         2
@@ -897,9 +898,18 @@ pub fn build(
             let dc = progress.track(|| runner.run(&dc_deck(context, stage)?))?;
             let current = sweep_table(&dc, axis.clone(), axis, context.vdd, &what)?;
             let (decks, biases) = cap_decks(context, stage, states)?;
-            let runs: Vec<Result<Measurements>> =
-                decks.par_iter().map(|deck| progress.track(|| runner.run(deck))).collect();
-            let values: Measurements = runs.into_iter().collect::<Result<Vec<_>>>()?.into_iter().flatten().collect();
+            // one deck after the other, so that a stage whose runs fail stops at its first failed
+            // deck
+            let mut values = Measurements::new();
+            for (index, deck) in decks.iter().enumerate() {
+                match progress.track(|| runner.run(deck)) {
+                    Ok(found) => values.extend(found),
+                    Err(error) => {
+                        progress.skip(decks.len() - index - 1);
+                        return Err(error);
+                    }
+                }
+            }
             let [pin, pin_miller, internal_miller, internal, slow, tau] =
                 capacitance_tables(&values, &biases, context.vdd, &what)?;
             Ok(Receiver {
@@ -1187,10 +1197,10 @@ pub(crate) mod tests {
     #[test]
     fn internal_levels_pick_their_capacitance_deck() {
         assert_eq!(internal_group(0.5), 1);
-        assert_eq!(internal_group(0.5 - 1e-6), 0);
-        assert_eq!(internal_group(0.5 + 1e-6), 2);
+        assert_eq!(internal_group(0.5 - 1e-6), 2);
+        assert_eq!(internal_group(0.5 + 1e-6), 0);
         let groups: Vec<usize> = INTERNAL_BIAS.iter().map(|share| internal_group(*share)).collect();
-        assert_eq!(groups, [0, 0, 0, 1, 2, 2, 2]);
+        assert_eq!(groups, [2, 2, 2, 1, 0, 0, 0]);
     }
 
     #[test]

@@ -50,9 +50,9 @@ Each sink's clock pin drives one inverter, whose output is the sink's internal c
 
 The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin at -0.5, 0, 1/4, 1/2, 3/4, 1 and 1.5 of VDD and the internal node at the same levels but for 1.25 VDD in place of 1.5 VDD. An inverter keeps the internal node near its rails, and at ff BSIM-CMG gave NaN with SDFHx1's internal node at 1.5 VDD. Stepping the pin gives C_pin and C_int,pin. Stepping the internal node gives C_pin,int, and the charge that the internal node draws over windows from 0.5 to 32 ps after the step. That charge keeps growing for some picoseconds through the cell's wiring and the clocked stages behind the node, so it is fitted as C_int at once plus C_slow that follows with time constant tau, by least squares with tau on a fixed logarithmic grid and C_slow never negative. All six are bilinear tables over the bias, held at the step's mean bias in each time step. The capacitances are not reciprocal (C_int,pin is about 0.16 fF and C_pin,int about 0.14 fF at tt), and bias matters: with the means of each table the 6 kohm slews were up to 0.58 ps slow, with the tables within 0.35 ps (scratch runs of the same fixture, 2026-12-20).
 
-The latches behind the internal node make its operating point hard to find. The runs go into three decks by the internal node's level: below mid-swing Newton starts from the sink's voltages in the state run with the clock high, above it from those with the clock low, and at mid-swing, where the latches have no clear state, from no guess. Every node has a 1 Tohm shunt to ground. With the clock-low guess at every point Newton went to NaN at tt where the internal node was low, and at ff without the shunt it did so at some points below mid-swing. Two stages still cannot be measured at ff: SDFHx1's runs fail wherever its internal node is at or below mid-swing, and DFFHQNx2's at some points above it. There BSIM-CMG gives NaN from either guess and from none, and gmin and source stepping fail as well. A sink whose runs fail is named with its error, and its pin is one capacitance at that corner.
+The latches behind the internal node make its operating point hard to find. The runs go into three decks by the internal node's level: below mid-swing Newton starts from the sink's voltages in the state run with the clock high, above it from those with the clock low, and at mid-swing, where the latches have no clear state, from no guess. Every node has a 1 Tohm shunt to ground. With the clock-low guess at every point Newton went to NaN at tt at bias points far from that state, and at ff without the shunt it did so at some points below mid-swing. Two stages still cannot be measured at ff: SDFHx1's runs fail wherever its internal node is at or below mid-swing, and DFFHQNx2's at some points above it. There BSIM-CMG gives NaN from either guess and from none, and gmin and source stepping fail as well. A sink's three decks run one after the other, above mid-swing first, and the first that fails ends its measurement, so that at ff the two stages that fail stop after one deck each. Such a sink is named with its error, and its pin is one capacitance at that corner.
 
-Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors and stops every net of its corner. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
+Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors, and its pin is one capacitance at that corner, on which the gates then judge the model. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
 
 The fixture's transistor decks start Newton from the sink's voltages in the state run and allow it 300 iterations. Without them, at ff no operating point was found for the 6 kohm point of SDFHx1 and DFFHQNx2. With the guess DHLx1 also starts from the state that the testbench gives it, which moved its 6 kohm rising slew at ss by 0.2 ps.
 
@@ -74,19 +74,17 @@ The worst error of each sink over the three resistances and both edges (`varcx d
 | sink4 DFFHQNx2 | ff | | | stage not measured | | one capacitance |
 Every stage that was measured passes at tt and ff. At ss the stages of SDFHx1 and DFFHQNx2 are too slow on the slowest falling edge, so the model keeps one capacitance for those two pins at ss (the mean of the rising and falling edge's charge, 0.44 fF at ss). At ff the same two stages could not be measured, so their pins are one capacitance there too. All four stand in `signoff/pending` with their errors. The ss error grows with the edge's length. Waveforms of SDFHx1's 20 kohm falling edge at ss show why: the transistor's internal node slows while the second inverter's output swings (0.50 V against the model's 0.51 V 100 ps into the edge, 0.54 V against 0.57 V 8 ps later), so the second inverter's Miller charge lags the internal node as the first one's lags the pin. Neither a denser bias grid (11 levels on either axis) nor charge windows to 128 ps mended it (scratch runs of 2026-12-21). The CCS baseline misses by up to 2.9 ps on the same fixture.
 
-Each driver's output capacitance is a capacitor on its driven node.
-
 ## The solver
 
-The bare net, with each driver's output capacitance on its driven node, is reduced in the port form that playback also uses (`doc/bench.md`): block Krylov projection from every port, three blocks deep, with every port node (the drivers, the four sinks and the aggressors' far ends) a state of its own. No pin is folded into the net, because each sink's stage sits at its port (finding T4). The reduced net C x' + G x = E u is integrated by the trapezoidal rule at a fixed step of 0.1 ps, so that each step is x1 = (2C/h + G)^-1 ((2C/h - G) x0 + E (u0 + u1)) with both matrices factored once.
+The bare net is reduced in the port form that playback also uses (`doc/bench.md`): block Krylov projection from every port, three blocks deep, with every port node (the drivers, the four sinks and the aggressors' far ends) a state of its own. No pin is folded into the net, because each sink's stage sits at its port (finding T4). The reduced net C x' + G x = E u is integrated by the trapezoidal rule at a fixed step of 0.1 ps, so that each step is x1 = (2C/h + G)^-1 ((2C/h - G) x0 + E (u0 + u1)) with both matrices factored once.
 
-In each step Newton solves the port voltages and each stage's internal node together. A driver injects its table's current at the start and end of the step, with the table's slope along the output in the Jacobian, and its Miller current as the Miller capacitance times the stage input's change over the step, so that the Miller charge is exact. A sink's stage draws the charge C_pin dv_pin - C_pin,int dv_int over the step, with its capacitances at the step's mean bias, and its internal node obeys the trapezoidal rule on the inverter's current and the slow branch. Newton may take at most 30 iterations in a step, and a step that does not converge fails with the net, the time and the port or internal node that moved most. The run starts at rest with every wire where its driver's current is zero and each stage where its inverter's current is zero, and ends five of the slowest time constants of the net (with 1 mS at each driver standing in for the cell) after the last stage input has settled within 0.1% of its swing.
+In each step Newton solves the port voltages and each stage's internal node together. A driver injects its table's current at the start and end of the step, with the table's slope along the output in the Jacobian, and over the step the Miller charge of the stage input's change less the output capacitance's charge of the output's change, both capacitances from their tables at the step's mean bias. A sink's stage draws the charge C_pin dv_pin - C_pin,int dv_int over the step, with its capacitances at the step's mean bias, and its internal node obeys the trapezoidal rule on the inverter's current and the slow branch. Newton may take at most 30 iterations in a step, and a step that does not converge fails with the net, the time and the port or internal node that moved most. The run starts at rest with every wire where its driver's current is zero and each stage where its inverter's current is zero, and ends five of the slowest time constants of the net (with 1 mS at each driver standing in for the cell) after the last stage input has settled within 0.1% of its swing.
 
 The testbench's search (`doc/bench.md`) runs on this model. With the earlier modal solver and pins of one capacitance, one evaluation of a whole net with all its ports, the quiet rising edge, took 5.7 to 91 ms on one thread over the validation set, against 3.1 to 8.7 s for the same point in ngspice with the transistor cells, a ratio of 87 to 766 (median 246, `doc/results/drivers_tt.md`, run of 2026-12-20, with six runs sharing six cores). Most of an ngspice point is its operating point (`doc/bench.md`). The long nets cost most, because their runs are longest at the fixed step. The port-form solver has not been timed over the validation set yet.
 
 ## The second simulation
 
-The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table is written in `table2d`'s file format, and an XSPICE `table2d` source reads the recorded stage input (a PWL source) and the output, and pushes the table's current into the net's driven node. The output capacitance goes to ground, and the Miller current comes from a capacitor on the stage input whose current a current-controlled source copies into the output. The net is the full ladder of `tests/cases/`. Each sink's stage is a `table2d` source of the inverter's current into the internal node, and six more `table2d` sources put the stage's capacitances, at the present bias, as voltages on 1 ohm sense resistors (in fF and ps). B sources draw the pin's and the internal node's charge from the nodes' slopes, which 1 fF capacitors into grounded sense sources give, because a B source with `ddt()` of its own node left the operating point singular. The slow branch's far node follows the internal node with time constant tau on a capacitor of its own. The transient uses the trapezoidal rule with a 0.1 ps maximum step and reltol 1e-6, and ngspice's own absolute tolerances, because at 1e-15 A the sense currents stopped the first step.
+The same model runs again in ngspice (`decks/table2d.sp`). Each driver's table is written in `table2d`'s file format, and an XSPICE `table2d` source reads the recorded stage input (a PWL source) and the output, and pushes the table's current into the net's driven node. Two more `table2d` sources give the output and Miller capacitances at the present bias, and B sources draw the output's charge and push the Miller charge of the stage input's slope into the output. The net is the full ladder of `tests/cases/`. Each sink's stage is a `table2d` source of the inverter's current into the internal node, and six more `table2d` sources put the stage's capacitances, at the present bias, as voltages on 1 ohm sense resistors (in fF and ps). B sources draw the pin's and the internal node's charge from the nodes' slopes, which 1 fF capacitors into grounded sense sources give, because a B source with `ddt()` of its own node left the operating point singular. The slow branch's far node follows the internal node with time constant tau on a capacitor of its own. The transient uses the trapezoidal rule with a 0.1 ps maximum step and reltol 1e-6, and ngspice's own absolute tolerances, because at 1e-15 A the sense currents stopped the first step.
 
 `table2d` holds its edge value outside its table, so every deck sets `verbose=1`, and a run that prints "exceeds table limits", or any other code model message, fails. Note that `table2d` gives the solver partial derivatives that are not the slope of its own bilinear surface unless the grid spacing is one. That slows its Newton iterations but leaves the converged value alone, which is why the deck runs at reltol 1e-6.
 

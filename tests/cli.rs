@@ -218,7 +218,7 @@ fn options_without_help_are_found_in_either_layout() {
 }
 
 #[test]
-fn every_option_has_help_and_the_bench_names_only_corners_that_run() {
+fn every_option_has_help_and_the_bench_names_its_three_corners() {
     let build = scratch("cli-help").join("build");
     let help = |command: &str| {
         let (output, _) = varcx(&build, &words(&[command, "--help"]));
@@ -233,6 +233,7 @@ fn every_option_has_help_and_the_bench_names_only_corners_that_run() {
     }
     let bench = help("bench");
     let words: Vec<&str> = bench.split(|c: char| !c.is_ascii_alphanumeric()).collect();
-    assert!(words.contains(&"tt") && words.contains(&"ss"), "{bench}");
-    assert!(!words.contains(&"ff"), "bench --help names ff, which does not run:\n{bench}");
+    for corner in ["tt", "ss", "ff"] {
+        assert!(words.contains(&corner), "bench --help does not name {corner}:\n{bench}");
+    }
 }

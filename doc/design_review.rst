@@ -408,7 +408,8 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - The decks go straight to source stepping at tt and ss (3.6 s for the same point, every
        figure the same to ngspice's printed digits) and straight to gmin stepping at ff (about
        40 s a point). At ff even that fails on a playback deck of M5_L50_S1p0_A1 (two runs),
-       so the ff corner stays out of CI and the main job for now.
+       so the ff corner stayed out of CI and the main job until P2. The main job now benches
+       ff, and CI does not, for its time on two cores.
      - Every testbench run in CI and the main job at tt and ss; ``doc/results/accuracy.md``
        gives the decks and core-minutes of each corner. The ff corner is pending row
        ``brief:bench/ff``.
@@ -421,7 +422,10 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - Each sink's clock pin is its input stage: the inverter's DC table into the internal
        clock node, bias tables of the pin's and the internal node's charge, and the internal
        node's slow load, solved with the net in port form. A stage that misses the fixture by
-       more than 0.5 ps stops the gates of its corner.
+       more than 0.5 ps, or whose capacitance runs fail, is named with its error and its pin is
+       one capacitance at that corner: SDFHx1 and DFFHQNx2 at ss (the second inverter behind
+       the internal node, pending rows ``brief:drivers/stage-fixture/ss/...``) and at ff
+       (``brief:drivers/stage-measured/ff/...``).
      - ``a_linear_pin_gives_the_analytic_rc_edge_within_one_percent``,
        ``miller_charge_that_lags_slows_the_pin``, the fixture table that ``varcx drivers`` and
        ``varcx bench`` print (``doc/drivers.md``), and the gates of the CI pair.
@@ -434,7 +438,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        and the sinks as ``.nodeset``, and guesses for the wire ends and the aggressor buffers
        (a BUFx4 joined the state run), without ``uic``, with 300 Newton iterations; every point
        checks the sink outputs at t = 0. At ff an operating point took 38 Newton iterations and
-       1.17 s against 1495 and 32.4 s before, and the CI pair ran every deck at ff.
+       1.17 s against 1495 and 32.4 s before, and the CI pair ran every deck at ff. The sink
+       fixtures and stage capacitance runs start from the state run too (by the internal node's
+       level, with a 1 Tohm shunt), and the fixture allows 300 iterations.
      - ``state_guesses_and_logic_levels_give_the_same_point`` at tt and ff (the reference gives
        only the logic levels, because a deck with no guess starts DHLx1 in the wrong state), and
        the table in ``doc/bench.md`` (runs of 2026-12-20).

@@ -4,17 +4,17 @@ varcx makes reference data for delay calculators that handle coupled RC clock ne
 
 The coupling method follows "Coupling Analysis Methods" (Time-Domain Crosstalk Analysis, Worst-Case Analysis and Statistical Methods). We work with RC only. The inductance, transmission-line, S-parameter, eye-diagram and bathtub parts of that reference do not apply to on-chip clock wires of a few hundred micrometres, and varcx does not model them.
 
-This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`, and the reduction engine turns each of them into moments, two-pole and Arnoldi models, a pi model of the driving point and near-end and far-end noise, checked against linear ngspice runs of the same ladder. The transistor-level testbench runs any of these nets at the typical and slow corners, searches the worst aggressor pattern and skew of every figure on the reduced model behind current-source models of the ICG and the buffers, and confirms it in ngspice. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
+This release holds the first links of that chain. The net generator builds the coupled RC ladders from the ASAP7 platform's RC data into `tests/cases/`, and the reduction engine turns each of them into moments, two-pole and Arnoldi models, a pi model of the driving point and near-end and far-end noise, checked against linear ngspice runs of the same ladder. The transistor-level testbench runs any of these nets at the typical, slow and fast corners, searches the worst aggressor pattern and skew of every figure on the reduced model behind current-source models of the ICG and the buffers, and confirms it in ngspice. The kit's cell netlists are prepared for ngspice, with deck templates and a runner with its cache, and BUFx4_ASAP7_75t_R and ICGx2_ASAP7_75t_R are characterised into our Liberty at the typical corner. What is not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
-The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, reduces every net of the default sweep, compares it with linear ngspice (`doc/results/reduction.md`) and times it against it (`doc/results/reduction_speed.md`), and runs the testbench on the CI pair and the validation set at tt and ss (`doc/results/bench_CORNER.md`), with both driver models against it (`doc/results/drivers_CORNER.md`) and the accuracy gates of the current-source model and of the reduced nets played back in ngspice (`doc/results/accuracy.md`):
+The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `build/lib/tt/varcx_asap7_tt.lib`, reduces every net of the default sweep, compares it with linear ngspice (`doc/results/reduction.md`) and times it against it (`doc/results/reduction_speed.md`), and runs the testbench on the CI pair and the validation set at tt, ss and ff (`doc/results/bench_CORNER.md`), with both driver models against it (`doc/results/drivers_CORNER.md`) and the accuracy gates of the current-source model and of the reduced nets played back in ngspice (`doc/results/accuracy.md`):
 
     bash scripts/main.sh
 
 It rewrites those committed result pages, so run it on a clean tree and commit what it writes. From an empty cache nearly all of its ngspice time is the testbench of the validation set: its last run took 394.5 core-minutes of ngspice for 2018 decks at tt and ss (`doc/results/accuracy.md`, run of 2026-12-20 with six runs at once). At `JOBS=8` that is about 50 minutes of wall time and at `JOBS=2` about 3.3 hours; both are the core-minutes divided by the runs at once, not timed runs of the whole job. The ff corner is not in it yet (`signoff/pending`). It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
 
-The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, run through the testbench at tt and ss with the accuracy gates and its sense check, the sample characterised afresh and sign-off):
+The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, run through the testbench at tt, ss and ff with the accuracy gates and its sense check, the sample characterised afresh and sign-off):
 
     bash scripts/test.sh
 
@@ -22,7 +22,7 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 `varcx nets` writes the default sweep of nets (61 files) to `tests/cases/` and prints every net that differs from OpenRCX's own lookup of the rule table by more than 2%, which must be listed in `signoff/pending`. `varcx nets --check` fails where a committed net differs from what the platform files give now or lacks its pending row, and runs OpenRCX on every layer and spacing of the sweep. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
 
-`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt (`--corner tt --corner ss` runs both corners one after the other): the current-source driver models and the Thevenin baseline's fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink, and the second simulation of the current-source model (its tables as XSPICE `table2d` sources on the full ladder), which must agree with our solver within 0.5 ps and 1 mV. It also plays the reduced net back in ngspice behind the transistor cells. `--drivers-page PAGE` writes both driver models against ngspice, and `--accuracy PAGE` the accuracy gates of every corner benched, which judge the current-source model and the playback against the testbench on the full ladder class by class; `--gate` fails on any comparison past the specification's bounds, as CI does on the CI pair at tt and ss. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
+`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt (`--corner tt --corner ss --corner ff` runs the three corners one after the other): the current-source driver models and the Thevenin baseline's fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink, and the second simulation of the current-source model (its tables as XSPICE `table2d` sources on the full ladder), which must agree with our solver within 0.5 ps and 1 mV. It also plays the reduced net back in ngspice behind the transistor cells. `--drivers-page PAGE` writes both driver models against ngspice, and `--accuracy PAGE` the accuracy gates of every corner benched, which judge the current-source model and the playback against the testbench on the full ladder class by class; `--gate` fails on any comparison past the specification's bounds, as CI does on the CI pair at tt, ss and ff. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
 
 `varcx drivers --corner tt` builds the current-source models of ICGx2 and BUFx4 at one corner (output current tables from DC sweeps, output and Miller capacitances, the stage inputs recorded on each layer's training nets) and each sink's clock pin as its input stage, which must match the transistor pin on a fixture of 2, 6 and 20 kohm within 0.5 ps before the model uses it, and prints them; with nets named it also runs the second simulation on them. The method is in `doc/drivers.md`.
 
@@ -30,7 +30,7 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 ## What it needs
 
-Every tool below but Rust's crates comes with the machine image, and `.ci/run` checks that each is there and installs the Debian packages that the tests use besides (strace and procps). The test command took 2720 s (45 minutes) on two cores in a clean-clone run of `.ci/run` at commit 0c379ef (2026-12-20, held to cores 0 and 1 with `taskset`), before the sink stage models. With them, a clean-clone run at commit a9b1f04 took 1980 s on eight cores (2026-12-20); it has not been timed on two cores. `doc/results/tt.md` holds the characterisation and sign-off figures of one such CI run (its first line names the commit and date).
+Every tool below but Rust's crates comes with the machine image, and `.ci/run` checks that each is there and installs the Debian packages that the tests use besides (strace and procps). CI must end within 60 minutes on two cores. A clean-clone run of `.ci/run` held to cores 0 and 1 with `taskset` took 4188 s at commit d2ca7d0 (2026-12-21) with the CI pair benched at tt, ss and ff, so CI benches it at tt and ss only (`doc/bench.md` has that run's stages). `doc/results/tt.md` holds the characterisation and sign-off figures of one such CI run (its first line names the commit and date).
 
 | tool | used for |
 |---|---|

@@ -58,6 +58,18 @@ The CI pair through the whole testbench, after the change:
 
 Both ran on 2026-12-20 beside the other runs of the machine, and took their state runs, driver models and pin runs from the cache of earlier runs of the same decks that day. The last two columns come from running every testbench deck of each run again with `rusage` after each point, three at a time (median and range of the iterations, and ngspice seconds over points). No deck of either corner fell back to gmin or source stepping. The 101 iterations at ff are the 21 points of M3_L50_S1p0_1p5_A2 with the victim low and both aggressors starting high (push-out rise and undershoot low), and the playback decks take up to 74, because the reduced net's internal nodes have no guess. An ff point costs 0.94 times a tt point here, and 1.11 times in the same measure of an earlier pair of runs of the same points (3.73 s against 3.36 s), so the two corners differ by less than the machine's noise. At tt every figure of the CI pair is the same as before to the two decimals that the pages print but one: CLK to sink2's output capturing 0 on M3_L50_S1p0_1p5_A2 is 60.15 ps against 60.16 ps.
 
+The sink stage models are built at ff too, where two of the four stages cannot be measured and those pins are one capacitance (`doc/drivers.md`). In a clean-clone run of `.ci/run` that benched the CI pair at tt, ss and ff with `--gate`, held to two cores (`taskset -c 0,1`, commit d2ca7d0, 2026-12-21), the pair passed every gate at all three corners, but the whole run took 4188 s, past the 60 minutes that CI may take:
+
+| stage | seconds on two cores |
+|---|---|
+| cargo test | 1184 |
+| bench of the CI pair at tt, ss and ff | 1991 (7.7, 23.4 and 19.1 core-minutes of ngspice, tt mostly from the tests' cache) |
+| sense check | 38 |
+| sample characterised | 197 |
+| sign-off | 770 (756 of them its five planted faults, each command run on a clean copy and a faulted one, each copy built afresh) |
+
+So CI benches the pair at tt and ss, and ff stands in `signoff/pending` (row `brief:bench/ff`).
+
 A saved operating point reused within a deck would start Newton on the exact solution. In scratch decks of M5_L50_S1p0_A1's quiet rise that took their guesses from the deck's own operating point, Newton took 5 iterations at tt and 13 at ff, against 22 and 24 from the state run. It saved no time beyond the noise of three repeated runs (1.0 to 1.4 s of operating point against 1.3 to 1.45 s), because the cost is in the guesses rather than the iterations, and ngspice cannot change a `.nodeset` from the control block, so each reuse would need a rawfile and a second deck. The decks therefore do not reuse one.
 
 `state_guesses_and_logic_levels_give_the_same_point` in `tests/bench.rs` holds the operating point to what ngspice solves on its own. On M5_L50_S1p0_A1 at tt and ff it runs the quiet rising edge and the victim held low with the aggressor rising twice: once as the testbench writes it, and once with every guess moved to the rail of its logic level, so that only the stored state is given. Every delay, slew and CLK-to-output time, every glitch peak and width, and every sink output at t = 0 must agree within half the pages' last digit (0.005 ps, 0.005 mV). The largest difference is 0.0034 ps, CLK to sink4's output at ff; the glitches and the outputs at t = 0 agree to 0.00001 mV. A reference with no guess at all cannot be used: it starts DHLx1 at the other rail at both corners.

@@ -896,24 +896,32 @@ mod tests {
 
     #[test]
     fn the_rows_of_the_pending_list() {
-        // M3_L50_S1p0_A1 at tt: the rise at sink4, the fall at sink4 and sink3, as the list has them
+        // M7_L50_S1p0_A2 at tt: the glitch high at the ICG output and the four sinks and the
+        // undershoot low at sinks 2 to 4, as the list has them, and sink1's undershoot within
+        // its bound
         let net = |class: &Class, place: &str, ngspice: f64, model: f64| {
-            let mut comparison = compare(class, place, ngspice * PS, model * PS, ngspice * PS);
-            comparison.net = "M3_L50_S1p0_A1".into();
+            let mut comparison = compare(class, place, ngspice * MV, model * MV, ngspice * MV);
+            comparison.net = "M7_L50_S1p0_A2".into();
             comparison
         };
-        let rise = class("quiet slew rise", Kind::Slew);
-        let fall = class("quiet slew fall", Kind::Slew);
+        let high = class("glitch high, sinks", Kind::Glitch);
+        let low = class("undershoot low, sinks", Kind::Glitch);
+        let near = class("glitch high, near end", Kind::Glitch);
         let compared = [
-            net(&rise, "sink4", 50.02, 47.50),
-            net(&rise, "sink1", 40.0, 39.0),
-            net(&fall, "sink4", 41.39, 39.16),
-            net(&fall, "sink3", 41.16, 39.03),
+            net(&near, "ICG output", 200.134, 213.466),
+            net(&high, "sink1", 215.88, 229.62),
+            net(&high, "sink2", 227.41, 241.52),
+            net(&high, "sink3", 234.44, 248.81),
+            net(&high, "sink4", 236.76, 251.25),
+            net(&low, "sink1", -170.0, -175.0),
+            net(&low, "sink2", -183.11, -193.84),
+            net(&low, "sink3", -191.81, -203.01),
+            net(&low, "sink4", -194.72, -206.07),
         ];
         let verdicts = judge(&compared, &limits()).unwrap();
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
         let listing = Listing::read(&verdicts, &path, false).unwrap();
-        assert_eq!(listing.lines.len(), 3);
+        assert_eq!(listing.lines.len(), 8, "{:?}", listing.lines);
         assert!(listing.lines.iter().all(|line| line.starts_with("listed gate miss ")), "{:?}", listing.lines);
         assert!(listing.stale.is_empty(), "{:?}", listing.stale);
 

@@ -68,7 +68,7 @@ The sink stage models are built at ff too, where two of the four stages cannot b
 | sample characterised | 197 |
 | sign-off | 770 (756 of them its five planted faults, each command run on a clean copy and a faulted one, each copy built afresh) |
 
-So CI benches the pair at tt and ss, and ff stands in `signoff/pending` (row `brief:bench/ff`).
+So CI benches the pair at tt and ss, and ff stands in `signoff/pending` (row `brief:bench/ff`). The same run at commit 4646b95, with the pair at tt and ss, took 3223 s on two cores (bench 1157 s, with 7.4 and 20.4 core-minutes at tt and ss).
 
 A saved operating point reused within a deck would start Newton on the exact solution. In scratch decks of M5_L50_S1p0_A1's quiet rise that took their guesses from the deck's own operating point, Newton took 5 iterations at tt and 13 at ff, against 22 and 24 from the state run. It saved no time beyond the noise of three repeated runs (1.0 to 1.4 s of operating point against 1.3 to 1.45 s), because the cost is in the guesses rather than the iterations, and ngspice cannot change a `.nodeset` from the control block, so each reuse would need a rawfile and a second deck. The decks therefore do not reuse one.
 

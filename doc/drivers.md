@@ -92,24 +92,23 @@ Each net runs four cases: a quiet rising and a quiet falling edge, and the glitc
 
 ## Against the transistor testbench
 
-With the sink stages in place, the gates of the CI pair pass at tt and ss (`varcx bench ... --corner tt --gate` and `--corner ss --gate`, runs of 2026-12-20). The quiet slews, which the pins of one capacitance had left 2.0 to 2.3 ps fast on this pair, are now +0.24 ps (rise) and +0.79 ps (fall) at worst at tt, against bounds of 2.79 and 2.33 ps, and the quiet delays -0.06 and -0.15 ps. At ss, where sinks 3 and 4 keep one capacitance, the worst quiet slews are -2.10 ps (rise, bound 3.78 ps) and -1.43 ps (fall, bound 3.16 ps) in the clean-clone CI run at commit a9b1f04 (2026-12-20). The second simulation agrees within 0.001 ps and 0.003 mV on both nets at tt (`varcx drivers` on the CI pair, run of 2026-12-20). The validation set has not been run with the stages yet, so the table below is from the pins of one capacitance (`signoff/pending`, row `brief:drivers/validation-rerun`).
-
+The validation set was benched with the sink stages and the drivers' capacitance tables at tt and ss (`doc/results/accuracy.md`, run of 2026-12-21, which took its ngspice points from the cache of the same day's run). Every quiet delay and slew now passes at both corners, on every net, where the pins of one capacitance had left the quiet slews of six nets at tt and three at ss past their bounds. The glitches of M7_L50_S1p0_A2, the net with the least wire capacitance, went the other way: with both aggressors against the held victim, the glitch high is 13.33 mV too large at the ICG output and up to 14.49 mV at the sinks at tt (10.51 and 11.03 mV at ss), and the undershoot low up to 11.35 mV at tt, past the bound of 10 mV. The earlier model gave at most 5.82 mV on the same classes. Those classes stand in `signoff/pending` with their errors, and the cause is not found yet.
 
 The accuracy gates of `varcx bench` (`doc/bench.md`) judge the current-source model against ngspice on the full ladder with the transistor cells, class by class at each corner: quiet delays and slews at every sink, each engine's own worst push-out and pull-in over skew, delays at fixed skews that the search never visited, and every glitch place at ngspice's worst point. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stands beside it in every class as the baseline that an NLDM-based calculator would use, and no bound judges it. `varcx bench --drivers-page` writes the models themselves, the second simulation and the timing of each net; `doc/results/accuracy.md` holds the gates.
 
-Over the 25 nets of the validation set (`doc/results/accuracy.md`, run of 2026-12-20) the error of each class's worst comparison, the one furthest past or nearest to its own bound, was:
+Over the 25 nets of the validation set (`doc/results/accuracy.md`, run of 2026-12-21) the error of each class's worst comparison, the one furthest past or nearest to its own bound, was:
 
 | class | current-source model, tt | Thevenin, tt | current-source model, ss | Thevenin, ss |
 |---|---|---|---|---|
-| quiet delay, rise and fall | +1.26 ps, +1.08 ps | -15.1 ps, -12.1 ps | +1.76 ps, +1.40 ps | -21.9 ps, -17.7 ps |
-| quiet slew, rise and fall | -2.45 ps, -2.27 ps (past the bound on 6 nets) | -23.5 ps, -21.3 ps | -3.55 ps, -2.62 ps (past the bound on 3 nets) | -32.0 ps, -26.2 ps |
-| own worst push-out, rise and fall | -13.9 ps (bound 18.3 ps), -4.0 ps | -33.5 ps, -18.6 ps | -25.0 ps (bound 28.0 ps), +1.26 ps | -52.8 ps, -22.6 ps |
-| own worst pull-in, rise and fall | -1.19 ps, -1.14 ps | +17.0 ps, +22.5 ps | -1.88 ps, -1.93 ps | +29.8 ps, +43.1 ps |
-| same-skew delay, rise and fall | +2.39 ps (bound 3.22 ps), -6.23 ps (bound 7.65 ps) | +246 ps, -55.2 ps | +1.76 ps, +3.05 ps | +340 ps, -58.2 ps |
-| glitch at the sinks, low and high | +3.79 mV, +5.82 mV | +34.7 mV, +38.9 mV | +4.95 mV, +7.60 mV | +28.5 mV, +37.4 mV |
-| undershoot low, overshoot high at the sinks | -6.31 mV, +3.94 mV | -43.3 mV, -58.9 mV | -8.16 mV, +3.57 mV | -44.5 mV, -62.4 mV |
+| quiet delay, rise and fall | +0.45 ps, +0.32 ps | -15.1 ps, -12.1 ps | +0.93 ps, +0.84 ps | -21.9 ps, -17.7 ps |
+| quiet slew, rise and fall | +0.26 ps, +0.79 ps | -23.5 ps, -21.3 ps | -2.66 ps (bound 3.42 ps), -1.62 ps | -32.0 ps, -26.2 ps |
+| own worst push-out, rise and fall | +3.21 ps (bound 3.30 ps), +0.91 ps | -33.5 ps, -18.6 ps | +3.49 ps (bound 5.05 ps), +1.28 ps | -52.7 ps, -22.0 ps |
+| own worst pull-in, rise and fall | -0.86 ps, -0.95 ps | +16.6 ps, +22.7 ps | -1.61 ps, -1.79 ps | +29.8 ps, +43.3 ps |
+| same-skew delay, rise and fall | +2.18 ps (bound 3.30 ps), -1.08 ps | +245 ps, -93.4 ps | +3.68 ps (bound 5.00 ps), -1.39 ps | +421 ps, -60.5 ps |
+| glitch at the sinks, low and high | +9.49 mV, +14.49 mV (past the bound) | +34.7 mV, +38.9 mV | +6.90 mV, +11.03 mV (past the bound) | +28.5 mV, +37.4 mV |
+| undershoot low, overshoot high at the sinks | -11.35 mV (past the bound), -7.08 mV | -43.3 mV, -58.9 mV | -9.85 mV, -4.19 mV | -44.5 mV, -62.4 mV |
 
-Every class passes at both corners except the quiet slews. The model's slews are fast, and on six 50 um nets at tt and three at ss (five of the six with one aggressor) that exceeds the bound by up to 0.46 ps at tt and 0.56 ps at ss (the largest slew errors are -2.78 ps at tt and -3.96 ps at ss, both at sink4 of M3_L50_S1p5_A1). Those nets stand in `signoff/pending` as `brief:gates/current-source/CORNER/NET/quiet-slew-EDGE` with their errors. The worst own push-outs lie on the longest net, M7_L200_S1p0_A2, where ngspice's rising push-out (a third crossing at sink4) reaches its maximum 13.5 ps of skew later than the model's. Comparing each engine's own maximum keeps that within the bound, where a comparison at ngspice's skew had missed by 273 ps (finding S2).
+Every class passes at both corners but the glitch classes of M7_L50_S1p0_A2 above. The worst push-outs, pull-ins and same-skew delays lie on M7_L50_S1p0_A2 as well, where the rising push-out comes within 0.09 ps of its bound at tt. The Thevenin baseline misses everywhere by tens of picoseconds or millivolts.
 
 ## A CCS receiver baseline
 
@@ -126,4 +125,4 @@ On the CI pair (`varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L5
 | ss | rise | -2.08 to -1.84 | -1.75 to -1.32 |
 | ss | fall | -1.42 to -0.48 | -1.12 to -0.74 |
 
-At ss the current-source model keeps one capacitance for sinks 3 and 4, and there the CCS pins come closer. The validation set has not been benched with the baseline yet.
+At ss the current-source model keeps one capacitance for sinks 3 and 4, and there the CCS pins come closer. Over the validation set the drivers pages give the same table for the net that each corner picks (`doc/results/drivers_tt.md` and `doc/results/drivers_ss.md`, run of 2026-12-21).

@@ -92,7 +92,7 @@ Each net runs four cases: a quiet rising and a quiet falling edge, and the glitc
 
 ## Against the transistor testbench
 
-The validation set was benched with the sink stages and the drivers' capacitance tables at tt and ss (`doc/results/accuracy.md`, run of 2026-12-21, which took its ngspice points from the cache of the same day's run). Every quiet delay and slew now passes at both corners, on every net, where the pins of one capacitance had left the quiet slews of six nets at tt and three at ss past their bounds. The glitches of M7_L50_S1p0_A2, the net with the least wire capacitance, went the other way: with both aggressors against the held victim, the glitch high is 13.33 mV too large at the ICG output and up to 14.49 mV at the sinks at tt (10.51 and 11.03 mV at ss), and the undershoot low up to 11.35 mV at tt, past the bound of 10 mV. The earlier model gave at most 5.82 mV on the same classes. Those classes stand in `signoff/pending` with their errors, and the cause is not found yet.
+The validation set was benched with the sink stages and the drivers' capacitance tables at tt and ss (`doc/results/accuracy.md`, run of 2026-12-21, which took its ngspice points from the cache of the same day's run). Every quiet delay and slew now passes at both corners, on every net, where the pins of one capacitance had left the quiet slews of six nets at tt and three at ss past their bounds. The glitches of M7_L50_S1p0_A2, the net with the least wire capacitance, went the other way: with both aggressors against the held victim, the glitch high is 13.33 mV too large at the ICG output and up to 14.49 mV at the sinks at tt (10.51 and 11.03 mV at ss), and the undershoot low up to 11.35 mV at tt, past the bound of 10 mV. The earlier model gave at most 5.82 mV on the same classes. The stages cause it: a scratch bench of that net at tt with every pin one capacitance and the drivers' tables kept gave +5.22 mV at the ICG output, +5.51 mV at the sinks and -6.22 mV of undershoot (2026-12-21). The fixture checks whole edges only, so it says nothing of the stage's charge on a partial swing near a rail, which is what a glitch is. Those classes stand in `signoff/pending` with their errors, and so does the missing fixture.
 
 The accuracy gates of `varcx bench` (`doc/bench.md`) judge the current-source model against ngspice on the full ladder with the transistor cells, class by class at each corner: quiet delays and slews at every sink, each engine's own worst push-out and pull-in over skew, delays at fixed skews that the search never visited, and every glitch place at ngspice's worst point. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stands beside it in every class as the baseline that an NLDM-based calculator would use, and no bound judges it. `varcx bench --drivers-page` writes the models themselves, the second simulation and the timing of each net; `doc/results/accuracy.md` holds the gates.
 

@@ -170,7 +170,7 @@ pub struct Bias {
 /// above it from the state with the clock low, and at mid-swing, where the latches behind the
 /// node have no clear state, from no guess. With no guess Newton went to NaN at ff where the
 /// pin was high and the internal node low, and with the clock-low guess at every point it did
-/// so at tt where the internal node was low.
+/// so at tt at bias points far from that state.
 pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> Result<(Vec<Deck>, Vec<Bias>)> {
     let vdd = context.vdd;
     let step = vdd / super::STEPS as f64;

@@ -672,7 +672,7 @@ fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
     let models = varcx::driver::build(&context, &runner, &states, &["M3".to_string()], 4)?;
     let path = case("M3_L200_S1p0_A2.sp");
     let network = read_case(&path)?;
-    let drivers = std::sync::Arc::new(CurrentDrivers::of(&models, "M3")?);
+    let drivers = std::sync::Arc::new(CurrentDrivers::of(&models, "M3", &network)?);
     let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), Engine::Current(drivers))?;
     let stimulus = Stimulus {
         victim: Victim::Switch(Direction::Rise),

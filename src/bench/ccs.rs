@@ -119,7 +119,7 @@ pub fn baseline(context: &Context, models: &Models, results: &[NetResult]) -> Re
     let Some(worst) = worst_of(&errors)? else { return Ok(None) };
     let result = &results[worst.index];
     let network = crate::reduce::read_case(&result.case)?;
-    let drivers = CurrentDrivers::of(models, &result.layer)?;
+    let drivers = CurrentDrivers::of(models, &result.layer, &network)?;
     let ngspice = ngspice_slews(result);
     let thresholds = context.both_thresholds();
     let mut pieces_of = [[[0.0; 2]; 4]; 2];

@@ -291,7 +291,7 @@ impl Drivers {
         let mut rows = Vec::new();
         let mut shifted = Vec::new();
         for net in &loaded {
-            let drivers = CurrentDrivers::of(&models, &net.layer)?;
+            let drivers = CurrentDrivers::of(&models, &net.layer, &net.network)?;
             shifted.push(bias::bias_slews(
                 &net.network,
                 context.vdd,

@@ -186,27 +186,44 @@ impl RealTransfer {
 
 type Transfers = Arc<Vec<Vec<RealTransfer>>>;
 
-/// The current-source drivers of one layer at one corner: both cells' models, their stage
-/// inputs recorded on the layer's training loads, and the sink clock pins as input stages.
+/// The current-source drivers of one net at one corner: both cells' models, their stage inputs
+/// recorded on the layer's training loads and mixed for the load of each wire, and the sink
+/// clock pins as input stages.
 #[derive(Debug, Clone)]
 pub struct CurrentDrivers {
     pub icg: CellModel,
     pub buffer: CellModel,
     pub icg_inputs: [Recording; 2],
-    pub buffer_inputs: [Recording; 2],
+    /// aggressor k's stage inputs at index k - 1
+    pub buffer_inputs: Vec<[Recording; 2]>,
     /// the pin model of sink k at index k - 1: its input stage, or one capacitance where the
     /// stage misses the fixture
     pub receivers: Vec<Receiver>,
 }
 
 impl CurrentDrivers {
-    pub fn of(models: &crate::driver::Models, layer: &str) -> Result<CurrentDrivers> {
+    /// The drivers of `network` on `layer`. The ICG's stage input is mixed for the victim's wire
+    /// with the sinks' pins, which the training loads leave open, and each aggressor's for its
+    /// own wire.
+    pub fn of(models: &crate::driver::Models, layer: &str, network: &Network) -> Result<CurrentDrivers> {
         let inputs = models.inputs(layer)?;
+        let mixed = |recordings: &[Recording; 2], capacitance: f64, what: String| -> Result<[Recording; 2]> {
+            Ok([recordings[0].at_load(capacitance, &what)?, recordings[1].at_load(capacitance, &what)?])
+        };
+        let victim = network.wire_capacitance(0)? + models.pin_capacitance();
+        let icg_inputs =
+            mixed(&inputs.icg, victim, format!("{}: stage input of {} on the victim", network.name, models.icg.cell))?;
+        let buffer_inputs = (1..=network.aggressors())
+            .map(|k| {
+                let what = format!("{}: stage input of {} on aggressor {k}", network.name, models.buffer.cell);
+                mixed(&inputs.buffer, network.wire_capacitance(k)?, what)
+            })
+            .collect::<Result<_>>()?;
         Ok(CurrentDrivers {
             icg: models.icg.clone(),
             buffer: models.buffer.clone(),
-            icg_inputs: inputs.icg.clone(),
-            buffer_inputs: inputs.buffer.clone(),
+            icg_inputs,
+            buffer_inputs,
             receivers: models.pin_models()?,
         })
     }
@@ -219,9 +236,10 @@ impl CurrentDrivers {
             Victim::Hold { high } => Input::Level(Self::hold(&self.icg_inputs, high)),
         }];
         for k in 0..stimulus.activities.len() {
+            let recorded = &self.buffer_inputs[k];
             inputs.push(match stimulus.aggressor_edge(k) {
-                Some(edge) => Input::Wave { recording: &self.buffer_inputs[slot(edge)], at: stimulus.skews[k] },
-                None => Input::Level(Self::hold(&self.buffer_inputs, stimulus.quiet_high())),
+                Some(edge) => Input::Wave { recording: &recorded[slot(edge)], at: stimulus.skews[k] },
+                None => Input::Level(Self::hold(recorded, stimulus.quiet_high())),
             });
         }
         inputs

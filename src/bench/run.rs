@@ -701,7 +701,7 @@ pub fn bench_net(
     models: &crate::driver::Models,
 ) -> Result<NetResult> {
     let (case, network) = (net.case.as_path(), net.network.clone());
-    let current = Engine::Current(std::sync::Arc::new(CurrentDrivers::of(models, &layer.name)?));
+    let current = Engine::Current(std::sync::Arc::new(CurrentDrivers::of(models, &layer.name, &network)?));
     let model = NetModel::new(network.clone(), context.vdd, context.both_thresholds(), current)?;
     let objective = ModelObjective::new(&model)?;
     let thevenin =
@@ -765,7 +765,7 @@ pub fn bench_net(
     let playback = run.playback(&families).with_context(|| format!("{} playback", network.name))?;
 
     // the second simulation of the current-source model, which must agree with the solver
-    let drivers = CurrentDrivers::of(models, &layer.name)?;
+    let drivers = CurrentDrivers::of(models, &layer.name, &network)?;
     let second = super::table2d::compare(context, runner, case, &network, &drivers)?;
     let (_, misses) = super::table2d::table(&second);
     if !misses.is_empty() {

@@ -430,6 +430,9 @@ pub struct Recording {
     pub shift: f64,
     /// the load it was recorded into
     pub load: String,
+    /// the stage input recorded into every training load, by the capacitance of the wire that
+    /// the cell drives, lightest first
+    pub loads: Vec<(f64, Pwl)>,
 }
 
 impl Recording {
@@ -439,6 +442,43 @@ impl Recording {
 
     pub fn last(&self) -> f64 {
         self.wave.points[self.wave.points.len() - 1].1
+    }
+
+    /// The stage input into a wire of `capacitance`: the recordings of the two training loads
+    /// around it, mixed linearly in capacitance at every time point. The output stage's Miller
+    /// charge slows its own input the more the lighter the load is (on M7 at tt, BUFx4's rising
+    /// stage input took 27.9 ps from 20% to 80% into 20 um and 20.5 ps into 100 um), so a load
+    /// outside the training loads is refused rather than given the nearest recording.
+    pub fn at_load(&self, capacitance: f64, what: &str) -> Result<Recording> {
+        let (lightest, heaviest) = match (self.loads.first(), self.loads.last()) {
+            (Some(first), Some(last)) if self.loads.len() >= 2 => (first.0, last.0),
+            _ => bail!("{what}: the stage input was recorded into fewer than two loads"),
+        };
+        if self.loads.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) {
+            bail!("{what}: the training loads are not in order of capacitance");
+        }
+        if !(capacitance >= lightest && capacitance <= heaviest) {
+            bail!(
+                "{what}: a load of {:.3} fF lies outside the training loads, {:.3} to {:.3} fF",
+                capacitance * 1e15,
+                lightest * 1e15,
+                heaviest * 1e15
+            );
+        }
+        let upper = self.loads.iter().position(|(load, _)| *load >= capacitance).unwrap().max(1);
+        let ((c0, wave0), (c1, wave1)) = (&self.loads[upper - 1], &self.loads[upper]);
+        let w = (capacitance - c0) / (c1 - c0);
+        let mut times: Vec<f64> = wave0.points.iter().chain(&wave1.points).map(|(t, _)| *t).collect();
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let points = times.into_iter().map(|t| (t, (1.0 - w) * wave0.at(t) + w * wave1.at(t))).collect();
+        Ok(Recording {
+            wave: Pwl::new(points).with_context(|| what.to_string())?,
+            spread: self.spread,
+            shift: self.shift,
+            load: format!("{:.2} fF, between {:.2} and {:.2} fF", capacitance * 1e15, c0 * 1e15, c1 * 1e15),
+            loads: self.loads.clone(),
+        })
     }
 
     /// The time after which the waveform stays within `share` of its swing from its last value.
@@ -478,6 +518,7 @@ fn crossing(times: &[f64], values: &[f64], level: f64, from: f64, to: f64) -> Op
 pub fn recordings(
     values: &Measurements,
     loads: &[String],
+    capacitances: &[f64],
     middle: f64,
     vdd: f64,
     thresholds: [f64; 2],
@@ -490,6 +531,9 @@ pub fn recordings(
         .collect::<Result<_>>()?;
     if input.len() != times.len() || stages.iter().any(|stage| stage.len() != times.len()) {
         bail!("{what}: the recorded vectors differ in length");
+    }
+    if capacitances.len() != loads.len() {
+        bail!("{what}: {} training loads with {} capacitances", loads.len(), capacitances.len());
     }
     let end = times[times.len() - 1];
     let mut found = Vec::new();
@@ -521,17 +565,19 @@ pub fn recordings(
         };
         let nominal_mid = mid(&nominal)?;
         let (mut spread, mut shift) = (0.0f64, 0.0f64);
+        let mut by_load = Vec::new();
         for (j, stage) in stages.iter().enumerate() {
-            if j == NOMINAL_LOAD {
-                continue;
-            }
             let other = wave(stage)?;
-            for (t, v) in &other.points {
-                spread = spread.max((v - nominal.at(*t)).abs());
+            if j != NOMINAL_LOAD {
+                for (t, v) in &other.points {
+                    spread = spread.max((v - nominal.at(*t)).abs());
+                }
+                shift = shift.max((mid(&other)? - nominal_mid).abs());
             }
-            shift = shift.max((mid(&other)? - nominal_mid).abs());
+            by_load.push((capacitances[j], other));
         }
-        found.push(Recording { wave: nominal, spread, shift, load: loads[NOMINAL_LOAD].clone() });
+        by_load.sort_by(|a, b| a.0.total_cmp(&b.0));
+        found.push(Recording { wave: nominal, spread, shift, load: loads[NOMINAL_LOAD].clone(), loads: by_load });
     }
     let fall = found.pop().unwrap();
     let rise = found.pop().unwrap();
@@ -749,6 +795,12 @@ impl Models {
             .collect()
     }
 
+    /// The sinks' clock pins as one capacitance each, summed: what the victim's wire carries
+    /// beyond the training load's, whose sinks are open.
+    pub fn pin_capacitance(&self) -> f64 {
+        self.pins.iter().map(|[rise, fall]| 0.5 * (rise + fall)).sum()
+    }
+
     /// Every sink whose stage was not measured, with the error.
     pub fn unmeasured_stages(&self) -> Vec<String> {
         self.unmeasured
@@ -844,10 +896,16 @@ pub fn build(
             .map(|(layer, stage)| {
                 let run = progress.track(|| training_run(context, runner, stage, layer))?;
                 let loads: Vec<String> = run.nets.iter().map(|net| net.name.clone()).collect();
+                let capacitances: Vec<f64> = run
+                    .nets
+                    .iter()
+                    .map(|net| net.wire_capacitance(stage.driven.near().wire()))
+                    .collect::<Result<_>>()?;
                 let thresholds = [context.thresholds(Direction::Rise).input, context.thresholds(Direction::Fall).input];
                 recordings(
                     &run.values,
                     &loads,
+                    &capacitances,
                     run.middle,
                     context.vdd,
                     thresholds,
@@ -1117,6 +1175,7 @@ mod tests {
             spread: 0.0,
             shift: 0.0,
             load: "n".into(),
+            loads: Vec::new(),
         };
         assert_eq!(recording.settled(0.01), 10e-12);
         assert_eq!(recording.first(), 0.7);
@@ -1145,7 +1204,9 @@ mod tests {
     #[test]
     fn recordings_start_at_the_input_crossing_and_report_their_spread() {
         let loads: Vec<String> = ["a", "b", "c"].iter().map(|s| s.to_string()).collect();
-        let [rise, fall] = recordings(&training_series(0.0), &loads, 100e-12, 0.7, [0.5, 0.5], "t").unwrap();
+        let capacitances = [2e-15, 10e-15, 40e-15];
+        let [rise, fall] =
+            recordings(&training_series(0.0), &loads, &capacitances, 100e-12, 0.7, [0.5, 0.5], "t").unwrap();
         // the input crosses half at 25 ps; the stage input crosses half 5 ps later
         assert!((rise.wave.at(5e-12) - 0.35).abs() < 1e-9, "{}", rise.wave.at(5e-12));
         assert!((fall.wave.at(5e-12) - 0.35).abs() < 1e-9);
@@ -1154,6 +1215,63 @@ mod tests {
         assert_eq!(rise.load, "b");
         let mut cut = training_series(0.0);
         cut.remove("v(stage2)#7");
-        assert!(recordings(&cut, &loads, 100e-12, 0.7, [0.5, 0.5], "t").is_err());
+        assert!(recordings(&cut, &loads, &capacitances, 100e-12, 0.7, [0.5, 0.5], "t").is_err());
+        // every load's wave is kept by its capacitance, load 0 crossing 2 ps after the nominal
+        let kept: Vec<f64> = rise.loads.iter().map(|(c, _)| *c).collect();
+        assert_eq!(kept, capacitances);
+        assert!((rise.loads[0].1.at(7e-12) - 0.35).abs() < 1e-9);
+        let short = recordings(&training_series(0.0), &loads, &capacitances[..2], 100e-12, 0.7, [0.5, 0.5], "t");
+        assert!(short.unwrap_err().to_string().contains("3 training loads with 2 capacitances"));
+    }
+
+    /// A falling stage input of 10 ps from t0, held at its ends.
+    fn edge(t0: f64) -> Pwl {
+        Pwl::new(vec![(0.0, 0.7), (t0, 0.7), (t0 + 10e-12, 0.0), (100e-12, 0.0)]).unwrap()
+    }
+
+    fn loaded(loads: Vec<(f64, Pwl)>) -> Recording {
+        Recording { wave: loads[1].1.clone(), spread: 0.0, shift: 0.0, load: "b".into(), loads }
+    }
+
+    #[test]
+    fn a_load_between_two_training_loads_mixes_their_stage_inputs_in_capacitance() {
+        let recording = loaded(vec![(2e-15, edge(10e-12)), (10e-15, edge(20e-12)), (40e-15, edge(40e-12))]);
+        // a quarter of the way from 2 to 10 fF, at a time where the lighter load has fallen
+        // fully and the heavier not at all: 0.25 * 0.7
+        let mixed = recording.at_load(4e-15, "t").unwrap();
+        assert!((mixed.wave.at(20e-12) - 0.175).abs() < 1e-12, "{}", mixed.wave.at(20e-12));
+        assert!(mixed.load.starts_with("4.00 fF, between 2.00 and 10.00 fF"), "{}", mixed.load);
+        // in the last interval, a third of the way from 10 to 40 fF
+        let last = recording.at_load(20e-15, "t").unwrap();
+        assert!((last.wave.at(30e-12) - 0.7 / 3.0).abs() < 1e-12, "{}", last.wave.at(30e-12));
+        // at a training load, its own wave; at either end too
+        for (capacitance, t0) in [(10e-15, 20e-12), (2e-15, 10e-12), (40e-15, 40e-12)] {
+            let exact = recording.at_load(capacitance, "t").unwrap();
+            for t in [t0 - 1e-12, t0 + 5e-12, t0 + 11e-12] {
+                assert!((exact.wave.at(t) - edge(t0).at(t)).abs() < 1e-12);
+            }
+        }
+    }
+
+    #[test]
+    fn the_transition_of_a_stage_input_runs_from_20_to_80_percent_of_its_swing() {
+        let falling = report::transition(&edge(10e-12)).unwrap();
+        assert!((falling - 6e-12).abs() < 1e-18, "{falling}");
+        let rising = Pwl::new(vec![(0.0, 0.0), (4e-12, 0.0), (24e-12, 0.7)]).unwrap();
+        assert!((report::transition(&rising).unwrap() - 12e-12).abs() < 1e-18);
+        assert!(report::transition(&Pwl::new(vec![(0.0, 0.7), (1e-12, 0.7)]).unwrap()).is_none());
+    }
+
+    #[test]
+    fn a_load_outside_the_training_loads_or_unordered_loads_fail_by_name() {
+        let recording = loaded(vec![(2e-15, edge(10e-12)), (10e-15, edge(20e-12)), (40e-15, edge(40e-12))]);
+        for outside in [1.99e-15, 40.01e-15, f64::NAN] {
+            let error = recording.at_load(outside, "net n").unwrap_err().to_string();
+            assert!(error.contains("net n") && error.contains("outside the training loads"), "{error}");
+        }
+        let unordered = loaded(vec![(10e-15, edge(20e-12)), (2e-15, edge(10e-12)), (40e-15, edge(40e-12))]);
+        assert!(unordered.at_load(5e-15, "t").unwrap_err().to_string().contains("not in order"));
+        let single = Recording { loads: vec![(2e-15, edge(10e-12))], ..loaded(vec![(1e-15, edge(1e-12)); 2]) };
+        assert!(single.at_load(2e-15, "t").unwrap_err().to_string().contains("fewer than two loads"));
     }
 }

@@ -44,17 +44,28 @@ pub fn summary(models: &Models) -> String {
     }
     text.push_str(&fixture(models));
     text.push_str(
-        "\nStage inputs, recorded into the nominal training load, with their spread over the other loads:\n\n\
-         | layer | cell | output edge | load | first (V) | last (V) | lowest (V) | highest (V) | largest difference (mV) | mid-swing shift (ps) |\n\
-         |---|---|---|---|---|---|---|---|---|---|\n",
+        "\nStage inputs, recorded into each training load: the nominal load's waveform with the spread of the others \
+         from it, and the time from 20% to 80% of the swing into every load by the capacitance of the wire that the \
+         cell drives. A net's model mixes the two recordings around the capacitance of each driven wire, the sinks' \
+         pins included on the victim:\n\n\
+         | layer | cell | output edge | load | first (V) | last (V) | lowest (V) | highest (V) | largest difference (mV) | mid-swing shift (ps) | 20% to 80% by load |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|\n",
     );
     for layer in &models.layers {
         for (cell, recordings) in [(&models.icg.cell, &layer.icg), (&models.buffer.cell, &layer.buffer)] {
             for (edge, recording) in ["rise", "fall"].iter().zip(recordings) {
                 let low = recording.wave.points.iter().map(|(_, v)| *v).fold(f64::MAX, f64::min);
                 let high = recording.wave.points.iter().map(|(_, v)| *v).fold(f64::MIN, f64::max);
+                let by_load: Vec<String> = recording
+                    .loads
+                    .iter()
+                    .map(|(capacitance, wave)| match transition(wave) {
+                        Some(time) => format!("{:.2} fF: {:.2} ps", capacitance * 1e15, time * 1e12),
+                        None => format!("{:.2} fF: no full swing", capacitance * 1e15),
+                    })
+                    .collect();
                 text.push_str(&format!(
-                    "| {} | {} | {edge} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.2} | {:.2} |\n",
+                    "| {} | {} | {edge} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.2} | {:.2} | {} |\n",
                     layer.layer,
                     cell,
                     recording.load,
@@ -63,7 +74,8 @@ pub fn summary(models: &Models) -> String {
                     low,
                     high,
                     recording.spread * 1e3,
-                    recording.shift * 1e12
+                    recording.shift * 1e12,
+                    by_load.join(", ")
                 ));
             }
         }
@@ -114,4 +126,22 @@ pub fn fixture(models: &Models) -> String {
         Err(error) => text.push_str(&format!("\nThe pin models at {} cannot be built: {error:#}\n", models.corner)),
     }
     text
+}
+
+/// Time from 20% to 80% of a waveform's swing from its first to its last value, at the first
+/// crossing of each.
+pub fn transition(wave: &crate::reduce::response::Pwl) -> Option<f64> {
+    let (first, last) = (wave.points.first()?.1, wave.points.last()?.1);
+    let at = |share: f64| -> Option<f64> {
+        let level = first + share * (last - first);
+        wave.points.windows(2).find_map(|pair| {
+            let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+            let (a, b) = (v0 - level, v1 - level);
+            (a != b && a * b <= 0.0).then(|| t0 + (t1 - t0) * a / (a - b))
+        })
+    };
+    if first == last {
+        return None;
+    }
+    Some(at(0.8)? - at(0.2)?)
 }

@@ -504,6 +504,7 @@ mod tests {
             spread: 0.0,
             shift: 0.0,
             load: "none".into(),
+            loads: Vec::new(),
         }
     }
 
@@ -632,6 +633,7 @@ mod tests {
             spread: 0.0,
             shift: 0.0,
             load: "none".into(),
+            loads: Vec::new(),
         };
         let net = PortNet::new(&lumped(), &[], 4).unwrap();
         let drivers =

@@ -113,6 +113,20 @@ impl Network {
             .collect()
     }
 
+    /// Capacitance on wire `wire` (0 the victim, k aggressor k): its grounded capacitors and
+    /// every coupling capacitor with an end on it, as a driver sees them with the other wires
+    /// held.
+    pub fn wire_capacitance(&self, wire: u8) -> Result<f64> {
+        if !self.ports.iter().any(|(role, _)| role.wire() == wire) {
+            bail!("net {} has no wire {wire}", self.name);
+        }
+        let wires = self.wires()?;
+        let on = |node: usize| wires[node] == wire;
+        let grounded = Self::total(&self.grounded, |element| on(element.a));
+        let coupled = Self::total(&self.couplings, |element| on(element.a) || element.b.is_some_and(on));
+        Ok(grounded + coupled)
+    }
+
     /// Checks what every user of a network relies on.
     pub fn validate(&self) -> Result<()> {
         let expected = Role::order(self.aggressors());
@@ -294,6 +308,15 @@ mod tests {
         assert_eq!(network.wires().unwrap(), vec![0, 0, 0, 1, 1, 1]);
         assert!((Network::total(&network.grounded, |_| true) - 7e-15).abs() < 1e-27);
         assert_eq!(network.couplings.len(), 1);
+    }
+
+    #[test]
+    fn a_wire_carries_its_grounded_capacitors_and_every_coupling_to_it() {
+        let network = Network::from_spice(NET).unwrap();
+        // victim 1 + 2 + 1 fF grounded and 0.5 fF coupled; aggressor 3 fF and the same 0.5 fF
+        assert!((network.wire_capacitance(0).unwrap() - 4.5e-15).abs() < 1e-27);
+        assert!((network.wire_capacitance(1).unwrap() - 3.5e-15).abs() < 1e-27);
+        assert!(network.wire_capacitance(2).unwrap_err().to_string().contains("no wire 2"));
     }
 
     #[test]

@@ -655,6 +655,14 @@ fn model_glitch_and_push_out_against_a_linear_ngspice_run() -> Result<()> {
 
 // R3 in ngspice and in the model
 
+/// Held by every test that runs decks in the project's build folder. Two such tests at once ran
+/// the same driver and sink decks twice, because neither found the other's in the cache yet.
+static PROJECT_BUILD: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
+fn project_build() -> std::sync::MutexGuard<'static, ()> {
+    PROJECT_BUILD.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
 #[test]
 fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
     use varcx::bench::deck::BenchDeck;
@@ -662,6 +670,7 @@ fn r3_three_crossings_in_ngspice_and_the_model() -> Result<()> {
     use varcx::circuit::Context;
     use varcx::circuit::state::States;
     let kit = kit();
+    let _build = project_build();
     // the project's build folder, so that the CI stage that benches the CI pair reuses the M3
     // driver models and the state runs from the cache
     let build = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build");
@@ -764,6 +773,7 @@ fn state_guesses_and_logic_levels_give_the_same_point() -> Result<()> {
     use varcx::circuit::Context;
     use varcx::circuit::state::States;
     let kit = kit();
+    let _build = project_build();
     let build = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build");
     let runner = Runner::new(&build, 2)?;
     let path = case("M5_L50_S1p0_A1.sp");
@@ -948,6 +958,7 @@ fn a_layer_with_no_committed_nets_is_trained() -> Result<()> {
 // benches the pair takes its decks from the cache.
 #[test]
 fn a_bad_net_among_good_ones_fails_alone() -> Result<()> {
+    let _build = project_build();
     let folder = scratch("bench-among");
     let bad = folder.join("M5_L50_S1p0_A1_cut.sp");
     let good = std::fs::read_to_string(case("M5_L50_S1p0_A1.sp"))?;

@@ -895,10 +895,10 @@ mod tests {
     }
 
     #[test]
-    fn the_rows_of_the_pending_list() {
-        // M7_L50_S1p0_A2 at tt: the glitch high at the ICG output and the four sinks and the
-        // undershoot low at sinks 2 to 4, as the list has them, and sink1's undershoot within
-        // its bound
+    fn rows_as_the_pending_list_had_them() {
+        // M7_L50_S1p0_A2 at tt before the stage inputs were mixed by load: the glitch high at
+        // the ICG output and the four sinks and the undershoot low at sinks 2 to 4, with the
+        // rows that signoff/pending held for them, and sink1's undershoot within its bound
         let net = |class: &Class, place: &str, ngspice: f64, model: f64| {
             let mut comparison = compare(class, place, ngspice * MV, model * MV, ngspice * MV);
             comparison.net = "M7_L50_S1p0_A2".into();
@@ -919,17 +919,15 @@ mod tests {
             net(&low, "sink4", -194.72, -206.07),
         ];
         let verdicts = judge(&compared, &limits()).unwrap();
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/gate_rows.pending");
         let listing = Listing::read(&verdicts, &path, false).unwrap();
         assert_eq!(listing.lines.len(), 8, "{:?}", listing.lines);
         assert!(listing.lines.iter().all(|line| line.starts_with("listed gate miss ")), "{:?}", listing.lines);
         assert!(listing.stale.is_empty(), "{:?}", listing.stale);
 
-        // every gate row of the list records at least one miss
-        let pending = std::fs::read_to_string(&path).unwrap();
-        let rows: Vec<&str> = pending.lines().filter(|line| line.starts_with(GATE_ROW)).collect();
-        assert!(!rows.is_empty());
-        for row in rows {
+        // every gate row of the project's list records at least one miss
+        let pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+        for row in pending.lines().filter(|line| line.starts_with(GATE_ROW)) {
             assert!(!records(row).is_empty(), "{row}");
         }
         assert!(Listing::read(&verdicts, Path::new("no/such/pending"), false).is_err());

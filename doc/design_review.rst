@@ -10,7 +10,9 @@ the testbench. D2 came from the testbench's first results. The review of the dri
 round) gave T1 to T5. A review of the testbench landing ran nets outside the committed sweep
 through the generator, the reduction and the testbench, and found E1 to E5. Trying every command
 from a fresh clone with about 60 bad inputs, as a new user would, found F1 to F8, and a CI run held
-to two cores found G1. Building the gates at three corners found H1. The review of the pin and
+to two cores found G1. Building the gates at three corners found H1, and building the sink
+stages found H2, which corrects the first review's note that the stage input may be recorded at
+one load. The review of the pin and
 operating-point change ("Review of the pin and operating-point change", fourth round) gave P1 and P2,
 and a review of the gates landing (issue 26) gave K1 to K9. The table keeps each
 case with the fix and the test or run that covers it. Where the part is not built yet, the cover
@@ -444,13 +446,29 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - ``state_guesses_and_logic_levels_give_the_same_point`` at tt and ff (the reference gives
        only the logic levels, because a deck with no guess starts DHLx1 in the wrong state), and
        the table in ``doc/bench.md`` (runs of 2026-12-20).
+   * - H2
+     - M7_L50_S1p0_A2 at tt with both aggressors against the held victim: the current-source
+       model's glitch was 13.33 mV too large at the ICG output. In scratch runs with transistor
+       BUFx4 cells in place of their tables, 9.6 mV of it went, because the aggressors' recorded
+       stage input, taken into the 100 um training net, rose from 20% to 80% in 20.5 ps where
+       the 50 um net's own took 25.1 ps. The first review had checked only the stage input's
+       50% point, which moves by 0.14 ps over the loads; its slope moves by a third, because the
+       output stage's Miller charge slows its own input the more the lighter the load.
+     - high
+     - Each driven wire's stage input mixes the recordings of the two training loads around its
+       own capacitance (the victim's with the sinks' pins), and a wire outside the training
+       loads stops the model by name.
+     - ``a_load_between_two_training_loads_mixes_their_stage_inputs_in_capacitance``,
+       ``a_load_outside_the_training_loads_or_unordered_loads_fail_by_name``, the drivers
+       page's transition times by load, and the gates of the validation set
+       (``doc/results/accuracy.md``).
    * - K1
      - Pending rows without errors excused 24 gate misses in a probe.
      - high
      - A row excuses a miss only where it records that miss, with the run's error at the row's
        precision; a stale row fails the run by name.
      - ``a_row_excuses_the_miss_that_it_records``, ``a_row_with_another_error_is_stale``,
-       ``a_row_without_an_error_is_stale`` and ``the_rows_of_the_pending_list``.
+       ``a_row_without_an_error_is_stale`` and ``rows_as_the_pending_list_had_them``.
    * - K2
      - A playback with no families gave 16 comparisons and no error.
      - high

@@ -15,7 +15,7 @@ The first command builds the models at one corner and prints them, and fails if 
 |---|---|---|
 | output current I(v_in, v_out) | one nested DC sweep with the output stage's gates and the output forced by sources | `decks/stage_dc.sp` |
 | output capacitance, Miller capacitance | charge through the output's source under small steps of the output and of the stage input, at 15 bias points each | `decks/stage_cap.sp` |
-| stage input v_in(t) | the cell's own training run into the 100 um training net of the layer, per edge, at a maximum step of 0.5 ps; its spread over the 20 and 400 um nets is reported | `decks/driver.sp` |
+| stage input v_in(t) | the cell's own training run into the 20, 100 and 400 um training nets of the layer, per edge, at a maximum step of 0.5 ps; each net's model mixes the two recordings around the capacitance of the wire that the cell drives | `decks/driver.sp` |
 | sink clock pins | each sink's clock pin as its input stage: the current of the pin's inverter into the sink's internal clock node from a nested DC sweep of that inverter alone, and the charge of the pin and of the internal node under small steps of each, at 49 bias points in three decks | `decks/stage_dc.sp`, `decks/receiver_cap.sp` |
 | stage model check | every sink's clock pin behind a ramp, 2, 6 and 20 kohm and 1.9 fF, both edges, transistor pin against stage model | `decks/receiver_fixture.sp` |
 
@@ -36,7 +36,7 @@ The model first took the mean of each kind. To see whether that is enough, `varc
 
 The tables move no quiet slew of the pair by more than 0.07 ps from the means. An edge sweeps the output from one rail to the other, so it meets values on both sides of the mean. The greatest bias point moves the slews about twice as far as the least because the capacitances spread unevenly about their means (the ICG's output capacitance lies 0.024 fF below and 0.046 fF above its mean at tt). With the tables the second simulation agrees with the solver within 0.001 ps and 0.002 mV at both corners (the same runs).
 
-The recorded stage input is shifted so that the cell input's threshold crossing falls at t = 0, the same origin as the testbench's. The training run takes a maximum step of 0.5 ps for it: at ngspice's usual 2 ps the recorded edge was 11 mV off a run at 0.2 ps, at 0.5 ps it is 0.7 mV off. Its largest difference over the other training loads is 15 to 61 mV, and its mid-swing crossing moves by at most 0.11 ps, so the model uses the nominal load's waveform for every net of the layer. A held wire takes the stage input at which the cell's rising output edge starts or ends.
+The recorded stage input is shifted so that the cell input's threshold crossing falls at t = 0, the same origin as the testbench's. The training run takes a maximum step of 0.5 ps for it: at ngspice's usual 2 ps the recorded edge was 11 mV off a run at 0.2 ps, at 0.5 ps it is 0.7 mV off. Its mid-swing crossing moves by at most 0.11 ps over the training loads, but its slope does not stay put. The output stage's Miller charge slows its own input, and the more so the lighter the load, because a light output swings while the input is still moving. On M7 at tt, BUFx4's rising stage input took 27.9 ps from 20% to 80% into the 20 um net and 20.5 ps into the 100 um net, and its largest difference from the 100 um waveform over the other loads is 61 mV. The model first used the 100 um waveform for every net of the layer. On M7_L50_S1p0_A2 that made both aggressors' edges too fast (12.0 ps from 80% to 20% at the driver in the transistor cell, 10.8 ps in the model), which put 9.6 mV of the 13.3 mV glitch error at the ICG output there (scratch runs of 2026-12-21 with the second simulation's deck and transistor BUFx4 cells in place of their tables). So each driven wire now takes its own stage input: the recordings of the two training loads whose wire capacitances lie around that wire's, mixed linearly in capacitance at every time point. The victim's wire counts the sinks' pins, which the training nets leave open. A wire outside the training loads stops the model with the net's name and the capacitances. It is never given the nearest recording. The drivers page lists each training load's capacitance with its transition time. A held wire takes the stage input at which the cell's rising output edge starts or ends.
 
 ## The sink clock pins
 

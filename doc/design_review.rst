@@ -424,8 +424,9 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        node's slow load, solved with the net in port form. A stage that misses the fixture by
        more than 0.5 ps, or whose capacitance runs fail, is named with its error and its pin is
        one capacitance at that corner: SDFHx1 and DFFHQNx2 at ss (the second inverter behind
-       the internal node, pending rows ``brief:drivers/stage-fixture/ss/...``) and at ff
-       (``brief:drivers/stage-measured/ff/...``).
+       the internal node, pending rows ``brief:drivers/stage-fixture/ss/...``). At ff their
+       capacitance decks that fail with the node shunt run again without it, and both stages
+       pass.
      - ``a_linear_pin_gives_the_analytic_rc_edge_within_one_percent``,
        ``miller_charge_that_lags_slows_the_pin``, the fixture table that ``varcx drivers`` and
        ``varcx bench`` print (``doc/drivers.md``), and the gates of the CI pair.

@@ -5,7 +5,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 pub struct Progress {
     label: String,
     unit: &'static str,
-    total: usize,
+    total: AtomicUsize,
     done: AtomicUsize,
     running: AtomicUsize,
     failed: AtomicUsize,
@@ -17,7 +17,7 @@ impl Progress {
         Progress {
             label: label.to_string(),
             unit,
-            total,
+            total: AtomicUsize::new(total),
             done: AtomicUsize::new(0),
             running: AtomicUsize::new(0),
             failed: AtomicUsize::new(0),
@@ -38,6 +38,11 @@ impl Progress {
         result
     }
 
+    /// Counts `count` jobs more than the pool began with, such as a run again in another form.
+    pub fn add(&self, count: usize) {
+        self.total.fetch_add(count, Ordering::Relaxed);
+    }
+
     /// Counts `count` jobs that will not run, because one before them failed, and prints a line.
     pub fn skip(&self, count: usize) {
         if count == 0 {
@@ -48,6 +53,11 @@ impl Progress {
         eprintln!("{}", self.line(finished));
     }
 
+    /// The progress line as it stands.
+    pub fn summary(&self) -> String {
+        self.line(self.done.load(Ordering::Relaxed))
+    }
+
     fn line(&self, finished: usize) -> String {
         let skipped = self.skipped.load(Ordering::Relaxed);
         format!(
@@ -56,7 +66,7 @@ impl Progress {
             self.running.load(Ordering::Relaxed),
             self.failed.load(Ordering::Relaxed),
             if skipped > 0 { format!("{skipped} skipped, ") } else { String::new() },
-            self.total,
+            self.total.load(Ordering::Relaxed),
             self.unit
         )
     }
@@ -74,5 +84,8 @@ mod tests {
         assert_eq!(progress.line(2), "test: 2 done, 0 running, 1 failed, of 3 jobs");
         progress.skip(1);
         assert_eq!(progress.line(3), "test: 3 done, 0 running, 1 failed, 1 skipped, of 3 jobs");
+        progress.add(1);
+        assert!(progress.track(|| Ok::<_, ()>(2)).is_ok());
+        assert_eq!(progress.summary(), "test: 4 done, 0 running, 1 failed, 1 skipped, of 4 jobs");
     }
 }

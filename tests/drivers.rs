@@ -197,3 +197,32 @@ fn every_sink_stage_matches_its_transistor_pin_on_the_fixture_at_tt() -> Result<
     }
     Ok(())
 }
+
+/// The capacitance decks' second form is the first without the node shunt: the same guesses,
+/// bias points and measurements, and a header that says when it runs.
+#[test]
+fn the_second_form_of_a_capacitance_deck_drops_only_the_shunt() -> Result<()> {
+    let (context, runner, _) = models()?;
+    let states = States::run(context, runner)?;
+    let stage = driver::receiver::receiver_stage(context, 2)?;
+    let (decks, _) = driver::receiver::cap_decks(context, &stage, &states)?;
+    let retries = driver::receiver::retry_decks(context, &stage, &states)?;
+    ensure!(decks.len() == 3 && retries.len() == 3, "{} decks, {} second forms", decks.len(), retries.len());
+    let body = |text: &str| -> Vec<String> {
+        text.lines()
+            .skip(1)
+            .filter(|line| !line.starts_with('*'))
+            .map(|line| line.replace(" rshunt=1e12", ""))
+            .collect()
+    };
+    for (deck, retry) in decks.iter().zip(&retries) {
+        ensure!(retry.name == format!("{}-unshunted", deck.name), "{} against {}", retry.name, deck.name);
+        ensure!(retry.expects == deck.expects, "{}: other measurements", retry.name);
+        ensure!(deck.text.contains("\n.options method=gear reltol=1e-4 itl1=500 rshunt=1e12\n"), "{}", deck.name);
+        ensure!(!retry.text.contains("rshunt"), "{}", retry.name);
+        ensure!(retry.text.contains("runs only where the deck of receiver_cap.sp"), "{}", retry.name);
+        ensure!(body(&deck.text) == body(&retry.text), "{}: other lines than the shunt", retry.name);
+    }
+    ensure!(decks[0].text.contains(".nodeset") && !decks[1].text.contains(".nodeset"));
+    Ok(())
+}

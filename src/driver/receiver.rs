@@ -172,6 +172,46 @@ pub struct Bias {
 /// pin was high and the internal node low, and with the clock-low guess at every point it did
 /// so at tt at bias points far from that state.
 pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> Result<(Vec<Deck>, Vec<Bias>)> {
+    cap_decks_in(context, stage, states, CapForm::Shunted)
+}
+
+/// The capacitance decks in their second form, by the same index as those of `cap_decks`.
+pub fn retry_decks(context: &Context, stage: &ReceiverStage, states: &States) -> Result<Vec<Deck>> {
+    Ok(cap_decks_in(context, stage, states, CapForm::Unshunted)?.0)
+}
+
+/// The two forms of a capacitance deck. Every deck runs first with a 1 Tohm shunt from each node
+/// to ground, and only one that fails runs again without it: at ff BSIM-CMG gave NaN with the
+/// shunt at every point of SDFHx1's decks and of DFFHQNx2's deck above mid-swing, and none
+/// without it, while the decks that pass with it keep their figures and cached runs.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum CapForm {
+    Shunted,
+    Unshunted,
+}
+
+impl CapForm {
+    fn template(self) -> &'static str {
+        match self {
+            CapForm::Shunted => "receiver_cap.sp",
+            CapForm::Unshunted => "receiver_cap_unshunted.sp",
+        }
+    }
+
+    fn suffix(self) -> &'static str {
+        match self {
+            CapForm::Shunted => "",
+            CapForm::Unshunted => "-unshunted",
+        }
+    }
+}
+
+fn cap_decks_in(
+    context: &Context,
+    stage: &ReceiverStage,
+    states: &States,
+    form: CapForm,
+) -> Result<(Vec<Deck>, Vec<Bias>)> {
     let vdd = context.vdd;
     let step = vdd / super::STEPS as f64;
     let mut biases = Vec::new();
@@ -183,7 +223,7 @@ pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> R
         }
     }
     let end = STEP_START + STEP_TIME + WINDOWS[WINDOWS.len() - 1];
-    // high first: of the two stages that fail at ff, one fails only there
+    // high first: of the two stages whose first forms fail at ff, one fails only there
     let groups = [
         ("high", Some(SETUP)),
         ("middle", None),
@@ -225,8 +265,8 @@ pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> R
             None => String::new(),
         };
         let text = render(
-            &template("receiver_cap.sp")?,
-            "receiver_cap.sp",
+            &template(form.template())?,
+            form.template(),
             &[
                 ("title", format!("{}, internal node {label}", stage.what(context))),
                 ("model", context.model.display().to_string()),
@@ -241,10 +281,55 @@ pub fn cap_decks(context: &Context, stage: &ReceiverStage, states: &States) -> R
                 ("points", points),
             ],
         )?;
-        let name = format!("{}-receiver-cap-{}-{label}", context.corner.name(), stage.cell);
+        let name = format!("{}-receiver-cap-{}-{label}{}", context.corner.name(), stage.cell, form.suffix());
         decks.push(Deck { name, text, expects, raw: None });
     }
     Ok((decks, biases))
+}
+
+/// Runs a stage's capacitance decks one after the other and gives all their values. A deck that
+/// fails, or gives fewer values than it expects, runs once more in its second form (`retries`, by
+/// the same index). Where that fails too the stage stops there, and the decks after it count as
+/// skipped.
+pub fn run_cap_decks(
+    decks: &[Deck],
+    retries: &[Deck],
+    run: &dyn Fn(&Deck) -> Result<Measurements>,
+    progress: &crate::progress::Progress,
+) -> Result<Measurements> {
+    if decks.len() != retries.len() {
+        bail!("{} capacitance decks but {} second forms", decks.len(), retries.len());
+    }
+    let checked = |deck: &Deck| -> Result<Measurements> {
+        let found = run(deck)?;
+        crate::spice::Runner::check_expected(deck, &found)?;
+        Ok(found)
+    };
+    let mut values = Measurements::new();
+    for (index, (deck, retry)) in decks.iter().zip(retries).enumerate() {
+        let found = match progress.track(|| checked(deck)) {
+            Ok(found) => found,
+            Err(first) => {
+                if crate::spice::interrupted() {
+                    progress.skip(decks.len() - index - 1);
+                    return Err(first);
+                }
+                progress.add(1);
+                match progress.track(|| checked(retry)) {
+                    Ok(found) => {
+                        eprintln!("drivers: deck {} failed, and its second form {} passed", deck.name, retry.name);
+                        found
+                    }
+                    Err(second) => {
+                        progress.skip(decks.len() - index - 1);
+                        bail!("{second:#}, after its first form {first:#}");
+                    }
+                }
+            }
+        };
+        values.extend(found);
+    }
+    Ok(values)
 }
 
 /// The capacitance deck of an internal node at `share` of VDD: 0 above mid-swing, 1 at it, 2
@@ -898,18 +983,8 @@ pub fn build(
             let dc = progress.track(|| runner.run(&dc_deck(context, stage)?))?;
             let current = sweep_table(&dc, axis.clone(), axis, context.vdd, &what)?;
             let (decks, biases) = cap_decks(context, stage, states)?;
-            // one deck after the other, so that a stage whose runs fail stops at its first failed
-            // deck
-            let mut values = Measurements::new();
-            for (index, deck) in decks.iter().enumerate() {
-                match progress.track(|| runner.run(deck)) {
-                    Ok(found) => values.extend(found),
-                    Err(error) => {
-                        progress.skip(decks.len() - index - 1);
-                        return Err(error);
-                    }
-                }
-            }
+            let retries = retry_decks(context, stage, states)?;
+            let values = run_cap_decks(&decks, &retries, &|deck| runner.run(deck), progress)?;
             let [pin, pin_miller, internal_miller, internal, slow, tau] =
                 capacitance_tables(&values, &biases, context.vdd, &what)?;
             Ok(Receiver {
@@ -1201,6 +1276,87 @@ pub(crate) mod tests {
         assert_eq!(internal_group(0.5 + 1e-6), 0);
         let groups: Vec<usize> = INTERNAL_BIAS.iter().map(|share| internal_group(*share)).collect();
         assert_eq!(groups, [2, 2, 2, 1, 0, 0, 0]);
+    }
+
+    fn cap_deck(name: &str) -> Deck {
+        let measure = name.replace('-', "_");
+        let expects = vec![format!("{measure}_q0"), format!("{measure}_a0")];
+        Deck { name: name.to_string(), text: String::new(), expects, raw: None }
+    }
+
+    /// What ngspice would print for `deck`: every value it expects, or for a deck named in
+    /// `failing` none, and a NaN for one named in `garbled`.
+    fn printed(deck: &Deck, failing: &[&str], garbled: &[&str]) -> Result<Measurements> {
+        if failing.contains(&deck.name.as_str()) {
+            bail!("deck {} failed: measure {} failed", deck.name, deck.expects[0]);
+        }
+        let mut stdout = String::new();
+        for (index, name) in deck.expects.iter().enumerate() {
+            let value = if index == 1 && garbled.contains(&deck.name.as_str()) { "nan" } else { "1e-17" };
+            stdout.push_str(&format!("{name}                  =  {value}\n"));
+        }
+        crate::spice::output::read_values(&stdout)
+    }
+
+    fn forms() -> (Vec<Deck>, Vec<Deck>) {
+        let names = ["high", "middle", "low"];
+        (
+            names.iter().map(|name| cap_deck(name)).collect(),
+            names.iter().map(|name| cap_deck(&format!("{name}-unshunted"))).collect(),
+        )
+    }
+
+    #[test]
+    fn only_a_failed_capacitance_deck_runs_its_second_form() {
+        let (decks, retries) = forms();
+        let ran = std::sync::Mutex::new(Vec::new());
+        let run = |deck: &Deck| {
+            ran.lock().unwrap().push(deck.name.clone());
+            printed(deck, &["middle"], &[])
+        };
+        let progress = crate::progress::Progress::new("drivers", "runs", 3);
+        let values = run_cap_decks(&decks, &retries, &run, &progress).unwrap();
+        assert_eq!(*ran.lock().unwrap(), ["high", "middle", "middle-unshunted", "low"]);
+        assert!(values.contains_key("middle_unshunted_q0") && !values.contains_key("middle_q0"));
+        assert_eq!(values.len(), 6);
+        assert_eq!(progress.summary(), "drivers: 4 done, 0 running, 1 failed, of 4 runs");
+        // every first form passing runs no second form
+        ran.lock().unwrap().clear();
+        let run = |deck: &Deck| {
+            ran.lock().unwrap().push(deck.name.clone());
+            printed(deck, &[], &[])
+        };
+        let progress = crate::progress::Progress::new("drivers", "runs", 3);
+        run_cap_decks(&decks, &retries, &run, &progress).unwrap();
+        assert_eq!(*ran.lock().unwrap(), ["high", "middle", "low"]);
+        assert_eq!(progress.summary(), "drivers: 3 done, 0 running, 0 failed, of 3 runs");
+        assert!(run_cap_decks(&decks, &retries[1..], &run, &progress).is_err());
+    }
+
+    #[test]
+    fn a_second_form_that_fails_stops_the_stage_by_name() {
+        let (decks, retries) = forms();
+        let progress = crate::progress::Progress::new("drivers", "runs", 3);
+        let run = |deck: &Deck| printed(deck, &["high", "high-unshunted"], &[]);
+        let error = format!("{:#}", run_cap_decks(&decks, &retries, &run, &progress).unwrap_err());
+        assert!(
+            error.starts_with("deck high-unshunted failed") && error.contains("first form deck high failed"),
+            "{error}"
+        );
+        assert_eq!(progress.summary(), "drivers: 4 done, 0 running, 2 failed, 2 skipped, of 4 runs");
+        // a value left out, or one that is not a number, fails the form that printed it by name
+        let progress = crate::progress::Progress::new("drivers", "runs", 3);
+        let run = |deck: &Deck| -> Result<Measurements> {
+            let mut found = printed(deck, &[], &["low-unshunted"])?;
+            if deck.name == "low" {
+                found.remove("low_a0");
+            }
+            Ok(found)
+        };
+        let error = format!("{:#}", run_cap_decks(&decks, &retries, &run, &progress).unwrap_err());
+        assert!(error.contains("low_unshunted_a0 = NaN is not a finite number"), "{error}");
+        assert!(error.contains("deck low: no value for low_a0"), "{error}");
+        assert_eq!(progress.summary(), "drivers: 4 done, 0 running, 2 failed, of 4 runs");
     }
 
     #[test]

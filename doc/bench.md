@@ -58,7 +58,7 @@ The CI pair through the whole testbench, after the change:
 
 Both ran on 2026-12-20 beside the other runs of the machine, and took their state runs, driver models and pin runs from the cache of earlier runs of the same decks that day. The last two columns come from running every testbench deck of each run again with `rusage` after each point, three at a time (median and range of the iterations, and ngspice seconds over points). No deck of either corner fell back to gmin or source stepping. The 101 iterations at ff are the 21 points of M3_L50_S1p0_1p5_A2 with the victim low and both aggressors starting high (push-out rise and undershoot low), and the playback decks take up to 74, because the reduced net's internal nodes have no guess. An ff point costs 0.94 times a tt point here, and 1.11 times in the same measure of an earlier pair of runs of the same points (3.73 s against 3.36 s), so the two corners differ by less than the machine's noise. At tt every figure of the CI pair is the same as before to the two decimals that the pages print but one: CLK to sink2's output capturing 0 on M3_L50_S1p0_1p5_A2 is 60.15 ps against 60.16 ps.
 
-The sink stage models are built at ff too, where two of the four stages cannot be measured and those pins are one capacitance (`doc/drivers.md`). In a clean-clone run of `.ci/run` that benched the CI pair at tt, ss and ff with `--gate`, held to two cores (`taskset -c 0,1`, commit d2ca7d0, 2026-12-21), the pair passed every gate at all three corners, but the whole run took 4188 s, past the 60 minutes that CI may take:
+The sink stage models are built at ff too, where SDFHx1's and DFFHQNx2's capacitance decks that fail with the node shunt run again without it (`doc/drivers.md`). In a clean-clone run of `.ci/run` that benched the CI pair at tt, ss and ff with `--gate`, held to two cores (`taskset -c 0,1`, commit d2ca7d0, 2026-12-21), the pair passed every gate at all three corners, but the whole run took 4188 s, past the 60 minutes that CI may take:
 
 | stage | seconds on two cores |
 |---|---|

@@ -16,7 +16,7 @@ The first command builds the models at one corner and prints them, and fails if 
 | output current I(v_in, v_out) | one nested DC sweep with the output stage's gates and the output forced by sources | `decks/stage_dc.sp` |
 | output capacitance, Miller capacitance | charge through the output's source under small steps of the output and of the stage input, at 15 bias points each | `decks/stage_cap.sp` |
 | stage input v_in(t) | the cell's own training run into the 100 um training net of the layer, per edge, at a maximum step of 0.5 ps; its spread over the 20 and 400 um nets is reported | `decks/driver.sp` |
-| sink clock pins | each sink's clock pin as its input stage: the current of the pin's inverter into the sink's internal clock node from a nested DC sweep of that inverter alone, and the charge of the pin and of the internal node under small steps of each, at 49 bias points in three decks | `decks/stage_dc.sp`, `decks/receiver_cap.sp` |
+| sink clock pins | each sink's clock pin as its input stage: the current of the pin's inverter into the sink's internal clock node from a nested DC sweep of that inverter alone, and the charge of the pin and of the internal node under small steps of each, at 49 bias points in three decks | `decks/stage_dc.sp`, `decks/receiver_cap.sp`, `decks/receiver_cap_unshunted.sp` for a deck that failed |
 | stage model check | every sink's clock pin behind a ramp, 2, 6 and 20 kohm and 1.9 fF, both edges, transistor pin against stage model | `decks/receiver_fixture.sp` |
 
 The stage input is the gate net of the transistors whose drains lie on the output net: gclkn in ICGx2 (the gates N_M12_g, N_M13_g, N_M26_g and N_M27_g in the kit's netlist) and the output inverter's input in BUFx4 (eight gates, N_M1_g to N_M9_g). `varcx` finds those gates in the extracted netlist and writes the cell again as `CELL_stage`, with every one of them as a port of its own, so that a deck can force them or record one. The DC sweep and the capacitance runs tie all of them to one source. Forcing only one point of the gate net left the others up to 3.3 mV off, because the stage that drives gclkn keeps fighting the source through the net's resistors. The recording takes the first gate.
@@ -50,7 +50,7 @@ Each sink's clock pin drives one inverter, whose output is the sink's internal c
 
 The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin at -0.5, 0, 1/4, 1/2, 3/4, 1 and 1.5 of VDD and the internal node at the same levels but for 1.25 VDD in place of 1.5 VDD. An inverter keeps the internal node near its rails, and at ff BSIM-CMG gave NaN with SDFHx1's internal node at 1.5 VDD. Stepping the pin gives C_pin and C_int,pin. Stepping the internal node gives C_pin,int, and the charge that the internal node draws over windows from 0.5 to 32 ps after the step. That charge keeps growing for some picoseconds through the cell's wiring and the clocked stages behind the node, so it is fitted as C_int at once plus C_slow that follows with time constant tau, by least squares with tau on a fixed logarithmic grid and C_slow never negative. All six are bilinear tables over the bias, held at the step's mean bias in each time step. The capacitances are not reciprocal (C_int,pin is about 0.16 fF and C_pin,int about 0.14 fF at tt), and bias matters: with the means of each table the 6 kohm slews were up to 0.58 ps slow, with the tables within 0.35 ps (scratch runs of the same fixture, 2026-12-20).
 
-The latches behind the internal node make its operating point hard to find. The runs go into three decks by the internal node's level: below mid-swing Newton starts from the sink's voltages in the state run with the clock high, above it from those with the clock low, and at mid-swing, where the latches have no clear state, from no guess. Every node has a 1 Tohm shunt to ground. With the clock-low guess at every point Newton went to NaN at tt at bias points far from that state, and at ff without the shunt it did so at some points below mid-swing. Two stages still cannot be measured at ff: SDFHx1's runs fail wherever its internal node is at or below mid-swing, and DFFHQNx2's at some points above it. There BSIM-CMG gives NaN from either guess and from none, and gmin and source stepping fail as well. A sink's three decks run one after the other, above mid-swing first, and the first that fails ends its measurement, so that at ff the two stages that fail stop after one deck each. Such a sink is named with its error, and its pin is one capacitance at that corner.
+The latches behind the internal node make its operating point hard to find. The runs go into three decks by the internal node's level: below mid-swing Newton starts from the sink's voltages in the state run with the clock high, above it from those with the clock low, and at mid-swing, where the latches have no clear state, from no guess. With the clock-low guess at every point Newton went to NaN at tt at bias points far from that state. Every node has a 1 Tohm shunt to ground, which was added when Newton went to NaN at ff at some points below mid-swing. In the ff run of 2026-12-21 the shunt itself defeated four decks: BSIM-CMG gives NaN in Newton and in every stepping mode at every bias point of SDFHx1's three decks and of DFFHQNx2's deck above mid-swing, and without the shunt every point of those decks converges from the same guesses. So a deck that fails runs once more without the shunt (`decks/receiver_cap_unshunted.sp`, otherwise the same deck). Only a failed deck takes that form, so that the decks that pass with the shunt, every deck at tt and ss among them, keep their text, their cached runs and their figures. Where both forms converge the shunt moves little: on DFFHQNx2's mid-swing deck at ff the capacitances after 32 ps differ by at most 0.0003 fF of 2 fF (a scratch run of 2026-12-21). A sink's three decks run one after the other, above mid-swing first, and a deck whose second form fails as well ends its measurement. Such a sink is named with both errors, and its pin is one capacitance at that corner. `varcx drivers` prints every deck that took the second form, and its progress line counts the failed first form as a failed run and the second form as one run more.
 
 Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors, and its pin is one capacitance at that corner, on which the gates then judge the model. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
 
@@ -70,9 +70,10 @@ The worst error of each sink over the three resistances and both edges (`varcx d
 | sink4 DFFHQNx2 | ss | -0.013 | +0.651 | 20 kohm fall | -2.860 | one capacitance |
 | sink1 DFFASRHQNx1 | ff | -0.055 | +0.290 | 20 kohm fall | -0.820 | input stage |
 | sink2 DHLx1 | ff | -0.033 | +0.177 | 20 kohm rise | +0.899 | input stage |
-| sink3 SDFHx1 | ff | | | stage not measured | | one capacitance |
-| sink4 DFFHQNx2 | ff | | | stage not measured | | one capacitance |
-Every stage that was measured passes at tt and ff. At ss the stages of SDFHx1 and DFFHQNx2 are too slow on the slowest falling edge, so the model keeps one capacitance for those two pins at ss (the mean of the rising and falling edge's charge, 0.44 fF at ss). At ff the same two stages could not be measured, so their pins are one capacitance there too. All four stand in `signoff/pending` with their errors. The ss error grows with the edge's length. Waveforms of SDFHx1's 20 kohm falling edge at ss show why: the transistor's internal node slows while the second inverter's output swings (0.50 V against the model's 0.51 V 100 ps into the edge, 0.54 V against 0.57 V 8 ps later), so the second inverter's Miller charge lags the internal node as the first one's lags the pin. Neither a denser bias grid (11 levels on either axis) nor charge windows to 128 ps mended it (scratch runs of 2026-12-21). The CCS baseline misses by up to 2.9 ps on the same fixture.
+| sink3 SDFHx1 | ff | +0.014 | +0.401 | 20 kohm fall | -0.852 | input stage |
+| sink4 DFFHQNx2 | ff | +0.013 | +0.410 | 20 kohm fall | -0.901 | input stage |
+
+Every stage passes at tt and ff. At ff SDFHx1's three decks and DFFHQNx2's deck above mid-swing come from the form without the shunt. At ss the stages of SDFHx1 and DFFHQNx2 are too slow on the slowest falling edge, so the model keeps one capacitance for those two pins at ss (the mean of the rising and falling edge's charge, 0.44 fF at ss). Both stand in `signoff/pending` with their errors. The ss error grows with the edge's length. Waveforms of SDFHx1's 20 kohm falling edge at ss show why: the transistor's internal node slows while the second inverter's output swings (0.50 V against the model's 0.51 V 100 ps into the edge, 0.54 V against 0.57 V 8 ps later), so the second inverter's Miller charge lags the internal node as the first one's lags the pin. Neither a denser bias grid (11 levels on either axis) nor charge windows to 128 ps mended it (scratch runs of 2026-12-21). The CCS baseline misses by up to 2.9 ps on the same fixture.
 
 ## The solver
 

@@ -70,6 +70,8 @@ The sink stage models are built at ff too, where SDFHx1's and DFFHQNx2's capacit
 
 So CI benches the pair at tt and ss, and ff stands in `signoff/pending` (row `brief:bench/ff`). The same run at commit 4646b95, with the pair at tt and ss, took 3223 s on two cores (bench 1157 s, with 7.4 and 20.4 core-minutes at tt and ss).
 
+That run came before the capacitance decks' second form, so SDFHx1's and DFFHQNx2's pins were one capacitance at ff there. With their stages, `varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner ff --gate --jobs 2` (run of 2026-12-21) passed every gate on the CI pair at ff. Its largest errors were a push-out of +0.57 ps (bound 2.33 ps) at sink4 on M3_L50_S1p0_1p5_A2 and an undershoot of -4.10 mV (bound 10 mV) at sink4 on M5_L50_S1p0_A1, and its bench stage took 20.4 core-minutes of ngspice, with 49 of its 79 decks from the cache.
+
 A saved operating point reused within a deck would start Newton on the exact solution. In scratch decks of M5_L50_S1p0_A1's quiet rise that took their guesses from the deck's own operating point, Newton took 5 iterations at tt and 13 at ff, against 22 and 24 from the state run. It saved no time beyond the noise of three repeated runs (1.0 to 1.4 s of operating point against 1.3 to 1.45 s), because the cost is in the guesses rather than the iterations, and ngspice cannot change a `.nodeset` from the control block, so each reuse would need a rawfile and a second deck. The decks therefore do not reuse one.
 
 `state_guesses_and_logic_levels_give_the_same_point` in `tests/bench.rs` holds the operating point to what ngspice solves on its own. On M5_L50_S1p0_A1 at tt and ff it runs the quiet rising edge and the victim held low with the aggressor rising twice: once as the testbench writes it, and once with every guess moved to the rail of its logic level, so that only the stored state is given. Every delay, slew and CLK-to-output time, every glitch peak and width, and every sink output at t = 0 must agree within half the pages' last digit (0.005 ps, 0.005 mV). The largest difference is 0.0034 ps, CLK to sink4's output at ff; the glitches and the outputs at t = 0 agree to 0.00001 mV. A reference with no guess at all cannot be used: it starts DHLx1 at the other rail at both corners.

@@ -7,22 +7,35 @@ use std::sync::OnceLock;
 use varcx::circuit::Context;
 use varcx::circuit::stage::{self, Driven, Stage};
 use varcx::circuit::state::States;
+use varcx::driver::receiver::PinForm;
 use varcx::driver::{self, Models};
 use varcx::kit::{Corner, Kit};
 use varcx::spice::{Deck, Runner};
 use varcx::tech::Tech;
 
+type Built = std::result::Result<(Context, Runner, Models), String>;
+
 /// The models at tt for M5, built once for every test here, in the project's build folder, so
 /// that the CI stage that benches the CI pair takes these runs from the cache.
 fn models() -> Result<&'static (Context, Runner, Models)> {
-    static BUILT: OnceLock<std::result::Result<(Context, Runner, Models), String>> = OnceLock::new();
-    let built = BUILT.get_or_init(|| {
+    static BUILT: OnceLock<Built> = OnceLock::new();
+    built_at(&BUILT, Corner::Tt)
+}
+
+/// The same at ss.
+fn models_ss() -> Result<&'static (Context, Runner, Models)> {
+    static BUILT: OnceLock<Built> = OnceLock::new();
+    built_at(&BUILT, Corner::Ss)
+}
+
+fn built_at(cell: &'static OnceLock<Built>, corner: Corner) -> Result<&'static (Context, Runner, Models)> {
+    let built = cell.get_or_init(|| {
         let build = || -> Result<(Context, Runner, Models)> {
             let kit = Kit::locate("asap7").map_err(|error| anyhow!("the asap7 kit must be installed: {error:#}"))?;
             let folder = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build");
             std::fs::create_dir_all(&folder)?;
             let runner = Runner::new(&folder, 4)?;
-            let context = Context::new(&kit, Corner::Tt, &folder, Tech::read(&kit)?)?;
+            let context = Context::new(&kit, corner, &folder, Tech::read(&kit)?)?;
             let states = States::run(&context, &runner)?;
             let models = driver::build(&context, &runner, &states, &["M5".to_string()], 4)?;
             Ok((context, runner, models))
@@ -195,5 +208,32 @@ fn every_sink_stage_matches_its_transistor_pin_on_the_fixture_at_tt() -> Result<
             stage.slot + 1
         );
     }
+    Ok(())
+}
+
+/// At ss the stages of one inverter of SDFHx1 and DFFHQNx2 miss the fixture on the 20 kohm falling
+/// edge, so those two sinks have the two-inverter stage, which must match their transistor pins
+/// on every row; the other two keep the stage of one inverter.
+#[test]
+fn the_two_inverter_stages_match_their_transistor_pins_on_the_fixture_at_ss() -> Result<()> {
+    let (_, _, models) = models_ss()?;
+    ensure!(models.two_inverter_unmeasured.is_empty(), "{}", models.unmeasured_stages().join("\n"));
+    let slots: Vec<usize> = models.two_inverter.iter().map(|stage| stage.slot).collect();
+    ensure!(slots == [2, 3], "two-inverter stages at sinks {slots:?}");
+    ensure!(models.two_inverter_fixture.len() == 2 * 3 * 2, "{} rows", models.two_inverter_fixture.len());
+    for row in &models.two_inverter_fixture {
+        eprintln!(
+            "sink{} {:.0} kohm {}: delay {:+.3} ps, slew {:+.3} ps",
+            row.slot + 1,
+            row.resistance / 1e3,
+            row.direction.name(),
+            row.delay_error() * 1e12,
+            row.slew_error() * 1e12
+        );
+    }
+    let misses = models.fixture_misses();
+    ensure!(misses.is_empty(), "{}", misses.join("\n"));
+    let forms: Vec<PinForm> = models.pin_models()?.iter().map(|pin| pin.form).collect();
+    ensure!(forms == [PinForm::Stage, PinForm::Stage, PinForm::TwoStage, PinForm::TwoStage], "{forms:?}");
     Ok(())
 }

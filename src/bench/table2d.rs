@@ -166,13 +166,68 @@ fn receiver_lines(build: &Path, receiver: &Receiver) -> Result<(String, String)>
     for node in ["pin", "int"] {
         lines.push_str(&format!("cd{node}{k} {node}{k} sd{node}{k} 1f\nvsd{node}{k} sd{node}{k} 0 0\n"));
     }
+    // the second output's Miller charges out of the pin and the internal node, in the
+    // two-inverter form
+    let (wired, behind) = if receiver.second.is_some() {
+        (format!("-v(sps{k})*i(vsdsec{k})"), format!("-v(sim{k})*i(vsdsec{k})"))
+    } else {
+        (String::new(), String::new())
+    };
     lines.push_str(&format!(
-        "bpin{k} pin{k} 0 i=(v(cpin{k})-1)*i(vsdpin{k})-v(cpm{k})*i(vsdint{k})\n\
-         bint{k} int{k} 0 i=(v(cint{k})-1)*i(vsdint{k})-v(cim{k})*i(vsdpin{k})\n\
+        "bpin{k} pin{k} 0 i=(v(cpin{k})-1)*i(vsdpin{k})-v(cpm{k})*i(vsdint{k}){wired}\n\
+         bint{k} int{k} 0 i=(v(cint{k})-1)*i(vsdint{k})-v(cim{k})*i(vsdpin{k}){behind}\n\
          bslow{k} int{k} 0 i=1e-3*v(cslow{k})/v(tau{k})*(v(int{k})-v(lag{k}))\n\
          clag{k} lag{k} 0 1f\n\
          blag{k} 0 lag{k} i=1e-3*(v(int{k})-v(lag{k}))/v(tau{k})\n"
     ));
+    if let Some(second) = &receiver.second {
+        // the same over (internal node, second output) for the inverter behind the internal
+        // node, whose output sec has a slow branch of its own through slag
+        let axes = "x: internal node (V), y: second output (V)";
+        let sensed = [
+            ("scurrent", scaled(&second.current, 1.0), "value: current into the second output (A)"),
+            ("sim", scaled(&second.internal_miller, 1e15), "value: Miller charge out of the internal node (fF)"),
+            ("ssm", scaled(&second.second_miller, 1e15), "value: Miller charge into the second output (fF)"),
+            ("cload", scaled(&second.load, 1e15), "value: second output capacitance (fF)"),
+            ("sslow", scaled(&second.slow, 1e15), "value: slow load of the second output (fF)"),
+            ("stau", scaled(&second.tau, 1e12), "value: time constant of the slow load (ps)"),
+            ("sps", scaled(&second.pin_miller, 1e15), "value: Miller charge out of the pin (fF)"),
+        ];
+        for (name, table, value) in &sensed {
+            let path = write_named(
+                build,
+                &format!("{stem}-{name}"),
+                &described_file(table, &title, &format!("{axes}, {value}")),
+            )?;
+            models.push_str(&format!(".model tbl_{name}{k} table2d(file=\"{}\" order=2 verbose=1)\n", path.display()));
+            if *name == "scurrent" {
+                lines.push_str(&format!("arxs{k} int{k} sec{k} %id(0 sec{k}) tbl_scurrent{k}\n"));
+            } else {
+                lines.push_str(&format!(
+                    "a{name}{k} int{k} sec{k} %id(0 {name}{k}) tbl_{name}{k}\nr{name}{k} {name}{k} 0 1\n"
+                ));
+            }
+        }
+        // the charge into the second output per volt of the pin, over (pin, internal node)
+        let path = write_named(
+            build,
+            &format!("{stem}-ssp"),
+            &described_file(
+                &scaled(&second.from_pin, 1e15),
+                &title,
+                "x: pin (V), y: internal node (V), value: Miller charge into the second output (fF)",
+            ),
+        )?;
+        models.push_str(&format!(".model tbl_ssp{k} table2d(file=\"{}\" order=2 verbose=1)\n", path.display()));
+        lines.push_str(&format!("assp{k} pin{k} int{k} %id(0 ssp{k}) tbl_ssp{k}\nrssp{k} ssp{k} 0 1\n"));
+        lines.push_str(&format!(
+            "cdsec{k} sec{k} sdsec{k} 1f\nvsdsec{k} sdsec{k} 0 0\n\
+             bsec{k} sec{k} 0 i=(v(cload{k})-1)*i(vsdsec{k})-v(ssm{k})*i(vsdint{k})-v(ssp{k})*i(vsdpin{k})\n\
+             bsslow{k} sec{k} 0 i=1e-3*v(sslow{k})/v(stau{k})*(v(sec{k})-v(slag{k}))\n\
+             cslag{k} slag{k} 0 1f\n\
+             bslag{k} 0 slag{k} i=1e-3*(v(sec{k})-v(slag{k}))/v(stau{k})\n"
+        ));
+    }
     Ok((models, lines))
 }
 
@@ -277,6 +332,9 @@ pub fn deck(
         let rest = receiver.rest(level, 0.0)?;
         let k = receiver.slot + 1;
         pins.push_str(&format!(".nodeset v(int{k})={:.6e} v(lag{k})={:.6e}\n", rest.internal, rest.far));
+        if receiver.second.is_some() {
+            pins.push_str(&format!(".nodeset v(sec{k})={:.6e} v(slag{k})={:.6e}\n", rest.second, rest.second_far));
+        }
     }
     let places = ["port0", "pin1", "pin2", "pin3", "pin4"];
     let mut measures = String::new();

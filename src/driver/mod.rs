@@ -708,6 +708,11 @@ pub struct Models {
     pub fixture: Vec<receiver::FixtureRow>,
     /// sinks whose stage runs failed, by slot with the error; their pins are one capacitance
     pub unmeasured: Vec<(usize, String)>,
+    /// the two-inverter stages of the sinks whose stage of one inverter misses the fixture, their
+    /// fixture rows, and those sinks whose two-inverter runs failed
+    pub two_inverter: Vec<receiver::Receiver>,
+    pub two_inverter_fixture: Vec<receiver::FixtureRow>,
+    pub two_inverter_unmeasured: Vec<(usize, String)>,
     pub layers: Vec<LayerInputs>,
     /// layers whose training runs failed, with the error; the other layers go on
     pub failed: Vec<(String, String)>,
@@ -731,17 +736,21 @@ impl Models {
         bail!("the stage inputs of {} layers at {} were not recorded:\n{}", lines.len(), self.corner, lines.join("\n"))
     }
 
-    /// The pin model of every sink: its stage where every fixture row of it agrees, else one
-    /// capacitance, the mean of its rising and falling edge's, as where its stage was not
-    /// measured.
+    /// The pin model of every sink: its stage of one inverter where every fixture row of it
+    /// agrees, else its two-inverter stage where every row of that agrees, else one capacitance,
+    /// the mean of its rising and falling edge's, as where its stage was not measured.
     pub fn pin_models(&self) -> Result<Vec<receiver::Receiver>> {
+        let passing = |stages: &[receiver::Receiver], fixture: &[receiver::FixtureRow], slot: usize| {
+            let stage = stages.iter().find(|stage| stage.slot == slot)?;
+            let rows: Vec<&receiver::FixtureRow> = fixture.iter().filter(|row| row.slot == slot).collect();
+            (!rows.is_empty() && rows.iter().all(|row| row.agrees())).then(|| stage.clone())
+        };
         (0..SINKS.len())
             .map(|slot| {
-                if let Some(stage) = self.receivers.iter().find(|stage| stage.slot == slot) {
-                    let rows: Vec<&receiver::FixtureRow> = self.fixture.iter().filter(|row| row.slot == slot).collect();
-                    if !rows.is_empty() && rows.iter().all(|row| row.agrees()) {
-                        return Ok(stage.clone());
-                    }
+                if let Some(stage) = passing(&self.receivers, &self.fixture, slot)
+                    .or_else(|| passing(&self.two_inverter, &self.two_inverter_fixture, slot))
+                {
+                    return Ok(stage);
                 }
                 let [rise, fall] = self.pins[slot];
                 receiver::Receiver::capacitance(SINKS[slot], slot, &self.corner, self.icg.vdd, 0.5 * (rise + fall))
@@ -749,19 +758,30 @@ impl Models {
             .collect()
     }
 
-    /// Every sink whose stage was not measured, with the error.
+    /// Every sink whose stage, or two-inverter stage, was not measured, with the error.
     pub fn unmeasured_stages(&self) -> Vec<String> {
-        self.unmeasured
-            .iter()
-            .map(|(slot, error)| format!("sink{} {} at {}: {error}", slot + 1, SINKS[*slot], self.corner))
+        let one = self.unmeasured.iter().map(|(slot, error)| (slot, "", error));
+        let two = self.two_inverter_unmeasured.iter().map(|(slot, error)| (slot, " two-inverter", error));
+        one.chain(two)
+            .map(|(slot, form, error)| format!("sink{} {}{form} at {}: {error}", slot + 1, SINKS[*slot], self.corner))
             .collect()
     }
 
-    /// Every fixture row whose stage model misses the transistor pin, by sink, resistance and
-    /// edge with its errors; no gate runs on such a stage.
-    pub fn fixture_misses(&self) -> Vec<String> {
+    /// The fixture rows of the last stage model tried for each sink: the two-inverter stage's
+    /// where the sink has one, else the stage of one inverter's.
+    pub fn last_fixture(&self) -> Vec<&receiver::FixtureRow> {
         self.fixture
             .iter()
+            .filter(|row| !self.two_inverter_fixture.iter().any(|two| two.slot == row.slot))
+            .chain(&self.two_inverter_fixture)
+            .collect()
+    }
+
+    /// Every fixture row whose last stage model misses the transistor pin, by sink, resistance and
+    /// edge with its errors; no gate runs on such a stage.
+    pub fn fixture_misses(&self) -> Vec<String> {
+        self.last_fixture()
+            .into_iter()
             .filter(|row| !row.agrees())
             .map(|row| {
                 format!(
@@ -880,7 +900,23 @@ pub fn build(
             runs.extend(values);
         }
         let fixture = receiver::fixture_rows(&runs, &receivers, &receiver::Fixture::of(context))?;
+        // the second inverter only for the sinks whose stage of one inverter misses, so that the
+        // stages that pass keep their tables and their runs
+        let missing: Vec<&receiver::Receiver> = receivers
+            .iter()
+            .filter(|stage| fixture.iter().any(|row| row.slot == stage.slot && !row.agrees()))
+            .collect();
+        let (two_inverter, two_inverter_unmeasured) = if missing.is_empty() {
+            (Vec::new(), Vec::new())
+        } else {
+            let progress = crate::progress::Progress::new("drivers", "two-inverter runs", 4 * missing.len());
+            receiver::build_two_inverter(context, runner, states, &missing, &progress)?
+        };
+        let two_inverter_fixture = receiver::fixture_rows(&runs, &two_inverter, &receiver::Fixture::of(context))?;
         Ok(Models {
+            two_inverter,
+            two_inverter_fixture,
+            two_inverter_unmeasured,
             corner: context.corner.name().to_string(),
             icg,
             buffer,
@@ -1067,6 +1103,9 @@ mod tests {
             receivers: Vec::new(),
             fixture: Vec::new(),
             unmeasured: Vec::new(),
+            two_inverter: Vec::new(),
+            two_inverter_fixture: Vec::new(),
+            two_inverter_unmeasured: Vec::new(),
             layers: Vec::new(),
             failed: Vec::new(),
         };

@@ -51,6 +51,11 @@ pub struct ReceiverStage {
     pub subckt: String,
     pub ports: Vec<String>,
     pub outputs: Vec<String>,
+    /// the outputs of the inverter behind the internal node, in the two-inverter form only
+    pub seconds: Vec<String>,
+    /// the same subcircuit with that inverter as its only transistors, for its DC sweep, in the
+    /// two-inverter form only
+    pub behind: Option<PathBuf>,
 }
 
 /// Writes BUILD/netlists/CELL_receiver.sp from the prepared netlist of sink `slot` (0 to 3).
@@ -77,6 +82,47 @@ pub fn receiver_stage(context: &Context, slot: usize) -> Result<ReceiverStage> {
         subckt,
         ports,
         outputs,
+        seconds: Vec::new(),
+        behind: None,
+    })
+}
+
+/// Writes BUILD/netlists/CELL_second.sp from the prepared netlist of sink `slot`: the sink with
+/// the outputs of its clock pin's inverter and then those of the inverter behind them as its last
+/// ports, CELL_second_alone.sp with the clock pin's inverter as its only transistors, and
+/// CELL_second_behind.sp with the second inverter as its only transistors.
+pub fn two_inverter_stage(context: &Context, slot: usize) -> Result<ReceiverStage> {
+    let cell = *SINKS.get(slot).ok_or_else(|| anyhow!("there is no sink {}", slot + 1))?;
+    let (path, ports) = context.netlist(cell)?;
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let outputs = prepare::receiver_outputs(&text, cell, "CLK")?;
+    let seconds = prepare::second_outputs(&text, cell, &outputs[0])?;
+    let prepared = Prepared { cell: cell.to_string(), ports: ports.clone(), text };
+    let what = "the clock inverters' outputs";
+    let exposed_nodes: Vec<String> = outputs.iter().chain(&seconds).cloned().collect();
+    let (subckt, exposed) = prepare::expose_as(&prepared, &exposed_nodes, "second", what)?;
+    let out = path.with_file_name(format!("{subckt}.sp"));
+    crate::spice::write_whole(&out, &exposed)?;
+    let (_, alone) = prepare::expose_as(&prepare::only_stage(&prepared, "CLK")?, &exposed_nodes, "second", what)?;
+    let alone_path = path.with_file_name(format!("{subckt}_alone.sp"));
+    crate::spice::write_whole(&alone_path, &alone)?;
+    let (_, behind) =
+        prepare::expose_as(&prepare::only_inverter(&prepared, &outputs[0])?, &exposed_nodes, "second", what)?;
+    let behind_path = path.with_file_name(format!("{subckt}_behind.sp"));
+    crate::spice::write_whole(&behind_path, &behind)?;
+    let mut ports = ports.clone();
+    ports.extend((0..outputs.len()).map(|index| format!("INTERNAL{index}")));
+    ports.extend((0..seconds.len()).map(|index| format!("SECOND{index}")));
+    Ok(ReceiverStage {
+        slot,
+        cell: cell.to_string(),
+        path: std::fs::canonicalize(&out)?,
+        alone: std::fs::canonicalize(&alone_path)?,
+        subckt,
+        ports,
+        outputs,
+        seconds,
+        behind: Some(std::fs::canonicalize(&behind_path)?),
     })
 }
 
@@ -84,14 +130,21 @@ impl ReceiverStage {
     /// The instance nodes with the clock pin on `stage` and the inverter's outputs on `out`; data
     /// as in SETUP, set and reset inactive, scan off, the output on a node of its own.
     pub fn forced_nodes(&self) -> Result<String> {
+        self.nodes("stage", "out", "second")
+    }
+
+    /// The instance nodes with the clock pin on `pin`, the inverter's outputs on `internal` and
+    /// the second inverter's on `second`, the rest as in `forced_nodes`.
+    pub fn nodes(&self, pin: &str, internal: &str, second: &str) -> Result<String> {
         let data = if SETUP.data_high(transparent_high(&self.cell)) { "vdd" } else { "vss" };
         crate::circuit::cells::instance_nodes(&self.subckt, &self.ports, &|port| match port {
             "D" => Some(data.to_string()),
             "VSS" | "SE" | "SI" => Some("vss".to_string()),
             "VDD" | "SETN" | "RESETN" => Some("vdd".to_string()),
-            "CLK" => Some("stage".to_string()),
+            "CLK" => Some(pin.to_string()),
             "Q" | "QN" => Some("q".to_string()),
-            internal if internal.starts_with("INTERNAL") => Some("out".to_string()),
+            node if node.starts_with("INTERNAL") => Some(internal.to_string()),
+            node if node.starts_with("SECOND") => Some(second.to_string()),
             _ => None,
         })
     }
@@ -105,8 +158,12 @@ impl ReceiverStage {
     /// left out.
     pub fn initial(&self, states: &States, setup: &Setup) -> Result<String> {
         let prefix = format!("v(xsink{}.", self.slot + 1);
-        let forced: Vec<String> =
-            self.outputs.iter().map(|node| format!("{prefix}{})", node.to_ascii_lowercase())).collect();
+        let forced: Vec<String> = self
+            .outputs
+            .iter()
+            .chain(&self.seconds)
+            .map(|node| format!("{prefix}{})", node.to_ascii_lowercase()))
+            .collect();
         let lines: Vec<String> = states
             .of(setup)
             .lines()
@@ -259,6 +316,190 @@ pub fn internal_group(share: f64) -> usize {
     }
 }
 
+/// Levels of the second output in the second inverter's capacitance runs, as shares of VDD.
+pub const SECOND_BIAS: [f64; 7] = INTERNAL_BIAS;
+
+/// The DC sweep of the inverter behind the internal node: its current into the second output over
+/// the internal node and the second output, both on the drivers' output axis, on the copy of the
+/// sink with that inverter as its only transistors.
+pub fn second_dc_deck(context: &Context, stage: &ReceiverStage) -> Result<Deck> {
+    let behind =
+        stage.behind.as_ref().ok_or_else(|| anyhow!("{}: the stage has no second inverter", stage.what(context)))?;
+    let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
+    sweep_deck(
+        context,
+        &format!("{}-receiver-second-dc-{}", context.corner.name(), stage.cell),
+        &format!("{}, second inverter", stage.what(context)),
+        behind,
+        &format!("{} {}", stage.nodes("vss", "stage", "out")?, stage.subckt),
+        &axis,
+        &axis,
+        &format!(".options rshunt={FLOATING_SHUNT:e}"),
+    )
+}
+
+/// The two grids of the capacitance runs with the second inverter: the first inverter's over
+/// (pin, internal node) with the second output where its inverter rests, and the second
+/// inverter's over (internal node, second output) with the pin held.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Grid {
+    First,
+    Second,
+}
+
+/// One bias point of those runs; `stepped` names the grid's input (Pin) or its output (Internal).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub grid: Grid,
+    pub stepped: Stepped,
+    pub pin: f64,
+    pub internal: f64,
+    pub second: f64,
+    pub step: f64,
+}
+
+impl Point {
+    /// The name of the point's measurements and the sources of the grid's input and output.
+    fn names(&self, index: usize) -> (String, [&'static str; 2]) {
+        match self.grid {
+            Grid::First => (format!("c{index}"), ["stage", "out"]),
+            Grid::Second => (format!("d{index}"), ["out", "second"]),
+        }
+    }
+}
+
+/// The pin's level in the second inverter's runs: on the side where the first inverter pulls the
+/// internal node towards its forced level, and low at mid-swing, because with the pin, the
+/// internal node and the second output all at mid-swing the transient's operating point failed
+/// at ss for SDFHx1.
+pub fn held_pin(internal_share: f64, vdd: f64) -> f64 {
+    if internal_group(internal_share) == 2 { vdd } else { 0.0 }
+}
+
+/// The capacitance runs of the two-inverter form, in three decks by the internal node's level as
+/// in `cap_decks`; `behind` is the second inverter's current table, whose rest gives the second
+/// output's level on the first grid.
+pub fn second_cap_decks(
+    context: &Context,
+    stage: &ReceiverStage,
+    states: &States,
+    behind: &Table2,
+) -> Result<(Vec<Deck>, Vec<Point>)> {
+    let vdd = context.vdd;
+    let what = stage.what(context);
+    let points = second_points(vdd, behind, &what)?;
+    let end = STEP_START + STEP_TIME + WINDOWS[WINDOWS.len() - 1];
+    let groups = [
+        ("high", Some(SETUP)),
+        ("middle", None),
+        ("low", Some(Setup { victim: Victim::Switch(Direction::Fall), stored: SETUP.stored })),
+    ];
+    let mut decks = Vec::new();
+    for (place, (label, setup)) in groups.iter().enumerate() {
+        let mut text = String::new();
+        let mut expects = Vec::new();
+        for (index, point) in
+            points.iter().enumerate().filter(|(_, point)| internal_group(point.internal / vdd) == place)
+        {
+            let mut moves = [0.0; 3];
+            let moved = match (point.grid, point.stepped) {
+                (Grid::First, Stepped::Pin) => 0,
+                (Grid::First, Stepped::Internal) | (Grid::Second, Stepped::Pin) => 1,
+                (Grid::Second, Stepped::Internal) => 2,
+            };
+            moves[moved] = point.step;
+            text.push_str(&format!(
+                "alterparam vin={}\nalterparam vout={}\nalterparam vsec={}\nalterparam din={}\nalterparam dout={}\nalterparam dsec={}\nreset\ntran 0.05p {} 0 0.1p\n",
+                number(point.pin),
+                number(point.internal),
+                number(point.second),
+                number(moves[0]),
+                number(moves[1]),
+                number(moves[2]),
+                number(end)
+            ));
+            let (prefix, _) = point.names(index);
+            for source in ["stage", "out", "second"] {
+                let name = format!("{prefix}_{source}");
+                text.push_str(&format!("meas tran {name}_before find i(v{source}) at={}\n", number(STEP_START)));
+                expects.push(format!("{name}_before"));
+                for (window, after) in WINDOWS.iter().enumerate() {
+                    let to = number(STEP_START + STEP_TIME + after);
+                    text.push_str(&format!(
+                        "meas tran {name}_q{window} integ i(v{source}) from=0 to={to}\nmeas tran {name}_a{window} find i(v{source}) at={to}\n"
+                    ));
+                    expects.extend([format!("{name}_q{window}"), format!("{name}_a{window}")]);
+                }
+            }
+        }
+        let initial = match setup {
+            Some(setup) => stage.initial(states, setup)?,
+            None => String::new(),
+        };
+        let deck = render(
+            &template("receiver_second_cap.sp")?,
+            "receiver_second_cap.sp",
+            &[
+                ("title", format!("{what}, internal node {label}")),
+                ("model", context.model.display().to_string()),
+                ("netlist", stage.path.display().to_string()),
+                ("vdd", format!("{vdd}")),
+                ("temp", format!("{}", context.temperature)),
+                ("t0", number(STEP_START)),
+                ("t1", number(STEP_START + STEP_TIME)),
+                ("ports", format!("{} {}", stage.forced_nodes()?, stage.subckt)),
+                ("initial", initial),
+                ("stepping", if *label == "middle" { String::new() } else { " gminsteps=0".to_string() }),
+                ("osdi", context.osdi.display().to_string()),
+                ("points", text),
+            ],
+        )?;
+        let name = format!("{}-receiver-second-cap-{}-{label}", context.corner.name(), stage.cell);
+        decks.push(Deck { name, text: deck, expects, raw: None });
+    }
+    Ok((decks, points))
+}
+
+/// The bias points of the two-inverter runs, first grid first, each stepped at its input and then
+/// at its output.
+pub fn second_points(vdd: f64, behind: &Table2, what: &str) -> Result<Vec<Point>> {
+    let step = vdd / super::STEPS as f64;
+    let mut points = Vec::new();
+    for stepped in [Stepped::Pin, Stepped::Internal] {
+        for pin in PIN_BIAS {
+            for internal in INTERNAL_BIAS {
+                let second = behind
+                    .zero_along_y(internal * vdd)
+                    .with_context(|| format!("{what}: no resting second output for internal node {internal} VDD"))?;
+                points.push(Point {
+                    grid: Grid::First,
+                    stepped,
+                    pin: pin * vdd,
+                    internal: internal * vdd,
+                    second,
+                    step,
+                });
+            }
+        }
+    }
+    for stepped in [Stepped::Pin, Stepped::Internal] {
+        for internal in INTERNAL_BIAS {
+            for second in SECOND_BIAS {
+                let pin = held_pin(internal, vdd);
+                points.push(Point {
+                    grid: Grid::Second,
+                    stepped,
+                    pin,
+                    internal: internal * vdd,
+                    second: second * vdd,
+                    step,
+                });
+            }
+        }
+    }
+    Ok(points)
+}
+
 /// Charge drawn from a source per volt of the step over a window that ends `after` the step:
 /// the charge through it less what the DC current carries (the current before the step up to
 /// its start, the mean over the step, the current at the window's end after it). A source
@@ -340,7 +581,11 @@ pub struct Capacitances {
 /// The stage model of one sink at one corner. Currents and charges follow the pin's inverter:
 /// the pin draws C_pin dv_pin - C_pin_miller dv_internal, and the internal node obeys
 /// C_internal dv_internal - C_internal_miller dv_pin + i_slow = I(v_pin, v_internal), where
-/// i_slow charges the slow part of its load through a branch of time constant tau.
+/// i_slow charges the slow part of its load through a branch of time constant tau. In the
+/// two-inverter form the inverter behind the internal node has its own output as one more node:
+/// the pin then also gives up C_pin_miller' dv_second and the internal node C_internal_miller'
+/// dv_second, and the second output obeys C_load dv_second - C_second_miller dv_internal -
+/// C_from_pin dv_pin + i_slow' = I'(v_internal, v_second).
 #[derive(Debug, Clone)]
 pub struct Receiver {
     pub cell: String,
@@ -356,6 +601,39 @@ pub struct Receiver {
     pub internal: Table2,
     pub slow: Table2,
     pub tau: Table2,
+    /// the inverter behind the internal node, in the two-inverter form
+    pub second: Option<Second>,
+}
+
+/// The inverter behind the internal node: its current into its output and its capacitances, all
+/// over (internal node, second output) in V.
+#[derive(Debug, Clone)]
+pub struct Second {
+    pub current: Table2,
+    /// charge out of the internal node per volt of the second output, the internal node held
+    pub internal_miller: Table2,
+    /// charge into the second output per volt of the internal node, the second output held
+    pub second_miller: Table2,
+    /// the second output's load at once, and what follows through its slow branch
+    pub load: Table2,
+    pub slow: Table2,
+    pub tau: Table2,
+    /// charge out of the pin per volt of the second output, through the cell's wiring
+    pub pin_miller: Table2,
+    /// charge into the second output per volt of the pin, over (pin, internal node)
+    pub from_pin: Table2,
+}
+
+/// Capacitances of the second inverter at one bias point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SecondCapacitances {
+    pub internal_miller: f64,
+    pub second_miller: f64,
+    pub load: f64,
+    pub slow: f64,
+    pub tau: f64,
+    pub pin_miller: f64,
+    pub from_pin: f64,
 }
 
 /// How a sink's clock pin is modelled.
@@ -363,6 +641,8 @@ pub struct Receiver {
 pub enum PinForm {
     /// its input stage
     Stage,
+    /// its input stage and the inverter behind it, where the input stage alone misses the fixture
+    TwoStage,
     /// one capacitance, where the stage misses the fixture
     Capacitance,
 }
@@ -371,6 +651,7 @@ impl PinForm {
     pub fn name(self) -> &'static str {
         match self {
             PinForm::Stage => "input stage",
+            PinForm::TwoStage => "input stage with its second inverter",
             PinForm::Capacitance => "one capacitance",
         }
     }
@@ -378,39 +659,158 @@ impl PinForm {
 
 /// The tables of the capacitance runs, by bias point.
 pub fn capacitance_tables(values: &Measurements, biases: &[Bias], vdd: f64, what: &str) -> Result<[Table2; 6]> {
+    let named: Vec<(String, Bias)> =
+        biases.iter().enumerate().map(|(index, bias)| (format!("c{index}"), *bias)).collect();
     let pins: Vec<f64> = PIN_BIAS.iter().map(|share| share * vdd).collect();
     let internals: Vec<f64> = INTERNAL_BIAS.iter().map(|share| share * vdd).collect();
+    grid_tables(values, &named, ["stage", "out"], (pins, internals), vdd, what)
+}
+
+/// The tables of the two-inverter runs: the first inverter's six as `capacitance_tables` gives
+/// them, with the second output resting; the second inverter's Miller charge out of the internal
+/// node, its Miller charge into the second output, and the second output's load at once, its slow
+/// part and time constant; and the pin's direct coupling to the second output, the charge out of
+/// the pin per volt of the second output over (internal node, second output) and that into the
+/// second output per volt of the pin over (pin, internal node).
+pub fn second_tables(
+    values: &Measurements,
+    points: &[Point],
+    vdd: f64,
+    what: &str,
+) -> Result<([Table2; 6], [Table2; 7])> {
+    let shares = |shares: &[f64]| -> Vec<f64> { shares.iter().map(|share| share * vdd).collect() };
+    let of = |grid: Grid| -> Vec<(String, Bias)> {
+        points
+            .iter()
+            .enumerate()
+            .filter(|(_, point)| point.grid == grid)
+            .map(|(index, point)| {
+                let (x, y) = match grid {
+                    Grid::First => (point.pin, point.internal),
+                    Grid::Second => (point.internal, point.second),
+                };
+                (point.names(index).0, Bias { stepped: point.stepped, pin: x, internal: y, step: point.step })
+            })
+            .collect()
+    };
+    let first = grid_tables(
+        values,
+        &of(Grid::First),
+        ["stage", "out"],
+        (shares(&PIN_BIAS), shares(&INTERNAL_BIAS)),
+        vdd,
+        what,
+    )?;
+    let second_what = format!("{what}, second inverter");
+    let [_, internal_miller, second_miller, load, slow, tau] = grid_tables(
+        values,
+        &of(Grid::Second),
+        ["out", "second"],
+        (shares(&INTERNAL_BIAS), shares(&SECOND_BIAS)),
+        vdd,
+        &second_what,
+    )?;
+    let pin_miller = coupling(
+        values,
+        &of(Grid::Second),
+        (Stepped::Internal, "stage"),
+        (shares(&INTERNAL_BIAS), shares(&SECOND_BIAS)),
+        vdd,
+        &format!("{second_what}, pin Miller"),
+    )?;
+    let from_pin = coupling(
+        values,
+        &of(Grid::First),
+        (Stepped::Pin, "second"),
+        (shares(&PIN_BIAS), shares(&INTERNAL_BIAS)),
+        vdd,
+        &format!("{second_what}, Miller from the pin"),
+    )?;
+    Ok((first, [internal_miller, second_miller, load, slow, tau, pin_miller, from_pin]))
+}
+
+/// The charge pushed into the node of `source` per volt of the step, from the last window of the
+/// points of `named` stepped as `stepped`, as a table over their bias.
+fn coupling(
+    values: &Measurements,
+    named: &[(String, Bias)],
+    (stepped, source): (Stepped, &str),
+    (xs, ys): (Vec<f64>, Vec<f64>),
+    vdd: f64,
+    what: &str,
+) -> Result<Table2> {
+    let place = |axis: &[f64], level: f64| -> Result<usize> {
+        axis.iter()
+            .position(|value| (value - level).abs() <= 1e-9 * vdd)
+            .ok_or_else(|| anyhow!("{what}: bias {level} V is not on the grid"))
+    };
+    let get =
+        |name: String| values.get(&name).copied().ok_or_else(|| anyhow!("{what}: the capacitance run gave no {name}"));
+    let mut grid = vec![vec![f64::NAN; ys.len()]; xs.len()];
+    let last = WINDOWS.len() - 1;
+    for (prefix, bias) in named.iter().filter(|(_, bias)| bias.stepped == stepped) {
+        let (i, j) = (place(&xs, bias.pin)?, place(&ys, bias.internal)?);
+        let drawn = drawn(
+            get(format!("{prefix}_{source}_q{last}"))?,
+            get(format!("{prefix}_{source}_before"))?,
+            get(format!("{prefix}_{source}_a{last}"))?,
+            WINDOWS[last],
+            bias.step,
+        )
+        .with_context(|| format!("{what}: bias ({:.3}, {:.3}) V", bias.pin, bias.internal))?;
+        grid[i][j] = -drawn;
+    }
+    if grid.iter().flatten().any(|value| value.is_nan()) {
+        bail!("{what}: the capacitance runs leave bias points of the table empty");
+    }
+    Table2::new(xs, ys, grid).with_context(|| what.to_string())
+}
+
+/// The six tables of one inverter's capacitance runs over (its input, its output), from the
+/// points named in `named`, whose bias gives the input as `pin` and the output as `internal`, and
+/// the input's and output's sources `sources`: the input's capacitance, the Miller charge out of
+/// the input per volt of the output, that into the output per volt of the input, and the output's
+/// load at once, its slow part and time constant.
+fn grid_tables(
+    values: &Measurements,
+    named: &[(String, Bias)],
+    sources: [&str; 2],
+    (pins, internals): (Vec<f64>, Vec<f64>),
+    vdd: f64,
+    what: &str,
+) -> Result<[Table2; 6]> {
     let place = |axis: &[f64], level: f64| -> Result<usize> {
         axis.iter()
             .position(|value| (value - level).abs() <= 1e-9 * vdd)
             .ok_or_else(|| anyhow!("{what}: bias {level} V is not on the grid"))
     };
     let mut grids = vec![vec![vec![f64::NAN; internals.len()]; pins.len()]; 6];
-    for (index, bias) in biases.iter().enumerate() {
+    for (prefix, bias) in named {
         let (i, j) = (place(&pins, bias.pin)?, place(&internals, bias.internal)?);
         let curve = |source: &str| -> Result<Vec<f64>> {
             let get = |name: String| {
                 values.get(&name).copied().ok_or_else(|| anyhow!("{what}: the capacitance run gave no {name}"))
             };
-            let before = get(format!("c{index}_{source}_before"))?;
+            let before = get(format!("{prefix}_{source}_before"))?;
             WINDOWS
                 .iter()
                 .enumerate()
                 .map(|(window, after)| {
-                    let charge = get(format!("c{index}_{source}_q{window}"))?;
-                    let at_end = get(format!("c{index}_{source}_a{window}"))?;
+                    let charge = get(format!("{prefix}_{source}_q{window}"))?;
+                    let at_end = get(format!("{prefix}_{source}_a{window}"))?;
                     drawn(charge, before, at_end, *after, bias.step)
                         .with_context(|| format!("{what}: bias ({:.3}, {:.3}) V", bias.pin, bias.internal))
                 })
                 .collect()
         };
-        let (pin, internal) = (curve("stage")?, curve("out")?);
+        let (pin, internal) = (curve(sources[0])?, curve(sources[1])?);
         let last = WINDOWS.len() - 1;
         match bias.stepped {
             Stepped::Pin => {
                 if !(pin[last] > 0.0) {
                     bail!(
-                        "{what}: the pin draws {:e} F at bias ({:.3}, {:.3}) V, which is not positive",
+                        "{what}: the {} draws {:e} F at bias ({:.3}, {:.3}) V, which is not positive",
+                        if sources[0] == "stage" { "pin" } else { "internal node" },
                         pin[last],
                         bias.pin,
                         bias.internal
@@ -429,7 +829,11 @@ pub fn capacitance_tables(values: &Measurements, biases: &[Bias], vdd: f64, what
             }
         }
     }
-    let names = ["pin", "pin Miller", "internal Miller", "internal", "slow", "tau"];
+    let names = if sources[0] == "stage" {
+        ["pin", "pin Miller", "internal Miller", "internal", "slow", "tau"]
+    } else {
+        ["internal", "internal Miller", "second Miller", "second output", "second slow", "second tau"]
+    };
     let mut tables = Vec::new();
     for (grid, name) in grids.into_iter().zip(names) {
         if grid.iter().flatten().any(|value| value.is_nan()) {
@@ -441,7 +845,8 @@ pub fn capacitance_tables(values: &Measurements, biases: &[Bias], vdd: f64, what
     Ok(tables.try_into().map_err(|_| anyhow!("{what}: six tables expected"))?)
 }
 
-/// The state of one stage at a time point.
+/// The state of one stage at a time point. A stage of one inverter keeps its second output at
+/// zero.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct State {
     pub pin: f64,
@@ -450,21 +855,55 @@ pub struct State {
     pub far: f64,
     /// the DC current into the internal node at (pin, internal)
     pub current: f64,
+    pub second: f64,
+    pub second_far: f64,
+    /// the DC current into the second output at (internal, second)
+    pub second_current: f64,
 }
 
-/// One step of the stage for trial end voltages: the charge that the pin draws over the step, the
-/// residual of the internal node's charge balance, their slopes (capacitances held at the step's
-/// mean bias) and the far node's voltage.
+/// One step of the stage for trial end voltages (pin, internal node, second output): the charge
+/// that the pin draws over the step, the residuals of the internal node's and the second output's
+/// charge balance, their slopes along the three voltages (capacitances held at the step's mean
+/// bias), and the far nodes' voltages. In a stage of one inverter the second residual holds the
+/// second output where it started.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Step {
     pub charge: f64,
-    pub charge_pin: f64,
-    pub charge_internal: f64,
-    pub residual: f64,
-    pub residual_pin: f64,
-    pub residual_internal: f64,
+    pub charge_slopes: [f64; 3],
+    pub residuals: [f64; 2],
+    pub residual_slopes: [[f64; 3]; 2],
     pub far: f64,
+    pub second_far: f64,
     pub current: f64,
+    pub second_current: f64,
+}
+
+impl Step {
+    /// The state at the step's end voltages.
+    pub fn state(&self, pin: f64, internal: f64, second: f64) -> State {
+        State {
+            pin,
+            internal,
+            far: self.far,
+            current: self.current,
+            second,
+            second_far: self.second_far,
+            second_current: self.second_current,
+        }
+    }
+}
+
+/// A slow branch over one step by the trapezoidal rule, from `start` and `start_far` to the node's
+/// end voltage `node`: the far node's end voltage, the charge that the branch takes from the node
+/// and its slope along `node`.
+fn slow_branch(slow: f64, tau: f64, h: f64, start: f64, start_far: f64, node: f64) -> (f64, f64, f64) {
+    if !(slow > 0.0) {
+        return (node, 0.0, 0.0);
+    }
+    let half = 0.5 * h * slow / tau;
+    let far = (slow * start_far + half * (start - start_far + node)) / (slow + half);
+    let far_node = half / (slow + half);
+    (far, half * ((start - start_far) + (node - far)), half * (1.0 - far_node))
 }
 
 impl Receiver {
@@ -493,6 +932,7 @@ impl Receiver {
             internal: flat(1e-15)?,
             slow: flat(0.0)?,
             tau: flat(1e-12)?,
+            second: None,
         })
     }
 
@@ -545,6 +985,43 @@ impl Receiver {
         )
     }
 
+    fn outside_second(&self, table: &str, outside: Outside, time: f64) -> anyhow::Error {
+        anyhow!(
+            "sink{} {} at {}: the point (internal node {:.4} V, second output {:.4} V) at {:.2} ps is outside the second inverter's {table} table",
+            self.slot + 1,
+            self.cell,
+            self.corner,
+            outside.x,
+            outside.y,
+            time * 1e12
+        )
+    }
+
+    /// The second inverter's capacitances at (pin, internal, second), in the two-inverter form.
+    pub fn second_capacitances(
+        &self,
+        pin: f64,
+        internal: f64,
+        second: f64,
+        time: f64,
+    ) -> Result<Option<SecondCapacitances>> {
+        let Some(behind) = &self.second else { return Ok(None) };
+        let get =
+            |table: &Table2, name: &str| table.value(internal, second).map_err(|o| self.outside_second(name, o, time));
+        Ok(Some(SecondCapacitances {
+            internal_miller: get(&behind.internal_miller, "internal Miller")?,
+            second_miller: get(&behind.second_miller, "second Miller")?,
+            load: get(&behind.load, "load")?,
+            slow: get(&behind.slow, "slow load")?,
+            tau: get(&behind.tau, "slow time constant")?,
+            pin_miller: get(&behind.pin_miller, "pin Miller")?,
+            from_pin: behind
+                .from_pin
+                .value(pin, internal)
+                .map_err(|o| self.outside("second inverter's Miller from the pin", o, time))?,
+        }))
+    }
+
     pub fn capacitances(&self, pin: f64, internal: f64, time: f64) -> Result<Capacitances> {
         let get = |table: &Table2, name: &str| table.value(pin, internal).map_err(|o| self.outside(name, o, time));
         Ok(Capacitances {
@@ -569,37 +1046,102 @@ impl Receiver {
             )
         })?;
         let current = self.current.value(pin, internal).map_err(|o| self.outside("current", o, time))?;
-        Ok(State { pin, internal, far: internal, current })
+        let (second, second_current) = match &self.second {
+            Some(behind) => {
+                let second = behind.current.zero_along_y(internal).with_context(|| {
+                    format!(
+                        "sink{} {} at {}: no resting second output for internal node {internal:.4} V",
+                        self.slot + 1,
+                        self.cell,
+                        self.corner
+                    )
+                })?;
+                let found =
+                    behind.current.value(internal, second).map_err(|o| self.outside_second("current", o, time))?;
+                (second, found)
+            }
+            None => (0.0, 0.0),
+        };
+        Ok(State { pin, internal, far: internal, current, second, second_far: second, second_current })
     }
 
-    /// One step of length `h` from `start` to the trial voltages (`pin`, `internal`) at `time`:
-    /// the trapezoidal rule on the DC current and the slow branch, and charges over the step with
-    /// the capacitances at the mean bias.
-    pub fn step(&self, start: &State, pin: f64, internal: f64, h: f64, time: f64) -> Result<Step> {
+    /// One step of length `h` from `start` to the trial voltages (`pin`, `internal`, `second`) at
+    /// `time`: the trapezoidal rule on the DC currents and the slow branches, and charges over the
+    /// step with the capacitances at the mean bias.
+    pub fn step(&self, start: &State, pin: f64, internal: f64, second: f64, h: f64, time: f64) -> Result<Step> {
         let c = self.capacitances(0.5 * (start.pin + pin), 0.5 * (start.internal + internal), time)?;
-        let (dp, di) = (pin - start.pin, internal - start.internal);
+        let (dp, di, ds) = (pin - start.pin, internal - start.internal, second - start.second);
         let found = self.current.lookup(pin, internal).map_err(|o| self.outside("current", o, time))?;
-        // the slow branch: far node charged through conductance slow / tau
-        let g = if c.slow > 0.0 { c.slow / c.tau } else { 0.0 };
-        let half = 0.5 * h * g;
-        let (far, far_internal) = if c.slow > 0.0 {
-            let far = (c.slow * start.far + half * (start.internal - start.far + internal)) / (c.slow + half);
-            (far, half / (c.slow + half))
-        } else {
-            (internal, 1.0)
-        };
-        let branch = half * ((start.internal - start.far) + (internal - far));
-        Ok(Step {
+        let (far, branch, branch_slope) = slow_branch(c.slow, c.tau, h, start.internal, start.far, internal);
+        let mut step = Step {
             charge: c.pin * dp - c.pin_miller * di,
-            charge_pin: c.pin,
-            charge_internal: -c.pin_miller,
-            residual: c.internal * di - c.internal_miller * dp + branch - 0.5 * h * (start.current + found.value),
-            residual_pin: -c.internal_miller - 0.5 * h * found.slope_x,
-            residual_internal: c.internal + half * (1.0 - far_internal) - 0.5 * h * found.slope_y,
+            charge_slopes: [c.pin, -c.pin_miller, 0.0],
+            residuals: [
+                c.internal * di - c.internal_miller * dp + branch - 0.5 * h * (start.current + found.value),
+                ds,
+            ],
+            residual_slopes: [
+                [
+                    -c.internal_miller - 0.5 * h * found.slope_x,
+                    c.internal + branch_slope - 0.5 * h * found.slope_y,
+                    0.0,
+                ],
+                [0.0, 0.0, 1.0],
+            ],
             far,
+            second_far: second,
             current: found.value,
-        })
+            second_current: 0.0,
+        };
+        let Some(behind) = &self.second else { return Ok(step) };
+        let b = self
+            .second_capacitances(
+                0.5 * (start.pin + pin),
+                0.5 * (start.internal + internal),
+                0.5 * (start.second + second),
+                time,
+            )?
+            .ok_or_else(|| anyhow!("sink{}: the second inverter has no tables", self.slot + 1))?;
+        let found = behind.current.lookup(internal, second).map_err(|o| self.outside_second("current", o, time))?;
+        let (second_far, branch, branch_slope) = slow_branch(b.slow, b.tau, h, start.second, start.second_far, second);
+        step.charge -= b.pin_miller * ds;
+        step.charge_slopes[2] = -b.pin_miller;
+        step.residuals[0] -= b.internal_miller * ds;
+        step.residual_slopes[0][2] = -b.internal_miller;
+        step.residuals[1] = b.load * ds - b.second_miller * di - b.from_pin * dp + branch
+            - 0.5 * h * (start.second_current + found.value);
+        step.residual_slopes[1] =
+            [-b.from_pin, -b.second_miller - 0.5 * h * found.slope_x, b.load + branch_slope - 0.5 * h * found.slope_y];
+        step.second_far = second_far;
+        step.second_current = found.value;
+        Ok(step)
     }
+}
+
+/// The solution of a 3 by 3 system by Gaussian elimination with partial pivoting, or None where it
+/// is singular.
+pub fn solve3(mut a: [[f64; 3]; 3], mut b: [f64; 3]) -> Option<[f64; 3]> {
+    for column in 0..3 {
+        let pivot = (column..3).max_by(|i, j| a[*i][column].abs().total_cmp(&a[*j][column].abs()))?;
+        if !(a[pivot][column].abs() > 0.0) {
+            return None;
+        }
+        a.swap(column, pivot);
+        b.swap(column, pivot);
+        for row in column + 1..3 {
+            let factor = a[row][column] / a[column][column];
+            for k in column..3 {
+                a[row][k] -= factor * a[column][k];
+            }
+            b[row] -= factor * b[column];
+        }
+    }
+    let mut x = [0.0; 3];
+    for row in (0..3).rev() {
+        let known: f64 = (row + 1..3).map(|k| a[row][k] * x[k]).sum();
+        x[row] = (b[row] - known) / a[row][row];
+    }
+    x.iter().all(|value| value.is_finite()).then_some(x)
 }
 
 /// Delay and slew of one fixture edge.
@@ -661,28 +1203,25 @@ impl Fixture {
         for n in 0..steps {
             let (t0, t1) = (n as f64 * FIXTURE_STEP, (n + 1) as f64 * FIXTURE_STEP);
             let (s0, s1) = (self.source(direction, t0), self.source(direction, t1));
-            let (mut pin, mut internal) = (state.pin, state.internal);
+            let (mut pin, mut internal, mut second) = (state.pin, state.internal, state.second);
             let mut converged = None;
             for _ in 0..50 {
-                let step = receiver.step(&state, pin, internal, FIXTURE_STEP, t1)?;
+                let step = receiver.step(&state, pin, internal, second, FIXTURE_STEP, t1)?;
                 // the pin node: the resistor's current over the step feeds the load and the pin
                 let pin_residual = load * (pin - state.pin) + step.charge
                     - 0.5 * FIXTURE_STEP * ((s0 - state.pin) + (s1 - pin)) / resistance;
-                let a = [
-                    [load + step.charge_pin + 0.5 * FIXTURE_STEP / resistance, step.charge_internal],
-                    [step.residual_pin, step.residual_internal],
-                ];
-                let determinant = a[0][0] * a[1][1] - a[0][1] * a[1][0];
-                if !(determinant.abs() > 0.0) {
-                    bail!("the fixture's Newton step is singular at {:.2} ps", t1 * 1e12);
-                }
-                let dp = -(pin_residual * a[1][1] - a[0][1] * step.residual) / determinant;
-                let di = -(a[0][0] * step.residual - a[1][0] * pin_residual) / determinant;
+                let mut first = step.charge_slopes;
+                first[0] += load + 0.5 * FIXTURE_STEP / resistance;
+                let a = [first, step.residual_slopes[0], step.residual_slopes[1]];
+                let b = [-pin_residual, -step.residuals[0], -step.residuals[1]];
+                let [dp, di, ds] = solve3(a, b)
+                    .ok_or_else(|| anyhow!("the fixture's Newton step is singular at {:.2} ps", t1 * 1e12))?;
                 pin += dp;
                 internal += di;
-                if dp.abs().max(di.abs()) < 1e-10 {
-                    let step = receiver.step(&state, pin, internal, FIXTURE_STEP, t1)?;
-                    converged = Some(State { pin, internal, far: step.far, current: step.current });
+                second += ds;
+                if dp.abs().max(di.abs()).max(ds.abs()) < 1e-10 {
+                    let step = receiver.step(&state, pin, internal, second, FIXTURE_STEP, t1)?;
+                    converged = Some(step.state(pin, internal, second));
                     break;
                 }
             }
@@ -925,6 +1464,7 @@ pub fn build(
                 internal,
                 slow,
                 tau,
+                second: None,
             })
         })
         .collect();
@@ -942,6 +1482,97 @@ pub fn build(
                 }
                 eprintln!("drivers: the stage of {} was not measured: {text}", stage.what(context));
                 unmeasured.push((stage.slot, text));
+            }
+        }
+    }
+    Ok((receivers, unmeasured))
+}
+
+/// The two-inverter models of the sinks of `ones`, the stage models of one inverter whose fixture
+/// rows miss: the DC sweep of the second inverter and the capacitance runs of both, with the
+/// first inverter's current table taken from its own model. A sink whose runs fail is returned
+/// apart with its error, as in `build`.
+pub fn build_two_inverter(
+    context: &Context,
+    runner: &crate::spice::Runner,
+    states: &States,
+    ones: &[&Receiver],
+    progress: &crate::progress::Progress,
+) -> Result<(Vec<Receiver>, Vec<(usize, String)>)> {
+    use rayon::prelude::*;
+    let built: Vec<(usize, Result<Receiver>)> =
+        ones.par_iter()
+            .map(|one| {
+                let found = || -> Result<Receiver> {
+                    let stage = two_inverter_stage(context, one.slot)?;
+                    let what = stage.what(context);
+                    let axis = axis(context.vdd, OUTPUT_LOW, OUTPUT_HIGH);
+                    let dc = progress.track(|| runner.run(&second_dc_deck(context, &stage)?))?;
+                    let behind =
+                        sweep_table(&dc, axis.clone(), axis, context.vdd, &format!("{what}, second inverter"))?;
+                    let (decks, points) = second_cap_decks(context, &stage, states, &behind)?;
+                    let mut values = Measurements::new();
+                    for (index, deck) in decks.iter().enumerate() {
+                        match progress.track(|| runner.run(deck)) {
+                            Ok(found) => values.extend(found),
+                            Err(error) => {
+                                progress.skip(decks.len() - index - 1);
+                                return Err(error);
+                            }
+                        }
+                    }
+                    let ([pin, pin_miller, internal_miller, internal, slow, tau], second) =
+                        second_tables(&values, &points, context.vdd, &what)?;
+                    let [
+                        second_internal_miller,
+                        second_miller,
+                        load,
+                        second_slow,
+                        second_tau,
+                        second_pin_miller,
+                        from_pin,
+                    ] = second;
+                    Ok(Receiver {
+                        cell: one.cell.clone(),
+                        slot: one.slot,
+                        corner: one.corner.clone(),
+                        vdd: one.vdd,
+                        form: PinForm::TwoStage,
+                        current: one.current.clone(),
+                        pin,
+                        pin_miller,
+                        internal_miller,
+                        internal,
+                        slow,
+                        tau,
+                        second: Some(Second {
+                            current: behind,
+                            internal_miller: second_internal_miller,
+                            second_miller,
+                            load,
+                            slow: second_slow,
+                            tau: second_tau,
+                            pin_miller: second_pin_miller,
+                            from_pin,
+                        }),
+                    })
+                };
+                (one.slot, found())
+            })
+            .collect();
+    let mut receivers = Vec::new();
+    let mut unmeasured = Vec::new();
+    for (slot, found) in built {
+        match found {
+            Ok(receiver) => receivers.push(receiver),
+            Err(error) => {
+                let mut text = format!("{error:#}");
+                if let Some((end, _)) = text.char_indices().nth(400) {
+                    text.truncate(end);
+                    text.push_str(" ...");
+                }
+                eprintln!("drivers: the two-inverter stage of sink{} was not measured: {text}", slot + 1);
+                unmeasured.push((slot, text));
             }
         }
     }
@@ -982,6 +1613,30 @@ pub(crate) mod tests {
             internal: flat(1e-15),
             slow: flat(0.0),
             tau: flat(1e-12),
+            second: None,
+        }
+    }
+
+    /// A table over `axis` by `axis` that is a + b x + c y + d x y, so that its bilinear value
+    /// is that exactly and no two corners are equal.
+    fn plane(axis: &[f64], [a, b, c, d]: [f64; 4]) -> Table2 {
+        let values = axis.iter().map(|x| axis.iter().map(|y| a + b * x + c * y + d * x * y).collect()).collect();
+        Table2::new(axis.to_vec(), axis.to_vec(), values).unwrap()
+    }
+
+    /// The second inverter on three levels a side: a current that pulls the second output
+    /// against the internal node, and capacitances whose corners all differ.
+    fn second_stage() -> Second {
+        let axis = [-0.5 * VDD, 0.5 * VDD, 1.5 * VDD];
+        Second {
+            current: plane(&axis, [30e-6, -40e-6, -50e-6, 1e-6]),
+            internal_miller: plane(&axis, [0.10e-15, 0.02e-15, 0.01e-15, 0.004e-15]),
+            second_miller: plane(&axis, [0.12e-15, 0.03e-15, -0.01e-15, 0.002e-15]),
+            load: plane(&axis, [0.60e-15, 0.05e-15, 0.04e-15, -0.01e-15]),
+            slow: plane(&axis, [0.20e-15, 0.01e-15, 0.02e-15, 0.003e-15]),
+            tau: plane(&axis, [3e-12, 0.5e-12, 0.2e-12, 0.1e-12]),
+            pin_miller: plane(&axis, [0.004e-15, 0.001e-15, 0.002e-15, 0.0005e-15]),
+            from_pin: plane(&axis, [0.005e-15, 0.001e-15, -0.001e-15, 0.0003e-15]),
         }
     }
 
@@ -1058,12 +1713,160 @@ pub(crate) mod tests {
         let stage = capacitor(0.5e-15);
         let state = stage.rest(0.0, 0.0).unwrap();
         let edge = OUTPUT_HIGH * VDD;
-        assert!(stage.step(&state, edge - 1e-9, 0.0, 1e-13, 0.0).is_ok());
-        let error = format!("{:#}", stage.step(&state, edge + 0.1, 0.0, 1e-13, 5e-12).unwrap_err());
+        assert!(stage.step(&state, edge - 1e-9, 0.0, 0.0, 1e-13, 0.0).is_ok());
+        let error = format!("{:#}", stage.step(&state, edge + 0.1, 0.0, 0.0, 1e-13, 5e-12).unwrap_err());
         assert!(
             error.contains("sink1 SINK at tt") && error.contains("outside") && error.contains("5.00 ps"),
             "{error}"
         );
+    }
+
+    #[test]
+    fn second_tables_off_the_grid_in_the_last_interval() {
+        let mut stage = capacitor(0.5e-15);
+        stage.second = Some(second_stage());
+        // past the middle level on both axes, so in the last interval of each
+        let (internal, second) = (1.17 * VDD, 0.9 * VDD);
+        let at = |[a, b, c, d]: [f64; 4]| a + b * internal + c * second + d * internal * second;
+        let found = stage.second_capacitances(0.2, internal, second, 0.0).unwrap().unwrap();
+        assert!((found.internal_miller - at([0.10e-15, 0.02e-15, 0.01e-15, 0.004e-15])).abs() < 1e-27);
+        assert!((found.second_miller - at([0.12e-15, 0.03e-15, -0.01e-15, 0.002e-15])).abs() < 1e-27);
+        assert!((found.load - at([0.60e-15, 0.05e-15, 0.04e-15, -0.01e-15])).abs() < 1e-27);
+        assert!((found.slow - at([0.20e-15, 0.01e-15, 0.02e-15, 0.003e-15])).abs() < 1e-27);
+        assert!((found.tau - at([3e-12, 0.5e-12, 0.2e-12, 0.1e-12])).abs() < 1e-24);
+        assert!((found.pin_miller - at([0.004e-15, 0.001e-15, 0.002e-15, 0.0005e-15])).abs() < 1e-27);
+        // over (pin, internal node)
+        let from_pin = 0.005e-15 + 0.001e-15 * 0.2 - 0.001e-15 * internal + 0.0003e-15 * 0.2 * internal;
+        assert!((found.from_pin - from_pin).abs() < 1e-27);
+        // the step's second residual from those values at the step's mean bias, by hand
+        let start = State {
+            pin: 0.1,
+            internal: 1.1 * VDD,
+            far: 1.1 * VDD,
+            current: 0.0,
+            second: 0.8 * VDD,
+            second_far: 0.8 * VDD,
+            second_current: 1e-6,
+        };
+        let (h, end_internal, end_second) = (1e-13, 1.24 * VDD, VDD);
+        let step = stage.step(&start, 0.3, end_internal, end_second, h, 0.0).unwrap();
+        let mean = stage.second_capacitances(0.2, 1.17 * VDD, 0.9 * VDD, 0.0).unwrap().unwrap();
+        let current = 30e-6 - 40e-6 * end_internal - 50e-6 * end_second + 1e-6 * end_internal * end_second;
+        let half = 0.5 * h * mean.slow / mean.tau;
+        let far =
+            (mean.slow * start.second_far + half * (start.second - start.second_far + end_second)) / (mean.slow + half);
+        let branch = half * (end_second - far);
+        let expected = mean.load * (end_second - start.second)
+            - mean.second_miller * (end_internal - start.internal)
+            - mean.from_pin * 0.2
+            + branch
+            - 0.5 * h * (start.second_current + current);
+        assert!((step.residuals[1] - expected).abs() < 1e-22, "{:e} against {expected:e}", step.residuals[1]);
+        assert!((step.second_current - current).abs() < 1e-15 && (step.second_far - far).abs() < 1e-12);
+        assert!((step.residual_slopes[0][2] + mean.internal_miller).abs() < 1e-27);
+        assert!((step.residual_slopes[1][0] + mean.from_pin).abs() < 1e-27);
+        // the pin's charge with the second output's wiring coupling
+        let charge = 0.5e-15 * 0.2 - mean.pin_miller * (end_second - start.second);
+        assert!((step.charge - charge).abs() < 1e-30 && (step.charge_slopes[2] + mean.pin_miller).abs() < 1e-27);
+    }
+
+    #[test]
+    fn a_second_output_outside_its_tables_stops_by_name() {
+        let mut stage = capacitor(0.5e-15);
+        stage.second = Some(second_stage());
+        let state = stage.rest(0.0, 0.0).unwrap();
+        assert!(stage.step(&state, 0.0, state.internal, 1.5 * VDD - 1e-9, 1e-13, 0.0).is_ok());
+        let error =
+            format!("{:#}", stage.step(&state, 0.0, state.internal, 1.5 * VDD + 1e-3, 1e-13, 7e-12).unwrap_err());
+        assert!(
+            error.contains("sink1 SINK at tt")
+                && error.contains("second output 1.0510 V")
+                && error.contains("outside the second inverter's")
+                && error.contains("7.00 ps"),
+            "{error}"
+        );
+        // and on the fixture, whose Newton stops with it: a second output that rests at 1.3 VDD
+        // with the internal node high and heads for 1.6 VDD as it falls
+        let mut stage = inverter();
+        let mut runaway = second_stage();
+        let g = 40e-6 / VDD;
+        runaway.current = plane(&[-0.5 * VDD, 0.5 * VDD, 1.5 * VDD], [1.6 * VDD * g, -0.3 * g, -g, 0.0]);
+        stage.second = Some(runaway);
+        let fixture = Fixture { vdd: VDD, ramp: 25e-12, thresholds: thresholds() };
+        let error = format!("{:#}", fixture.model(&stage, 6e3, FIXTURE_LOAD, Direction::Rise).unwrap_err());
+        assert!(
+            error.contains("sink1 SINK at tt") && error.contains("outside the second inverter's current table"),
+            "{error}"
+        );
+    }
+
+    /// The stage of miller_charge_that_lags_slows_the_pin with Miller charges and a slow load.
+    fn inverter() -> Receiver {
+        let axis = flat(0.0).x;
+        let current: Vec<Vec<f64>> = axis
+            .iter()
+            .map(|pin| {
+                let on = (pin / VDD).clamp(0.0, 1.0);
+                axis.iter().map(|internal| 40e-6 * ((1.0 - on) * (VDD - internal) - on * internal) / VDD).collect()
+            })
+            .collect();
+        let mut one = capacitor(0.3e-15);
+        one.current = Table2::new(axis.clone(), axis, current).unwrap();
+        one.pin_miller = flat(0.15e-15);
+        one.internal_miller = flat(0.16e-15);
+        one.slow = flat(0.2e-15);
+        one.tau = flat(4e-12);
+        one
+    }
+
+    #[test]
+    fn a_zero_second_stage_gives_the_stage_of_one_inverter() {
+        let one = inverter();
+        // a second inverter that draws nothing and couples nothing, its output held at ground by
+        // 1 uS so that it rests inside its tables
+        let ends = [-0.5 * VDD, 1.5 * VDD];
+        let zero = Second {
+            current: plane(&ends, [0.0, 0.0, -1e-6, 0.0]),
+            internal_miller: plane(&ends, [0.0; 4]),
+            second_miller: plane(&ends, [0.0; 4]),
+            load: plane(&ends, [1e-15, 0.0, 0.0, 0.0]),
+            slow: plane(&ends, [0.0; 4]),
+            tau: plane(&ends, [1e-12, 0.0, 0.0, 0.0]),
+            pin_miller: plane(&ends, [0.0; 4]),
+            from_pin: plane(&ends, [0.0; 4]),
+        };
+        let mut two = one.clone();
+        two.second = Some(zero);
+        two.form = PinForm::TwoStage;
+        let fixture = Fixture { vdd: VDD, ramp: 25e-12, thresholds: thresholds() };
+        for direction in Direction::BOTH {
+            let a = fixture.model(&one, 20e3, FIXTURE_LOAD, direction).unwrap();
+            let b = fixture.model(&two, 20e3, FIXTURE_LOAD, direction).unwrap();
+            assert!((a.delay - b.delay).abs() < 1e-18 && (a.slew - b.slew).abs() < 1e-18, "{a:?} against {b:?}");
+        }
+        // a second inverter whose Miller charge comes back into the internal node slows that node,
+        // which then draws less Miller charge from the pin, so the pin's edge is quicker
+        let mut coupled = two.clone();
+        let behind = coupled.second.as_mut().unwrap();
+        behind.current = plane(&ends, [40e-6, -40e-6 / VDD, -40e-6 / VDD, 0.0]);
+        behind.internal_miller = plane(&ends, [0.2e-15, 0.0, 0.0, 0.0]);
+        behind.second_miller = plane(&ends, [0.2e-15, 0.0, 0.0, 0.0]);
+        let plain = fixture.model(&one, 20e3, FIXTURE_LOAD, Direction::Fall).unwrap();
+        let slowed = fixture.model(&coupled, 20e3, FIXTURE_LOAD, Direction::Fall).unwrap();
+        assert!(slowed.slew < plain.slew - 0.05e-12, "{:e} against {:e}", slowed.slew, plain.slew);
+    }
+
+    #[test]
+    fn solve3_by_hand_and_singular() {
+        let a = [[2.0, 1.0, 0.0], [1.0, 3.0, 1.0], [0.0, 1.0, 4.0]];
+        let x = solve3(a, [3.0, 5.0, 5.0]).unwrap();
+        for (found, wanted) in x.iter().zip([1.0, 1.0, 1.0]) {
+            assert!((found - wanted).abs() < 1e-12, "{x:?}");
+        }
+        // a zero first pivot is swapped away
+        let x = solve3([[0.0, 1.0, 0.0], [1.0, 0.0, 0.0], [0.0, 0.0, 2.0]], [2.0, 3.0, 4.0]).unwrap();
+        assert_eq!(x, [3.0, 2.0, 2.0]);
+        assert!(solve3([[1.0, 2.0, 0.0], [2.0, 4.0, 0.0], [0.0, 0.0, 1.0]], [1.0, 2.0, 3.0]).is_none());
     }
 
     #[test]
@@ -1194,6 +1997,88 @@ pub(crate) mod tests {
         assert!(error.contains("left out") || error.contains("empty"), "{error}");
     }
 
+    /// The two-inverter runs' values: on the first grid those of `capacitance_runs`, on the
+    /// second a second output that draws 0.6 fF at once and 0.1 fF more with 3 ps, and Miller
+    /// charges of 0.12 fF out of the internal node and 0.13 fF into the second output.
+    fn two_inverter_runs(points: &[Point]) -> Measurements {
+        let mut values = Measurements::new();
+        for (index, point) in points.iter().enumerate() {
+            let (prefix, sources) = point.names(index);
+            let settled = |fast: f64, slow: f64, tau: f64| {
+                let mut load = [0.0; 7];
+                for (k, after) in WINDOWS.iter().enumerate() {
+                    load[k] = fast + slow * (1.0 - (-after / tau).exp());
+                }
+                load
+            };
+            let (input, output) = match (point.grid, point.stepped) {
+                (Grid::First, Stepped::Pin) => ([0.33e-15; 7], [-0.15e-15; 7]),
+                (Grid::First, Stepped::Internal) => ([-0.14e-15; 7], settled(0.8e-15, 0.2e-15, 4e-12)),
+                (Grid::Second, Stepped::Pin) => ([0.9e-15; 7], [-0.13e-15; 7]),
+                (Grid::Second, Stepped::Internal) => ([-0.12e-15; 7], settled(0.6e-15, 0.1e-15, 3e-12)),
+            };
+            let third = match (point.grid, point.stepped) {
+                (Grid::First, Stepped::Pin) => ("second", [-0.004e-15; 7]),
+                (Grid::Second, Stepped::Internal) => ("stage", [-0.005e-15; 7]),
+                (Grid::First, Stepped::Internal) => ("second", [0.0; 7]),
+                (Grid::Second, Stepped::Pin) => ("stage", [0.0; 7]),
+            };
+            for (source, drawn) in sources.iter().chain([&third.0]).zip([input, output, third.1]) {
+                values.insert(format!("{prefix}_{source}_before"), 0.0);
+                for (k, capacitance) in drawn.iter().enumerate() {
+                    values.insert(format!("{prefix}_{source}_q{k}"), -capacitance * point.step);
+                    values.insert(format!("{prefix}_{source}_a{k}"), 0.0);
+                }
+            }
+        }
+        values
+    }
+
+    #[test]
+    fn second_tables_from_the_runs_and_their_faults() {
+        let ends = [-0.5 * VDD, 1.5 * VDD];
+        // the second output rests at 0.9 VDD less half the internal node
+        let g = 40e-6 / VDD;
+        let behind = plane(&ends, [0.9 * VDD * g, -0.5 * g, -g, 0.0]);
+        let points = second_points(VDD, &behind, "t").unwrap();
+        assert_eq!(points.len(), 4 * 49);
+        let first = points.iter().find(|point| point.grid == Grid::First && point.internal == 0.25 * VDD).unwrap();
+        assert!((first.second - 0.775 * VDD).abs() < 1e-9, "{first:?}");
+        let values = two_inverter_runs(&points);
+        let (first, second) = second_tables(&values, &points, VDD, "t").unwrap();
+        let at = |table: &Table2| table.value(0.3, 0.2).unwrap();
+        assert!((at(&first[0]) - 0.33e-15).abs() < 1e-24 && (at(&first[1]) - 0.14e-15).abs() < 1e-24);
+        assert!((at(&first[3]) / 0.8e-15 - 1.0).abs() < 0.02 && (at(&first[5]) / 4e-12 - 1.0).abs() < 0.05);
+        let [internal_miller, second_miller, load, slow, tau, pin_miller, from_pin] = second;
+        assert!((at(&pin_miller) - 0.005e-15).abs() < 1e-26 && (at(&from_pin) - 0.004e-15).abs() < 1e-26);
+        assert!((at(&internal_miller) - 0.12e-15).abs() < 1e-24 && (at(&second_miller) - 0.13e-15).abs() < 1e-24);
+        assert!((at(&load) / 0.6e-15 - 1.0).abs() < 0.02 && (at(&slow) / 0.1e-15 - 1.0).abs() < 0.05);
+        assert!((at(&tau) / 3e-12 - 1.0).abs() < 0.05, "{}", at(&tau));
+        // a missing value of the second grid, one that is not a number, and points left out
+        let last = points.len() - 1;
+        let mut missing = values.clone();
+        missing.remove(&format!("d{last}_second_q3"));
+        let error = format!("{:#}", second_tables(&missing, &points, VDD, "t").unwrap_err());
+        assert!(
+            error.contains("t, second inverter") && error.contains(&format!("gave no d{last}_second_q3")),
+            "{error}"
+        );
+        let mut missing = values.clone();
+        missing.remove(&format!("d{last}_stage_q6"));
+        let error = format!("{:#}", second_tables(&missing, &points, VDD, "t").unwrap_err());
+        assert!(error.contains("pin Miller") && error.contains(&format!("gave no d{last}_stage_q6")), "{error}");
+        let mut garbled = values.clone();
+        garbled.insert(format!("d{last}_out_a2"), f64::NAN);
+        let error = format!("{:#}", second_tables(&garbled, &points, VDD, "t").unwrap_err());
+        assert!(error.contains("t, second inverter") && error.contains("not a number"), "{error}");
+        let error = format!("{:#}", second_tables(&values, &points[..last], VDD, "t").unwrap_err());
+        assert!(error.contains("t, second inverter") && error.contains("internal Miller table empty"), "{error}");
+        // a second inverter that never rests inside its table
+        let stuck = plane(&ends, [1e-3, 0.0, 0.0, 0.0]);
+        let error = format!("{:#}", second_points(VDD, &stuck, "t").unwrap_err());
+        assert!(error.contains("t: no resting second output"), "{error}");
+    }
+
     #[test]
     fn internal_levels_pick_their_capacitance_deck() {
         assert_eq!(internal_group(0.5), 1);
@@ -1201,6 +2086,10 @@ pub(crate) mod tests {
         assert_eq!(internal_group(0.5 + 1e-6), 0);
         let groups: Vec<usize> = INTERNAL_BIAS.iter().map(|share| internal_group(*share)).collect();
         assert_eq!(groups, [2, 2, 2, 1, 0, 0, 0]);
+        // the second inverter's runs hold the pin low from mid-swing up, high below it
+        assert_eq!(held_pin(0.5, VDD), 0.0);
+        assert_eq!(held_pin(0.5 - 1e-6, VDD), VDD);
+        assert_eq!(held_pin(1.25, VDD), 0.0);
     }
 
     #[test]

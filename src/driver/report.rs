@@ -98,6 +98,27 @@ pub fn fixture(models: &Models) -> String {
             if row.agrees() { "" } else { "MISS" }
         ));
     }
+    if !models.two_inverter_fixture.is_empty() {
+        text.push_str(
+            "\nTwo-inverter stage models, with the inverter behind the internal clock node as a node of its own, \
+             of the sinks whose stage of one inverter misses the fixture, against the same transistor pins:\n\n\
+             | sink | kohm | edge | delay (ps) | error (ps) | slew (ps) | error (ps) | |\n\
+             |---|---|---|---|---|---|---|---|\n",
+        );
+        for row in &models.two_inverter_fixture {
+            text.push_str(&format!(
+                "| sink{} | {:.0} | {} | {:.3} | {:+.3} | {:.3} | {:+.3} | {} |\n",
+                row.slot + 1,
+                row.resistance / 1e3,
+                row.direction.name(),
+                row.transistor.delay * 1e12,
+                row.delay_error() * 1e12,
+                row.transistor.slew * 1e12,
+                row.slew_error() * 1e12,
+                if row.agrees() { "" } else { "MISS" }
+            ));
+        }
+    }
     for line in models.unmeasured_stages() {
         text.push_str(&format!("\nStage not measured, so the pin is one capacitance: {line}\n"));
     }

@@ -273,7 +273,8 @@ impl PortNet {
 /// Integrates the port-form net with drivers on their roles and sink stages on theirs, at the
 /// fixed step from `begin` to `stop`, and samples `outputs`. Every wire needs a driver, which
 /// sets the level at which the wire rests at `begin`; the stages start at rest on their pins.
-/// Each step solves the port voltages and the stages' internal nodes by Newton.
+/// Each step solves the port voltages and the stages' internal nodes and second outputs by Newton,
+/// the second output of a stage of one inverter held where it rests.
 pub fn simulate(
     net: &PortNet,
     drivers: &[(Role, Driver)],
@@ -333,13 +334,15 @@ pub fn simulate_limited(
         })
         .collect::<Result<_>>()?;
     let z_ports = net.z.rows(0, ports).into_owned();
-    let unknowns = ports + stages.len();
+    // each stage's internal node, then its second output
+    let unknowns = ports + 2 * stages.len();
     let mut newton_most = 0;
     for n in 0..steps {
         let (t0, t1) = (begin + n as f64 * h, begin + (n + 1) as f64 * h);
         let history = &net.m * &x;
         let mut v: DVector<f64> = x.rows(0, ports).into_owned();
         let mut internal: Vec<f64> = stages.iter().map(|(_, _, state, _)| state.internal).collect();
+        let mut second: Vec<f64> = stages.iter().map(|(_, _, state, _)| state.second).collect();
         let inputs: Vec<(f64, f64)> =
             driven.iter().map(|(_, driver, _)| (driver.input.at(t0), driver.input.at(t1))).collect();
         // each driver's charge into its port over the step, the Miller charge less the output
@@ -375,13 +378,17 @@ pub fn simulate_limited(
             let mut steps_of = Vec::with_capacity(stages.len());
             for (r, (state, receiver, start, name)) in stages.iter().enumerate() {
                 let step = receiver
-                    .step(start, v[*state], internal[r], h, t1)
+                    .step(start, v[*state], internal[r], second[r], h, t1)
                     .map_err(|error| anyhow!("net {}, port {name}: {error:#}", net.name))?;
                 sources[*state] -= 2.0 * step.charge / h;
-                slopes[*state] -= 2.0 * step.charge_pin / h;
-                residual[ports + r] = step.residual;
-                jacobian[(ports + r, *state)] = step.residual_pin;
-                jacobian[(ports + r, ports + r)] = step.residual_internal;
+                slopes[*state] -= 2.0 * step.charge_slopes[0] / h;
+                for k in 0..2 {
+                    let row = ports + 2 * r + k;
+                    residual[row] = step.residuals[k];
+                    jacobian[(row, *state)] = step.residual_slopes[k][0];
+                    jacobian[(row, ports + 2 * r)] = step.residual_slopes[k][1];
+                    jacobian[(row, ports + 2 * r + 1)] = step.residual_slopes[k][2];
+                }
                 steps_of.push(step);
             }
             let predicted = history.rows(0, ports) + &z_ports * &sources;
@@ -392,9 +399,11 @@ pub fn simulate_limited(
                 }
             }
             for (r, (state, _, _, _)) in stages.iter().enumerate() {
-                let d_source = -2.0 * steps_of[r].charge_internal / h;
-                for i in 0..ports {
-                    jacobian[(i, ports + r)] -= z_ports[(i, *state)] * d_source;
+                for k in 0..2 {
+                    let d_source = -2.0 * steps_of[r].charge_slopes[1 + k] / h;
+                    for i in 0..ports {
+                        jacobian[(i, ports + 2 * r + k)] -= z_ports[(i, *state)] * d_source;
+                    }
                 }
             }
             let delta = solve_small(jacobian, -residual)
@@ -403,7 +412,8 @@ pub fn simulate_limited(
                 v[i] += delta[i];
             }
             for r in 0..stages.len() {
-                internal[r] += delta[ports + r];
+                internal[r] += delta[ports + 2 * r];
+                second[r] += delta[ports + 2 * r + 1];
             }
             moved = delta.iamax();
             if delta.amax() < NEWTON_TOLERANCE {
@@ -415,7 +425,8 @@ pub fn simulate_limited(
             let place = if moved < ports {
                 net.roles.iter().find(|(_, state)| *state == moved).map(|(role, _)| role.name()).unwrap_or_default()
             } else {
-                format!("{} internal node", stages[moved - ports].3)
+                let node = if (moved - ports) % 2 == 0 { "internal node" } else { "second output" };
+                format!("{} {node}", stages[(moved - ports) / 2].3)
             };
             bail!(
                 "net {}: Newton did not converge in {newton_steps} iterations at {:.2} ps at {place}",
@@ -432,10 +443,9 @@ pub fn simulate_limited(
             currents[k] = current;
         }
         for (r, (state, receiver, start, _)) in stages.iter_mut().enumerate() {
-            let step = receiver.step(start, v[*state], internal[r], h, t1)?;
+            let step = receiver.step(start, v[*state], internal[r], second[r], h, t1)?;
             sources[*state] -= 2.0 * step.charge / h;
-            *start =
-                super::receiver::State { pin: v[*state], internal: internal[r], far: step.far, current: step.current };
+            *start = step.state(v[*state], internal[r], second[r]);
         }
         x = history + &net.z * &sources;
         for (row, state) in values.iter_mut().zip(&rows) {
@@ -541,6 +551,50 @@ mod tests {
         let expected = -SATURATION / 16e-15;
         let slope = falling_slope(&sampled, 0);
         assert!((slope / expected - 1.0).abs() < 0.01, "{slope:e} against {expected:e}");
+    }
+
+    #[test]
+    fn a_second_inverter_that_does_nothing_changes_nothing_and_one_that_runs_out_stops_by_name() {
+        use crate::driver::receiver::Second;
+        let model = stage();
+        let recording = rising_input();
+        let net = PortNet::new(&lumped(), &[], 4).unwrap();
+        let driver = Driver { model: &model, input: Input::Wave { recording: &recording, at: 0.0 } };
+        let drivers = [(Role::VictimDriver, driver)];
+        let ends = vec![-0.5 * VDD, 1.5 * VDD];
+        let plane = |[a, c]: [f64; 2]| {
+            let values = ends.iter().map(|_| ends.iter().map(|y| a + c * y).collect()).collect();
+            Table2::new(ends.clone(), ends.clone(), values).unwrap()
+        };
+        // the second output held at ground by 1 nS, coupled to nothing
+        let idle = Second {
+            current: plane([0.0, -1e-9]),
+            internal_miller: plane([0.0, 0.0]),
+            second_miller: plane([0.0, 0.0]),
+            load: plane([1e-15, 0.0]),
+            slow: plane([0.0, 0.0]),
+            tau: plane([1e-12, 0.0]),
+            pin_miller: plane([0.0, 0.0]),
+            from_pin: plane([0.0, 0.0]),
+        };
+        let plain: Vec<Receiver> = (0..4).map(|slot| capacitor(slot, 1e-15)).collect();
+        let mut with_second = plain.clone();
+        with_second[3].second = Some(idle.clone());
+        let run = |stages: &[Receiver]| {
+            let receivers: Vec<(Role, &Receiver)> =
+                stages.iter().enumerate().map(|(k, stage)| (Role::Sink(k as u8 + 1), stage)).collect();
+            simulate(&net, &drivers, &receivers, &[Role::Sink(4)], -1e-12, 300e-12)
+        };
+        let (a, b) = (run(&plain).unwrap(), run(&with_second).unwrap());
+        for (x, y) in a.values[0].iter().zip(&b.values[0]) {
+            assert!((x - y).abs() < 1e-12, "{x} against {y}");
+        }
+        // the pin's fall pushed whole into the second output, which leaves its table at -0.35 V
+        let mut runaway = idle;
+        runaway.from_pin = plane([1e-15, 0.0]);
+        with_second[3].second = Some(runaway);
+        let error = format!("{:#}", run(&with_second).unwrap_err());
+        assert!(error.contains("net lumped, port sink4") && error.contains("outside the second inverter's"), "{error}");
     }
 
     // in saturation the edge falls at I over the net's 10 fF and four pins of C1 above the

@@ -152,10 +152,59 @@ pub fn receiver_outputs(text: &str, cell: &str, pin: &str) -> Result<Vec<String>
     Ok(outputs)
 }
 
+/// The nodes that the inverter behind `internal` drives: the other end of every transistor whose
+/// gate lies on the extracted net of `internal` and whose drain or source is a rail, in the order
+/// of the transistors. The clocked pass devices on that net touch no rail and are left out. They
+/// must all lie on one extracted net (the sink's second clock node).
+pub fn second_outputs(text: &str, cell: &str, internal: &str) -> Result<Vec<String>> {
+    let netlist = read_netlist(text)?;
+    let subckt = netlist.subckts.get(cell).with_context(|| format!("cell {cell} is not in the netlist"))?;
+    let nets = extracted_nets(&subckt.cards);
+    let internal_net = nets
+        .iter()
+        .find(|nodes| nodes.iter().any(|node| node == internal))
+        .with_context(|| format!("cell {cell}: node {internal} lies on no extracted net"))?;
+    let rails = |node: &str| node.eq_ignore_ascii_case("vdd") || node.eq_ignore_ascii_case("vss");
+    let mut outputs: Vec<String> = Vec::new();
+    for card in &subckt.cards {
+        if card.tokens[0].starts_with(['m', 'M', 'n', 'N']) && card.tokens.len() > 4 {
+            let (drain, gate, source) = (&card.tokens[1], &card.tokens[2], &card.tokens[3]);
+            if !internal_net.contains(gate) {
+                continue;
+            }
+            let other = match (rails(drain), rails(source)) {
+                (true, false) => source,
+                (false, true) => drain,
+                _ => continue,
+            };
+            if !outputs.contains(other) {
+                outputs.push(other.clone());
+            }
+        }
+    }
+    if outputs.is_empty() {
+        bail!("cell {cell}: no inverter has its gate on the net of {internal}");
+    }
+    on_one_net(&nets, &outputs, cell, &format!("the nodes of the inverter behind {internal},"))?;
+    Ok(outputs)
+}
+
 /// The prepared cell with only the transistors whose gate lies on the extracted net of `pin`,
 /// every wire and capacitor kept. The other nets then float, so a deck of it needs a shunt
 /// to ground on every node.
 pub fn only_stage(prepared: &Prepared, pin: &str) -> Result<Prepared> {
+    keep_gated(prepared, pin, false)
+}
+
+/// The prepared cell with only the inverter whose gate lies on the extracted net of `node`: the
+/// transistors gated there whose drain or source is a rail, every wire and capacitor kept. The
+/// clocked pass devices on that net are dropped with the rest, because with the latch nodes
+/// between them floating the DC sweep found no operating point at some points.
+pub fn only_inverter(prepared: &Prepared, node: &str) -> Result<Prepared> {
+    keep_gated(prepared, node, true)
+}
+
+fn keep_gated(prepared: &Prepared, pin: &str, rail_only: bool) -> Result<Prepared> {
     let netlist = read_netlist(&prepared.text)?;
     let cell = &prepared.cell;
     let subckt = netlist.subckts.get(cell).with_context(|| format!("cell {cell} is not in the netlist"))?;
@@ -165,12 +214,12 @@ pub fn only_stage(prepared: &Prepared, pin: &str) -> Result<Prepared> {
         .find(|nodes| nodes.iter().any(|node| node == pin))
         .with_context(|| format!("cell {cell}: no extracted net holds its port {pin}"))?;
     let devices = |card: &Card| card.tokens[0].starts_with(['m', 'M', 'n', 'N']) && card.tokens.len() > 4;
-    let dropped: Vec<&str> = subckt
-        .cards
-        .iter()
-        .filter(|card| devices(card) && !pin_net.contains(&card.tokens[2]))
-        .map(|card| card.tokens[0].as_str())
-        .collect();
+    let rails = |node: &str| node.eq_ignore_ascii_case("vdd") || node.eq_ignore_ascii_case("vss");
+    let kept = |card: &Card| {
+        pin_net.contains(&card.tokens[2]) && (!rail_only || rails(&card.tokens[1]) || rails(&card.tokens[3]))
+    };
+    let dropped: Vec<&str> =
+        subckt.cards.iter().filter(|card| devices(card) && !kept(card)).map(|card| card.tokens[0].as_str()).collect();
     if dropped.len() == subckt.cards.iter().filter(|card| devices(card)).count() {
         bail!("cell {cell}: no transistor has its gate on {pin}");
     }
@@ -356,6 +405,14 @@ x_PM_BUF%4 vss N_M1_g N_M2_g N_M0_s PM_BUF%4
             let text = std::fs::read_to_string(kit.netlist_file(cell).unwrap()).unwrap();
             assert_eq!(receiver_outputs(&text, cell, "CLK").unwrap(), nodes, "{cell}");
         }
+        // the inverter behind the internal clock node of the two sinks that have the two-inverter
+        // stage model
+        for (cell, nodes) in
+            [("DFFHQNx2_ASAP7_75t_R", ["N_M1_d", "N_M14_d"]), ("SDFHx1_ASAP7_75t_R", ["N_M1_d", "N_M17_d"])]
+        {
+            let text = std::fs::read_to_string(kit.netlist_file(cell).unwrap()).unwrap();
+            assert_eq!(second_outputs(&text, cell, "N_M0_s").unwrap(), nodes, "{cell}");
+        }
     }
 
     const RECEIVING: &str = "\
@@ -405,5 +462,32 @@ x_PM_FLOP%6 vss N_M0_s N_M1_s N_M2_g N_M3_g PM_FLOP%6
         assert_eq!(name, "FLOP_receiver");
         assert!(text.starts_with("* the clock inverter's outputs N_M0_s N_M1_s are the last ports of FLOP_receiver\n"));
         assert!(text.contains("\n.subckt FLOP_receiver VSS VDD CLK D QN N_M0_s N_M1_s\n"), "{text}");
+    }
+
+    #[test]
+    fn second_outputs_are_the_inverter_behind_the_internal_node() {
+        // M2 is the inverter's pull-down, M3 a device that touches no rail through its channel
+        let behind = RECEIVING
+            .replace("M3 QN N_M3_g VSS VSS", "M3 QN N_M3_g N_M5_s VSS")
+            .replace("M2 N_M2_d N_M2_g VSS VSS nmos_rvt L=2e-08 nfin=1\n", "M2 N_M2_d N_M2_g VSS VSS nmos_rvt L=2e-08 nfin=1\nM4 VDD N_M4_g N_M4_s VDD pmos_rvt L=2e-08 nfin=1\nx_PM_FLOP%9 vss N_M2_d N_M4_s PM_FLOP%9\n")
+            .replace("N_M2_g N_M3_g PM_FLOP%6", "N_M2_g N_M3_g N_M4_g PM_FLOP%6")
+            .replace(".subckt FLOP ", ".subckt PM_FLOP%9 vss 1 2\nr1 1 2 10\n.ends\n.subckt FLOP ");
+        assert_eq!(second_outputs(&behind, "FLOP", "N_M0_s").unwrap(), vec!["N_M2_d", "N_M4_s"]);
+        let prepared = prepare_from_text(&behind, "t.sp", "FLOP").unwrap();
+        let inverter = only_inverter(&prepared, "N_M0_s").unwrap();
+        assert!(inverter.text.contains("\nNM2 N_M2_d N_M2_g VSS") && inverter.text.contains("\nNM4 VDD N_M4_g N_M4_s"));
+        assert!(!inverter.text.contains("\nNM3 ") && !inverter.text.contains("\nNM0 "), "{}", inverter.text);
+        assert!(only_stage(&prepared, "N_M0_s").unwrap().text.contains("\nNM3 "));
+        // with the pull-up's output on a net of its own
+        let split = behind.replace("x_PM_FLOP%9 vss N_M2_d N_M4_s", "x_PM_FLOP%9 vss N_M2_d N_M9_s");
+        let error = second_outputs(&split, "FLOP", "N_M0_s").unwrap_err().to_string();
+        assert!(error.contains("different nets"), "{error}");
+        // a node on no net, and a net whose gates touch no rail
+        assert!(second_outputs(&behind, "FLOP", "N_M7_s").unwrap_err().to_string().contains("no extracted net"));
+        let idle = behind
+            .replace("M2 N_M2_d N_M2_g VSS VSS", "M2 N_M2_d N_M2_g N_M6_s VSS")
+            .replace("M4 VDD N_M4_g", "M4 N_M8_d N_M4_g");
+        let error = second_outputs(&idle, "FLOP", "N_M0_s").unwrap_err().to_string();
+        assert!(error.contains("no inverter"), "{error}");
     }
 }

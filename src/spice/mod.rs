@@ -158,7 +158,7 @@ pub fn render(template: &str, name: &str, values: &[(&str, String)]) -> Result<S
 
 /// The templates of decks/, built into the binary, so that it never reads the tree it was built
 /// in and goes on working when that tree moves.
-pub const TEMPLATES: [(&str, &str); 13] = [
+pub const TEMPLATES: [(&str, &str); 14] = [
     ("bench.sp", include_str!("../../decks/bench.sp")),
     ("cell.sp", include_str!("../../decks/cell.sp")),
     ("driver.sp", include_str!("../../decks/driver.sp")),
@@ -168,6 +168,7 @@ pub const TEMPLATES: [(&str, &str); 13] = [
     ("pins.sp", include_str!("../../decks/pins.sp")),
     ("receiver_cap.sp", include_str!("../../decks/receiver_cap.sp")),
     ("receiver_fixture.sp", include_str!("../../decks/receiver_fixture.sp")),
+    ("receiver_second_cap.sp", include_str!("../../decks/receiver_second_cap.sp")),
     ("stage_cap.sp", include_str!("../../decks/stage_cap.sp")),
     ("stage_dc.sp", include_str!("../../decks/stage_dc.sp")),
     ("state.sp", include_str!("../../decks/state.sp")),

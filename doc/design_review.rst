@@ -422,13 +422,16 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
      - Each sink's clock pin is its input stage: the inverter's DC table into the internal
        clock node, bias tables of the pin's and the internal node's charge, and the internal
        node's slow load, solved with the net in port form. A stage that misses the fixture by
-       more than 0.5 ps, or whose capacitance runs fail, is named with its error and its pin is
-       one capacitance at that corner: SDFHx1 and DFFHQNx2 at ss (the second inverter behind
-       the internal node, pending rows ``brief:drivers/stage-fixture/ss/...``) and at ff
-       (``brief:drivers/stage-measured/ff/...``).
+       more than 0.5 ps gets the two-inverter form, with the inverter behind the internal node
+       as a node of its own: SDFHx1 and DFFHQNx2 at ss. A sink that misses in both forms, or
+       whose capacitance runs fail, is named with its error and its pin is one capacitance at
+       that corner: SDFHx1 and DFFHQNx2 at ff (``brief:drivers/stage-measured/ff/...``).
      - ``a_linear_pin_gives_the_analytic_rc_edge_within_one_percent``,
-       ``miller_charge_that_lags_slows_the_pin``, the fixture table that ``varcx drivers`` and
-       ``varcx bench`` print (``doc/drivers.md``), and the gates of the CI pair.
+       ``miller_charge_that_lags_slows_the_pin``,
+       ``a_zero_second_stage_gives_the_stage_of_one_inverter``,
+       ``the_two_inverter_stages_match_their_transistor_pins_on_the_fixture_at_ss``, the fixture
+       table that ``varcx drivers`` and ``varcx bench`` print (``doc/drivers.md``), and the
+       gates of the CI pair.
    * - P2
      - ``tran ... uic`` from a saved operating point starts every run with a false glitch of up
        to 80 mV, because BSIM-CMG's internal nodes cannot be named; at ff Newton failed at the

@@ -17,6 +17,7 @@ The first command builds the models at one corner and prints them, and fails if 
 | output capacitance, Miller capacitance | charge through the output's source under small steps of the output and of the stage input, at 15 bias points each | `decks/stage_cap.sp` |
 | stage input v_in(t) | the cell's own training run into the 100 um training net of the layer, per edge, at a maximum step of 0.5 ps; its spread over the 20 and 400 um nets is reported | `decks/driver.sp` |
 | sink clock pins | each sink's clock pin as its input stage: the current of the pin's inverter into the sink's internal clock node from a nested DC sweep of that inverter alone, and the charge of the pin and of the internal node under small steps of each, at 49 bias points in three decks | `decks/stage_dc.sp`, `decks/receiver_cap.sp` |
+| second clock inverter | only for a sink whose stage misses the fixture: the inverter behind the internal clock node as a stage of its own, its current into its output from a nested DC sweep of that inverter alone, and the charges of the pin, the internal node and that output under small steps, 49 bias points over (pin, internal node) and 49 over (internal node, second output), in three decks | `decks/stage_dc.sp`, `decks/receiver_second_cap.sp` |
 | stage model check | every sink's clock pin behind a ramp, 2, 6 and 20 kohm and 1.9 fF, both edges, transistor pin against stage model | `decks/receiver_fixture.sp` |
 
 The stage input is the gate net of the transistors whose drains lie on the output net: gclkn in ICGx2 (the gates N_M12_g, N_M13_g, N_M26_g and N_M27_g in the kit's netlist) and the output inverter's input in BUFx4 (eight gates, N_M1_g to N_M9_g). `varcx` finds those gates in the extracted netlist and writes the cell again as `CELL_stage`, with every one of them as a port of its own, so that a deck can force them or record one. The DC sweep and the capacitance runs tie all of them to one source. Forcing only one point of the gate net left the others up to 3.3 mV off, because the stage that drives gclkn keeps fighting the source through the net's resistors. The recording takes the first gate.
@@ -52,7 +53,7 @@ The capacitances come from steps of VDD/50 over 1 ps at every pair of the pin at
 
 The latches behind the internal node make its operating point hard to find. The runs go into three decks by the internal node's level: below mid-swing Newton starts from the sink's voltages in the state run with the clock high, above it from those with the clock low, and at mid-swing, where the latches have no clear state, from no guess. Every node has a 1 Tohm shunt to ground. With the clock-low guess at every point Newton went to NaN at tt at bias points far from that state, and at ff without the shunt it did so at some points below mid-swing. Two stages still cannot be measured at ff: SDFHx1's runs fail wherever its internal node is at or below mid-swing, and DFFHQNx2's at some points above it. There BSIM-CMG gives NaN from either guess and from none, and gmin and source stepping fail as well. A sink's three decks run one after the other, above mid-swing first, and the first that fails ends its measurement, so that at ff the two stages that fail stop after one deck each. Such a sink is named with its error, and its pin is one capacitance at that corner.
 
-Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table, and a stage that misses it is named with its errors, and its pin is one capacitance at that corner, on which the gates then judge the model. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
+Before any gate runs on them, the stage models must match the transistor pins on a fixture: each clock pin on a ramp of the testbench's input slew behind 2, 6 and 20 kohm with 1.9 fF on the pin, both edges, delay and slew within 0.5 ps. `varcx drivers` and `varcx bench` print that table. A stage that misses it gets the two-inverter form described below, which faces the same fixture, and where that misses too the sink is named with its errors and its pin is one capacitance at that corner, on which the gates then judge the model. Beside it stand the two-piece CCS receiver capacitances that a CCS-based calculator would get, fitted to the transistor pin's own charge up to the delay threshold (receiver_capacitance1) and after it (receiver_capacitance2), and the slews that they give on the same fixture. No gate judges them.
 
 The fixture's transistor decks start Newton from the sink's voltages in the state run and allow it 300 iterations. Without them, at ff no operating point was found for the 6 kohm point of SDFHx1 and DFFHQNx2. With the guess DHLx1 also starts from the state that the testbench gives it, which moved its 6 kohm rising slew at ss by 0.2 ps.
 
@@ -66,13 +67,53 @@ The worst error of each sink over the three resistances and both edges (`varcx d
 | sink4 DFFHQNx2 | tt | +0.009 | +0.271 | 6 kohm rise | -1.779 | input stage |
 | sink1 DFFASRHQNx1 | ss | -0.020 | +0.205 | 20 kohm fall | -2.231 | input stage |
 | sink2 DHLx1 | ss | -0.016 | +0.210 | 20 kohm rise | -1.009 | input stage |
-| sink3 SDFHx1 | ss | -0.013 | +0.855 | 20 kohm fall | -2.761 | one capacitance |
-| sink4 DFFHQNx2 | ss | -0.013 | +0.651 | 20 kohm fall | -2.860 | one capacitance |
+| sink3 SDFHx1 | ss | -0.016 | -0.151 | 20 kohm fall | -2.761 | input stage with its second inverter |
+| sink4 DFFHQNx2 | ss | -0.016 | -0.117 | 20 kohm fall | -2.860 | input stage with its second inverter |
 | sink1 DFFASRHQNx1 | ff | -0.055 | +0.290 | 20 kohm fall | -0.820 | input stage |
 | sink2 DHLx1 | ff | -0.033 | +0.177 | 20 kohm rise | +0.899 | input stage |
 | sink3 SDFHx1 | ff | | | stage not measured | | one capacitance |
 | sink4 DFFHQNx2 | ff | | | stage not measured | | one capacitance |
-Every stage that was measured passes at tt and ff. At ss the stages of SDFHx1 and DFFHQNx2 are too slow on the slowest falling edge, so the model keeps one capacitance for those two pins at ss (the mean of the rising and falling edge's charge, 0.44 fF at ss). At ff the same two stages could not be measured, so their pins are one capacitance there too. All four stand in `signoff/pending` with their errors. The ss error grows with the edge's length. Waveforms of SDFHx1's 20 kohm falling edge at ss show why: the transistor's internal node slows while the second inverter's output swings (0.50 V against the model's 0.51 V 100 ps into the edge, 0.54 V against 0.57 V 8 ps later), so the second inverter's Miller charge lags the internal node as the first one's lags the pin. Neither a denser bias grid (11 levels on either axis) nor charge windows to 128 ps mended it (scratch runs of 2026-12-21). The CCS baseline misses by up to 2.9 ps on the same fixture.
+The rows of SDFHx1 and DFFHQNx2 at ss are those of their two-inverter stages. Every stage of one inverter that was measured passes at tt and ff. At ss those of SDFHx1 and DFFHQNx2 were too slow on the slowest falling edge (slew +0.855 ps and +0.651 ps at 20 kohm, with the error growing with the edge's length), so both sinks have the two-inverter stage at ss, which passes every row. At ff the same two stages could not be measured, so their pins are one capacitance there, and both stand in `signoff/pending` with their errors. The CCS baseline misses by up to 2.9 ps on the same fixture.
+
+### The second clock inverter
+
+The internal clock node of every sink drives a second inverter, whose output is the sink's second clock node (N_M1_d with N_M17_d in SDFHx1, N_M1_d with N_M14_d in DFFHQNx2), and the gates of the latches' clocked pass devices. The stage of one inverter takes that inverter into the internal node's load, which comes from small steps at fixed bias, where the second output follows the internal node with its own gain and delay. On a long edge the second output swings late, through the whole supply, and its Miller charge pulls the internal node back while it does. Waveforms of SDFHx1's 20 kohm falling edge at ss showed the transistor's internal node slowing as the second output swung (0.50 V against the model's 0.51 V 100 ps into the edge, 0.54 V against 0.57 V 8 ps later), and neither a denser bias grid (11 levels on either axis) nor charge windows to 128 ps mended the error.
+
+Scratch decks of 2026-12-21 confirmed the cause. With the second output held at ground through 10 ohm, in the transistor fixture and in the capacitance runs alike, the stage of one inverter met the transistor pin at ss on every row, within 0.17 ps of slew:
+
+| sink | 20 kohm fall, second output free (ps) | 20 kohm fall, second output held (ps) | worst row, second output held (ps) |
+|---|---|---|---|
+| sink3 SDFHx1 | +0.855 | +0.067 | +0.163 (6 kohm rise) |
+| sink4 DFFHQNx2 | +0.651 | +0.089 | +0.156 (6 kohm rise) |
+
+So a sink whose stage of one inverter misses the fixture at a corner gets a second form, with the second output v_sec as a node of its own:
+
+    i_pin = C_pin dv_pin/dt - C_pin,int dv_int/dt - C_pin,sec dv_sec/dt
+    C_int dv_int/dt - C_int,pin dv_pin/dt - C_int,sec dv_sec/dt + i_slow = I(v_pin, v_int)
+    C_sec dv_sec/dt - C_sec,int dv_int/dt - C_sec,pin dv_pin/dt + i_slow,sec = I_sec(v_int, v_sec)
+
+`varcx` finds that inverter as the transistors gated by the internal node whose channel ends on a rail, and writes the sink again as `CELL_second`, with the outputs of both inverters as ports. I_sec comes from a nested DC sweep of that inverter alone, over the same range as I. The latches' pass devices are dropped from that copy with everything else, because with the latch nodes between them floating the sweep of DFFHQNx2 found no operating point at some points. The capacitance runs hold the second output by a third source through 10 ohm (forced directly, DFFHQNx2's operating point search at mid-swing stopped on a singular matrix at the second inverter), in three decks by the internal node's level as before. Over (pin, internal node), with the second output where its inverter rests, they give the six tables of the first inverter, now with the internal node's own load measured with the second output held. Over (internal node, second output), with the pin on the side that drives the internal node to its level, they give C_int,sec, C_sec,int and the second output's load, fitted as fast and slow parts as the internal node's is. Every run takes the charge through all three sources, which gives the direct coupling of the pin's wiring to the second output both ways, C_pin,sec and C_sec,pin. It is small (about 0.005 fF of extracted coupling in DFFHQNx2), but the second output swings the whole supply in about 20 ps at the end of the slow edge. Without it DFFHQNx2's 20 kohm edges stayed 0.59 and 0.60 ps slow (`varcx drivers --corner ss --layers M5` in a run of the same day before the coupling was added).
+
+The fixture decides the form of each sink and corner. The stages that pass keep their tables and their runs, so at tt and ff nothing changes, and only the 4 decks of each sink that needs it are added (7.3 minutes of wall time on two cores for both sinks at ss). The solver, the fixture's own run and the second simulation carry the second output as one more unknown per sink, held where it rests in a stage of one inverter, and the second simulation adds table2d sources for the second inverter's tables. On the CI pair at ss the second simulation agrees with the solver within 0.000 ps and 0.002 mV on all 56 figures (`varcx drivers tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner ss`, run of 2026-12-21).
+
+The two-inverter stages on the fixture at ss (`varcx drivers --corner ss --layers M5`, run of 2026-12-21):
+
+| sink | kohm | edge | delay error (ps) | slew error (ps) |
+|---|---|---|---|---|
+| sink3 SDFHx1 | 2 | rise | -0.001 | +0.022 |
+| sink3 SDFHx1 | 2 | fall | -0.005 | +0.015 |
+| sink3 SDFHx1 | 6 | rise | -0.001 | +0.146 |
+| sink3 SDFHx1 | 6 | fall | -0.007 | +0.051 |
+| sink3 SDFHx1 | 20 | rise | +0.003 | -0.130 |
+| sink3 SDFHx1 | 20 | fall | -0.016 | -0.151 |
+| sink4 DFFHQNx2 | 2 | rise | -0.001 | +0.023 |
+| sink4 DFFHQNx2 | 2 | fall | -0.005 | +0.017 |
+| sink4 DFFHQNx2 | 6 | rise | -0.001 | +0.136 |
+| sink4 DFFHQNx2 | 6 | fall | -0.007 | +0.054 |
+| sink4 DFFHQNx2 | 20 | rise | +0.003 | -0.074 |
+| sink4 DFFHQNx2 | 20 | fall | -0.016 | -0.117 |
+
+Building the second form only where the fixture asks for it keeps the passing tables of tt and ff, whose revalidation would take about three hours a corner. The price is that the pin models of SDFHx1 and DFFHQNx2 differ in form between ss and the other corners, which the fixture table and the drivers page state for each sink.
 
 ## The solver
 

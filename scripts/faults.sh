@@ -78,7 +78,7 @@ solver past its bounds." \
 plant gate-quiet-delay src/bench/accuracy.rs \
 "Deliberate test bug: the current-source model's quiet delay at every sink reaches the accuracy
 gate 5 ps late. Only the comparison moves, so the ngspice decks are those of a clean run. The
-gate on the CI pair must miss and fail the command." \
+gate on M5_L50_S1p0_A1, a net of the CI pair, must miss and fail the command." \
 "            push(delay, place_name(k + 1), \"quiet\".into(), clk_pin, model.delays[k], clk_pin, baseline.delays[k]);
 =====
             // deliberate test bug: the model's quiet delay reaches the gate 5 ps late

@@ -196,8 +196,8 @@ pub struct CurrentDrivers {
     pub icg_inputs: [Recording; 2],
     /// aggressor k's stage inputs at index k - 1
     pub buffer_inputs: Vec<[Recording; 2]>,
-    /// the pin model of sink k at index k - 1: its input stage, or one capacitance where the
-    /// stage misses the fixture
+    /// the pin model of sink k at index k - 1: its input stage, with its second inverter where the
+    /// stage of one inverter misses the fixture, or one capacitance where both miss
     pub receivers: Vec<Receiver>,
 }
 

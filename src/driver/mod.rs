@@ -37,8 +37,8 @@ pub const BIAS_OUTPUTS: [f64; 5] = [0.0, 0.25, 0.5, 0.75, 1.0];
 pub const STEP_START: f64 = 10e-12;
 pub const STEP_TIME: f64 = 1e-12;
 pub const CHARGE_END: f64 = 30e-12;
-/// The training load whose run gives the stage input waveform (100 um); the others give its
-/// spread.
+/// The training load (100 um) against which the others' spread is reported; a net's model mixes
+/// the recordings of the loads around its own.
 pub const NOMINAL_LOAD: usize = 1;
 /// Time of the sink pin runs before the clock edge, and after it.
 const PIN_LEAD: f64 = 20e-12;

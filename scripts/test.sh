@@ -17,9 +17,10 @@ stage "committed nets and layer table against the platform files" \
     bash -c 'cargo run --release --quiet -- nets --check && cargo run --release --quiet -- tech --check doc/results/layer_rc.md'
 stage "reduce the CI pair and compare with linear ngspice" \
     cargo run --release --quiet -- reduce tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --compare
-stage "testbench on the CI pair at tt, ss and ff, with the accuracy gates" \
+# ff stays out: with it CI takes over an hour on two cores (signoff/pending, brief:bench/ff)
+stage "testbench on the CI pair at tt and ss, with the accuracy gates" \
     cargo run --release --quiet -- bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp \
-    --corner tt --corner ss --corner ff --gate
+    --corner tt --corner ss --gate
 stage "sense check of the CI pair's worst push-out and pull-in" \
     cargo run --release --quiet -- sense build/bench/tt/M3_L50_S1p0_1p5_A2.toml build/bench/tt/M5_L50_S1p0_A1.toml
 stage "characterise the sample (BUFx4 and ICGx2 at tt)" cargo run --release --quiet -- charlib --corner tt

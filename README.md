@@ -12,7 +12,7 @@ The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `b
 
     bash scripts/main.sh
 
-It rewrites those committed result pages, so run it on a clean tree and commit what it writes. From an empty cache nearly all of its ngspice time is the testbench of the validation set. The run of 2026-12-21 behind the committed pages benched it at tt and ss: 2318 decks in 658 core-minutes of ngspice, summed from its run folders, with six runs at once on a machine that was also running CI and another characterisation, so each run took longer than alone. The run of 2026-12-20 took 394.5 core-minutes for 2018 decks at the same two corners on a quieter machine. At `JOBS=8` that is one to one and a half hours of wall time per two corners, and at `JOBS=2` three to five and a half hours; these are the core-minutes divided by the runs at once, not timed runs of the whole job. The ff corner adds a third of about the same size; the validation set has not been benched at ff yet (`signoff/pending`). It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
+It rewrites those committed result pages, so run it on a clean tree and commit what it writes. From an empty cache nearly all of its ngspice time is the testbench of the validation set. The committed pages come from runs of 2026-12-21 on a machine shared with other runs and a CI run: the first run after the stage inputs were mixed by load took 256.2 core-minutes of ngspice for 1109 decks at tt, and the run that wrote the pages took 203.2 core-minutes for 892 decks at ss, with 308 more from the cache of an interrupted run of the same code, and tt from the cache. Earlier runs at both corners took 394.5 core-minutes for 2018 decks (2026-12-20) and 658 core-minutes for 2318 decks on a busier machine (2026-12-21). At `JOBS=8` that is one to one and a half hours of wall time per two corners, and at `JOBS=2` three to five and a half hours; these are the core-minutes divided by the runs at once, not timed runs of the whole job. The ff corner adds a third of about the same size; the validation set has not been benched at ff yet (`signoff/pending`). It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
 
 The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, run through the testbench at tt, ss and ff with the accuracy gates and its sense check, the sample characterised afresh and sign-off):
 
@@ -30,7 +30,7 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 ## What it needs
 
-Every tool below but Rust's crates comes with the machine image, and `.ci/run` checks that each is there and installs the Debian packages that the tests use besides (strace and procps). CI must end within 60 minutes on two cores. A clean-clone run of `.ci/run` held to cores 0 and 1 with `taskset` took 4188 s at commit d2ca7d0 (2026-12-21) with the CI pair benched at tt, ss and ff, so CI benches it at tt and ss only (`doc/bench.md` has that run's stages). The same run at commit 4646b95 with the pair at tt and ss took 3223 s (2026-12-21): cargo test 1098 s, the bench 1157 s, the sense check 37 s, the sample 201 s and sign-off 724 s. `doc/results/tt.md` holds the characterisation and sign-off figures of one such CI run (its first line names the commit and date).
+Every tool below but Rust's crates comes with the machine image, and `.ci/run` checks that each is there and installs the Debian packages that the tests use besides (strace and procps). CI must end within 60 minutes on two cores, and it does not yet (`signoff/pending`, rows `brief:ci/two-core-hour` and `brief:bench/ff`). A clean-clone run of `.ci/run` held to cores 0 and 1 with `taskset`, with the CI pair benched at tt, ss and ff, took about 5300 s at commit b7f4f96 (2026-12-21): cargo test 2209 s, the bench 2044 s, the sense check 40 s, the sample 178 s and sign-off about 820 s, which failed there on a planted fault's command that has been mended since. So CI benches the pair at tt and ss only; without the ff bench, about 900 s, that run would still have taken about 4400 s. The tests grew with the ss models of the two-inverter stages, and an earlier run at commit 4646b95 with the pair at tt and ss took 3223 s. `doc/results/tt.md` holds the characterisation and sign-off figures of one such CI run (its first line names the commit and date).
 
 | tool | used for |
 |---|---|

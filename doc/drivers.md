@@ -134,7 +134,7 @@ Each net runs four cases: a quiet rising and a quiet falling edge, and the glitc
 
 ## Against the transistor testbench
 
-The validation set was benched with the sink stages and the drivers' capacitance tables at tt and ss (`doc/results/accuracy.md`, run of 2026-12-21, which took its ngspice points from the cache of the same day's run). Every quiet delay and slew now passes at both corners, on every net, where the pins of one capacitance had left the quiet slews of six nets at tt and three at ss past their bounds. The glitches of M7_L50_S1p0_A2, the net with the least wire capacitance, went the other way: with both aggressors against the held victim, the glitch high is 13.33 mV too large at the ICG output and up to 14.49 mV at the sinks at tt (10.51 and 11.03 mV at ss), and the undershoot low up to 11.35 mV at tt, past the bound of 10 mV. The earlier model gave at most 5.82 mV on the same classes. The stages cause it: a scratch bench of that net at tt with every pin one capacitance and the drivers' tables kept gave +5.22 mV at the ICG output, +5.51 mV at the sinks and -6.22 mV of undershoot (2026-12-21). The fixture checks whole edges only, so it says nothing of the stage's charge on a partial swing near a rail, which is what a glitch is. Those classes stand in `signoff/pending` with their errors, and so does the missing fixture.
+The validation set was benched at tt and ss with the sink stages (the two-inverter stages for SDFHx1 and DFFHQNx2 at ss), the drivers' capacitance tables and the stage inputs mixed by load (`doc/results/accuracy.md`, run of 2026-12-21). Every class passes at both corners. Before the stage inputs were mixed by load, the glitches of M7_L50_S1p0_A2, the net with the least wire capacitance, missed with both aggressors against the held victim: the glitch high was 13.33 mV too large at the ICG output and up to 14.49 mV at the sinks at tt (10.51 and 11.03 mV at ss), and the undershoot low up to 11.35 mV at tt. The sink stages were first taken for the cause, but a scratch fixture of DFFHQNx2's pin on a glitch matched the stage's own table, and runs with transistor BUFx4 cells in the second simulation's deck put 9.6 mV of the 13.33 mV on the aggressors' stage inputs (see the stage inputs above). With the mixing the largest glitch error on that net is +2.19 mV at tt and +3.01 mV at ss.
 
 The accuracy gates of `varcx bench` (`doc/bench.md`) judge the current-source model against ngspice on the full ladder with the transistor cells, class by class at each corner: quiet delays and slews at every sink, each engine's own worst push-out and pull-in over skew, delays at fixed skews that the search never visited, and every glitch place at ngspice's worst point. The Thevenin model (a ramp behind one resistance per layer, cell and edge, fitted to the training nets) stands beside it in every class as the baseline that an NLDM-based calculator would use, and no bound judges it. `varcx bench --drivers-page` writes the models themselves, the second simulation and the timing of each net; `doc/results/accuracy.md` holds the gates.
 
@@ -142,15 +142,15 @@ Over the 25 nets of the validation set (`doc/results/accuracy.md`, run of 2026-1
 
 | class | current-source model, tt | Thevenin, tt | current-source model, ss | Thevenin, ss |
 |---|---|---|---|---|
-| quiet delay, rise and fall | +0.45 ps, +0.32 ps | -15.1 ps, -12.1 ps | +0.93 ps, +0.84 ps | -21.9 ps, -17.7 ps |
-| quiet slew, rise and fall | +0.26 ps, +0.79 ps | -23.5 ps, -21.3 ps | -2.66 ps (bound 3.42 ps), -1.62 ps | -32.0 ps, -26.2 ps |
-| own worst push-out, rise and fall | +3.21 ps (bound 3.30 ps), +0.91 ps | -33.5 ps, -18.6 ps | +3.49 ps (bound 5.05 ps), +1.28 ps | -52.7 ps, -22.0 ps |
-| own worst pull-in, rise and fall | -0.86 ps, -0.95 ps | +16.6 ps, +22.7 ps | -1.61 ps, -1.79 ps | +29.8 ps, +43.3 ps |
-| same-skew delay, rise and fall | +2.18 ps (bound 3.30 ps), -1.08 ps | +245 ps, -93.4 ps | +3.68 ps (bound 5.00 ps), -1.39 ps | +421 ps, -60.5 ps |
-| glitch at the sinks, low and high | +9.49 mV, +14.49 mV (past the bound) | +34.7 mV, +38.9 mV | +6.90 mV, +11.03 mV (past the bound) | +28.5 mV, +37.4 mV |
-| undershoot low, overshoot high at the sinks | -11.35 mV (past the bound), -7.08 mV | -43.3 mV, -58.9 mV | -9.85 mV, -4.19 mV | -44.5 mV, -62.4 mV |
+| quiet delay, rise and fall | +0.24 ps, +0.18 ps | -15.1 ps, -12.1 ps | +0.36 ps, +0.40 ps | -21.9 ps, -17.7 ps |
+| quiet slew, rise and fall | +0.42 ps, +0.89 ps | -23.5 ps, -21.3 ps | +0.14 ps, +0.60 ps | -32.0 ps, -26.2 ps |
+| own worst push-out, rise and fall | +1.14 ps, +0.55 ps | -33.4 ps, +14.2 ps | +2.10 ps, +0.92 ps | -185.3 ps, -22.1 ps |
+| own worst pull-in, rise and fall | -0.66 ps, -0.61 ps | +16.6 ps, +22.7 ps | -0.88 ps, -0.98 ps | +29.9 ps, +43.4 ps |
+| same-skew delay, rise and fall | +1.41 ps, -0.73 ps | +245 ps, -93.4 ps | +2.50 ps, -5.17 ps (bound 5.85 ps) | +421 ps, -62.8 ps |
+| glitch at the sinks, low and high | -1.61 mV, +1.73 mV | +34.7 mV, +38.9 mV | -1.54 mV, +1.27 mV | +28.5 mV, +37.4 mV |
+| undershoot low, overshoot high at the sinks | +2.19 mV, +2.04 mV | -43.4 mV, -58.8 mV | +3.01 mV, +2.12 mV | -44.5 mV, -62.4 mV |
 
-Every class passes at both corners but the glitch classes of M7_L50_S1p0_A2 above. The worst push-outs, pull-ins and same-skew delays lie on M7_L50_S1p0_A2 as well, where the rising push-out comes within 0.09 ps of its bound at tt. The Thevenin baseline misses everywhere by tens of picoseconds or millivolts.
+Every class passes at both corners. The one nearest its bound is the same-skew falling delay at ss, -5.17 ps against 5.85 ps at sink3 of M7_L200_S1p0_A1 on the push-out fall's fixed skews, where the run before the mixing and the two-inverter stages had -1.39 ps as its worst; which of the two changes moved it was not traced. The rising push-out of M7_L50_S1p0_A2 at tt, 0.09 ps from its bound before, is now +1.14 ps against 3.31 ps. The Thevenin baseline misses everywhere by tens of picoseconds or millivolts.
 
 ## A CCS receiver baseline
 

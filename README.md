@@ -14,7 +14,7 @@ The main job, on its default sample, characterises BUFx4 and ICGx2 at tt into `b
 
 It rewrites those committed result pages, so run it on a clean tree and commit what it writes. From an empty cache nearly all of its ngspice time is the testbench of the validation set. The committed pages come from runs of 2026-12-21 on a machine shared with other runs and a CI run: the first run after the stage inputs were mixed by load took 256.2 core-minutes of ngspice for 1109 decks at tt, and the run that wrote the pages took 203.2 core-minutes for 892 decks at ss, with 308 more from the cache of an interrupted run of the same code, and tt from the cache. Earlier runs at both corners took 394.5 core-minutes for 2018 decks (2026-12-20) and 658 core-minutes for 2318 decks on a busier machine (2026-12-21). At `JOBS=8` that is one to one and a half hours of wall time per two corners, and at `JOBS=2` three to five and a half hours; these are the core-minutes divided by the runs at once, not timed runs of the whole job. The ff corner adds a third of about the same size; the validation set has not been benched at ff yet (`signoff/pending`). It runs as many ngspice runs at once as the machine has cores; `JOBS=2 bash scripts/main.sh` holds it to two. Every stage prints a progress line (done, running, failed, of how many) and its run count.
 
-The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, run through the testbench at tt, ss and ff with the accuracy gates and its sense check, the sample characterised afresh and sign-off):
+The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and compared, run through the testbench at tt and ss with the accuracy gates and its sense check, the sample characterised afresh and sign-off):
 
     bash scripts/test.sh
 
@@ -22,7 +22,7 @@ The tests (unit tests, ngspice cross-checks, the CI pair of nets reduced and com
 
 `varcx nets` writes the default sweep of nets (61 files) to `tests/cases/` and prints every net that differs from OpenRCX's own lookup of the rule table by more than 2%, which must be listed in `signoff/pending`. `varcx nets --check` fails where a committed net differs from what the platform files give now or lacks its pending row, and runs OpenRCX on every layer and spacing of the sweep. `varcx tech` prints the per-layer R and C table that is committed in `doc/results/layer_rc.md`.
 
-`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt (`--corner tt --corner ss --corner ff` runs the three corners one after the other): the current-source driver models and the Thevenin baseline's fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink, and the second simulation of the current-source model (its tables as XSPICE `table2d` sources on the full ladder), which must agree with our solver within 0.5 ps and 1 mV. It also plays the reduced net back in ngspice behind the transistor cells. `--drivers-page PAGE` writes both driver models against ngspice, and `--accuracy PAGE` the accuracy gates of every corner benched, which judge the current-source model and the playback against the testbench on the full ladder class by class; `--gate` fails on any comparison past the specification's bounds, as CI does on the CI pair at tt, ss and ff. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
+`varcx bench tests/cases/M5_L50_S1p0_A1.sp` runs the transistor-level testbench on one net at tt (`--corner tt --corner ss --corner ff` runs the three corners one after the other): the current-source driver models and the Thevenin baseline's fits on training nets that it builds under `build/training/`, the worst-pattern search on the reduced model and its confirmation in ngspice, with delay, slew, push-out, pull-in, glitch and double clock edges per sink, and the second simulation of the current-source model (its tables as XSPICE `table2d` sources on the full ladder), which must agree with our solver within 0.5 ps and 1 mV. It also plays the reduced net back in ngspice behind the transistor cells. `--drivers-page PAGE` writes both driver models against ngspice, and `--accuracy PAGE` the accuracy gates of every corner benched, which judge the current-source model and the playback against the testbench on the full ladder class by class; `--gate` fails on any comparison past the specification's bounds, as CI does on the CI pair at tt and ss. It writes the worst points to `build/bench/tt/NET.toml`, and `varcx sense build/bench/tt/NET.toml` checks their sense in a deck of its own. The method is in `doc/bench.md`.
 
 `varcx drivers --corner tt` builds the current-source models of ICGx2 and BUFx4 at one corner (output current tables from DC sweeps, output and Miller capacitances, the stage inputs recorded on each layer's training nets) and each sink's clock pin as its input stage, which must match the transistor pin on a fixture of 2, 6 and 20 kohm within 0.5 ps before the model uses it, and prints them; with nets named it also runs the second simulation on them. The method is in `doc/drivers.md`.
 

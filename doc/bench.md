@@ -58,19 +58,19 @@ The CI pair through the whole testbench, after the change:
 
 Both ran on 2026-12-20 beside the other runs of the machine, and took their state runs, driver models and pin runs from the cache of earlier runs of the same decks that day. The last two columns come from running every testbench deck of each run again with `rusage` after each point, three at a time (median and range of the iterations, and ngspice seconds over points). No deck of either corner fell back to gmin or source stepping. The 101 iterations at ff are the 21 points of M3_L50_S1p0_1p5_A2 with the victim low and both aggressors starting high (push-out rise and undershoot low), and the playback decks take up to 74, because the reduced net's internal nodes have no guess. An ff point costs 0.94 times a tt point here, and 1.11 times in the same measure of an earlier pair of runs of the same points (3.73 s against 3.36 s), so the two corners differ by less than the machine's noise. At tt every figure of the CI pair is the same as before to the two decimals that the pages print but one: CLK to sink2's output capturing 0 on M3_L50_S1p0_1p5_A2 is 60.15 ps against 60.16 ps.
 
-The sink stage models are built at ff too, where the sink stages' capacitance decks run without the node shunt, which SDFHx1's and DFFHQNx2's fail with (`doc/drivers.md`). In a clean-clone run of `.ci/run` that benched the CI pair at tt, ss and ff with `--gate`, held to two cores (`taskset -c 0,1`, commit d2ca7d0, 2026-12-21), the pair passed every gate at all three corners, but the whole run took 4188 s, past the 60 minutes that CI may take:
+The sink stage models are built at ff too, where the sink stages' capacitance decks run without the node shunt, which SDFHx1's and DFFHQNx2's fail with (`doc/drivers.md`). In a clean-clone run of `.ci/run` that benched the CI pair at tt, ss and ff with `--gate`, held to two cores (`taskset -c 0,1`, commit b7f4f96, 2026-12-21), the pair passed every gate at all three corners, but the whole run took about 5300 s, past the 60 minutes that CI may take:
 
 | stage | seconds on two cores |
 |---|---|
-| cargo test | 1184 |
-| bench of the CI pair at tt, ss and ff | 1991 (7.7, 23.4 and 19.1 core-minutes of ngspice, tt mostly from the tests' cache) |
-| sense check | 38 |
-| sample characterised | 197 |
-| sign-off | 770 (756 of them its five planted faults, each command run on a clean copy and a faulted one, each copy built afresh) |
+| cargo test | 2209 (tests/drivers.rs 902, which builds the ss models with the two-inverter stages; tests/bench.rs 893) |
+| bench of the CI pair at tt, ss and ff | 2044 (8.4, 17.0 and 22.1 core-minutes of ngspice; the ff corner about 900 s of it) |
+| sense check | 40 |
+| sample characterised | 178 |
+| sign-off | about 820 (806 of them its five planted faults; it failed there on the aggressor-polarity fault's command, mended since) |
 
-So CI benches the pair at tt and ss, and ff stands in `signoff/pending` (row `brief:bench/ff`). The same run at commit 4646b95, with the pair at tt and ss, took 3223 s on two cores (bench 1157 s, with 7.4 and 20.4 core-minutes at tt and ss).
+So CI benches the pair at tt and ss, and ff stands in `signoff/pending` (row `brief:bench/ff`). Even without ff the other stages came to about 4400 s, so CI's two-core hour is missed as well (row `brief:ci/two-core-hour`). An earlier run at commit d2ca7d0, before the two-inverter stages, took 4188 s with ff, and one at commit 4646b95 took 3223 s with the pair at tt and ss.
 
-That run came before the capacitance decks' second form, so SDFHx1's and DFFHQNx2's pins were one capacitance at ff there. With their stages, `varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner ff --gate --jobs 2` (run of 2026-12-21) passed every gate on the CI pair at ff. Its largest errors were a push-out of +0.57 ps (bound 2.33 ps) at sink4 on M3_L50_S1p0_1p5_A2 and an undershoot of -4.10 mV (bound 10 mV) at sink4 on M5_L50_S1p0_A1, and its bench stage took 20.4 core-minutes of ngspice, with 49 of its 79 decks from the cache.
+The run at d2ca7d0 came before the capacitance decks' second form, so SDFHx1's and DFFHQNx2's pins were one capacitance at ff there. With their stages, `varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner ff --gate --jobs 2` (run of 2026-12-21) passed every gate on the CI pair at ff. Its largest errors were a push-out of +0.57 ps (bound 2.33 ps) at sink4 on M3_L50_S1p0_1p5_A2 and an undershoot of -4.10 mV (bound 10 mV) at sink4 on M5_L50_S1p0_A1, and its bench stage took 20.4 core-minutes of ngspice, with 49 of its 79 decks from the cache.
 
 A saved operating point reused within a deck would start Newton on the exact solution. In scratch decks of M5_L50_S1p0_A1's quiet rise that took their guesses from the deck's own operating point, Newton took 5 iterations at tt and 13 at ff, against 22 and 24 from the state run. It saved no time beyond the noise of three repeated runs (1.0 to 1.4 s of operating point against 1.3 to 1.45 s), because the cost is in the guesses rather than the iterations, and ngspice cannot change a `.nodeset` from the control block, so each reuse would need a rawfile and a second deck. The decks therefore do not reuse one.
 

@@ -457,7 +457,8 @@ names the work that will add it, and the case has a row in ``signoff/pending``.
        stage input, taken into the 100 um training net, rose from 20% to 80% in 20.5 ps where
        the 50 um net's own took 25.1 ps. The first review had checked only the stage input's
        50% point, which moves by 0.14 ps over the loads; its slope moves by a third, because the
-       output stage's Miller charge slows its own input the more the lighter the load.
+       output stage's Miller charge slows its own input the more the lighter the load
+       (scratch runs of 2026-12-21, ``doc/drivers.md``).
      - high
      - Each driven wire's stage input mixes the recordings of the two training loads around its
        own capacitance (the victim's with the sinks' pins), and a wire outside the training

@@ -161,17 +161,17 @@ The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "
 
 ## Results
 
-`doc/results/bench_tt.md` and `doc/results/bench_ss.md` hold the results of the CI pair and the validation set at tt and ss, `doc/results/drivers_tt.md` and `doc/results/drivers_ss.md` the driver models, and `doc/results/accuracy.md` the gates (run of 2026-12-20). All 25 nets ran at both corners, with 2185 ngspice points in 970 decks and 176.6 core-minutes at tt and 2169 points in 1048 decks and 217.9 core-minutes at ss, six runs at a time on six cores, 74 minutes from an empty cache. The CI pair at tt:
+`doc/results/bench_tt.md` and `doc/results/bench_ss.md` hold the results of the CI pair and the validation set at tt and ss, `doc/results/drivers_tt.md` and `doc/results/drivers_ss.md` the driver models, and `doc/results/accuracy.md` the gates. All of them come from the run of 2026-12-21, in which all 25 nets were benched at both corners. The decks it ran, those it took from the cache and its core-minutes of ngspice are in the table at the head of `doc/results/accuracy.md`. The CI pair at tt:
 
 | net | push-out, rise and fall (ps) | pull-in, rise and fall (ps) | glitch low and undershoot (mV) | glitch high and overshoot (mV) | ngspice points |
 |---|---|---|---|---|---|
-| M3_L50_S1p0_1p5_A2 | 23.47, 15.85 | -15.28, -12.90 | 175.0, -179.6 | 199.5, -183.8 | 105 |
-| M5_L50_S1p0_A1 | 12.82, 9.95 | -10.28, -8.51 | 102.1, -106.2 | 122.3, -111.3 | 65 |
+| M3_L50_S1p0_1p5_A2 | 23.48, 15.84 | -15.27, -12.89 | 174.91, -179.60 | 199.44, -183.79 | 105 |
+| M5_L50_S1p0_A1 | 12.82, 9.95 | -10.28, -8.50 | 102.09, -106.18 | 122.30, -111.32 | 65 |
 
-Across the set the rising push-out reaches 274 ps on M7_L200_S1p0_A2 at tt, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points at tt. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 142.5 ps after the clock bumps sink4's clock pin back over the threshold, and DFFHQNx2 captures a new value: a false clock, which the results list.
+Across the set the rising push-out reaches 274.29 ps on M7_L200_S1p0_A2 at tt, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points at tt. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 146.3 ps after the clock bumps sink4's clock pin back over the threshold, and DFFHQNx2 captures a new value. This is a false clock, and the results list it.
 
-On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink3 and sink4: both aggressors fall about 13 ps after the clock, the pins dip 10.6 and 18.2 mV back below the threshold, and the last crossing is 23.5 ps late. The current-source model finds the same dip and gives 23.1 ps there. On M7_L200_S1p0_A2 ngspice's worst rising push-out (274.4 ps at 291.5 ps of skew) has its third crossing where the model, at the same skews, has none, while the model's own worst, 260.5 ps, lies 13.5 ps of skew earlier. Compared engine against engine at their own worst skews, the two are 13.9 ps apart against a bound of 18.3 ps.
+On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink3 and sink4. With the aggressors falling 13.1 and 14.5 ps after the clock, the pins dip 12.89 and 20.36 mV back past the threshold, and the last crossing at sink4 is 23.48 ps late. The current-source model also crosses three times there and gives 23.75 ps. On M7_L200_S1p0_A2 ngspice's worst rising push-out is 274.29 ps at skews of 291.8 and 291.0 ps, with three crossings at sink4. The model crosses three times at the same skews and gives 275.28 ps, and its own worst is 275.57 ps. The crossings list of `doc/results/accuracy.md` gives every such point with its dip.
 
-With two aggressors the glitch of both is 3.6 to 5.8 mV larger than the sum of the single glitches on M3_L50_S1p0_1p5_A2 at tt, and within 1.4 mV of it for the undershoot and overshoot (`doc/results/accuracy.md`). The difference is the drivers' nonlinearity, which superposition on the reduced model leaves out.
+With two aggressors the glitch of both is 3.7 to 5.8 mV larger than the sum of the single glitches on M3_L50_S1p0_1p5_A2 at tt, and within 1.4 mV of it for the undershoot and overshoot (`doc/results/accuracy.md`). The difference is the drivers' nonlinearity, which superposition on the reduced model leaves out.
 
 The case of finding R3 (M3_L200_S1p0_A2, victim rising, both aggressors falling 150 ps after the clock) gives three crossings at the DFFHQNx2 clock pin in ngspice and in the current-source model, and the delay is taken at the last one (`r3_three_crossings_in_ngspice_and_the_model`).

@@ -130,7 +130,7 @@ Where a neighbour of the best point crosses the threshold a different number of 
 
 Beside the worst point, every delay family gets three ngspice points at fixed skews: each switching aggressor at 3/16, 9/16 and 13/16 of the skew window, off the search's scan grid of eighths, and moved by 0.25 ps until it lies more than 0.1 ps from every skew that the search evaluated. Both models are evaluated there too, and these same-skew points are compared sink by sink where both engines cross the threshold equally often.
 
-Every corner is confirmed the same way. At tt M3_L50_S1p0_1p5_A2 took 105 points and M5_L50_S1p0_A1 65 (`doc/results/bench_tt.md`, run of 2026-12-20).
+Every corner is confirmed the same way. The points each net of the CI pair took are in the table under Results.
 
 For superposition, every held-victim family whose worst point switches both aggressors runs each aggressor alone at its own skew, and the results set the two-aggressor glitch beside the sum of the two single glitches at every place.
 
@@ -168,9 +168,9 @@ The planted fault `tests/faults/aggressor-polarity.patch` exchanges "with" and "
 | M3_L50_S1p0_1p5_A2 | 23.48, 15.84 | -15.27, -12.89 | 174.91, -179.60 | 199.44, -183.79 | 105 |
 | M5_L50_S1p0_A1 | 12.82, 9.95 | -10.28, -8.50 | 102.09, -106.18 | 122.30, -111.32 | 65 |
 
-Across the set the rising push-out reaches 274.29 ps on M7_L200_S1p0_A2 at tt, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points at tt. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 146.3 ps after the clock bumps sink4's clock pin back over the threshold, and DFFHQNx2 captures a new value. This is a false clock, and the results list it.
+Across the set the largest rising push-out at tt is on M7_L200_S1p0_A2, where the aggressors pull the far pins back through the threshold after the first crossing. Fifteen of the 25 nets show double clock edges (three crossings at a pin) in some of their ngspice points at tt. On M3_L200_S1p0_A2 the falling push-out with both aggressors rising 146.3 ps after the clock bumps sink4's clock pin back over the threshold, and DFFHQNx2 captures a new value. This is a false clock, and the results list it.
 
-On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink3 and sink4. With the aggressors falling 13.1 and 14.5 ps after the clock, the pins dip 12.89 and 20.36 mV back past the threshold, and the last crossing at sink4 is 23.48 ps late. The current-source model also crosses three times there and gives 23.75 ps. On M7_L200_S1p0_A2 ngspice's worst rising push-out is 274.29 ps at skews of 291.8 and 291.0 ps, with three crossings at sink4. The model crosses three times at the same skews and gives 275.28 ps, and its own worst is 275.57 ps. The crossings list of `doc/results/accuracy.md` gives every such point with its dip.
+On M3_L50_S1p0_1p5_A2 the rising push-out comes with three crossings at sink3 and sink4. With the aggressors falling 13.1 and 14.5 ps after the clock, the pins dip 12.89 and 20.36 mV back past the threshold, and the push-out in the table above is taken at sink4's last crossing. The current-source model also crosses three times there and gives 23.75 ps. On M7_L200_S1p0_A2 ngspice's worst rising push-out is 274.29 ps at skews of 291.8 and 291.0 ps, with three crossings at sink4. The model crosses three times at the same skews and gives 275.28 ps, and its own worst is 275.57 ps. The crossings list of `doc/results/accuracy.md` gives every such point with its dip.
 
 With two aggressors the glitch of both is 3.7 to 5.8 mV larger than the sum of the single glitches on M3_L50_S1p0_1p5_A2 at tt, and within 1.4 mV of it for the undershoot and overshoot (`doc/results/accuracy.md`). The difference is the drivers' nonlinearity, which superposition on the reduced model leaves out.
 

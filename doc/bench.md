@@ -72,7 +72,7 @@ So CI benches the pair at tt and ss, and ff stands in `signoff/pending` (row `br
 
 The run at d2ca7d0 came before the capacitance decks' second form, so SDFHx1's and DFFHQNx2's pins were one capacitance at ff there. With their stages, `varcx bench tests/cases/M3_L50_S1p0_1p5_A2.sp tests/cases/M5_L50_S1p0_A1.sp --corner ff --gate --jobs 2` (run of 2026-12-21) passed every gate on the CI pair at ff. Its largest errors were a push-out of +0.57 ps (bound 2.33 ps) at sink4 on M3_L50_S1p0_1p5_A2 and an undershoot of -4.10 mV (bound 10 mV) at sink4 on M5_L50_S1p0_A1, and its bench stage took 20.4 core-minutes of ngspice, with 49 of its 79 decks from the cache.
 
-A saved operating point reused within a deck would start Newton on the exact solution. In scratch decks of M5_L50_S1p0_A1's quiet rise that took their guesses from the deck's own operating point, Newton took 5 iterations at tt and 13 at ff, against 22 and 24 from the state run. It saved no time beyond the noise of three repeated runs (1.0 to 1.4 s of operating point against 1.3 to 1.45 s), because the cost is in the guesses rather than the iterations, and ngspice cannot change a `.nodeset` from the control block, so each reuse would need a rawfile and a second deck. The decks therefore do not reuse one.
+A saved operating point reused within a deck would start Newton on the exact solution. In scratch decks of M5_L50_S1p0_A1's quiet rise (runs of 2026-12-20) that took their guesses from the deck's own operating point, Newton took 5 iterations at tt and 13 at ff, against 22 and 24 from the state run. It saved no time beyond the noise of three repeated runs (1.0 to 1.4 s of operating point against 1.3 to 1.45 s), because the cost is in the guesses rather than the iterations, and ngspice cannot change a `.nodeset` from the control block, so each reuse would need a rawfile and a second deck. The decks therefore do not reuse one.
 
 `state_guesses_and_logic_levels_give_the_same_point` in `tests/bench.rs` holds the operating point to what ngspice solves on its own. On M5_L50_S1p0_A1 at tt and ff it runs the quiet rising edge and the victim held low with the aggressor rising twice: once as the testbench writes it, and once with every guess moved to the rail of its logic level, so that only the stored state is given. Every delay, slew and CLK-to-output time, every glitch peak and width, and every sink output at t = 0 must agree within half the pages' last digit (0.005 ps, 0.005 mV). The largest difference is 0.0034 ps, CLK to sink4's output at ff; the glitches and the outputs at t = 0 agree to 0.00001 mV. A reference with no guess at all cannot be used: it starts DHLx1 at the other rail at both corners.
 
@@ -103,7 +103,7 @@ The search runs on a model of the same net: an Arnoldi projection (`doc/reductio
 
 A Thevenin model runs beside it at every ngspice point as a baseline: each cell is a ramp behind a resistance, and a held wire keeps the resistance of the edge that pulls it to its level. It is fitted per layer, cell, corner and edge. The training nets of a layer (20, 100 and 400 um, one aggressor at 1.0x) are built from the platform files by the net generator and written to `build/training/`, so any layer that the platform gives RC for can be benched, whether or not `tests/cases/` holds nets of it. One deck per cell drives them (the other wires grounded at their near ends) with one copy of the cell each, and measures the delay to the near and the far end and the near end's slew on both edges. The same run records the stage input for the current-source model. Nelder-Mead (400 steps) fits the ramp's start, its length and the resistance to those nine figures by least squares, and the model is evaluated in closed form.
 
-A ramp behind one resistance leaves out the output stage's nonlinearity and, as fitted here, the sink pins. Its worst training error is 6.9 ps, at the near end of M5_L20 on the ICG's rising edge, and on the CI pair its push-out was about half of ngspice's and its glitch about 18% high (`doc/results/bench_tt.md`, run of 2026-12-20, when it still placed the search). The accuracy gates below compare both models with ngspice on every benched net, and judge the current-source model.
+A ramp behind one resistance leaves out the output stage's nonlinearity and, as fitted here, the sink pins. Its worst training error at tt is 9.82 ps, on M7 at the ICG's rising edge (`doc/results/bench_tt.md`). Over the validation set at tt it misses ngspice's worst rising push-out by up to 33.40 ps and the overshoot at the sinks by up to 58.78 mV (the Thevenin columns of `doc/results/accuracy.md`). Both pages come from the run of 2026-12-21. The accuracy gates below compare both models with ngspice on every benched net, and judge the current-source model.
 
 ## Patterns and the search
 
